@@ -2,8 +2,8 @@
 # Makefile
 # lugsize: size, lay out and sign off the resonator
 # =============================================================================
-# make          models, hand sizing, cells, layout and sign-off
-# make check    tests and sign-off, as CI runs them
+# make          models, hand sizing, cells, rebuilt views, layout and sign-off
+# make check    make, then the tests and the pending list, as CI runs them
 
 PYTHON   ?= .venv/bin/python
 SIGNOFF  ?= signoff
@@ -12,10 +12,14 @@ JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv models gmid hand cells rebuilt layout signoff check test pending clean
+# the steps run in the order given; gmid runs its own jobs
+.NOTPARALLEL:
+
+.PHONY: all venv models gmid hand cells rebuilt layout signoff datasheet check test pending clean
 
 # ---- job --------------------------------------------------------------------
-all: venv models hand cells layout signoff
+# everything signoff run reads, then the run itself
+all: venv models hand cells rebuilt layout signoff
 
 venv: .venv/.installed
 
@@ -46,6 +50,10 @@ layout: venv
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# results table of doc/opamp.md from the last signoff run
+datasheet: venv models
+	$(PYTHON) -m lugsize.datasheet
+
 # ---- tests ------------------------------------------------------------------
 test: venv models
 	$(PYTHON) -m pytest -q tests
@@ -54,7 +62,10 @@ pending:
 	@echo "==== signoff/pending ===================================================="
 	@grep -v -E '^\s*(#|$$)' signoff/pending || true
 
-check: venv models rebuilt layout test pending signoff
+# make first, so CI runs the README's main command and signoff run once
+check:
+	$(MAKE) all
+	$(MAKE) test pending
 
 clean:
 	rm -rf build
