@@ -13,6 +13,7 @@ A failed run, a failed measure or an unparsed figure raises BenchError.
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -111,6 +112,17 @@ def figures(output, expected=()):
     return found
 
 
+def logical_lines(text):
+    """Lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def printed_names(bench):
     """Names that a bench prints with `print NAME`, in order."""
     names = re.findall(r"(?m)^\s*print\s+([a-z_][a-z0-9_]*)\s*$", Path(bench).read_text(), re.I)
@@ -125,6 +137,33 @@ def simulate(bench, cells, corner, folder=None):
     folder = Path(folder or RUN_DIR / f"{bench.stem}_{corner}")
     output = run_deck(compose(bench, cells, corner), folder, bench.stem)
     return figures(output, printed_names(bench))
+
+
+# -----------------------------------------------------------------------------
+# Command benches
+# -----------------------------------------------------------------------------
+def command_parser(description):
+    """Arguments of a bench that signoff runs as a command."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("deck")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--corner", default="tt", help="corner of the project's include when no header is given")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    return parser
+
+
+def command_inputs(options):
+    """Netlist, model header and run folder of a command bench."""
+    netlist = Path(options.netlist or ROOT / "cells" / f"{options.cell}.spice")
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no netlist")
+    header = Path(options.header) if options.header else models.include_path(options.corner)
+    if not header.is_file():
+        raise BenchError(f"{header}: no header")
+    folder = Path(options.folder or RUN_DIR / f"{Path(options.deck).stem}_{options.corner}")
+    return netlist, header.resolve(), folder
 
 
 def main(argv=None):

@@ -13,8 +13,6 @@ copied as CELL_cmloop with two more ports, cmfb and cmfb_gate: every MOSFET
 gate on net cmfb moves to cmfb_gate, so the bench can inject between them.
 """
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,17 +34,6 @@ class LoopError(Exception):
 # -----------------------------------------------------------------------------
 # Netlist surgery
 # -----------------------------------------------------------------------------
-def _logical_lines(text):
-    """Lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def _device_nodes(words):
     """Node positions of a MOSFET line: drain, gate, source, bulk."""
     if words[0][0].lower() not in "xm" or len(words) < 6:
@@ -58,7 +45,7 @@ def _device_nodes(words):
 
 def break_loop(text, cell):
     """Netlist text with CELL_cmloop added, its CMFB gates on cmfb_gate."""
-    lines = _logical_lines(text)
+    lines = bench.logical_lines(text)
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
     if start is None:
@@ -111,26 +98,18 @@ def compose(deck, netlist_text, header_path, cell):
     return "\n".join([lines[0], f".include {header_path}", break_loop(netlist_text, cell), *lines[1:]]) + "\n"
 
 
+def run(deck, netlist, header, cell, folder):
+    """Figures of one common-mode loop run."""
+    text = compose(deck, Path(netlist).read_text(), header, cell)
+    output = bench.run_deck(text, folder, Path(deck).stem)
+    return bench.figures(output, bench.printed_names(deck))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="common-mode loop bench")
-    parser.add_argument("deck")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--corner", default="tt", help="corner of the project's include when no header is given")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args(argv)
+    options = bench.command_parser("common-mode loop bench").parse_args(argv)
     try:
-        netlist = Path(options.netlist or f"cells/{options.cell}.spice")
-        if not netlist.is_file():
-            raise LoopError(f"{netlist}: no netlist")
-        header = Path(options.header) if options.header else models.include_path(options.corner)
-        if not header.is_file():
-            raise LoopError(f"{header}: no header")
-        folder = Path(options.folder or bench.RUN_DIR / f"{Path(options.deck).stem}_{options.corner}")
-        text = compose(options.deck, netlist.read_text(), header.resolve(), options.cell)
-        output = bench.run_deck(text, folder / "cmloop", Path(options.deck).stem)
-        for name, value in bench.figures(output, bench.printed_names(options.deck)).items():
+        netlist, header, folder = bench.command_inputs(options)
+        for name, value in run(options.deck, netlist, header, options.cell, folder / "cmloop").items():
             print(f"{name} = {value:.6g}")
     except (LoopError, bench.BenchError, models.ModelError) as error:
         print(f"cmloop: {error}", file=sys.stderr)

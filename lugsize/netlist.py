@@ -36,8 +36,7 @@ def environment():
 # Cells
 # -----------------------------------------------------------------------------
 def render_ota(name, table, source):
-    """The schematic of one opamp cell."""
-    record.check_ota(table.get(name), f"[{name}]")
+    """The schematic of one opamp cell, from a record that record.load read."""
     return environment().get_template("ota.spice.j2").render(name=name, record=relative(source), **table[name])
 
 
@@ -47,7 +46,7 @@ def render_bench(template, name, table, source):
                                                        cell=table[name], resonator=table.get("resonator", {}))
 
 
-BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp"}
+BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp", "ota_op.sp.j2": "{cell}_op.sp"}
 
 
 def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches"):

@@ -34,3 +34,18 @@ def test_half_miller_capacitor_halves_cc_of_ota1_only(tmp_path):
     ratio = capacitance(faulty["ota1"]["miller_capacitor"]) / capacitance(clean["ota1"]["miller_capacitor"])
     assert ratio == pytest.approx(0.5, abs=0.005)
     assert faulty["ota2"] == clean["ota2"]
+
+
+@pytest.mark.parametrize("patch, device", [("half_stage1_load.patch", "load"), ("half_bias_diode.patch", "bias_diode")])
+def test_half_multiplier_patches_change_one_device_of_ota1(tmp_path, patch, device):
+    clean = record.load(ROOT / "design" / "hand.toml")
+    faulty = patched_copy(tmp_path, patch)
+    assert faulty["ota1"][device]["m"] * 2 == clean["ota1"][device]["m"]
+    faulty["ota1"][device]["m"] = clean["ota1"][device]["m"]
+    assert faulty == clean
+
+
+def test_every_fault_patch_is_listed_in_signoff():
+    text = (ROOT / "signoff" / "resonator.toml").read_text()
+    for patch in FAULTS.glob("*.patch"):
+        assert f'patch = "tests/faults/{patch.name}"' in text, patch.name
