@@ -4,15 +4,19 @@
 # =============================================================================
 """Model includes written from the [[corner]] entries of the locked limits.
 
-Each include loads the kit's continuous FET, resistor and capacitor files for
-the corner's process, with the resistor and capacitor corner swapped in where
-the entry names one, then sets the corner's temperature and supply. The kit's
+    python -m lugsize.models
+
+writes build/models/CORNER.spice. Each include loads the kit's continuous
+FET, resistor and capacitor files for the corner's process, with the resistor
+and capacitor corner swapped in where the entry names one, then sets the
+corner's temperature and supply. The kit's
 own `.lib sky130.lib.spice ss` pairs ss devices with nominal passives, so it is
 never used (design review, finding 1).
 """
 
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -181,6 +185,16 @@ def spice_environment(folder):
     return environment
 
 
+def main():
+    try:
+        written = write_includes()
+    except ModelError as error:
+        print(f"models: {error}", file=sys.stderr)
+        return 1
+    for name, path in written.items():
+        print(f"{name:4s} {path.relative_to(ROOT)}")
+    return 0
+
+
 if __name__ == "__main__":
-    for corner_name, written in write_includes().items():
-        print(f"{corner_name:4s} {written.relative_to(ROOT)}")
+    sys.exit(main())

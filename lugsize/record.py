@@ -7,13 +7,17 @@
 The record holds one table per cell (ota1, ota2) and one for the resonator
 estimate. A device table has w, l and m (fingers of width w); a resistor table
 has the kit model's width code, the unit length and the unit count; the Miller
-capacitor has w, l and m. Readers raise on a missing or garbled entry.
+capacitor has w, l and m. Every table is read whole: a missing table, a
+missing key, an unknown key or a garbled value raises, naming the table as
+the file writes it, for example [ota1.input_pair].
 """
 
 import math
 import numbers
 import tomllib
 from pathlib import Path
+
+from lugsize import models
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -30,6 +34,21 @@ GRID_UM       = 0.005
 # a FET is drawn about its centre, so an odd 5 nm size grows by 5 nm
 TRANSISTOR_GRID_UM = 0.01
 
+# keys of each kind of table
+DEVICE_KEYS      = ("w", "l", "m")
+RESISTOR_KEYS    = ("model", "l", "units")
+RESONATOR_KEYS   = ("f0_hz", "unity_gain_estimate_hz", "noise_bound_ohm", "resistance_ohm", "capacitance_f",
+                    "next_stage_capacitance_f", "quantizer_capacitance_f")
+RESONATOR_RESISTORS  = ("input_resistor", "integrating_resistor", "feedback_resistor", "damping_resistor",
+                        "zero_resistor")
+RESONATOR_CAPACITORS = ("integrating_capacitor",)
+BIAS_KEYS        = ("ibias_a", "reference_a", "total_current_a", "current_budget_a")
+OTA_KEYS         = ("ibias_a", "vcm_v", "input_capacitance_f")
+CURRENT_KEYS     = ("tail_a", "stage2_a", "cmfb_a", "bias_a", "total_a")
+WINDOW_KEYS      = ("min_v", "max_v")
+PREDICTED_KEYS   = ("gm1_s", "gm2_s", "stage1_capacitance_f", "load_capacitance_f", "ugf_mhz", "p2_mhz",
+                    "zero_mhz", "pole3_mhz", "pm_deg", "gain_db")
+
 
 class RecordError(Exception):
     """The sizing record is missing, garbled or incomplete."""
@@ -38,8 +57,8 @@ class RecordError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def load(path=HAND_RECORD):
-    """The record as a dictionary, every cell table checked."""
+def load(path=HAND_RECORD, limits=models.LIMITS):
+    """The record as a dictionary, every table checked whole."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no sizing record")
@@ -47,48 +66,139 @@ def load(path=HAND_RECORD):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: not TOML: {error}") from None
-    for cell in OTA_CELLS:
-        check_ota(table.get(cell), f"{path}: [{cell}]")
+    try:
+        corners = [corner.name for corner in models.corners(limits)]
+    except models.ModelError as error:
+        raise RecordError(f"{path}: no corners to check against: {error}") from None
+    try:
+        check(table, corners)
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}") from None
     return table
 
 
-def _number(table, key, where, positive=True):
-    value = table.get(key) if isinstance(table, dict) else None
+def schema(corners):
+    """{table name as written: its scalar keys} of a whole record."""
+    tables = {"resonator": RESONATOR_KEYS, "resonator.bias": BIAS_KEYS}
+    tables.update({f"resonator.{name}": RESISTOR_KEYS for name in RESONATOR_RESISTORS})
+    tables.update({f"resonator.{name}": DEVICE_KEYS for name in RESONATOR_CAPACITORS})
+    for cell in OTA_CELLS:
+        tables[cell] = OTA_KEYS
+        tables.update({f"{cell}.{name}": DEVICE_KEYS for name in TRANSISTORS + CAPACITORS})
+        tables.update({f"{cell}.{name}": RESISTOR_KEYS for name in RESISTORS})
+        tables[f"{cell}.current"] = CURRENT_KEYS
+        tables[f"{cell}.vcm_window"] = ()
+        tables[f"{cell}.predicted"] = ()
+        tables.update({f"{cell}.vcm_window.{corner}": WINDOW_KEYS for corner in corners})
+        tables.update({f"{cell}.predicted.{corner}": PREDICTED_KEYS for corner in corners})
+    return tables
+
+
+def _table(record, name):
+    """The table of a dotted name, or raise naming it."""
+    body = record
+    for part in name.split("."):
+        body = body.get(part) if isinstance(body, dict) else None
+    if not isinstance(body, dict):
+        raise RecordError(f"[{name}] is missing")
+    return body
+
+
+def _whole(record, tables):
+    """Raise unless every table has exactly its keys and subtables."""
+    children = {}
+    for name in tables:
+        parent, _, child = name.rpartition(".")
+        children.setdefault(parent, set()).add(child)
+    unknown = set(record) - children[""]
+    if unknown:
+        raise RecordError(f"unknown table [{sorted(unknown)[0]}]")
+    for name, keys in tables.items():
+        body = _table(record, name)
+        for key in keys:
+            if key not in body:
+                raise RecordError(f"[{name}]: {key} is missing")
+        unknown = set(body) - set(keys) - children.get(name, set())
+        if unknown:
+            raise RecordError(f"[{name}]: unknown key {sorted(unknown)[0]}")
+
+
+def _number(body, key, where, positive=True):
+    value = body[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RecordError(f"{where}: {key} is missing or not a number")
+        raise RecordError(f"[{where}]: {key} = {value!r} is not a number")
     if positive and value <= 0:
-        raise RecordError(f"{where}: {key} = {value} is not positive")
+        raise RecordError(f"[{where}]: {key} = {value} is not positive")
     return value
 
 
-def _on_grid(value, where, grid=GRID_UM):
+def _on_grid(body, key, where, grid=GRID_UM):
+    value = body[key]
     if abs(value / grid - round(value / grid)) > 1e-6:
-        raise RecordError(f"{where} = {value} um is off the {grid} um grid")
+        raise RecordError(f"[{where}]: {key} = {value} um is off the {grid} um grid")
 
 
-def check_ota(cell, where):
-    """Raise unless an opamp table has every device with legal sizes."""
-    if not isinstance(cell, dict):
-        raise RecordError(f"{where}: missing")
-    _number(cell, "ibias_a", where)
-    _number(cell, "vcm_v", where)
+def _whole_number(body, key, where):
+    if int(body[key]) != body[key]:
+        raise RecordError(f"[{where}]: {key} = {body[key]} is not a whole number")
+
+
+def _device(body, where, grid):
+    for key in DEVICE_KEYS:
+        _number(body, key, where)
+    _on_grid(body, "w", where, grid)
+    _on_grid(body, "l", where, grid)
+    _whole_number(body, "m", where)
+
+
+def _resistor(body, where):
+    if body["model"] not in RESISTOR_WIDTHS:
+        raise RecordError(f"[{where}]: model {body['model']!r} is not one of {sorted(RESISTOR_WIDTHS)}")
+    _number(body, "l", where)
+    _number(body, "units", where)
+    _on_grid(body, "l", where)
+    _whole_number(body, "units", where)
+
+
+def _ota_values(record, cell, corners):
+    """Raise unless an opamp's values are legal; its tables are whole."""
+    for key in OTA_KEYS:
+        _number(record[cell], key, cell)
     for name in TRANSISTORS + CAPACITORS:
-        device = cell.get(name)
-        for key in ("w", "l", "m"):
-            _number(device, key, f"{where}.{name}")
         grid = TRANSISTOR_GRID_UM if name in TRANSISTORS else GRID_UM
-        _on_grid(device["w"], f"{where}.{name}.w", grid)
-        _on_grid(device["l"], f"{where}.{name}.l", grid)
-        if int(device["m"]) != device["m"]:
-            raise RecordError(f"{where}.{name}: m = {device['m']} is not a whole number")
+        _device(record[cell][name], f"{cell}.{name}", grid)
     for name in RESISTORS:
-        device = cell.get(name)
-        _number(device, "l", f"{where}.{name}")
-        _number(device, "units", f"{where}.{name}")
-        _on_grid(device["l"], f"{where}.{name}.l")
-        if device.get("model") not in RESISTOR_WIDTHS:
-            raise RecordError(f"{where}.{name}: model is one of {sorted(RESISTOR_WIDTHS)}")
-    return cell
+        _resistor(record[cell][name], f"{cell}.{name}")
+    for key in CURRENT_KEYS:
+        _number(record[cell]["current"], key, f"{cell}.current")
+    for corner in corners:
+        where = f"{cell}.vcm_window.{corner}"
+        window = record[cell]["vcm_window"][corner]
+        low, high = (_number(window, key, where) for key in WINDOW_KEYS)
+        if low >= high:
+            raise RecordError(f"[{where}]: min_v {low} is not below max_v {high}")
+        for key in PREDICTED_KEYS:
+            _number(record[cell]["predicted"][corner], key, f"{cell}.predicted.{corner}", positive=False)
+    return record[cell]
+
+
+def check(record, corners):
+    """Raise unless the whole record is present with legal values."""
+    if not corners:
+        raise RecordError("no corners to check against")
+    _whole(record, schema(corners))
+    resonator = record["resonator"]
+    for key in RESONATOR_KEYS:
+        _number(resonator, key, "resonator")
+    for name in RESONATOR_RESISTORS:
+        _resistor(resonator[name], f"resonator.{name}")
+    for name in RESONATOR_CAPACITORS:
+        _device(resonator[name], f"resonator.{name}", GRID_UM)
+    for key in BIAS_KEYS:
+        _number(resonator["bias"], key, "resonator.bias")
+    for cell in OTA_CELLS:
+        _ota_values(record, cell, corners)
+    return record
 
 
 # -----------------------------------------------------------------------------

@@ -2,9 +2,14 @@
 # tests/test_models.py
 # Per-corner model includes against the locked corners
 # =============================================================================
+import os
+import subprocess
+import sys
+
 import pytest
 
 from lugsize import models
+from conftest import ROOT
 
 # -----------------------------------------------------------------------------
 # Includes follow the [[corner]] entries
@@ -81,3 +86,12 @@ def test_unknown_section_refused(tmp_path):
     library.write_text(".lib tt\n.include a.spice\n.endl tt\n")
     with pytest.raises(models.ModelError, match="no section ss"):
         models.section_lines(library, "ss")
+
+
+def test_command_without_kit_prints_one_line():
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "lugsize.models"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    lines = (done.stdout + done.stderr).strip().splitlines()
+    assert done.returncode != 0
+    assert lines == ["models: PDK_ROOT is not set"]
