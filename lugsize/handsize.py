@@ -6,22 +6,25 @@
 
     python -m lugsize.handsize [--out design/hand.toml] [--gmid build/gmid]
 
-The sizing follows the architecture's sizing flow, step 3:
+The sizing runs in four steps:
 
 1. Resonator estimate. R from the noise row at ss (resistor share of the
    noise power), C from f0 with the finite-fu correction 1/(1 + 1.5 f0/fu),
    rounded to whole MIM units and R trimmed to the rounded C. RQ = Q_RATIO R,
    RZ = 1.5 R f0/fu to take back the integrators' excess phase. Every
    resistor is a string of equal xhigh_po units.
-2. Opamp load. The branches each output drives in the resonator (architecture
-   section 4.3), with the next resonator's RIN on OUT1 (second review, case 2).
-3. Opamp. For each Miller capacitor on a grid of MIM sizes, gm1 follows from
-   the unity-gain frequency at the slowest corner, the stage-2 current from a
-   fixed ratio, and the phase margin from the corrected output pole
+2. Opamp load. The branches each output drives in the resonator, each ending
+   in a replica of its real node, with the next resonator's RIN on OUT1,
+   because that branch costs ota1 about 3 dB of gain in use.
+3. Opamp. gm1 starts from the opamps' share of the noise, and CC from the
+   unity-gain target at the slowest corner with an ideal second stage, never
+   under the MIM floor. The branch current then rises until the unity-gain
+   frequency holds at every corner, and the stage-2 current until the phase
+   margin does, with the output pole
        p2 = (gm2 CC + GL (C1 + CC)) / (C1 CL + CC (C1 + CL))
-   (design review, finding 7, with the load conductance GL of the resistive
-   load added), the nulling-resistor zero and the pole RC C1. The least CC
-   whose margin holds at every corner is taken.
+   whose stage-1 node C1 in the denominator keeps the margin from reading
+   about 7 deg high, the load conductance GL of the resistive load added,
+   the nulling-resistor zero and the pole RC C1.
 4. VCM window at each corner from |VGS| of the input pair and VDSAT of the
    tail and the output devices; VCM is the middle of the common window.
 
@@ -44,7 +47,7 @@ ROOT              = Path(__file__).resolve().parent.parent
 BOLTZMANN         = 1.380649e-23
 KELVIN            = 273.15
 
-# guard bands at schematic level (architecture section 6, step 6)
+# guard bands at schematic level, for the figures layout moves
 GUARD_BANDWIDTH   = 1.10
 GUARD_PHASE_DEG   = 3.0
 GUARD_CURRENT     = 0.95
@@ -57,7 +60,7 @@ NOISE_BAND_HZ     = (4.8e6, 5.2e6)
 RESISTOR_SHARE    = 0.72      # of the noise power; the rest is the opamps'
 NOISE_RESISTORS   = 6.0       # RIN, RFB, RI2 on both sides, referred at f0
 Q_RATIO           = 30.0      # RQ / R
-UNIT_AREA_UM2     = 21.5      # W L of one f0 resistor unit (finding 6, 13)
+UNIT_AREA_UM2     = 21.5      # W L of one f0 unit; 4 sigma of f0 within 3 %
 F0_MODEL          = "2p85"
 DAMPING_MODEL     = "1p41"
 ZERO_MODEL        = "5p73"
@@ -65,8 +68,8 @@ UNIT_LENGTH_MAX   = 12.0      # longest f0 resistor unit, um
 CAP_UNIT_UM       = 10.0      # MIM unit side, um
 MIM_AREA_F_UM2    = {"typ": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}   # kit's cap_mim_m3_1
 MIM_GROW_UM       = {"typ": 0.15,    "high": 0.245,    "low": 0.055}      # drawn to electrical
-NEXT_STAGE_F      = 50e-15    # modulator input at OUT1 (second review, case 2)
-QUANTIZER_F       = 50e-15    # quantizer and feedforward at OUT2 (section 4.3)
+NEXT_STAGE_F      = 50e-15    # modulator input at OUT1
+QUANTIZER_F       = 50e-15    # quantizer and feedforward at OUT2
 
 # xhigh_po model, nominal (kit's models_resistors.spice)
 SHEET_OHM         = 2000.0

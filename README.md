@@ -15,18 +15,22 @@ benches, layouts and sign-off; the resonator cell follows.
 
 The project has two commands.
 
-| Command      | What it does                                                                 |
-|--------------|------------------------------------------------------------------------------|
-| `make`       | models, gm/ID tables, hand sizing, cells, layouts and `signoff run`           |
-| `make check` | the tests (`pytest`), the pending list, and `signoff run signoff/resonator.toml` |
+| Command      | What it does                                                                    |
+|--------------|---------------------------------------------------------------------------------|
+| `make`       | models, gm/ID tables, hand sizing, cells, rebuilt views, layouts, `signoff run` |
+| `make check` | `make`, then the tests (`pytest`) and the pending list                          |
 
-Both create `.venv` and install what they use. `bash .ci/run` installs the
-system packages and a fresh environment, then runs `make check`.
+Both create `.venv` and install what they use. On a fresh clone `make` ends
+`SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
+installs the system packages and a fresh environment, then runs `make check`,
+so CI runs `make` and `signoff run` once.
 
 Other targets are `models` (per-corner model includes in `build/models/`),
 `gmid` (gm/ID tables in `build/gmid/`), `hand` (`design/hand.toml`), `cells`
 (`cells/*.spice` and the opamp benches), `rebuilt` (the same into
-`build/rebuilt/`), `layout` (`build/layout/*.mag` and `*.gds`) and `signoff`.
+`build/rebuilt/`), `layout` (`build/layout/*.mag` and `*.gds`), `signoff`,
+and `datasheet`, which writes the results table of `doc/opamp.md` from the
+last signoff run.
 
 ## 2. Tools
 
@@ -50,7 +54,7 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, layout |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, layout |
 | `cells/`      | generated schematics of the opamps                                 |
 | `benches/`    | generated ngspice benches that signoff runs                        |
 | `design/`     | `hand.toml`, the sizing record                                     |
@@ -63,7 +67,9 @@ made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## 4. Status
 
-The opamps meet their binding rows on the schematic at tt, ss and ff
-(`doc/opamp.md` gives the figures and the runs that made them). The resonator
+The opamps meet their binding rows and the project's rows (common-mode loop
+margin, supply current against the plan, saturation margin) at tt, ss and ff
+after extraction (`doc/opamp.md` gives the figures and the run that made
+them). The resonator
 cell, the optimiser, Monte Carlo, the behavioural loop model and the hand-over
 views are not built yet; each stands in `signoff/pending` with its reason.
