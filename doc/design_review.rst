@@ -9,10 +9,12 @@ Design review of lugsize
 1. Scope
 --------
 
-This table follows each finding of the shared design review of the plan
-(thirteen findings) and each case of the second review of the plan (three
-cases) into the project. A finding is closed only by the test or run named in
-its row; a part that is not built yet names its row in ``signoff/pending``.
+This document follows each finding of the shared design review of the plan
+(thirteen findings), each case of the second review of the plan (three
+cases) and each finding of the first review of the opamp release (five
+findings and a fault draw) into the project. A finding is closed only by the
+test or run named in its row; a part that is not built yet names its row in
+``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -163,3 +165,106 @@ on one block at one corner or more, where a part exists.
        Rule for extracted runs: the benches add each opamp's output and
        virtual-ground capacitance from the resonator's extraction. Pending:
        ``layout:opamp_resonator_parasitics``.
+
+4. Review of the opamp release
+------------------------------
+
+The first review of the landed opamp release tried the README's commands on
+a fresh clone, drew twelve sizing and wiring faults, and fed bad inputs to
+the modules. Its findings are listed below with their fixes and tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - Finding
+     - Fix
+     - Test or run
+   * - 1
+     - ``make`` on a fresh clone ended SIGNOFF FAIL, because the default
+       target did not build ``build/rebuilt/``; CI never ran ``make``.
+     - The default target builds every view that ``signoff run`` reads,
+       rebuilt views included; ``make check`` runs ``make`` first, then the
+       tests and the pending list, so CI runs the README's main command and
+       ``signoff run`` once.
+     - ``bash .ci/run`` on a clean clone with an empty HOME; ``make`` in a
+       fresh clone ends SIGNOFF OPEN.
+   * - 2
+     - No bench held an opamp's operating point, so two harmful faults of the
+       draw passed every row (section 5).
+     - Benches ``ota1_op`` and ``ota2_op`` (``lugsize/oppoint.py``) print
+       the supply current against the sizing record's plan and the least
+       vds - vdsat over the transistors; project rows supply1, supply2
+       (within 15 %) and saturation1, saturation2 (at least 50 mV).
+     - signoff faults half_stage1_load and half_bias_diode, caught by
+       spec:supply1 at tt, ss and ff; ``tests/test_oppoint.py``: supply
+       current against IBIAS plus the PMOS drain currents at VDD within 1 %,
+       and the tail's margin against ngspice's show.
+   * - 3
+     - With PDK_ROOT unset, ``python -m lugsize.models`` ended in a
+       traceback; a sizing record with a line deleted from a table that does
+       not feed the netlist was accepted.
+     - ``lugsize.models`` prints one line and exits 1; ``lugsize/record.py``
+       reads every table whole against a schema and names the table as the
+       file writes it.
+     - ``tests/test_models.py``; ``tests/test_record.py``: the first key of
+       every table deleted in turn, deleted tables and headers, unknown keys
+       and tables, a garbled prediction, an inverted VCM window.
+   * - 4
+     - ``pip install -e .`` printed about 45 lines of setuptools warnings
+       about ``lugsize.templates``.
+     - ``pyproject.toml`` declares ``lugsize.templates`` as a data package
+       and the package root, so the editable install is quiet.
+     - One-off install into a new venv: no output under ``--quiet``, no
+       warning without it; a wheel holds the five templates.
+   * - 5
+     - ``doc/opamp.md`` gave a 5 % layout bandwidth margin where the code
+       holds 10 %; its results table was typed by hand; comments of
+       ``lugsize/handsize.py`` sent the reader to the plan.
+     - Text corrected; ``make datasheet`` (``lugsize/datasheet.py``) writes
+       the results table from the signoff run's values and names the run;
+       the comments say what the code does and why.
+     - ``tests/test_datasheet.py``.
+
+5. Fault draw
+-------------
+
+The review drew twelve faults with seed 20261219, over the device sizes of
+``design/hand.toml`` and the terminals, resistors and capacitors of the
+opamp template, and ran each through ``signoff run --only drc,lvs,pex,spec``.
+Seven were caught; the review names only the five survivors, which are
+listed below. The state after this release comes from one-off runs of
+``ota*_ac``, ``ota*_cm`` and ``ota*_op`` on the patched schematic at tt, ss
+and ff, and for the two entries from the faults check of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Fault
+     - State
+     - Row and figures
+   * - m of ota1's stage-1 loads XM3, XM4 halved (half_stage1_load)
+     - caught
+     - spec:supply1 at tt, ss and ff: +62, +64 and +55 % against the plan
+       (0.37 to 0.65 mA at tt). Saturation stays at 82 mV or more.
+   * - m of ota1's bias diode XMB1 halved (half_bias_diode)
+     - caught
+     - spec:supply1 at tt, ss and ff: +69, +71 and +62 %. Saturation falls
+       to 53 to 60 mV, still above 50 mV, so saturation1 does not catch it.
+   * - RC of ota1 doubled
+     - survived
+     - Only moves margins, upwards: pm1 69.6 to 80.2 deg at tt and 68.0 to
+       77.8 deg at ff, ugf1 up 4 to 5 %, cmfb_pm1 up 3 to 4 deg; supply and
+       saturation unchanged.
+   * - RS of ota1 halved
+     - survived
+     - Only moves margins: gain1 down 0.2 to 0.3 dB, cmfb_pm1 up 0.4 to
+       0.5 deg, ugf1 and pm1 move by under 0.5 %; supply and saturation
+       unchanged. The sense resistors fall from about 130 to 65 kOhm per
+       side, beside the resonator's own load of about 5 kOhm per side.
+   * - m of ota2's CMFB NMOS load doubled
+     - survived
+     - Only moves margins: cmfb_pm2 down 0.5 to 1.1 deg (58.6 deg at ff on
+       the schematic), saturation2 moves by 4 mV or less; supply unchanged.
