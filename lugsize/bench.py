@@ -123,6 +123,19 @@ def logical_lines(text):
     return lines
 
 
+def subcircuit(text, cell, error=BenchError):
+    """(.subckt line, body lines) of one cell, continuations joined."""
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise error(f"no subcircuit {cell} in the netlist")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise error(f"subcircuit {cell} has no .ends")
+    return lines[start], lines[start + 1:end]
+
+
 def printed_names(bench):
     """Names that a bench prints with `print NAME`, in order."""
     names = re.findall(r"(?m)^\s*print\s+([a-z_][a-z0-9_]*)\s*$", Path(bench).read_text(), re.I)

@@ -45,19 +45,12 @@ def _device_nodes(words):
 
 def break_loop(text, cell):
     """Netlist text with CELL_cmloop added, its CMFB gates on cmfb_gate."""
-    lines = bench.logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise LoopError(f"no subcircuit {cell} in the netlist")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise LoopError(f"subcircuit {cell} has no .ends")
-    header = lines[start].split()
+    first, inside = bench.subcircuit(text, cell, LoopError)
+    header = first.split()
     body = []
     moved = driven = 0
     pieces = set()
-    for line in lines[start + 1:end]:
+    for line in inside:
         words = line.split()
         nodes = _device_nodes(words) if words else None
         if nodes:

@@ -57,16 +57,9 @@ class Transistor:
 # -----------------------------------------------------------------------------
 def transistors(text, cell):
     """(checked, skipped) transistors of a cell's subcircuit."""
-    lines = bench.logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise OperatingPointError(f"no subcircuit {cell} in the netlist")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise OperatingPointError(f"subcircuit {cell} has no .ends")
+    _, inside = bench.subcircuit(text, cell, OperatingPointError)
     checked, skipped = [], []
-    for line in lines[start + 1:end]:
+    for line in inside:
         words = line.split()
         if len(words) < 6 or words[0][0].lower() not in "xm" or not KIT_FET.match(words[5]):
             continue

@@ -152,7 +152,7 @@ def _device(body, where, grid):
 
 
 def _resistor(body, where):
-    if body["model"] not in RESISTOR_WIDTHS:
+    if not isinstance(body["model"], str) or body["model"] not in RESISTOR_WIDTHS:
         raise RecordError(f"[{where}]: model {body['model']!r} is not one of {sorted(RESISTOR_WIDTHS)}")
     _number(body, "l", where)
     _number(body, "units", where)
