@@ -113,12 +113,12 @@ def schematic(corners, cells=ROOT / "cells", benches=ROOT / "benches", folder=RU
     for number, cell in enumerate(record.OTA_CELLS, start=1):
         netlist = Path(cells) / f"{cell}.spice"
         for corner in corners:
-            header = models.include_path(corner)
+            header = models.include_path(corner).resolve()
             where = Path(folder) / f"{cell}_{corner}"
             figures = {
                 "ac": bench.simulate(Path(benches) / f"{cell}_ac.sp", [netlist], corner, where / "ac"),
-                "cm": cmloop.run(Path(benches) / f"{cell}_cm.sp", netlist, header.resolve(), cell, where / "cm"),
-                "op": oppoint.run(Path(benches) / f"{cell}_op.sp", netlist, header.resolve(), cell, where / "op")[0],
+                "cm": cmloop.run(Path(benches) / f"{cell}_cm.sp", netlist, header, cell, where / "cm"),
+                "op": oppoint.run(Path(benches) / f"{cell}_op.sp", netlist, header, cell, where / "op")[0],
             }
             for row, kind, figure, _ in ROWS:
                 found[(row.format(n=number), corner)] = figures[kind][figure]

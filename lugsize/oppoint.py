@@ -125,11 +125,11 @@ def least_margin(values):
 
 def run(deck, netlist, header, cell, folder):
     """Figures of one operating-point run."""
-    text = compose(deck, Path(netlist).read_text(), header, cell)
-    checked, skipped = transistors(Path(netlist).read_text(), cell)
-    output = bench.run_deck(text, folder, Path(deck).stem)
-    found = bench.figures(output, FIGURES)
+    netlist_text = Path(netlist).read_text()
+    checked, skipped = transistors(netlist_text, cell)
     instance = instance_name(Path(deck).read_text(), cell)
+    output = bench.run_deck(compose(deck, netlist_text, header, cell), folder, Path(deck).stem)
+    found = bench.figures(output, FIGURES)
     name, margin = least_margin(margins(output, checked, instance))
     found["saturation_mv"] = 1e3 * margin
     found["transistors"] = len(checked)
