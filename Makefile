@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand cells rebuilt layout signoff datasheet check test pending clean
+.PHONY: all venv models gmid hand cells rebuilt layout signoff datasheet study check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -53,6 +53,9 @@ signoff:
 # results table of doc/opamp.md from the last signoff run
 datasheet: venv models
 	$(PYTHON) -m lugsize.datasheet
+
+study: venv models
+	$(PYTHON) -m lugsize.study --jobs $(JOBS) --doc doc/temperature_study.md
 
 # ---- tests ------------------------------------------------------------------
 test: venv models

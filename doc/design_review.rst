@@ -11,8 +11,9 @@ Design review of lugsize
 
 This document follows each finding of the shared design review of the plan
 (thirteen findings), each case of the second review of the plan (three
-cases) and each finding of the first review of the opamp release (five
-findings and a fault draw) into the project. A finding is closed only by the
+cases), each finding of the first review of the opamp release (five
+findings and a fault draw) and each finding of the review of the damping
+budget and the bias (findings 14 to 20) into the project. A finding is closed only by the
 test or run named in its row; a part that is not built yet names its row in
 ``signoff/pending``.
 
@@ -53,16 +54,21 @@ the fix or the reason for none, and what covers it.
    * - 3
      - One IBIAS pin feeds both opamps' input diodes in parallel.
      - high
-     - Each opamp has its own IBIAS port and reference current in the record;
-       the resonator's bias block is not built yet.
-     - not built yet: ``bench:tail_current``.
+     - The bias cell gives each opamp its own output branch at a mirror
+       ratio held in the record.
+     - ``tests/test_resonator.py``: each tail current in reson_op against
+       its opamp's own bench at tt, ss and ff, within 1 % (0.07 to 0.16 %
+       apart in the run that wrote the test).
    * - 4
      - Halving one CC moves PM by little in many designs, while Q falls.
      - medium
-     - Fault half_miller_capacitor fails spec:pm1; the second entry on
-       spec:q needs the resonator.
-     - signoff fault half_miller_capacitor; the schematic with CC halved
-       reads 49 to 53 deg. Not built yet: ``fault:half_miller_capacitor_q``.
+     - Fault half_miller_capacitor fails spec:pm1; the second entry
+       half_miller_capacitor_q, the same patch, is judged on spec:q, and
+       ``handsize.predicted_q`` gives q under CC/2 from the record.
+     - signoff fault half_miller_capacitor (pm1 38.4 deg at ff in the sign-off run of this release).
+       half_miller_capacitor_q is a listed miss: q falls to 22.7 at ss, still
+       above 20 (``resonator:faults:half_miller_capacitor_q``), and its unit
+       test in ``tests/test_resonator.py`` is a listed xfail.
    * - 5
      - The kit's combined library loads slowly and one evaluation cannot
        meet 3 s.
@@ -75,7 +81,9 @@ the fix or the reason for none, and what covers it.
      - medium
      - Every resistor, in the cells and in the benches' loads, is written
        unit by unit; the f0 units are 2.85 um wide.
-     - not built yet: ``layout:resonator`` (extracted against schematic f0).
+     - The resonator's resistors are written unit by unit too
+       (``cells/resonator.spice``). Not built yet: ``layout:resonator``
+       (extracted against schematic f0).
    * - 7
      - f0 = 1/(2 pi R C) ignores finite fu; the plan's p2 relation put PM
        about 7 deg high.
@@ -83,13 +91,16 @@ the fix or the reason for none, and what covers it.
      - ``lugsize/handsize.py`` scales R C by 1/(1 + 1.5 f0/fu) and uses the
        corrected p2, with the load conductance added.
      - ``tests/test_handsize.py``: hand ugf, p2 and PM of ota1 against its
-       schematic at tt. Hand f0 against simulation is not built yet:
-       ``resonator:spec:f0``.
+       schematic at tt. ``tests/test_resonator.py``: f0 from the kit's R and
+       C with the correction, and ``handsize.predicted_f0``, against reson_ac
+       at tt within 1 %.
    * - 8
      - ngspice drops the xhigh_po body's tc1, so the corners omit R drift.
      - medium
-     - A study at the four R, C and temperature conditions.
-     - not built yet: ``study:temperature``.
+     - ``make study`` (``lugsize/study.py``) scales the xhigh_po sheet by the
+       kit's body coefficients at the four conditions; ``doc/temperature_study.md``.
+     - ``tests/test_study.py``: one unit at -40, 27 and 85 C through the
+       study's model against the kit's coefficients within 5 %.
    * - 9
      - ``trnoise`` cannot be seeded and halves its variance between points.
      - medium
@@ -119,7 +130,7 @@ the fix or the reason for none, and what covers it.
        not fit area_half.
      - low
      - The hand sizing takes R from the noise row at ss with a resistor share
-       of the noise power (13.2 kOhm in design/hand.toml against a bound of 18.75 kOhm).
+       of the noise power (13.4 kOhm in design/hand.toml against a bound of 18.75 kOhm).
      - ``tests/test_handsize.py``: the R bound at ss. The area model is not
        built yet: ``size:area_model``.
 
@@ -140,22 +151,23 @@ on one block at one corner or more, where a part exists.
    * - 1
      - The sizing omits the resistors' temperature drift, which can leave a
        resonator that passes q and q_ring oscillating at 85 C.
-     - not built yet
-     - No resonator or optimiser exists to run it on. Rule for the optimiser:
-       q and q_ring, with the kit's tc1 and tc2 applied at the study's four
-       conditions, are constraints from the first sizing on, beside the
-       signed-off corners. Pending: ``study:temperature_constraints``.
+     - held by the hand sizing; optimiser not built yet
+     - The hand sizing simulates q, ugf and current at the study's four
+       conditions and holds them (``[resonator.damping]`` of the record);
+       ``make study`` adds q_ring and pm, all holding. Rule for the
+       optimiser: the same constraints. Pending:
+       ``study:temperature_constraints``.
    * - 2
      - OUT1 is signed off without the next resonator's RIN, which lowers
        OTA1's gain and so Q in use.
-     - fixed for ota1_ac; resonator benches not built yet
+     - fixed
      - ``benches/ota1_ac.sp`` loads each output with the next block's RIN to
        VCM and 50 fF. With the schematic of this release, that load lowers
        ota1's DC gain by 3.1 to 3.3 dB and its ugf by 4 to 5 % at tt, ss
        and ff (one-off runs of ota1_ac with and without the branch);
-       ``tests/test_second_review.py`` keeps the case at tt. Rule for the
-       resonator benches: the same load on OUT1 and 50 fF on OUT2. Pending:
-       ``bench:next_stage_load``.
+       ``tests/test_second_review.py`` keeps the case at tt. Every resonator
+       bench loads OUT1 with the next RIN to VCM and 50 fF and OUT2 with
+       50 fF (``lugsize/templates/reson_parts.j2``).
    * - 3
      - PM on the extracted opamps leaves out the resonator's own wiring and
        capacitor-plate capacitance.
@@ -234,9 +246,11 @@ The review drew twelve faults with seed 20261219, over the device sizes of
 ``design/hand.toml`` and the terminals, resistors and capacitors of the
 opamp template, and ran each through ``signoff run --only drc,lvs,pex,spec``.
 Seven were caught; the review names only the five survivors, which are
-listed below. The state after this release comes from one-off runs of
-``ota*_ac``, ``ota*_cm`` and ``ota*_op`` on the patched schematic at tt, ss
-and ff, and for the two entries from the faults check of ``signoff run``.
+listed below. The state comes from one-off runs of ``ota*_ac``, ``ota*_cm``
+and ``ota*_op`` on the patched schematic at tt, ss and ff, and for the two
+entries from the faults check of ``signoff run``, all on the opamps of the
+opamp release; the resonator release resized them, and only the two named
+entries were run again (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +282,103 @@ and ff, and for the two entries from the faults check of ``signoff run``.
      - survived
      - Only moves margins: cmfb_pm2 down 0.5 to 1.1 deg (58.6 deg at ff on
        the schematic), saturation2 moves by 4 mV or less; supply unchanged.
+
+6. Review of the damping budget and the bias
+--------------------------------------------
+
+Findings 14 to 20 came from the review of the plan's damping budget and its
+bias. Each is listed below with its fix and what covers it; figures name
+the sign-off run of this release (``signoff run``, the resonator on the schematic) or ``make hand``,
+whose damping tables in ``design/hand.toml`` hold the simulated figures at
+tt, ss, ff and the study's four conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - RZ = 1.5 R f0/fu overcompensates the excess phase; q was 15.4, 13.3
+       and 18.1.
+     - high
+     - ``handsize.damping_budget`` evaluates the first-order budget at every
+       condition, and ``centre_zero`` sets RZ to centre 1/Q between a floor
+       of 0.004 and 0.045 (0.05 less a guard of 0.005); the simulated 1/Q
+       then trims RZ, at most three times.
+     - The record prints the budget's q beside the simulated q (tt 28.0
+       against 40.8, ss 23.9 against 34.7, ff 38.2 against 57.8 in
+       ``make hand``: the budget puts 0.009 to 0.013 more damping than the
+       resonator has, which the trim takes out). Rows q and q_ring in the
+       sign-off run of this release: 34.7 and 34.9 at ss.
+   * - 15
+     - Raising A0 and omitting RQ oscillates at ff.
+     - high
+     - The window has a positive floor at the best condition; RQ stays at
+       30 R; reson_ac signs q by the phase's slope across the band, so a
+       resonator that would ring up reads a negative q.
+     - q_ring at tt, ss and ff in the sign-off run of this release; q and q_ring at the study's
+       conditions in ``make study`` (least 24.9 and 25.2 at high_hot);
+       ``tests/test_resonator.py`` reads -30 on a tank with negative R.
+   * - 16
+     - With a fixed bias no RQ and RZ hold Q at ss and at 85 C with low R
+       and C.
+     - high
+     - The bias cell ``bias`` is a beta multiplier with RB of two 2p85
+       units, so fu follows 1/(RB CC) as f0 follows 1/(R C).
+     - ``make study``: with the bias fixed at its tt currents, q at low_hot
+       rises to 1110 (1/Q under 0.001) against 26.4 with the constant-gm
+       cell; ``doc/temperature_study.md`` section 4.
+   * - 17
+     - q_ring was held at tt, ss and ff only in parts of the plan.
+     - medium
+     - The hand sizing holds q, ugf and current at the study's four
+       conditions; the signed-off rows stay at tt, ss and ff.
+     - ``[resonator.damping]`` of the record; the optimiser's constraints
+       are pending (``study:temperature_constraints``).
+   * - 18
+     - With the constant-gm bias the currents follow 1/RB, and fu at -40 C
+       with high R and C fell to 0.64 of tt.
+     - high
+     - ugf and current join the study; the hand sizing raises its
+       unity-gain target until ugf at the study's conditions holds 88 MHz
+       (1.33 times the corners' own target in ``make hand``), and the
+       current there stays under the row.
+     - ``make study``: ugf1 91.8 MHz at high_cold, current 1.147 mA at
+       low_hot. The study runs on the schematic only (``study:extracted``).
+   * - 19
+     - A start judged after a 1 us ramp passes with a broken start-up
+       branch.
+     - high
+     - reson_op starts the resonator from the bias's forced zero state at
+       full VDD (.ic on its gate lines), and reson_tran after a 1 ms ramp;
+       rows bias_start, bias_start_ramp and bias_start_branch. No line of
+       reson_op names a start-up device, so the case runs without them.
+     - Fault no_startup (the branch removed from the template): bias_start
+       reads -100 % at tt and ff in the sign-off run of this release (at
+       ss, 85 C, leakage starts the reference without it), while the ramp
+       case still starts, as the finding says. ``tests/test_resonator.py`` runs the
+       patched cell at tt.
+   * - 20
+     - Free pair widths break the current density rule, and an NMOS
+       reference misses the PMOS pair's inversion level.
+     - medium
+     - The reference MR1 is a PMOS of the pair's length at the pair's
+       density, and the wide MR2 sits in its own n-well on its source, so
+       the tables' beta-multiplier equation gives RB within 1 % of the
+       simulated current; the output ratios are in the record.
+     - ``tests/test_bias.py``: the hand model's reference current and gm
+       against the operating point at tt, ss and ff within 5 % (0.5 to
+       2.9 % in the run that wrote the test).
+
+The review's rerun of findings 14 and 16 is reproduced by the hand sizing's
+own runs. Two more faults came with this work. The kit's mismatch divides by
+the square root of w l mult, and an instance with m fingers but no mult
+drew the spread of one finger: the first 40-sample run gave f0 from 4.78 to
+5.07 MHz and q down to -125. Every transistor now carries mult equal to m,
+which LVS drops, and q_mc holds at 30.4 or more in the sign-off run of this release. And the opamp
+benches, fed from the bias cell, can't be judged on the extracted opamps
+until the bias cell has a layout (``layout:bias``).

@@ -44,7 +44,11 @@ class BenchError(Exception):
 # Deck
 # -----------------------------------------------------------------------------
 def compose(bench, cells, corner, model_folder=models.MODEL_DIR):
-    """Deck text: title, corner include, cells, bench body."""
+    """Deck text: title, corner include, cells, bench body.
+
+    A project cell the bench instantiates but cells does not give is read
+    from cells/, as the opamp benches' bias cell is.
+    """
     bench = Path(bench)
     if not bench.is_file():
         raise BenchError(f"{bench}: no bench")
@@ -58,6 +62,7 @@ def compose(bench, cells, corner, model_folder=models.MODEL_DIR):
         if not cell.is_file():
             raise BenchError(f"{cell}: no cell netlist")
         parts.append(cell.read_text())
+    parts.extend(support_cells(bench.read_text(), "\n".join(parts)))
     parts.extend(lines[1:])
     return "\n".join(parts) + "\n"
 
@@ -134,6 +139,30 @@ def subcircuit(text, cell, error=BenchError):
     if end is None:
         raise error(f"subcircuit {cell} has no .ends")
     return lines[start], lines[start + 1:end]
+
+
+def support_cells(deck_text, netlist_text, folder=ROOT / "cells"):
+    """Schematics of the project cells a bench instantiates beside the netlist.
+
+    A command bench gets only its own cell from signoff; any other project
+    cell it instantiates (the opamp benches' bias cell) is read from
+    cells/. Kit devices come with the model header and are skipped.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
+    texts = []
+    for line in logical_lines(deck_text):
+        if line[:1].lower() != "x":
+            continue
+        names = [word for word in line.split()[1:] if "=" not in word]
+        cell = names[-1].lower() if names else ""
+        if not cell or cell.startswith("sky130_fd_pr__") or cell in defined:
+            continue
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"the bench instantiates {cell}, which has no schematic {path}")
+        texts.append(path.read_text().rstrip("\n"))
+        defined.add(cell)
+    return texts
 
 
 def printed_names(bench):

@@ -88,7 +88,9 @@ def compose(deck, netlist_text, header_path, cell):
         raise LoopError(f"{deck}: the first line must be a title comment")
     if f"{cell}_cmloop" not in "\n".join(lines).lower():
         raise LoopError(f"{deck} does not instantiate {cell}_cmloop")
-    return "\n".join([lines[0], f".include {header_path}", break_loop(netlist_text, cell), *lines[1:]]) + "\n"
+    broken = break_loop(netlist_text, cell)
+    support = bench.support_cells("\n".join(lines), broken)
+    return "\n".join([lines[0], f".include {header_path}", broken, *support, *lines[1:]]) + "\n"
 
 
 def run(deck, netlist, header, cell, folder):

@@ -69,8 +69,8 @@ def limits(config=CONFIG):
     return rows
 
 
-def extracted(run=RUN):
-    """{(row, corner): value} of the run's layout figures."""
+def extracted(run=RUN, netlist="layout"):
+    """{(row, corner): value} of the run's figures on one kind of netlist."""
     path = Path(run) / "spec" / "values.csv"
     if not path.is_file():
         raise DatasheetError(f"{relative(path)}: no values of a signoff run")
@@ -80,7 +80,7 @@ def extracted(run=RUN):
         if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or ()):
             raise DatasheetError(f"{relative(path)}: no row, where, value and netlist columns")
         for line in reader:
-            if line["netlist"] != "layout":
+            if line["netlist"] != netlist:
                 continue
             try:
                 value = float(line["value"])
@@ -128,14 +128,16 @@ def schematic(corners, cells=ROOT / "cells", benches=ROOT / "benches", folder=RU
 # -----------------------------------------------------------------------------
 # Table
 # -----------------------------------------------------------------------------
-def table(corners, rows, hand, simulated, layout, name):
+def table(corners, rows, hand, simulated, layout, name, marked=frozenset()):
     """The generated block: a sentence naming the runs, then the table."""
     lines = [BEGIN,
              "The extracted figures are those of",
              f"{name},",
              "read from its spec/values.csv. The hand column is the prediction of",
              "`design/hand.toml`, and the schematic column was simulated on",
-             "`cells/*.spice` by `make datasheet` when this table was written.", "",
+             "`cells/*.spice` by `make datasheet` when this table was written.",
+             "A figure marked * is the run's ROW/schematic item: its bench holds the",
+             "bias cell, which has no layout yet, beside the opamp's extraction.", "",
              "| Row         | Limit             | Corner | Hand  | Schematic | Extracted |",
              "|-------------|-------------------|--------|-------|-----------|-----------|"]
     for number, cell in enumerate(record.OTA_CELLS, start=1):
@@ -149,8 +151,9 @@ def table(corners, rows, hand, simulated, layout, name):
                 except KeyError:
                     raise DatasheetError(f"no figure of {row} at {corner}") from None
                 predicted = f"{hand[cell]['predicted'][corner][key]:.1f}" if key else ""
+                mark = "*" if (row, corner) in marked else " "
                 lines.append(f"| {row if index == 0 else '':11s} | {rows[row] if index == 0 else '':17s} "
-                             f"| {corner:6s} | {predicted:5s} | {values[0]:9.1f} | {values[1]:9.1f} |")
+                             f"| {corner:6s} | {predicted:5s} | {values[0]:9.1f} | {values[1]:8.1f}{mark} |")
     lines.append(END)
     return "\n".join(lines)
 
@@ -170,8 +173,10 @@ def main(argv=None):
     try:
         corners = [corner.name for corner in models.corners()]
         layout, name = extracted(options.run), run_name(options.run)
+        # rows whose bench holds an unlaid cell are signoff's schematic items
+        held = {key: value for key, value in extracted(options.run, "schematic").items() if key not in layout}
         text = Path(options.doc).read_text()
-        block = table(corners, limits(), record.load(), schematic(corners), layout, name)
+        block = table(corners, limits(), record.load(), schematic(corners), {**layout, **held}, name, frozenset(held))
         Path(options.doc).write_text(replace(text, block))
     except (DatasheetError, record.RecordError, models.ModelError, bench.BenchError, cmloop.LoopError,
             oppoint.OperatingPointError, OSError) as error:

@@ -6,13 +6,12 @@
 
     python -m lugsize.handsize [--out design/hand.toml] [--gmid build/gmid]
 
-The sizing runs in four steps:
+The sizing runs in six steps:
 
 1. Resonator estimate. R from the noise row at ss (resistor share of the
    noise power), C from f0 with the finite-fu correction 1/(1 + 1.5 f0/fu),
-   rounded to whole MIM units and R trimmed to the rounded C. RQ = Q_RATIO R,
-   RZ = 1.5 R f0/fu to take back the integrators' excess phase. Every
-   resistor is a string of equal xhigh_po units.
+   rounded to whole MIM units and R trimmed to the rounded C. RQ = Q_RATIO R.
+   Every resistor is a string of equal xhigh_po units.
 2. Opamp load. The branches each output drives in the resonator, each ending
    in a replica of its real node, with the next resonator's RIN on OUT1,
    because that branch costs ota1 about 3 dB of gain in use.
@@ -27,18 +26,33 @@ The sizing runs in four steps:
    the nulling-resistor zero and the pole RC C1.
 4. VCM window at each corner from |VGS| of the input pair and VDSAT of the
    tail and the output devices; VCM is the middle of the common window.
+5. Bias cell. The reference MR1 is a PMOS of the input pair's length at the
+   pair's current density, so the pair's gm is a fixed multiple of the
+   reference's. RB follows from the beta multiplier's equation
+       |VGS|(I / W) - |VGS|(I / (K W)) = I RB
+   with |VGS| from the gm/ID tables, and the same equation solved for I at
+   each corner is the bias cell's hand model.
+6. Damping budget. The opamp benches are simulated with the bias cell at
+   every corner and study condition, and the budget of section 4.1 of the
+   plan, evaluated with those ugf and gain values, sets RZ so that 1/Q is
+   centred in its window over all the conditions. The resonator is then
+   simulated at every condition, RZ is trimmed once by the simulated 1/Q,
+   and the budget's Q is recorded beside the simulated Q.
 
 Everything here is estimated; the schematic simulation is the judge.
 """
 
 import argparse
 import math
+import os
+import shutil
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lugsize import gmid, models, record
+from lugsize import bench, gmid, models, netlist, record
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -54,6 +68,9 @@ GUARD_CURRENT     = 0.95
 # extra margin for layout parasitics, recalibrated after extraction
 LAYOUT_BANDWIDTH  = 1.10
 LAYOUT_PHASE_DEG  = 4.0
+# simulated margin over the limit, from the first extracted run with the bias
+# cell, where ota2 lost 6.8 deg at ff; with RC gm2 at 2.97 it loses 9.4 deg
+EXTRACTED_PHASE_DEG = 7.0
 
 # resonator estimate
 NOISE_BAND_HZ     = (4.8e6, 5.2e6)
@@ -111,7 +128,27 @@ LOAD_RESISTOR_GAIN = 8.0      # RL over the stage-1 device resistance
 SENSE_RESISTOR_GAIN = 20.0    # RS over the opamp's DC load
 NULLING_FACTOR    = 1.5       # RC over 1/gm2
 CMFB_CROSSOVER_HZ = 15e6      # CM loop crossover, under the sense and CM output poles
-RESONATOR_BIAS_A  = 10e-6     # IBIAS into the resonator's bias block
+
+# bias cell
+BIAS_WIDE_RATIO   = 4         # K, wide over reference
+BIAS_UNITS        = 2         # RB units of the resonator's width
+BIAS_STARTUP      = {"startup_pull":   {"w": 0.42, "l": 8.0, "m": 1},    # weak: sets the branch current
+                     "startup_sense":  {"w": 2.0,  "l": 0.5, "m": 1},
+                     "startup_switch": {"w": 0.42, "l": 1.0, "m": 1}}
+HEAD_FACTOR       = {"typ": 1.0, "high": 1.125, "low": 0.875}             # kit's sw_poly_head_res
+
+# damping budget: 1/Q between the floor and 1/Q_min less the guard
+DAMPING_GUARD     = 0.005     # Q at least 22.2 at the worst condition
+DAMPING_FLOOR     = 0.004     # Q at most 250 at the best, so none rings up
+ZERO_TRIMS        = 3         # simulated trims of RZ at most
+UNITY_ATTEMPTS    = 6         # designs at raised unity-gain and phase targets at most
+UNITY_STEP_MARGIN = 1.02      # over the ugf shortfall, for the next attempt
+NULLING_STEP_PER_DEG = 0.06   # RC gm2 up by this per degree of simulated shortfall
+NULLING_STEP_MAX  = 1.5
+NULLING_MAX       = 3.0
+PHASE_STEP_MARGIN_DEG = 0.5
+ZERO_CENTRED      = 0.001     # in 1/Q, between the spread's middle and the window's
+HAND_DIR          = ROOT / "build" / "hand"
 
 
 class SizingError(Exception):
@@ -241,6 +278,12 @@ def resonator_estimate(spec, unity_hz):
         "zero_resistor":            string(ZERO_MODEL, 1.5 * resistance * spec.f0_hz / unity_hz, 6.0),
         "integrating_capacitor":    {"w": CAP_UNIT_UM, "l": CAP_UNIT_UM, "m": units_c},
     }
+
+
+def sided(entry):
+    """A resonator resistor string with its unit count on each side."""
+    return {"model": entry["model"], "l": entry["l"], "positive_units": entry["units"],
+            "negative_units": entry["units"]}
 
 
 def opamp_load(name, resonator):
@@ -403,11 +446,16 @@ def noise_gm1(resistance):
     return opamp / (ratio * 4 * resistance * NOISE_RESISTORS)
 
 
-def size_opamp(spec, name, tables, resonator):
-    """One opamp: gm1 from noise, CC from the unity-gain frequency, stage 2 from margin."""
+def size_opamp(spec, name, tables, resonator, scale=1.0, nulling=NULLING_FACTOR):
+    """One opamp: gm1 from noise, CC from the unity-gain frequency, stage 2 from margin.
+
+    scale raises the unity-gain target above the corners' own, so that the
+    study's conditions hold it too, and nulling is RC gm2, which the
+    simulated phase margin sets.
+    """
     load = opamp_load(name, resonator)
     slow = min(spec.corners, key=lambda corner: look(tables, "input_pair", corner.name)["id_a_per_um"])
-    unity_target = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH
+    unity_target = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH * scale
     phase_target = spec.pm_deg + GUARD_PHASE_DEG + LAYOUT_PHASE_DEG
     typical = next(corner for corner in spec.corners if corner.process == "tt")
     density = {key: look(tables, key, typical.name)["id_a_per_um"] for key in PLAN}
@@ -429,7 +477,7 @@ def size_opamp(spec, name, tables, resonator):
         gm2 = typical_point["stage2"]["gm"]
         g1 = typical_point["input_pair"]["gds"] + typical_point["load"]["gds"]
         design = {"densities": density, "currents": currents, "widths": widths, "miller_side_um": side,
-                  "miller_f": miller, "nulling_ohm": NULLING_FACTOR / gm2,
+                  "miller_f": miller, "nulling_ohm": nulling / gm2,
                   "load_resistor_ohm": LOAD_RESISTOR_GAIN / g1,
                   "sense_resistor_ohm": SENSE_RESISTOR_GAIN / load["conductance_dc_s"],
                   "cmfb_f": typical_point["cmfb_pair"]["gm"] / (2 * math.pi * 2 * CMFB_CROSSOVER_HZ)}
@@ -483,18 +531,317 @@ def opamp_table(spec, name, tables, design, figures):
     return table
 
 
-def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR):
-    """The whole record as a dictionary."""
+# -----------------------------------------------------------------------------
+# Bias cell
+# -----------------------------------------------------------------------------
+def pair_density(cell):
+    """ID/W of one input-pair device, A/um, from an opamp's record."""
+    pair = cell["input_pair"]
+    return cell["current"]["tail_a"] / 2 / (pair["w"] * pair["m"])
+
+
+def reference_current(tables, corner, width, ratio, resistance):
+    """Beta-multiplier current: |VGS|(I/W) - |VGS|(I/(K W)) = I RB, by bisection."""
+    def excess(current):
+        narrow = gm_id_at_density(tables, "input_pair", corner, current / width)["vgs_v"]
+        wide = gm_id_at_density(tables, "input_pair", corner, current / (ratio * width))["vgs_v"]
+        return narrow - wide - current * resistance
+    low, high = 0.5e-6, 100e-6
+    if excess(low) < 0 or excess(high) > 0:
+        raise SizingError(f"bias at {corner}: no current between {low:g} and {high:g} A for RB {resistance:.0f} ohm")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def bias_resistance(entry, passive="typ", drift=1.0):
+    """RB or any plain string at a passive corner, body drift applied."""
+    sheet = models.sheet_resistance(passive)[1] * drift
+    return entry["units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
+
+
+def bias_cell(spec, tables, cells):
+    """The bias cell's record: reference at the pairs' density, RB for IBIAS at tt."""
+    densities = [pair_density(cells[name]) for name in record.OTA_CELLS]
+    if max(densities) / min(densities) - 1 > 0.02:
+        raise SizingError(f"the input pairs run at different densities: {densities}")
+    density = sum(densities) / len(densities)
+    width = IBIAS_A / density
+    length = PLAN["input_pair"][1]
+    reference = device_entry("input_pair", width)
+    reference_width = reference["w"] * reference["m"]
+    typical = next(corner for corner in spec.corners if corner.process == "tt")
+    narrow = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / reference_width)["vgs_v"]
+    wide = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / (BIAS_WIDE_RATIO * reference_width))["vgs_v"]
+    target = (narrow - wide) / IBIAS_A
+    resistor = {"model": F0_MODEL, "l": unit_length(F0_MODEL, target / BIAS_UNITS), "units": BIAS_UNITS}
+    table = {"reference_a": IBIAS_A, "resistance_ohm": round(bias_resistance(resistor), 1),
+             "reference": dict(reference, l=length),
+             "wide": dict(reference, l=length, m=BIAS_WIDE_RATIO * reference["m"]),
+             "mirror": dict(cells["ota1"]["bias_diode"])}
+    table.update({name: dict(entry) for name, entry in BIAS_STARTUP.items()})
+    for index, name in enumerate(record.OTA_CELLS, start=1):
+        ratio = cells[name]["ibias_a"] / IBIAS_A
+        table[f"output{index}"] = dict(reference, l=length, m=max(1, round(reference["m"] * ratio)))
+    table["resistor"] = resistor
+    predicted = {}
+    for corner in spec.corners:
+        resistance = bias_resistance(resistor, corner.res)
+        current = reference_current(tables, corner.name, reference_width, BIAS_WIDE_RATIO, resistance)
+        gm = gm_id_at_density(tables, "input_pair", corner.name, current / reference_width)["gm_id"] * current
+        predicted[corner.name] = {"reference_a": float(f"{current:.5g}"), "gm_s": float(f"{gm:.5g}"),
+                                  "gm_resistance": float(f"{gm * resistance:.5g}")}
+    table["predicted"] = predicted
+    return table
+
+
+# -----------------------------------------------------------------------------
+# Damping budget
+# -----------------------------------------------------------------------------
+def side_resistance(entry, passive, drift):
+    """One side of a resonator string at a passive corner, body drift applied."""
+    sheet = models.sheet_resistance(passive)[1] * drift
+    return entry["positive_units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
+
+
+def damping_budget(table, condition, opamps, drift=1.0):
+    """First-order 1/Q of the resonator at one condition, and its RZ slope.
+
+    1/Q = 1/(w0 RQ C) + sum over the opamps of G/(w0 C A0) + w0 RZ C
+          - (f0/fu) (1 + Cin/C)
+    with G the conductance at the virtual ground that C does not multiply:
+    RIN and RFB at ota1, RI2 at ota2. opamps holds ugf1_mhz, ugf2_mhz,
+    gain1_db and gain2_db simulated at the condition.
+    """
+    resonator = table["resonator"]
+    values = {name: side_resistance(resonator[name], condition.res, drift) for name in record.RESONATOR_RESISTORS}
+    unit = resonator["integrating_capacitor"]
+    capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], condition.cap)
+    unity = [opamps["ugf1_mhz"] * 1e6, opamps["ugf2_mhz"] * 1e6]
+    gains = [10 ** (opamps["gain1_db"] / 20), 10 ** (opamps["gain2_db"] / 20)]
+    ideal = 1 / (2 * math.pi * math.sqrt(values["integrating_resistor"] * values["feedback_resistor"]) * capacitance)
+    f0 = ideal / (1 + 1.5 * ideal / (0.5 * sum(unity)))
+    omega = 2 * math.pi * f0
+    conductance = [1 / values["input_resistor"] + 1 / values["feedback_resistor"], 1 / values["integrating_resistor"]]
+    inputs = [table[name]["input_capacitance_f"] for name in record.OTA_CELLS]
+    inverse = 1 / (omega * values["damping_resistor"] * capacitance)
+    for index in range(2):
+        inverse += conductance[index] / (omega * capacitance * gains[index])
+        inverse -= f0 / unity[index] * (1 + inputs[index] / capacitance)
+    # slope per ohm of RZ as drawn at tt, which the condition scales
+    zero = resonator["zero_resistor"]
+    scale = side_resistance(zero, condition.res, drift) / side_resistance(zero, "typ", 1.0)
+    slope = 2 * omega * capacitance * scale
+    return {"f0_hz": f0, "without_zero": inverse, "slope": slope,
+            "inverse_q": inverse + slope * side_resistance(zero, "typ", 1.0)}
+
+
+def centre_zero(points, ceiling=None, floor=DAMPING_FLOOR):
+    """RZ in ohm at tt that centres min and max of base + slope RZ in the window."""
+    ceiling = ceiling if ceiling is not None else 0.05 - DAMPING_GUARD
+    if not points:
+        raise SizingError("no conditions to centre the damping on")
+    middle = 0.5 * (ceiling + floor)
+
+    def centre(resistance):
+        values = [base + slope * resistance for base, slope in points]
+        return 0.5 * (max(values) + min(values)) - middle
+    low, high = 0.0, 1e5
+    if centre(low) > 0:
+        raise SizingError("the damping is above the window's middle without RZ; RQ is too small")
+    if centre(high) < 0:
+        raise SizingError("no RZ under 100 kohm reaches the window's middle")
+    for _ in range(80):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if centre(mid) < 0 else (low, mid)
+    return 0.5 * (low + high)
+
+
+def zero_string(resistance):
+    """RZ as one 5p73 unit."""
+    return {"model": ZERO_MODEL, "l": unit_length(ZERO_MODEL, resistance), "positive_units": 1, "negative_units": 1}
+
+
+# -----------------------------------------------------------------------------
+# Predictions from the record
+# -----------------------------------------------------------------------------
+def side_conductance(entry, passive="typ", drift=1.0):
+    """Differential-mode conductance of a resonator string: the sides' mean."""
+    sheet = models.sheet_resistance(passive)[1] * drift
+    unit = unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
+    return 0.5 * (1 / (entry["positive_units"] * unit) + 1 / (entry["negative_units"] * unit))
+
+
+def predicted_f0(table, corner="tt", passive="typ"):
+    """f0 in Hz from the record's strings and C, with the finite-fu correction.
+
+    fu is the mean ugf of the opamps simulated at the corner, from
+    [resonator.damping]; each side's string enters through its conductance,
+    so a string changed on one side moves f0 by the mean of the two.
+    """
+    resonator = table["resonator"]
+    unit = resonator["integrating_capacitor"]
+    capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], passive)
+    conductance = math.sqrt(side_conductance(resonator["integrating_resistor"], passive)
+                            * side_conductance(resonator["feedback_resistor"], passive))
+    ideal = conductance / (2 * math.pi * capacitance)
+    row = resonator["damping"][corner]
+    unity = 0.5 * (row["ugf1_mhz"] + row["ugf2_mhz"]) * 1e6
+    return ideal / (1 + 1.5 * ideal / unity)
+
+
+def predicted_q(clean, changed, corner):
+    """Simulated q of the clean record at a corner, moved by the budget's change.
+
+    The budget's change between the two records is added to the clean
+    record's simulated 1/Q, so the budget's own offset cancels. The opamps'
+    ugf scales with 1/CC of each record.
+    """
+    entry = next(item for item in models.corners() if item.name == corner)
+    row = clean["resonator"]["damping"][corner]
+    opamps = {key: row[key] for key in ("ugf1_mhz", "ugf2_mhz", "gain1_db", "gain2_db")}
+    moved = dict(opamps)
+    for index, name in enumerate(record.OTA_CELLS, start=1):
+        before, after = (mim_capacitance(cell[name]["miller_capacitor"]["w"], cell[name]["miller_capacitor"]["l"])
+                         for cell in (clean, changed))
+        moved[f"ugf{index}_mhz"] = opamps[f"ugf{index}_mhz"] * before / after
+    change = damping_budget(changed, entry, moved)["inverse_q"] - damping_budget(clean, entry, opamps)["inverse_q"]
+    return 1 / (1 / row["q_simulated"] + change)
+
+# -----------------------------------------------------------------------------
+# Simulation of the hand design
+# -----------------------------------------------------------------------------
+def conditions(spec):
+    """Signed-off corners and study conditions, with each one's drift factor."""
+    found = [(corner, 1.0) for corner in spec.corners]
+    found += [(corner, models.drift_factor(corner.res, corner.temp)) for corner in models.study_conditions()]
+    return found
+
+
+def simulate(table, names, points, folder=HAND_DIR, jobs=None):
+    """{(bench, condition): figures} of the given benches on the table's cells."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    source = folder / "hand.toml"
+    source.parent.mkdir(parents=True, exist_ok=True)
+    source.write_text(record.dumps(table, ["provisional hand sizing record of lugsize.handsize"]))
+    netlist.write_all(source, folder / "cells", folder / "benches", table=table)
+    cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
+    models.write_study_includes(folder / "models")
+    includes = {corner.name: models.MODEL_DIR for corner, _ in points}
+    includes.update({corner.name: folder / "models" for corner in models.study_conditions()})
+
+    def one(job):
+        name, corner = job
+        deck = folder / "benches" / f"{name}.sp"
+        text = bench.compose(deck, cells, corner.name, includes[corner.name])
+        output = bench.run_deck(text, folder / "runs" / f"{name}_{corner.name}", name)
+        return job, bench.figures(output, bench.printed_names(deck))
+    jobs = jobs or os.cpu_count() or 1
+    work = [(name, corner) for name in names for corner, _ in points]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, work))
+    return {(name, corner.name): found for (name, corner), found in results}
+
+
+def damping_design(spec, table, jobs=None):
+    """RZ from the budget over every condition, trimmed once by simulation."""
+    points = conditions(spec)
+    found = simulate(table, ("ota1_ac", "ota2_ac"), points, jobs=jobs)
+    opamps = {corner.name: {"ugf1_mhz": found[("ota1_ac", corner.name)]["ugf_mhz"],
+                            "ugf2_mhz": found[("ota2_ac", corner.name)]["ugf_mhz"],
+                            "gain1_db": found[("ota1_ac", corner.name)]["gain_db"],
+                            "gain2_db": found[("ota2_ac", corner.name)]["gain_db"]} for corner, _ in points}
+    budgets = {corner.name: damping_budget(table, corner, opamps[corner.name], drift) for corner, drift in points}
+    resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()])
+    table["resonator"]["zero_resistor"] = zero_string(resistance)
+    # trims by the simulated 1/Q, whose slope in RZ the budget gives
+    simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+    for _ in range(ZERO_TRIMS):
+        inverse = [1 / simulated[("reson_ac", corner.name)]["q"] for corner, _ in points]
+        if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (0.05 - DAMPING_GUARD + DAMPING_FLOOR)) < ZERO_CENTRED:
+            break
+        drawn = side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
+        trimmed = centre_zero([(1 / simulated[("reson_ac", name)]["q"] - budget["slope"] * drawn, budget["slope"])
+                               for name, budget in budgets.items()])
+        table["resonator"]["zero_resistor"] = zero_string(trimmed)
+        simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+    # the opamps again in the load with the final RZ, and the current
+    final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, jobs=jobs)
+    opamps = {corner.name: {"ugf1_mhz": final[("ota1_ac", corner.name)]["ugf_mhz"],
+                            "ugf2_mhz": final[("ota2_ac", corner.name)]["ugf_mhz"],
+                            "gain1_db": final[("ota1_ac", corner.name)]["gain_db"],
+                            "gain2_db": final[("ota2_ac", corner.name)]["gain_db"]} for corner, _ in points}
+    margins = {corner.name: {"pm1_deg": round(final[("ota1_ac", corner.name)]["pm_deg"], 2),
+                             "pm2_deg": round(final[("ota2_ac", corner.name)]["pm_deg"], 2)} for corner, _ in points}
+    damping = {}
+    for corner, drift in points:
+        budget = damping_budget(table, corner, opamps[corner.name], drift)
+        q = simulated[("reson_ac", corner.name)]
+        damping[corner.name] = dict(f0_mhz=round(q["f0_mhz"], 4), **{key: round(value, 3) for key, value in opamps[corner.name].items()},
+                                    **margins[corner.name],
+                                    inverse_q=round(budget["inverse_q"], 5), q_budget=round(1 / budget["inverse_q"], 2),
+                                    q_simulated=round(q["q"], 2),
+                                    current_ma=round(final[("reson_op", corner.name)]["i_total_ma"], 4))
+    table["resonator"]["damping"] = damping
+    return table
+
+
+def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR, jobs=None):
+    """The whole record as a dictionary.
+
+    The opamps are sized for the corners, then simulated with the bias cell
+    at every study condition too; while the least ugf there is under the
+    row's limit, the corners' unity-gain target is raised by the shortfall
+    and the design redone, and while an opamp's simulated phase margin at a
+    corner is short of the row's limit with both guard bands, its nulling
+    resistor grows in proportion to the shortfall, which moves the zero into
+    the left half-plane below the output pole at no cost in current. The study's conditions get no guard band: with
+    it, ugf at R and C high and -40 C and the current at R and C low and
+    85 C can't both hold, as the constant-gm bias moves them apart.
+    """
     spec = specification(limits)
     tables = Tables(Path(folder))
-    unity = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH
+    conditions_only = set(models.STUDY_NAMES)
+    corners = {corner.name for corner in spec.corners}
+    need = spec.ugf_hz * LAYOUT_BANDWIDTH / 1e6
+    phase = spec.pm_deg + GUARD_PHASE_DEG + EXTRACTED_PHASE_DEG
+    scale = 1.0
+    nulling = {name: NULLING_FACTOR for name in record.OTA_CELLS}
+    for _ in range(UNITY_ATTEMPTS):
+        table = design_at(spec, tables, scale, nulling, jobs)
+        damping = table["resonator"]["damping"]
+        least = min(min(row["ugf1_mhz"], row["ugf2_mhz"]) for name, row in damping.items() if name in conditions_only)
+        short = {cell: phase - min(row[f"pm{index}_deg"] for name, row in damping.items() if name in corners)
+                 for index, cell in enumerate(record.OTA_CELLS, start=1)}
+        table["resonator"]["unity_scale"] = round(scale, 4)
+        if least >= need and max(short.values()) <= 0:
+            break
+        if least < need:
+            scale *= need / least * UNITY_STEP_MARGIN
+        for cell, shortfall in short.items():
+            if shortfall > 0:
+                step = min(NULLING_STEP_MAX, 1 + NULLING_STEP_PER_DEG * (shortfall + PHASE_STEP_MARGIN_DEG))
+                nulling[cell] = min(NULLING_MAX, nulling[cell] * step)
+    return table
+
+
+def design_at(spec, tables, scale, nulling, jobs):
+    """One whole design for a unity-gain target raised by scale."""
+    unity = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH * scale
     resonator = resonator_estimate(spec, unity)
     cells = {}
     for _ in range(2):
         cells = {}
         for name in record.OTA_CELLS:
-            design, figures, _ = size_opamp(spec, name, tables, resonator)
+            design, figures, _ = size_opamp(spec, name, tables, resonator, scale, nulling[name])
             cells[name] = opamp_table(spec, name, tables, design, figures)
+            cells[name]["nulling_factor"] = round(nulling[name], 4)
         typical = next(corner.name for corner in spec.corners if corner.process == "tt")
         unity = min(cells[name]["predicted"][typical]["ugf_mhz"] for name in cells) * 1e6
         resonator = resonator_estimate(spec, unity)
@@ -504,28 +851,33 @@ def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR):
         if not all(entry["min_v"] <= vcm <= entry["max_v"] for entry in window.values()):
             raise SizingError(f"VCM {vcm} V is outside the window of {name}: {window}")
         cells[name]["vcm_v"] = vcm
-    total = sum(cells[name]["current"]["total_a"] for name in cells) + 2 * RESONATOR_BIAS_A
+    bias = bias_cell(spec, tables, cells)
+    total = sum(cells[name]["current"]["total_a"] for name in cells) + 2 * bias["reference_a"]
     budget = spec.current_a * GUARD_CURRENT
     if total > budget:
         raise SizingError(f"current {total * 1e3:.3f} mA is over {budget * 1e3:.3f} mA")
-    resonator["bias"] = {"ibias_a": RESONATOR_BIAS_A, "reference_a": IBIAS_A,
-                         "total_current_a": total, "current_budget_a": budget}
-    return {"resonator": resonator, **cells}
+    for name in record.RESONATOR_RESISTORS:
+        resonator[name] = sided(resonator[name])
+    resonator["current"] = {"total_current_a": total, "current_budget_a": budget}
+    resonator["damping"] = {}
+    table = {"resonator": resonator, "bias": bias, **cells}
+    return damping_design(spec, table, jobs)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hand sizing of the opamps")
+    parser = argparse.ArgumentParser(description="hand sizing of the resonator")
     parser.add_argument("--out", default=str(record.HAND_RECORD))
     parser.add_argument("--gmid", default=str(gmid.GMID_DIR))
+    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     options = parser.parse_args(argv)
     try:
-        table = hand_design(folder=options.gmid)
-    except (SizingError, gmid.TableError, models.ModelError) as error:
+        table = hand_design(folder=options.gmid, jobs=options.jobs)
+    except (SizingError, gmid.TableError, models.ModelError, bench.BenchError, record.RecordError) as error:
         print(f"handsize: {error}", file=sys.stderr)
         return 1
     header = ["=============================================================================",
               "design/hand.toml",
-              "Hand sizing record of the resonator's opamps",
+              "Hand sizing record of the resonator, its opamps and its bias",
               "=============================================================================",
               "generated by lugsize.handsize (python -m lugsize.handsize) from the locked",
               "limits and the gm/ID tables of make gmid; do not edit"]
@@ -537,7 +889,18 @@ def main(argv=None):
         print(f"{name}: CC {table[name]['miller_capacitor']['w']} um, VCM {table[name]['vcm_v']} V, "
               + ", ".join(f"{corner} ugf {values['ugf_mhz']:.0f} MHz pm {values['pm_deg']:.0f} deg gain {values['gain_db']:.0f} dB"
                           for corner, values in figures.items()))
-    print(f"current {table['resonator']['bias']['total_current_a'] * 1e3:.3f} mA of {table['resonator']['bias']['current_budget_a'] * 1e3:.3f} mA")
+    current = table["resonator"]["current"]
+    print(f"current {current['total_current_a'] * 1e3:.3f} mA of {current['current_budget_a'] * 1e3:.3f} mA")
+    bias = table["bias"]
+    print(f"bias: RB {bias['resistance_ohm']:.0f} ohm, reference {bias['reference_a'] * 1e6:.1f} uA, "
+          + ", ".join(f"{corner} gm RB {values['gm_resistance']:.3f}" for corner, values in bias["predicted"].items()))
+    zero = table["resonator"]["zero_resistor"]
+    print(f"damping: RZ one {zero['model']} unit of {zero['l']} um")
+    print(f"unity-gain target raised by {table['resonator']['unity_scale']:.3f} for the study's conditions")
+    print("  condition   f0 MHz   ugf1   ugf2  gain1  gain2   Q budget  Q simulated   I mA")
+    for name, row in table["resonator"]["damping"].items():
+        print(f"  {name:10s} {row['f0_mhz']:7.3f} {row['ugf1_mhz']:6.1f} {row['ugf2_mhz']:6.1f} {row['gain1_db']:6.1f} "
+              f"{row['gain2_db']:6.1f} {row['q_budget']:9.1f} {row['q_simulated']:11.1f} {row['current_ma']:7.3f}")
     return 0
 
 

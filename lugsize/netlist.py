@@ -6,8 +6,9 @@
 
     python -m lugsize.netlist [--record design/hand.toml] [--cells cells] [--benches benches]
 
-writes cells/ota1.spice, cells/ota2.spice and the opamp benches whose loads
-follow the record. Every written file names its generator in its header.
+writes cells/bias.spice, cells/ota1.spice, cells/ota2.spice,
+cells/resonator.spice and the opamp and resonator benches whose loads follow
+the record. Every written file names its generator in its header.
 """
 
 import argparse
@@ -25,6 +26,24 @@ from lugsize.paths import relative
 ROOT          = Path(__file__).resolve().parent.parent
 TEMPLATE_DIR  = Path(__file__).resolve().parent / "templates"
 
+# resonator benches
+RESONATOR_BENCH = {
+    "step_mv":       20.0,     # differential input step
+    "step_start_ns": 1,
+    "step_end_ns":   6,
+    "step_ns":       5,        # largest transient step
+    "stop_us":       8.0,      # about 6 tau at Q = 20
+    "early_us":      1.0,      # envelope windows
+    "late_us":       6.5,
+    "window_us":     0.5,
+    "ramp_ms":       1.0,      # slow VDD ramp of the start-up case
+    "settle_ms":     0.05,
+    "start_time":    "20u",    # forced zero-state start-up
+    "noise_points":  81,
+    "noise_low_hz":  4.8e6,
+    "noise_high_hz": 5.2e6,
+}
+
 
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
@@ -40,6 +59,19 @@ def render_ota(name, table, source):
     return environment().get_template("ota.spice.j2").render(name=name, record=relative(source), **table[name])
 
 
+def render_cell(template, table, source):
+    """The schematic of the bias or resonator cell."""
+    return environment().get_template(template).render(record=relative(source), resonator=table["resonator"],
+                                                       **table["bias"])
+
+
+def render_resonator_bench(template, table, source):
+    """One resonator bench, with its drive and load from the record."""
+    vcm = table["ota1"]["vcm_v"]
+    return environment().get_template(template).render(record=relative(source), resonator=table["resonator"],
+                                                       vcm=vcm, **RESONATOR_BENCH)
+
+
 def render_bench(template, name, table, source):
     """One bench deck whose load follows the record."""
     return environment().get_template(template).render(name=name, record=relative(source), table=table,
@@ -47,11 +79,18 @@ def render_bench(template, name, table, source):
 
 
 BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp", "ota_op.sp.j2": "{cell}_op.sp"}
+CELL_TEMPLATES = {"bias": "bias.spice.j2", "resonator": "resonator.spice.j2"}
+RESONATOR_BENCHES = {"reson_ac.sp.j2": "reson_ac.sp", "reson_tran.sp.j2": "reson_tran.sp",
+                     "reson_noise.sp.j2": "reson_noise.sp", "reson_op.sp.j2": "reson_op.sp"}
 
 
-def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches"):
-    """Render every cell and bench; return the written paths."""
-    table = record.load(source)
+def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches", table=None):
+    """Render every cell and bench; return the written paths.
+
+    A table in hand (the hand sizing's provisional one) is rendered as it is,
+    with source named in the headers; otherwise source is read and checked.
+    """
+    table = table if table is not None else record.load(source)
     written = []
     Path(cells).mkdir(parents=True, exist_ok=True)
     Path(benches).mkdir(parents=True, exist_ok=True)
@@ -64,6 +103,14 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
                 path = Path(benches) / pattern.format(cell=name)
                 path.write_text(render_bench(template, name, table, source))
                 written.append(path)
+    for name, template in CELL_TEMPLATES.items():
+        path = Path(cells) / f"{name}.spice"
+        path.write_text(render_cell(template, table, source))
+        written.append(path)
+    for template, name in RESONATOR_BENCHES.items():
+        path = Path(benches) / name
+        path.write_text(render_resonator_bench(template, table, source))
+        written.append(path)
     return written
 
 

@@ -94,7 +94,8 @@ def compose(deck, netlist_text, header_path, cell):
     instance = instance_name(text, cell)
     prints = [f"print {device.vector(instance)}[vds] {device.vector(instance)}[vdsat]" for device in checked]
     body = [line for part in lines[1:] for line in (prints if part == MARKER else [part])]
-    return "\n".join([lines[0], f".include {header_path}", netlist_text.rstrip("\n"), *body]) + "\n"
+    support = bench.support_cells(text, netlist_text)
+    return "\n".join([lines[0], f".include {header_path}", netlist_text.rstrip("\n"), *support, *body]) + "\n"
 
 
 def margins(output, checked, instance):

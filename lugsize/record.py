@@ -4,10 +4,10 @@
 # =============================================================================
 """The sizing record: design/hand.toml, written by the hand sizing.
 
-The record holds one table per cell (ota1, ota2) and one for the resonator
-estimate. A device table has w, l and m (fingers of width w); a resistor table
-has the kit model's width code, the unit length and the unit count; the Miller
-capacitor has w, l and m. Every table is read whole: a missing table, a
+The record holds one table per cell (ota1, ota2, bias) and one for the
+resonator. A device table has w, l and m (fingers of width w); a resistor
+table has the kit model's width code, the unit length and the unit count, and
+a resonator resistor its unit count on each side; a capacitor has w, l and m. Every table is read whole: a missing table, a
 missing key, an unknown key or a garbled value raises, naming the table as
 the file writes it, for example [ota1.input_pair].
 """
@@ -25,6 +25,7 @@ from lugsize import models
 ROOT          = Path(__file__).resolve().parent.parent
 HAND_RECORD   = ROOT / "design" / "hand.toml"
 OTA_CELLS     = ("ota1", "ota2")
+CELLS         = ("bias", "ota1", "ota2", "resonator")
 TRANSISTORS   = ("bias_diode", "bias_mirror", "bias_pmos", "tail", "input_pair", "load",
                  "stage2", "stage2_load", "cmfb_tail", "cmfb_pair", "cmfb_load")
 RESISTORS     = ("load_resistor", "nulling_resistor", "sense_resistor")
@@ -37,13 +38,20 @@ TRANSISTOR_GRID_UM = 0.01
 # keys of each kind of table
 DEVICE_KEYS      = ("w", "l", "m")
 RESISTOR_KEYS    = ("model", "l", "units")
+SIDED_KEYS       = ("model", "l", "positive_units", "negative_units")
 RESONATOR_KEYS   = ("f0_hz", "unity_gain_estimate_hz", "noise_bound_ohm", "resistance_ohm", "capacitance_f",
-                    "next_stage_capacitance_f", "quantizer_capacitance_f")
+                    "next_stage_capacitance_f", "quantizer_capacitance_f", "unity_scale")
 RESONATOR_RESISTORS  = ("input_resistor", "integrating_resistor", "feedback_resistor", "damping_resistor",
                         "zero_resistor")
 RESONATOR_CAPACITORS = ("integrating_capacitor",)
-BIAS_KEYS        = ("ibias_a", "reference_a", "total_current_a", "current_budget_a")
-OTA_KEYS         = ("ibias_a", "vcm_v", "input_capacitance_f")
+RESONATOR_CURRENT_KEYS = ("total_current_a", "current_budget_a")
+DAMPING_KEYS     = ("f0_mhz", "ugf1_mhz", "ugf2_mhz", "gain1_db", "gain2_db", "pm1_deg", "pm2_deg", "inverse_q",
+                    "q_budget", "q_simulated", "current_ma")
+BIAS_KEYS        = ("reference_a", "resistance_ohm")
+BIAS_TRANSISTORS = ("reference", "wide", "mirror", "startup_pull", "startup_sense", "startup_switch",
+                    "output1", "output2")
+BIAS_PREDICTED_KEYS = ("reference_a", "gm_s", "gm_resistance")
+OTA_KEYS         = ("ibias_a", "vcm_v", "input_capacitance_f", "nulling_factor")
 CURRENT_KEYS     = ("tail_a", "stage2_a", "cmfb_a", "bias_a", "total_a")
 WINDOW_KEYS      = ("min_v", "max_v")
 PREDICTED_KEYS   = ("gm1_s", "gm2_s", "stage1_capacitance_f", "load_capacitance_f", "ugf_mhz", "p2_mhz",
@@ -77,11 +85,18 @@ def load(path=HAND_RECORD, limits=models.LIMITS):
     return table
 
 
-def schema(corners):
+def schema(corners, conditions=models.STUDY_NAMES):
     """{table name as written: its scalar keys} of a whole record."""
-    tables = {"resonator": RESONATOR_KEYS, "resonator.bias": BIAS_KEYS}
-    tables.update({f"resonator.{name}": RESISTOR_KEYS for name in RESONATOR_RESISTORS})
+    tables = {"resonator": RESONATOR_KEYS, "resonator.current": RESONATOR_CURRENT_KEYS,
+              "resonator.damping": ()}
+    tables.update({f"resonator.{name}": SIDED_KEYS for name in RESONATOR_RESISTORS})
     tables.update({f"resonator.{name}": DEVICE_KEYS for name in RESONATOR_CAPACITORS})
+    tables.update({f"resonator.damping.{name}": DAMPING_KEYS for name in (*corners, *conditions)})
+    tables["bias"] = BIAS_KEYS
+    tables.update({f"bias.{name}": DEVICE_KEYS for name in BIAS_TRANSISTORS})
+    tables["bias.resistor"] = RESISTOR_KEYS
+    tables["bias.predicted"] = ()
+    tables.update({f"bias.predicted.{corner}": BIAS_PREDICTED_KEYS for corner in corners})
     for cell in OTA_CELLS:
         tables[cell] = OTA_KEYS
         tables.update({f"{cell}.{name}": DEVICE_KEYS for name in TRANSISTORS + CAPACITORS})
@@ -151,13 +166,14 @@ def _device(body, where, grid):
     _whole_number(body, "m", where)
 
 
-def _resistor(body, where):
+def _resistor(body, where, counts=("units",)):
     if not isinstance(body["model"], str) or body["model"] not in RESISTOR_WIDTHS:
         raise RecordError(f"[{where}]: model {body['model']!r} is not one of {sorted(RESISTOR_WIDTHS)}")
     _number(body, "l", where)
-    _number(body, "units", where)
     _on_grid(body, "l", where)
-    _whole_number(body, "units", where)
+    for key in counts:
+        _number(body, key, where)
+        _whole_number(body, key, where)
 
 
 def _ota_values(record, cell, corners):
@@ -191,11 +207,23 @@ def check(record, corners):
     for key in RESONATOR_KEYS:
         _number(resonator, key, "resonator")
     for name in RESONATOR_RESISTORS:
-        _resistor(resonator[name], f"resonator.{name}")
+        _resistor(resonator[name], f"resonator.{name}", ("positive_units", "negative_units"))
     for name in RESONATOR_CAPACITORS:
         _device(resonator[name], f"resonator.{name}", GRID_UM)
+    for key in RESONATOR_CURRENT_KEYS:
+        _number(resonator["current"], key, "resonator.current")
+    for name, body in resonator["damping"].items():
+        for key in DAMPING_KEYS:
+            _number(body, key, f"resonator.damping.{name}", positive=key not in ("inverse_q", "q_budget", "q_simulated"))
+    bias = record["bias"]
     for key in BIAS_KEYS:
-        _number(resonator["bias"], key, "resonator.bias")
+        _number(bias, key, "bias")
+    for name in BIAS_TRANSISTORS:
+        _device(bias[name], f"bias.{name}", TRANSISTOR_GRID_UM)
+    _resistor(bias["resistor"], "bias.resistor")
+    for corner, body in bias["predicted"].items():
+        for key in BIAS_PREDICTED_KEYS:
+            _number(body, key, f"bias.predicted.{corner}")
     for cell in OTA_CELLS:
         _ota_values(record, cell, corners)
     return record

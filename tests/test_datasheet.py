@@ -84,6 +84,18 @@ def test_table_columns():
     assert "RUN" in block
 
 
+def test_schematic_item_marked():
+    block = datasheet.table(CORNERS, datasheet.limits(), record.load(), every_figure(1.0), every_figure(2.0), "RUN",
+                            frozenset({("pm1", "ss")}))
+    marked = [line for line in block.splitlines() if line.rstrip().endswith("2.0* |")]
+    assert len(marked) == 1 and "| ss " in marked[0]
+
+
+def test_schematic_rows_read_apart(tmp_path):
+    run = run_folder(tmp_path, ["pm1,tt,66.07,deg,layout", "pm1,ss,70.1,deg,schematic"])
+    assert datasheet.extracted(run, "schematic") == {("pm1", "ss"): 70.1}
+
+
 def test_table_missing_figure_refused():
     layout = every_figure(2.0)
     del layout[("saturation2", "ff")]

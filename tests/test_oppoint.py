@@ -128,18 +128,19 @@ def test_no_transistor_to_judge_refused():
 # Second readings on the schematic at tt
 # -----------------------------------------------------------------------------
 def test_supply_against_drain_currents(tmp_path, corner_includes):
-    """VDD feeds IBIAS and the PMOS devices whose source is VDD."""
+    """VDD feeds the PMOS devices whose source is VDD; VIB reads IBIAS."""
     checked, _ = oppoint.transistors(CELL.read_text(), "ota1")
     sources = [device for device in checked if device.source == "VDD"]
     assert {device.name for device in sources} == {"XMB3", "XM5", "XM8", "XM9", "XME5"}
     text = oppoint.compose(OP, CELL.read_text(), corner_includes["tt"], "ota1")
     prints = "\n".join(f"let id_{device.name.lower()} = {device.vector('xdut')}[id]\nprint id_{device.name.lower()}"
                        for device in sources)
+    prints += "\nlet diode_a = @m.xdut.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]\nprint diode_a"
     output = bench.run_deck(text.replace(".endc", prints + "\n.endc"), tmp_path)
-    found = bench.figures(output, ["supply_ma"] + [f"id_{device.name.lower()}" for device in sources])
+    found = bench.figures(output, ["supply_ma", "diode_a"] + [f"id_{device.name.lower()}" for device in sources])
     drains = sum(abs(found[f"id_{device.name.lower()}"]) for device in sources)
-    ibias = float(re.search(r"ibias=([0-9.eE+-]+)", OP.read_text())[1])
-    assert found["supply_ma"] == pytest.approx(1e3 * (drains + ibias), rel=0.01)
+    # the reference current from the bias cell is the diode's current
+    assert found["supply_ma"] == pytest.approx(1e3 * (drains + abs(found["diode_a"])), rel=0.01)
 
 
 def test_margin_against_show(tmp_path, corner_includes):

@@ -48,7 +48,9 @@ def test_negative_size_refused(tmp_path):
 
 
 def test_off_grid_size_refused(tmp_path):
-    path = copy_with(tmp_path, "[ota1.miller_capacitor]\nw = 13.5", "[ota1.miller_capacitor]\nw = 13.502")
+    width = record.load(HAND)["ota1"]["miller_capacitor"]["w"]
+    old = f"[ota1.miller_capacitor]\nw = {width}"
+    path = copy_with(tmp_path, old, f"[ota1.miller_capacitor]\nw = {width + 0.002:.3f}")
     with pytest.raises(record.RecordError, match="grid"):
         record.load(path)
 
@@ -118,7 +120,7 @@ def test_every_table_of_record_is_in_schema():
     assert len(tables_with_first_key()) == len([keys for keys in record.schema(["tt", "ss", "ff"]).values() if keys])
 
 
-@pytest.mark.parametrize("table", ["ota1.current", "ota1.predicted.tt", "resonator.bias", "ota2.vcm_window.ff"])
+@pytest.mark.parametrize("table", ["ota1.current", "ota1.predicted.tt", "resonator.current", "bias.output2", "resonator.damping.low_cold", "ota2.vcm_window.ff"])
 def test_deleted_table_header_refused(tmp_path, table):
     # the keys join the table above: an unknown key there, or a repeated one
     with pytest.raises(record.RecordError, match=re.escape(f"[{table}]") + "|unknown key|Cannot overwrite"):

@@ -1,0 +1,139 @@
+# =============================================================================
+# tests/test_study.py
+# Resistor temperature study: drift, judging, refusals
+# =============================================================================
+import tomllib
+
+import pytest
+
+from lugsize import bench, handsize, models, record, study
+from conftest import ROOT
+
+# -----------------------------------------------------------------------------
+# Constants
+# -----------------------------------------------------------------------------
+HEAD_TC      = (-4.3e-4, -1.3e-5, 25.0)   # kit's reshead card: tc1, tc2, tnom
+REFERENCE_C  = 27.0
+TEMPERATURES = (-40.0, 85.0)
+TOLERANCE    = 0.05                       # of the expected change
+PROBE_V      = 0.01                       # small, so the body's voltage coefficient stays out
+
+
+# -----------------------------------------------------------------------------
+# One f0 unit through the study's model
+# -----------------------------------------------------------------------------
+def integrating_unit():
+    """(model, length) of one unit of the resonator's integrating resistor."""
+    entry = tomllib.loads(record.HAND_RECORD.read_text())["resonator"]["integrating_resistor"]
+    return entry["model"], entry["l"]
+
+
+def simulated_unit(tmp_path, model, length, temp):
+    """One unit's resistance at temp, tt devices with typical R and C, body drift applied."""
+    typical = models.corner("tt")
+    entry = models.Corner(f"unit_{temp:+.0f}", "tt", typical.vdd, temp, "typ", "typ")
+    include = tmp_path / f"{entry.name}.spice"
+    include.write_text(models.study_include_text(entry, tmp_path))
+    deck = (f"* one xhigh_po_{model} unit at {temp:g} C\n.include {include}\n"
+            f"XR a 0 0 sky130_fd_pr__res_xhigh_po_{model} l={length}\nVR a 0 {PROBE_V}\n"
+            f".control\nop\nlet r_ohm = {PROBE_V} / abs(i(vr))\nprint r_ohm\n.endc\n.end\n")
+    output = bench.run_deck(deck, tmp_path / entry.name, "unit")
+    return bench.figures(output, ["r_ohm"])["r_ohm"]
+
+
+def expected_unit(model, length, temp):
+    """The kit's coefficients on the body and on the two heads, ohm."""
+    _, sheet = models.sheet_resistance("typ")
+    body = handsize.unit_resistance(model, length, sheet=sheet, head=0.0)
+    heads = handsize.unit_resistance(model, length, sheet=0.0, head=1.0)
+    linear, quadratic, nominal = HEAD_TC
+    delta = temp - nominal
+    return body * models.drift_factor("typ", temp) + heads * (1 + linear * delta + quadratic * delta * delta)
+
+
+def test_unit_follows_kit_coefficients(tmp_path):
+    model, length = integrating_unit()
+    reference = simulated_unit(tmp_path, model, length, REFERENCE_C)
+    for temp in TEMPERATURES:
+        expected = expected_unit(model, length, temp) / expected_unit(model, length, REFERENCE_C) - 1
+        simulated = simulated_unit(tmp_path, model, length, temp) / reference - 1
+        assert abs(simulated - expected) <= TOLERANCE * abs(expected), (temp, simulated, expected)
+
+
+# -----------------------------------------------------------------------------
+# Judging against the limits
+# -----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def table():
+    return study.rows()
+
+
+def test_lower_bound(table):
+    row = table["q"]
+    assert study.passes(row.minimum + 1e-6, row)
+    assert not study.passes(row.minimum - 1e-6, row)
+
+
+def test_upper_bound(table):
+    row = table["current"]
+    assert study.passes(row.maximum - 1e-6, row)
+    assert not study.passes(row.maximum + 1e-6, row)
+
+
+def test_failing_names_rows(table):
+    values = {name: (table[name].minimum or 0) + 1 for name in study.JUDGED}
+    values["current"] = table["current"].maximum + 1
+    assert study.failing(values, table) == ["current"]
+
+
+@pytest.mark.parametrize("name, low, high, expected", [("q", 21.0, 30.0, "low"), ("current", 0.9, 1.2, "high")])
+def test_worst_in_either_order(table, name, low, high, expected):
+    values = {"low": low, "high": high}
+    for order in (values, dict(reversed(values.items()))):
+        assert study.worst(order, table[name]) == (expected, values[expected])
+
+
+# -----------------------------------------------------------------------------
+# Refusals
+# -----------------------------------------------------------------------------
+def test_missing_figure_refused(table):
+    with pytest.raises(study.StudyError, match="reson_tran.q_ring"):
+        study.row_values({"reson_ac": {"f0_mhz": 5.0, "q": 30.0}}, table, ("q", "q_ring"))
+
+
+@pytest.mark.parametrize("output", ["q = 2.3e+0x1\nf0_mhz = 5.0\n", "f0_mhz = 5.0\nq = failed\n", ""])
+def test_garbled_output_refused(table, output):
+    with pytest.raises(bench.BenchError):
+        study.bench_figures(output, "reson_ac", table)
+
+
+def test_value_not_a_number_refused(table):
+    with pytest.raises(study.StudyError, match="finite"):
+        study.passes(float("nan"), table["q"])
+
+
+def test_failed_run_exits_nonzero(monkeypatch, capsys):
+    def failed(*arguments):
+        raise bench.BenchError("ngspice failed in build/study/runs/reson_ac_low_hot:\n['Error: singular matrix']")
+    monkeypatch.setattr(study, "run_study", failed)
+    assert study.main([]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("study:") and "\n" not in message
+
+
+# -----------------------------------------------------------------------------
+# Fixed-bias decks
+# -----------------------------------------------------------------------------
+def test_fixed_bias_deck_reads_no_bias_insides():
+    text = (ROOT / "benches" / "reson_tran.sp").read_text()
+    path = study.bias_path(text, (ROOT / "cells" / "resonator.spice").read_text())
+    fixed = study.without_bias_insides(text, path)
+    assert path not in fixed.lower()
+    assert "print startup_branch_pct" not in fixed and "print q_ring" in fixed
+
+
+def test_fixed_bias_cell_keeps_ports():
+    text = (ROOT / "cells" / "bias.spice").read_text()
+    cell = study.fixed_bias_text(text, {"IBIAS1": 1e-5, "IBIAS2": 2e-5})
+    assert study.bias_ports(cell) == study.bias_ports(text)
+    assert "IBIAS2 dc 2.000000e-05" in cell

@@ -7,9 +7,11 @@ and hands the result to the machine's sign-off command.
 
 The first block is the 5 MHz active-RC resonator of a single-path
 frequency-translating bandpass delta-sigma modulator in SKY130 at 1.2 V, with
-its two fully differential two-stage Miller opamps `ota1` and `ota2`. This
-release holds the two opamps, hand-sized from gm/ID tables, with their
-benches, layouts and sign-off; the resonator cell follows.
+its two fully differential two-stage Miller opamps `ota1` and `ota2` and its
+constant-gm bias cell `bias`. This release holds the resonator, its bias and
+its opamps, hand-sized from gm/ID tables and simulations, with their benches
+and sign-off; the opamps are laid out, and the resonator's and the bias
+cell's layouts follow.
 
 ## 1. Commands
 
@@ -26,11 +28,13 @@ installs the system packages and a fresh environment, then runs `make check`,
 so CI runs `make` and `signoff run` once.
 
 Other targets are `models` (per-corner model includes in `build/models/`),
-`gmid` (gm/ID tables in `build/gmid/`), `hand` (`design/hand.toml`), `cells`
-(`cells/*.spice` and the opamp benches), `rebuilt` (the same into
+`gmid` (gm/ID tables in `build/gmid/`), `hand` (`design/hand.toml`, which
+simulates the design at every corner and study condition), `cells`
+(`cells/*.spice` and every bench), `rebuilt` (the same into
 `build/rebuilt/`), `layout` (`build/layout/*.mag` and `*.gds`), `signoff`,
-and `datasheet`, which writes the results table of `doc/opamp.md` from the
-last signoff run.
+`datasheet`, which writes the results table of `doc/opamp.md` from the last
+signoff run, and `study`, the resistor temperature study of
+`doc/temperature_study.md`.
 
 ## 2. Tools
 
@@ -54,22 +58,23 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, layout |
-| `cells/`      | generated schematics of the opamps                                 |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, layout |
+| `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
 | `design/`     | `hand.toml`, the sizing record                                     |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
-| `doc/`        | the opamp datasheet and the project's design review                |
+| `doc/`        | datasheets of the opamps and the resonator, the temperature study, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## 4. Status
 
-The opamps meet their binding rows and the project's rows (common-mode loop
-margin, supply current against the plan, saturation margin) at tt, ss and ff
-after extraction (`doc/opamp.md` gives the figures and the run that made
-them). The resonator
-cell, the optimiser, Monte Carlo, the behavioural loop model and the hand-over
-views are not built yet; each stands in `signoff/pending` with its reason.
+Every binding row of the resonator and the project's rows are met on the
+schematic at tt, ss and ff and over 40 mismatch samples, with the opamps'
+rows on their extraction (`doc/resonator.md` and `doc/opamp.md` give the
+figures and the run that made them). The rows stay open until the resonator
+and the bias cell are laid out. The optimiser, the resonator's layout, the
+behavioural loop model and the hand-over views are not built yet; each stands
+in `signoff/pending` with its reason.

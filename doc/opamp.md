@@ -15,8 +15,9 @@ MIM capacitor (CC) in series with an xhigh_po nulling resistor (RC). The output
 common mode is sensed by two resistors (RS) and held at VCM by a one-stage
 error amplifier that drives the stage-2 loads. Two MIM capacitors (CF) from
 the error amplifier's output to the outputs set the dominant pole of the
-common-mode loop. IBIAS enters an NMOS diode and is mirrored to the PMOS bias
-line of the tail and of the error amplifier.
+common-mode loop. IBIAS, one output branch of the bias cell `bias`, enters an
+NMOS diode and is mirrored to the PMOS bias line of the tail and of the error
+amplifier.
 
 ## 2. Ports
 
@@ -25,7 +26,7 @@ Both cells have the ports below, in this order.
 | Port       | Direction | Function                                               |
 |------------|-----------|--------------------------------------------------------|
 | VDD, VSS   | supply    | 1.2 V supply and ground                                |
-| IBIAS      | input     | this opamp's reference current, 10 uA into an NMOS diode |
+| IBIAS      | input     | this opamp's reference, 10 uA from the bias cell into an NMOS diode |
 | VCM        | input     | common-mode reference of the output CMFB               |
 | INP, INN   | input     | differential input (virtual ground in the resonator)   |
 | OUTP, OUTN | output    | differential output, in phase with INP and INN         |
@@ -38,22 +39,28 @@ ota2 differs in its stage-2 current, which follows its lighter load.
 
 | Device            | Kind              | Size (finger w x l, fingers)  |
 |-------------------|-------------------|-------------------------------|
-| input pair M1, M2 | pfet_01v8_lvt     | 4.57 x 1.0 um, 18 each        |
+| input pair M1, M2 | pfet_01v8_lvt     | 4.63 x 1.0 um, 18 each        |
 | tail M5           | pfet_01v8_lvt     | 5.0 x 1.0 um, 64              |
-| stage-1 loads     | nfet_01v8_lvt     | 2.74 x 0.5 um, 2 each         |
-| stage 2 M6, M7    | nfet_01v8_lvt     | 2.74 x 0.5 um, 10 each        |
-| stage-2 loads     | pfet_01v8_lvt     | 4.93 x 0.5 um, 18 each        |
-| CC                | cap_mim_m3_1      | 13.5 x 13.5 um                |
+| stage-1 loads     | nfet_01v8_lvt     | 2.78 x 0.5 um, 2 each         |
+| stage 2 M6, M7    | nfet_01v8_lvt     | 2.78 x 0.5 um, 10 each        |
+| stage-2 loads     | pfet_01v8_lvt     | 4.86 x 0.5 um, 18 each        |
+| CC                | cap_mim_m3_1      | 11.6 x 11.6 um                |
 | CF                | cap_mim_m3_1      | 12.5 x 12.5 um                |
-| RC                | xhigh_po_2p85     | 1.07 um, one unit             |
-| RL                | xhigh_po_0p35     | 19.98 um, four units          |
-| RS                | xhigh_po_0p35     | 17.67 um, one unit            |
+| RC                | xhigh_po_2p85     | 1.89 um, one unit             |
+| RL                | xhigh_po_0p35     | 19.73 um, four units          |
+| RS                | xhigh_po_0p35     | 17.93 um, one unit            |
 
-The hand sizing plans 0.40 mA for ota1, 0.25 mA for ota2 and 0.665 mA for the
-resonator with its bias block, against a budget of 1.425 mA (1.5 mA less the
-5 % guard band). VCM is 0.42 V, inside the window of both stages at every
-corner. The resonator load used for the benches is R = 13.2 kOhm in two 2p85
-units, C = 2.27 pF in eleven 10 x 10 um MIM units, RQ = 30 R and RZ = 1.5 R f0/fu.
+The hand sizing plans 0.40 mA for ota1 and 0.24 mA for ota2, against a
+resonator budget of 1.425 mA (1.5 mA less the 5 % guard band). VCM is 0.42 V,
+inside the window of both stages at every corner. Two loops over simulations
+set CC and RC: the unity-gain target is raised until ugf holds 88 MHz at the
+temperature study's four conditions (CC falls from 13.5 to 11.6 um), and RC
+gm2 grows from 1.5 while a simulated phase margin at a corner is short of
+65 deg (2.55 for ota1, 2.97 for ota2, under the cap of 3). Every transistor line carries mult
+equal to m, so that the kit's mismatch model sees m fingers. The resonator
+load used for the benches is R = 13.4 kOhm in two 2p85 units, C = 2.27 pF in
+eleven 10 x 10 um MIM units, RQ = 30 R and RZ from the damping budget
+(`doc/resonator.md`).
 
 ## 4. Results
 
@@ -68,58 +75,63 @@ The extracted figures are those of
 read from its spec/values.csv. The hand column is the prediction of
 `design/hand.toml`, and the schematic column was simulated on
 `cells/*.spice` by `make datasheet` when this table was written.
+A figure marked * is the run's ROW/schematic item: its bench holds the
+bias cell, which has no layout yet, beside the opamp's extraction.
 
 | Row         | Limit             | Corner | Hand  | Schematic | Extracted |
 |-------------|-------------------|--------|-------|-----------|-----------|
-| ugf1        | >= 80 MHz         | tt     | 121.0 |     114.4 |     101.5 |
-|             |                   | ss     | 98.1  |      95.4 |      85.7 |
-|             |                   | ff     | 159.9 |     143.0 |     125.1 |
-| pm1         | >= 55 deg         | tt     | 73.7  |      69.6 |      66.1 |
-|             |                   | ss     | 74.5  |      71.1 |      67.6 |
-|             |                   | ff     | 72.2  |      68.0 |      64.4 |
-| gain1       | >= 60 dB, stretch | tt     | 44.4  |      43.2 |      43.2 |
-|             |                   | ss     | 43.2  |      42.1 |      42.1 |
-|             |                   | ff     | 46.0  |      44.4 |      44.4 |
-| cmfb_pm1    | >= 45 deg         | tt     |       |      60.9 |      70.9 |
-|             |                   | ss     |       |      62.0 |      72.4 |
-|             |                   | ff     |       |      59.1 |      69.0 |
-| supply1     | -15 to 15 %       | tt     |       |      -7.5 |      -7.5 |
-|             |                   | ss     |       |      -6.0 |      -6.0 |
-|             |                   | ff     |       |     -11.8 |     -11.8 |
-| saturation1 | >= 50 mV          | tt     |       |     133.9 |     133.9 |
-|             |                   | ss     |       |     110.0 |     110.0 |
-|             |                   | ff     |       |     119.9 |     119.9 |
-| ugf2        | >= 80 MHz         | tt     | 121.1 |     115.1 |     102.2 |
-|             |                   | ss     | 97.9  |      95.9 |      86.3 |
-|             |                   | ff     | 160.3 |     143.8 |     125.7 |
-| pm2         | >= 55 deg         | tt     | 66.4  |      68.4 |      61.8 |
-|             |                   | ss     | 66.7  |      70.7 |      64.2 |
-|             |                   | ff     | 65.7  |      66.0 |      59.1 |
-| gain2       | >= 60 dB, stretch | tt     | 44.4  |      44.4 |      44.4 |
-|             |                   | ss     | 43.2  |      43.2 |      43.2 |
-|             |                   | ff     | 46.0  |      45.7 |      45.7 |
-| cmfb_pm2    | >= 45 deg         | tt     |       |      61.6 |      65.9 |
-|             |                   | ss     |       |      63.4 |      68.1 |
-|             |                   | ff     |       |      59.1 |      63.3 |
-| supply2     | -15 to 15 %       | tt     |       |       5.3 |       5.3 |
-|             |                   | ss     |       |       7.0 |       7.0 |
-|             |                   | ff     |       |       0.7 |       0.7 |
-| saturation2 | >= 50 mV          | tt     |       |     135.5 |     135.5 |
-|             |                   | ss     |       |     130.0 |     130.0 |
-|             |                   | ff     |       |     121.0 |     121.0 |
+| ugf1        | >= 80 MHz         | tt     | 160.4 |     154.4 |    134.0* |
+|             |                   | ss     | 129.8 |     122.4 |    107.8* |
+|             |                   | ff     | 212.3 |     192.7 |    164.4* |
+| pm1         | >= 55 deg         | tt     | 69.5  |      67.9 |     63.1* |
+|             |                   | ss     | 71.5  |      70.3 |     65.5* |
+|             |                   | ff     | 66.3  |      65.3 |     60.6* |
+| gain1       | >= 60 dB, stretch | tt     | 44.4  |      43.4 |     43.4* |
+|             |                   | ss     | 43.2  |      42.3 |     42.3* |
+|             |                   | ff     | 46.0  |      44.6 |     44.6* |
+| cmfb_pm1    | >= 45 deg         | tt     |       |      63.3 |     72.3  |
+|             |                   | ss     |       |      65.7 |     74.6  |
+|             |                   | ff     |       |      61.7 |     70.5  |
+| supply1     | -15 to 15 %       | tt     |       |      -4.9 |     -4.9  |
+|             |                   | ss     |       |      -9.3 |     -9.3  |
+|             |                   | ff     |       |      -8.8 |     -8.8  |
+| saturation1 | >= 50 mV          | tt     |       |     133.0 |    133.0  |
+|             |                   | ss     |       |     105.0 |    105.0  |
+|             |                   | ff     |       |     118.4 |    118.4  |
+| ugf2        | >= 80 MHz         | tt     | 160.4 |     177.9 |    152.6* |
+|             |                   | ss     | 129.6 |     142.2 |    124.1* |
+|             |                   | ff     | 212.8 |     216.9 |    182.7* |
+| pm2         | >= 55 deg         | tt     | 67.3  |      72.8 |     63.0* |
+|             |                   | ss     | 69.3  |      76.1 |     66.2* |
+|             |                   | ff     | 63.9  |      69.3 |     59.9* |
+| gain2       | >= 60 dB, stretch | tt     | 44.4  |      44.6 |     44.6* |
+|             |                   | ss     | 43.2  |      43.4 |     43.4* |
+|             |                   | ff     | 46.0  |      45.9 |     45.9* |
+| cmfb_pm2    | >= 45 deg         | tt     |       |      67.0 |     81.5  |
+|             |                   | ss     |       |      70.1 |     84.5  |
+|             |                   | ff     |       |      64.2 |     78.4  |
+| supply2     | -15 to 15 %       | tt     |       |       8.0 |      8.0  |
+|             |                   | ss     |       |       2.9 |      2.9  |
+|             |                   | ff     |       |       3.8 |      3.8  |
+| saturation2 | >= 50 mV          | tt     |       |     134.4 |    134.4  |
+|             |                   | ss     |       |     124.8 |    124.8  |
+|             |                   | ff     |       |     119.3 |    119.3  |
 <!-- end of results -->
 
-Every binding opamp row is met at tt, ss and ff after extraction. Extraction
-takes 10 to 13 % off the unity-gain frequency and 3 to 7 deg off the phase
-margin, so the layout margin of the hand sizing (10 % of bandwidth beyond the
-10 % guard band, 4 deg beyond the 3 deg guard band) is spent; the optimiser
-will recalibrate it. The DC gain misses the 60 dB stretch row, because the
+Every binding opamp row is met at tt, ss and ff with the extracted opamps.
+The benches hold the bias cell, which has no layout yet, so signoff judges
+them as ROW/schematic items and the rows stand in `signoff/pending` until the
+bias cell is drawn. Extraction takes 12 to 16 % off the unity-gain frequency
+and 4.5 to 10 deg off the phase margin. The hand sizing's layout margin of
+10 % covers the bandwidth, and its 7 deg of simulated phase margin beyond the
+3 deg guard band covers ota1 but not ota2, whose larger RC loses 9.4 deg at
+ff; pm2 still holds 59.9 deg there. The DC gain misses the 60 dB stretch row, because the
 resistive resonator load of about 5 kOhm per side holds the second stage near
 a gain of 12. Extraction as capacitance alone leaves the operating point
 unchanged, so supply and saturation read the same on both netlists; the
 extraction's end dummies, whose drain and source are one net, are left out of
-the saturation figure. Layout areas are 5,672 um2 for ota1 and 5,741 um2 for
-ota2.
+the saturation figure. Layout areas are 5,433 um2 for ota1 and 5,506 um2 for
+ota2 in the same run.
 
 ## 5. Benches
 
@@ -142,8 +154,10 @@ the general feedback theorem. Its result on a linear two-pole loop agrees with
 the analytic margin within 0.5 deg (tests/test_cmloop.py). The operating-point
 bench is a command that `lugsize.oppoint` runs: it lists the transistors of the
 netlist under test, so the extraction's renamed fingers are read as well, and
-prints the least margin. On the ota1 schematic at tt its supply current agrees
-with IBIAS plus the drain currents of the PMOS devices at VDD within 1 %, and
+prints the least margin. The bias cell has its own supply in these benches,
+and VIB reads the reference current it gives the opamp. On the ota1 schematic
+at tt the supply current agrees with the diode's current plus the drain
+currents of the PMOS devices at VDD within 1 %, and
 the margin of the tail with vds and vdsat as ngspice's show prints them
 (tests/test_oppoint.py).
 
@@ -152,5 +166,5 @@ the margin of the tail with vds and vdsat as ngspice's show prints them
 The opamps are extracted with capacitance only; the CMFB bench needs net cmfb
 in one piece. The extracted benches do not yet hold the resonator's own wiring
 and plate capacitance at the opamp nodes; 50 fF at each output and input took
-1.0 to 1.5 deg of phase margin on the schematic. The bias block of the
-resonator, which feeds each opamp its IBIAS, is not built yet.
+1.0 to 1.5 deg of phase margin on the schematic. The bias cell that feeds
+each opamp its IBIAS has no layout yet.
