@@ -1,9 +1,11 @@
 # =============================================================================
 # tests/conftest.py
-# Shared fixtures of the project's tests
+# Shared fixtures and deck edits of the tests
 # =============================================================================
 import sys
 from pathlib import Path
+
+import re
 
 import pytest
 
@@ -19,3 +21,24 @@ def corner_includes(tmp_path_factory):
     """Model includes of every corner in a folder of the test session."""
     folder = tmp_path_factory.mktemp("models")
     return models.write_includes(folder)
+
+
+# -----------------------------------------------------------------------------
+# Deck edits shared by the resonator tests
+# -----------------------------------------------------------------------------
+def readings(pairs):
+    """let and print lines of (name, vector) pairs."""
+    return [line for name, vector in pairs for line in (f"let {name} = {vector}", f"print {name}")]
+
+
+def after_op(text, lines):
+    """Deck text with lines read at its first op, and no transient after it.
+
+    The transient of reson_op is the forced start-up; every figure read
+    here comes from the op, so the copy stops there to save its 10 s.
+    """
+    head, found, tail = text.partition("\nop\n")
+    assert found, "the deck runs no op"
+    body, count = re.subn(r"(?ms)^tran .*?(?=^\.endc$)", "", tail)
+    assert count == 1, "the deck has no single transient after its op"
+    return head + found + "\n".join(lines) + "\n" + body

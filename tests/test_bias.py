@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lugsize import bench, models, record
-from conftest import ROOT
+from conftest import ROOT, after_op, readings
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -35,19 +35,6 @@ def vector(device, parameter):
     return f"@m.xdut.xbias.x{device}.msky130_fd_pr__{DEVICES[device]}_01v8_lvt[{parameter}]"
 
 
-def readings(pairs):
-    return [line for name, value in pairs for line in (f"let {name} = {value}", f"print {name}")]
-
-
-def op_only(text, lines):
-    """Deck text with lines read at its first op, and no transient after it."""
-    head, found, tail = text.partition("\nop\n")
-    assert found, "the deck runs no op"
-    body, count = re.subn(r"(?ms)^tran .*?(?=^\.endc$)", "", tail)
-    assert count == 1, "the deck has no single transient after its op"
-    return head + found + "\n".join(lines) + "\n" + body
-
-
 def through(text, line):
     """Deck text cut after one line of its control block."""
     head, found, _ = text.partition(f"\n{line}\n")
@@ -63,7 +50,7 @@ def operating_point(tmp_path_factory, corner_includes):
     models_folder = corner_includes["tt"].parent
     lines = readings([*((f"id_{device}", f"abs({vector(device, 'id')})") for device in DEVICES),
                       ("gm_mr1", vector("mr1", "gm"))])
-    decks = {corner: op_only(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, models_folder), lines)
+    decks = {corner: after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, models_folder), lines)
              for corner in CORNERS}
     decks["startup"] = through(bench.compose(BENCHES / "reson_tran.sp", CELLS, "tt", models_folder),
                                "print startup_branch_pct")

@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lugsize import bench, handsize, models, oppoint, record
-from conftest import ROOT
+from conftest import ROOT, after_op, readings
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -55,24 +55,6 @@ def control(name):
     match = re.search(r"(?ms)^\.control$.*?^\.endc$", (BENCHES / f"{name}.sp").read_text())
     assert match, f"{name}: no control block"
     return match[0]
-
-
-def readings(pairs):
-    """let and print lines of (name, vector) pairs."""
-    return [line for name, vector in pairs for line in (f"let {name} = {vector}", f"print {name}")]
-
-
-def after_op(text, lines):
-    """Deck text with lines read at its first op, and no transient after it.
-
-    The transient of reson_op is the forced start-up; every figure read
-    here comes from the op, so the copy stops there to save its 10 s.
-    """
-    head, found, tail = text.partition("\nop\n")
-    assert found, "the deck runs no op"
-    body, count = re.subn(r"(?ms)^tran .*?(?=^\.endc$)", "", tail)
-    assert count == 1, "the deck has no single transient after its op"
-    return head + found + "\n".join(lines) + "\n" + body
 
 
 def before_endc(text, lines):
