@@ -7,7 +7,6 @@ against the record's hand model at every corner; the start-up branch that
 reson_tran prints at tt against its devices; and the output branches against
 the record's reference times their width ratio."""
 
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
