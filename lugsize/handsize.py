@@ -713,6 +713,40 @@ def predicted_q(clean, changed, corner):
     return 1 / (1 / row["q_simulated"] + change)
 
 # -----------------------------------------------------------------------------
+# Binding rows at tt
+# -----------------------------------------------------------------------------
+# row of the limits: key of the damping table, in the row's unit
+TT_ROWS = (("f0", "f0_mhz"), ("q", "q_simulated"), ("ugf1", "ugf1_mhz"), ("ugf2", "ugf2_mhz"),
+           ("pm1", "pm1_deg"), ("pm2", "pm2_deg"), ("current", "current_ma"))
+
+
+def within(value, row):
+    """True when value meets the row's min and max; a value on a bound meets it."""
+    if "min" not in row and "max" not in row:
+        raise SizingError(f"row {row.get('name', '?')} has no bound")
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def rows_at_typical(table, limits=models.LIMITS):
+    """[(row, value, met)] of the binding rows the hand sizing simulated at tt.
+
+    q_ring, the mismatch rows and the layout's area are not simulated here;
+    signoff judges them.
+    """
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
+    typical = next(corner.name for corner in models.corners(limits) if corner.process == "tt")
+    damping = table["resonator"]["damping"].get(typical)
+    if damping is None:
+        raise SizingError(f"the record has no damping table at {typical}")
+    found = []
+    for name, key in TT_ROWS:
+        if name not in rows:
+            raise SizingError(f"{limits}: no row {name}")
+        value = damping[key]
+        found.append((name, value, within(value, rows[name])))
+    return found
+
+# -----------------------------------------------------------------------------
 # Simulation of the hand design
 # -----------------------------------------------------------------------------
 def conditions(spec):
@@ -896,6 +930,9 @@ def main(argv=None):
           + ", ".join(f"{corner} gm RB {values['gm_resistance']:.3f}" for corner, values in bias["predicted"].items()))
     zero = table["resonator"]["zero_resistor"]
     print(f"damping: RZ one {zero['model']} unit of {zero['l']} um")
+    rows = rows_at_typical(table)
+    print("binding rows at tt on the schematic: " + ", ".join(f"{name} {value:.4g} {'met' if met else 'MISSED'}"
+                                                              for name, value, met in rows))
     print(f"unity-gain target raised by {table['resonator']['unity_scale']:.3f} for the study's conditions")
     print("  condition   f0 MHz   ugf1   ugf2  gain1  gain2   Q budget  Q simulated   I mA")
     for name, row in table["resonator"]["damping"].items():

@@ -149,3 +149,37 @@ def test_common_window_just_open():
 def test_empty_windows_refused():
     with pytest.raises(handsize.SizingError):
         handsize.common_window({})
+
+
+# -----------------------------------------------------------------------------
+# Binding rows at tt
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("value, met", [(4.85, True), (4.8499, False), (5.15, True), (5.1501, False)])
+def test_two_sided_row_just_past_each_bound(value, met):
+    assert handsize.within(value, {"name": "f0", "min": 4.85, "max": 5.15}) is met
+
+
+@pytest.mark.parametrize("row, value, met", [({"name": "q", "min": 20}, 19.99, False), ({"name": "q", "min": 20}, 20, True),
+                                             ({"name": "current", "max": 1.5}, 1.5001, False),
+                                             ({"name": "current", "max": 1.5}, 1.5, True)])
+def test_one_sided_rows_just_past_the_bound(row, value, met):
+    assert handsize.within(value, row) is met
+
+
+def test_row_without_bound_refused():
+    with pytest.raises(handsize.SizingError, match="no bound"):
+        handsize.within(1.0, {"name": "odd"})
+
+
+def test_record_meets_binding_rows_at_tt():
+    rows = handsize.rows_at_typical(HAND)
+    assert [name for name, _, _ in rows] == [name for name, _ in handsize.TT_ROWS]
+    assert all(met for _, _, met in rows), rows
+
+
+def test_record_without_typical_damping_refused():
+    import copy
+    table = copy.deepcopy(HAND)
+    del table["resonator"]["damping"]["tt"]
+    with pytest.raises(handsize.SizingError, match="no damping table"):
+        handsize.rows_at_typical(table)
