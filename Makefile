@@ -3,19 +3,25 @@
 # lugsize: size, lay out and sign off the resonator
 # =============================================================================
 # make          models, hand sizing, cells, rebuilt views, layout and sign-off
-# make check    make, then the tests and the pending list, as CI runs them
+# make check    make, a short sizing study, make verify, the tests and the
+#               pending list, as CI runs them
 
 PYTHON   ?= .venv/bin/python
 SIGNOFF  ?= signoff
 CONFIG   := signoff/resonator.toml
 JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
+# the optimiser's winner, once there is one, else the hand sizing
+RECORD   := $(if $(wildcard design/winner.json),design/winner.json,design/hand.toml)
+TRIALS   ?= 400
+WORKERS  ?= $(shell nproc)
+SIZE_OUT ?= design/winner.json
 
 export PYTHONPATH := $(CURDIR)
 
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand cells rebuilt layout signoff datasheet study check test pending clean
+.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -38,14 +44,22 @@ gmid: venv models
 hand: venv models gmid
 	$(PYTHON) -m lugsize.handsize
 
+# least-area sizing; CI runs a short study into build/size
+size: venv models
+	$(PYTHON) -m lugsize.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
+
+# the committed benches on the committed cells against the winner's figures
+verify: venv models
+	$(PYTHON) -m lugsize.verify --winner design/winner.json --jobs $(WORKERS)
+
 cells: venv
-	$(PYTHON) -m lugsize.netlist
+	$(PYTHON) -m lugsize.netlist --record $(RECORD)
 
 rebuilt: venv
-	$(PYTHON) -m lugsize.netlist --cells build/rebuilt/cells --benches build/rebuilt/benches
+	$(PYTHON) -m lugsize.netlist --record $(RECORD) --cells build/rebuilt/cells --benches build/rebuilt/benches
 
 layout: venv
-	$(PYTHON) -m lugsize.layout
+	$(PYTHON) -m lugsize.layout --record $(RECORD)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -68,6 +82,8 @@ pending:
 # make first, so CI runs the README's main command and signoff run once
 check:
 	$(MAKE) all
+	$(MAKE) size TRIALS=16 SIZE_OUT=build/size/winner.json
+	$(MAKE) verify
 	$(MAKE) test pending
 
 clean:

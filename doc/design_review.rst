@@ -65,17 +65,25 @@ the fix or the reason for none, and what covers it.
      - Fault half_miller_capacitor fails spec:pm1; the second entry
        half_miller_capacitor_q, the same patch, is judged on spec:q, and
        ``handsize.predicted_q`` gives q under CC/2 from the record.
-     - signoff fault half_miller_capacitor (pm1 38.4 deg at ff in the sign-off run of this release).
-       half_miller_capacitor_q is a listed miss: q falls to 22.7 at ss, still
-       above 20 (``resonator:faults:half_miller_capacitor_q``), and its unit
-       test in ``tests/test_resonator.py`` is a listed xfail.
+     - signoff fault half_miller_capacitor (pm1 32.6 deg at ff in the
+       sign-off run of the sizing release). half_miller_capacitor_q is a
+       listed miss: q falls to 25.7 at ss, still above 20
+       (``resonator:faults:half_miller_capacitor_q``), as the winner's
+       ``predicted_faults`` have it (26.0), and its unit test in
+       ``tests/test_resonator.py`` is a listed xfail. On the first winner of
+       the sizing release, whose q sat nearer its guard, the same fault read
+       18.1 and was caught; the design keeps its margin (section 7).
    * - 5
      - The kit's combined library loads slowly and one evaluation cannot
        meet 3 s.
      - high
-     - Per-corner includes load in about 0.3 s; one process per corner and
-       the transient gate belong to the optimiser.
-     - not built yet: ``size:optimiser``.
+     - Per-corner includes load in about 0.3 s; ``lugsize/sim.py`` runs
+       each corner's benches in one ngspice process through spicelib, and
+       the transient stage only for a candidate that holds every ac
+       constraint and is smaller than the best proven one.
+     - ``tests/test_sim.py``: the one-process run reads the plain runner's
+       figures. Seconds per evaluation are recorded in ``design/winner.json``
+       and ``doc/sizing.md``, a benchmark and not a gate.
    * - 6
      - A merged resistor misses the heads that every drawn unit adds.
      - medium
@@ -115,24 +123,30 @@ the fix or the reason for none, and what covers it.
      - With RFB as parallel units an open unit barely moves f0, and a netlist
        patch leaves the extraction intact.
      - medium
-     - RFB in series; the patch edits the layout generator.
-     - not built yet: ``fault:open_feedback_resistor``.
+     - RFB in series; the patch edits the layout generator. The winner
+       records the predicted f0 with one RFB side open.
+     - ``predicted_faults`` of ``design/winner.json``; the fault itself
+       needs the resonator layout: ``fault:open_feedback_resistor``.
    * - 12
      - A failed simulation stops the optimiser or teaches it nothing.
      - medium
      - Failed trials complete as infeasible in the optimiser only; the
        project's other readers raise on a missing value (``lugsize/bench.py``
        raises on a failed measure or a missing figure).
-     - ``tests/test_bench.py`` for the readers; the optimiser is not built
-       yet: ``size:optimiser``.
+     - ``tests/test_bench.py`` for the readers;
+       ``tests/test_optimise.py``: a study whose second trial fails to
+       simulate completes all its trials, with that one infeasible and
+       counted, and a missing corner value still raises in the aggregator.
    * - 13
      - Noise needs R under about 18.75 kOhm, and the capacitor grid may then
        not fit area_half.
      - low
      - The hand sizing takes R from the noise row at ss with a resistor share
        of the noise power (13.4 kOhm in design/hand.toml against a bound of 18.75 kOhm).
-     - ``tests/test_handsize.py``: the R bound at ss. The area model is not
-       built yet: ``size:area_model``.
+     - ``tests/test_handsize.py``: the R bound at ss. ``lugsize/area.py``
+       gives the passive floor of both variants and the capacitor grid,
+       44 units in a dummy ring at 11,512 um2, inside the finding's range
+       (``tests/test_area.py``).
 
 3. Cases of the second review
 -----------------------------
@@ -151,12 +165,10 @@ on one block at one corner or more, where a part exists.
    * - 1
      - The sizing omits the resistors' temperature drift, which can leave a
        resonator that passes q and q_ring oscillating at 85 C.
-     - held by the hand sizing; optimiser not built yet
-     - The hand sizing simulates q, ugf and current at the study's four
-       conditions and holds them (``[resonator.damping]`` of the record);
-       ``make study`` adds q_ring and pm, all holding. Rule for the
-       optimiser: the same constraints. Pending:
-       ``study:temperature_constraints``.
+     - fixed
+     - The hand sizing and the optimiser hold q, q_ring, current, ugf and
+       pm at the study's four conditions (``doc/sizing.md`` section 3);
+       ``make study`` reports them for the committed cells.
    * - 2
      - OUT1 is signed off without the next resonator's RIN, which lowers
        OTA1's gain and so Q in use.
@@ -287,10 +299,11 @@ entries were run again (section 6).
 --------------------------------------------
 
 Findings 14 to 20 came from the review of the plan's damping budget and its
-bias. Each is listed below with its fix and what covers it; figures name
-the sign-off run of this release (``signoff run``, the resonator on the schematic) or ``make hand``,
-whose damping tables in ``design/hand.toml`` hold the simulated figures at
-tt, ss, ff and the study's four conditions.
+bias. Each is listed below with its fix and what covers it. Figures name the
+resonator release's sign-off run (``signoff run`` on the hand sizing, the
+resonator on the schematic) or ``make hand``, whose damping tables in
+``design/hand.toml`` hold the simulated figures at tt, ss, ff and the study's
+four conditions.
 
 .. list-table::
    :header-rows: 1
@@ -313,15 +326,16 @@ tt, ss, ff and the study's four conditions.
        against 40.8, ss 23.9 against 34.7, ff 38.2 against 57.8 in
        ``make hand``: the budget puts 0.009 to 0.013 more damping than the
        resonator has, which the trim takes out). Rows q and q_ring in the
-       sign-off run of this release: 34.7 and 34.9 at ss.
+       resonator release's sign-off run: 34.7 and 34.9 at ss.
    * - 15
      - Raising A0 and omitting RQ oscillates at ff.
      - high
      - The window has a positive floor at the best condition; RQ stays at
        30 R; reson_ac signs q by the phase's slope across the band, so a
        resonator that would ring up reads a negative q.
-     - q_ring at tt, ss and ff in the sign-off run of this release; q and q_ring at the study's
-       conditions in ``make study`` (least 24.9 and 25.2 at high_hot);
+     - q_ring at tt, ss and ff in the resonator release's sign-off run; q and q_ring at the study's
+       conditions in ``make study`` on the hand sizing's cells (least 24.9
+       and 25.2 at high_hot);
        ``tests/test_resonator.py`` reads -30 on a tank with negative R.
    * - 16
      - With a fixed bias no RQ and RZ hold Q at ss and at 85 C with low R
@@ -329,9 +343,10 @@ tt, ss, ff and the study's four conditions.
      - high
      - The bias cell ``bias`` is a beta multiplier with RB of two 2p85
        units, so fu follows 1/(RB CC) as f0 follows 1/(R C).
-     - ``make study``: with the bias fixed at its tt currents, q at low_hot
-       rises to 1110 (1/Q under 0.001) against 26.4 with the constant-gm
-       cell; ``doc/temperature_study.md`` section 4.
+     - ``make study`` on the hand sizing's cells: with the bias fixed at its
+       tt currents, q at low_hot rises to 1110 (1/Q under 0.001) against
+       26.4 with the constant-gm cell; on the winner's cells it turns
+       negative (-900) against 29.1 (``doc/temperature_study.md`` section 4).
    * - 17
      - q_ring was held at tt, ss and ff only in parts of the plan.
      - medium
@@ -347,8 +362,10 @@ tt, ss, ff and the study's four conditions.
        unity-gain target until ugf at the study's conditions holds 88 MHz
        (1.33 times the corners' own target in ``make hand``), and the
        current there stays under the row.
-     - ``make study``: ugf1 91.8 MHz at high_cold, current 1.147 mA at
-       low_hot. The study runs on the schematic only (``study:extracted``).
+     - ``make study`` on the hand sizing's cells: ugf1 91.8 MHz at
+       high_cold, current 1.147 mA at low_hot; on the winner's cells, which
+       the optimiser holds the same way: ugf2 92.6 MHz and 1.485 mA. The
+       study runs on the schematic only (``study:extracted``).
    * - 19
      - A start judged after a 1 us ramp passes with a broken start-up
        branch.
@@ -358,7 +375,7 @@ tt, ss, ff and the study's four conditions.
        rows bias_start, bias_start_ramp and bias_start_branch. No line of
        reson_op names a start-up device, so the case runs without them.
      - Fault no_startup (the branch removed from the template): bias_start
-       reads -100 % at tt and ff in the sign-off run of this release (at
+       reads -100 % at tt and ff in the resonator release's sign-off run (at
        ss, 85 C, leakage starts the reference without it), while the ramp
        case still starts, as the finding says. ``tests/test_resonator.py`` runs the
        patched cell at tt.
@@ -379,6 +396,48 @@ own runs. Two more faults came with this work. The kit's mismatch divides by
 the square root of w l mult, and an instance with m fingers but no mult
 drew the spread of one finger: the first 40-sample run gave f0 from 4.78 to
 5.07 MHz and q down to -125. Every transistor now carries mult equal to m,
-which LVS drops, and q_mc holds at 30.4 or more in the sign-off run of this release. And the opamp
+which LVS drops, and q_mc holds at 30.4 or more in the resonator release's sign-off run. And the opamp
 benches, fed from the bias cell, can't be judged on the extracted opamps
 until the bias cell has a layout (``layout:bias``).
+
+7. Sizing release
+-----------------
+
+The optimiser release built the worst-corner aggregator, the one-process
+runner, the area model, the TPE study and the separate verification script.
+Three faults of its own were found while it was built, and are listed below
+with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Fix
+     - Test or run
+   * - The CMFB and op benches of a candidate read the bias cell from
+       ``cells/``, the committed one, so the first full study judged every
+       candidate's supply and CMFB rows with the hand sizing's bias; its
+       winner's figures then disagreed with ``make verify`` by up to 15 %.
+     - ``lugsize/sim.py`` passes the candidate's own cell folder to
+       ``cmloop.compose`` and ``oppoint.compose``; the study was run again.
+     - ``tests/test_sim.py``: a marked bias cell in the candidate's folder
+       reaches both decks. ``make verify`` on the second winner: all 153
+       figures of 30 runs agree.
+   * - The plan's currents of a candidate did not follow RB, so the supply
+       rows compared the simulated current with a plan at 10 uA.
+     - The candidate's reference current comes from the bias cell's hand
+       model at its RB, and IBIAS and every planned current follow it and
+       the output ratio.
+     - supply1 and supply2 of the second winner: -12.6 to +7.4 % in the
+       sign-off run of the sizing release.
+   * - optuna 5 deprecates ``constraints_func``, which the plan names.
+     - Each trial's violations go to ``Trial.set_constraint`` in a fixed
+       order, which TPE reads the same way.
+     - ``tests/test_optimise.py``: a failed trial's constraints are all
+       1,000.
+
+The half-CC fault shows what a least-area winner costs in catchable faults.
+The first winner kept q 0.09 above its guard of 22.2 at its worst corner and
+the fault was caught there; the second keeps 7.2 and it is not. Neither
+guard band nor constraint is changed to catch it, and the miss stays listed.

@@ -81,7 +81,7 @@ def break_loop(text, cell):
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
-def compose(deck, netlist_text, header_path, cell):
+def compose(deck, netlist_text, header_path, cell, support=None):
     """Deck: title, header include, broken netlist, bench body."""
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
@@ -89,7 +89,7 @@ def compose(deck, netlist_text, header_path, cell):
     if f"{cell}_cmloop" not in "\n".join(lines).lower():
         raise LoopError(f"{deck} does not instantiate {cell}_cmloop")
     broken = break_loop(netlist_text, cell)
-    support = bench.support_cells("\n".join(lines), broken)
+    support = bench.support_cells("\n".join(lines), broken, *([support] if support else []))
     return "\n".join([lines[0], f".include {header_path}", broken, *support, *lines[1:]]) + "\n"
 
 

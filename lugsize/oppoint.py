@@ -82,7 +82,7 @@ def instance_name(deck_text, cell):
 # -----------------------------------------------------------------------------
 # Deck and reading
 # -----------------------------------------------------------------------------
-def compose(deck, netlist_text, header_path, cell):
+def compose(deck, netlist_text, header_path, cell, support=None):
     """Deck: title, header include, netlist, bench body with the print list."""
     text = Path(deck).read_text()
     lines = text.splitlines()
@@ -94,7 +94,7 @@ def compose(deck, netlist_text, header_path, cell):
     instance = instance_name(text, cell)
     prints = [f"print {device.vector(instance)}[vds] {device.vector(instance)}[vdsat]" for device in checked]
     body = [line for part in lines[1:] for line in (prints if part == MARKER else [part])]
-    support = bench.support_cells(text, netlist_text)
+    support = bench.support_cells(text, netlist_text, *([support] if support else []))
     return "\n".join([lines[0], f".include {header_path}", netlist_text.rstrip("\n"), *support, *body]) + "\n"
 
 

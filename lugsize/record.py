@@ -12,6 +12,7 @@ missing key, an unknown key or a garbled value raises, naming the table as
 the file writes it, for example [ota1.input_pair].
 """
 
+import json
 import math
 import numbers
 import tomllib
@@ -24,6 +25,7 @@ from lugsize import models
 # -----------------------------------------------------------------------------
 ROOT          = Path(__file__).resolve().parent.parent
 HAND_RECORD   = ROOT / "design" / "hand.toml"
+WINNER_RECORD = ROOT / "design" / "winner.json"
 OTA_CELLS     = ("ota1", "ota2")
 CELLS         = ("bias", "ota1", "ota2", "resonator")
 TRANSISTORS   = ("bias_diode", "bias_mirror", "bias_pmos", "tail", "input_pair", "load",
@@ -70,10 +72,24 @@ def load(path=HAND_RECORD, limits=models.LIMITS):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no sizing record")
+    if path.suffix == ".json":
+        # the optimiser's winner holds its record under "record"
+        try:
+            table = json.loads(path.read_text())["record"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise RecordError(f"{path}: no winner record: {error}") from None
+        if not isinstance(table, dict):
+            raise RecordError(f"{path}: the winner's record is not a table")
+        return _checked(path, table, limits)
     try:
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: not TOML: {error}") from None
+    return _checked(path, table, limits)
+
+
+def _checked(path, table, limits):
+    """The table, checked whole against the limits' corners."""
     try:
         corners = [corner.name for corner in models.corners(limits)]
     except models.ModelError as error:

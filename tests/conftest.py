@@ -13,7 +13,19 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lugsize import models  # noqa: E402
+from lugsize import models, netlist  # noqa: E402
+
+# the record the committed cells are rendered from, as the Makefile picks it
+HAND_RECORD      = ROOT / "design" / "hand.toml"
+COMMITTED_RECORD = ROOT / "design" / "winner.json" if (ROOT / "design" / "winner.json").is_file() else HAND_RECORD
+
+
+@pytest.fixture(scope="session")
+def hand_views(tmp_path_factory):
+    """(cells folder, benches folder) rendered from the hand sizing's record."""
+    folder = tmp_path_factory.mktemp("hand")
+    netlist.write_all(HAND_RECORD, folder / "cells", folder / "benches")
+    return folder / "cells", folder / "benches"
 
 
 @pytest.fixture(scope="session")

@@ -13,12 +13,12 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lugsize import bench, models, record
-from conftest import ROOT, after_op, readings
+from conftest import COMMITTED_RECORD, ROOT, after_op, readings
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
-HAND     = record.load(ROOT / "design" / "hand.toml")
+RECORD     = record.load(COMMITTED_RECORD)
 BENCHES  = ROOT / "benches"
 CELLS    = [ROOT / "cells" / f"{name}.spice" for name in ("ota1", "ota2", "bias", "resonator")]
 ROWS     = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "resonator.toml").read_text())["spec"]}
@@ -65,13 +65,13 @@ def operating_point(tmp_path_factory, corner_includes):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
 def test_reference_current_against_hand_model(operating_point, corner):
-    predicted = HAND["bias"]["predicted"][corner]["reference_a"]
+    predicted = RECORD["bias"]["predicted"][corner]["reference_a"]
     assert 1e-6 * operating_point[corner]["reference_ua"] == pytest.approx(predicted, rel=0.05)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_reference_gm_against_hand_model(operating_point, corner):
-    predicted = HAND["bias"]["predicted"][corner]["gm_s"]
+    predicted = RECORD["bias"]["predicted"][corner]["gm_s"]
     assert operating_point[corner]["gm_mr1"] == pytest.approx(predicted, rel=0.05)
 
 
@@ -88,6 +88,6 @@ def test_startup_branch_under_limit(operating_point):
 
 @pytest.mark.parametrize("output, device", [("output1", "mo1"), ("output2", "mo2")])
 def test_output_current_against_width_ratio(operating_point, output, device):
-    bias = HAND["bias"]
+    bias = RECORD["bias"]
     ratio = bias[output]["w"] * bias[output]["m"] / (bias["reference"]["w"] * bias["reference"]["m"])
     assert operating_point["tt"][f"id_{device}"] == pytest.approx(bias["reference_a"] * ratio, rel=0.03)

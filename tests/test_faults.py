@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from lugsize import handsize, record
-from conftest import ROOT
+from conftest import COMMITTED_RECORD, ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 
@@ -21,7 +21,7 @@ def patched_copy(tmp_path, name):
     done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return record.load(tmp_path / "design" / "hand.toml")
+    return record.load(tmp_path / "design" / COMMITTED_RECORD.name)
 
 
 def capacitance(entry):
@@ -29,7 +29,7 @@ def capacitance(entry):
 
 
 def test_half_miller_capacitor_halves_cc_of_ota1_only(tmp_path):
-    clean = record.load(ROOT / "design" / "hand.toml")
+    clean = record.load(COMMITTED_RECORD)
     faulty = patched_copy(tmp_path, "half_miller_capacitor.patch")
     ratio = capacitance(faulty["ota1"]["miller_capacitor"]) / capacitance(clean["ota1"]["miller_capacitor"])
     assert ratio == pytest.approx(0.5, abs=0.005)
@@ -38,7 +38,7 @@ def test_half_miller_capacitor_halves_cc_of_ota1_only(tmp_path):
 
 @pytest.mark.parametrize("patch, device", [("half_stage1_load.patch", "load"), ("half_bias_diode.patch", "bias_diode")])
 def test_half_multiplier_patches_change_one_device_of_ota1(tmp_path, patch, device):
-    clean = record.load(ROOT / "design" / "hand.toml")
+    clean = record.load(COMMITTED_RECORD)
     faulty = patched_copy(tmp_path, patch)
     assert faulty["ota1"][device]["m"] * 2 == clean["ota1"][device]["m"]
     faulty["ota1"][device]["m"] = clean["ota1"][device]["m"]

@@ -48,9 +48,10 @@ def test_mim_capacitance(corner, cap, tmp_path):
 # -----------------------------------------------------------------------------
 # Opamp figures
 # -----------------------------------------------------------------------------
-def operating_point(folder):
+def operating_point(folder, views):
     """gm of the input pair and stage 2 in the ota1_ac bench at tt."""
-    text = bench.compose(AC, [CELL], "tt")
+    cells, benches = views
+    text = bench.compose(benches / "ota1_ac.sp", [cells / "ota1.spice", cells / "bias.spice"], "tt")
     control = ".control\nop\n" + "\n".join(
         f"let {name} = @m.xdut.{device}.msky130_fd_pr__{kind}_01v8_lvt[gm]\nprint {name}"
         for name, device, kind in (("gm_input", "xm1", "pfet"), ("gm_stage2", "xm6", "nfet"))) + "\n.endc\n"
@@ -59,10 +60,12 @@ def operating_point(folder):
 
 
 @pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+def simulated(tmp_path_factory, hand_views):
+    """ota1 of the hand sizing, whose predictions these tests read."""
     folder = tmp_path_factory.mktemp("ota1")
-    figures = bench.simulate(AC, [CELL], "tt", folder / "ac")
-    figures.update(operating_point(folder / "op"))
+    cells, benches = hand_views
+    figures = bench.simulate(benches / "ota1_ac.sp", [cells / "ota1.spice", cells / "bias.spice"], "tt", folder / "ac")
+    figures.update(operating_point(folder / "op", hand_views))
     return figures
 
 

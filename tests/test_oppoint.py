@@ -11,7 +11,7 @@ import re
 import pytest
 
 from lugsize import bench, models, oppoint
-from conftest import ROOT
+from conftest import COMMITTED_RECORD, ROOT
 
 OP   = ROOT / "benches" / "ota1_op.sp"
 CELL = ROOT / "cells" / "ota1.spice"
@@ -144,12 +144,14 @@ def test_supply_against_drain_currents(tmp_path, corner_includes):
 
 
 def test_margin_against_show(tmp_path, corner_includes):
-    """XM5, the tail, is the least margin at tt; show prints its vds and vdsat."""
+    """The least margin at tt against the vds and vdsat that show prints for that device."""
     found, worst, skipped = oppoint.run(OP, CELL, corner_includes["tt"], "ota1", tmp_path / "op")
-    assert (worst, skipped, found["transistors"]) == ("XM5", 0, 17)
+    assert (skipped, found["transistors"]) == (0, 17)
+    checked, _ = oppoint.transistors(CELL.read_text(), "ota1")
+    device = next(item for item in checked if item.name == worst)
     text = oppoint.compose(OP, CELL.read_text(), corner_includes["tt"], "ota1")
-    output = bench.run_deck(text.replace(".endc", "show m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt : vds vdsat\n.endc"),
-                            tmp_path / "show")
+    vector = device.vector("xdut")[len("@"):]
+    output = bench.run_deck(text.replace(".endc", f"show {vector} : vds vdsat\n.endc"), tmp_path / "show")
     vds = float(re.search(rf"^\s*vds\s+({bench.NUMBER})\s*$", output, re.M)[1])
     vdsat = float(re.search(rf"^\s*vdsat\s+({bench.NUMBER})\s*$", output, re.M)[1])
     assert found["saturation_mv"] == pytest.approx(1e3 * (abs(vds) - abs(vdsat)), rel=1e-3)
@@ -158,7 +160,7 @@ def test_margin_against_show(tmp_path, corner_includes):
 
 def test_planned_current_from_record():
     from lugsize import record
-    planned = 1e3 * record.load()["ota1"]["current"]["total_a"]
+    planned = 1e3 * record.load(COMMITTED_RECORD)["ota1"]["current"]["total_a"]
     written = float(re.search(r"(?m)^let planned_ma = ([0-9.eE+-]+)$", OP.read_text())[1])
     assert written == pytest.approx(planned, rel=1e-5)
 

@@ -20,12 +20,12 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lugsize import bench, handsize, models, oppoint, record
-from conftest import ROOT, after_op, readings
+from conftest import COMMITTED_RECORD, ROOT, after_op, readings
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
-HAND        = record.load(ROOT / "design" / "hand.toml")
+RECORD        = record.load(COMMITTED_RECORD)
 BENCHES     = ROOT / "benches"
 CELLS       = [ROOT / "cells" / f"{name}.spice" for name in ("ota1", "ota2", "bias", "resonator")]
 FAULTS      = ROOT / "tests" / "faults"
@@ -152,7 +152,7 @@ def string_lines(prefix, top, entry):
 def passives(tmp_path_factory, model_folder):
     """RI2 and RFB of one side by DC current, one MIM unit by AC current at 5 MHz."""
     folder = tmp_path_factory.mktemp("passives")
-    resonator = HAND["resonator"]
+    resonator = RECORD["resonator"]
     unit = resonator["integrating_capacitor"]
     deck = folder / "passives.sp"
     deck.write_text("\n".join([
@@ -173,7 +173,7 @@ def passives(tmp_path_factory, model_folder):
 
 def test_f0_against_kit_passives(simulated, passives):
     """The finite-fu correction takes the uncorrected f0, as the sizing does."""
-    row = HAND["resonator"]["damping"]["tt"]
+    row = RECORD["resonator"]["damping"]["tt"]
     unity = 0.5 * (row["ugf1_mhz"] + row["ugf2_mhz"]) * 1e6
     ideal = 1 / (2 * math.pi * math.sqrt(passives["integrating_ohm"] * passives["feedback_ohm"])
                  * passives["capacitance_f"])
@@ -182,7 +182,7 @@ def test_f0_against_kit_passives(simulated, passives):
 
 
 def test_predicted_f0_against_simulation(simulated):
-    assert 1e6 * simulated[("reson_ac", "tt")]["f0_mhz"] == pytest.approx(handsize.predicted_f0(HAND, "tt"), rel=0.01)
+    assert 1e6 * simulated[("reson_ac", "tt")]["f0_mhz"] == pytest.approx(handsize.predicted_f0(RECORD, "tt"), rel=0.01)
 
 
 # -----------------------------------------------------------------------------
@@ -322,17 +322,17 @@ def test_most_damped_without_corners_refused():
 
 def test_half_integrating_resistor_moves_f0_past_limit(tmp_path):
     row = LIMITS["f0"]
-    assert row["min"] * 1e6 < handsize.predicted_f0(HAND, "tt") < row["max"] * 1e6
-    faulty = record.load(patched(tmp_path, "half_integrating_resistor.patch", ["design"]) / "design" / "hand.toml")
+    assert row["min"] * 1e6 < handsize.predicted_f0(RECORD, "tt") < row["max"] * 1e6
+    faulty = record.load(patched(tmp_path, "half_integrating_resistor.patch", ["design"]) / "design" / COMMITTED_RECORD.name)
     assert handsize.predicted_f0(faulty, "tt") > row["max"] * 1e6 * F0_GUARD
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the record of the resonator release, half CC of ota1 "
-                                       "predicts q 22.0 at ss, 23.9 at tt, 27.6 at ff (the fault run read 22.8, "
-                                       "24.8, 29.3), short of q_min 20 and of 1/q_min + guard, 0.055")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the committed winner, half CC of ota1 predicts q 26.0 "
+                                       "at ss, 28.6 at tt, 34.3 at ff (the fault run read 25.7, 28.3, 34.2), short "
+                                       "of q_min 20 and of 1/q_min + guard, 0.055")
 def test_half_miller_capacitor_moves_q_past_guard(tmp_path):
-    faulty = record.load(patched(tmp_path, "half_miller_capacitor.patch", ["design"]) / "design" / "hand.toml")
-    inverse = {corner: 1 / handsize.predicted_q(HAND, faulty, corner) for corner in CORNERS}
+    faulty = record.load(patched(tmp_path, "half_miller_capacitor.patch", ["design"]) / "design" / COMMITTED_RECORD.name)
+    inverse = {corner: 1 / handsize.predicted_q(RECORD, faulty, corner) for corner in CORNERS}
     corner, worst = most_damped(inverse)
     assert worst > 1 / LIMITS["q"]["min"] + handsize.DAMPING_GUARD, f"{corner}: {inverse}"
 
@@ -340,7 +340,7 @@ def test_half_miller_capacitor_moves_q_past_guard(tmp_path):
 def test_no_startup_keeps_tails_off(tmp_path, model_folder):
     """The template patch reaches the cells through the copy's own netlister."""
     copy = patched(tmp_path / "copy", "no_startup.patch", ["lugsize", "design", "signoff"])
-    done = subprocess.run([sys.executable, "-m", "lugsize.netlist", "--record", str(copy / "design" / "hand.toml"),
+    done = subprocess.run([sys.executable, "-m", "lugsize.netlist", "--record", str(copy / "design" / COMMITTED_RECORD.name),
                            "--cells", str(copy / "cells"), "--benches", str(copy / "benches")],
                           cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

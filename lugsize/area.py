@@ -1,0 +1,394 @@
+# =============================================================================
+# lugsize/area.py
+# Area model of the cells and the passive floor
+# =============================================================================
+"""Drawn area of the opamps, the bias cell and the resonator, from the record.
+
+    python -m lugsize.area [--record design/hand.toml]
+
+Each device counts its own box with the overheads that the layout generator
+(lugsize.layout) draws around it, in the generator's own geometry:
+
+    MOSFET     m fingers and one dummy in a row of shared diffusion contacts,
+               the gate extension and gate contact above, one diffusion break
+    resistor   units x (l + heads) x (w + spacing between bodies)
+    MIM set    m units of (w + via3 column + end spacing) x (l + surround + spacing)
+
+A cell's model area is the sum over its tables times PACKING["opamp"], which
+takes in the guard rings, straps, the routing channel and the unused corners
+of the bounding box. The resonator adds its own passives, C1 and C2 of both
+sides as one common-centroid grid in a ring of dummy units, to the three
+cells' sums and multiplies the whole by PACKING["resonator"].
+
+The passive floor is the least drawn area of the resonator's passives that f0
+and the mismatch rows allow, and in the all-rows variant the noise row too
+(design review, finding 13). It is drawn area before packing.
+"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+from lugsize import handsize, models, record
+from lugsize.layout import devices, kit
+from lugsize.layout.kit import LayoutError
+
+# -----------------------------------------------------------------------------
+# Constants
+# -----------------------------------------------------------------------------
+NFET                 = "sky130_fd_pr__nfet_01v8_lvt"
+PFET                 = "sky130_fd_pr__pfet_01v8_lvt"
+DUMMIES_PER_DEVICE   = 1        # two a segment, which holds about two devices
+GRID_ASPECT_MAX      = 2.0      # longer over shorter side of the capacitor grid
+SQUARE_UM2           = 1e6      # nm2 in one um2
+
+# measured: `make layout` of design/hand.toml, in the sign-off run of the
+# resonator release (build/signoff/resonator/report.json, ota*.area_um2)
+MEASURED_UM2         = {"ota1": 5433.1, "ota2": 5505.6}
+
+# measured over raw model, summed over ota1 and ota2 (2,285.8 and 2,239.8 um2
+# raw); the resonator has no layout yet, so it takes the opamp's factor until
+# one is drawn and fitted
+OPAMP_PACKING        = 2.4171
+PACKING              = {"opamp": OPAMP_PACKING, "resonator": OPAMP_PACKING}
+
+# record table: (schematic devices it sizes, kit model), as in templates/
+OTA_TRANSISTORS      = {"bias_diode":     (1, NFET), "bias_mirror":    (1, NFET), "bias_pmos": (1, PFET),
+                        "tail":           (1, PFET), "input_pair":     (2, PFET), "load":      (2, NFET),
+                        "stage2":         (2, NFET), "stage2_load":    (2, PFET), "cmfb_tail": (1, PFET),
+                        "cmfb_pair":      (2, PFET), "cmfb_load":      (2, NFET)}
+BIAS_TRANSISTORS     = {"reference":      (1, PFET), "wide":           (1, PFET), "mirror":    (2, NFET),
+                        "startup_pull":   (1, PFET), "startup_sense":  (1, NFET),
+                        "startup_switch": (1, NFET), "output1":        (1, PFET), "output2":   (1, PFET)}
+# record table: strings or capacitors it sizes
+OTA_RESISTORS        = {"load_resistor": 2, "nulling_resistor": 2, "sense_resistor": 2}
+BIAS_RESISTORS       = {"resistor": 1}
+OTA_CAPACITORS       = {"miller_capacitor": 2, "cmfb_capacitor": 2}
+BIAS_CAPACITORS      = {}
+CELL_PARTS           = {"ota1": (OTA_TRANSISTORS, OTA_RESISTORS, OTA_CAPACITORS),
+                        "ota2": (OTA_TRANSISTORS, OTA_RESISTORS, OTA_CAPACITORS),
+                        "bias": (BIAS_TRANSISTORS, BIAS_RESISTORS, BIAS_CAPACITORS)}
+
+# resonator table: strings a side; RQ spans C1 only, RZ is in series with C1 and C2
+RESONATOR_STRINGS    = {"input_resistor": 1, "integrating_resistor": 1, "feedback_resistor": 1,
+                        "damping_resistor": 1, "zero_resistor": 2}
+RESONATOR_CAPACITORS = 4        # C1 and C2, both sides
+F0_STRINGS           = 3        # RIN, RI2, RFB
+SIDES                = 2
+
+# passive floor
+VARIANTS             = ("least-area", "all-rows")
+FLOOR_UNITS          = range(1, 61)    # MIM units of one capacitor
+F0_UNITS             = 2        # f0 units a side, for the mismatch rows
+DAMPING_LONGEST_UM   = 20.0     # as handsize.resonator_estimate strings RQ
+ZERO_LONGEST_UM      = 6.0      # and RZ
+
+
+class AreaError(Exception):
+    """A cell, a variant or a size that the area model can't take."""
+
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+def _nanometres(value, name):
+    if not value > 0:
+        raise AreaError(f"{name} = {value} um is not positive")
+    return kit.nm(value)
+
+
+def transistor_area(w, l, m, model=PFET):
+    """One transistor of m fingers of width w and length l, um2.
+
+    The fingers and a dummy share diffusion contacts where the generator's
+    poly pads allow it; the row ends in a contact on each side and one
+    diffusion break. Height is poly to poly: gate extension below, gate
+    contact above. The n-well and the ring belong to the row, so to packing.
+    """
+    kind = kit.MOSFETS.get(model)
+    if kind is None:
+        raise AreaError(f"no generator known for {model}")
+    if m < 1 or m != int(m):
+        raise AreaError(f"m = {m} is not a finger count")
+    finger = devices.Finger(kind, _nanometres(w, "w"), _nanometres(l, "l"))
+    pitch = devices.pitch(finger, finger, devices.can_share(finger, finger))
+    fingers = int(m) + DUMMIES_PER_DEVICE
+    length = (fingers - 1) * pitch + 2 * finger.diffusion_half + kit.DIFF_SPACING
+    height = finger.poly_top - finger.poly_bottom
+    return length * height / SQUARE_UM2
+
+
+def resistor_area(model, l, units):
+    """A string of xhigh_po units of body length l, um2."""
+    if model not in record.RESISTOR_WIDTHS:
+        raise AreaError(f"resistor model {model!r} is not one of {sorted(record.RESISTOR_WIDTHS)}")
+    if units < 1 or units != int(units):
+        raise AreaError(f"units = {units} is not a unit count")
+    unit = devices.ResistorUnit(model, kit.nm(record.RESISTOR_WIDTHS[model]), _nanometres(l, "l"))
+    box = unit.cell_box()
+    return int(units) * box.height * (box.width + kit.RESISTOR_SPACING) / SQUARE_UM2
+
+
+def _mim_tile(w, l):
+    """Pitch across, pitch along and box width of one MIM unit, nm.
+
+    Across is the kit's cap_draw pitch of an nx array: plate with its via3
+    column, then end_spacing; along is the generator's stacking pitch.
+    """
+    unit = devices.Capacitor(_nanometres(w, "w"), _nanometres(l, "l"), 1)
+    left, right = unit.plate_x
+    return right - left + kit.CAP_END_SPACING, unit.unit_pitch, unit.cell_box().width
+
+
+def capacitor_area(w, l, m):
+    """A set of m MIM units, each its array tile, um2."""
+    if m < 1 or m != int(m):
+        raise AreaError(f"m = {m} is not a unit count")
+    across, along, _ = _mim_tile(w, l)
+    return int(m) * across * along / SQUARE_UM2
+
+
+# -----------------------------------------------------------------------------
+# Capacitor grid
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Grid:
+    """A common-centroid grid of MIM units in a one-unit ring of dummies."""
+    units:     int            # active units
+    rows:      int            # ring included
+    columns:   int
+    width_um:  float
+    height_um: float
+    tile_um2:  float          # active units, one array tile each
+    stack_um2: float          # the layout generator's box of one stack of the units
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+    @property
+    def dummies(self):
+        return self.rows * self.columns - self.units
+
+
+def capacitor_grid(units, side_um):
+    """The grid of least box for units MIM units of side_um, with its ring.
+
+    Columns are the layout generator's stacks (lugsize.layout.devices
+    Capacitor, whose box Magic is checked against) at the kit's cap_draw
+    pitch across. Unfilled places of the last row are dummies too. The
+    comparison term is the generator's box of all the units in one stack,
+    as the opamp layouts draw their capacitors.
+    """
+    if units < 1 or units != int(units):
+        raise AreaError(f"{units} is not a unit count")
+    units = int(units)
+    size = _nanometres(side_um, "side")
+    if not kit.CAP_SIZE_MIN <= size <= kit.CAP_SIZE_MAX:
+        raise AreaError(f"a MIM unit of {side_um} um is outside the kit's {kit.CAP_SIZE_MIN / 1000} to "
+                        f"{kit.CAP_SIZE_MAX / 1000} um")
+    across, _, width = _mim_tile(side_um, side_um)
+    found = []
+    for columns in range(1, units + 1):
+        rows = math.ceil(units / columns)
+        ringed = (rows + 2, columns + 2)
+        grid_width = (ringed[1] - 1) * across + width
+        grid_height = devices.Capacitor(size, size, ringed[0]).cell_box().height
+        if max(grid_width, grid_height) > GRID_ASPECT_MAX * min(grid_width, grid_height):
+            continue
+        found.append((grid_width * grid_height, abs(grid_width - grid_height), ringed, grid_width, grid_height))
+    if not found:
+        raise AreaError(f"no grid of {units} units is within an aspect of {GRID_ASPECT_MAX}")
+    _, _, (rows, columns), grid_width, grid_height = min(found)
+    stack = devices.Capacitor(size, size, units).cell_box()
+    return Grid(units, rows, columns, grid_width / 1000, grid_height / 1000,
+                capacitor_area(side_um, side_um, units), stack.width * stack.height / SQUARE_UM2)
+
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+def _entry(table, name, keys=record.DEVICE_KEYS):
+    """A record table by its dotted name, or raise naming it as written."""
+    body = table
+    for part in name.split("."):
+        body = body.get(part) if isinstance(body, dict) else None
+    if not isinstance(body, dict):
+        raise record.RecordError(f"[{name}] is missing")
+    for key in keys:
+        if key not in body:
+            raise record.RecordError(f"[{name}]: {key} is missing")
+    return body
+
+
+def raw_cell_area(table, cell):
+    """Sum of a cell's device areas before packing, um2."""
+    if cell not in CELL_PARTS:
+        raise AreaError(f"no area model for {cell}; the cells are {', '.join(CELL_PARTS)}")
+    transistors, resistors, capacitors = CELL_PARTS[cell]
+    total = 0.0
+    for name, (count, model) in transistors.items():
+        entry = _entry(table, f"{cell}.{name}")
+        total += count * transistor_area(entry["w"], entry["l"], entry["m"], model)
+    for name, count in resistors.items():
+        entry = _entry(table, f"{cell}.{name}", record.RESISTOR_KEYS)
+        total += count * resistor_area(entry["model"], entry["l"], entry["units"])
+    for name, count in capacitors.items():
+        entry = _entry(table, f"{cell}.{name}")
+        total += count * capacitor_area(entry["w"], entry["l"], entry["m"])
+    return total
+
+
+def cell_area(table, cell):
+    """Model area of ota1, ota2 or bias, um2."""
+    return PACKING["opamp"] * raw_cell_area(table, cell)
+
+
+def _square_unit(table):
+    """The resonator's MIM unit as (side, count); the grid takes square units."""
+    unit = _entry(table, "resonator.integrating_capacitor")
+    if unit["w"] != unit["l"]:
+        raise AreaError(f"[resonator.integrating_capacitor]: {unit['w']} x {unit['l']} um is not square")
+    return unit["w"], unit["m"]
+
+
+def resonator_grid(table):
+    """The grid of C1 and C2 of both sides from the record."""
+    side, count = _square_unit(table)
+    return capacitor_grid(RESONATOR_CAPACITORS * count, side)
+
+
+def raw_passive_area(table):
+    """The resonator's own resistors and capacitor grid before packing, um2."""
+    total = 0.0
+    for name, strings in RESONATOR_STRINGS.items():
+        entry = _entry(table, f"resonator.{name}", record.SIDED_KEYS)
+        units = strings * (entry["positive_units"] + entry["negative_units"])
+        total += resistor_area(entry["model"], entry["l"], units)
+    return total + resonator_grid(table).area_um2
+
+
+def resonator_area(table):
+    """Model area of the whole resonator: passives and the three cells, um2."""
+    raw = raw_passive_area(table) + sum(raw_cell_area(table, cell) for cell in CELL_PARTS)
+    return PACKING["resonator"] * raw
+
+
+def fitted_packing(table, measured=MEASURED_UM2):
+    """Measured over raw model area, summed over the laid-out cells."""
+    return sum(measured.values()) / sum(raw_cell_area(table, cell) for cell in measured)
+
+
+# -----------------------------------------------------------------------------
+# Passive floor
+# -----------------------------------------------------------------------------
+def passive_cost(units, f0_hz, unity_hz, side_um, models_used, bound_ohm=None):
+    """(drawn area, R) of the resonator's passives with C of units MIM units.
+
+    R follows from f0 with the finite-fu correction. Each f0 string is
+    F0_UNITS units of at least UNIT_AREA_UM2; RQ and RZ follow R as the hand
+    sizing strings them. The area is infinite where a row or the kit
+    refuses: R over bound_ohm, an f0 unit under the mismatch area, or a unit
+    shorter than the kit draws.
+    """
+    f0_model, damping_model, zero_model = models_used
+    correction = 1 + 1.5 * f0_hz / unity_hz
+    capacitance = handsize.mim_capacitance(side_um, side_um, units)
+    resistance = 1 / (2 * math.pi * f0_hz * capacitance * correction)
+    if bound_ohm is not None and resistance > bound_ohm:
+        return math.inf, resistance
+    try:
+        length = handsize.unit_length(f0_model, resistance / F0_UNITS)
+        damping = handsize.string(damping_model, handsize.Q_RATIO * resistance, DAMPING_LONGEST_UM)
+        zero = handsize.string(zero_model, 1.5 * resistance * f0_hz / unity_hz, ZERO_LONGEST_UM)
+    except handsize.SizingError:
+        return math.inf, resistance
+    if length < kit.RESISTOR_LENGTH_MIN / 1000 or length * record.RESISTOR_WIDTHS[f0_model] < handsize.UNIT_AREA_UM2:
+        return math.inf, resistance
+    area = resistor_area(f0_model, length, F0_STRINGS * SIDES * F0_UNITS)
+    area += resistor_area(damping_model, damping["l"], RESONATOR_STRINGS["damping_resistor"] * SIDES * damping["units"])
+    area += resistor_area(zero_model, zero["l"], RESONATOR_STRINGS["zero_resistor"] * SIDES * zero["units"])
+    area += capacitor_grid(RESONATOR_CAPACITORS * units, side_um).area_um2
+    return area, resistance
+
+
+def floor_inputs(spec, table):
+    """f0, fu at the hand record's tt, the MIM unit and the string models."""
+    typical = next((corner.name for corner in spec.corners if corner.process == "tt"), None)
+    if typical is None:
+        raise AreaError("the specification has no tt corner to take fu at")
+    unity = min(_entry(table, f"{cell}.predicted.{typical}", ("ugf_mhz",))["ugf_mhz"]
+                for cell in record.OTA_CELLS) * 1e6
+    side, _ = _square_unit(table)
+    models_used = tuple(_entry(table, f"resonator.{name}", ("model",))["model"]
+                        for name in ("input_resistor", "damping_resistor", "zero_resistor"))
+    return spec.f0_hz, unity, side, models_used
+
+
+def passive_floor(spec, variant="least-area", table=None):
+    """(area um2, MIM units a capacitor, R ohm) of the least passive area.
+
+    variant "all-rows" adds the noise row: R at most the record's
+    noise_bound_ohm times the resistors' share of the noise power. table is
+    the loaded record, design/hand.toml when None.
+    """
+    if variant not in VARIANTS:
+        raise AreaError(f"variant {variant!r} is not one of {', '.join(VARIANTS)}")
+    table = record.load() if table is None else table
+    f0_hz, unity_hz, side_um, models_used = floor_inputs(spec, table)
+    bound = None
+    if variant == "all-rows":
+        bound = handsize.RESISTOR_SHARE * _entry(table, "resonator", ("noise_bound_ohm",))["noise_bound_ohm"]
+    costs = {units: passive_cost(units, f0_hz, unity_hz, side_um, models_used, bound) for units in FLOOR_UNITS}
+    best = min(costs, key=lambda units: (costs[units][0], units))
+    area, resistance = costs[best]
+    if math.isinf(area):
+        raise AreaError(f"no C of {FLOOR_UNITS[0]} to {FLOOR_UNITS[-1]} units meets the {variant} rows")
+    return area, best, resistance
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def report(table, spec):
+    """The printed lines of the model, the floors and the grid."""
+    lines = ["cell        raw um2   model um2   measured um2"]
+    for cell in CELL_PARTS:
+        measured = f"{MEASURED_UM2[cell]:12,.1f}" if cell in MEASURED_UM2 else f"{'none':>12s}"
+        lines.append(f"{cell:9s} {raw_cell_area(table, cell):9,.1f} {cell_area(table, cell):11,.1f}   {measured}")
+    passives = raw_passive_area(table)
+    lines.append(f"{'passives':9s} {passives:9,.1f} {PACKING['resonator'] * passives:11,.1f}   {'none':>12s}")
+    lines.append(f"resonator total {resonator_area(table):,.1f} um2 at packing {PACKING['resonator']:.4f}, "
+                 "the opamp's, as the resonator has no layout to fit it to")
+    lines.append(f"packing opamp {PACKING['opamp']:.4f} fitted to ota1 {MEASURED_UM2['ota1']:,.1f} and "
+                 f"ota2 {MEASURED_UM2['ota2']:,.1f} um2; this record fits {fitted_packing(table):.4f}")
+    for variant in VARIANTS:
+        area, units, resistance = passive_floor(spec, variant, table)
+        lines.append(f"passive floor {variant:10s} {area:9,.1f} um2 drawn ({PACKING['resonator'] * area:,.1f} packed) "
+                     f"at {units} MIM units a capacitor, R {resistance / 1e3:.2f} kOhm")
+    grid = resonator_grid(table)
+    lines.append(f"capacitor grid {grid.units} units in {grid.rows} x {grid.columns} with the ring "
+                 f"({grid.dummies} dummies): {grid.width_um:.2f} x {grid.height_um:.2f} um = {grid.area_um2:,.1f} um2")
+    lines.append(f"  against the generator's one stack of {grid.units} units {grid.stack_um2:,.1f} um2 "
+                 f"({grid.area_um2 / grid.stack_um2:.3f}) and {grid.units} array tiles {grid.tile_um2:,.1f} um2 "
+                 f"({grid.area_um2 / grid.tile_um2:.3f}); finding 13 gave 9,600 to 12,000 um2")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lugsize.area", description="area model and passive floor")
+    parser.add_argument("--record", default=str(record.HAND_RECORD), help="sizing record (default design/hand.toml)")
+    options = parser.parse_args(argv)
+    try:
+        table = record.load(options.record)
+        lines = report(table, handsize.specification())
+    except (record.RecordError, AreaError, LayoutError, handsize.SizingError, models.ModelError) as error:
+        print(f"area: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

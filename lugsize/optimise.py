@@ -1,0 +1,635 @@
+# =============================================================================
+# lugsize/optimise.py
+# Least-area sizing of the resonator by TPE
+# =============================================================================
+"""Minimises the resonator's area model against the specification's rows.
+
+    python -m lugsize.optimise [--trials 400] [--seed 20261219] [--jobs N]
+        [--variant least-area|all-rows] [--out design/winner.json]
+
+Every trial turns the hand sizing and the sampled variables into a sizing
+record, renders its cells and benches, and runs the ac stage of lugsize.sim
+at tt, ss, ff and the study's four conditions. Each constraint is the
+worst-corner margin of a row (lugsize.corners), with the schematic guard
+bands and the extraction losses of the last sign-off run. A candidate that
+passes every ac constraint and is smaller than the best one proven so far
+also runs the transient stage (ring-down at every condition, forced start at
+the corners); others carry the signed ac q in place of q_ring, which agreed
+with it within 1.2 % in the resonator release. A failed simulation or measure
+completes as an infeasible trial with a violation of FAILED on every
+constraint and is counted. At the end the smallest proven candidates run every
+committed bench whole, and the first that holds every constraint is the
+winner, written with its figures for make verify.
+
+Parallel trials run in threads, each with its own run folder and one
+ngspice thread per run; with more than one job, TPE sees trials complete in
+an order the seed does not fix, so two runs may differ.
+"""
+
+import argparse
+import copy
+import json
+import math
+import shutil
+import sys
+import textwrap
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import optuna
+
+from lugsize import area, corners, gmid, handsize, models, netlist, record, sim
+from lugsize.paths import relative
+
+# -----------------------------------------------------------------------------
+# Constants
+# -----------------------------------------------------------------------------
+ROOT          = Path(__file__).resolve().parent.parent
+WINNER        = ROOT / "design" / "winner.json"
+SIZE_DIR      = ROOT / "build" / "size"
+SEED          = 20261219
+TRIALS        = 400
+FAILED        = 1e3            # violation of every constraint of a failed trial
+FINAL_TRIES   = 8              # proven candidates run whole at most
+CONDITIONS    = models.STUDY_NAMES
+OPAMPS        = record.OTA_CELLS
+
+# guard bands at schematic level, and the losses to extraction measured in
+# the sign-off run of the resonator release (ugf 14.7 and 15.8 %, pm 4.9 and
+# 9.8 deg at their worst corners for ota1 and ota2)
+GUARD_F0      = 0.01
+GUARD_UGF     = 1.10
+GUARD_PM_DEG  = 3.0
+GUARD_CURRENT = 0.95
+GUARD_Q       = 1 / (1 / 20 - handsize.DAMPING_GUARD)      # 22.2
+EXTRACTED_UGF = {"ota1": 1 / (1 - 0.147), "ota2": 1 / (1 - 0.158)}
+EXTRACTED_PM  = {"ota1": 4.9, "ota2": 9.8}
+STUDY_UGF_MHZ = 80 * handsize.LAYOUT_BANDWIDTH               # as the hand sizing holds it
+F0_MISMATCH   = 0.03           # |f0 - 5 MHz| + 4 sigma, of 5 MHz
+SIGMAS        = 4.0
+# the 40-sample run of the resonator release read sigma/mean 0.53 % against
+# the model's 0.32 %: the opamps' and bias cell's mismatch move fu, and f0
+# with it; the model is scaled by their ratio
+MISMATCH_CALIBRATION = 1.68
+
+# kit mismatch: body of xhigh_po per sqrt(um2), MIM per sqrt(um2)
+RESISTOR_MISMATCH = 0.0464
+MIM_MISMATCH      = 0.0047
+
+# variables: name, low, high, step (None for continuous)
+SPACE = (
+    ("output1_m",        5,    8,    1),
+    ("output2_m",        5,    8,    1),
+    ("miller1_um",       8.0,  14.0, 0.1),
+    ("miller2_um",       8.0,  14.0, 0.1),
+    ("nulling1",         0.7,  1.4,  None),
+    ("nulling2",         0.7,  1.4,  None),
+    ("stage2_1",         0.8,  1.4,  None),
+    ("stage2_2",         0.8,  1.4,  None),
+    ("capacitor_units",  7,    14,   1),
+    ("f0_trim",          0.97, 1.03, None),
+    ("damping_ratio",    22.0, 45.0, None),
+    ("zero_um",          0.5,  1.6,  0.01),
+    ("bias_resistor_um", 6.0,  7.8,  0.01),
+    ("vcm_v",            0.40, 0.45, 0.01),
+)
+
+
+class OptimiseError(Exception):
+    """The study can't start, or no candidate holds every constraint."""
+
+
+# -----------------------------------------------------------------------------
+# Candidate record
+# -----------------------------------------------------------------------------
+def _even(value):
+    value = max(2, int(round(value)))
+    return value + value % 2
+
+
+def hand_parameters(hand):
+    """The variables that reproduce the hand sizing."""
+    resonator = hand["resonator"]
+    resistance = handsize.string_resistance({**resonator["integrating_resistor"],
+                                             "units": resonator["integrating_resistor"]["positive_units"]})
+    damping = handsize.string_resistance({**resonator["damping_resistor"],
+                                          "units": resonator["damping_resistor"]["positive_units"]})
+    return {"output1_m": hand["bias"]["output1"]["m"], "output2_m": hand["bias"]["output2"]["m"],
+            "miller1_um": hand["ota1"]["miller_capacitor"]["w"], "miller2_um": hand["ota2"]["miller_capacitor"]["w"],
+            "nulling1": 1.0, "nulling2": 1.0, "stage2_1": 1.0, "stage2_2": 1.0,
+            "capacitor_units": resonator["integrating_capacitor"]["m"], "f0_trim": 1.0,
+            "damping_ratio": round(damping / resistance, 3), "zero_um": resonator["zero_resistor"]["l"],
+            "bias_resistor_um": hand["bias"]["resistor"]["l"], "vcm_v": hand["ota1"]["vcm_v"]}
+
+
+_TABLES = {}
+
+
+def reference_at(table, corner="tt"):
+    """The bias cell's reference current by the hand model, at a corner."""
+    if "tables" not in _TABLES:
+        _TABLES["tables"] = handsize.Tables(gmid.GMID_DIR)
+    bias = table["bias"]
+    width = bias["reference"]["w"] * bias["reference"]["m"]
+    ratio = bias["wide"]["m"] / bias["reference"]["m"]
+    passive = next(item.res for item in models.corners() if item.name == corner)
+    resistance = handsize.bias_resistance(bias["resistor"], passive)
+    return handsize.reference_current(_TABLES["tables"], corner, width, ratio, resistance)
+
+
+def candidate(hand, values):
+    """The sizing record of one trial: the hand sizing with the variables applied.
+
+    RB sets the reference current by the hand model, and each opamp's IBIAS
+    and planned currents follow it and its output ratio.
+    """
+    table = copy.deepcopy(hand)
+    bias = table["bias"]
+    reference = bias["reference"]["m"]
+    bias["resistor"]["l"] = round(values["bias_resistor_um"], 2)
+    bias["resistance_ohm"] = round(handsize.bias_resistance(bias["resistor"]), 1)
+    current = reference_at(table)
+    scale = current / hand["bias"]["reference_a"]
+    bias["reference_a"] = float(f"{current:.5g}")
+    for index, name in enumerate(OPAMPS, start=1):
+        cell, before = table[name], hand[name]
+        ratio = values[f"output{index}_m"] / reference * scale
+        bias[f"output{index}"]["m"] = int(values[f"output{index}_m"])
+        cell["ibias_a"] = float(f"{before['ibias_a'] * ratio:.5g}")
+        cell["input_pair"]["m"] = _even(before["input_pair"]["m"] * values[f"output{index}_m"] / reference)
+        side = round(values[f"miller{index}_um"], 1)
+        cell["miller_capacitor"].update(w=side, l=side)
+        cell["nulling_resistor"]["l"] = max(0.5, round(before["nulling_resistor"]["l"] * values[f"nulling{index}"], 2))
+        stage2 = _even(before["stage2"]["m"] * values[f"stage2_{index}"])
+        cell["stage2"]["m"] = stage2
+        cell["stage2_load"]["m"] = _even(before["stage2_load"]["m"] * stage2 / before["stage2"]["m"])
+        cell["vcm_v"] = round(values["vcm_v"], 2)
+        plan = before["current"]
+        # stage 2 mirrors the stage-1 loads, whose current follows IBIAS
+        stage2_a = plan["stage2_a"] * stage2 / before["stage2"]["m"] * ratio
+        cell["current"] = {"tail_a": plan["tail_a"] * ratio, "stage2_a": stage2_a, "cmfb_a": plan["cmfb_a"] * ratio,
+                           "bias_a": plan["bias_a"] * ratio,
+                           "total_a": (plan["tail_a"] + plan["cmfb_a"] + plan["bias_a"]) * ratio + stage2_a}
+    resonator, before = table["resonator"], hand["resonator"]
+    units = int(values["capacitor_units"])
+    resonator["integrating_capacitor"]["m"] = units
+    resistance = before["resistance_ohm"] * before["integrating_capacitor"]["m"] / units * values["f0_trim"]
+    length = handsize.unit_length(handsize.F0_MODEL, resistance / 2)
+    for name in ("input_resistor", "integrating_resistor", "feedback_resistor"):
+        resonator[name].update(model=handsize.F0_MODEL, l=length, positive_units=2, negative_units=2)
+    resonator["resistance_ohm"] = round(2 * handsize.unit_resistance(handsize.F0_MODEL, length), 1)
+    resonator["capacitance_f"] = units * handsize.mim_capacitance(10.0, 10.0)
+    damping = handsize.string(handsize.DAMPING_MODEL, values["damping_ratio"] * resistance, 20.0)
+    resonator["damping_resistor"] = handsize.sided(damping)
+    resonator["zero_resistor"]["l"] = round(values["zero_um"], 2)
+    total = sum(table[name]["current"]["total_a"] for name in OPAMPS) + 2 * bias["reference_a"]
+    resonator["current"]["total_current_a"] = total
+    return table
+
+
+def f0_sigma(table):
+    """Relative sigma of f0 from the kit's mismatch of R and C units."""
+    resonator = table["resonator"]
+    terms = []
+    for name in ("integrating_resistor", "feedback_resistor"):
+        entry = resonator[name]
+        width = record.RESISTOR_WIDTHS[entry["model"]]
+        unit = RESISTOR_MISMATCH / math.sqrt(width * entry["l"])
+        # each side a string of units, and the two sides averaged
+        terms.append(unit / math.sqrt(entry["positive_units"]) / math.sqrt(2))
+    capacitor = resonator["integrating_capacitor"]
+    unit = MIM_MISMATCH / math.sqrt(capacitor["w"] * capacitor["l"])
+    terms += [unit / math.sqrt(capacitor["m"]) / math.sqrt(2)] * 2
+    return 0.5 * math.sqrt(sum(term * term for term in terms))
+
+
+# -----------------------------------------------------------------------------
+# Constraints
+# -----------------------------------------------------------------------------
+def _at(figures, name, bench, figure):
+    try:
+        return figures[name][bench][figure]
+    except KeyError:
+        raise corners.CornerError(f"no {bench}.{figure} at {name}") from None
+
+
+def _bounded(name, minimum=None, maximum=None):
+    """A guard-banded bound as the aggregator's row."""
+    return corners.Row(name, "", "", minimum, maximum, None, False, None)
+
+
+def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False, variant="least-area"):
+    """{name: violation}, each the worst-corner margin with its sign turned, feasible at zero or below.
+
+    Every margin comes from lugsize.corners over the signed-off corners, and
+    over the study's conditions where the row is held there too, each set
+    with its own guard bands; a constraint's violation is the worse of its sets.
+    """
+    typical = next(name for name in signed_off if name == "tt")
+    violations = {}
+
+    def hold(key, values, row):
+        _, _, margin = corners.worst(values, row)
+        violations[key] = max(violations.get(key, -math.inf), -margin)
+
+    def over(names, bench, figure):
+        return {name: _at(figures, name, bench, figure) for name in names}
+
+    f0 = _at(figures, typical, "reson_ac", "f0_mhz")
+    hold("f0", {typical: f0}, _bounded("f0", 4.85 + 5.0 * GUARD_F0, 5.15 - 5.0 * GUARD_F0))
+    spread = SIGMAS * MISMATCH_CALIBRATION * f0_sigma(table)
+    hold("f0_mismatch", {typical: abs(f0 / 5.0 - 1) + spread}, _bounded("f0_mismatch", None, F0_MISMATCH))
+    unit = table["resonator"]["integrating_resistor"]
+    hold("f0_unit_area", {typical: record.RESISTOR_WIDTHS[unit["model"]] * unit["l"]},
+         _bounded("f0_unit_area", handsize.UNIT_AREA_UM2))
+    for names, study in ((list(signed_off), False), (list(conditions), True)):
+        if not names:
+            continue
+        q = over(names, "reson_ac", "q")
+        hold("q", q, _bounded("q", 20.0 if study else GUARD_Q))
+        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q, _bounded("q_ring", 20.0 if study else GUARD_Q))
+        hold("current", over(names, "reson_point", "i_total_ma"), _bounded("current", None, 1.5 if study else 1.5 * GUARD_CURRENT))
+        hold("bias_start_branch", over(names, "reson_point", "startup_branch_pct"), _bounded("bias_start_branch", None, 1.0))
+        for index, cell in enumerate(OPAMPS, start=1):
+            ugf, pm = over(names, f"{cell}_ac", "ugf_mhz"), over(names, f"{cell}_ac", "pm_deg")
+            if study:
+                hold(f"ugf{index}", ugf, _bounded("ugf", STUDY_UGF_MHZ))
+                hold(f"pm{index}", pm, _bounded("pm", 55.0))
+                continue
+            hold(f"ugf{index}", ugf, _bounded("ugf", 80.0 * GUARD_UGF * EXTRACTED_UGF[cell]))
+            hold(f"pm{index}", pm, _bounded("pm", 55.0 + GUARD_PM_DEG + EXTRACTED_PM[cell]))
+            hold(f"cmfb_pm{index}", over(names, f"{cell}_cm", "cmfb_pm_deg"), _bounded("cmfb_pm", 45.0 + GUARD_PM_DEG))
+            hold(f"supply{index}", over(names, f"{cell}_op", "supply_error_pct"),
+                 _bounded("supply", -15.0 * GUARD_CURRENT, 15.0 * GUARD_CURRENT))
+            hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"), _bounded("saturation", 50.0))
+        if proven and not study:
+            hold("bias_start", over(names, "reson_op", "start_error_pct"), _bounded("bias_start", -5.0, 5.0))
+    if not proven:
+        violations["bias_start"] = 0.0
+    if variant == "all-rows":
+        hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, 30.0))
+        hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, 0.01))
+    return violations
+
+
+# -----------------------------------------------------------------------------
+# Evaluation
+# -----------------------------------------------------------------------------
+@dataclass
+class Shared:
+    """State of a study that the trials share."""
+    hand:          dict
+    signed_off:    list
+    model_folders: dict
+    folder:        Path
+    variant:       str = "least-area"
+    best_proven:   float = math.inf
+    simulations:   int = 0
+    failed:        int = 0
+    seconds:       float = 0.0
+    evaluations:   int = 0
+    lock:          threading.Lock = None
+
+
+def render(table, folder):
+    """Cells and benches of a record in a run folder."""
+    source = Path(folder) / "record.json"
+    source.parent.mkdir(parents=True, exist_ok=True)
+    source.write_text(json.dumps(table, indent=1))
+    netlist.write_all(source, Path(folder) / "cells", Path(folder) / "benches", table=table)
+    return sorted(Path(folder, "cells").glob("*.spice")), Path(folder) / "benches"
+
+
+def evaluate(shared, table, folder, stages=("ac",)):
+    """{condition: {bench: figures}} of a record over the stages given."""
+    cells, benches = render(table, folder)
+    figures = {}
+    for stage in stages:
+        extra = VARIANT_BENCHES[shared.variant] if stage == "ac" else ()
+        found = sim.run_stage(stage, cells, benches, folder, shared.signed_off, CONDITIONS, shared.model_folders, extra)
+        for name, by_bench in found.items():
+            figures.setdefault(name, {}).update(by_bench)
+        with shared.lock:
+            shared.simulations += sum(len(by_bench) for by_bench in found.values())
+    return figures
+
+
+def objective(shared, trial):
+    """Area of the trial's record; its constraints go to the trial's attributes."""
+    values = {}
+    for name, low, high, step in SPACE:
+        if isinstance(low, int) and isinstance(high, int):
+            values[name] = trial.suggest_int(name, low, high)
+        else:
+            values[name] = trial.suggest_float(name, low, high, step=step)
+    folder = shared.folder / f"trial_{trial.number:04d}"
+    start = time.monotonic()
+    try:
+        table = candidate(shared.hand, values)
+        size = area.resonator_area(table)
+        figures = evaluate(shared, table, folder)
+        violations = constraints(figures, table, shared.signed_off, variant=shared.variant)
+        proven = False
+        with shared.lock:
+            attempt = max(violations.values()) <= 0 and size < shared.best_proven
+        if attempt:
+            figures.update({name: {**figures[name], **by_bench} for name, by_bench in
+                            evaluate(shared, table, folder, ("transient",)).items()})
+            violations = constraints(figures, table, shared.signed_off, proven=True, variant=shared.variant)
+            proven = True
+            if max(violations.values()) <= 0:
+                with shared.lock:
+                    shared.best_proven = min(shared.best_proven, size)
+        trial.set_user_attr("proven", proven)
+    except (sim.SimulationError, corners.CornerError, handsize.SizingError, record.RecordError) as error:
+        with shared.lock:
+            shared.failed += 1
+        trial.set_user_attr("failed", str(error)[:300])
+        violations = {"failed": FAILED}
+        size = math.inf
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    elapsed = time.monotonic() - start
+    with shared.lock:
+        shared.seconds += elapsed
+        shared.evaluations += 1
+    trial.set_user_attr("violations", violations)
+    for name, value in zip(CONSTRAINT_NAMES, constraint_values(violations)):
+        trial.set_constraint(name, value)
+    worst = max(violations, key=violations.get)
+    print(f"trial {trial.number:4d}  area {size:9.0f} um2  worst {worst:18s} {violations[worst]:+9.3f}  "
+          f"{'proven' if trial.user_attrs.get('proven') else '      '}  {elapsed:5.1f} s", flush=True)
+    return size if math.isfinite(size) else 1e9
+
+
+def constraint_values(violations):
+    """A trial's violations in a fixed order, for TPE."""
+    if "failed" in violations:
+        return [FAILED] * len(CONSTRAINT_NAMES)
+    return [violations.get(name, 0.0) for name in CONSTRAINT_NAMES]
+
+
+CONSTRAINT_NAMES = ("f0", "f0_mismatch", "f0_unit_area", "q", "q_ring", "current", "bias_start_branch", "bias_start",
+                    "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
+                    "saturation1", "saturation2", "noise", "f0_sigma")
+# benches the all-rows variant adds at the corners
+VARIANT_BENCHES = {"least-area": (), "all-rows": ("reson_noise",)}
+
+
+# -----------------------------------------------------------------------------
+# Study
+# -----------------------------------------------------------------------------
+def final_check(shared, study):
+    """The smallest proven candidate that holds every constraint on every bench."""
+    proven = sorted((trial for trial in study.trials if trial.user_attrs.get("proven")
+                     and max(trial.user_attrs["violations"].values()) <= 0), key=lambda trial: trial.value)
+    for trial in proven[:FINAL_TRIES]:
+        table = candidate(shared.hand, {name: trial.params[name] for name, *_ in SPACE})
+        folder = shared.folder / f"final_{trial.number:04d}"
+        try:
+            figures = evaluate(shared, table, folder, ("final",))
+            # the committed benches give what the ac and transient stages read
+            for by_bench in figures.values():
+                by_bench["reson_point"] = {**by_bench["reson_op"],
+                                           "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
+                by_bench["reson_ring"] = by_bench["reson_tran"]
+            violations = constraints(figures, table, shared.signed_off, proven=True, variant=shared.variant)
+        except (sim.SimulationError, corners.CornerError) as error:
+            print(f"final {trial.number}: {error}", flush=True)
+            continue
+        if max(violations.values()) <= 0:
+            return trial, table, figures, violations
+        print(f"final {trial.number}: {max(violations, key=violations.get)} fails run whole", flush=True)
+    raise OptimiseError(f"none of {len(proven[:FINAL_TRIES])} proven candidates holds every constraint run whole")
+
+
+def refresh_bias(table):
+    """The bias cell's hand model at every corner, for the winner's RB."""
+    bias = table["bias"]
+    width = bias["reference"]["w"] * bias["reference"]["m"]
+    for corner in models.corners():
+        current = reference_at(table, corner.name)
+        point = handsize.gm_id_at_density(_TABLES["tables"], "input_pair", corner.name, current / width)
+        resistance = handsize.bias_resistance(bias["resistor"], corner.res)
+        bias["predicted"][corner.name] = {"reference_a": float(f"{current:.5g}"),
+                                          "gm_s": float(f"{point['gm_id'] * current:.5g}"),
+                                          "gm_resistance": float(f"{point['gm_id'] * current * resistance:.5g}")}
+    return table
+
+
+def refresh_damping(table, figures):
+    """The record's damping tables from the winner's own runs."""
+    points = {corner.name: (corner, 1.0) for corner in models.corners()}
+    points.update({corner.name: (corner, models.drift_factor(corner.res, corner.temp))
+                   for corner in models.study_conditions()})
+    for name, (corner, drift) in points.items():
+        runs = figures[name]
+        opamps = {"ugf1_mhz": runs["ota1_ac"]["ugf_mhz"], "ugf2_mhz": runs["ota2_ac"]["ugf_mhz"],
+                  "gain1_db": runs["ota1_ac"]["gain_db"], "gain2_db": runs["ota2_ac"]["gain_db"]}
+        budget = handsize.damping_budget(table, corner, opamps, drift)
+        table["resonator"]["damping"][name] = {
+            "f0_mhz": round(runs["reson_ac"]["f0_mhz"], 4), **{key: round(value, 3) for key, value in opamps.items()},
+            "pm1_deg": round(runs["ota1_ac"]["pm_deg"], 2), "pm2_deg": round(runs["ota2_ac"]["pm_deg"], 2),
+            "inverse_q": round(budget["inverse_q"], 5), "q_budget": round(1 / budget["inverse_q"], 2),
+            "q_simulated": round(runs["reson_ac"]["q"], 2), "current_ma": round(runs["reson_op"]["i_total_ma"], 4)}
+    return table
+
+
+def fault_predictions(table):
+    """Predicted figures of the faulted rows, from the winner's record."""
+    half_cc = copy.deepcopy(table)
+    miller = half_cc["ota1"]["miller_capacitor"]
+    miller["l"] = round((miller["l"] + handsize.MIM_GROW_UM["typ"]) / 2 - handsize.MIM_GROW_UM["typ"], 3)
+    half_ri2 = copy.deepcopy(table)
+    half_ri2["resonator"]["integrating_resistor"]["positive_units"] //= 2
+    # one RFB side open: that side's conductance is zero, so the mean halves
+    open_f0 = handsize.predicted_f0(table) * math.sqrt(0.5)
+    return {
+        "half_miller_capacitor_q": {corner.name: round(handsize.predicted_q(table, half_cc, corner.name), 2)
+                                    for corner in models.corners()},
+        "half_integrating_resistor": {"f0_mhz": round(handsize.predicted_f0(half_ri2) / 1e6, 4)},
+        "open_feedback_resistor": {"f0_mhz": round(open_f0 / 1e6, 4)},
+    }
+
+
+def winner_figures(figures, signed_off):
+    """The committed benches' figures per corner, as make verify reads them."""
+    keep = {name: {bench: dict(values) for bench, values in by_bench.items() if bench in sim.FINAL_CORNER}
+            for name, by_bench in figures.items() if name in signed_off}
+    study = {name: {bench: dict(values) for bench, values in by_bench.items() if bench in sim.FINAL_CONDITION}
+             for name, by_bench in figures.items() if name not in signed_off}
+    return {**keep, **study}
+
+
+def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
+    """Run the study and write the winner; return its record."""
+    if variant not in VARIANT_BENCHES:
+        raise OptimiseError(f"no variant {variant}; the variants are {', '.join(VARIANT_BENCHES)}")
+    hand = record.load(record.HAND_RECORD)
+    signed_off = [corner.name for corner in models.corners()]
+    folder = SIZE_DIR / f"runs_{variant}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    sim.prepare_environment(SIZE_DIR / "spiceinit")
+    study_models = models.write_study_includes(SIZE_DIR / "models")
+    model_folders = {name: models.MODEL_DIR for name in signed_off}
+    model_folders.update({name: path.parent for name, path in study_models.items()})
+    for name in signed_off:
+        models.include_path(name)
+    shared = Shared(hand, signed_off, model_folders, folder, variant=variant, lock=threading.Lock())
+    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial(hand_parameters(hand))
+    jobs = jobs or 1
+    begin = time.monotonic()
+    study.optimize(lambda trial: objective(shared, trial), n_trials=trials, n_jobs=jobs)
+    wall = time.monotonic() - begin
+    summary = {
+        "generated": "by lugsize.optimise (make size); do not edit",
+        "variant": variant,
+        "command": " ".join(["python -m lugsize.optimise", f"--trials {trials}", f"--seed {seed}", f"--jobs {jobs}",
+                             f"--variant {variant}"]),
+        "seed": seed, "trials": trials, "jobs": jobs,
+        "simulations": shared.simulations, "failed_trials": shared.failed,
+        "proven_trials": sum(1 for item in study.trials if item.user_attrs.get("proven")),
+        "feasible_trials": sum(1 for item in study.trials
+                               if max(item.user_attrs.get("violations", {"failed": FAILED}).values()) <= 0),
+        "seconds_per_evaluation": round(shared.seconds / max(1, shared.evaluations), 2),
+        "wall_seconds": round(wall, 1),
+    }
+    try:
+        trial, table, figures, violations = final_check(shared, study)
+    except OptimiseError:
+        # the attempt is recorded with its nearest trial, and still fails
+        nearest = min(study.trials, key=lambda item: max(item.user_attrs.get("violations", {"failed": FAILED}).values()))
+        attempt = dict(summary, winner_trial=None, nearest_trial=nearest.number, parameters=nearest.params,
+                       area_um2=round(nearest.value, 1),
+                       margins={name: round(-value, 4) for name, value in nearest.user_attrs["violations"].items()})
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(json.dumps(attempt, indent=1) + "\n")
+        raise
+    table = refresh_bias(refresh_damping(table, figures))
+    record.check(table, signed_off)
+    hand_area = area.resonator_area(hand)
+    floor, floor_units, _ = area.passive_floor(handsize.specification(), variant, hand)
+    result = {
+        **summary,
+        "winner_trial": trial.number,
+        "area_um2": round(trial.value, 1), "hand_area_um2": round(hand_area, 1),
+        "passive_floor_um2": round(floor, 1), "passive_floor_units": floor_units,
+        "passives_um2": round(area.raw_passive_area(table), 1),
+        "parameters": trial.params,
+        "margins": {name: round(-value, 4) for name, value in violations.items()},
+        "predicted_faults": fault_predictions(table),
+        "figures": winner_figures(figures, signed_off),
+        "record": table,
+    }
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+BEGIN = "<!-- winner {variant}: generated by lugsize.optimise --doc; do not edit -->"
+END   = "<!-- end of winner {variant} -->"
+REPORT_ROWS = (("f0 MHz", "reson_ac", "f0_mhz", "{:.3f}"), ("q", "reson_ac", "q", "{:.1f}"),
+               ("q_ring", "reson_tran", "q_ring", "{:.1f}"), ("current mA", "reson_op", "i_total_ma", "{:.3f}"),
+               ("ugf1 MHz", "ota1_ac", "ugf_mhz", "{:.1f}"), ("ugf2 MHz", "ota2_ac", "ugf_mhz", "{:.1f}"),
+               ("pm1 deg", "ota1_ac", "pm_deg", "{:.1f}"), ("pm2 deg", "ota2_ac", "pm_deg", "{:.1f}"))
+
+
+def report(result, name):
+    """The generated block of doc/sizing.md: the run, then the figures per condition."""
+    if result.get("winner_trial") is None:
+        margins = result["margins"]
+        missed = ", ".join(f"{name} by {-value:g}" for name, value in sorted(margins.items(), key=lambda item: item[1])
+                           if value < 0)
+        summary = (f"The run below is `{result['command']}`, written to `{name}`. It took "
+                   f"{result['wall_seconds'] / 60:.1f} min for {result['trials']} trials on {result['jobs']} workers, "
+                   f"{result['seconds_per_evaluation']} s per evaluation on one core, with {result['simulations']} "
+                   f"bench runs; {result['failed_trials']} trials failed to simulate. No trial held every "
+                   f"constraint. The nearest, trial {result['nearest_trial']}, of {result['area_um2']:,.0f} um2, "
+                   f"misses {missed or 'only the transient proof'}.")
+        variant = result["variant"]
+        return "\n".join([BEGIN.format(variant=variant), *textwrap.wrap(summary, 96), END.format(variant=variant)])
+    figures = result["figures"]
+    conditions = [key for key in figures if key not in CONDITIONS] + [key for key in CONDITIONS if key in figures]
+    summary = (f"The run below is `{result['command']}`, written to `{name}`. It took "
+               f"{result['wall_seconds'] / 60:.1f} min for {result['trials']} trials on {result['jobs']} workers, "
+               f"{result['seconds_per_evaluation']} s per evaluation on one core, with {result['simulations']} bench "
+               f"runs; {result['failed_trials']} trials failed to simulate, {result['feasible_trials']} held every "
+               f"constraint and {result['proven_trials']} ran the transient stage. The winner, trial "
+               f"{result['winner_trial']}, has an area model of {result['area_um2']:,.0f} um2 against "
+               f"{result['hand_area_um2']:,.0f} um2 for the hand sizing; its passives draw "
+               f"{result['passives_um2']:,.0f} um2 before packing, against a passive floor of "
+               f"{result['passive_floor_um2']:,.0f} um2 at {result['passive_floor_units']} MIM units a capacitor.")
+    lines = [BEGIN.format(variant=result["variant"]), *textwrap.wrap(summary, 96), "",
+             "The winner's figures from its final run are listed below, at the signed-off corners and at the",
+             "study's four conditions, where the xhigh_po body drift is applied.", "",
+             "| Figure      | " + " | ".join(f"{key:9s}" for key in conditions) + " |",
+             "|-------------|" + "|".join("-" * 11 for _ in conditions) + "|"]
+    for label, bench, figure, form in REPORT_ROWS:
+        cells = []
+        for key in conditions:
+            value = figures[key].get(bench, {}).get(figure)
+            cells.append(f"{form.format(value) if value is not None else '':>9s}")
+        lines.append(f"| {label:11s} | " + " | ".join(cells) + " |")
+    lines += ["", "The predicted figures of the faulted rows, from the winner's record, are these:", ""]
+    faults = result["predicted_faults"]
+    half = ", ".join(f"{key} {value:.1f}" for key, value in faults["half_miller_capacitor_q"].items())
+    rows = (("half_miller_capacitor_q", "q", half),
+            ("half_integrating_resistor", "f0", f"{faults['half_integrating_resistor']['f0_mhz']:.2f} MHz at tt"),
+            ("open_feedback_resistor", "f0", f"{faults['open_feedback_resistor']['f0_mhz']:.2f} MHz at tt"))
+    lines += ["| Fault                     | Row | Predicted                         |",
+              "|---------------------------|-----|-----------------------------------|"]
+    lines += [f"| {fault:25s} | {row:3s} | {text:33s} |" for fault, row, text in rows]
+    lines.append(END.format(variant=result["variant"]))
+    return "\n".join(lines)
+
+
+def write_report(winner, document):
+    """Replace the generated block of the document with the winner's report."""
+    result = json.loads(Path(winner).read_text())
+    text = Path(document).read_text()
+    begin, end = BEGIN.format(variant=result["variant"]), END.format(variant=result["variant"])
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise OptimiseError(f"{document}: no single pair of {result['variant']} winner markers")
+    block = report(result, relative(winner))
+    Path(document).write_text(text[:text.index(begin)] + block + text[text.index(end) + len(end):])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="least-area sizing of the resonator")
+    parser.add_argument("--trials", type=int, default=TRIALS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--variant", default="least-area")
+    parser.add_argument("--out", default=str(WINNER))
+    parser.add_argument("--doc", default=None, help="write the report of the winner --out names into this document")
+    options = parser.parse_args(argv)
+    if options.doc:
+        try:
+            write_report(options.out, options.doc)
+        except (OptimiseError, OSError, KeyError, json.JSONDecodeError) as error:
+            print(f"optimise: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {relative(options.doc)}")
+        return 0
+    try:
+        result = run(options.trials, options.seed, options.jobs, options.variant, options.out)
+    except (OptimiseError, record.RecordError, models.ModelError) as error:
+        print(f"optimise: {error}", file=sys.stderr)
+        return 1
+    print(f"winner: trial {result['winner_trial']}, {result['area_um2']:.0f} um2 against {result['hand_area_um2']:.0f} "
+          f"um2 by hand; {result['simulations']} bench runs, {result['failed_trials']} failed trials, "
+          f"{result['seconds_per_evaluation']} s per evaluation; wrote {relative(options.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

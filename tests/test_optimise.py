@@ -1,0 +1,203 @@
+# =============================================================================
+# tests/test_optimise.py
+# Optimiser: candidate record, constraints, mismatch model
+# =============================================================================
+"""The hand sizing's variables give back the hand record, each constraint
+reads its worst condition through the aggregator with its guard band, a
+failed trial carries the fixed violation on every constraint, and the f0
+mismatch model is held once against the 40-sample run of signoff."""
+
+import copy
+import csv
+import math
+import statistics
+
+import pytest
+
+from lugsize import corners, models, optimise, record
+from conftest import ROOT
+
+HAND       = record.load(ROOT / "design" / "hand.toml")
+SIGNED_OFF = [corner.name for corner in models.corners()]
+ALL        = SIGNED_OFF + list(optimise.CONDITIONS)
+
+
+def figures(changes=None):
+    """A passing set of figures at every condition; changes as {(condition, bench, figure): value}."""
+    found = {}
+    for name in ALL:
+        found[name] = {
+            "reson_ac":    {"f0_mhz": 5.0, "q": 40.0},
+            "reson_ring":  {"q_ring": 40.0},
+            "reson_point": {"i_total_ma": 0.7, "startup_branch_pct": 0.4},
+            "reson_op":    {"start_error_pct": 0.0},
+            "ota1_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0}, "ota2_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0},
+            "ota1_cm": {"cmfb_pm_deg": 60.0}, "ota2_cm": {"cmfb_pm_deg": 60.0},
+            "ota1_op": {"supply_error_pct": 0.0, "saturation_mv": 100.0},
+            "ota2_op": {"supply_error_pct": 0.0, "saturation_mv": 100.0},
+        }
+    for (name, bench, figure), value in (changes or {}).items():
+        found[name][bench][figure] = value
+    return found
+
+
+def violations(found, proven=True):
+    return optimise.constraints(found, HAND, SIGNED_OFF, proven=proven)
+
+
+# -----------------------------------------------------------------------------
+# Candidate record
+# -----------------------------------------------------------------------------
+def test_hand_parameters_give_back_the_hand_devices():
+    table = optimise.candidate(HAND, optimise.hand_parameters(HAND))
+    record.check(table, SIGNED_OFF)
+    for cell in record.OTA_CELLS:
+        for name in record.TRANSISTORS + record.CAPACITORS + record.RESISTORS:
+            assert table[cell][name] == HAND[cell][name], (cell, name)
+    for name in ("input_resistor", "feedback_resistor", "zero_resistor", "integrating_capacitor"):
+        assert table["resonator"][name] == HAND["resonator"][name], name
+
+
+def test_more_capacitor_units_shorten_the_resistors():
+    values = dict(optimise.hand_parameters(HAND), capacitor_units=14)
+    table = optimise.candidate(HAND, values)
+    assert table["resonator"]["integrating_resistor"]["l"] < HAND["resonator"]["integrating_resistor"]["l"]
+
+
+# -----------------------------------------------------------------------------
+# Constraints
+# -----------------------------------------------------------------------------
+def test_passing_figures_are_feasible():
+    assert max(violations(figures()).values()) <= 0
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.GUARD_Q - 0.01, False), (optimise.GUARD_Q + 0.01, True)])
+def test_q_just_past_its_guard(value, feasible):
+    assert (violations(figures({("ss", "reson_ac", "q"): value}))["q"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(19.99, False), (20.01, True)])
+def test_q_at_a_study_condition_without_guard(value, feasible):
+    assert (violations(figures({("low_hot", "reson_ac", "q"): value}))["q"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("first, second", [(30.0, -30.0), (-30.0, 30.0)])
+def test_worst_condition_in_both_orders(first, second):
+    found = figures({("tt", "reson_ac", "q"): first, ("ff", "reson_ac", "q"): second})
+    assert violations(found)["q"] == pytest.approx(optimise.GUARD_Q + 30.0)
+
+
+@pytest.mark.parametrize("value, feasible", [(5.0999, True), (5.1001, False), (4.9001, True), (4.8999, False)])
+def test_f0_window_with_its_guard(value, feasible):
+    assert (violations(figures({("tt", "reson_ac", "f0_mhz"): value}))["f0"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(1.5 * optimise.GUARD_CURRENT + 0.001, False),
+                                             (1.5 * optimise.GUARD_CURRENT - 0.001, True)])
+def test_current_just_past_its_guard(value, feasible):
+    assert (violations(figures({("ff", "reson_point", "i_total_ma"): value}))["current"] <= 0) is feasible
+
+
+def test_ac_stage_reads_q_for_q_ring():
+    found = figures({("tt", "reson_ring", "q_ring"): -5.0})
+    assert violations(found, proven=False)["q_ring"] <= 0
+    assert violations(found, proven=True)["q_ring"] > 0
+
+
+def test_missing_figure_refused():
+    found = figures()
+    del found["ss"]["ota2_cm"]
+    with pytest.raises(corners.CornerError, match="ota2_cm"):
+        violations(found)
+
+
+def test_garbled_figure_refused():
+    with pytest.raises(corners.CornerError):
+        violations(figures({("tt", "ota1_ac", "ugf_mhz"): float("nan")}))
+
+
+def test_failed_trial_violates_every_constraint():
+    assert optimise.constraint_values({"failed": optimise.FAILED}) == [optimise.FAILED] * len(optimise.CONSTRAINT_NAMES)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch model
+# -----------------------------------------------------------------------------
+def test_f0_sigma_against_monte_carlo():
+    """Once against the 40 samples of the last signoff run, which make runs first."""
+    path = ROOT / "build" / "signoff" / "resonator" / "spec" / "values.csv"
+    with path.open(newline="") as handle:
+        samples = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == "f0_mc"]
+    assert len(samples) == 40
+    measured = statistics.stdev(samples) / statistics.mean(samples)
+    model = optimise.f0_sigma(record.load(ROOT / "design" / "hand.toml"))
+    assert 0.5 < measured / model < 2.0
+    assert measured / (optimise.MISMATCH_CALIBRATION * model) == pytest.approx(1.0, abs=0.35)
+
+
+def test_more_units_less_sigma():
+    wider = copy.deepcopy(HAND)
+    wider["resonator"]["integrating_capacitor"]["m"] *= 2
+    assert optimise.f0_sigma(wider) < optimise.f0_sigma(HAND)
+
+
+# -----------------------------------------------------------------------------
+# Failed trials
+# -----------------------------------------------------------------------------
+def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
+    """Finding 12: the failed trial is infeasible and counted; the others run."""
+    import threading
+
+    import optuna
+
+    from lugsize import sim
+
+    def evaluate(shared, table, folder, stages=("ac",)):
+        if folder.name == "trial_0001":
+            raise sim.SimulationError("reson_ac: no figure printed for q")
+        found = figures()
+        return {name: found[name] for name in found}
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=1))
+    study.enqueue_trial(optimise.hand_parameters(HAND))
+    study.optimize(lambda trial: optimise.objective(shared, trial), n_trials=3)
+    states = [trial.state for trial in study.trials]
+    assert states == [optuna.trial.TrialState.COMPLETE] * 3
+    assert shared.failed == 1
+    assert study.trials[1].user_attrs["violations"] == {"failed": optimise.FAILED}
+    assert list(study.trials[1].constraints.values()) == [optimise.FAILED] * len(optimise.CONSTRAINT_NAMES)
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+def winner_result():
+    import json
+    return json.loads((ROOT / "design" / "winner.json").read_text())
+
+
+def test_report_names_the_run_and_each_condition():
+    result = winner_result()
+    block = optimise.report(result, "design/winner.json")
+    assert result["command"].split()[-1] in block.replace("\n", " ")
+    assert all(name in block for name in ALL)
+    assert block.startswith(optimise.BEGIN.format(variant=result["variant"]))
+
+
+def test_report_without_markers_refused(tmp_path):
+    document = tmp_path / "sizing.md"
+    document.write_text("# no markers\n")
+    with pytest.raises(optimise.OptimiseError, match="markers"):
+        optimise.write_report(ROOT / "design" / "winner.json", document)
+
+
+def test_attempt_report_names_its_misses():
+    attempt = {"variant": "all-rows", "command": "python -m lugsize.optimise --variant all-rows", "wall_seconds": 60.0,
+               "trials": 3, "jobs": 2, "seconds_per_evaluation": 3.0, "simulations": 9, "failed_trials": 0,
+               "nearest_trial": 2, "area_um2": 45000.0, "margins": {"noise": -0.3, "q": 2.0, "f0": -0.01}}
+    block = " ".join(optimise.report(attempt, "attempt.json").splitlines())
+    assert "No trial held every constraint" in block
+    assert block.index("noise by 0.3") < block.index("f0 by 0.01")
+    assert "q by" not in block

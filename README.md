@@ -20,7 +20,7 @@ The project has two commands.
 | Command      | What it does                                                                    |
 |--------------|---------------------------------------------------------------------------------|
 | `make`       | models, gm/ID tables, hand sizing, cells, rebuilt views, layouts, `signoff run` |
-| `make check` | `make`, then the tests (`pytest`) and the pending list                          |
+| `make check` | `make`, a 16-trial sizing study, `make verify`, the tests and the pending list  |
 
 Both create `.venv` and install what they use. On a fresh clone `make` ends
 `SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
@@ -33,8 +33,13 @@ simulates the design at every corner and study condition), `cells`
 (`cells/*.spice` and every bench), `rebuilt` (the same into
 `build/rebuilt/`), `layout` (`build/layout/*.mag` and `*.gds`), `signoff`,
 `datasheet`, which writes the results table of `doc/opamp.md` from the last
-signoff run, and `study`, the resistor temperature study of
-`doc/temperature_study.md`.
+signoff run, `study`, the resistor temperature study of
+`doc/temperature_study.md`, `size`, the least-area optimiser, which writes
+`design/winner.json` (`make size TRIALS=16 SIZE_OUT=build/size/winner.json`
+for a short study), and `verify`, which reruns the committed benches on the
+committed cells against the winner's figures. `cells`, `rebuilt` and `layout`
+render the winner's record once `design/winner.json` exists, and the hand
+sizing's before.
 
 ## 2. Tools
 
@@ -58,23 +63,25 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, layout |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, corners, sim, area, optimise, verify, layout |
 | `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
-| `design/`     | `hand.toml`, the sizing record                                     |
+| `design/`     | `hand.toml`, the hand sizing record, and `winner.json`, the optimiser's winner |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
-| `doc/`        | datasheets of the opamps and the resonator, the temperature study, the design review |
+| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## 4. Status
 
-Every binding row of the resonator and the project's rows are met on the
-schematic at tt, ss and ff and over 40 mismatch samples, with the opamps'
-rows on their extraction (`doc/resonator.md` and `doc/opamp.md` give the
-figures and the run that made them). The rows stay open until the resonator
-and the bias cell are laid out. The optimiser, the resonator's layout, the
-behavioural loop model and the hand-over views are not built yet; each stands
-in `signoff/pending` with its reason.
+`make size` sized the resonator for least area into `design/winner.json`, and
+the committed cells are its record. Every binding row of the resonator and
+the project's rows are met on the schematic at tt, ss and ff and over 40
+mismatch samples, with the opamps' rows on their extraction, and `make verify`
+agrees on every figure (`doc/sizing.md`, `doc/resonator.md` and `doc/opamp.md`
+give the figures and the runs that made them). The rows stay open until the
+resonator and the bias cell are laid out. The resonator's layout, Monte Carlo
+on it, the behavioural loop model and the hand-over views are not built yet;
+each stands in `signoff/pending` with its reason.

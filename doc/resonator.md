@@ -33,7 +33,7 @@ The resonator has the ports below, in this order.
 | Port         | Direction | Function                                         |
 |--------------|-----------|--------------------------------------------------|
 | VDD, VSS     | supply    | 1.2 V supply and ground                          |
-| VCM          | input     | common-mode reference, 0.42 V                    |
+| VCM          | input     | common-mode reference, 0.44 V                    |
 | INP, INN     | input     | differential input, through RIN                  |
 | OUT1P, OUT1N | output    | first integrator, bandpass response              |
 | OUT2P, OUT2N | output    | second integrator                                |
@@ -43,79 +43,81 @@ The bias cell has the ports below, in this order.
 | Port           | Direction | Function                                     |
 |----------------|-----------|----------------------------------------------|
 | VDD, VSS       | supply    | 1.2 V supply and ground                      |
-| IBIAS1, IBIAS2 | output    | 10 uA at tt into the IBIAS pin of ota1, ota2 |
+| IBIAS1, IBIAS2 | output    | 12.9 and 9.2 uA at tt into the IBIAS pin of ota1, ota2 |
 
 ## 3. Sizing
 
-`make hand` (`lugsize.handsize`) wrote `design/hand.toml`. The passives are
-listed below; every resistor is a series string of equal units, written unit
-by unit as the layout will draw them, and every capacitor a set of 10 x 10 um
-MIM units. Values are the kit's nominal ones.
+The hand sizing (`make hand`, `lugsize.handsize`) designs the resonator from
+the specification, and the optimiser (`make size`, `doc/sizing.md`) resizes it
+for least area into `design/winner.json`, whose record the committed cells
+are rendered from. The winner's passives are listed below; every resistor is
+a series string of equal units, written unit by unit as the layout will draw
+them, and every capacitor a set of 10 x 10 um MIM units. Values are the kit's
+nominal ones.
 
-| Element  | Units                        | Value per side       |
-|----------|------------------------------|----------------------|
-| RIN, RI2, RFB | 2 x xhigh_po_2p85, 9.31 um | 13.42 kOhm         |
-| RQ       | 14 x xhigh_po_1p41, 19.43 um | 402 kOhm (30 R)      |
-| RZ       | 1 x xhigh_po_5p73, 0.88 um   | 342 Ohm              |
-| C1, C2   | 11 x cap_mim_m3_1, 10 x 10 um | 2.27 pF             |
-| RB       | 2 x xhigh_po_2p85, 6.87 um   | 9.93 kOhm            |
+| Element       | Units                          | Value per side   |
+|---------------|--------------------------------|------------------|
+| RIN, RI2, RFB | 2 x xhigh_po_2p85, 10.17 um    | 14.65 kOhm       |
+| RQ            | 13 x xhigh_po_1p41, 19.04 um   | 366 kOhm (25 R)  |
+| RZ            | 1 x xhigh_po_5p73, 0.76 um     | 300 Ohm          |
+| C1, C2        | 10 x cap_mim_m3_1, 10 x 10 um  | 2.06 pF          |
+| RB            | 2 x xhigh_po_2p85, 6.36 um     | 9.20 kOhm        |
 
-R follows from the noise row at ss, at 0.72 of the resistors' own bound of
-18.75 kOhm, and R C from f0 with the finite-fu correction 1/(1 + 1.5 f0/fu).
-The units of 2.85 um by 9.31 um hold the f0 mismatch. RB follows from the
-beta multiplier's equation with |VGS| from the gm/ID tables; that hand model
-gives the reference current within 3 % and its gm within 2.2 % of the
-operating point at tt, ss and ff (`tests/test_bias.py`).
+The hand sizing takes R from the noise row at ss, at 0.72 of the resistors'
+own bound of 18.75 kOhm, and R C from f0 with the finite-fu correction
+1/(1 + 1.5 f0/fu); the winner trades one MIM unit a capacitor for a longer R.
+RB follows from the beta multiplier's equation with |VGS| from the gm/ID
+tables; that hand model gives the reference current within 3 % and its gm
+within 2.2 % of the operating point at tt, ss and ff (`tests/test_bias.py`).
 
-RZ comes from the damping budget. To first order, 1/Q is R/RQ plus, for each
-integrator, G/(w0 C A0) and w0 RZ C, less the excess phase (f0/fu)(1 + Cin/C),
-where G is the conductance at the virtual ground that C does not multiply.
-The hand sizing simulates both opamps with the bias cell at tt, ss, ff and
-the four conditions of the temperature study, evaluates the budget at each,
-and sets RZ so that 1/Q is centred between a floor of 0.004 and 0.045 (Q = 20
-less a guard of 0.005). It then simulates the resonator at every condition
-and trims RZ by the simulated 1/Q. The record's damping tables from
-`make hand` are summarised below; the budget puts 0.009 to 0.013 more damping
-than the simulation at the signed-off corners, which the trim takes out.
+The hand sizing sets RZ by the damping budget. To first order, 1/Q is R/RQ
+plus, for each integrator, G/(w0 C A0) and w0 RZ C, less the excess phase
+(f0/fu)(1 + Cin/C), where G is the conductance at the virtual ground that C
+does not multiply. It simulates both opamps with the bias cell at tt, ss, ff
+and the four conditions of the temperature study, evaluates the budget at
+each, sets RZ so that 1/Q is centred between a floor of 0.004 and 0.045
+(Q = 20 less a guard of 0.005), and then trims RZ by the simulated 1/Q. The
+optimiser holds the same window as constraints. The winner's damping tables
+are summarised below; the budget puts 0.012 to 0.027 more damping than the
+simulation, which the trim and the optimiser's runs take out.
 
 | Condition | f0 MHz | ugf1 MHz | ugf2 MHz | Q budget | Q simulated | I mA  |
 |-----------|--------|----------|----------|----------|-------------|-------|
-| tt        | 4.967  | 154.4    | 177.9    | 28.0     | 40.8        | 0.660 |
-| ss        | 3.806  | 122.4    | 142.2    | 23.9     | 34.7        | 0.629 |
-| ff        | 6.681  | 192.7    | 216.9    | 38.2     | 57.8        | 0.634 |
-| high_cold | 3.221  | 91.8     | 104.0    | 40.1     | 57.6        | 0.318 |
-| high_hot  | 4.425  | 146.4    | 169.8    | 17.6     | 24.9        | 0.864 |
-| low_hot   | 7.493  | 211.5    | 224.7    | 16.3     | 26.4        | 1.147 |
-| low_cold  | 5.728  | 144.3    | 156.4    | 78.8     | 131.8       | 0.434 |
+| tt        | 5.035  | 213.8    | 164.6    | 28.9     | 44.6        | 0.849 |
+| ss        | 3.859  | 170.0    | 132.2    | 25.0     | 37.6        | 0.809 |
+| ff        | 6.769  | 264.9    | 199.8    | 39.1     | 64.9        | 0.815 |
+| high_cold | 3.262  | 124.5    | 92.6     | 43.1     | 65.1        | 0.404 |
+| high_hot  | 4.495  | 202.3    | 162.9    | 18.2     | 27.2        | 1.112 |
+| low_hot   | 7.638  | 284.6    | 226.2    | 17.1     | 29.1        | 1.485 |
+| low_cold  | 5.802  | 192.8    | 142.0    | 88.7     | 178.7       | 0.548 |
 
 ## 4. Results
 
 The table below gives the resonator's rows in `signoff run
-signoff/resonator.toml` (signoff 1.6c, verdict OPEN, 2026-12-19) on the
-schematic: the resonator has no layout yet, so every row is its ROW/schematic
-item and stands in `signoff/pending`. Mismatch rows are 40 fixed-seed samples
-at tt.
+signoff/resonator.toml` on the winner's cells (the sign-off run of the sizing
+release; signoff 1.6c, verdict OPEN, 2026-12-20) on the schematic: the
+resonator has no layout yet, so every row is its ROW/schematic item and stands
+in `signoff/pending`. Mismatch rows are 40 fixed-seed samples at tt.
 
-| Row               | Limit              | tt      | ss      | ff      |
-|-------------------|--------------------|---------|---------|---------|
-| f0 (MHz)          | 4.85 to 5.15, tt   | 4.967   | 3.806   | 6.681   |
-| f0_mc (MHz)       | 4.85 to 5.15       | 4.904 to 5.014 |  |        |
-| f0_sigma          | <= 0.01, stretch   | 0.0053  |         |         |
-| q                 | >= 20              | 40.8    | 34.7    | 57.8    |
-| q_mc              | >= 20              | 30.4 to 129 |     |         |
-| q_ring            | >= 20              | 41.2    | 34.9    | 58.4    |
-| current (mA)      | <= 1.5             | 0.660   | 0.629   | 0.634   |
-| noise (uV rms)    | <= 30, stretch     | 27.1    | 32.3    | 22.6    |
-| bias_start (%)    | -5 to 5            | -0.0002 | 0.0004  | 0.0010  |
-| bias_start_ramp (%) | -5 to 5          | -0.0001 | -0.0000 | -0.0000 |
-| bias_start_branch (%) | <= 1           | 0.38    | 0.40    | 0.28    |
+| Row                   | Limit            | tt             | ss      | ff      |
+|-----------------------|------------------|----------------|---------|---------|
+| f0 (MHz)              | 4.85 to 5.15, tt | 5.034          | 3.859   | 6.769   |
+| f0_mc (MHz)           | 4.85 to 5.15     | 4.988 to 5.086 |         |         |
+| f0_sigma              | <= 0.01, stretch | 0.0048         |         |         |
+| q                     | >= 20            | 44.6           | 37.6    | 64.9    |
+| q_mc                  | >= 20            | 33.2 to 158    |         |         |
+| q_ring                | >= 20            | 44.9           | 38.0    | 64.5    |
+| current (mA)          | <= 1.5           | 0.849          | 0.809   | 0.815   |
+| noise (uV rms)        | <= 30, stretch   | 25.5           | 30.02   | 21.7    |
+| bias_start (%)        | -5 to 5          | 0.0003         | 0.0003  | 0.0012  |
+| bias_start_ramp (%)   | -5 to 5          | 0.0000         | 0.0000  | -0.0001 |
+| bias_start_branch (%) | <= 1             | 0.33           | 0.35    | 0.24    |
 
 f0 binds at tt only; at ss and ff it is the stretch row f0_corners, which
-sizes the tuning range. q agrees with q_ring within 1.2 % and f0 with the
-kit's R and C within 0.2 % (`tests/test_resonator.py`). Of the three faults
-added with the resonator, half_integrating_resistor (f0 5.85 MHz) and
-no_startup (-100 % at tt and ff) are caught; half_miller_capacitor_q is a
-listed miss, as `doc/design_review.rst` section 6 records.
+sizes the tuning range. Of the three faults added with the resonator,
+half_integrating_resistor (f0 5.92 MHz) and no_startup (-100 % at tt and ff)
+are caught; half_miller_capacitor_q is a listed miss (q 25.7 at ss), as
+`doc/design_review.rst` records.
 
 ## 5. Benches
 
