@@ -97,6 +97,21 @@ SPACE = (
 )
 
 
+# the all-rows variant may also draw three f0 units a side and more MIM
+# units, which the noise row asks for and the area does not
+VARIANT_SPACE = {
+    "least-area": {},
+    "all-rows":   {"capacitor_units": ("capacitor_units", 7, 18, 1), "resistor_units": ("resistor_units", 2, 3, 1)},
+}
+
+
+def space(variant):
+    """The variables of a variant: the common ones, widened or added to."""
+    common = [VARIANT_SPACE[variant].get(entry[0], entry) for entry in SPACE]
+    extra = [entry for name, entry in VARIANT_SPACE[variant].items() if name not in {item[0] for item in SPACE}]
+    return common + extra
+
+
 class OptimiseError(Exception):
     """The study can't start, or no candidate holds every constraint."""
 
@@ -176,10 +191,11 @@ def candidate(hand, values):
     units = int(values["capacitor_units"])
     resonator["integrating_capacitor"]["m"] = units
     resistance = before["resistance_ohm"] * before["integrating_capacitor"]["m"] / units * values["f0_trim"]
-    length = handsize.unit_length(handsize.F0_MODEL, resistance / 2)
+    count = int(values.get("resistor_units", 2))
+    length = handsize.unit_length(handsize.F0_MODEL, resistance / count)
     for name in ("input_resistor", "integrating_resistor", "feedback_resistor"):
-        resonator[name].update(model=handsize.F0_MODEL, l=length, positive_units=2, negative_units=2)
-    resonator["resistance_ohm"] = round(2 * handsize.unit_resistance(handsize.F0_MODEL, length), 1)
+        resonator[name].update(model=handsize.F0_MODEL, l=length, positive_units=count, negative_units=count)
+    resonator["resistance_ohm"] = round(count * handsize.unit_resistance(handsize.F0_MODEL, length), 1)
     resonator["capacitance_f"] = units * handsize.mim_capacitance(10.0, 10.0)
     damping = handsize.string(handsize.DAMPING_MODEL, values["damping_ratio"] * resistance, 20.0)
     resonator["damping_resistor"] = handsize.sided(damping)
@@ -241,9 +257,10 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     hold("f0", {typical: f0}, _bounded("f0", 4.85 + 5.0 * GUARD_F0, 5.15 - 5.0 * GUARD_F0))
     spread = SIGMAS * MISMATCH_CALIBRATION * f0_sigma(table)
     hold("f0_mismatch", {typical: abs(f0 / 5.0 - 1) + spread}, _bounded("f0_mismatch", None, F0_MISMATCH))
+    # the mismatch rule of two units a side, held as the area of a side's string
     unit = table["resonator"]["integrating_resistor"]
-    hold("f0_unit_area", {typical: record.RESISTOR_WIDTHS[unit["model"]] * unit["l"]},
-         _bounded("f0_unit_area", handsize.UNIT_AREA_UM2))
+    string_area = record.RESISTOR_WIDTHS[unit["model"]] * unit["l"] * unit["positive_units"] / 2
+    hold("f0_unit_area", {typical: string_area}, _bounded("f0_unit_area", handsize.UNIT_AREA_UM2))
     for names, study in ((list(signed_off), False), (list(conditions), True)):
         if not names:
             continue
@@ -319,7 +336,7 @@ def evaluate(shared, table, folder, stages=("ac",)):
 def objective(shared, trial):
     """Area of the trial's record; its constraints go to the trial's attributes."""
     values = {}
-    for name, low, high, step in SPACE:
+    for name, low, high, step in space(shared.variant):
         if isinstance(low, int) and isinstance(high, int):
             values[name] = trial.suggest_int(name, low, high)
         else:
@@ -386,7 +403,7 @@ def final_check(shared, study):
     proven = sorted((trial for trial in study.trials if trial.user_attrs.get("proven")
                      and max(trial.user_attrs["violations"].values()) <= 0), key=lambda trial: trial.value)
     for trial in proven[:FINAL_TRIES]:
-        table = candidate(shared.hand, {name: trial.params[name] for name, *_ in SPACE})
+        table = candidate(shared.hand, {name: trial.params[name] for name, *_ in space(shared.variant)})
         folder = shared.folder / f"final_{trial.number:04d}"
         try:
             figures = evaluate(shared, table, folder, ("final",))
@@ -482,7 +499,7 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(hand_parameters(hand))
+    study.enqueue_trial({**hand_parameters(hand), **({"resistor_units": 2} if variant == "all-rows" else {})})
     jobs = jobs or 1
     begin = time.monotonic()
     study.optimize(lambda trial: objective(shared, trial), n_trials=trials, n_jobs=jobs)
