@@ -165,12 +165,17 @@ def support_cells(deck_text, netlist_text, folder=ROOT / "cells"):
     return texts
 
 
+def printed_in(text):
+    """Names that a deck's text prints with `print NAME`, in order."""
+    return [name.lower() for name in re.findall(r"(?m)^\s*print\s+([a-z_][a-z0-9_]*)\s*$", text, re.I)]
+
+
 def printed_names(bench):
     """Names that a bench prints with `print NAME`, in order."""
-    names = re.findall(r"(?m)^\s*print\s+([a-z_][a-z0-9_]*)\s*$", Path(bench).read_text(), re.I)
+    names = printed_in(Path(bench).read_text())
     if not names:
         raise BenchError(f"{bench}: prints no figure")
-    return [name.lower() for name in names]
+    return names
 
 
 def simulate(bench, cells, corner, folder=None):

@@ -783,14 +783,28 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     return {(name, corner.name): found for (name, corner), found in results}
 
 
+def opamp_figures(runs):
+    """The budget's opamp inputs from one condition's {bench: figures}."""
+    return {"ugf1_mhz": runs["ota1_ac"]["ugf_mhz"], "ugf2_mhz": runs["ota2_ac"]["ugf_mhz"],
+            "gain1_db": runs["ota1_ac"]["gain_db"], "gain2_db": runs["ota2_ac"]["gain_db"]}
+
+
+def damping_row(table, corner, drift, runs):
+    """One [resonator.damping] table from one condition's {bench: figures}."""
+    opamps = opamp_figures(runs)
+    budget = damping_budget(table, corner, opamps, drift)
+    return {"f0_mhz": round(runs["reson_ac"]["f0_mhz"], 4), **{key: round(value, 3) for key, value in opamps.items()},
+            "pm1_deg": round(runs["ota1_ac"]["pm_deg"], 2), "pm2_deg": round(runs["ota2_ac"]["pm_deg"], 2),
+            "inverse_q": round(budget["inverse_q"], 5), "q_budget": round(1 / budget["inverse_q"], 2),
+            "q_simulated": round(runs["reson_ac"]["q"], 2), "current_ma": round(runs["reson_op"]["i_total_ma"], 4)}
+
+
 def damping_design(spec, table, jobs=None):
     """RZ from the budget over every condition, trimmed once by simulation."""
     points = conditions(spec)
     found = simulate(table, ("ota1_ac", "ota2_ac"), points, jobs=jobs)
-    opamps = {corner.name: {"ugf1_mhz": found[("ota1_ac", corner.name)]["ugf_mhz"],
-                            "ugf2_mhz": found[("ota2_ac", corner.name)]["ugf_mhz"],
-                            "gain1_db": found[("ota1_ac", corner.name)]["gain_db"],
-                            "gain2_db": found[("ota2_ac", corner.name)]["gain_db"]} for corner, _ in points}
+    opamps = {corner.name: opamp_figures({name: found[(name, corner.name)] for name in ("ota1_ac", "ota2_ac")})
+              for corner, _ in points}
     budgets = {corner.name: damping_budget(table, corner, opamps[corner.name], drift) for corner, drift in points}
     resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()])
     table["resonator"]["zero_resistor"] = zero_string(resistance)
@@ -807,21 +821,11 @@ def damping_design(spec, table, jobs=None):
         simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
     # the opamps again in the load with the final RZ, and the current
     final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, jobs=jobs)
-    opamps = {corner.name: {"ugf1_mhz": final[("ota1_ac", corner.name)]["ugf_mhz"],
-                            "ugf2_mhz": final[("ota2_ac", corner.name)]["ugf_mhz"],
-                            "gain1_db": final[("ota1_ac", corner.name)]["gain_db"],
-                            "gain2_db": final[("ota2_ac", corner.name)]["gain_db"]} for corner, _ in points}
-    margins = {corner.name: {"pm1_deg": round(final[("ota1_ac", corner.name)]["pm_deg"], 2),
-                             "pm2_deg": round(final[("ota2_ac", corner.name)]["pm_deg"], 2)} for corner, _ in points}
     damping = {}
     for corner, drift in points:
-        budget = damping_budget(table, corner, opamps[corner.name], drift)
-        q = simulated[("reson_ac", corner.name)]
-        damping[corner.name] = dict(f0_mhz=round(q["f0_mhz"], 4), **{key: round(value, 3) for key, value in opamps[corner.name].items()},
-                                    **margins[corner.name],
-                                    inverse_q=round(budget["inverse_q"], 5), q_budget=round(1 / budget["inverse_q"], 2),
-                                    q_simulated=round(q["q"], 2),
-                                    current_ma=round(final[("reson_op", corner.name)]["i_total_ma"], 4))
+        runs = {name: final[(name, corner.name)] for name in ("ota1_ac", "ota2_ac", "reson_op")}
+        runs["reson_ac"] = simulated[("reson_ac", corner.name)]
+        damping[corner.name] = damping_row(table, corner, drift, runs)
     table["resonator"]["damping"] = damping
     return table
 

@@ -442,15 +442,7 @@ def refresh_damping(table, figures):
     points.update({corner.name: (corner, models.drift_factor(corner.res, corner.temp))
                    for corner in models.study_conditions()})
     for name, (corner, drift) in points.items():
-        runs = figures[name]
-        opamps = {"ugf1_mhz": runs["ota1_ac"]["ugf_mhz"], "ugf2_mhz": runs["ota2_ac"]["ugf_mhz"],
-                  "gain1_db": runs["ota1_ac"]["gain_db"], "gain2_db": runs["ota2_ac"]["gain_db"]}
-        budget = handsize.damping_budget(table, corner, opamps, drift)
-        table["resonator"]["damping"][name] = {
-            "f0_mhz": round(runs["reson_ac"]["f0_mhz"], 4), **{key: round(value, 3) for key, value in opamps.items()},
-            "pm1_deg": round(runs["ota1_ac"]["pm_deg"], 2), "pm2_deg": round(runs["ota2_ac"]["pm_deg"], 2),
-            "inverse_q": round(budget["inverse_q"], 5), "q_budget": round(1 / budget["inverse_q"], 2),
-            "q_simulated": round(runs["reson_ac"]["q"], 2), "current_ma": round(runs["reson_op"]["i_total_ma"], 4)}
+        table["resonator"]["damping"][name] = handsize.damping_row(table, corner, drift, figures[name])
     return table
 
 

@@ -22,7 +22,6 @@ The stages are
 """
 
 import os
-import re
 from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
@@ -140,9 +139,8 @@ def read(name, text, deck_text):
     problems = [line.strip() for line in text.splitlines() if bench.ERROR_LINE.search(line)]
     if problems:
         raise SimulationError(f"{name}: {problems[0]}")
-    names = re.findall(r"(?m)^\s*print\s+([a-z_][a-z0-9_]*)\s*$", deck_text, re.I)
     try:
-        found = bench.figures(text, [item.lower() for item in names])
+        found = bench.figures(text, bench.printed_in(deck_text))
         if name.endswith("_op") and name.split("_")[0] in OPAMPS:
             cell = name.split("_")[0]
             checked, _ = oppoint.transistors(deck_text, cell)
