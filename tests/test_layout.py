@@ -3,6 +3,7 @@
 # Layout generator: plans, refusals and one Magic run
 # =============================================================================
 import re
+import struct
 import tomllib
 
 import pytest
@@ -35,6 +36,53 @@ def plan(table, name="ota1", source=HAND):
     return drawn, floorplan.plan(drawn, record.RESISTOR_WIDTHS, ROW_WIDTH, MOVED)
 
 
+def bias_plan(text=None, row_width=ROW_WIDTH, moved=0):
+    """The bias cell's schematic and plan, from the record or from edited text."""
+    drawn = schematic.load("bias", record.load(HAND))
+    if text is not None:
+        drawn = schematic.parse(text(drawn.text), "bias")
+    return drawn, floorplan.plan(drawn, record.RESISTOR_WIDTHS, row_width, moved)
+
+
+def gds_extent(path):
+    """Bounding box in nm of a GDS with one flat structure: every XY point read."""
+    data, xs, ys, unit = path.read_bytes(), [], [], None
+    offset = 0
+    while offset < len(data):
+        size, kind = struct.unpack(">HB", data[offset:offset + 3])
+        body = data[offset + 4:offset + size]
+        assert kind not in (0x0A, 0x0B), "the GDS holds cell references"
+        if kind == 0x03:
+            unit = _real8(body[8:16])
+        if kind == 0x10:
+            points = struct.unpack(f">{len(body) // 4}i", body)
+            xs += points[0::2]
+            ys += points[1::2]
+        if kind == 0x04 or size == 0:
+            break
+        offset += size
+    scale = unit * 1e9
+    return devices.Box(*(round(value * scale) for value in (min(xs), min(ys), max(xs), max(ys))))
+
+
+def _real8(raw):
+    sign = -1 if raw[0] & 0x80 else 1
+    exponent = (raw[0] & 0x7F) - 64
+    mantissa = int.from_bytes(raw[1:], "big") / 2 ** 56
+    return sign * mantissa * 16 ** exponent
+
+
+def metal3_above(layout, pin):
+    """Metal 3 in a pin's column above its trunk's foot, other than the trunk."""
+    trunk = [box for layer, box in layout.rects if layer == "metal3" and box.x0 == pin.x - pin.width // 2
+             and box.y1 == pin.y_top]
+    assert len(trunk) == 1, pin.net
+    foot = trunk[0].y0
+    reach = pin.width // 2 + floorplan.kit.METAL3_SPACING
+    return [box for layer, box in layout.rects if layer == "metal3" and box is not trunk[0]
+            and box.x1 > pin.x - reach and box.x0 < pin.x + reach and box.y1 > foot]
+
+
 def refusal(tmp_path, change):
     """The error that planning ota1 raises after change(table)."""
     table = hand_table()
@@ -64,10 +112,86 @@ def test_ports_labelled_on_metal_in_schematic_order():
     assert {layer for _, layer, _, _ in layout.labels} <= {"metal1", "metal2", "metal3", "metal4"}
 
 
+@pytest.mark.parametrize("name", ["ota1", "bias"])
+def test_port_trunks_reach_the_top_edge(name):
+    drawn, layout = plan(record.load(HAND)) if name == "ota1" else bias_plan()
+    assert [pin.net for pin in layout.pins] == list(drawn.ports)
+    assert len({pin.x for pin in layout.pins}) == len(layout.pins)
+    for pin in layout.pins:
+        assert pin.y_top == layout.outline.y1
+        assert metal3_above(layout, pin) == [], pin.net
+    for (net, _, box, _), pin in zip(layout.labels, layout.pins):
+        assert net == pin.net and box.y1 == pin.y_top and box.x0 == pin.x - pin.width // 2
+
+
+def test_outline_holds_everything_drawn():
+    _, layout = plan(record.load(HAND))
+    boxes = [box for _, box in layout.rects] + [instance.box for instance in layout.instances]
+    for box in boxes:
+        assert layout.outline.union(box) == layout.outline
+    assert layout.drawn.union(layout.outline) == layout.outline
+    # the written implants reach past the substrate rings' taps
+    assert layout.outline.x1 - layout.drawn.x1 in (0, floorplan.kit.IMPLANT_SURROUND)
+
+
 def test_every_instance_box_is_checked():
     _, layout = plan(record.load(HAND))
     text = tcl.script(layout)
     assert len(re.findall(r"^ *lugsize::place \$", text, re.M)) == len(layout.instances)
+
+
+# -----------------------------------------------------------------------------
+# Bias cell
+# -----------------------------------------------------------------------------
+def test_bias_places_every_device_without_passives():
+    drawn, layout = bias_plan()
+    found = floorplan.placed_fingers([layout])
+    for name, device in drawn.devices.items():
+        assert found[name] == int(device.value("m")), name
+    assert not any(isinstance(instance.device, (devices.ResistorUnit, devices.Capacitor))
+                   for instance in layout.instances)
+
+
+def test_bias_rings_reference_alone_on_rb():
+    drawn = schematic.load("bias", record.load(HAND))
+    rows = [row for family, specs in floorplan.BIAS.families
+            for row in floorplan.transistor_rows(drawn, family, specs, ROW_WIDTH)]
+    rings = {(row.title.rstrip(" 0123456789"), row.ring_net) for row in rows}
+    assert rings == {("pmos", "VDD"), ("wide pmos", "RB"), ("nmos", "VSS")}
+    wide = next(row for row in rows if row.title == "wide pmos")
+    assert {instance.note.split()[0] for instance in wide.instances} == {"XMR2", "wide"}
+
+
+def test_start_up_devices_have_no_dummies():
+    _, layout = bias_plan()
+    notes = [instance.note for instance in layout.instances]
+    assert not any(note.startswith("start-up") for note in notes)
+    assert sum(note.startswith("reference mirror dummy") for note in notes) == 2
+
+
+def test_bias_without_its_wide_reference_refused():
+    with pytest.raises(LayoutError, match="XMR2"):
+        bias_plan(lambda text: re.sub(r"(?m)^XMR2 .*\n", "", text))
+
+
+def test_bias_with_a_resistor_left_inside_refused():
+    extra = "XRB_1 VDD RB VSS sky130_fd_pr__res_xhigh_po_2p85 l=6.36\n"
+    with pytest.raises(LayoutError, match="XRB_1 is placed 0 times"):
+        bias_plan(lambda text: text.replace(".ends bias", extra + ".ends bias"))
+
+
+def test_mirror_of_unequal_fingers_refused():
+    with pytest.raises(LayoutError, match="mirror"):
+        bias_plan(lambda text: re.sub(r"(?m)^(XMO1 .* w=)\S+", r"\g<1>2.0", text))
+
+
+def test_cell_without_a_plan_refused():
+    drawn = schematic.parse(".subckt nocell A B\nXM1 A A B B sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=1\n.ends\n",
+                            "nocell")
+    with pytest.raises(LayoutError, match="no floorplan"):
+        floorplan.plan(drawn, record.RESISTOR_WIDTHS, ROW_WIDTH, 0)
+    with pytest.raises(LayoutError, match="not one of"):
+        schematic.load("nocell", record.load(HAND))
 
 
 # -----------------------------------------------------------------------------
@@ -154,6 +278,28 @@ def test_quad_pair_shares_contacts_with_its_dummies():
     assert arrays.breaks(placed) == 0
 
 
+@pytest.mark.parametrize("counts", [[("A", 6), ("B", 7), ("C", 5)], [("C", 5), ("B", 7), ("A", 6)],
+                                    [("A", 1), ("B", 2)], [("B", 2), ("A", 1)], [("A", 24)]])
+def test_mirror_spreads_each_device_about_the_centre(counts):
+    order = arrays.spread(counts)
+    middle = (len(order) - 1) / 2
+    for name, fingers in counts:
+        assert order.count(name) == fingers
+        assert abs(arrays.centroid([order], name)[0] - middle) <= 1.0, name
+
+
+def test_mirror_of_no_fingers_refused():
+    with pytest.raises(LayoutError, match="0 fingers"):
+        arrays.spread([("A", 4), ("B", 0)])
+
+
+def test_port_trunk_keeps_its_column_above():
+    gap = floorplan.TRUNK_GAP
+    assert blocks.pack([("P", 0, None), ("Q", 50000, 51000)], gap) == {"P": 0, "Q": 1}
+    assert blocks.pack([("A", 0, 1000), ("B", 1000 + gap, 2000)], gap) == {"A": 0, "B": 0}
+    assert blocks.pack([("A", 0, 1000), ("B", 1000 + gap - 5, 2000)], gap) == {"A": 0, "B": 1}
+
+
 def test_dummies_are_shorted_to_the_rail():
     finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.5, "XM")
     first = blocks.Member("XMA", finger, "x1", "gload", "VSS", "VSS", 2)
@@ -176,11 +322,22 @@ def test_empty_keeps_other_files(tmp_path):
 # -----------------------------------------------------------------------------
 # Magic
 # -----------------------------------------------------------------------------
-def test_magic_draws_the_planned_cell(tmp_path):
-    """Magic checks every generated device against the plan while it draws."""
-    assert build.main(["--cells", "ota1", "--out", str(tmp_path)]) == 0
-    text = (tmp_path / "ota1.mag").read_text()
+@pytest.mark.parametrize("name", ["ota1", "bias"])
+def test_magic_draws_the_planned_cell(tmp_path, name):
+    """Magic checks every generated device and the cell's box against the plan while it draws."""
+    assert build.main(["--cells", name, "--out", str(tmp_path)]) == 0
+    text = (tmp_path / f"{name}.mag").read_text()
     ports = re.findall(r"^[fr]label (metal\d) .* (\S+)\nport (\d+)", text, re.M)
-    assert [name for _, name, _ in sorted(ports, key=lambda port: int(port[2]))] == list(
-        schematic.load("ota1", record.load(HAND)).ports)
-    assert (tmp_path / "ota1.gds").stat().st_size > 0
+    assert [label for _, label, _ in sorted(ports, key=lambda port: int(port[2]))] == list(
+        schematic.load(name, record.load(HAND)).ports)
+    layout = build.plan_cell(name, record.load(HAND), HAND)
+    assert gds_extent(tmp_path / f"{name}.gds") == layout.outline
+
+
+def test_magic_refuses_a_cell_box_off_the_plan(tmp_path):
+    layout = build.plan_cell("bias", record.load(HAND), HAND)
+    layout.drawn = layout.drawn.grown(10)
+    script = tmp_path / "bias.tcl"
+    script.write_text(tcl.script(layout))
+    with pytest.raises(LayoutError, match="bounding box"):
+        build.draw(script, tmp_path)

@@ -1,8 +1,8 @@
 # =============================================================================
 # lugsize/layout/__init__.py
-# Layout generator for the opamp cells
+# Layout generator for the opamps and the bias
 # =============================================================================
-"""Layout of ota1 and ota2, drawn by Magic from the sizing record.
+"""Layout of ota1, ota2 and bias, drawn by Magic from the sizing record.
 
     kit         SKY130 rules and generator constants
     devices     geometry of each generated device

@@ -68,6 +68,31 @@ def share(total, parts):
     return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
 
 
+def spread(counts):
+    """Devices on one gate line, each spread about the row centre: a mirror with ratios.
+
+    counts is [(name, fingers), ...]. Fingers go in pairs that share a drain.
+    Each device's pairs are dealt two at a time to mirrored places from both
+    ends inwards, the device with most left first; an odd pair of a device and
+    its odd finger go in the middle, so every centroid sits near the centre.
+    """
+    for name, fingers in counts:
+        if fingers < 1:
+            raise LayoutError(f"{name}: {fingers} fingers")
+    couples = {name: fingers // 4 for name, fingers in counts}
+    left = []
+    while any(couples.values()):
+        name = max(couples, key=lambda each: couples[each])
+        couples[name] -= 1
+        left += [name, name]
+    spare = [name for name, fingers in counts if fingers // 2 % 2]
+    single = [name for name, fingers in counts if fingers % 2]
+    half = (len(spare) + 1) // 2
+    middle = [name for name in spare[:half] for _ in (0, 1)] + single \
+        + [name for name in spare[half:] for _ in (0, 1)]
+    return left + middle + left[::-1]
+
+
 def grouped(counts):
     """Devices one after another, each whole: [(name, fingers), ...]."""
     order = []

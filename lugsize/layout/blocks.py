@@ -118,10 +118,11 @@ class Segment:
     members:  tuple           # Member
     order:    tuple           # member names, one per finger
     rail:     str             # the members' common source
+    dummies:  bool = True     # none for a device that matches nothing
 
 
 def mos_row(title, segments, ring_net, counted=None):
-    """A ringed row of segments, each with a shorted dummy at either end.
+    """A ringed row of segments, each with a shorted dummy at either end but unmatched ones.
 
     Dummies have drain, gate and source on their segment's rail; the ring taps
     the substrate or the row's own n-well and goes to ring_net, the bulk of
@@ -143,18 +144,20 @@ def mos_row(title, segments, ring_net, counted=None):
         if unknown or not segment.order:
             raise LayoutError(f"{segment.title}: the order names {', '.join(sorted(unknown)) or 'nothing'}")
         dummy = f"{segment.title} dummy"
-        fingers.append((dummy, segment.rail, segment.rail, segment.rail))
-        geometry.append(members[segment.order[0]].finger)
-        notes.append(f"{dummy} 1 of 2")
+        if segment.dummies:
+            fingers.append((dummy, segment.rail, segment.rail, segment.rail))
+            geometry.append(members[segment.order[0]].finger)
+            notes.append(f"{dummy} 1 of 2")
         for name in segment.order:
             member = members[name]
             fingers.append((name, member.drain, member.gate, member.source))
             geometry.append(member.finger)
             counted[name] = counted.get(name, 0) + 1
             notes.append(f"{name} finger {counted[name]} of {member.count}")
-        fingers.append((dummy, segment.rail, segment.rail, segment.rail))
-        geometry.append(members[segment.order[-1]].finger)
-        notes.append(f"{dummy} 2 of 2")
+        if segment.dummies:
+            fingers.append((dummy, segment.rail, segment.rail, segment.rail))
+            geometry.append(members[segment.order[-1]].finger)
+            notes.append(f"{dummy} 2 of 2")
     placed = arrays.orient(fingers, lambda index: devices.can_share(geometry[index - 1], geometry[index]))
 
     block = Block(title, ring_net=ring_net)

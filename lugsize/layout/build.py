@@ -1,6 +1,6 @@
 # =============================================================================
 # lugsize/layout/build.py
-# Plan, script and draw the opamp layouts
+# Plan, script and draw the cell layouts
 # =============================================================================
 """Command line and the Magic run.
 
@@ -106,10 +106,10 @@ def empty(out_dir):
             path.unlink()
 
 
-def build(source=record.HAND_RECORD, cells=record.OTA_CELLS, out_dir=OUT_DIR):
+def build(source=record.HAND_RECORD, cells=schematic.CELLS, out_dir=OUT_DIR):
     """Scripts, then Magic, for every cell; return the written layouts."""
     table = record.load(source)
-    unknown = [name for name in cells if name not in record.OTA_CELLS]
+    unknown = [name for name in cells if name not in schematic.CELLS]
     if unknown:
         raise LayoutError(f"no layout is planned for {', '.join(unknown)}")
     empty(out_dir)
@@ -125,9 +125,9 @@ def build(source=record.HAND_RECORD, cells=record.OTA_CELLS, out_dir=OUT_DIR):
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lugsize.layout", description="draw the opamp layouts with Magic")
+    parser = argparse.ArgumentParser(prog="python -m lugsize.layout", description="draw the cell layouts with Magic")
     parser.add_argument("--record", default=str(record.HAND_RECORD), help="sizing record (default design/hand.toml)")
-    parser.add_argument("--cells", nargs="+", default=list(record.OTA_CELLS), help="cells to draw")
+    parser.add_argument("--cells", nargs="+", default=list(schematic.CELLS), help="cells to draw")
     parser.add_argument("--out", default=str(OUT_DIR), help="output folder, emptied first (default build/layout)")
     options = parser.parse_args(argv)
     try:

@@ -1,8 +1,8 @@
 # =============================================================================
 # lugsize/layout/floorplan.py
-# Opamp floorplan: rows, capacitors, channel and ports
+# Cell floorplan: rows, capacitors, channel and ports
 # =============================================================================
-"""Where each block of one opamp goes, and how the blocks are joined.
+"""Where each block of one cell goes, and how the blocks are joined.
 
     capacitors, some rows | channel | rows, top to bottom
 
@@ -12,8 +12,10 @@ them where that saves area. Between the columns runs the channel: a vertical
 metal 3 trunk for each net that leaves a block or is a port. Right-hand straps
 (metal 2) reach it through via2; left-hand straps change to metal 4 beside
 their block and reach it through via3, so that the two sides never cross on
-one layer. Each port is labelled on its trunk. The row width and the left
-column's share are chosen for the least bounding box.
+one layer. Each port's trunk runs up to the top edge of the cell, with nothing
+above it in its column, and is labelled there; Layout.pins lists them for the
+level above. The row width and the left column's share are chosen for the
+least bounding box.
 """
 
 from dataclasses import dataclass, field
@@ -23,33 +25,63 @@ from lugsize.layout.devices import Box
 from lugsize.layout.kit import LayoutError
 
 # -----------------------------------------------------------------------------
-# Plan of the template's devices
+# Plans of the templates' devices
 # -----------------------------------------------------------------------------
 # Families share one ring net, so their segments may share rows. A segment
 # names its transistors and how their fingers interleave; the nets, sizes,
 # source rail and ring net come from the schematic. Segments fill rows up to
 # the row width; a segment longer than that folds, grouped ones in even
-# chunks, matched ones in swapped pairs of rows.
-FAMILIES = (
-    ("pmos",       (("bias pmos",    ("XMB3", "XM5", "XME5"), "grouped"),
-                    ("stage 2 load", ("XM8", "XM9"),          "interdigitated"))),
-    ("input pair", (("input pair",   ("XM1", "XM2"),          "common centroid"),)),
-    ("cmfb pair",  (("cmfb pair",    ("XME1", "XME2"),        "interdigitated"),)),
-    ("resistors",  None),
-    ("nmos",       (("stage 1 load", ("XM3", "XM4"),          "interdigitated"),
-                    ("stage 2",      ("XM6", "XM7"),          "interdigitated"),
-                    ("cmfb load",    ("XME3", "XME4"),        "interdigitated"),
-                    ("bias nmos",    ("XMB1", "XMB2"),        "interdigitated"))),
-)
+# chunks, matched ones in swapped pairs of rows, mirrors row by row. Every
+# segment ends in dummies but an unmatched one. A family of None is the row of
+# the cell's resistor strings.
+@dataclass(frozen=True)
+class CellPlan:
+    families:  tuple
+    strings:   tuple = ()     # (unit prefix, mirrored), left to right
 
-# Resistor strings by their unit prefix, left to right; the second half
-# mirrors the first so that the two sides of the opamp see the same row.
-STRINGS = (
+
+# Resistor strings of the opamp; the second half mirrors the first so that
+# the two sides of the opamp see the same row.
+OPAMP_STRINGS = (
     ("XRSP_", False), ("XRLP_", False), ("XRCP_", False),
     ("XRCN_", True),  ("XRLN_", True),  ("XRSN_", True),
 )
 
+OPAMP = CellPlan(
+    families=(
+        ("pmos",       (("bias pmos",    ("XMB3", "XM5", "XME5"), "grouped"),
+                        ("stage 2 load", ("XM8", "XM9"),          "interdigitated"))),
+        ("input pair", (("input pair",   ("XM1", "XM2"),          "common centroid"),)),
+        ("cmfb pair",  (("cmfb pair",    ("XME1", "XME2"),        "interdigitated"),)),
+        ("resistors",  None),
+        ("nmos",       (("stage 1 load", ("XM3", "XM4"),          "interdigitated"),
+                        ("stage 2",      ("XM6", "XM7"),          "interdigitated"),
+                        ("cmfb load",    ("XME3", "XME4"),        "interdigitated"),
+                        ("bias nmos",    ("XMB1", "XMB2"),        "interdigitated"))),
+    ),
+    strings=OPAMP_STRINGS)
+
+# MR2 has its own n-well on port RB, so it can't share the VDD ring
+BIAS = CellPlan(
+    families=(
+        ("pmos",       (("reference mirror", ("XMR1", "XMO1", "XMO2"), "mirror"),
+                        ("start-up pull",    ("XMS3",),               "unmatched"))),
+        ("wide pmos",  (("wide reference",   ("XMR2",),               "grouped"),)),
+        ("nmos",       (("nmos mirror",      ("XMN1", "XMN2"),        "interdigitated"),
+                        ("start-up",         ("XMS2", "XMS1"),        "unmatched"))),
+    ))
+
+PLANS = {"ota1": OPAMP, "ota2": OPAMP, "bias": BIAS}
+
 CAPACITOR_MODEL = kit.CAP_MODEL          # every MIM capacitor goes to the left column
+
+
+def cell_plan(name):
+    """The plan of one cell's devices."""
+    if name not in PLANS:
+        raise LayoutError(f"no floorplan is written for {name}; planned cells are {', '.join(PLANS)}")
+    return PLANS[name]
+
 
 # -----------------------------------------------------------------------------
 # Spacing
@@ -75,9 +107,22 @@ ESCAPE_PAD    = 360       # metal 3 pad height
 # -----------------------------------------------------------------------------
 # Result
 # -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Pin:
+    """A port's metal 3 trunk where it meets the cell's top edge."""
+    net:    str
+    x:      int               # trunk centre
+    y_top:  int               # the outline's top
+    width:  int
+
+
 @dataclass
 class Layout:
-    """Everything Magic must draw for one cell, in nanometres."""
+    """Everything Magic must draw for one cell, in nanometres about the cell's origin.
+
+    outline is the bounding box of the GDS that Magic writes, implants
+    included; drawn is that of the .mag, which Magic's own box reports.
+    """
     name:       str
     instances:  list = field(default_factory=list)
     rects:      list = field(default_factory=list)
@@ -85,7 +130,9 @@ class Layout:
     rings:      list = field(default_factory=list)
     mcons:      list = field(default_factory=list)
     labels:     list = field(default_factory=list)     # (net, layer, Box, index)
+    pins:       list = field(default_factory=list)     # Pin, in the schematic's port order
     outline:    Box = None
+    drawn:      Box = None
 
     def take(self, block):
         self.instances += block.instances
@@ -93,7 +140,40 @@ class Layout:
         self.vias += block.vias
         self.rings += block.rings
         self.mcons += block.mcons
-        self.outline = block.outline if self.outline is None else self.outline.union(block.outline)
+
+    def extents(self):
+        """(drawn, outline): the bounding boxes of the .mag and of the GDS."""
+        boxes = [box for _, box in self.rects]
+        boxes += [_via_box(layer, x, y) for layer, x, y in self.vias]
+        boxes += [instance.box for instance in self.instances]
+        boxes += [mcon_metal(box) for box in self.mcons]
+        drawn = boxes + [line.grown(kit.RING_WELL if kind == "well" else kit.RING_HALF) for kind, line in self.rings]
+        written = boxes + [line.grown(kit.RING_WELL if kind == "well" else kit.RING_HALF + kit.IMPLANT_SURROUND)
+                           for kind, line in self.rings]
+        if not boxes:
+            raise LayoutError(f"{self.name}: nothing is drawn")
+        return _union(drawn), _union(written)
+
+
+def _union(boxes):
+    found = boxes[0]
+    for box in boxes[1:]:
+        found = found.union(box)
+    return found
+
+
+def _via_box(layer, x, y):
+    half = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}[layer] // 2
+    return Box(x - half, y - half, x + half, y + half)
+
+
+def mcon_metal(box):
+    """The metal 1 that sky130::mcon_draw paints around a contact box."""
+    if box.width < box.height:
+        return Box(box.x0 - kit.MCON_METAL_SIDE, box.y0 - kit.MCON_METAL_END,
+                   box.x1 + kit.MCON_METAL_SIDE, box.y1 + kit.MCON_METAL_END)
+    return Box(box.x0 - kit.MCON_METAL_END, box.y0 - kit.MCON_METAL_SIDE,
+               box.x1 + kit.MCON_METAL_END, box.y1 + kit.MCON_METAL_SIDE)
 
 
 # -----------------------------------------------------------------------------
@@ -125,17 +205,30 @@ def segments(schematic, title, names, rule, ring, width):
 
     def cut(orders):
         titled = [title] if len(orders) == 1 else [f"{title} {index + 1}" for index in range(len(orders))]
-        return [blocks.Segment(name, members, tuple(order), rail) for name, order in zip(titled, orders)]
+        return [blocks.Segment(name, members, tuple(order), rail, rule != "unmatched")
+                for name, order in zip(titled, orders)]
 
     def fits(parts):
         return all(_width([part], ring) <= width for part in parts)
 
-    if rule != "grouped" and (len(members) != 2 or members[0].count != members[1].count
+    if rule == "mirror":
+        if len({member.finger for member in members}) != 1 or len({member.gate for member in members}) != 1:
+            raise LayoutError(f"{title}: {', '.join(names)} must be equal fingers on one gate to be a mirror")
+        fewest = min(member.count for member in members)
+        parts = cut([arrays.spread([(member.name, member.count) for member in members])])
+        for count in range(2, fewest + 1):
+            if fits(parts):
+                break
+            shares = [arrays.share(member.count, count) for member in members]
+            parts = cut([arrays.spread([(member.name, share[row]) for member, share in zip(members, shares)])
+                         for row in range(count)])
+        return parts
+    if rule not in ("grouped", "unmatched") and (len(members) != 2 or members[0].count != members[1].count
                               or members[0].finger != members[1].finger):
         if rule == "common centroid":
             raise LayoutError(f"{title}: {' and '.join(names)} must be equal devices to be matched")
         rule = "grouped"          # a mirror with a ratio: side by side
-    if rule == "grouped":
+    if rule in ("grouped", "unmatched"):
         order = arrays.grouped([(member.name, member.count) for member in members])
         parts = cut([order])
         for count in range(2, len(order) + 1):
@@ -178,10 +271,10 @@ def transistor_rows(schematic, family, specs, width):
     return [blocks.mos_row(title, row, ring, counted) for title, row in zip(titled, rows)]
 
 
-def resistor_row(schematic, title, widths):
+def resistor_row(schematic, title, widths, strings):
     """The resistor strings side by side."""
     units, rings = [], set()
-    for prefix, mirrored in STRINGS:
+    for prefix, mirrored in strings:
         names = [name for name in schematic.devices if name.startswith(prefix)]
         names.sort(key=lambda name: int(name[len(prefix):]))
         string = []
@@ -221,15 +314,17 @@ def placed_fingers(blocks_drawn):
     return found
 
 
-def plan(schematic, widths, row_width=None, moved=None):
+def plan(schematic, widths, row_width=None, moved=None, devices_plan=None):
     """The whole cell at the row width and left column of least area, or as given.
 
     moved is how many rows join the capacitors in the left column: the
     resistor row first, then rows from the bottom of the right column.
+    devices_plan is the cell's CellPlan, by default the one of its name.
     """
+    devices_plan = cell_plan(schematic.name) if devices_plan is None else devices_plan
     widths_tried = ROW_WIDTHS if row_width is None else (row_width,)
     moves_tried = range(MOVES) if moved is None else (moved,)
-    tried = [plan_at(schematic, widths, width, count) for width in widths_tried for count in moves_tried]
+    tried = [plan_at(schematic, widths, width, count, devices_plan) for width in widths_tried for count in moves_tried]
     return min(tried, key=lambda layout: (layout.outline.width * layout.outline.height, layout.outline.width))
 
 
@@ -249,13 +344,14 @@ def _stack(column, align):
     return placed
 
 
-def plan_at(schematic, widths, row_width, moved=0):
+def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
     """The whole cell: blocks stacked, trunks assigned, straps and ports drawn."""
-    rows, resistors = [], None
-    for family, specs in FAMILIES:
+    devices_plan = cell_plan(schematic.name) if devices_plan is None else devices_plan
+    rows, resistors = [], []
+    for family, specs in devices_plan.families:
         if specs is None:
-            resistors = resistor_row(schematic, family, widths)
-            rows.append(resistors)
+            resistors.append(resistor_row(schematic, family, widths, devices_plan.strings))
+            rows.append(resistors[-1])
         else:
             rows += transistor_rows(schematic, family, specs, row_width)
     caps = [capacitor(schematic, name) for name, device in schematic.devices.items() if device.model == CAPACITOR_MODEL]
@@ -276,8 +372,9 @@ def plan_at(schematic, widths, row_width, moved=0):
             raise LayoutError(f"{schematic.name}: port {port} reaches no device")
 
     # ---- columns -------------------------------------------------------------
-    others = [block for block in rows if block is not resistors]
-    left = ([resistors] + others[len(others) - (moved - 1):] if moved > 1 else [resistors]) if moved else []
+    others = [block for block in rows if not any(block is each for each in resistors)]
+    taken = max(0, moved - len(resistors))
+    left = resistors[:moved] + (others[len(others) - taken:] if taken else [])
     right = [block for block in rows if not any(block is chosen for chosen in left)]
     left = [blocks.route(block, trunked, "right", ESCAPE_PITCH) for block in left]
     right = [blocks.route(block, trunked, "left") for block in right]
@@ -285,13 +382,15 @@ def plan_at(schematic, widths, row_width, moved=0):
     right_column = _stack(right, "left")
 
     # ---- trunks --------------------------------------------------------------
+    # a port's trunk is open upwards, so that nothing shares its column above it
     points = {}
     for block in [*left_column, *right_column]:
         for end in block.ends:
             points.setdefault(end.net, []).append(end.y)
     spans = sorted((min(ys) - TRUNK_END, max(max(ys) + TRUNK_END, min(ys) - TRUNK_END + TRUNK_MIN), net)
                    for net, ys in points.items())
-    where = blocks.pack([(net, low, high) for low, high, net in spans], TRUNK_GAP)
+    ports = set(schematic.ports)
+    where = blocks.pack([(net, low, None if net in ports else high) for low, high, net in spans], TRUNK_GAP)
     columns = max(where.values(), default=-1) + 1
     first = CAP_CLEAR + TRUNK_WIDTH // 2
     trunk_x = {net: first + column * TRUNK_PITCH for net, column in where.items()}
@@ -304,8 +403,9 @@ def plan_at(schematic, widths, row_width, moved=0):
     for block in right_column:
         layout.take(block)
     for low, high, net in spans:
-        x = trunk_x[net]
-        layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)))
+        if net not in ports:
+            x = trunk_x[net]
+            layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)))
 
     # ---- straps into the channel ---------------------------------------------
     via2_reach = kit.VIA2_SIZE // 2 + kit.VIA_END
@@ -336,11 +436,15 @@ def plan_at(schematic, widths, row_width, moved=0):
             layout.vias.append(("via2", x, end.y))
 
     # ---- ports ---------------------------------------------------------------
-    tops = {net: high for low, high, net in spans}
+    # each port trunk runs to the top of everything else, labelled at its end
+    lows = {net: low for low, high, net in spans}
+    highs = {net: high for low, high, net in spans}
+    top = max(layout.extents()[1].y1, *(highs[port] for port in schematic.ports))
     for index, port in enumerate(schematic.ports, start=1):
         x = trunk_x[port]
-        box = Box(x - TRUNK_WIDTH // 2, tops[port] - LABEL_SIZE, x + TRUNK_WIDTH // 2, tops[port])
+        layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, lows[port], x + TRUNK_WIDTH // 2, top)))
+        box = Box(x - TRUNK_WIDTH // 2, top - LABEL_SIZE, x + TRUNK_WIDTH // 2, top)
         layout.labels.append((port, "metal3", box, index))
-    for layer, box in layout.rects:
-        layout.outline = layout.outline.union(box)
+        layout.pins.append(Pin(port, x, top, TRUNK_WIDTH))
+    layout.drawn, layout.outline = layout.extents()
     return layout

@@ -115,3 +115,10 @@ RING_TO_DIFF         = 425    # centre line to device diffusion: 280 + 60 + 85
 RING_TO_POLY         = 345    # centre line to device poly: 200 + 60 + 85
 RING_TO_RESISTOR     = RESISTOR_TO_TAP + RING_HALF
 RING_CONTACT_INSET   = 300    # guard_ring_draw leaves this much free at corners
+IMPLANT_SURROUND     = 125    # psdm past the substrate ring's tap, in the written GDS
+
+# -----------------------------------------------------------------------------
+# Local interconnect contact: sky130::mcon_draw
+# -----------------------------------------------------------------------------
+MCON_METAL_SIDE      = 30     # metal 1 past the contact across its length
+MCON_METAL_END       = 60     # metal 1 past the contact along its length

@@ -1,6 +1,6 @@
 # =============================================================================
 # lugsize/layout/schematic.py
-# Devices and nets of one opamp schematic
+# Devices and nets of one laid-out cell
 # =============================================================================
 """The schematic that the layout must match, rendered from the record.
 
@@ -16,6 +16,11 @@ from pathlib import Path
 
 from lugsize import netlist, record
 from lugsize.layout.kit import LayoutError
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+CELLS = (*record.OTA_CELLS, "bias")        # cells that the generator lays out
 
 
 # -----------------------------------------------------------------------------
@@ -71,7 +76,9 @@ def parse(text, name):
 
 
 def load(name, table, source=record.HAND_RECORD):
-    """The schematic of one opamp, rendered from a loaded record."""
-    if name not in record.OTA_CELLS:
-        raise LayoutError(f"{name} is not one of {', '.join(record.OTA_CELLS)}")
-    return parse(netlist.render_ota(name, table, Path(source)), name)
+    """The schematic of one laid-out cell, rendered from a loaded record."""
+    if name not in CELLS:
+        raise LayoutError(f"{name} is not one of {', '.join(CELLS)}")
+    if name in record.OTA_CELLS:
+        return parse(netlist.render_ota(name, table, Path(source)), name)
+    return parse(netlist.render_cell(netlist.CELL_TEMPLATES[name], table, Path(source)), name)

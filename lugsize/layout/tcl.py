@@ -8,9 +8,10 @@
 
 It makes each distinct device once with magic::gencell_makecell, places the
 instances in CELL_placed and checks every bounding box against the plan,
-flattens into CELL, paints rings, wiring and port labels, then writes CELL.mag
-and CELL.gds into the folder it runs in. The last line printed is LUGSIZE DONE,
-or LUGSIZE FAIL and why.
+flattens into CELL, paints rings, wiring and port labels, checks the cell's
+bounding box against the plan's, then writes CELL.mag and CELL.gds into the
+folder it runs in. The last line printed is LUGSIZE DONE, or LUGSIZE FAIL and
+why.
 """
 
 from lugsize.layout import kit
@@ -46,6 +47,20 @@ proc lugsize::place {cell x y note expected} {
     foreach have $found want $expected {
         if {abs($have - $want) > %(tolerance)s} {
             error "$note: the generator drew $found, the plan expects $expected"
+        }
+    }
+}
+
+proc lugsize::outline {expected} {
+    select top cell
+    set saved [units]
+    units microns
+    set found [box values]
+    units {*}$saved
+    select clear
+    foreach have $found want $expected {
+        if {abs($have - $want) > %(tolerance)s} {
+            error "the cell's bounding box is $found, the plan's is $expected"
         }
     }
 }
@@ -130,6 +145,12 @@ def script(layout, header=()):
         body.append(f"box values {_box(box)}")
         body.append(f"label {net} c {layer}")
         body.append(f"port make {index}")
+
+    body.append("")
+    body.append("# ---- outline -----------------------------------------------------------------")
+    drawn = " ".join(f"{value / 1000:.3f}" for value in (layout.drawn.x0, layout.drawn.y0, layout.drawn.x1,
+                                                         layout.drawn.y1))
+    body.append(f"lugsize::outline {_tcl_word(drawn)}")
 
     body.append("")
     body.append("# ---- output ------------------------------------------------------------------")
