@@ -62,7 +62,7 @@ def render_ota(name, table, source):
 def render_cell(template, table, source):
     """The schematic of the bias or resonator cell."""
     return environment().get_template(template).render(record=relative(source), resonator=table["resonator"],
-                                                       **table["bias"])
+                                                       bias=table["bias"], **table["bias"])
 
 
 def render_resonator_bench(template, table, source):

@@ -76,24 +76,33 @@ def instances():
     found = {}
     for line in body:
         words = line.split()
-        if words and "VDD" in words[1:-1]:
+        if words and words[0][:1].lower() == "x" and "=" not in words[-1] and "VDD" in words[1:-1]:
             found[words[-1]] = f"xdut.{words[0]}".lower()
     return found
 
 
+def resistor_branches(body, cell, instance):
+    """(name, vector) of the xhigh_po units of a cell body that VDD feeds.
+
+    The kit's xhigh_po is a wrapper x0 whose head rend1 is in series with the body.
+    """
+    return [(f"id_{cell}_{words[0]}".lower(), f"@r.{instance}.{words[0]}.x0.rend1[i]".lower())
+            for words in map(str.split, body)
+            if len(words) > 4 and "res_xhigh_po" in words[4] and "VDD" in words[1:3]]
+
+
 def supply_branches():
     """(name, vector) of the current of every device that VDD feeds."""
-    branches = []
+    _, body = bench.subcircuit((ROOT / "cells" / "resonator.spice").read_text(), "resonator")
+    # RB: the resonator's own units, feeding the bias cell
+    branches = resistor_branches(body, "resonator", "xdut")
     for cell, instance in instances().items():
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
         checked, _ = oppoint.transistors(text, cell)
         branches += [(f"id_{cell}_{device.name}".lower(), f"{device.vector(instance)}[id]")
                      for device in checked if "VDD" in (device.source, device.drain)]
         _, body = bench.subcircuit(text, cell)
-        # the kit's xhigh_po: wrapper x0, head rend1 in series with the body
-        branches += [(f"id_{cell}_{words[0]}".lower(), f"@r.{instance}.{words[0]}.x0.rend1[i]".lower())
-                     for words in map(str.split, body)
-                     if len(words) > 4 and "res_xhigh_po" in words[4] and "VDD" in words[1:3]]
+        branches += resistor_branches(body, cell, instance)
     return branches
 
 
@@ -263,7 +272,7 @@ def test_supply_scan_finds_every_device():
     assert set(instances()) == {"bias", "ota1", "ota2"}
     names = {name for name, _ in supply_branches()}
     expected = {f"id_{cell}_{device}" for cell in OPAMPS for device in ("xmb3", "xm5", "xm8", "xm9", "xme5")}
-    assert names == expected | {"id_bias_xmr1", "id_bias_xms3", "id_bias_xmo1", "id_bias_xmo2", "id_bias_xrb_1"}
+    assert names == expected | {"id_bias_xmr1", "id_bias_xms3", "id_bias_xmo1", "id_bias_xmo2", "id_resonator_xrb_1"}
 
 
 def test_total_current_against_devices(simulated):

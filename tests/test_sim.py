@@ -88,8 +88,8 @@ def test_command_benches_take_the_candidates_bias(tmp_path, corner_includes):
     import shutil
     folder = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", folder)
-    text = (folder / "bias.spice").read_text().replace(".subckt bias VDD VSS IBIAS1 IBIAS2",
-                                                          ".subckt bias VDD VSS IBIAS1 IBIAS2\n* candidate marker")
+    text = (folder / "bias.spice").read_text().replace(".subckt bias VDD VSS IBIAS1 IBIAS2 RB",
+                                                          ".subckt bias VDD VSS IBIAS1 IBIAS2 RB\n* candidate marker")
     (folder / "bias.spice").write_text(text)
     cells = sorted(folder.glob("*.spice"))
     texts = sim.deck_texts(("ota1_cm", "ota1_op"), cells, BENCHES, "tt", corner_includes["tt"].parent)

@@ -13,7 +13,7 @@ XC{{ prefix }}_{{ index + 1 }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1
 {%- endfor %}
 {%- endmacro %}
 
-{% macro supplies(name, cell, drive=true) %}
+{% macro supplies(name, cell, bias, drive=true) %}
 * ---- supplies and bias ------------------------------------------------------
 * the bias cell has its own supply, so that VDD carries the opamp alone, and
 * VIB reads the reference current the opamp takes from it
@@ -23,10 +23,12 @@ VDDB  vddb 0    {vdd}
 VSS   vss  0    0
 VCM   vcm  0    {vcm}
 {%- if name == "ota1" %}
-XBIAS vddb vss  ibias_source ibias_spare bias
+XBIAS vddb vss  ibias_source ibias_spare rb bias
 {%- else %}
-XBIAS vddb vss  ibias_spare ibias_source bias
+XBIAS vddb vss  ibias_spare ibias_source rb bias
 {%- endif %}
+* RB, which the resonator draws in its resistor array, on the bias supply
+{{- string("B", "vddb", "rb", bias.resistor, bias.resistor.units) }}
 VIB   ibias_source ibias 0
 VSPARE ibias_spare vss 0
 * start the DC solution at the balanced point; the latched state is also a solution
