@@ -15,13 +15,14 @@ RECORD   := $(if $(wildcard design/winner.json),design/winner.json,design/hand.t
 TRIALS   ?= 400
 WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
+N        ?= 40
 
 export PYTHONPATH := $(CURDIR)
 
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study check test pending clean
+.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -70,6 +71,12 @@ datasheet: venv models
 
 study: venv models
 	$(PYTHON) -m lugsize.study --jobs $(JOBS) --doc doc/temperature_study.md
+
+# N fixed-seed mismatch samples of the resonator through signoff sim, into
+# doc/mc.md and doc/mc_histogram.png; the layout first, which signoff sim
+# simulates once the resonator is drawn
+mc: venv layout
+	$(PYTHON) -m lugsize.mc --samples $(N) --jobs $(JOBS)
 
 # ---- tests ------------------------------------------------------------------
 test: venv models
