@@ -22,7 +22,7 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc check test pending clean
+.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -78,6 +78,16 @@ study: venv models
 mc: venv layout
 	$(PYTHON) -m lugsize.mc --samples $(N) --jobs $(JOBS)
 
+# the resonator's wiring at each opamp port, for the opamp benches; then make cells
+parasitics: venv layout
+	$(SIGNOFF) extract $(CONFIG) ota1 ota2 resonator
+	$(PYTHON) -m lugsize.parasitics
+
+# the committed design/parasitics.toml against a fresh extraction
+parasitics-check: venv
+	$(SIGNOFF) extract $(CONFIG) ota1 ota2 resonator
+	$(PYTHON) -m lugsize.parasitics --check
+
 # ---- tests ------------------------------------------------------------------
 test: venv models
 	$(PYTHON) -m pytest -q tests
@@ -89,6 +99,7 @@ pending:
 # make first, so CI runs the README's main command and signoff run once
 check:
 	$(MAKE) all
+	$(MAKE) parasitics-check
 	$(MAKE) size TRIALS=16 SIZE_OUT=build/size/winner.json
 	$(MAKE) verify
 	$(MAKE) test pending

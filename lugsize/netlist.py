@@ -13,6 +13,7 @@ the record. Every written file names its generator in its header.
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -25,6 +26,7 @@ from lugsize.paths import relative
 # -----------------------------------------------------------------------------
 ROOT          = Path(__file__).resolve().parent.parent
 TEMPLATE_DIR  = Path(__file__).resolve().parent / "templates"
+PARASITICS    = ROOT / "design" / "parasitics.toml"
 
 # resonator benches
 RESONATOR_BENCH = {
@@ -39,6 +41,9 @@ RESONATOR_BENCH = {
     "ramp_ms":       1.0,      # slow VDD ramp of the start-up case
     "settle_ms":     0.05,
     "start_time":    "20u",    # forced zero-state start-up
+    "ac_coarse_points": 200,   # a decade, 1 to 20 MHz
+    "ac_fine_points":   400,   # linear, across the band
+    "ac_margin":        0.05,  # fine sweep past the coarse edges
     "noise_points":  81,
     "noise_low_hz":  4.8e6,
     "noise_high_hz": 5.2e6,
@@ -72,10 +77,17 @@ def render_resonator_bench(template, table, source):
                                                        vcm=vcm, **RESONATOR_BENCH)
 
 
+def parasitics(path=PARASITICS):
+    """The resonator's wiring capacitance at each opamp port, once a layout has given it."""
+    path = Path(path)
+    return tomllib.loads(path.read_text()) if path.is_file() else {}
+
+
 def render_bench(template, name, table, source):
-    """One bench deck whose load follows the record."""
+    """One bench deck whose load follows the record and the resonator's wiring."""
     return environment().get_template(template).render(name=name, record=relative(source), table=table,
-                                                       cell=table[name], resonator=table.get("resonator", {}))
+                                                       cell=table[name], resonator=table.get("resonator", {}),
+                                                       parasitics=parasitics().get(name, {}))
 
 
 BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp", "ota_op.sp.j2": "{cell}_op.sp"}

@@ -7,21 +7,25 @@ opamp's outputs and virtual grounds, from the extractions.
 
     python -m lugsize.parasitics [--resonator build/extracted/resonator.spice]
         [--ota1 build/extracted/ota1.spice] [--ota2 build/extracted/ota2.spice]
-        [--out design/parasitics.toml]
+        [--out design/parasitics.toml] [--check]
 
 A net's wiring capacitance is the sum of the extraction's capacitors on it
-(Cw lines), coupling ones counted whole, as to an AC ground. The part that
+(Cw lines), coupling ones counted whole, as to an AC ground; with "rc" the
+pieces of a net (NET__suffix) are summed as one net. The part that
 the resonator adds to an opamp's port is the net's capacitance in the
 resonator's flat extraction less the port's in the opamp's own extraction,
 which the opamp benches already simulate. The opamp benches add the result
-from each port to ground (second review, case 3). A net that is missing, a
-line that can't be read, or a resonator net below its opamp port is an
-error.
+from each output to ground and from each input's replica to VCM (second
+review, case 3). A net that is missing, a line that can't be read, or a
+resonator net below its opamp port is an error. --check compares the
+committed file with the extractions instead of writing it, and fails where a
+value is off by more than TOLERANCE.
 """
 
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from lugsize import bench
@@ -33,6 +37,7 @@ from lugsize.paths import relative
 ROOT       = Path(__file__).resolve().parent.parent
 EXTRACTED  = ROOT / "build" / "extracted"
 OUT        = ROOT / "design" / "parasitics.toml"
+TOLERANCE  = (0.05, 0.5e-15)   # relative, absolute
 CAPACITOR  = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({bench.NUMBER})\s*$", re.I)
 
 # resonator instance, the instance's nets on the opamp's ports
@@ -49,6 +54,11 @@ class ParasiticsError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
+def base(node):
+    """The net of one piece of an rc extraction (NET__suffix), or the node itself."""
+    return node.split("__", 1)[0]
+
+
 def net_capacitance(text, name="netlist"):
     """{net: farads} from the extraction's capacitor lines."""
     totals = {}
@@ -61,7 +71,7 @@ def net_capacitance(text, name="netlist"):
         first, second, value = match.group(1), match.group(2), float(match.group(3))
         if value < 0:
             raise ParasiticsError(f"{name}: negative capacitance: {line}")
-        for net in {first, second}:
+        for net in {base(first), base(second)}:
             totals[net] = totals.get(net, 0.0) + value
     if not totals:
         raise ParasiticsError(f"{name}: no capacitor lines; was it extracted with parasitics?")
@@ -104,6 +114,30 @@ def render(values, sources):
     return "\n".join(lines)
 
 
+def committed(text, name="parasitics"):
+    """{cell: {port: farads}} of a written file."""
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ParasiticsError(f"{name}: {error}") from None
+    for cell, ports in OPAMPS.items():
+        if sorted(table.get(cell, {})) != sorted(ports):
+            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)}")
+    return table
+
+
+def differences(written, fresh):
+    """Lines naming each value off by more than TOLERANCE."""
+    relative_limit, absolute_limit = TOLERANCE
+    found = []
+    for cell, ports in fresh.items():
+        for port, value in ports.items():
+            old = written[cell][port]
+            if abs(old - value) > max(relative_limit * abs(value), absolute_limit):
+                found.append(f"{cell}.{port}: committed {old * 1e15:.2f} fF, extracted {value * 1e15:.2f} fF")
+    return found
+
+
 def read(path):
     """The extraction's text, or an error naming the file."""
     path = Path(path)
@@ -122,12 +156,19 @@ def main(argv=None):
     parser.add_argument("--ota1", default=str(EXTRACTED / "ota1.spice"))
     parser.add_argument("--ota2", default=str(EXTRACTED / "ota2.spice"))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--check", action="store_true", help="compare the committed file, write nothing")
     options = parser.parse_args(argv)
     try:
         resonator = net_capacitance(read(options.resonator), relative(options.resonator))
         opamps = {cell: net_capacitance(read(getattr(options, cell)), relative(getattr(options, cell)))
                   for cell in OPAMPS}
         values = added(resonator, opamps)
+        if options.check:
+            found = differences(committed(read(options.out), relative(options.out)), values)
+            for line in found:
+                print(f"parasitics: {line}", file=sys.stderr)
+            print(f"parasitics: {relative(options.out)} {'differs from' if found else 'agrees with'} the extractions")
+            return 1 if found else 0
     except ParasiticsError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1

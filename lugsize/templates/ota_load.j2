@@ -48,7 +48,7 @@ LHP   outn inp  1e9
 LHN   outp inn  1e9
 {% endmacro %}
 
-{% macro load(name, cell, resonator) %}
+{% macro load(name, cell, resonator, parasitics={}) %}
 {% if name == "ota1" %}
 * ---- load: first integrator ------------------------------------------------
 * C1 with RZ1, and RQ, return to replicas of the inputs they feed back to
@@ -92,4 +92,13 @@ CRN   rinn vcm  {{ cell.input_capacitance_f }}
 CQP   outp vss  {{ resonator.quantizer_capacitance_f }}
 CQN   outn vss  {{ resonator.quantizer_capacitance_f }}
 {% endif %}
+{%- if parasitics %}
+* ---- resonator wiring ------------------------------------------------------
+* the resonator's own wiring and plate capacitance at this opamp's ports, from
+* its extraction less the opamp's (design/parasitics.toml); inputs at their replicas
+CWOP  outp vss  {{ parasitics.OUTP }}
+CWON  outn vss  {{ parasitics.OUTN }}
+CWIP  rinp vcm  {{ parasitics.INP }}
+CWIN  rinn vcm  {{ parasitics.INN }}
+{%- endif %}
 {% endmacro %}
