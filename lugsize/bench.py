@@ -43,16 +43,20 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def compose(bench, cells, corner, model_folder=models.MODEL_DIR):
+def compose(bench, cells, corner, model_folder=models.MODEL_DIR, text=None):
     """Deck text: title, corner include, cells, bench body.
 
     A project cell the bench instantiates but cells does not give is read
-    from cells/, as the opamp benches' bias cell is.
+    from cells/, as the opamp benches' bias cell is. A body with probe lines
+    gets its save, let and node names from lugsize.probe for these cells.
+    text, when given, stands for the bench file's own text.
     """
     bench = Path(bench)
-    if not bench.is_file():
-        raise BenchError(f"{bench}: no bench")
-    lines = bench.read_text().splitlines()
+    if text is None:
+        if not bench.is_file():
+            raise BenchError(f"{bench}: no bench")
+        text = bench.read_text()
+    lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{bench}: the first line must be a title comment")
     include = models.include_path(corner, model_folder)
@@ -62,8 +66,16 @@ def compose(bench, cells, corner, model_folder=models.MODEL_DIR):
         if not cell.is_file():
             raise BenchError(f"{cell}: no cell netlist")
         parts.append(cell.read_text())
-    parts.extend(support_cells(bench.read_text(), "\n".join(parts)))
-    parts.extend(lines[1:])
+    parts.extend(support_cells(text, "\n".join(parts)))
+    body = "\n".join(lines[1:])
+    # late import: lugsize.probe runs its command through this module
+    from lugsize import probe
+    if probe.declared(body):
+        try:
+            body, _ = probe.resolve(body, "\n".join(parts[2:]))
+        except probe.ProbeError as error:
+            raise BenchError(f"{bench}: {error}") from None
+    parts.append(body)
     return "\n".join(parts) + "\n"
 
 

@@ -41,11 +41,13 @@ TRAN_CONDITION = ("reson_ring",)
 FINAL_CORNER  = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_noise",
                  "reson_op", "reson_tran")
 FINAL_CONDITION = ("ota1_ac", "ota2_ac", "reson_ac", "reson_op", "reson_tran")
-# start-up devices of the bias cell, read only in the evaluator's own op deck
+# start-up devices of the bias cell, read only in the evaluator's own op deck;
+# lugsize.probe finds them by net, as reson_tran declares them
 STARTUP_LINES = (
-    "let reference_ua = abs(@m.xdut.xbias.xmr1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6",
-    "let startup_ua = (abs(@m.xdut.xbias.xms3.msky130_fd_pr__pfet_01v8_lvt[id]) "
-    "+ abs(@m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8_lvt[id])) * 1e6",
+    "* probe startup_a    pfet drain=xbias.s gate=xbias.nref",
+    "* probe startup_a    nfet drain=xbias.pref gate=xbias.s",
+    "* probe let startup_a",
+    "let startup_ua = abs(startup_a) * 1e6",
     "let startup_branch_pct = 100 * startup_ua / reference_ua",
     "print startup_branch_pct",
 )
@@ -69,7 +71,11 @@ def _control(text):
 
 
 def point_deck(text):
-    """reson_op cut to its operating point, with the start-up branch read."""
+    """reson_op cut to its operating point, with the start-up branch read.
+
+    The cut runs on the bench file's text, before lugsize.probe writes the
+    probes of the start-up group it adds.
+    """
     before, control, after = _control(text)
     if "op" not in [line.strip() for line in control]:
         raise SimulationError("reson_op runs no op")
@@ -102,8 +108,9 @@ def deck_texts(names, cells, benches, corner, model_folder):
         elif name.endswith("_op") and cell in OPAMPS:
             texts[name] = oppoint.compose(deck, cells[cell].read_text(), header, cell, cells[cell].parent)
         else:
-            text = bench.compose(deck, list(cells.values()), corner, model_folder)
-            texts[name] = {"reson_point": point_deck, "reson_ring": ring_deck}.get(name, str)(text)
+            text = point_deck(deck.read_text()) if name == "reson_point" else None
+            text = bench.compose(deck, list(cells.values()), corner, model_folder, text=text)
+            texts[name] = ring_deck(text) if name == "reson_ring" else text
     return texts
 
 

@@ -10,7 +10,7 @@
 Every deck in the benches folder runs on the cells folder's schematics at
 every signed-off corner, as signoff runs it: a deck bench through
 lugsize.bench, a command bench through the module its signoff command names
-(lugsize.cmloop or lugsize.oppoint). Each run has its own folder
+(lugsize.cmloop, lugsize.oppoint or lugsize.probe). Each run has its own folder
 RUNS/BENCH_CORNER, and at most --jobs run at once, one ngspice thread each.
 Every figure of the winner record is compared with its rerun:
 
@@ -35,7 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lugsize import bench, cmloop, models, oppoint
+from lugsize import bench, cmloop, models, oppoint, probe
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -51,8 +51,9 @@ RELATIVE      = 0.005
 PHASE_DEG     = 0.5
 PERCENT       = 0.5
 COUNTS        = ("transistors",)
-RUNNERS       = {"lugsize.cmloop": "cmloop", "lugsize.oppoint": "oppoint"}
-RUN_ERRORS    = (bench.BenchError, cmloop.LoopError, oppoint.OperatingPointError, models.ModelError, OSError)
+RUNNERS       = {"lugsize.cmloop": "cmloop", "lugsize.oppoint": "oppoint", "lugsize.probe": "probe"}
+RUN_ERRORS    = (bench.BenchError, cmloop.LoopError, oppoint.OperatingPointError, probe.ProbeError, models.ModelError,
+                 OSError)
 
 
 class VerifyError(Exception):
@@ -246,6 +247,9 @@ def run(case, cells, folder):
         path = netlist(cells, entry.cell, folder)
         if entry.runner == "cmloop":
             return cmloop.run(entry.deck, path, header, entry.cell, folder), None
+        if entry.runner == "probe":
+            found, _ = probe.run(entry.deck, path, header, entry.cell, folder)
+            return found, None
         found, _, _ = oppoint.run(entry.deck, path, header, entry.cell, folder)
         return found, None
     except RUN_ERRORS as error:

@@ -48,6 +48,26 @@ def test_point_deck_stops_at_the_transient():
     assert "print startup_branch_pct" in text
 
 
+def test_point_deck_probes_the_startup_branch(corner_includes):
+    """The start-up group is added before lugsize.probe writes the probes."""
+    texts = sim.deck_texts(("reson_point",), CELLS, BENCHES, "tt", corner_includes["tt"].parent)
+    lines = texts["reson_point"].splitlines()
+    startup = next(line for line in lines if line.startswith("let startup_a = "))
+    assert "@m.xdut.xbias.xms3." in startup and "@m.xdut.xbias.xms1." in startup
+    assert lines.index(startup) < lines.index("print startup_branch_pct")
+    assert not any(line.startswith("tran ") for line in lines)
+
+
+def test_point_deck_without_startup_branch_refused(tmp_path, corner_includes):
+    import re
+    import shutil
+    folder = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", folder)
+    (folder / "bias.spice").write_text(re.sub(r"(?m)^XMS\d.*\n", "", (folder / "bias.spice").read_text()))
+    with pytest.raises(bench.BenchError, match="startup_a"):
+        sim.deck_texts(("reson_point",), sorted(folder.glob("*.spice")), BENCHES, "tt", corner_includes["tt"].parent)
+
+
 def test_ring_deck_drops_the_ramp():
     text = sim.ring_deck((BENCHES / "reson_tran.sp").read_text())
     assert "print q_ring" in text and "ramp_error_pct" not in text

@@ -139,8 +139,9 @@ def test_runners_from_signoff():
     found = {entry.name: entry for entry in verify.benches(ROOT / "benches")}
     assert (found["ota1_cm"].runner, found["ota1_cm"].cell) == ("cmloop", "ota1")
     assert (found["ota2_op"].runner, found["ota2_op"].cell) == ("oppoint", "ota2")
-    assert found["reson_op"].runner == "deck"
-    assert found["reson_tran"].runner == "deck"
+    assert (found["reson_op"].runner, found["reson_op"].cell) == ("probe", "resonator")
+    assert (found["reson_tran"].runner, found["reson_tran"].cell) == ("probe", "resonator")
+    assert found["reson_ac"].runner == "deck"
 
 
 def test_short_cell_folder_refused(tmp_path):
