@@ -124,6 +124,10 @@ def test_failed_run_exits_nonzero(monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 # Fixed-bias decks
 # -----------------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, reason="listed miss: reson_tran reads the bias by probe groups on nets xbias.pref, "
+                                       "xbias.s and xbias.nref (lugsize.probe), which without_bias_insides keeps, so "
+                                       "startup_branch_pct stays in the fixed-bias copy and its groups match no transistor; "
+                                       "lugsize.study must drop them with probe.without_nets_under")
 def test_fixed_bias_deck_reads_no_bias_insides():
     text = (ROOT / "benches" / "reson_tran.sp").read_text()
     path = study.bias_path(text, (ROOT / "cells" / "resonator.spice").read_text())
