@@ -11,9 +11,10 @@ reson_tran, reson_op, ota1_ac and ota2_ac on the committed cells at each of
 the four study conditions (tt devices; R and C high or low; -40 or 85 C), one
 run folder per run under build/study/runs/BENCH_CONDITION. The same five
 benches run once more at low_hot with a fixed bias: a study-only bias cell
-whose outputs are ideal sources of the currents the bias cell gives at tt,
-so that row shows what the constant-gm cell's currents add. Lines of a bench
-that read the bias cell's insides are left out of the fixed-bias decks.
+of the same ports whose outputs are ideal sources of the currents the bias
+cell gives at tt, its other ports (RB) open, so that row shows what the
+constant-gm cell's currents add. Lines of a bench that read the bias cell's
+insides are left out of the fixed-bias decks.
 
 Each condition is judged against the rows q, q_ring, current, ugf1, ugf2,
 pm1 and pm2 of the locked limits; f0 binds at tt only and is printed. A
@@ -95,6 +96,14 @@ class Row:
         if self.minimum is not None:
             return f">= {self.minimum:g}{unit}"
         return f"<= {self.maximum:g}{unit}"
+
+
+@dataclass(frozen=True)
+class BiasPorts:
+    ports:   tuple   # every port, in the cell's order
+    supply:  str
+    ground:  str
+    outputs: tuple   # the ports a drain or an ideal source drives
 
 
 @dataclass(frozen=True)
@@ -183,26 +192,70 @@ def row_values(found, table, names):
 # Fixed-bias cell and decks
 # -----------------------------------------------------------------------------
 def bias_ports(text):
-    """(supply, ground, outputs) of the bias cell."""
-    first, _ = bench.subcircuit(text, BIAS_CELL, StudyError)
-    ports = first.split()[2:]
+    """BiasPorts of the bias cell: the first two ports are its supply and ground.
+
+    An output is a port after the ground that a kit transistor's drain or an
+    ideal current source's negative node is on, so the study's stand-in reads
+    back as the cell it replaces. Any other port (RB, MR2's source and n-well)
+    passes through.
+    """
+    first, inside = bench.subcircuit(text, BIAS_CELL, StudyError)
+    ports = tuple(first.split()[2:])
     if len(ports) < 3:
-        raise StudyError(f"the {BIAS_CELL} cell has ports {ports}, not a supply, a ground and outputs")
-    return ports[0], ports[1], ports[2:]
+        raise StudyError(f"the {BIAS_CELL} cell has ports {list(ports)}, not a supply, a ground and outputs")
+    repeated = sorted({port for port in ports if [word.lower() for word in ports].count(port.lower()) > 1})
+    if repeated:
+        raise StudyError(f"the {BIAS_CELL} cell lists port {', '.join(repeated)} twice")
+    driven = {node.lower() for _, node in drives(inside)}
+    outputs = tuple(port for port in ports[2:] if port.lower() in driven)
+    if not outputs:
+        raise StudyError(f"no transistor drain or current source drives a port of the {BIAS_CELL} cell")
+    return BiasPorts(ports, ports[0], ports[1], outputs)
+
+
+def drives(inside):
+    """(words, driven node) of each kit transistor and current source of a cell's lines.
+
+    A line that names a kit transistor or starts with I but is too short to
+    read is refused: left out, it would drop an output of the stand-in.
+    """
+    found = []
+    for line in inside:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind in "xm" and any(oppoint.KIT_FET.match(word) for word in words[1:]):
+            if len(words) < 6 or not oppoint.KIT_FET.match(words[5]):
+                raise StudyError(f"{BIAS_CELL} cell line {line.strip()!r} has no drain, gate, source, body and model")
+            found.append((words, words[1]))
+        elif kind == "i":
+            if len(words) < 4:
+                raise StudyError(f"{BIAS_CELL} cell line {line.strip()!r} has no two nodes and a value")
+            found.append((words, words[2]))
+    return found
 
 
 def output_devices(text):
-    """{output port: transistors whose drain is that port} of the bias cell."""
-    _, _, outputs = bias_ports(text)
+    """{output port: transistors whose drain is that port} of the bias cell.
+
+    Every port after the ground must be on a transistor, so that a mistyped
+    drain fails here rather than leave an opamp unbiased in the study.
+    """
+    ports = bias_ports(text)
     _, inside = bench.subcircuit(text, BIAS_CELL, StudyError)
-    devices = {port: [] for port in outputs}
-    for line in inside:
-        words = line.split()
-        if len(words) < 6 or words[0][0].lower() not in "xm" or not oppoint.KIT_FET.match(words[5]):
+    devices = {port: [] for port in ports.outputs}
+    touched = set()
+    for words, _ in drives(inside):
+        if words[0][0].lower() not in "xm":
             continue
-        for port in outputs:
+        touched |= {word.lower() for word in words[1:5]}
+        for port in ports.outputs:
             if words[1].lower() == port.lower():
                 devices[port].append(oppoint.Transistor(words[0], words[5], words[1], words[3]))
+    loose = [port for port in ports.ports[2:] if port.lower() not in touched]
+    if loose:
+        raise StudyError(f"port {', '.join(loose)} of the {BIAS_CELL} cell is on no transistor")
     empty = [port for port, found in devices.items() if not found]
     if empty:
         raise StudyError(f"no transistor drives {', '.join(empty)} in the {BIAS_CELL} cell")
@@ -257,13 +310,30 @@ def output_currents(cells, folder):
 
 
 def fixed_bias_text(bias_text, currents):
-    """A bias cell of the same ports whose outputs are ideal sources from the supply."""
-    supply, ground, outputs = bias_ports(bias_text)
+    """A bias cell of the same ports, in the same order, whose outputs are ideal sources.
+
+    A port that is no output is left open: with no reference branch, the RB
+    units outside the cell carry no current, and the stand-in stays a fixed
+    bias whatever R does.
+    """
+    ports = bias_ports(bias_text)
+    missing = [port for port in ports.outputs if port not in currents]
+    if missing:
+        raise StudyError(f"no current for output {', '.join(missing)} of the {BIAS_CELL} cell")
+    extra = [port for port in currents if port not in ports.outputs]
+    if extra:
+        raise StudyError(f"a current for {', '.join(extra)}, which is no output of the {BIAS_CELL} cell")
+    unusable = [port for port in ports.outputs
+                if not isinstance(currents[port], (int, float)) or not math.isfinite(currents[port])
+                or currents[port] <= 0]
+    if unusable:
+        raise StudyError(f"output {', '.join(unusable)} of the {BIAS_CELL} cell has no positive current")
     lines = ["* fixed-bias stand-in of the bias cell: ideal sources of its outputs at tt",
              "* written by lugsize.study for the resistor temperature study; do not edit",
-             f".subckt {BIAS_CELL} {supply} {ground} {' '.join(outputs)}"]
-    for index, port in enumerate(outputs, start=1):
-        lines.append(f"IFIX{index} {supply} {port} dc {currents[port]:.6e}")
+             f".subckt {BIAS_CELL} {' '.join(ports.ports)}"]
+    for index, port in enumerate(ports.outputs, start=1):
+        lines.append(f"IFIX{index} {ports.supply} {port} dc {currents[port]:.6e}")
+    lines += [f"* {port} open" for port in ports.ports[2:] if port not in ports.outputs]
     lines.append(f".ends {BIAS_CELL}")
     return "\n".join(lines) + "\n"
 

@@ -17,6 +17,7 @@ REFERENCE_C  = 27.0
 TEMPERATURES = (-40.0, 85.0)
 TOLERANCE    = 0.05                       # of the expected change
 PROBE_V      = 0.01                       # small, so the body's voltage coefficient stays out
+CURRENTS     = {"IBIAS1": 1e-5, "IBIAS2": 2e-5}   # stand-in outputs, A
 
 
 # -----------------------------------------------------------------------------
@@ -132,10 +133,63 @@ def test_fixed_bias_deck_reads_no_bias_insides():
     assert "print startup_branch_pct" not in fixed and "print q_ring" in fixed
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="study.bias_ports takes every port after VSS as an output, port RB included")
-def test_fixed_bias_cell_keeps_ports():
+def bias_text(ports=None, replace=()):
+    """The committed bias cell, its .subckt line's ports and lines edited."""
     text = (ROOT / "cells" / "bias.spice").read_text()
-    cell = study.fixed_bias_text(text, {"IBIAS1": 1e-5, "IBIAS2": 2e-5})
+    if ports:
+        text = text.replace(".subckt bias VDD VSS IBIAS1 IBIAS2 RB", f".subckt bias {ports}")
+    for old, new in replace:
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
+
+
+def test_fixed_bias_cell_keeps_ports():
+    text = bias_text()
+    cell = study.fixed_bias_text(text, CURRENTS)
     assert study.bias_ports(cell) == study.bias_ports(text)
+    assert study.bias_ports(text).outputs == ("IBIAS1", "IBIAS2")
+    assert ".subckt bias VDD VSS IBIAS1 IBIAS2 RB" in cell
     assert "IBIAS2 dc 2.000000e-05" in cell
+    # RB open, so the RB units outside carry no current
+    elements = [line.split() for line in cell.splitlines() if line[:1] not in ("*", ".")]
+    assert len(elements) == 2 and all("RB" not in words for words in elements)
+
+
+def test_fixed_bias_cell_keeps_another_order():
+    text = bias_text("VDD VSS RB IBIAS2 IBIAS1")
+    cell = study.fixed_bias_text(text, CURRENTS)
+    assert study.bias_ports(cell) == study.bias_ports(text)
+    assert study.bias_ports(text).outputs == ("IBIAS2", "IBIAS1")
+    assert ".subckt bias VDD VSS RB IBIAS2 IBIAS1" in cell
+    assert "IFIX1 VDD IBIAS2 dc 2.000000e-05" in cell and "IFIX2 VDD IBIAS1 dc 1.000000e-05" in cell
+    assert set(study.output_devices(text)) == {"IBIAS1", "IBIAS2"}
+
+
+@pytest.mark.parametrize("ports, replace, message", [
+    ("VDD VSS IBIAS1 IBIAS2 RB", [(".ends bias", "")], "no .ends"),
+    ("VDD VSS", [], "not a supply"),
+    ("VDD VSS IBIAS1 IBIAS1 RB", [], "twice"),
+    ("VDD VSS RB", [], "no transistor drain"),
+    ("VDD VSS IBIAS1 IBIAS2 RB", [("XMO2  IBIAS2 pref VDD   VDD   ", "XMO2  IBIAS2 ")], "no drain, gate"),
+    ("VDD VSS IBIAS1 IBIAS2 RB", [("XMO2  IBIAS2 pref", "XMO2  IBAS2 pref")], "IBIAS2 of the bias cell is on no"),
+])
+def test_garbled_bias_cell_refused(ports, replace, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.output_devices(bias_text(ports, replace))
+
+
+@pytest.mark.parametrize("currents, message", [
+    ({"IBIAS1": 1e-5}, "no current for output IBIAS2"),
+    ({**CURRENTS, "RB": 1e-5}, "RB, which is no output"),
+    ({"IBIAS1": 1e-5, "IBIAS2": 0.0}, "IBIAS2 of the bias cell has no positive"),
+    ({"IBIAS1": float("nan"), "IBIAS2": 2e-5}, "IBIAS1 of the bias cell has no positive"),
+])
+def test_fixed_bias_currents_refused(currents, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.fixed_bias_text(bias_text(), currents)
+
+
+def test_fixed_bias_smallest_current_kept():
+    cell = study.fixed_bias_text(bias_text(), {"IBIAS1": 1e-12, "IBIAS2": 2e-5})
+    assert "IBIAS1 dc 1.000000e-12" in cell
