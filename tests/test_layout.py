@@ -169,6 +169,19 @@ def test_start_up_devices_have_no_dummies():
     assert sum(note.startswith("reference mirror dummy") for note in notes) == 2
 
 
+def test_bias_without_its_start_up_branch_planned():
+    # the fault no_startup removes MS1 to MS3; the layout draws what is left
+    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS\d .*\n", "", text))
+    assert not any(name.startswith("XMS") for name in drawn.devices)
+    found = floorplan.placed_fingers([layout])
+    assert sorted(found) == sorted(drawn.devices)
+
+
+def test_bias_without_part_of_its_start_up_branch_planned():
+    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS2 .*\n", "", text))
+    assert sorted(floorplan.placed_fingers([layout])) == sorted(drawn.devices)
+
+
 def test_bias_without_its_wide_reference_refused():
     with pytest.raises(LayoutError, match="XMR2"):
         bias_plan(lambda text: re.sub(r"(?m)^XMR2 .*\n", "", text))
@@ -342,11 +355,32 @@ def test_ring_off_the_rail_is_tied_at_its_top_corners():
         (line.x0, "down"), (line.x1, "down"), (line.x0, "up"), (line.x1, "up")}
 
 
+@pytest.mark.parametrize("length, tied", [(0.5, False), (0.51, True)])
+def test_top_ties_over_contacts_clear_of_the_gate_stubs(length, tied):
+    # a tie stub over a contact needs a stub width and a metal 1 space to each gate stub
+    finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, length, "XM")
+    first = blocks.Member("XMA", finger, "x1", "gload", "VSS", "VSS", 2)
+    second = blocks.Member("XMB", finger, "x2", "gload", "VSS", "VSS", 2)
+    order = tuple(arrays.interdigitated("XMA", "XMB", 2))
+    row = blocks.mos_row("row", [blocks.Segment("pair", (first, second), order, "VSS")], "VSS")
+    line = row.rings[0][1]
+    over = [terminal for terminal in row.terminals
+            if terminal.side == "up" and terminal.y == line.y1 and terminal.x not in (line.x0, line.x1)]
+    assert bool(over) == tied
+    assert row.ties["top"] == 2 + len(over)
+
+
 def test_matched_segment_breaks_beside_its_dummies():
     # a b b a has drains at both ends, so both dummies break and no inner contact does
     row = _pair_row(fingers=2)
     assert row.lone_dummies == ["pair dummy 1 of 2", "pair dummy 2 of 2"]
     assert _pair_row(fingers=4).lone_dummies == []
+
+
+def test_plan_lists_its_lone_dummies():
+    # MN1/MN2 have two fingers each, a b b a, with drains at both ends
+    _, layout = bias_plan()
+    assert layout.lone_dummies == ["nmos mirror dummy 1 of 2", "nmos mirror dummy 2 of 2"]
 
 
 @pytest.mark.parametrize("cheap, expected", [(1, 1), (2, 2)])

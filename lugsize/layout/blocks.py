@@ -8,8 +8,9 @@ Inside a block, metal 1 stubs run vertically from each contact to a metal 2
 strap, gates upward and diffusions downward; each net gets one strap a side.
 A strap of a net that leaves the block ends open towards the routing channel,
 where the floorplan joins it to that net's metal 3 trunk. Each guard ring is
-tied to its net on all four sides: contact columns left and right, and a
-contact wherever a stub of the ring net crosses the top or the bottom.
+tied to its net on all four sides: contact columns left and right, a contact
+wherever a stub of the ring net crosses the top or the bottom, and a tie stub
+over each diffusion contact that clears its gate stubs.
 All lengths are nanometres, about the block's own origin until it is moved.
 """
 
@@ -199,6 +200,13 @@ def mos_row(title, segments, ring_net, counted=None):
     bottom = min(finger.poly_bottom for finger in geometry) - kit.RING_TO_POLY
     top = max(finger.poly_top for finger in geometry) + kit.RING_TO_POLY
     line = Box(left, bottom, right, top)
+    # top ties above each contact that lies clear of both neighbouring gate stubs
+    # (gates of 0.51 um or more); the contacts' own stubs leave downwards
+    gates = [terminal.x for terminal in block.terminals if terminal.side == "up"]
+    clear = STUB_WIDTH + kit.METAL1_SPACING
+    for spot in contacts:
+        if min(abs(spot - gate) for gate in gates) >= clear:
+            block.terminals.append(Terminal(ring_net, spot, line.y1, "up"))
     _ring(block, "well" if polarity == "p" else "substrate", line)
     _tie_crossings(block, line)
     return block

@@ -34,8 +34,10 @@ from lugsize.layout.kit import LayoutError
 # source rail and ring net come from the schematic. Segments fill rows up to
 # the row width; a segment longer than that folds, grouped ones in even
 # chunks, matched ones in swapped pairs of rows, mirrors row by row. Every
-# segment ends in dummies but an unmatched one. A family of None is the row of
-# the cell's resistor strings.
+# segment ends in dummies but an unmatched one. An optional segment is
+# unmatched and drawn only with the devices that the schematic holds: the
+# start-up branch, which the fault no_startup removes. A family of None is the
+# row of the cell's resistor strings.
 @dataclass(frozen=True)
 class CellPlan:
     families:  tuple
@@ -69,15 +71,16 @@ OPAMP = CellPlan(
 BIAS = CellPlan(
     families=(
         ("pmos",       (("reference mirror", ("XMR1", "XMO1", "XMO2"), "mirror"),
-                        ("start-up pull",    ("XMS3",),               "unmatched"))),
+                        ("start-up pull",    ("XMS3",),               "optional"))),
         ("wide pmos",  (("wide reference",   ("XMR2",),               "grouped"),)),
         ("nmos",       (("nmos mirror",      ("XMN1", "XMN2"),        "interdigitated"),
-                        ("start-up",         ("XMS2", "XMS1"),        "unmatched"))),
+                        ("start-up",         ("XMS2", "XMS1"),        "optional"))),
     ))
 
 PLANS = {"ota1": OPAMP, "ota2": OPAMP, "bias": BIAS}
 
 CAPACITOR_MODEL = kit.CAP_MODEL          # every MIM capacitor goes to the left column
+UNMATCHED       = ("unmatched", "optional")   # rules of segments without dummies
 
 
 def cell_plan(name):
@@ -136,6 +139,7 @@ class Layout:
     labels:     list = field(default_factory=list)     # (net, layer, Box, index)
     pins:       list = field(default_factory=list)     # Pin, in the schematic's port order
     wires:      list = field(default_factory=list)     # (net, layer, Box): straps and trunks
+    lone_dummies: list = field(default_factory=list)   # dummies that share no contact with their row
     outline:    Box = None
     drawn:      Box = None
 
@@ -146,6 +150,7 @@ class Layout:
         self.rings += block.rings
         self.mcons += block.mcons
         self.wires += block.wires
+        self.lone_dummies += block.lone_dummies
 
     def wire(self, net, layer, box):
         self.rects.append((layer, box))
@@ -215,7 +220,7 @@ def segments(schematic, title, names, rule, ring, width):
 
     def cut(orders):
         titled = [title] if len(orders) == 1 else [f"{title} {index + 1}" for index in range(len(orders))]
-        return [blocks.Segment(name, members, tuple(order), rail, rule != "unmatched")
+        return [blocks.Segment(name, members, tuple(order), rail, rule not in UNMATCHED)
                 for name, order in zip(titled, orders)]
 
     def fits(parts):
@@ -233,12 +238,12 @@ def segments(schematic, title, names, rule, ring, width):
             parts = cut([arrays.spread([(member.name, share[row]) for member, share in zip(members, shares)])
                          for row in range(count)])
         return parts
-    if rule not in ("grouped", "unmatched") and (len(members) != 2 or members[0].count != members[1].count
+    if rule not in ("grouped", *UNMATCHED) and (len(members) != 2 or members[0].count != members[1].count
                               or members[0].finger != members[1].finger):
         if rule == "common centroid":
             raise LayoutError(f"{title}: {' and '.join(names)} must be equal devices to be matched")
         rule = "grouped"          # a mirror with a ratio: side by side
-    if rule in ("grouped", "unmatched"):
+    if rule in ("grouped", *UNMATCHED):
         order = arrays.grouped([(member.name, member.count) for member in members])
         parts = cut([order])
         for count in range(2, len(order) + 1):
@@ -263,8 +268,22 @@ def segments(schematic, title, names, rule, ring, width):
     return parts
 
 
+def present(schematic, specs):
+    """The specs with an optional segment's absent devices left out, and empty ones dropped."""
+    kept = []
+    for title, names, rule in specs:
+        if rule == "optional":
+            names = tuple(name for name in names if name in schematic.devices)
+        if names:
+            kept.append((title, names, rule))
+    return tuple(kept)
+
+
 def transistor_rows(schematic, family, specs, width):
     """The rows of one family: its segments in order, as many to a row as fit."""
+    specs = present(schematic, specs)
+    if not specs:
+        return []
     members = [_transistor(schematic, name) for _, names, _ in specs for name in names]
     bulks = {member.bulk for member in members}
     if len(bulks) != 1:
