@@ -68,6 +68,31 @@ def share(total, parts):
     return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
 
 
+def spread(counts):
+    """Devices on one gate line, each spread about the row centre: a mirror with ratios.
+
+    counts is [(name, fingers), ...]. Fingers go in pairs that share a drain.
+    Each device's pairs are dealt two at a time to mirrored places from both
+    ends inwards, the device with most left first; an odd pair of a device and
+    its odd finger go in the middle, so every centroid sits near the centre.
+    """
+    for name, fingers in counts:
+        if fingers < 1:
+            raise LayoutError(f"{name}: {fingers} fingers")
+    couples = {name: fingers // 4 for name, fingers in counts}
+    left = []
+    while any(couples.values()):
+        name = max(couples, key=lambda each: couples[each])
+        couples[name] -= 1
+        left += [name, name]
+    spare = [name for name, fingers in counts if fingers // 2 % 2]
+    single = [name for name, fingers in counts if fingers % 2]
+    half = (len(spare) + 1) // 2
+    middle = [name for name in spare[:half] for _ in (0, 1)] + single \
+        + [name for name in spare[half:] for _ in (0, 1)]
+    return left + middle + left[::-1]
+
+
 def grouped(counts):
     """Devices one after another, each whole: [(name, fingers), ...]."""
     order = []
@@ -97,12 +122,16 @@ class Placed:
     shared:    bool           # shares its left contact with the finger before
 
 
-def orient(fingers, can_share):
+def orient(fingers, can_share, break_cost=None):
     """Face each finger to share the most contacts.
 
     fingers is a list of (name, drain, gate, source); can_share(i) tells
-    whether fingers i - 1 and i may share a contact at all.
+    whether fingers i - 1 and i may share a contact at all. break_cost(i)
+    weighs a break between them (default 1); the fewest breaks are taken, so
+    weights that differ by less than one over the row's length only choose
+    among those.
     """
+    break_cost = break_cost or (lambda index: 1)
     if not fingers:
         return []
     ways = [((drain, source), (source, drain)) for _, drain, _, source in fingers]
@@ -115,7 +144,7 @@ def orient(fingers, can_share):
             options = []
             for before in (0, 1):
                 joined = can_share(index) and ways[index - 1][before][1] == left
-                options.append((cost[-1][before] + (0 if joined else 1), before))
+                options.append((cost[-1][before] + (0 if joined else break_cost(index)), before))
             best = min(options)
             row.append(best[0])
             came.append(best[1])

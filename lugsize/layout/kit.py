@@ -99,6 +99,7 @@ VIA1_SIZE            = 260
 VIA2_SIZE            = 280
 VIA3_SIZE            = 320
 VIA_END              = 50     # wire past a via along its length
+METAL1_SPACING       = 140
 METAL2_SPACING       = 140
 METAL3_SPACING       = 300
 METAL4_SPACING       = 300
@@ -115,3 +116,10 @@ RING_TO_DIFF         = 425    # centre line to device diffusion: 280 + 60 + 85
 RING_TO_POLY         = 345    # centre line to device poly: 200 + 60 + 85
 RING_TO_RESISTOR     = RESISTOR_TO_TAP + RING_HALF
 RING_CONTACT_INSET   = 300    # guard_ring_draw leaves this much free at corners
+IMPLANT_SURROUND     = 125    # psdm past the substrate ring's tap, in the written GDS
+
+# -----------------------------------------------------------------------------
+# Local interconnect contact: sky130::mcon_draw
+# -----------------------------------------------------------------------------
+MCON_METAL_SIDE      = 30     # metal 1 past the contact across its length
+MCON_METAL_END       = 60     # metal 1 past the contact along its length
