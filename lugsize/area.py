@@ -43,15 +43,18 @@ DUMMIES_PER_DEVICE   = 1        # two a segment, which holds about two devices
 GRID_ASPECT_MAX      = 2.0      # longer over shorter side of the capacitor grid
 SQUARE_UM2           = 1e6      # nm2 in one um2
 
-# measured: `make layout` of design/hand.toml, in the sign-off run of the
-# resonator release (build/signoff/resonator/report.json, ota*.area_um2)
-MEASURED_UM2         = {"ota1": 5433.1, "ota2": 5505.6}
+# measured: `make layout` of design/winner.json in the layout release's
+# sign-off run (build/signoff/resonator/report.json, CELL.area_um2)
+MEASURED_RECORD      = "design/winner.json"
+MEASURED_UM2         = {"ota1": 6212.9, "ota2": 5578.5}
+MEASURED_TOP_UM2     = 38483.2
 
-# measured over raw model, summed over ota1 and ota2 (2,285.8 and 2,239.8 um2
-# raw); the resonator has no layout yet, so it takes the opamp's factor until
-# one is drawn and fitted
-OPAMP_PACKING        = 2.4171
-PACKING              = {"opamp": OPAMP_PACKING, "resonator": OPAMP_PACKING}
+# measured over raw model: the opamps' summed over ota1 and ota2, the
+# resonator's over its passives and the three cells (fitted_packing and
+# fitted_top_packing on the measured record)
+OPAMP_PACKING        = 2.5363
+RESONATOR_PACKING    = 2.2143
+PACKING              = {"opamp": OPAMP_PACKING, "resonator": RESONATOR_PACKING}
 
 # record table: (schematic devices it sizes, kit model), as in templates/
 OTA_TRANSISTORS      = {"bias_diode":     (1, NFET), "bias_mirror":    (1, NFET), "bias_pmos": (1, PFET),
@@ -63,7 +66,7 @@ BIAS_TRANSISTORS     = {"reference":      (1, PFET), "wide":           (1, PFET)
                         "startup_switch": (1, NFET), "output1":        (1, PFET), "output2":   (1, PFET)}
 # record table: strings or capacitors it sizes
 OTA_RESISTORS        = {"load_resistor": 2, "nulling_resistor": 2, "sense_resistor": 2}
-BIAS_RESISTORS       = {"resistor": 1}
+BIAS_RESISTORS       = {}       # RB is drawn in the resonator's array
 OTA_CAPACITORS       = {"miller_capacitor": 2, "cmfb_capacitor": 2}
 BIAS_CAPACITORS      = {}
 CELL_PARTS           = {"ota1": (OTA_TRANSISTORS, OTA_RESISTORS, OTA_CAPACITORS),
@@ -260,12 +263,14 @@ def resonator_grid(table):
 
 
 def raw_passive_area(table):
-    """The resonator's own resistors and capacitor grid before packing, um2."""
+    """The resonator's own resistors, the bias cell's RB and the capacitor grid before packing, um2."""
     total = 0.0
     for name, strings in RESONATOR_STRINGS.items():
         entry = _entry(table, f"resonator.{name}", record.SIDED_KEYS)
         units = strings * (entry["positive_units"] + entry["negative_units"])
         total += resistor_area(entry["model"], entry["l"], units)
+    entry = _entry(table, "bias.resistor", record.RESISTOR_KEYS)
+    total += resistor_area(entry["model"], entry["l"], entry["units"])
     return total + resonator_grid(table).area_um2
 
 
@@ -278,6 +283,11 @@ def resonator_area(table):
 def fitted_packing(table, measured=MEASURED_UM2):
     """Measured over raw model area, summed over the laid-out cells."""
     return sum(measured.values()) / sum(raw_cell_area(table, cell) for cell in measured)
+
+
+def fitted_top_packing(table, measured=MEASURED_TOP_UM2):
+    """The resonator's measured area over its raw model: passives and the three cells."""
+    return measured / (raw_passive_area(table) + sum(raw_cell_area(table, cell) for cell in CELL_PARTS))
 
 
 # -----------------------------------------------------------------------------
@@ -360,9 +370,11 @@ def report(table, spec):
     passives = raw_passive_area(table)
     lines.append(f"{'passives':9s} {passives:9,.1f} {PACKING['resonator'] * passives:11,.1f}   {'none':>12s}")
     lines.append(f"resonator total {resonator_area(table):,.1f} um2 at packing {PACKING['resonator']:.4f}, "
-                 "the opamp's, as the resonator has no layout to fit it to")
+                 f"fitted to the drawn resonator's {MEASURED_TOP_UM2:,.1f} um2 ({MEASURED_RECORD}); "
+                 f"this record fits {fitted_top_packing(table):.4f}")
     lines.append(f"packing opamp {PACKING['opamp']:.4f} fitted to ota1 {MEASURED_UM2['ota1']:,.1f} and "
-                 f"ota2 {MEASURED_UM2['ota2']:,.1f} um2; this record fits {fitted_packing(table):.4f}")
+                 f"ota2 {MEASURED_UM2['ota2']:,.1f} um2 ({MEASURED_RECORD}); this record fits "
+                 f"{fitted_packing(table):.4f}")
     for variant in VARIANTS:
         area, units, resistance = passive_floor(spec, variant, table)
         lines.append(f"passive floor {variant:10s} {area:9,.1f} um2 drawn ({PACKING['resonator'] * area:,.1f} packed) "

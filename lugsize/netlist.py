@@ -41,9 +41,9 @@ RESONATOR_BENCH = {
     "ramp_ms":       1.0,      # slow VDD ramp of the start-up case
     "settle_ms":     0.05,
     "start_time":    "20u",    # forced zero-state start-up
-    "ac_coarse_points": 200,   # a decade, 1 to 20 MHz
-    "ac_fine_points":   400,   # linear, across the band
-    "ac_margin":        0.05,  # fine sweep past the coarse edges
+    "ac_coarse_points": 100,   # a decade, 1 to 20 MHz
+    "ac_fine_points":   250,   # linear, across the band
+    "ac_margin":        0.03,  # fine sweep past the coarse edges
     "noise_points":  81,
     "noise_low_hz":  4.8e6,
     "noise_high_hz": 5.2e6,

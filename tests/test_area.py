@@ -17,9 +17,28 @@ SPEC = handsize.specification()
 # -----------------------------------------------------------------------------
 # Cells
 # -----------------------------------------------------------------------------
+MEASURED = record.load(ROOT / area.MEASURED_RECORD)
+
+
 @pytest.mark.parametrize("cell", sorted(area.MEASURED_UM2))
 def test_opamp_model_against_layout(cell):
-    assert area.cell_area(HAND, cell) == pytest.approx(area.MEASURED_UM2[cell], rel=0.10)
+    assert area.cell_area(MEASURED, cell) == pytest.approx(area.MEASURED_UM2[cell], rel=0.10)
+
+
+def test_packing_factors_are_the_fitted_ones():
+    assert area.OPAMP_PACKING == pytest.approx(area.fitted_packing(MEASURED), abs=1e-4)
+    assert area.RESONATOR_PACKING == pytest.approx(area.fitted_top_packing(MEASURED), abs=1e-4)
+
+
+def test_resonator_model_against_layout():
+    assert area.resonator_area(MEASURED) == pytest.approx(area.MEASURED_TOP_UM2, rel=1e-4)
+
+
+def test_rb_counts_with_the_resonator_passives():
+    table = copy.deepcopy(MEASURED)
+    before = area.raw_passive_area(table)
+    table["bias"]["resistor"]["units"] += 1
+    assert area.raw_passive_area(table) > before
 
 
 @pytest.mark.parametrize("cell", ["ota1", "ota2", "bias"])
