@@ -14,7 +14,7 @@ benches run once more at low_hot with a fixed bias: a study-only bias cell
 of the same ports whose outputs are ideal sources of the currents the bias
 cell gives at tt, its other ports (RB) open, so that row shows what the
 constant-gm cell's currents add. Lines of a bench that read the bias cell's
-insides are left out of the fixed-bias decks.
+insides, its probe groups included, are left out of the fixed-bias decks.
 
 Each condition is judged against the rows q, q_ring, current, ugf1, ugf2,
 pm1 and pm2 of the locked limits; f0 binds at tt only and is printed. A
@@ -38,7 +38,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lugsize import bench, models, oppoint, record
+from lugsize import bench, models, oppoint, probe, record
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -341,12 +341,18 @@ def fixed_bias_text(bias_text, currents):
 def without_bias_insides(text, path):
     """Bench text with the lines that read the bias cell's insides left out.
 
-    A dropped let or meas takes the lines that use its result with it. A
+    Probe groups on nets inside the bias cell go first, through
+    lugsize.probe, since the stand-in has none of those nets. A dropped
+    group, let or meas takes the lines that use its result with it. A
     bench line of another kind on the bias cell's insides is refused, since
     leaving it out would change the bench.
     """
+    try:
+        text, groups = probe.without_nets_under(text, path)
+    except probe.ProbeError as error:
+        raise StudyError(f"the bench's probes: {error}") from None
     prefix = f"{path.lower()}."
-    dropped = set()
+    dropped = set(groups)
     kept = []
     for line in text.splitlines():
         lower = line.lower()

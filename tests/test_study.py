@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from lugsize import bench, handsize, models, record, study
+from lugsize import bench, handsize, models, probe, record, study
 from conftest import ROOT
 
 # -----------------------------------------------------------------------------
@@ -125,16 +125,74 @@ def test_failed_run_exits_nonzero(monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 # Fixed-bias decks
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="listed miss: reson_tran reads the bias by probe groups on nets xbias.pref, "
-                                       "xbias.s and xbias.nref (lugsize.probe), which without_bias_insides keeps, so "
-                                       "startup_branch_pct stays in the fixed-bias copy and its groups match no transistor; "
-                                       "lugsize.study must drop them with probe.without_nets_under")
-def test_fixed_bias_deck_reads_no_bias_insides():
-    text = (ROOT / "benches" / "reson_tran.sp").read_text()
+def fixed_copy(name):
+    """(fixed-bias copy, original) of a committed bench."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
     path = study.bias_path(text, (ROOT / "cells" / "resonator.spice").read_text())
-    fixed = study.without_bias_insides(text, path)
-    assert path not in fixed.lower()
+    return study.without_bias_insides(text, path), text
+
+
+def test_fixed_bias_deck_reads_no_bias_insides():
+    fixed, _ = fixed_copy("reson_tran")
+    assert "xbias." not in fixed.lower()
     assert "print startup_branch_pct" not in fixed and "print q_ring" in fixed
+    assert "* probe let tail1_a tail2_a\n" in fixed and "print ramp_error_pct" in fixed
+
+
+def test_fixed_bias_op_deck_keeps_its_current():
+    fixed, _ = fixed_copy("reson_op")
+    assert "xbias." not in fixed.lower()
+    assert not any(line.lower().startswith(".ic") for line in fixed.splitlines())
+    assert "print reference_ua" not in fixed
+    for kept in ("print i_total_ma", "print tail1_ua", "print start_error_pct"):
+        assert kept in fixed, kept
+
+
+@pytest.mark.parametrize("name", ["reson_op", "reson_tran"])
+def test_fixed_bias_probes_resolve_on_the_stand_in(name):
+    fixed, _ = fixed_copy(name)
+    netlist = "\n".join([study.fixed_bias_text(bias_text(), CURRENTS)]
+                        + [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("ota1", "ota2", "resonator")])
+    _, chosen = probe.resolve(fixed, netlist)
+    assert sorted(chosen) == ["tail1_a", "tail2_a"]
+
+
+# a kept group and a dropped group on one let line, each read on
+GROUP_DECK = """* two groups, one inside the bias cell
+XDUT vdd vss vcm inp inn out1p out1n out2p out2n resonator
+* probe tail1_a      pfet drain=xota1.tail source=VDD
+* probe reference_a  pfet drain=xbias.pref gate=xbias.pref source=VDD
+.control
+* probe save
+op
+* probe let reference_a tail1_a
+let tail1_ua = abs(tail1_a) * 1e6
+let reference_ua = abs(reference_a) * 1e6
+let share = tail1_ua / reference_ua
+print tail1_ua
+print share
+.endc
+.end
+"""
+
+
+def test_kept_and_dropped_group_together():
+    fixed = study.without_bias_insides(GROUP_DECK, "xdut.xbias")
+    assert "* probe tail1_a      pfet drain=xota1.tail source=VDD" in fixed
+    assert "* probe let tail1_a\n" in fixed and "print tail1_ua" in fixed
+    assert "reference" not in fixed and "share" not in fixed
+
+
+def test_dropped_group_in_a_kept_line_refused():
+    text = GROUP_DECK.replace("print share", "if reference_ua > 0\nprint share\nend")
+    with pytest.raises(study.StudyError, match="can't leave out bench line 'if reference_ua > 0'"):
+        study.without_bias_insides(text, "xdut.xbias")
+
+
+def test_garbled_probe_line_refused():
+    text = GROUP_DECK.replace("pfet drain=xbias.pref", "pfet drian=xbias.pref")
+    with pytest.raises(study.StudyError, match="unparsed terminal drian"):
+        study.without_bias_insides(text, "xdut.xbias")
 
 
 def bias_text(ports=None, replace=()):
