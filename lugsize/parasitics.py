@@ -11,7 +11,10 @@ opamp's outputs and virtual grounds, from the extractions.
 
 A net's wiring capacitance is the sum of the extraction's capacitors on it
 (Cw lines), coupling ones counted whole, as to an AC ground; with "rc" the
-pieces of a net (NET__suffix) are summed as one net. The part that
+pieces of a net (NET__suffix) are summed as one net. Capacitance between the
+two plate nets of a MIM device is left out: Magic's sky130 deck counts metal 4
+over metal 3 inside each unit's footprint, where the capm plate between them
+stands in the field in silicon, and the kit's model already holds the plates. The part that
 the resonator adds to an opamp's port is the net's capacitance in the
 resonator's flat extraction less the port's in the opamp's own extraction,
 which the opamp benches already simulate. The opamp benches add the result
@@ -38,6 +41,7 @@ ROOT       = Path(__file__).resolve().parent.parent
 EXTRACTED  = ROOT / "build" / "extracted"
 OUT        = ROOT / "design" / "parasitics.toml"
 TOLERANCE  = (0.05, 0.5e-15)   # relative, absolute
+MIM_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITOR  = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({bench.NUMBER})\s*$", re.I)
 
 # resonator instance, the instance's nets on the opamp's ports
@@ -59,9 +63,22 @@ def base(node):
     return node.split("__", 1)[0]
 
 
+def plate_pairs(text):
+    """{frozenset(top, bottom)} of the MIM devices whose plates are different nets."""
+    pairs = set()
+    for line in bench.logical_lines(text):
+        words = line.split()
+        if words and words[0][0] in "Xx" and any(word.lower() == MIM_MODEL for word in words):
+            nets = {base(words[1]), base(words[2])}
+            if len(nets) == 2:
+                pairs.add(frozenset(nets))
+    return pairs
+
+
 def net_capacitance(text, name="netlist"):
-    """{net: farads} from the extraction's capacitor lines."""
+    """{net: farads} from the extraction's capacitor lines, less the MIM plates' overlap."""
     totals = {}
+    plates = plate_pairs(text)
     for line in bench.logical_lines(text):
         if not line or line[0] not in "Cc":
             continue
@@ -71,7 +88,10 @@ def net_capacitance(text, name="netlist"):
         first, second, value = match.group(1), match.group(2), float(match.group(3))
         if value < 0:
             raise ParasiticsError(f"{name}: negative capacitance: {line}")
-        for net in {base(first), base(second)}:
+        nets = {base(first), base(second)}
+        if nets in plates:
+            continue
+        for net in nets:
             totals[net] = totals.get(net, 0.0) + value
     if not totals:
         raise ParasiticsError(f"{name}: no capacitor lines; was it extracted with parasitics?")

@@ -104,3 +104,12 @@ def test_pieces_of_an_rc_net_sum_as_one():
     text = "Cw0 A__label1xt2 VSS 1e-15\nCw1 A__a_5_n6t0 B 2e-15\nR0 A__label1xt2 A__a_5_n6t0 3.0\n"
     totals = parasitics.net_capacitance(text)
     assert totals["A"] == pytest.approx(3e-15) and totals["B"] == pytest.approx(2e-15)
+
+
+def test_mim_plate_overlap_is_left_out_in_either_order():
+    text = ("X0 top__p1 bot VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+            "X1 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+            "Cw0 top__p2 bot 9e-15\nCw1 bot top 1e-15\nCw2 top VSS 2e-15\nCw3 VSS bot 3e-15\n")
+    totals = parasitics.net_capacitance(text)
+    assert totals["top"] == pytest.approx(2e-15) and totals["bot"] == pytest.approx(3e-15)
+    assert parasitics.plate_pairs(text) == {frozenset({"top", "bot"})}
