@@ -10,7 +10,8 @@
 Under signoff the netlist and header come from $SIGNOFF_NETLIST and
 $SIGNOFF_HEADER, and the run folder from $SIGNOFF_DIR. The cell's subcircuit is
 copied as CELL_cmloop with two more ports, cmfb and cmfb_gate: every MOSFET
-gate on net cmfb moves to cmfb_gate, so the bench can inject between them.
+gate on net cmfb (or on its pieces, in an rc extraction) moves to cmfb_gate,
+so the bench can inject between them.
 """
 
 import re
@@ -43,36 +44,42 @@ def _device_nodes(words):
     return 1, 2, 3, 4
 
 
+def _on_loop(node):
+    """Whether a node is net cmfb or, in an rc extraction, one of its pieces (cmfb__suffix)."""
+    return node.lower() == LOOP_NET or re.fullmatch(rf"{LOOP_NET}__\w+", node, re.I) is not None
+
+
 def break_loop(text, cell):
-    """Netlist text with CELL_cmloop added, its CMFB gates on cmfb_gate."""
+    """Netlist text with CELL_cmloop added, its CMFB gates on cmfb_gate.
+
+    In an rc extraction the gates sit on pieces of cmfb; all of them move to
+    cmfb_gate, which drops the wire resistance between the gates (a few ohms
+    of metal), and the loop port is the piece the CMFB amplifier drives.
+    """
     first, inside = bench.subcircuit(text, cell, LoopError)
     header = first.split()
     body = []
-    moved = driven = 0
-    pieces = set()
+    moved = 0
+    drivers = []
     for line in inside:
         words = line.split()
         nodes = _device_nodes(words) if words else None
         if nodes:
-            if words[2].lower() == LOOP_NET:
+            if _on_loop(words[2]):
                 words[2] = GATE_NET
                 moved += 1
-            elif re.fullmatch(rf"{LOOP_NET}__\w+", words[2], re.I):
-                pieces.add(words[2])
-            if words[1].lower() == LOOP_NET or words[3].lower() == LOOP_NET:
-                driven += 1
+            drivers += [words[index] for index in (1, 3) if _on_loop(words[index])]
             line = " ".join(words)
         body.append(line)
-    if pieces:
-        raise LoopError(f"gates on pieces {sorted(pieces)} of net {LOOP_NET}: a resistive extraction needs one break point")
     if not moved:
         raise LoopError(f"no MOSFET gate on net {LOOP_NET} in {cell}")
-    if not driven:
+    if not drivers:
         raise LoopError(f"no MOSFET drives net {LOOP_NET} in {cell}")
     ports = header[2:]
-    if any(port.lower() in (LOOP_NET, GATE_NET) for port in ports):
-        raise LoopError(f"{cell} already has a port {LOOP_NET} or {GATE_NET}")
-    copy = [f".subckt {cell}_cmloop {' '.join(ports)} {LOOP_NET} {GATE_NET}",
+    if any(port.lower() == GATE_NET or _on_loop(port) for port in ports):
+        raise LoopError(f"{cell} already has a port on {LOOP_NET} or {GATE_NET}")
+    driven = LOOP_NET if any(node.lower() == LOOP_NET for node in drivers) else sorted(set(drivers))[0]
+    copy = [f".subckt {cell}_cmloop {' '.join(ports)} {driven} {GATE_NET}",
             f"* {cell} with {moved} gates moved from {LOOP_NET} to {GATE_NET} by lugsize.cmloop",
             *body, f".ends {cell}_cmloop"]
     return text.rstrip("\n") + "\n\n" + "\n".join(copy) + "\n"

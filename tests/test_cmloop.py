@@ -45,9 +45,21 @@ def test_undriven_loop_refused():
         cmloop.break_loop(text, "ota1")
 
 
-def test_resistive_pieces_refused():
+def test_resistive_pieces_move_together():
     text = CELL.read_text().replace("XM9   OUTN  cmfb ", "XM9   OUTN  cmfb__2 ")
-    with pytest.raises(cmloop.LoopError, match="pieces"):
+    text = re.sub(r"(?m)^XME2\s+cmfb", "XME2  cmfb__7", text)
+    text = re.sub(r"(?m)^XME4\s+cmfb", "XME4  cmfb__7", text)
+    text = text.replace("XM8   OUTP  cmfb ", "XM8   OUTP  cmfb__3 ")
+    copy = cmloop.break_loop(text, "ota1")
+    copy = copy[copy.index(".subckt ota1_cmloop"):]
+    moved = [line.split()[0] for line in copy.splitlines() if " cmfb_gate " in f" {line} " and line.startswith("X")]
+    assert moved == ["XM8", "XM9"]
+    assert ".subckt ota1_cmloop VDD VSS IBIAS VCM INP INN OUTP OUTN cmfb__7 cmfb_gate" in copy
+
+
+def test_loop_port_of_a_piece_refused():
+    text = CELL.read_text().replace(".subckt ota1 VDD", ".subckt ota1 cmfb__1 VDD")
+    with pytest.raises(cmloop.LoopError, match="already has a port"):
         cmloop.break_loop(text, "ota1")
 
 

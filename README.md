@@ -9,9 +9,9 @@ The first block is the 5 MHz active-RC resonator of a single-path
 frequency-translating bandpass delta-sigma modulator in SKY130 at 1.2 V, with
 its two fully differential two-stage Miller opamps `ota1` and `ota2` and its
 constant-gm bias cell `bias`. This release holds the resonator, its bias and
-its opamps, hand-sized from gm/ID tables and simulations, with their benches
-and sign-off; the opamps are laid out, and the resonator's and the bias
-cell's layouts follow.
+its opamps, sized for least area, with their benches and sign-off, and all
+four cells laid out: the resonator's top cell places the opamps and the bias
+cell as subcells beside its own resistor rows and common-centroid MIM grid.
 
 ## 1. Commands
 
@@ -39,7 +39,14 @@ signoff run, `study`, the resistor temperature study of
 for a short study), and `verify`, which reruns the committed benches on the
 committed cells against the winner's figures. `cells`, `rebuilt` and `layout`
 render the winner's record once `design/winner.json` exists, and the hand
-sizing's before.
+sizing's before. `mc N=...` runs N fixed-seed mismatch samples of the
+extracted resonator through `signoff sim` and writes `doc/mc.md` with its
+f0 and q histograms. `parasitics` extracts the opamps and the resonator and
+writes `design/parasitics.toml`, the resonator's wiring at each opamp port,
+which the opamp benches add (then `make cells`); `parasitics-check`, which
+`make check` runs, compares the committed file with a fresh extraction.
+`mimcheck` is the project's own f0 check on the extraction without the MIM
+overlap that Magic's deck counts twice (`doc/extraction_check.md`).
 
 ## 2. Tools
 
@@ -63,10 +70,10 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, corners, sim, area, optimise, verify, layout |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, probe, datasheet, study, corners, sim, area, optimise, verify, mc, parasitics, mimcheck, layout |
 | `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
-| `design/`     | `hand.toml`, the hand sizing record, and `winner.json`, the optimiser's winner |
+| `design/`     | `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, and `parasitics.toml`, the resonator's wiring at the opamp ports |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
 | `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
