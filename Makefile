@@ -22,7 +22,7 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check check test pending clean
+.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -87,6 +87,12 @@ parasitics: venv layout
 parasitics-check: venv
 	$(SIGNOFF) extract $(CONFIG) ota1 ota2 resonator
 	$(PYTHON) -m lugsize.parasitics --check
+
+# f0 and q of the extracted resonator with and without the capacitance that
+# Magic puts between each MIM unit's plates, into doc/extraction_check.md
+mimcheck: venv models layout
+	$(SIGNOFF) extract $(CONFIG) resonator
+	$(PYTHON) -m lugsize.mimcheck --jobs $(JOBS)
 
 # ---- tests ------------------------------------------------------------------
 test: venv models

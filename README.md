@@ -36,8 +36,11 @@ simulates the design at every corner and study condition), `cells`
 signoff run, `study`, the resistor temperature study of
 `doc/temperature_study.md`, `size`, the least-area optimiser, which writes
 `design/winner.json` (`make size TRIALS=16 SIZE_OUT=build/size/winner.json`
-for a short study), and `verify`, which reruns the committed benches on the
-committed cells against the winner's figures. `cells`, `rebuilt` and `layout`
+for a short study), `verify`, which reruns the committed benches on the
+committed cells against the winner's figures, and `mimcheck`, which runs the
+AC bench on the extracted resonator with and without the capacitance that
+Magic counts between each MIM unit's plates (`doc/extraction_check.md`).
+`cells`, `rebuilt` and `layout`
 render the winner's record once `design/winner.json` exists, and the hand
 sizing's before.
 
@@ -63,13 +66,13 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, corners, sim, area, optimise, verify, layout |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, datasheet, study, corners, sim, area, optimise, verify, layout, mimcheck |
 | `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
 | `design/`     | `hand.toml`, the hand sizing record, and `winner.json`, the optimiser's winner |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
-| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
+| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the extraction check, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
