@@ -45,8 +45,9 @@ f0 and q histograms. `parasitics` extracts the opamps and the resonator and
 writes `design/parasitics.toml`, the resonator's wiring at each opamp port,
 which the opamp benches add (then `make cells`); `parasitics-check`, which
 `make check` runs, compares the committed file with a fresh extraction.
-`mimcheck` is the project's own f0 check on the extraction without the MIM
-overlap that Magic's deck counts twice (`doc/extraction_check.md`).
+`mimcheck` runs the AC bench on the extracted resonator with and without the
+capacitance that Magic counts between each MIM unit's plates, the project's
+own f0 check while signoff's f0 rows stay open (`doc/extraction_check.md`).
 
 ## 2. Tools
 
@@ -76,7 +77,7 @@ The folders are listed below.
 | `design/`     | `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, and `parasitics.toml`, the resonator's wiring at the opamp ports |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
-| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
+| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the extraction check, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
