@@ -129,6 +129,11 @@ def figures(output, expected=()):
     return found
 
 
+def net_of(node):
+    """The net of one piece of an rc extraction (NET__suffix), or the node itself."""
+    return node.split("__", 1)[0]
+
+
 def logical_lines(text):
     """Lines with '+' continuations joined."""
     lines = []

@@ -12,7 +12,8 @@ $SIGNOFF_HEADER, and the run folder from $SIGNOFF_DIR. The transistors are
 listed from the netlist under test, so the schematic and the extraction are
 read alike although the extraction renames its devices. A transistor whose
 drain and source are one net carries no current and is skipped: the layout's
-dummies are drawn that way. The bench prints the supply current; this module
+dummies are drawn that way, and in an rc extraction their drain and source
+may be different pieces (NET__suffix) of that net. The bench prints the supply current; this module
 adds
 
     saturation_mv   least |vds| - |vdsat| over the transistors, mV
@@ -64,7 +65,8 @@ def transistors(text, cell):
         if len(words) < 6 or words[0][0].lower() not in "xm" or not KIT_FET.match(words[5]):
             continue
         device = Transistor(words[0], words[5], words[1], words[3])
-        (skipped if device.drain.lower() == device.source.lower() else checked).append(device)
+        shorted = bench.net_of(device.drain).lower() == bench.net_of(device.source).lower()
+        (skipped if shorted else checked).append(device)
     if not checked:
         raise OperatingPointError(f"no transistor with drain and source apart in {cell}")
     return checked, skipped

@@ -58,9 +58,7 @@ class ParasiticsError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def base(node):
-    """The net of one piece of an rc extraction (NET__suffix), or the node itself."""
-    return node.split("__", 1)[0]
+base = bench.net_of
 
 
 def plate_pairs(text):

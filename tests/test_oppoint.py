@@ -42,6 +42,14 @@ def test_dummy_skipped_and_continuation_read():
     assert checked[1].source == "VSS"
 
 
+def test_dummy_on_two_pieces_of_one_net_skipped():
+    text = EXTRACTED_STYLE.replace("X1 VSS VSS VSS VSS", "X1 VSS__a_1_n2t0 VSS VSS__label1xt3 VSS")
+    text = text.replace("X0 tail pbias VDD VDD", "X0 tail__a_5_n6 pbias VDD__label0xt2 VDD")
+    checked, skipped = oppoint.transistors(text, "lincell")
+    assert [device.name for device in checked] == ["X0", "X2"]
+    assert [device.name for device in skipped] == ["X1"]
+
+
 def test_vector_names():
     checked, _ = oppoint.transistors(EXTRACTED_STYLE, "lincell")
     assert checked[0].vector("xdut") == "@m.xdut.x0.msky130_fd_pr__pfet_01v8_lvt"
