@@ -12,10 +12,11 @@ Design review of lugsize
 This document follows each finding of the shared design review of the plan
 (thirteen findings), each case of the second review of the plan (three
 cases), each finding of the first review of the opamp release (five
-findings and a fault draw) and each finding of the review of the damping
-budget and the bias (findings 14 to 20) into the project. A finding is closed only by the
-test or run named in its row; a part that is not built yet names its row in
-``signoff/pending``.
+findings and a fault draw), each finding of the review of the damping
+budget and the bias (findings 14 to 20), the sizing release's own faults
+and the layout release's findings (21 to 28) into the project. A finding is
+closed only by the test or run named in its row; a part that is not built
+yet names its row in ``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -90,8 +91,8 @@ the fix or the reason for none, and what covers it.
      - Every resistor, in the cells and in the benches' loads, is written
        unit by unit; the f0 units are 2.85 um wide.
      - The resonator's resistors are written unit by unit too
-       (``cells/resonator.spice``). Not built yet: ``layout:resonator``
-       (extracted against schematic f0).
+       (``cells/resonator.spice``). Extracted against schematic f0: 0.55 %
+       under at tt once the MIM count of finding 21 is left out (section 8).
    * - 7
      - f0 = 1/(2 pi R C) ignores finite fu; the plan's p2 relation put PM
        about 7 deg high.
@@ -125,8 +126,9 @@ the fix or the reason for none, and what covers it.
      - medium
      - RFB in series; the patch edits the layout generator. The winner
        records the predicted f0 with one RFB side open.
-     - ``predicted_faults`` of ``design/winner.json``; the fault itself
-       needs the resonator layout: ``fault:open_feedback_resistor``.
+     - ``predicted_faults`` of ``design/winner.json``; the fault
+       open_feedback_resistor patches the layout generator and reads f0
+       2.90 MHz at tt, in pending while spec:f0 is open (section 8, 27).
    * - 12
      - A failed simulation stops the optimiser or teaches it nothing.
      - medium
@@ -183,12 +185,12 @@ on one block at one corner or more, where a part exists.
    * - 3
      - PM on the extracted opamps leaves out the resonator's own wiring and
        capacitor-plate capacitance.
-     - not built yet
+     - fixed
      - 50 fF added to each output and each input of the ota1_ac and ota2_ac
        schematics lowered PM by 1.0 to 1.5 deg at tt and ff (one-off runs).
-       Rule for extracted runs: the benches add each opamp's output and
-       virtual-ground capacitance from the resonator's extraction. Pending:
-       ``layout:opamp_resonator_parasitics``.
+       The opamp benches now add each opamp's output and virtual-ground
+       capacitance from the resonator's extraction (``design/parasitics.toml``,
+       section 8, finding 24).
 
 4. Review of the opamp release
 ------------------------------
@@ -396,9 +398,9 @@ own runs. Two more faults came with this work. The kit's mismatch divides by
 the square root of w l mult, and an instance with m fingers but no mult
 drew the spread of one finger: the first 40-sample run gave f0 from 4.78 to
 5.07 MHz and q down to -125. Every transistor now carries mult equal to m,
-which LVS drops, and q_mc holds at 30.4 or more in the resonator release's sign-off run. And the opamp
-benches, fed from the bias cell, can't be judged on the extracted opamps
-until the bias cell has a layout (``layout:bias``).
+which LVS drops, and q_mc holds at 30.4 or more in the resonator release's sign-off run. The opamp
+benches, fed from the bias cell, are judged on the extracted bias cell since
+the layout release drew it.
 
 7. Sizing release
 -----------------
@@ -441,3 +443,102 @@ The half-CC fault shows what a least-area winner costs in catchable faults.
 The first winner kept q 0.09 above its guard of 22.2 at its worst corner and
 the fault was caught there; the second keeps 7.2 and it is not. Neither
 guard band nor constraint is changed to catch it, and the miss stays listed.
+
+8. Layout release
+-----------------
+
+The layout release drew the resonator whole: its resistor rows and its
+common-centroid MIM grid in a ring of dummy units, with ota1, ota2 and the
+bias cell placed as subcells and joined in one routing channel. The
+findings below came from its sign-off runs (``signoff run
+signoff/resonator.toml`` on the cells of the sizing release's winner, trial
+144, kept as ``design/layout_release.json``; every cell extracted "rc";
+signoff 1.6c, 2026-12-20) and from the project's own checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - #
+     - Finding
+     - Fix or state
+     - Test or run
+   * - 21
+     - Magic's sky130 deck counts the metal 4 over metal 3 inside each MIM
+       unit's footprint as capacitance between the capacitor's plates, about
+       10 fF a 10 x 10 um unit (99 fF, 4.8 %, across each 2.06 pF capacitor).
+       In silicon the capm plate stands between the two metals and is tied to
+       metal 4, and the kit's model holds the plates with their perimeter.
+       The extracted f0 reads 4.775 MHz at tt against 5.034 MHz on the
+       schematic, below the f0 row.
+     - open, 'tool:' rows for spec:f0, spec:f0_mc and the two f0 faults;
+       ``make mimcheck`` stands in; ``lugsize.parasitics`` leaves the same
+       capacitance out of the opamp ports' figures.
+     - ``doc/extraction_check.md``: 99.2, 98.7, 99.1 and 101.3 fF removed,
+       against 10.47 fF a unit by hand from the deck's coefficients; f0
+       5.007 MHz at tt, 3.839 at ss, 6.728 at ff without it.
+   * - 22
+     - Wire resistance moves q: the resonator extracted "c" gave q 79.7 and
+       q_ring 80.6 at tt, "rc" 40.8 and 40.5, the schematic 44.6 and 44.9.
+       The resistance in series with C1, C2 and RZ (straps, tracks, vias and
+       plates) adds to each integrator's damping.
+     - every cell is extracted "rc"; the CMFB loop bench breaks the gates on
+       every piece of net cmfb, and the operating-point bench knows a dummy
+       whose drain and source are two pieces of one net.
+     - ``signoff sim`` runs of reson_ac and reson_tran at tt on both
+       extractions; ``tests/test_cmloop.py``, ``tests/test_oppoint.py``.
+   * - 23
+     - An rc extraction of 20,430 resistors made one reson_ac run take 55 s,
+       reson_op 7.5 min and reson_tran 8.9 min with ngspice's default
+       solver, too slow for CI's hour.
+     - ``[spice] options = "klu"``: 25 s and 87 s, with the same figures to
+       six digits; the AC bench sweeps 100 points a decade to find the band
+       and 250 across it, in place of 2000 a decade.
+     - one-off runs of the two decks at tt; the new sweep on the schematic
+       at tt, ss and ff: f0 and q equal the old sweep's within 0.01 %.
+   * - 24
+     - The resonator's wiring at the opamp ports (second review, case 3):
+       36 to 52 fF at the outputs and 54 to 82 fF at the virtual grounds,
+       once the MIM count of finding 21 is left out. With it pm1 falls from
+       59.0 to 57.0 deg and pm2 from 64.1 to 61.8 deg at ff.
+     - fixed: ``design/parasitics.toml`` from ``make parasitics``; the opamp
+       benches add it at the outputs and at the input replicas;
+       ``make parasitics-check`` in CI compares it with a fresh extraction.
+     - ``tests/test_parasitics.py``; pm1, pm2 in the sign-off run.
+   * - 25
+     - Extraction moved pm, ugf and q past the guard bands the sizing
+       release took from the opamps alone: pm1 -9.8 deg and pm2 -11.9 deg
+       against 4.9 and 9.8, q's 1/q by up to 0.0028.
+     - the guard bands were recalibrated and the optimiser rerun
+       (``doc/sizing.md`` section 9).
+     - ``tests/test_optimise.py``: candidates just inside and just outside
+       each new bound.
+   * - 26
+     - reson_op and reson_tran read currents as device vectors, which the
+       extraction renames.
+     - fixed: ``lugsize.probe`` finds the transistors by their nets in either
+       netlist and writes the sums.
+     - ``tests/test_probe.py``; the same figures on the schematic as the deck
+       benches at tt, ss and ff.
+   * - 27
+     - Finding 11 asks for an open RFB unit planted in the layout generator.
+     - the fault open_feedback_resistor patches the resistor rows so that the
+       inner end of XRFBP_1 joins nothing; f0 reads 2.90 MHz at tt in its
+       fault run. As spec:f0 fails without it (finding 21), signoff can't
+       count it caught, and it stands in pending.
+     - the fault run of the sign-off run of the layout release.
+   * - 28
+     - The opamp layout weaknesses named when the opamps landed.
+     - guard rings tied on four sides (tops over 0.5 um gates at dummies and
+       corners only), pair trunks and straps of equal length on metal 2 to 4,
+       breaks placed alike at both ends of a segment; gate contacts on one
+       end, lone dummies and the bias reference's centroid stay in pending.
+     - ``tests/test_layout.py``; drc and lvs of ota1, ota2 and bias.
+
+Extracted against schematic f0 (finding 6): the schematic lists every
+resistor unit as drawn, so the heads are in both netlists, and with the MIM
+count of finding 21 left out the extracted f0 sits 0.55 % under the
+schematic's at tt (5.007 against 5.034 MHz), the wiring's share. The area
+model's packing factors were fitted to the drawn cells: 2.536 for the
+opamps and 2.214 for the resonator, whose layout measures 38,483 um2
+against the model's earlier 42,008 um2 at the opamps' factor.

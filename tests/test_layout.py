@@ -169,19 +169,6 @@ def test_start_up_devices_have_no_dummies():
     assert sum(note.startswith("reference mirror dummy") for note in notes) == 2
 
 
-def test_bias_without_its_start_up_branch_planned():
-    # the fault no_startup removes MS1 to MS3; the layout draws what is left
-    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS\d .*\n", "", text))
-    assert not any(name.startswith("XMS") for name in drawn.devices)
-    found = floorplan.placed_fingers([layout])
-    assert sorted(found) == sorted(drawn.devices)
-
-
-def test_bias_without_part_of_its_start_up_branch_planned():
-    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS2 .*\n", "", text))
-    assert sorted(floorplan.placed_fingers([layout])) == sorted(drawn.devices)
-
-
 def test_bias_without_its_wide_reference_refused():
     with pytest.raises(LayoutError, match="XMR2"):
         bias_plan(lambda text: re.sub(r"(?m)^XMR2 .*\n", "", text))
@@ -313,122 +300,6 @@ def test_port_trunk_keeps_its_column_above():
     assert blocks.pack([("A", 0, 1000), ("B", 1000 + gap - 5, 2000)], gap) == {"A": 0, "B": 1}
 
 
-# -----------------------------------------------------------------------------
-# Rings, dummies and pairs
-# -----------------------------------------------------------------------------
-def _pair_row(rail="VSS", ring="VSS", fingers=2, far=("x1", "x2")):
-    finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.5, "XM")
-    first = blocks.Member("XMA", finger, far[0], "gload", rail, ring, fingers)
-    second = blocks.Member("XMB", finger, far[1], "gload", rail, ring, fingers)
-    order = tuple(arrays.interdigitated("XMA", "XMB", fingers))
-    return blocks.mos_row("row", [blocks.Segment("pair", (first, second), order, rail)], ring)
-
-
-@pytest.mark.parametrize("name", ["ota1", "ota2", "bias"])
-def test_every_ring_is_tied_on_all_four_sides(name):
-    drawn = schematic.load(name, record.load(HAND))
-    cell = floorplan.cell_plan(name)
-    rows = [row for family, specs in cell.families if specs is not None
-            for row in floorplan.transistor_rows(drawn, family, specs, ROW_WIDTH)]
-    if cell.strings:
-        rows.append(floorplan.resistor_row(drawn, "resistors", record.RESISTOR_WIDTHS, cell.strings))
-    for row in rows:
-        assert all(row.ties.get(side, 0) >= 1 for side in ("left", "right", "top", "bottom")), row.title
-
-
-def test_ring_ties_sit_under_ring_net_stubs():
-    row = _pair_row()
-    line = row.rings[0][1]
-    crossings = [box for box in row.mcons if box.width == box.height]
-    assert len(crossings) == row.ties["top"] + row.ties["bottom"] - 2
-    for box in crossings:
-        x, y = (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2
-        assert y in (line.y0, line.y1)
-        assert {terminal.net for terminal in row.terminals if terminal.x == x} == {"VSS"}
-
-
-def test_ring_off_the_rail_is_tied_at_its_top_corners():
-    row = _pair_row(rail="tail", ring="VSS")
-    line = row.rings[0][1]
-    assert row.ties["top"] == 2
-    assert {(terminal.x, terminal.side) for terminal in row.terminals if terminal.net == "VSS"} == {
-        (line.x0, "down"), (line.x1, "down"), (line.x0, "up"), (line.x1, "up")}
-
-
-@pytest.mark.parametrize("length, tied", [(0.5, False), (0.51, True)])
-def test_top_ties_over_contacts_clear_of_the_gate_stubs(length, tied):
-    # a tie stub over a contact needs a stub width and a metal 1 space to each gate stub
-    finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, length, "XM")
-    first = blocks.Member("XMA", finger, "x1", "gload", "VSS", "VSS", 2)
-    second = blocks.Member("XMB", finger, "x2", "gload", "VSS", "VSS", 2)
-    order = tuple(arrays.interdigitated("XMA", "XMB", 2))
-    row = blocks.mos_row("row", [blocks.Segment("pair", (first, second), order, "VSS")], "VSS")
-    line = row.rings[0][1]
-    over = [terminal for terminal in row.terminals
-            if terminal.side == "up" and terminal.y == line.y1 and terminal.x not in (line.x0, line.x1)]
-    assert bool(over) == tied
-    assert row.ties["top"] == 2 + len(over)
-
-
-def test_matched_segment_breaks_beside_its_dummies():
-    # a b b a has drains at both ends, so both dummies break and no inner contact does
-    row = _pair_row(fingers=2)
-    assert row.lone_dummies == ["pair dummy 1 of 2", "pair dummy 2 of 2"]
-    assert _pair_row(fingers=4).lone_dummies == []
-
-
-def test_plan_lists_its_lone_dummies():
-    # MN1/MN2 have two fingers each, a b b a, with drains at both ends
-    _, layout = bias_plan()
-    assert layout.lone_dummies == ["nmos mirror dummy 1 of 2", "nmos mirror dummy 2 of 2"]
-
-
-@pytest.mark.parametrize("cheap, expected", [(1, 1), (2, 2)])
-def test_break_goes_where_it_costs_least(cheap, expected):
-    # one finger with its drain on one side between two dummies: one break, either side
-    fingers = [("D", "s", "s", "s"), ("A", "d", "g", "s"), ("D", "s", "s", "s")]
-    placed = arrays.orient(fingers, lambda index: True, lambda index: 0.5 if index == cheap else 1)
-    assert arrays.breaks(placed) == 1
-    assert [index for index, finger in enumerate(placed) if index and not finger.shared] == [expected]
-
-
-@pytest.mark.parametrize("far", [("x1", "x2"), ("x2", "x1")])
-def test_pair_straps_end_alike_in_a_row(far):
-    # the two drains reach different far ends; both open straps end at the farther
-    finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.5, "XM")
-    first = blocks.Member("XMA", finger, far[0], "gload", "VSS", "VSS", 1)
-    second = blocks.Member("XMB", finger, far[1], "gload", "VSS", "VSS", 1)
-    segment = blocks.Segment("pair", (first, second), ("XMA", "XMB"), "VSS", False)
-    row = blocks.route(blocks.mos_row("row", [segment], "VSS"), {"x1", "x2"}, pairs=[("x1", "x2")])
-    ends = {end.net: end.x for end in row.ends}
-    assert ends["x1"] == ends["x2"]
-    unpaired = blocks.route(blocks.mos_row("row", [segment], "VSS"), {"x1", "x2"})
-    assert len({end.x for end in unpaired.ends if end.net in ("x1", "x2")}) == 2
-
-
-@pytest.mark.parametrize("name, moved", [("ota1", 0), ("ota1", 1), ("ota1", 2), ("ota2", 1)])
-def test_pairs_are_wired_to_equal_lengths(name, moved):
-    drawn = schematic.load(name, record.load(HAND))
-    layout = floorplan.plan(drawn, record.RESISTOR_WIDTHS, ROW_WIDTH, moved)
-    lengths = {}
-    for net, layer, box in layout.wires:
-        lengths[net, layer] = lengths.get((net, layer), 0) + max(box.width, box.height)
-    for first, second in floorplan.OPAMP.pairs:
-        for layer in ("metal2", "metal3", "metal4"):
-            assert lengths.get((first, layer)) == lengths.get((second, layer)), (first, second, layer)
-    assert lengths[("x1", "metal3")] > 0
-
-
-def test_pair_of_a_port_and_an_inner_net_refused():
-    drawn = schematic.load("ota1", record.load(HAND))
-    bad = floorplan.CellPlan(floorplan.OPAMP.families, floorplan.OPAMP.strings, (("x1", "OUTN"),))
-    with pytest.raises(LayoutError, match="one port and one inner net"):
-        floorplan.plan(drawn, record.RESISTOR_WIDTHS, ROW_WIDTH, MOVED, bad)
-    missing = floorplan.CellPlan(floorplan.OPAMP.families, floorplan.OPAMP.strings, (("x1", "x3"),))
-    with pytest.raises(LayoutError, match="reaches no device"):
-        floorplan.plan(drawn, record.RESISTOR_WIDTHS, ROW_WIDTH, MOVED, missing)
-
-
 def test_dummies_are_shorted_to_the_rail():
     finger = devices.Finger.of("sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.5, "XM")
     first = blocks.Member("XMA", finger, "x1", "gload", "VSS", "VSS", 2)
@@ -470,3 +341,18 @@ def test_magic_refuses_a_cell_box_off_the_plan(tmp_path):
     script.write_text(tcl.script(layout))
     with pytest.raises(LayoutError, match="bounding box"):
         build.draw(script, tmp_path)
+
+
+def test_bias_without_its_start_up_branch_planned():
+    # the fault no_startup removes MS1 to MS3; the layout draws what is left
+    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS\d .*\n", "", text))
+    assert not any(name.startswith("XMS") for name in drawn.devices)
+    found = floorplan.placed_fingers([layout])
+    assert sorted(found) == sorted(drawn.devices)
+
+
+def test_bias_without_part_of_its_start_up_branch_planned():
+    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS2 .*\n", "", text))
+    assert sorted(floorplan.placed_fingers([layout])) == sorted(drawn.devices)
+
+

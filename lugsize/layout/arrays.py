@@ -122,16 +122,12 @@ class Placed:
     shared:    bool           # shares its left contact with the finger before
 
 
-def orient(fingers, can_share, break_cost=None):
+def orient(fingers, can_share):
     """Face each finger to share the most contacts.
 
     fingers is a list of (name, drain, gate, source); can_share(i) tells
-    whether fingers i - 1 and i may share a contact at all. break_cost(i)
-    weighs a break between them (default 1); the fewest breaks are taken, so
-    weights that differ by less than one over the row's length only choose
-    among those.
+    whether fingers i - 1 and i may share a contact at all.
     """
-    break_cost = break_cost or (lambda index: 1)
     if not fingers:
         return []
     ways = [((drain, source), (source, drain)) for _, drain, _, source in fingers]
@@ -144,7 +140,7 @@ def orient(fingers, can_share, break_cost=None):
             options = []
             for before in (0, 1):
                 joined = can_share(index) and ways[index - 1][before][1] == left
-                options.append((cost[-1][before] + (0 if joined else break_cost(index)), before))
+                options.append((cost[-1][before] + (0 if joined else 1), before))
             best = min(options)
             row.append(best[0])
             came.append(best[1])

@@ -7,10 +7,7 @@
 Inside a block, metal 1 stubs run vertically from each contact to a metal 2
 strap, gates upward and diffusions downward; each net gets one strap a side.
 A strap of a net that leaves the block ends open towards the routing channel,
-where the floorplan joins it to that net's metal 3 trunk. Each guard ring is
-tied to its net on all four sides: contact columns left and right, a contact
-wherever a stub of the ring net crosses the top or the bottom, and a tie stub
-over each diffusion contact that clears its gate stubs.
+where the floorplan joins it to that net's metal 3 trunk.
 All lengths are nanometres, about the block's own origin until it is moved.
 """
 
@@ -32,7 +29,6 @@ VIA_REACH     = kit.VIA1_SIZE // 2 + kit.VIA_END
 RING_MCON_END = kit.RING_CONTACT_INSET + 100
 CAP_STRAP     = 400       # metal 4, holds via3
 CAP_RISER     = 1000      # metal 4 from the top plate
-DUMMY_BREAK_SAVING = 1e-6    # a diffusion break beside a dummy weighs this much less
 
 
 # -----------------------------------------------------------------------------
@@ -79,9 +75,6 @@ class Block:
     outline:    Box = None
     well:       Box = None
     ring_net:   str = None
-    ties:       dict = field(default_factory=dict)     # ring side: contacts to the ring net's metal
-    wires:      list = field(default_factory=list)     # (net, layer, Box) of the straps
-    lone_dummies: list = field(default_factory=list)   # dummies that share no contact with their row
 
     def nets(self):
         """Every (net, side) group that the block's straps carry."""
@@ -100,10 +93,7 @@ class Block:
             [replace(each, x=each.x + dx, y=each.y + dy) for each in self.ends],
             self.outline.moved(dx, dy),
             self.well.moved(dx, dy) if self.well else None,
-            self.ring_net,
-            dict(self.ties),
-            [(net, layer, box.moved(dx, dy)) for net, layer, box in self.wires],
-            list(self.lone_dummies))
+            self.ring_net)
 
 
 # -----------------------------------------------------------------------------
@@ -168,19 +158,9 @@ def mos_row(title, segments, ring_net, counted=None):
             fingers.append((dummy, segment.rail, segment.rail, segment.rail))
             geometry.append(members[segment.order[-1]].finger)
             notes.append(f"{dummy} 2 of 2")
-    # in a mirror-symmetric segment, a break that can't be avoided goes beside
-    # a dummy rather than between two active fingers, so that both ends break alike
-    mirrored = {f"{segment.title} dummy" for segment in segments
-                if len(set(segment.order)) > 1 and segment.order == segment.order[::-1]}
-    ends = [note.rsplit(" ", 3)[0] in mirrored for note in notes]
-    placed = arrays.orient(fingers, lambda index: devices.can_share(geometry[index - 1], geometry[index]),
-                           lambda index: 1 - DUMMY_BREAK_SAVING if ends[index - 1] or ends[index] else 1)
+    placed = arrays.orient(fingers, lambda index: devices.can_share(geometry[index - 1], geometry[index]))
 
     block = Block(title, ring_net=ring_net)
-    for index, note in enumerate(notes):
-        inner = index + 1 if note.endswith("1 of 2") else index
-        if " dummy " in note and not placed[inner].shared:
-            block.lone_dummies.append(note)
     xs, contacts = [], {}
     for index, (finger, place, note) in enumerate(zip(geometry, placed, notes)):
         x = 0 if index == 0 else xs[-1] + devices.pitch(geometry[index - 1], finger, place.shared)
@@ -199,56 +179,21 @@ def mos_row(title, segments, ring_net, counted=None):
     right = max(x + finger.diffusion_half for x, finger in zip(xs, geometry)) + kit.RING_TO_DIFF
     bottom = min(finger.poly_bottom for finger in geometry) - kit.RING_TO_POLY
     top = max(finger.poly_top for finger in geometry) + kit.RING_TO_POLY
-    line = Box(left, bottom, right, top)
-    # top ties above each contact that lies clear of both neighbouring gate stubs
-    # (gates of 0.51 um or more); the contacts' own stubs leave downwards
-    gates = [terminal.x for terminal in block.terminals if terminal.side == "up"]
-    clear = STUB_WIDTH + kit.METAL1_SPACING
-    for spot in contacts:
-        if min(abs(spot - gate) for gate in gates) >= clear:
-            block.terminals.append(Terminal(ring_net, spot, line.y1, "up"))
-    _ring(block, "well" if polarity == "p" else "substrate", line)
-    _tie_crossings(block, line)
+    _ring(block, "well" if polarity == "p" else "substrate", Box(left, bottom, right, top))
     return block
 
 
 def _ring(block, kind, line):
-    """A tap ring on the centre line, tied on its left and right sides to the ring net.
+    """A tap ring on the centre line, tied on its left side to the ring net.
 
     kind is "substrate" (p+ taps) or "well" (n+ taps in an n-well over the ring).
-    Each side column is a run of local interconnect contacts with a metal 1
-    stub down to the ring net's strap.
     """
     block.rings.append((kind, line))
-    for side, x in (("left", line.x0), ("right", line.x1)):
-        mcon = Box(x - kit.RING_HALF, line.y0 + RING_MCON_END, x + kit.RING_HALF, line.y1 - RING_MCON_END)
-        block.mcons.append(mcon)
-        block.terminals.append(Terminal(block.ring_net, x, mcon.y0, "down"))
-        block.ties[side] = 1
-    block.ties["bottom"] = 2          # the column stubs leave through its corners
+    mcon = Box(line.x0 - kit.RING_HALF, line.y0 + RING_MCON_END, line.x0 + kit.RING_HALF, line.y1 - RING_MCON_END)
+    block.mcons.append(mcon)
+    block.terminals.append(Terminal(block.ring_net, line.x0, mcon.y0, "down"))
     block.outline = line.grown(kit.RING_WELL)
     block.well = line.grown(kit.RING_WELL) if kind == "well" else None
-
-
-def _tie_crossings(block, line):
-    """Contacts where a ring-net stub crosses the top or bottom of the ring.
-
-    The stubs of the rail's contacts run down across the ring and the dummies'
-    gate stubs up across it; where the rail is the ring net, a contact under
-    each stub ties that side of the ring at no cost in area.
-    """
-    for terminal in list(block.terminals):
-        if terminal.net != block.ring_net or terminal.x in (line.x0, line.x1):
-            continue
-        y, side = (line.y0, "bottom") if terminal.side == "down" else (line.y1, "top")
-        block.mcons.append(Box(terminal.x - kit.RING_HALF, y - kit.RING_HALF, terminal.x + kit.RING_HALF,
-                               y + kit.RING_HALF))
-        block.ties[side] = block.ties.get(side, 0) + 1
-    if not block.ties.get("top"):
-        # no stub crosses the top: the side columns reach up to the net's strap there
-        for x in (line.x0, line.x1):
-            block.terminals.append(Terminal(block.ring_net, x, line.y1 - RING_MCON_END, "up"))
-        block.ties["top"] = 2
 
 
 # -----------------------------------------------------------------------------
@@ -278,14 +223,6 @@ def resistor_row(title, units, ring_net):
     line = Box(min(box.x0 for box in boxes) - reach, min(box.y0 for box in boxes) - reach,
                max(box.x1 for box in boxes) + reach, max(box.y1 for box in boxes) + reach)
     _ring(block, "substrate", line)
-    # ties between units wherever a stub fits with metal 1 spacing to both neighbours
-    room = STUB_WIDTH + 2 * (STUB_WIDTH // 2 + kit.METAL1_SPACING)
-    for before, after in zip(block.instances, block.instances[1:]):
-        if after.x - before.x >= room:
-            x = kit.GRID * round((before.x + after.x) / 2 / kit.GRID)
-            block.terminals.append(Terminal(ring_net, x, line.y0, "down"))
-            block.terminals.append(Terminal(ring_net, x, line.y1, "up"))
-    _tie_crossings(block, line)
     return block
 
 
@@ -353,15 +290,12 @@ def _tracks(spans):
     return pack(sorted(spans, key=lambda span: (span[1] is not None, span[1] or 0, span[0])), STRAP_GAP)
 
 
-def route(block, trunked, channel="left", pitch=TRACK_PITCH, pairs=()):
+def route(block, trunked, channel="left", pitch=TRACK_PITCH):
     """Stubs, via1 and straps for every terminal; nets in trunked end open.
 
     channel is the side where the trunks run; pitch spaces the straps, wider
-    where they must change to metal 4 on their way. The two nets of a pair
-    on one side of the block get straps of one length: the shorter runs on
-    past its last via to the longer one's far end.
+    where they must change to metal 4 on their way.
     """
-    partner = {first: second for first, second in pairs} | {second: first for first, second in pairs}
     ring = block.rings[0][1]
     for side, sign, base in (("down", -1, ring.y0), ("up", 1, ring.y1)):
         chosen = [terminal for terminal in block.terminals if terminal.side == side]
@@ -372,10 +306,6 @@ def route(block, trunked, channel="left", pitch=TRACK_PITCH, pairs=()):
         for net, xs in nets.items():
             low, high = min(xs) - VIA_REACH, max(xs) + VIA_REACH
             if net in trunked:
-                other = partner.get(net)
-                if other in nets and other in trunked:
-                    low = min(low, min(nets[other]) - VIA_REACH)
-                    high = max(high, max(nets[other]) + VIA_REACH)
                 low, high = (None, high) if channel == "left" else (low, None)
             spans.append((net, low, high))
         tracks = _tracks(spans)
@@ -390,9 +320,7 @@ def route(block, trunked, channel="left", pitch=TRACK_PITCH, pairs=()):
             if low is None or high is None:
                 block.ends.append(End(net, y, high if low is None else low, "metal2"))
             else:
-                strap = Box(low, y - STRAP_WIDTH // 2, high, y + STRAP_WIDTH // 2)
-                block.rects.append(("metal2", strap))
-                block.wires.append((net, "metal2", strap))
+                block.rects.append(("metal2", Box(low, y - STRAP_WIDTH // 2, high, y + STRAP_WIDTH // 2)))
         if heights:
             reach = max(abs(height - base) for height in heights.values()) + VIA_REACH
             edge = base + sign * reach

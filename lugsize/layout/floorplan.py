@@ -14,10 +14,8 @@ metal 3 trunk for each net that leaves a block or is a port. Right-hand straps
 their block and reach it through via3, so that the two sides never cross on
 one layer. Each port's trunk runs up to the top edge of the cell, with nothing
 above it in its column, and is labelled there; Layout.pins lists them for the
-level above. The two nets of a differential pair get trunks of one span in
-neighbouring columns, and straps that cross both trunks and end alike, so
-that their metal 2, 3 and 4 are of equal length. The row width and the left
-column's share are chosen for the least bounding box.
+level above. The row width and the left column's share are chosen for the
+least bounding box.
 """
 
 from dataclasses import dataclass, field
@@ -42,7 +40,6 @@ from lugsize.layout.kit import LayoutError
 class CellPlan:
     families:  tuple
     strings:   tuple = ()     # (unit prefix, mirrored), left to right
-    pairs:     tuple = ()     # differential nets wired to equal lengths
 
 
 # Resistor strings of the opamp; the second half mirrors the first so that
@@ -64,8 +61,7 @@ OPAMP = CellPlan(
                         ("cmfb load",    ("XME3", "XME4"),        "interdigitated"),
                         ("bias nmos",    ("XMB1", "XMB2"),        "interdigitated"))),
     ),
-    strings=OPAMP_STRINGS,
-    pairs=(("x1", "x2"), ("OUTP", "OUTN"), ("INP", "INN"), ("zp", "zn")))
+    strings=OPAMP_STRINGS)
 
 # MR2 has its own n-well on port RB, so it can't share the VDD ring
 BIAS = CellPlan(
@@ -138,8 +134,6 @@ class Layout:
     mcons:      list = field(default_factory=list)
     labels:     list = field(default_factory=list)     # (net, layer, Box, index)
     pins:       list = field(default_factory=list)     # Pin, in the schematic's port order
-    wires:      list = field(default_factory=list)     # (net, layer, Box): straps and trunks
-    lone_dummies: list = field(default_factory=list)   # dummies that share no contact with their row
     outline:    Box = None
     drawn:      Box = None
 
@@ -149,12 +143,6 @@ class Layout:
         self.vias += block.vias
         self.rings += block.rings
         self.mcons += block.mcons
-        self.wires += block.wires
-        self.lone_dummies += block.lone_dummies
-
-    def wire(self, net, layer, box):
-        self.rects.append((layer, box))
-        self.wires.append((net, layer, box))
 
     def extents(self):
         """(drawn, outline): the bounding boxes of the .mag and of the GDS."""
@@ -343,18 +331,6 @@ def placed_fingers(blocks_drawn):
     return found
 
 
-def _pairs(pairs, groups, ports):
-    """The plan's pairs whose nets both leave their blocks; a pair is two ports or none."""
-    found = []
-    for first, second in pairs:
-        if first not in groups or second not in groups:
-            raise LayoutError(f"the pair {first}/{second} names a net that reaches no device")
-        if (first in ports) != (second in ports):
-            raise LayoutError(f"the pair {first}/{second} is one port and one inner net")
-        found.append((first, second))
-    return found
-
-
 def plan(schematic, widths, row_width=None, moved=None, devices_plan=None):
     """The whole cell at the row width and left column of least area, or as given.
 
@@ -417,41 +393,25 @@ def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
     taken = max(0, moved - len(resistors))
     left = resistors[:moved] + (others[len(others) - taken:] if taken else [])
     right = [block for block in rows if not any(block is chosen for chosen in left)]
-    pairs = _pairs(devices_plan.pairs, groups, schematic.ports)
-    left = [blocks.route(block, trunked, "right", ESCAPE_PITCH, pairs) for block in left]
-    right = [blocks.route(block, trunked, "left", pairs=pairs) for block in right]
+    left = [blocks.route(block, trunked, "right", ESCAPE_PITCH) for block in left]
+    right = [blocks.route(block, trunked, "left") for block in right]
     left_column = _stack([*caps, *left], "right")
     right_column = _stack(right, "left")
 
     # ---- trunks --------------------------------------------------------------
-    # a port's trunk is open upwards, so that nothing shares its column above
-    # it; the two trunks of a pair span both nets' reach, side by side, in
-    # columns of their own nearest the rows
+    # a port's trunk is open upwards, so that nothing shares its column above it
     points = {}
     for block in [*left_column, *right_column]:
         for end in block.ends:
             points.setdefault(end.net, []).append(end.y)
-    reach = {net: (min(ys) - TRUNK_END, max(max(ys) + TRUNK_END, min(ys) - TRUNK_END + TRUNK_MIN))
-             for net, ys in points.items()}
-    for first, second in pairs:
-        joined = (min(reach[first][0], reach[second][0]), max(reach[first][1], reach[second][1]))
-        reach[first] = reach[second] = joined
-    paired = {net for pair in pairs for net in pair}
+    spans = sorted((min(ys) - TRUNK_END, max(max(ys) + TRUNK_END, min(ys) - TRUNK_END + TRUNK_MIN), net)
+                   for net, ys in points.items())
     ports = set(schematic.ports)
-    spans = sorted((low, high, net) for net, (low, high) in reach.items())
-    where = blocks.pack([(net, low, None if net in ports else high) for low, high, net in spans
-                         if net not in paired], TRUNK_GAP)
-    singles = max(where.values(), default=-1) + 1
-    doubled = blocks.pack([(first, reach[first][0], None if first in ports else reach[first][1])
-                           for first, _ in sorted(pairs, key=lambda pair: reach[pair[0]])], TRUNK_GAP)
-    for first, second in pairs:
-        where[first] = singles + 2 * doubled[first]
-        where[second] = where[first] + 1
+    where = blocks.pack([(net, low, None if net in ports else high) for low, high, net in spans], TRUNK_GAP)
     columns = max(where.values(), default=-1) + 1
-    first_x = CAP_CLEAR + TRUNK_WIDTH // 2
-    trunk_x = {net: first_x + column * TRUNK_PITCH for net, column in where.items()}
-    rows_x = first_x + (columns - 1) * TRUNK_PITCH + TRUNK_WIDTH // 2 + ROW_CLEAR
-    partner = {a: b for a, b in pairs} | {b: a for a, b in pairs}
+    first = CAP_CLEAR + TRUNK_WIDTH // 2
+    trunk_x = {net: first + column * TRUNK_PITCH for net, column in where.items()}
+    rows_x = first + (columns - 1) * TRUNK_PITCH + TRUNK_WIDTH // 2 + ROW_CLEAR
 
     layout = Layout(schematic.name)
     for block in left_column:
@@ -462,37 +422,34 @@ def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
     for low, high, net in spans:
         if net not in ports:
             x = trunk_x[net]
-            layout.wire(net, "metal3", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high))
+            layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)))
 
     # ---- straps into the channel ---------------------------------------------
-    # a paired strap runs on over its partner's trunk, so both cross both trunks
     via2_reach = kit.VIA2_SIZE // 2 + kit.VIA_END
     via3_reach = kit.VIA3_SIZE // 2 + kit.VIA_END + 10
     half4 = blocks.CAP_STRAP // 2
     for block in left_column:
         for end in block.ends:
             x = trunk_x[end.net]
-            far = max(x, trunk_x[partner[end.net]]) if end.net in partner else x
             start = end.x
             if end.layer == "metal2":
                 # change to metal 4 beside the block, so that the strap can cross
                 # the channel under the right column's metal 2 straps
                 down, up = ESCAPE_X, ESCAPE_X + ESCAPE_STEP
-                layout.wire(end.net, "metal2", Box(end.x, end.y - blocks.STRAP_WIDTH // 2, down + via2_reach,
-                                                   end.y + blocks.STRAP_WIDTH // 2))
-                layout.wire(end.net, "metal3", Box(down - via2_reach, end.y - ESCAPE_PAD // 2, up + via3_reach,
-                                                   end.y + ESCAPE_PAD // 2))
+                layout.rects.append(("metal2", Box(end.x, end.y - blocks.STRAP_WIDTH // 2, down + via2_reach,
+                                                   end.y + blocks.STRAP_WIDTH // 2)))
+                layout.rects.append(("metal3", Box(down - via2_reach, end.y - ESCAPE_PAD // 2, up + via3_reach,
+                                                   end.y + ESCAPE_PAD // 2)))
                 layout.vias.append(("via2", down, end.y))
                 layout.vias.append(("via3", up, end.y))
                 start = up - via3_reach
-            layout.wire(end.net, "metal4", Box(start, end.y - half4, far + via3_reach, end.y + half4))
+            layout.rects.append(("metal4", Box(start, end.y - half4, x + via3_reach, end.y + half4)))
             layout.vias.append(("via3", x, end.y))
     for block in right_column:
         for end in block.ends:
             x = trunk_x[end.net]
-            near = min(x, trunk_x[partner[end.net]]) if end.net in partner else x
-            layout.wire(end.net, "metal2", Box(near - via2_reach, end.y - blocks.STRAP_WIDTH // 2, end.x,
-                                               end.y + blocks.STRAP_WIDTH // 2))
+            layout.rects.append(("metal2", Box(x - via2_reach, end.y - blocks.STRAP_WIDTH // 2, end.x,
+                                               end.y + blocks.STRAP_WIDTH // 2)))
             layout.vias.append(("via2", x, end.y))
 
     # ---- ports ---------------------------------------------------------------
@@ -502,7 +459,7 @@ def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
     top = max(layout.extents()[1].y1, *(highs[port] for port in schematic.ports))
     for index, port in enumerate(schematic.ports, start=1):
         x = trunk_x[port]
-        layout.wire(port, "metal3", Box(x - TRUNK_WIDTH // 2, lows[port], x + TRUNK_WIDTH // 2, top))
+        layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, lows[port], x + TRUNK_WIDTH // 2, top)))
         box = Box(x - TRUNK_WIDTH // 2, top - LABEL_SIZE, x + TRUNK_WIDTH // 2, top)
         layout.labels.append((port, "metal3", box, index))
         layout.pins.append(Pin(port, x, top, TRUNK_WIDTH))

@@ -99,7 +99,6 @@ VIA1_SIZE            = 260
 VIA2_SIZE            = 280
 VIA3_SIZE            = 320
 VIA_END              = 50     # wire past a via along its length
-METAL1_SPACING       = 140
 METAL2_SPACING       = 140
 METAL3_SPACING       = 300
 METAL4_SPACING       = 300
