@@ -488,14 +488,20 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
      - ``signoff sim`` runs of reson_ac and reson_tran at tt on both
        extractions; ``tests/test_cmloop.py``, ``tests/test_oppoint.py``.
    * - 23
-     - An rc extraction of 20,430 resistors made one reson_ac run take 55 s,
-       reson_op 7.5 min and reson_tran 8.9 min with ngspice's default
-       solver, too slow for CI's hour.
-     - ``[spice] options = "klu"``: 25 s and 87 s, with the same figures to
-       six digits; the AC bench sweeps 100 points a decade to find the band
-       and 250 across it, in place of 2000 a decade.
-     - one-off runs of the two decks at tt; the new sweep on the schematic
-       at tt, ss and ff: f0 and q equal the old sweep's within 0.01 %.
+     - The opamps' four-side ring ties and equal-length pair straps (the
+       first fix of the weaknesses of finding 28) gave an rc extraction of
+       31,102 resistors on which ngspice ran 2 us of reson_op's transient in
+       3 min 22 s, against 15 s without them; reson_op and reson_tran then
+       ran past signoff's 30 minutes. ngspice's KLU solver ran reson_op
+       five times faster, but printed a range error in 5 of the 40
+       mismatch samples of reson_ac, which voids those runs.
+     - the opamp rings are tied on one side again and the pair straps are
+       the earlier ones, both listed in pending; the default solver stays;
+       the AC bench sweeps 100 points a decade to find the band and 250
+       across it, in place of 2000 a decade.
+     - one-off runs of the transient at tt on the three extractions; the
+       new sweep on the schematic at tt, ss and ff: f0 and q equal the old
+       sweep's within 0.01 %.
    * - 24
      - The resonator's wiring at the opamp ports (second review, case 3):
        36 to 52 fF at the outputs and 54 to 82 fF at the virtual grounds,
@@ -529,10 +535,11 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
      - the fault run of the sign-off run of the layout release.
    * - 28
      - The opamp layout weaknesses named when the opamps landed.
-     - guard rings tied on four sides (tops over 0.5 um gates at dummies and
-       corners only), pair trunks and straps of equal length on metal 2 to 4,
-       breaks placed alike at both ends of a segment; gate contacts on one
-       end, lone dummies and the bias reference's centroid stay in pending.
+     - listed in pending: rings tied on one side, pair wiring of unequal
+       length, gate contacts on one end, lone dummies, the bias reference's
+       centroid (finding 23 gives why the first fix was taken back); the
+       bias cell's start-up segments are optional, so the fault no_startup
+       builds.
      - ``tests/test_layout.py``; drc and lvs of ota1, ota2 and bias.
 
 Extracted against schematic f0 (finding 6): the schematic lists every

@@ -113,6 +113,16 @@ def rows(limits=models.LIMITS, extra=()):
 # -----------------------------------------------------------------------------
 # Margins
 # -----------------------------------------------------------------------------
+def bound_text(minimum, maximum, unit=""):
+    """A row's bound as the tables write it: 'a to b', '>= a' or '<= b'."""
+    unit = f" {unit}" if unit else ""
+    if minimum is not None and maximum is not None:
+        return f"{minimum:g} to {maximum:g}{unit}"
+    if minimum is not None:
+        return f">= {minimum:g}{unit}"
+    return f"<= {maximum:g}{unit}"
+
+
 def margin(value, row):
     """Signed margin of one value in the row's unit, positive inside."""
     if not _is_number(value) or not math.isfinite(value):

@@ -32,6 +32,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from lugsize import corners
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -89,12 +90,7 @@ class Limit:
                 and (self.maximum is None or value <= self.maximum))
 
     def text(self, unit=""):
-        unit = f" {unit}" if unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            return f"{self.minimum:g} to {self.maximum:g}{unit}"
-        if self.minimum is not None:
-            return f">= {self.minimum:g}{unit}"
-        return f"<= {self.maximum:g}{unit}"
+        return corners.bound_text(self.minimum, self.maximum, unit)
 
 
 @dataclass(frozen=True)

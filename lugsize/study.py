@@ -38,7 +38,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lugsize import bench, models, oppoint, probe, record
+from lugsize import bench, corners, models, oppoint, probe, record
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -90,12 +90,7 @@ class Row:
 
     def limit(self):
         """The bound as the tables write it."""
-        unit = f" {self.unit}" if self.unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            return f"{self.minimum:g} to {self.maximum:g}{unit}"
-        if self.minimum is not None:
-            return f">= {self.minimum:g}{unit}"
-        return f"<= {self.maximum:g}{unit}"
+        return corners.bound_text(self.minimum, self.maximum, self.unit)
 
 
 @dataclass(frozen=True)

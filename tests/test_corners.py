@@ -131,3 +131,9 @@ def test_rows_take_project_rows():
     assert corners.rows(extra=extra)["supply1"].bench == "ota1_op"
     with pytest.raises(CornerError, match="twice"):
         corners.rows(extra=[{"name": "q", "figure": "reson_ac.q", "min": 20}])
+
+
+def test_bound_text_of_each_kind():
+    assert corners.bound_text(4.85, 5.15, "MHz") == "4.85 to 5.15 MHz"
+    assert corners.bound_text(20, None) == ">= 20"
+    assert corners.bound_text(None, 1.5, "mA") == "<= 1.5 mA"
