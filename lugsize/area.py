@@ -44,8 +44,9 @@ GRID_ASPECT_MAX      = 2.0      # longer over shorter side of the capacitor grid
 SQUARE_UM2           = 1e6      # nm2 in one um2
 
 # measured: `make layout` of design/winner.json in the layout release's
-# sign-off run (build/signoff/resonator/report.json, CELL.area_um2)
-MEASURED_RECORD      = "design/winner.json"
+# sign-off run (build/signoff/resonator/report.json, CELL.area_um2); that
+# winner, trial 144, is kept as design/layout_release.json
+MEASURED_RECORD      = "design/layout_release.json"
 MEASURED_UM2         = {"ota1": 6212.9, "ota2": 5578.5}
 MEASURED_TOP_UM2     = 38483.2
 

@@ -56,16 +56,33 @@ FINAL_TRIES   = 8              # proven candidates run whole at most
 CONDITIONS    = models.STUDY_NAMES
 OPAMPS        = record.OTA_CELLS
 
-# guard bands at schematic level, and the losses to extraction measured in
-# the sign-off run of the resonator release (ugf 14.7 and 15.8 %, pm 4.9 and
-# 9.8 deg at their worst corners for ota1 and ota2)
+# guard bands at schematic level
 GUARD_F0      = 0.01
 GUARD_UGF     = 1.10
 GUARD_PM_DEG  = 3.0
 GUARD_CURRENT = 0.95
-GUARD_Q       = 1 / (1 / 20 - handsize.DAMPING_GUARD)      # 22.2
-EXTRACTED_UGF = {"ota1": 1 / (1 - 0.147), "ota2": 1 / (1 - 0.158)}
-EXTRACTED_PM  = {"ota1": 4.9, "ota2": 9.8}
+
+# moves to extraction at the worst corner: the layout release's winner
+# (trial 144, design/layout_release.json) against its sign-off run
+# (signoff run signoff/resonator.toml, signoff 1.6c, 2026-12-20; resonator
+# extracted "rc", opamp benches with design/parasitics.toml at their ports)
+# ugf loss: the larger of the resonator release's (14.7, 15.8 %) and the
+# layout release's at ss (170.0 to 145.2 MHz, 132.2 to 113.5 MHz)
+UGF_LOSS      = {"ota1": max(0.147, 1 - 145.2 / 170.0), "ota2": max(0.158, 1 - 113.5 / 132.2)}
+EXTRACTED_UGF = {cell: 1 / (1 - loss) for cell, loss in UGF_LOSS.items()}
+# pm at ff: 66.77 to 56.97 deg and 73.69 to 61.83 deg
+EXTRACTED_PM  = {"ota1": 9.8, "ota2": 11.9}
+# 1/q: worst of q and q_ring, q_ring at ss (37.97 to 34.35)
+EXTRACTED_INVERSE_Q = 0.0028
+# f0 at tt by make mimcheck (5.034 to 5.007 MHz); the sign-off run's -5.1 %
+# holds -4.6 % of Magic's metal 4 over metal 3 count inside each MIM unit,
+# a fault of the deck that is left out here
+EXTRACTED_F0  = -0.0055
+
+# windows the optimiser holds: f0 on the schematic, so that f0 extracted
+# lands within the row's 4.85 to 5.15 MHz less GUARD_F0
+F0_WINDOW_MHZ = ((4.85 + 5.0 * GUARD_F0) / (1 + EXTRACTED_F0), (5.15 - 5.0 * GUARD_F0) / (1 + EXTRACTED_F0))
+GUARD_Q       = 1 / (1 / 20 - handsize.DAMPING_GUARD - EXTRACTED_INVERSE_Q)       # 23.7
 STUDY_UGF_MHZ = 80 * handsize.LAYOUT_BANDWIDTH               # as the hand sizing holds it
 F0_MISMATCH   = 0.03           # |f0 - 5 MHz| + 4 sigma, of 5 MHz
 SIGMAS        = 4.0
@@ -88,7 +105,7 @@ SPACE = (
     ("nulling2",         0.7,  1.4,  None),
     ("stage2_1",         0.8,  1.4,  None),
     ("stage2_2",         0.8,  1.4,  None),
-    ("capacitor_units",  7,    14,   1),
+    ("capacitor_units",  8,    14,   2),    # two equal columns a capacitor
     ("f0_trim",          0.97, 1.03, None),
     ("damping_ratio",    22.0, 45.0, None),
     ("zero_um",          0.5,  1.6,  0.01),
@@ -101,7 +118,7 @@ SPACE = (
 # units, which the noise row asks for and the area does not
 VARIANT_SPACE = {
     "least-area": {},
-    "all-rows":   {"capacitor_units": ("capacitor_units", 7, 18, 1), "resistor_units": ("resistor_units", 2, 3, 1)},
+    "all-rows":   {"capacitor_units": ("capacitor_units", 8, 18, 2), "resistor_units": ("resistor_units", 2, 3, 1)},
 }
 
 
@@ -110,6 +127,32 @@ def space(variant):
     common = [VARIANT_SPACE[variant].get(entry[0], entry) for entry in SPACE]
     extra = [entry for name, entry in VARIANT_SPACE[variant].items() if name not in {item[0] for item in SPACE}]
     return common + extra
+
+
+def suggest(trial, variant):
+    """{name: value} of one trial, drawn on each variable's steps."""
+    values = {}
+    for name, low, high, step in space(variant):
+        if isinstance(low, int) and isinstance(high, int):
+            values[name] = trial.suggest_int(name, low, high, step=step)
+        else:
+            values[name] = trial.suggest_float(name, low, high, step=step)
+    return values
+
+
+def on_steps(values, variant):
+    """Values moved onto the steps of the variant's integer variables.
+
+    An enqueued value off its steps would run as given, so the hand
+    sizing's odd capacitor units go up to the next step, and R follows them
+    for f0.
+    """
+    moved = dict(values)
+    for name, low, high, step in space(variant):
+        if name in moved and isinstance(low, int) and isinstance(high, int):
+            index = math.ceil((moved[name] - low) / step)
+            moved[name] = low + step * min((high - low) // step, max(0, index))
+    return moved
 
 
 class OptimiseError(Exception):
@@ -254,9 +297,11 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
         return {name: _at(figures, name, bench, figure) for name in names}
 
     f0 = _at(figures, typical, "reson_ac", "f0_mhz")
-    hold("f0", {typical: f0}, _bounded("f0", 4.85 + 5.0 * GUARD_F0, 5.15 - 5.0 * GUARD_F0))
+    hold("f0", {typical: f0}, _bounded("f0", *F0_WINDOW_MHZ))
+    # f0_mc binds on the extraction too, so its centre takes the same shift
     spread = SIGMAS * MISMATCH_CALIBRATION * f0_sigma(table)
-    hold("f0_mismatch", {typical: abs(f0 / 5.0 - 1) + spread}, _bounded("f0_mismatch", None, F0_MISMATCH))
+    centre = abs(f0 * (1 + EXTRACTED_F0) / 5.0 - 1)
+    hold("f0_mismatch", {typical: centre + spread}, _bounded("f0_mismatch", None, F0_MISMATCH))
     # the mismatch rule of two units a side, held as the area of a side's string
     unit = table["resonator"]["integrating_resistor"]
     string_area = record.RESISTOR_WIDTHS[unit["model"]] * unit["l"] * unit["positive_units"] / 2
@@ -335,12 +380,7 @@ def evaluate(shared, table, folder, stages=("ac",)):
 
 def objective(shared, trial):
     """Area of the trial's record; its constraints go to the trial's attributes."""
-    values = {}
-    for name, low, high, step in space(shared.variant):
-        if isinstance(low, int) and isinstance(high, int):
-            values[name] = trial.suggest_int(name, low, high)
-        else:
-            values[name] = trial.suggest_float(name, low, high, step=step)
+    values = suggest(trial, shared.variant)
     folder = shared.folder / f"trial_{trial.number:04d}"
     start = time.monotonic()
     try:
@@ -491,7 +531,8 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial({**hand_parameters(hand), **({"resistor_units": 2} if variant == "all-rows" else {})})
+    study.enqueue_trial(on_steps({**hand_parameters(hand), **({"resistor_units": 2} if variant == "all-rows" else {})},
+                                 variant))
     jobs = jobs or 1
     begin = time.monotonic()
     study.optimize(lambda trial: objective(shared, trial), n_trials=trials, n_jobs=jobs)

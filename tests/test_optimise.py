@@ -58,6 +58,29 @@ def test_hand_parameters_give_back_the_hand_devices():
         assert table["resonator"][name] == HAND["resonator"][name], name
 
 
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_SPACE))
+def test_capacitor_units_the_space_can_draw_are_even(variant):
+    """The layout splits each capacitor into two equal columns."""
+    import optuna
+
+    (low, high, step), = [entry[1:] for entry in optimise.space(variant) if entry[0] == "capacitor_units"]
+    assert all(units % 2 == 0 for units in range(low, high + 1, step))
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    drawn = set()
+    for sampler in (optuna.samplers.RandomSampler(seed=3), optuna.samplers.TPESampler(seed=3, multivariate=True)):
+        study = optuna.create_study(sampler=sampler)
+        study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), variant))
+        study.optimize(lambda trial: optimise.suggest(trial, variant)["capacitor_units"], n_trials=40)
+        drawn |= {trial.params["capacitor_units"] for trial in study.trials}
+    assert drawn and all(units % 2 == 0 and low <= units <= high for units in drawn), drawn
+
+
+@pytest.mark.parametrize("units, moved", [(7, 8), (8, 8), (11, 12), (14, 14), (15, 14)])
+def test_enqueued_units_move_onto_the_steps(units, moved):
+    values = dict(optimise.hand_parameters(HAND), capacitor_units=units)
+    assert optimise.on_steps(values, "least-area")["capacitor_units"] == moved
+
+
 def test_more_capacitor_units_shorten_the_resistors():
     values = dict(optimise.hand_parameters(HAND), capacitor_units=14)
     table = optimise.candidate(HAND, values)
@@ -87,9 +110,69 @@ def test_worst_condition_in_both_orders(first, second):
     assert violations(found)["q"] == pytest.approx(optimise.GUARD_Q + 30.0)
 
 
-@pytest.mark.parametrize("value, feasible", [(5.0999, True), (5.1001, False), (4.9001, True), (4.8999, False)])
-def test_f0_window_with_its_guard(value, feasible):
+@pytest.mark.parametrize("value, feasible", [(5.1281, True), (5.1283, False), (4.9272, True), (4.9270, False)])
+def test_f0_window_with_its_guard_and_shift(value, feasible):
+    """4.90 to 5.10 MHz extracted, over the -0.55 % of make mimcheck."""
     assert (violations(figures({("tt", "reson_ac", "f0_mhz"): value}))["f0"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(5.1281, True), (4.9272, True)])
+def test_f0_shift_recentres_the_mismatch_window(value, feasible):
+    """At either end of the window the centre error is that of 4.90 or 5.10 MHz."""
+    found = violations(figures({("tt", "reson_ac", "f0_mhz"): value}))
+    spread = optimise.SIGMAS * optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(HAND)
+    assert found["f0_mismatch"] == pytest.approx(0.02 + spread - optimise.F0_MISMATCH, abs=1e-4)
+
+
+# -----------------------------------------------------------------------------
+# Extraction moves of the layout release
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("figure", [("reson_ac", "q"), ("reson_ring", "q_ring")])
+@pytest.mark.parametrize("value, feasible", [(23.69, False), (23.70, True)])
+def test_q_guard_carries_the_extraction_move(figure, value, feasible):
+    """1/20 less 0.005 of guard and 0.0028 of extraction: 23.70."""
+    bench, name = figure
+    changes = {("ss", bench, name): value}
+    if name == "q_ring":
+        changes[("ss", "reson_ac", "q")] = 40.0
+    assert (violations(figures(changes))[name] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(19.99, False), (20.01, True)])
+def test_q_ring_at_a_study_condition_without_extraction(value, feasible):
+    assert (violations(figures({("high_hot", "reson_ring", "q_ring"): value}))["q_ring"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("pm1", 67.79, False), ("pm1", 67.81, True),
+                                                  ("pm2", 69.89, False), ("pm2", 69.91, True)])
+def test_pm_guard_carries_the_extraction_move(key, value, feasible):
+    """55 deg, 3 deg of guard, and 9.8 and 11.9 deg lost at ff."""
+    bench = "ota1_ac" if key == "pm1" else "ota2_ac"
+    assert (violations(figures({("ff", bench, "pm_deg"): value}))[key] <= 0) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("ugf1", 103.16, False), ("ugf1", 103.17, True),
+                                                  ("ugf2", 104.51, False), ("ugf2", 104.52, True)])
+def test_ugf_guard_keeps_the_larger_loss(key, value, feasible):
+    """The resonator release lost more (14.7, 15.8 %) than the layout release (14.6, 14.2 %)."""
+    bench = "ota1_ac" if key == "ugf1" else "ota2_ac"
+    assert (violations(figures({("ss", bench, "ugf_mhz"): value}))[key] <= 0) is feasible
+
+
+def test_ugf_loss_is_the_larger_of_the_two_runs():
+    assert optimise.UGF_LOSS["ota1"] == 0.147 > 1 - 145.2 / 170.0
+    assert optimise.UGF_LOSS["ota2"] == 0.158 > 1 - 113.5 / 132.2
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 75.0), (75.0, 60.0)])
+def test_pm_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "ota1_ac", "pm_deg"): first, ("ff", "ota1_ac", "pm_deg"): second})
+    assert violations(found)["pm1"] == pytest.approx(55.0 + optimise.GUARD_PM_DEG + 9.8 - 60.0)
+
+
+@pytest.mark.parametrize("value, feasible", [(54.99, False), (55.01, True)])
+def test_pm_at_a_study_condition_without_extraction(value, feasible):
+    assert (violations(figures({("low_hot", "ota1_ac", "pm_deg"): value}))["pm1"] <= 0) is feasible
 
 
 @pytest.mark.parametrize("value, feasible", [(1.5 * optimise.GUARD_CURRENT + 0.001, False),
@@ -161,7 +244,7 @@ def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
     shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=1))
-    study.enqueue_trial(optimise.hand_parameters(HAND))
+    study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
     study.optimize(lambda trial: optimise.objective(shared, trial), n_trials=3)
     states = [trial.state for trial in study.trials]
     assert states == [optuna.trial.TrialState.COMPLETE] * 3
