@@ -29,7 +29,7 @@ the stage-2 loads follow the stage-2 pair.
 | miller1_um, miller2_um | 8 to 14  | side of each opamp's CC                                     |
 | nulling1, nulling2 | 0.7 to 1.4   | RC over the hand sizing's                                   |
 | stage2_1, stage2_2 | 0.8 to 1.4   | stage-2 fingers over the hand sizing's                      |
-| capacitor_units  | 7 to 14        | MIM units of C1 and C2; R follows for f0                    |
+| capacitor_units  | 8 to 14, even  | MIM units of C1 and C2; R follows for f0                    |
 | f0_trim          | 0.97 to 1.03   | R over the value f0 asks                                    |
 | damping_ratio    | 22 to 45       | RQ over R                                                   |
 | zero_um          | 0.5 to 1.6     | length of the RZ unit                                       |
@@ -37,32 +37,37 @@ the stage-2 loads follow the stage-2 pair.
 | vcm_v            | 0.40 to 0.45   | common-mode reference                                       |
 | resistor_units   | 2 to 3         | f0 units a side, all-rows only (least-area: 2)              |
 
-The all-rows variant also widens capacitor_units to 7 to 18.
+The all-rows variant also widens capacitor_units to 8 to 18, even. The
+layout splits each capacitor into two equal columns, so the units are drawn
+in steps of two, and the hand sizing's 11 go up to 12 in the first trial
+(section 9).
 
 ## 3. Constraints
 
 Each constraint is the worst-condition margin that `lugsize.corners` takes,
-with the guard bands below. ugf and pm at the corners also carry the losses to
-extraction of the sign-off run of the resonator release (ugf 14.7 and 15.8 %,
-pm 4.9 and 9.8 deg for ota1 and ota2), because the opamp rows are judged on
-the extracted opamps.
+with the guard bands below. At the corners f0, q, q_ring, ugf and pm also
+carry the moves to extraction of the layout release's sign-off run, since
+those rows are judged on the extracted resonator (section 9): f0 -0.55 %,
+1/q +0.0028, pm 9.8 and 11.9 deg for ota1 and ota2, and ugf 14.7 and 15.8 %,
+the resonator release's losses, which are larger than the layout release's.
+The constraints and their bounds are listed below.
 
-| Constraint        | Corners (tt, ss, ff)               | Study conditions |
-|-------------------|------------------------------------|------------------|
-| f0                | 4.90 to 5.10 MHz at tt             |                  |
-| f0_mismatch       | abs(f0/5 MHz - 1) + 4 sigma <= 3 % |                  |
-| f0_unit_area      | f0 resistor string >= 2 x 21.5 um2 |                  |
-| q, q_ring         | >= 22.2                            | >= 20            |
-| current           | <= 1.425 mA                        | <= 1.5 mA        |
-| ugf1, ugf2        | >= 103.2, 104.5 MHz                | >= 88 MHz        |
-| pm1, pm2          | >= 62.9, 67.8 deg                  | >= 55 deg        |
-| cmfb_pm1, cmfb_pm2 | >= 48 deg                         |                  |
-| supply1, supply2  | within 14.25 %                     |                  |
-| saturation1, saturation2 | >= 50 mV                    |                  |
-| bias_start_branch | <= 1 %                             | <= 1 %           |
-| bias_start        | within 5 %                         |                  |
-| noise (all-rows)  | <= 30 uV rms                       |                  |
-| f0_sigma (all-rows) | <= 1 %, model                    |                  |
+| Constraint               | Corners (tt, ss, ff)                      | Study conditions |
+|--------------------------|-------------------------------------------|------------------|
+| f0                       | 4.927 to 5.128 MHz at tt                  |                  |
+| f0_mismatch              | abs(0.9945 f0/5 MHz - 1) + 4 sigma <= 3 % |                  |
+| f0_unit_area             | f0 resistor string >= 2 x 21.5 um2        |                  |
+| q, q_ring                | >= 23.7                                   | >= 20            |
+| current                  | <= 1.425 mA                               | <= 1.5 mA        |
+| ugf1, ugf2               | >= 103.2, 104.5 MHz                       | >= 88 MHz        |
+| pm1, pm2                 | >= 67.8, 69.9 deg                         | >= 55 deg        |
+| cmfb_pm1, cmfb_pm2       | >= 48 deg                                 |                  |
+| supply1, supply2         | within 14.25 %                            |                  |
+| saturation1, saturation2 | >= 50 mV                                  |                  |
+| bias_start_branch        | <= 1 %                                    | <= 1 %           |
+| bias_start               | within 5 %                                |                  |
+| noise (all-rows)         | <= 30 uV rms                              |                  |
+| f0_sigma (all-rows)      | <= 1 %, model                             |                  |
 
 sigma is the f0 mismatch model: each R and C unit's kit mismatch
 (0.0464/sqrt(w l) for the xhigh_po body, 0.0047/sqrt(w l) for the MIM), each
@@ -90,19 +95,21 @@ order the seed does not fix, so two runs may differ.
 
 ## 5. Runs
 
-Three full runs were made on this machine (Linux x86_64, 8 cores, ngspice 45).
-The first least-area run, of 400 trials, read the CMFB and op benches with the
+Three least-area runs of 400 trials were made on this machine (Linux x86_64,
+8 cores, ngspice 45). The first read the CMFB and op benches with the
 committed bias cell instead of each candidate's (`doc/design_review.rst`
 section 7); its winner of 39,381 um2 was discarded, and its record is not
-kept. The second least-area run, after the fix, is the committed winner. The
-least-area run is reported below.
+kept. The second, after the fix, gave trial 144, which the layout release
+drew and signed off; its record is kept as `design/layout_release.json`. The
+third, after the guard bands were recalibrated to that layout's extraction
+(section 9), is the committed winner and is reported below.
 
 <!-- winner least-area: generated by lugsize.optimise --doc; do not edit -->
-The run below is `python -m lugsize.optimise --trials 400 --seed 20261219 --jobs 8 --variant
-least-area`, written to `design/winner.json`. It took 28.8 min for 400 trials on 8 workers,
-34.25 s per evaluation on one core, with 16080 bench runs; 2 trials failed to simulate, 173 held
-every constraint and 11 ran the transient stage. The winner, trial 144, has an area model of
-42,008 um2 against 44,434 um2 for the hand sizing; its passives draw 12,300 um2 before packing,
+The run below is `python -m lugsize.optimise --trials 400 --seed 20261219 --jobs 6 --variant
+least-area`, written to `design/winner.json`. It took 49.3 min for 400 trials on 6 workers,
+43.54 s per evaluation on one core, with 15850 bench runs; 9 trials failed to simulate, 212 held
+every constraint and 21 ran the transient stage. The winner, trial 389, has an area model of
+38,489 um2 against 40,706 um2 for the hand sizing; its passives draw 12,226 um2 before packing,
 against a passive floor of 10,185 um2 at 5 MIM units a capacitor.
 
 The winner's figures from its final run are listed below, at the signed-off corners and at the
@@ -110,22 +117,22 @@ study's four conditions, where the xhigh_po body drift is applied.
 
 | Figure      | tt        | ss        | ff        | high_cold | high_hot  | low_hot   | low_cold  |
 |-------------|-----------|-----------|-----------|-----------|-----------|-----------|-----------|
-| f0 MHz      |     5.034 |     3.859 |     6.769 |     3.262 |     4.495 |     7.638 |     5.801 |
-| q           |      44.6 |      37.6 |      64.9 |      65.1 |      27.2 |      29.1 |     178.7 |
-| q_ring      |      44.9 |      38.0 |      64.5 |      64.8 |      27.4 |      29.2 |     180.1 |
-| current mA  |     0.849 |     0.809 |     0.815 |     0.404 |     1.112 |     1.485 |     0.548 |
-| ugf1 MHz    |     213.8 |     170.0 |     264.9 |     124.5 |     202.3 |     284.6 |     192.8 |
-| ugf2 MHz    |     164.6 |     132.2 |     199.8 |      92.6 |     162.9 |     226.2 |     142.0 |
-| pm1 deg     |      70.1 |      73.3 |      66.8 |      79.1 |      72.1 |      60.1 |      69.3 |
-| pm2 deg     |      77.3 |      80.4 |      73.7 |      83.8 |      79.9 |      68.3 |      74.2 |
+| f0 MHz      |     5.045 |     3.866 |     6.785 |     3.271 |     4.487 |     7.579 |     5.813 |
+| q           |      37.3 |      31.3 |      53.1 |      51.0 |      21.9 |      21.7 |     117.4 |
+| q_ring      |      37.6 |      31.7 |      52.8 |      50.9 |      22.0 |      21.9 |     119.2 |
+| current mA  |     0.803 |     0.765 |     0.772 |     0.384 |     1.047 |     1.400 |     0.521 |
+| ugf1 MHz    |     170.7 |     135.0 |     213.4 |     102.2 |     155.6 |     211.6 |     157.2 |
+| ugf2 MHz    |     210.7 |     173.0 |     244.4 |     114.4 |     213.9 |     256.1 |     162.7 |
+| pm1 deg     |      71.8 |      74.7 |      68.7 |      79.2 |      74.7 |      64.9 |      69.9 |
+| pm2 deg     |      81.6 |      84.8 |      79.0 |      92.5 |      82.6 |      73.8 |      81.9 |
 
 The predicted figures of the faulted rows, from the winner's record, are these:
 
 | Fault                     | Row | Predicted                         |
 |---------------------------|-----|-----------------------------------|
-| half_miller_capacitor_q   | q   | tt 28.6, ss 26.0, ff 34.3         |
-| half_integrating_resistor | f0  | 6.14 MHz at tt                    |
-| open_feedback_resistor    | f0  | 3.58 MHz at tt                    |
+| half_miller_capacitor_q   | q   | tt 23.2, ss 21.1, ff 27.4         |
+| half_integrating_resistor | f0  | 6.20 MHz at tt                    |
+| open_feedback_resistor    | f0  | 3.61 MHz at tt                    |
 <!-- end of winner least-area -->
 
 ## 6. Area model
@@ -133,16 +140,15 @@ The predicted figures of the faulted rows, from the winner's record, are these:
 `lugsize.area` adds each device's drawn box in the layout generator's own
 geometry (fingers with their shared contacts and a dummy, resistor units with
 their heads, MIM units with their vias and spacing) and multiplies by a
-packing factor. The factor, 2.417, is fitted to the two opamp layouts of the
-resonator release's sign-off run (`signoff run`, ota1 5,433.1 and ota2
-5,505.6 um2 drawn from the hand sizing), where the model lands within 1.7 % of
-each. The resonator has no layout yet, so its capacitor grid and resistor
-arrays take the opamps' factor; the area row is judged on the layout alone,
-and the factor is fitted to it when the resonator is drawn. The passive floor
-is the least drawn area of the resonator's passives that f0 and the mismatch
-rows allow (and the noise row, for all-rows): 10,185 um2 at five MIM units a
-capacitor for least-area, 13,444 um2 at eleven for all-rows (`python -m
-lugsize.area` on the hand sizing).
+packing factor. The factors are fitted to the layout release's sign-off run,
+which drew the trial-144 winner kept as `design/layout_release.json`: 2.5363
+for the opamps, to ota1 6,212.9 and ota2 5,578.5 um2 drawn, and 2.2143 for
+the whole resonator, to its 38,483.2 um2 drawn (passives, RB and the three
+cells). The passive floor is the least drawn area of the resonator's
+passives that f0 and the mismatch rows allow (and the noise row, for
+all-rows), over every unit count: 10,185 um2 at five MIM units a capacitor
+for least-area, 13,444 um2 at eleven for all-rows (`python -m lugsize.area`
+on the hand sizing).
 
 ## 7. Limits of this release
 
@@ -184,3 +190,103 @@ workers, 33.79 s per evaluation on one core, with 8600 bench runs; 0 trials fail
 No trial held every constraint. The nearest, trial 47, of 44,294 um2, misses f0_mismatch by
 0.0061.
 <!-- end of winner all-rows -->
+
+## 9. Rerun after the layout's extraction
+
+### 9.1 Moves to extraction
+
+The layout release laid out the resonator whole and signed it off on its
+"rc" extraction (`signoff run signoff/resonator.toml`, signoff 1.6c,
+2026-12-20, on the cells of trial 144); its opamp benches carry the
+resonator's wiring at their ports from `design/parasitics.toml`. Where
+extraction moved a row, the guard bands of `lugsize.optimise` were
+recalibrated and the study was rerun. The moves, trial 144's own figures in
+its record against that run, are listed below.
+
+| Row                   | Schematic           | Extracted           | Move                                  |
+|-----------------------|---------------------|---------------------|---------------------------------------|
+| pm1, ff (worst)       | 66.77 deg           | 56.97 deg           | -9.8 deg (guard held 4.9)             |
+| pm2, ff (worst)       | 73.69 deg           | 61.83 deg           | -11.9 deg (guard held 9.8)            |
+| ugf1, ss (worst)      | 170.0 MHz           | 145.2 MHz           | x 0.854 (guard held 1 - 0.147)        |
+| ugf2, ss (worst)      | 132.2 MHz           | 113.5 MHz           | x 0.858 (guard held 1 - 0.158)        |
+| q tt, ss, ff          | 44.60, 37.64, 64.90 | 40.82, 34.81, 58.16 | 1/q +0.0021, +0.0022, +0.0018         |
+| q_ring tt, ss, ff     | 44.91, 37.97, 64.52 | 40.45, 34.35, 58.77 | 1/q +0.0025, +0.0028, +0.0015         |
+| f0 tt                 | 5.034 MHz           | 4.775 MHz           | -5.1 %; -0.55 % without the MIM fault |
+| cmfb_pm1, cmfb_pm2 ff | 53.37, 60.41        | 57.88, 55.49        | none needed for 45 + 3 deg            |
+
+Of f0's -5.1 %, -4.6 % is Magic's extraction deck counting metal 4 over
+metal 3 inside each MIM unit, a fault of the tool that stays open; `make
+mimcheck` (branch mimcheck), the project's own check without it, gives
+5.007 MHz, -0.55 %.
+
+### 9.2 Recalibrated guards
+
+Each constant names the run in its comment in `lugsize/optimise.py`; the
+bounds the optimiser now holds at the signed-off corners are these:
+
+| Constant                | Before       | After                                   | Bound held                       |
+|-------------------------|--------------|-----------------------------------------|----------------------------------|
+| EXTRACTED_PM            | 4.9, 9.8 deg | 9.8, 11.9 deg                           | pm1 >= 67.8, pm2 >= 69.9 deg     |
+| UGF_LOSS, EXTRACTED_UGF | 14.7, 15.8 % | the larger of old and new: 14.7, 15.8 % | ugf1 >= 103.2, ugf2 >= 104.5 MHz |
+| EXTRACTED_INVERSE_Q     | none         | 0.0028                                  | q, q_ring >= 23.7 (was 22.2)     |
+| EXTRACTED_F0            | none         | -0.55 %                                 | f0 4.927 to 5.128 MHz at tt      |
+
+The f0 window is the row's 4.85 to 5.15 MHz less GUARD_F0 (1 %), divided by
+0.9945, so that the extracted f0 lands within 4.90 to 5.10 MHz. The f0
+mismatch window takes the same shift on its centre, since f0_mc binds on the
+extraction too. The study conditions keep their bounds (q 20, pm 55 deg, ugf
+88 MHz). Under the new guards trial 144 misses pm1 by 1.0 deg at ff.
+`tests/test_optimise.py` holds a case just inside and just outside each new
+bound.
+
+### 9.3 Even capacitor units
+
+The resonator's layout splits each capacitor into two equal columns, so
+capacitor_units is drawn from 8 to 14 in steps of two (8 to 18 for
+all-rows), and the hand sizing's 11 units go up to 12 in the enqueued first
+trial, with R following for f0. `tests/test_optimise.py` draws the space of
+both variants and finds only even values.
+
+### 9.4 Run
+
+The study ran as `make size TRIALS=400 WORKERS=6` on the shared machine,
+whose load stood near 12 over its 8 cores; its figures are listed below.
+
+| Figure                     | Value                                                                                   |
+|----------------------------|-----------------------------------------------------------------------------------------|
+| command                    | `python -m lugsize.optimise --trials 400 --seed 20261219 --jobs 6 --variant least-area` |
+| trials, failed to simulate | 400, 9                                                                                  |
+| held every constraint      | 212                                                                                     |
+| ran the transient stage    | 21                                                                                      |
+| winner                     | trial 389                                                                               |
+| area model                 | 38,489 um2 (hand sizing: 40,706 um2)                                                    |
+| passives before packing    | 12,226 um2                                                                              |
+| wall time                  | 49.3 min, 43.54 s per evaluation on one core                                            |
+| bench runs                 | 15,850                                                                                  |
+| make verify                | PASS at tt, ss and ff: all 159 figures of 30 runs agree                                 |
+
+Trial 144, the previous winner, models 38,484 um2 with the packing factors
+fitted to its own layout (section 6), and 42,008 um2 in its own run, which
+took the opamps' factor for the whole resonator; trial 389 is 5 um2 larger
+by the same model and holds the recalibrated guards. Its devices against
+trial 144's are listed below.
+
+| Device                     | Trial 144                | Trial 389                |
+|----------------------------|--------------------------|--------------------------|
+| C1, C2 MIM units           | 10                       | 10                       |
+| R (RIN, RI2, RFB)          | 14,654 ohm, 2 x 10.17 um | 14,525 ohm, 2 x 10.08 um |
+| RQ, units a side           | 13 x 19.04 um            | 11 x 19.80 um            |
+| RZ unit length             | 0.76 um                  | 0.85 um                  |
+| RB unit length             | 6.36 um, 9,199.5 ohm     | 6.44 um, 9,314.1 ohm     |
+| bias outputs ota1, ota2, m | 7, 5                     | 8, 6                     |
+| CC ota1, ota2, side        | 11.6, 11.8 um            | 13.3, 12.9 um            |
+| RC ota1, ota2, length      | 2.14, 4.06 um            | 2.22, 4.81 um            |
+| input pair ota1, ota2, m   | 22, 16                   | 24, 18                   |
+| stage 2 ota1, ota2, m      | 12, 8                    | 8, 8                     |
+| VCM                        | 0.44 V                   | 0.44 V                   |
+| current at tt              | 0.849 mA                 | 0.803 mA                 |
+
+Its closest constraints are pm1 at ff (68.7 deg, 0.9 deg over 67.8), the
+current at low_hot (1.400 mA of 1.5), q at low_hot (21.7, 1.7 over 20) and
+f0_mismatch (0.006 of f0). The winner is not yet laid out: its layout,
+`design/parasitics.toml` and a sign-off run on its extraction follow.
