@@ -22,7 +22,7 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
+.PHONY: all venv models gmid hand size refresh verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -48,6 +48,11 @@ hand: venv models gmid
 # least-area sizing; CI runs a short study into build/size
 size: venv models
 	$(PYTHON) -m lugsize.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
+
+# the winner's own record rerun on every bench, no search, after the benches
+# changed; its figures, margins and damping tables rewritten
+refresh: venv models
+	$(PYTHON) -m lugsize.optimise --refresh design/winner.json
 
 # the committed benches on the committed cells against the winner's figures
 verify: venv models

@@ -6,6 +6,7 @@
 
     python -m lugsize.optimise [--trials 400] [--seed 20261219] [--jobs N]
         [--variant least-area|all-rows] [--out design/winner.json]
+    python -m lugsize.optimise --refresh design/winner.json
 
 Every trial turns the hand sizing and the sampled variables into a sizing
 record, renders its cells and benches, and runs the ac stage of lugsize.sim
@@ -21,6 +22,12 @@ constraint and is counted. At the end the smallest proven candidates run every
 committed bench whole, and the first that holds every constraint is the
 winner, written with its figures for make verify.
 
+--refresh reruns a written winner's own record on every committed bench,
+without any search, after the benches changed (make refresh): it rewrites
+the figures, the margins and the record's damping tables, and records when,
+by which command and with which design/parasitics.toml. A constraint that
+now fails is printed and exits 1, with the file still written.
+
 Parallel trials run in threads, each with its own run folder and one
 ngspice thread per run; with more than one job, TPE sees trials complete in
 an order the seed does not fix, so two runs may differ.
@@ -28,9 +35,12 @@ an order the seed does not fix, so two runs may differ.
 
 import argparse
 import copy
+import datetime
+import hashlib
 import json
 import math
 import shutil
+import subprocess
 import sys
 import textwrap
 import threading
@@ -438,6 +448,31 @@ VARIANT_BENCHES = {"least-area": (), "all-rows": ("reson_noise",)}
 # -----------------------------------------------------------------------------
 # Study
 # -----------------------------------------------------------------------------
+def final_figures(shared, table, folder):
+    """{condition: {bench: figures}} of a record on every committed bench, as the constraints read them."""
+    figures = evaluate(shared, table, folder, ("final",))
+    # the committed benches give what the ac and transient stages read
+    for by_bench in figures.values():
+        by_bench["reson_point"] = {**by_bench["reson_op"],
+                                   "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
+        by_bench["reson_ring"] = by_bench["reson_tran"]
+    return figures
+
+
+def context(variant, folder, hand=None):
+    """The state every simulation of a run shares: corners, model folders, a clean run folder."""
+    signed_off = [corner.name for corner in models.corners()]
+    shutil.rmtree(folder, ignore_errors=True)
+    Path(folder).mkdir(parents=True)
+    sim.prepare_environment(SIZE_DIR / "spiceinit")
+    study_models = models.write_study_includes(SIZE_DIR / "models")
+    model_folders = {name: models.MODEL_DIR for name in signed_off}
+    model_folders.update({name: path.parent for name, path in study_models.items()})
+    for name in signed_off:
+        models.include_path(name)
+    return Shared(hand, signed_off, model_folders, Path(folder), variant=variant, lock=threading.Lock())
+
+
 def final_check(shared, study):
     """The smallest proven candidate that holds every constraint on every bench."""
     proven = sorted((trial for trial in study.trials if trial.user_attrs.get("proven")
@@ -446,12 +481,7 @@ def final_check(shared, study):
         table = candidate(shared.hand, {name: trial.params[name] for name, *_ in space(shared.variant)})
         folder = shared.folder / f"final_{trial.number:04d}"
         try:
-            figures = evaluate(shared, table, folder, ("final",))
-            # the committed benches give what the ac and transient stages read
-            for by_bench in figures.values():
-                by_bench["reson_point"] = {**by_bench["reson_op"],
-                                           "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
-                by_bench["reson_ring"] = by_bench["reson_tran"]
+            figures = final_figures(shared, table, folder)
             violations = constraints(figures, table, shared.signed_off, proven=True, variant=shared.variant)
         except (sim.SimulationError, corners.CornerError) as error:
             print(f"final {trial.number}: {error}", flush=True)
@@ -517,17 +547,8 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
     if variant not in VARIANT_BENCHES:
         raise OptimiseError(f"no variant {variant}; the variants are {', '.join(VARIANT_BENCHES)}")
     hand = record.load(record.HAND_RECORD)
-    signed_off = [corner.name for corner in models.corners()]
-    folder = SIZE_DIR / f"runs_{variant}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    sim.prepare_environment(SIZE_DIR / "spiceinit")
-    study_models = models.write_study_includes(SIZE_DIR / "models")
-    model_folders = {name: models.MODEL_DIR for name in signed_off}
-    model_folders.update({name: path.parent for name, path in study_models.items()})
-    for name in signed_off:
-        models.include_path(name)
-    shared = Shared(hand, signed_off, model_folders, folder, variant=variant, lock=threading.Lock())
+    shared = context(variant, SIZE_DIR / f"runs_{variant}", hand)
+    signed_off = shared.signed_off
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=sampler)
@@ -583,6 +604,115 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
 
 
 # -----------------------------------------------------------------------------
+# Refresh
+# -----------------------------------------------------------------------------
+PARASITICS     = netlist.PARASITICS
+REFRESH_REASON = ("the opamp benches add the resonator's wiring capacitance at the opamp ports from "
+                  "design/parasitics.toml, which changed after the run")
+MOVED          = 0.001         # relative change printed as a move
+
+
+def digest(path):
+    """sha256 of a file's bytes, or None when there is no file."""
+    path = Path(path)
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+
+
+def committed_digest(result, winner, path=PARASITICS):
+    """sha256 of the parasitics file the winner's figures were simulated with.
+
+    The last refresh names it; before any refresh, git gives the file as it
+    stood at the commit that last wrote the winner. None when neither can.
+    """
+    if result.get("refreshed", {}).get("parasitics_sha256_after"):
+        return result["refreshed"]["parasitics_sha256_after"]
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%H", "--", relative(winner)], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        if not commit:
+            return None
+        text = subprocess.run(["git", "show", f"{commit}:{relative(path)}"], cwd=ROOT, capture_output=True,
+                              check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return hashlib.sha256(text).hexdigest()
+
+
+def load_winner(path):
+    """The winner file as written by run(), refused when missing, garbled or without a winner."""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+    except OSError as error:
+        raise OptimiseError(f"{relative(path)}: no winner file: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise OptimiseError(f"{relative(path)}: not JSON: {error}") from None
+    if not isinstance(result, dict):
+        raise OptimiseError(f"{relative(path)}: not a winner table")
+    missing = [key for key in ("winner_trial", "variant", "figures", "margins", "record") if result.get(key) is None]
+    if missing:
+        raise OptimiseError(f"{relative(path)}: no winner: {', '.join(missing)} missing")
+    if result["variant"] not in VARIANT_BENCHES:
+        raise OptimiseError(f"{relative(path)}: no variant {result['variant']}")
+    return result
+
+
+def moves(before, after, threshold=MOVED):
+    """[(condition, bench, figure, before, after)] of figures that moved by more than threshold."""
+    found = []
+    for name, by_bench in after.items():
+        for bench, values in by_bench.items():
+            for figure, value in values.items():
+                old = before.get(name, {}).get(bench, {}).get(figure)
+                if not isinstance(value, (int, float)) or not isinstance(old, (int, float)):
+                    continue
+                if old != value and (old == 0 or abs(value - old) / abs(old) > threshold):
+                    found.append((name, bench, figure, old, value))
+    return found
+
+
+def refresh(path=WINNER, now=None):
+    """Rerun the winner's own record on every bench and rewrite its figures.
+
+    Returns the new result, the names of the failing constraints and the
+    figures that moved.
+
+    No search runs. The figures, the margins and the record's damping tables
+    are replaced, and a "refreshed" entry says when, by which command and
+    why; every other entry stays. A failing constraint is returned, and the
+    file is still written, so that the figures on disk are the benches' own.
+    """
+    path = Path(path)
+    result = load_winner(path)
+    table = record.load(path)
+    before = committed_digest(result, path)
+    shared = context(result["variant"], SIZE_DIR / f"refresh_{result['variant']}")
+    try:
+        figures = final_figures(shared, table, shared.folder / f"final_{result['winner_trial']:04d}")
+        violations = constraints(figures, table, shared.signed_off, proven=True, variant=result["variant"])
+    except (sim.SimulationError, corners.CornerError) as error:
+        raise OptimiseError(f"refresh of trial {result['winner_trial']}: {error}") from None
+    table = refresh_damping(table, figures)
+    record.check(table, shared.signed_off)
+    previous = result["figures"]
+    result["margins"] = {name: round(-value, 4) for name, value in violations.items()}
+    result["figures"] = winner_figures(figures, shared.signed_off)
+    result["record"]["resonator"]["damping"] = table["resonator"]["damping"]
+    failing = [name for name, value in violations.items() if value > 0]
+    result["refreshed"] = {
+        "date":                     (now or datetime.datetime.now(datetime.timezone.utc)).isoformat(timespec="seconds"),
+        "command":                  f"python -m lugsize.optimise --refresh {relative(path)}",
+        "reason":                   REFRESH_REASON,
+        "parasitics":               relative(PARASITICS),
+        "parasitics_sha256_before": before,
+        "parasitics_sha256_after":  digest(PARASITICS),
+        "failing":                  failing,
+    }
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return result, failing, moves(previous, result["figures"])
+
+
+# -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 BEGIN = "<!-- winner {variant}: generated by lugsize.optimise --doc; do not edit -->"
@@ -618,9 +748,16 @@ def report(result, name):
                f"{result['hand_area_um2']:,.0f} um2 for the hand sizing; its passives draw "
                f"{result['passives_um2']:,.0f} um2 before packing, against a passive floor of "
                f"{result['passive_floor_um2']:,.0f} um2 at {result['passive_floor_units']} MIM units a capacitor.")
+    listed = ("The winner's figures from its final run are listed below, at the signed-off corners and at the "
+              "study's four conditions, where the xhigh_po body drift is applied.")
+    if result.get("refreshed"):
+        refreshed = result["refreshed"]
+        listed = (f"The winner's figures are listed below, at the signed-off corners and at the study's four "
+                  f"conditions, where the xhigh_po body drift is applied. They come from `{refreshed['command']}` "
+                  f"of {refreshed['date'][:10]}, which reran the winner's record after `{refreshed['parasitics']}` "
+                  f"changed.")
     lines = [BEGIN.format(variant=result["variant"]), *textwrap.wrap(summary, 96), "",
-             "The winner's figures from its final run are listed below, at the signed-off corners and at the",
-             "study's four conditions, where the xhigh_po body drift is applied.", "",
+             *textwrap.wrap(listed, 96), "",
              "| Figure      | " + " | ".join(f"{key:9s}" for key in conditions) + " |",
              "|-------------|" + "|".join("-" * 11 for _ in conditions) + "|"]
     for label, bench, figure, form in REPORT_ROWS:
@@ -653,6 +790,25 @@ def write_report(winner, document):
     Path(document).write_text(text[:text.index(begin)] + block + text[text.index(end) + len(end):])
 
 
+def main_refresh(path):
+    """make refresh: the exit is 1 on a refused file and on any failing constraint."""
+    try:
+        result, failing, moved = refresh(path)
+    except (OptimiseError, record.RecordError, models.ModelError) as error:
+        print(f"optimise: {error}", file=sys.stderr)
+        return 1
+    for name, bench, figure, before, after in moved:
+        print(f"moved  {name:9s} {bench:11s} {figure:20s} {before:14.6g} -> {after:14.6g}  "
+              f"{(after - before) / abs(before) * 100 if before else math.inf:+7.2f} %")
+    print(f"refreshed trial {result['winner_trial']}: {len(moved)} figures moved by more than {MOVED:.1%}; "
+          f"wrote {relative(path)}")
+    if failing:
+        margins = ", ".join(f"{name} {result['margins'][name]:+g}" for name in failing)
+        print(f"optimise: {relative(path)} written, but constraints fail: {margins}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="least-area sizing of the resonator")
     parser.add_argument("--trials", type=int, default=TRIALS)
@@ -661,7 +817,11 @@ def main(argv=None):
     parser.add_argument("--variant", default="least-area")
     parser.add_argument("--out", default=str(WINNER))
     parser.add_argument("--doc", default=None, help="write the report of the winner --out names into this document")
+    parser.add_argument("--refresh", default=None, metavar="WINNER",
+                        help="rerun this winner's own record on every bench and rewrite its figures and margins")
     options = parser.parse_args(argv)
+    if options.refresh:
+        return main_refresh(options.refresh)
     if options.doc:
         try:
             write_report(options.out, options.doc)

@@ -112,8 +112,10 @@ every constraint and 21 ran the transient stage. The winner, trial 389, has an a
 38,489 um2 against 40,706 um2 for the hand sizing; its passives draw 12,226 um2 before packing,
 against a passive floor of 10,185 um2 at 5 MIM units a capacitor.
 
-The winner's figures from its final run are listed below, at the signed-off corners and at the
-study's four conditions, where the xhigh_po body drift is applied.
+The winner's figures are listed below, at the signed-off corners and at the study's four
+conditions, where the xhigh_po body drift is applied. They come from `python -m lugsize.optimise
+--refresh design/winner.json` of 2026-12-20, which reran the winner's record after
+`design/parasitics.toml` changed.
 
 | Figure      | tt        | ss        | ff        | high_cold | high_hot  | low_hot   | low_cold  |
 |-------------|-----------|-----------|-----------|-----------|-----------|-----------|-----------|
@@ -121,10 +123,10 @@ study's four conditions, where the xhigh_po body drift is applied.
 | q           |      37.3 |      31.3 |      53.1 |      51.0 |      21.9 |      21.7 |     117.4 |
 | q_ring      |      37.6 |      31.7 |      52.8 |      50.9 |      22.0 |      21.9 |     119.2 |
 | current mA  |     0.803 |     0.765 |     0.772 |     0.384 |     1.047 |     1.400 |     0.521 |
-| ugf1 MHz    |     170.7 |     135.0 |     213.4 |     102.2 |     155.6 |     211.6 |     157.2 |
-| ugf2 MHz    |     210.7 |     173.0 |     244.4 |     114.4 |     213.9 |     256.1 |     162.7 |
-| pm1 deg     |      71.8 |      74.7 |      68.7 |      79.2 |      74.7 |      64.9 |      69.9 |
-| pm2 deg     |      81.6 |      84.8 |      79.0 |      92.5 |      82.6 |      73.8 |      81.9 |
+| ugf1 MHz    |     170.0 |     134.5 |     212.4 |     101.9 |     155.0 |     210.5 |     156.6 |
+| ugf2 MHz    |     213.2 |     175.0 |     246.9 |     115.2 |     216.8 |     258.8 |     163.8 |
+| pm1 deg     |      71.4 |      74.3 |      68.2 |      78.8 |      74.3 |      64.6 |      69.4 |
+| pm2 deg     |      81.8 |      85.0 |      79.3 |      92.9 |      82.7 |      74.0 |      82.3 |
 
 The predicted figures of the faulted rows, from the winner's record, are these:
 
@@ -290,3 +292,10 @@ Its closest constraints are pm1 at ff (68.7 deg, 0.9 deg over 67.8), the
 current at low_hot (1.400 mA of 1.5), q at low_hot (21.7, 1.7 over 20) and
 f0_mismatch (0.006 of f0). The winner is not yet laid out: its layout,
 `design/parasitics.toml` and a sign-off run on its extraction follow.
+
+After `make parasitics` wrote `design/parasitics.toml` from trial 389's own
+layout, `make refresh` (`python -m lugsize.optimise --refresh
+design/winner.json`) reran the winner's record on every bench without a
+search and rewrote its figures, margins and damping tables in
+`design/winner.json`, moving ugf2 by +0.7 to +1.4 %, ugf1 by -0.3 to -0.5 %
+and pm1 at ff to 68.2 deg, 0.4 deg over its 67.8 deg bound.
