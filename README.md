@@ -84,12 +84,16 @@ made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## 4. Status
 
-`make size` sized the resonator for least area into `design/winner.json`, and
-the committed cells are its record. Every binding row of the resonator and
-the project's rows are met on the schematic at tt, ss and ff and over 40
-mismatch samples, with the opamps' rows on their extraction, and `make verify`
-agrees on every figure (`doc/sizing.md`, `doc/resonator.md` and `doc/opamp.md`
-give the figures and the runs that made them). The rows stay open until the
-resonator and the bias cell are laid out. The resonator's layout, Monte Carlo
-on it, the behavioural loop model and the hand-over views are not built yet;
-each stands in `signoff/pending` with its reason.
+`make size` sized the resonator for least area into `design/winner.json`
+(trial 389 of the rerun after the layout's extraction), and the committed
+cells are its record. All four cells are drawn and clean in drc and lvs, and
+signoff simulates every bench on their "rc" extraction. Every binding row of
+the resonator and the project's rows are met there at tt, ss and ff and over
+40 mismatch samples, except f0 and f0_mc: Magic's sky130 deck counts metal 4
+over metal 3 inside each MIM unit as capacitance between the plates, which
+lowers the extracted f0 by 4.6 %, and those rows stay open with a 'tool:'
+reason while `make mimcheck` stands in (`doc/extraction_check.md`).
+`doc/resonator.md`, `doc/opamp.md` and `doc/sizing.md` give the figures and
+the runs that made them. The behavioural loop model and the hand-over views
+are not built yet; each open item stands in `signoff/pending` with its
+reason.
