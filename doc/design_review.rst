@@ -91,7 +91,7 @@ the fix or the reason for none, and what covers it.
      - Every resistor, in the cells and in the benches' loads, is written
        unit by unit; the f0 units are 2.85 um wide.
      - The resonator's resistors are written unit by unit too
-       (``cells/resonator.spice``). Extracted against schematic f0: 0.55 %
+       (``cells/resonator.spice``). Extracted against schematic f0: 0.79 %
        under at tt once the MIM count of finding 21 is left out (section 8).
    * - 7
      - f0 = 1/(2 pi R C) ignores finite fu; the plan's p2 relation put PM
@@ -451,9 +451,10 @@ The layout release drew the resonator whole: its resistor rows and its
 common-centroid MIM grid in a ring of dummy units, with ota1, ota2 and the
 bias cell placed as subcells and joined in one routing channel. The
 findings below came from its sign-off runs (``signoff run
-signoff/resonator.toml`` on the cells of the sizing release's winner, trial
-144, kept as ``design/layout_release.json``; every cell extracted "rc";
-signoff 1.6c, 2026-12-20) and from the project's own checks.
+signoff/resonator.toml``, signoff 1.6c, 2026-12-20: first on the sizing
+release's winner, trial 144, kept as ``design/layout_release.json``, then on
+the rerun's winner, trial 389, every cell extracted "rc") and from the
+project's own checks. Figures name the trial they were read on.
 
 .. list-table::
    :header-rows: 1
@@ -469,17 +470,19 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
        10 fF a 10 x 10 um unit (99 fF, 4.8 %, across each 2.06 pF capacitor).
        In silicon the capm plate stands between the two metals and is tied to
        metal 4, and the kit's model holds the plates with their perimeter.
-       The extracted f0 reads 4.775 MHz at tt against 5.034 MHz on the
-       schematic, below the f0 row.
+       The extracted f0 reads 4.774 MHz at tt against 5.045 MHz on the
+       schematic (trial 389), below the f0 row.
      - open, 'tool:' rows for spec:f0, spec:f0_mc and the two f0 faults;
        ``make mimcheck`` stands in; ``lugsize.parasitics`` leaves the same
        capacitance out of the opamp ports' figures.
-     - ``doc/extraction_check.md``: 99.2, 98.7, 99.1 and 101.3 fF removed,
-       against 10.47 fF a unit by hand from the deck's coefficients; f0
-       5.007 MHz at tt, 3.839 at ss, 6.728 at ff without it.
+     - ``doc/extraction_check.md`` (trial 389): about 99 fF removed from
+       each pair, against 10.47 fF a unit by hand from the deck's
+       coefficients; f0 5.005 MHz at tt, 3.838 at ss, 6.724 at ff without
+       it.
    * - 22
-     - Wire resistance moves q: the resonator extracted "c" gave q 79.7 and
-       q_ring 80.6 at tt, "rc" 40.8 and 40.5, the schematic 44.6 and 44.9.
+     - Wire resistance moves q: trial 144's resonator extracted "c" gave q
+       79.7 and q_ring 80.6 at tt, "rc" 40.8 and 40.5, the schematic 44.6
+       and 44.9.
        The resistance in series with C1, C2 and RZ (straps, tracks, vias and
        plates) adds to each integrator's damping.
      - every cell is extracted "rc"; the CMFB loop bench breaks the gates on
@@ -504,9 +507,10 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
        sweep's within 0.01 %.
    * - 24
      - The resonator's wiring at the opamp ports (second review, case 3):
-       36 to 52 fF at the outputs and 54 to 82 fF at the virtual grounds,
-       once the MIM count of finding 21 is left out. With it pm1 falls from
-       59.0 to 57.0 deg and pm2 from 64.1 to 61.8 deg at ff.
+       42 to 50 fF at the outputs and 41 to 90 fF at the virtual grounds of
+       trial 389, once the MIM count of finding 21 is left out. On trial 144
+       it took pm1 from 59.0 to 57.0 deg and pm2 from 64.1 to 61.8 deg at
+       ff.
      - fixed: ``design/parasitics.toml`` from ``make parasitics``; the opamp
        benches add it at the outputs and at the input replicas;
        ``make parasitics-check`` in CI compares it with a fresh extraction.
@@ -518,7 +522,10 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
      - the guard bands were recalibrated and the optimiser rerun
        (``doc/sizing.md`` section 9).
      - ``tests/test_optimise.py``: candidates just inside and just outside
-       each new bound.
+       each new bound. The rerun's guards took their moves from a run with
+       the opamps extracted "c"; with "rc", supply1 of trial 389 reads
+       -15.09 % at ss, 0.09 % past its row, which stands in pending for the
+       next attempt.
    * - 26
      - reson_op and reson_tran read currents as device vectors, which the
        extraction renames.
@@ -544,8 +551,10 @@ signoff 1.6c, 2026-12-20) and from the project's own checks.
 
 Extracted against schematic f0 (finding 6): the schematic lists every
 resistor unit as drawn, so the heads are in both netlists, and with the MIM
-count of finding 21 left out the extracted f0 sits 0.55 % under the
-schematic's at tt (5.007 against 5.034 MHz), the wiring's share. The area
-model's packing factors were fitted to the drawn cells: 2.536 for the
-opamps and 2.214 for the resonator, whose layout measures 38,483 um2
-against the model's earlier 42,008 um2 at the opamps' factor.
+count of finding 21 left out the extracted f0 of trial 389 sits 0.79 % under
+the schematic's at tt (5.005 against 5.045 MHz), the wiring's share. The
+area model's packing factors were fitted to the drawn cells of trial 144:
+2.536 for the opamps and 2.214 for the resonator, whose layout measured
+38,483 um2 against the model's earlier 42,008 um2 at the opamps' factor; the
+drawn trial-389 resonator measures 38,521 um2 against the refitted model's
+38,489 um2.

@@ -40,7 +40,7 @@ nothing else. Dummy units, with both plates on VSS, are left alone.
 
 ## 3. Removed capacitance
 
-43 capacitor lines were removed. The following table gives each pair of plate
+44 capacitor lines were removed. The following table gives each pair of plate
 nets (top plate first), its units, the kit model's capacitance at tt, the
 capacitance removed and its share, and the removed amount per unit against the
 hand calculation of section 4 for its unit size. The bound of 25% gates the 10
@@ -48,20 +48,20 @@ um x 10 um units of the resonator's grid.
 
 | Pair             | Units | Unit (um)   | MIM (fF) | Removed (fF) | Share | Per unit (fF) | Hand (fF) | Deviation | Gated |
 |------------------|------:|-------------|---------:|-------------:|------:|--------------:|----------:|----------:|-------|
-| vg1n-z1p         |    10 | 10 x 10     |   2060.5 |        99.20 | 4.81% |          9.92 |     10.47 |     -5.3% | yes   |
-| vg1p-z1n         |    10 | 10 x 10     |   2060.5 |        98.69 | 4.79% |          9.87 |     10.47 |     -5.7% | yes   |
-| vg2n-z2p         |    10 | 10 x 10     |   2060.5 |        99.14 | 4.81% |          9.91 |     10.47 |     -5.3% | yes   |
-| vg2p-z2n         |    10 | 10 x 10     |   2060.5 |       101.25 | 4.91% |         10.12 |     10.47 |     -3.3% | yes   |
-| xota1_cmfb-OUT1N |     1 | 12.5 x 12.5 |    320.0 |        19.81 | 6.19% |         19.81 |     15.74 |    +25.8% | no    |
-| xota1_cmfb-OUT1P |     1 | 12.5 x 12.5 |    320.0 |        19.27 | 6.02% |         19.27 |     15.74 |    +22.4% | no    |
-| xota1_zn-OUT1N   |     1 | 11.6 x 11.6 |    276.1 |        13.32 | 4.82% |         13.32 |     13.72 |     -3.0% | no    |
-| xota1_zp-OUT1P   |     1 | 11.6 x 11.6 |    276.1 |        13.30 | 4.82% |         13.30 |     13.72 |     -3.1% | no    |
+| vg1n-z1p         |    10 | 10 x 10     |   2060.5 |        99.34 | 4.82% |          9.93 |     10.47 |     -5.1% | yes   |
+| vg1p-z1n         |    10 | 10 x 10     |   2060.5 |        98.89 | 4.80% |          9.89 |     10.47 |     -5.6% | yes   |
+| vg2n-z2p         |    10 | 10 x 10     |   2060.5 |        98.87 | 4.80% |          9.89 |     10.47 |     -5.6% | yes   |
+| vg2p-z2n         |    10 | 10 x 10     |   2060.5 |       101.21 | 4.91% |         10.12 |     10.47 |     -3.3% | yes   |
+| xota1_cmfb-OUT1N |     1 | 12.5 x 12.5 |    320.0 |        18.05 | 5.64% |         18.05 |     15.74 |    +14.7% | no    |
+| xota1_cmfb-OUT1P |     1 | 12.5 x 12.5 |    320.0 |        17.81 | 5.56% |         17.81 |     15.74 |    +13.1% | no    |
+| xota1_zn-OUT1N   |     1 | 13.3 x 13.3 |    361.8 |        17.54 | 4.85% |         17.54 |     17.65 |     -0.6% | no    |
+| xota1_zp-OUT1P   |     1 | 13.3 x 13.3 |    361.8 |        18.25 | 5.04% |         18.25 |     17.65 |     +3.4% | no    |
 | xota2_cmfb-OUT2N |     1 | 12.5 x 12.5 |    320.0 |        17.79 | 5.56% |         17.79 |     15.74 |    +13.0% | no    |
-| xota2_cmfb-OUT2P |     1 | 12.5 x 12.5 |    320.0 |        17.42 | 5.44% |         17.42 |     15.74 |    +10.7% | no    |
-| xota2_zn-OUT2N   |     1 | 11.8 x 11.8 |    285.6 |        13.72 | 4.81% |         13.72 |     14.16 |     -3.1% | no    |
-| xota2_zp-OUT2P   |     1 | 11.8 x 11.8 |    285.6 |        13.71 | 4.80% |         13.71 |     14.16 |     -3.1% | no    |
+| xota2_cmfb-OUT2P |     1 | 12.5 x 12.5 |    320.0 |        17.53 | 5.48% |         17.53 |     15.74 |    +11.4% | no    |
+| xota2_zn-OUT2N   |     1 | 12.9 x 12.9 |    340.6 |        16.60 | 4.87% |         16.60 |     16.68 |     -0.5% | no    |
+| xota2_zp-OUT2P   |     1 | 12.9 x 12.9 |    340.6 |        16.30 | 4.79% |         16.30 |     16.68 |     -2.3% | no    |
 
-The largest deviation among the gated pairs is -5.7% (vg1p-z1n), within 25%.
+The largest deviation among the gated pairs is -5.6% (vg2n-z2p), within 25%.
 The ungated pairs are the opamps' single Miller and common-mode units. Where
 one reads above its hand figure, the excess is capacitance between its two nets
 outside the unit's footprint, which the removal takes as well.
@@ -96,12 +96,12 @@ judge the corrected netlist.
 
 | Corner | f0 original (MHz) | f0 corrected (MHz) | Change | f0 row      | q original | q corrected | q row |
 |--------|------------------:|-------------------:|-------:|-------------|-----------:|------------:|-------|
-| tt     |            4.7753 |             5.0066 | +4.84% | met         |       40.9 |        43.0 | met   |
-| ss     |            3.6820 |             3.8389 | +4.26% | not binding |       34.8 |        36.0 | met   |
-| ff     |            6.3747 |             6.7283 | +5.55% | not binding |       58.3 |        64.3 | met   |
+| tt     |            4.7737 |             5.0050 | +4.85% | met         |       40.6 |        42.7 | met   |
+| ss     |            3.6806 |             3.8376 | +4.26% | not binding |       33.0 |        34.0 | met   |
+| ff     |            6.3704 |             6.7238 | +5.55% | not binding |       63.8 |        71.2 | met   |
 
 ## 6. Verdict
 
-On the corrected netlist f0 at tt is 5.0066 MHz, within the f0 row. The check
+On the corrected netlist f0 at tt is 5.0050 MHz, within the f0 row. The check
 stands in for signoff's f0 row on the nominal extraction only; the mismatch
 samples of the f0_mc row are not run here.

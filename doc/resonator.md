@@ -19,12 +19,13 @@ by the opamps' finite bandwidth. OUT1 is the bandpass output.
 `bias` is a beta multiplier. The PMOS diode MR1, of the input pairs' length
 and current density, faces the wide PMOS MR2 (four times MR1) with RB in its
 source; the NMOS mirror MN1, MN2 closes the loop, so the reference's gm
-follows 1/RB. MR2 sits in its own n-well on its source. A start-up branch
-(MS3 pulls node s up while the NMOS mirror is off, MS1 then pulls the PMOS
-gate line down, MS2 holds s low once the cell runs) leaves the zero-current
-state. One PMOS output per opamp gives that opamp its IBIAS. Since CC and C
-are both MIM and RB and R are both xhigh_po 2p85 units, fu follows
-1/(RB CC) as f0 follows 1/(R C).
+follows 1/RB. MR2 sits in its own n-well on its source, which the cell brings
+out as port RB; RB itself is drawn in the resonator's resistor row beside R,
+so that it tracks R. A start-up branch (MS3 pulls node s up while the NMOS
+mirror is off, MS1 then pulls the PMOS gate line down, MS2 holds s low once
+the cell runs) leaves the zero-current state. One PMOS output per opamp
+gives that opamp its IBIAS. Since CC and C are both MIM and RB and R are both
+xhigh_po 2p85 units, fu follows 1/(RB CC) as f0 follows 1/(R C).
 
 ## 2. Ports
 
@@ -40,86 +41,110 @@ The resonator has the ports below, in this order.
 
 The bias cell has the ports below, in this order.
 
-| Port           | Direction | Function                                     |
-|----------------|-----------|----------------------------------------------|
-| VDD, VSS       | supply    | 1.2 V supply and ground                      |
-| IBIAS1, IBIAS2 | output    | 12.9 and 9.2 uA at tt into the IBIAS pin of ota1, ota2 |
+| Port           | Direction | Function                                               |
+|----------------|-----------|--------------------------------------------------------|
+| VDD, VSS       | supply    | 1.2 V supply and ground                                |
+| IBIAS1, IBIAS2 | output    | 14.5 and 10.8 uA at tt into the IBIAS pin of ota1, ota2 |
+| RB             | bias      | MR2's source and n-well, to the resonator's RB units from VDD |
 
 ## 3. Sizing
 
 The hand sizing (`make hand`, `lugsize.handsize`) designs the resonator from
 the specification, and the optimiser (`make size`, `doc/sizing.md`) resizes it
-for least area into `design/winner.json`, whose record the committed cells
-are rendered from. The winner's passives are listed below; every resistor is
-a series string of equal units, written unit by unit as the layout will draw
-them, and every capacitor a set of 10 x 10 um MIM units. Values are the kit's
-nominal ones.
+for least area into `design/winner.json`: trial 389 of the rerun after the
+layout's extraction, whose record the committed cells are rendered from. Its
+passives are listed below; every resistor is a series string of equal
+units, written unit by unit as the layout draws them, and every capacitor a
+set of MIM units. Values are the kit's nominal ones.
 
-| Element       | Units                          | Value per side   |
-|---------------|--------------------------------|------------------|
-| RIN, RI2, RFB | 2 x xhigh_po_2p85, 10.17 um    | 14.65 kOhm       |
-| RQ            | 13 x xhigh_po_1p41, 19.04 um   | 366 kOhm (25 R)  |
-| RZ            | 1 x xhigh_po_5p73, 0.76 um     | 300 Ohm          |
-| C1, C2        | 10 x cap_mim_m3_1, 10 x 10 um  | 2.06 pF          |
-| RB            | 2 x xhigh_po_2p85, 6.36 um     | 9.20 kOhm        |
+| Element       | Units                           | Value per side     |
+|---------------|---------------------------------|--------------------|
+| RIN, RI2, RFB | 2 x xhigh_po_2p85, 10.08 um | 14.53 kOhm |
+| RQ            | 11 x xhigh_po_1p41, 19.80 um | 322 kOhm (22.2 R) |
+| RZ            | 1 x xhigh_po_5p73, 0.85 um | 332 Ohm |
+| C1, C2        | 10 x cap_mim_m3_1, 10 x 10 um | 2.06 pF |
+| RB            | 2 x xhigh_po_2p85, 6.44 um | 9.31 kOhm |
 
-The hand sizing takes R from the noise row at ss, at 0.72 of the resistors'
-own bound of 18.75 kOhm, and R C from f0 with the finite-fu correction
-1/(1 + 1.5 f0/fu); the winner trades one MIM unit a capacitor for a longer R.
-RB follows from the beta multiplier's equation with |VGS| from the gm/ID
-tables; that hand model gives the reference current within 3 % and its gm
-within 2.2 % of the operating point at tt, ss and ff (`tests/test_bias.py`).
+The hand sizing takes R from the noise row at ss and R C from f0 with the
+finite-fu correction 1/(1 + 1.5 f0/fu). RB follows from the beta
+multiplier's equation with |VGS| from the gm/ID tables; that hand model gives
+the reference current within 3 % and its gm within 2.2 % of the operating
+point at tt, ss and ff (`tests/test_bias.py`).
 
-The hand sizing sets RZ by the damping budget. To first order, 1/Q is R/RQ
-plus, for each integrator, G/(w0 C A0) and w0 RZ C, less the excess phase
-(f0/fu)(1 + Cin/C), where G is the conductance at the virtual ground that C
-does not multiply. It simulates both opamps with the bias cell at tt, ss, ff
-and the four conditions of the temperature study, evaluates the budget at
-each, sets RZ so that 1/Q is centred between a floor of 0.004 and 0.045
-(Q = 20 less a guard of 0.005), and then trims RZ by the simulated 1/Q. The
-optimiser holds the same window as constraints. The winner's damping tables
-are summarised below; the budget puts 0.012 to 0.027 more damping than the
-simulation, which the trim and the optimiser's runs take out.
+RZ is set by the damping budget: to first order, 1/Q is R/RQ plus, for each
+integrator, G/(w0 C A0) and w0 RZ C, less the excess phase (f0/fu)(1 +
+Cin/C). The optimiser holds 1/Q in a window at every condition, with the
+extraction's measured move added to its guard. The winner's damping tables,
+refreshed on the benches that carry the layout's wiring (`make refresh`),
+are summarised below; all are schematic simulations.
 
 | Condition | f0 MHz | ugf1 MHz | ugf2 MHz | Q budget | Q simulated | I mA  |
 |-----------|--------|----------|----------|----------|-------------|-------|
-| tt        | 5.035  | 213.8    | 164.6    | 28.9     | 44.6        | 0.849 |
-| ss        | 3.859  | 170.0    | 132.2    | 25.0     | 37.6        | 0.809 |
-| ff        | 6.769  | 264.9    | 199.8    | 39.1     | 64.9        | 0.815 |
-| high_cold | 3.262  | 124.5    | 92.6     | 43.1     | 65.1        | 0.404 |
-| high_hot  | 4.495  | 202.3    | 162.9    | 18.2     | 27.2        | 1.112 |
-| low_hot   | 7.638  | 284.6    | 226.2    | 17.1     | 29.1        | 1.485 |
-| low_cold  | 5.802  | 192.8    | 142.0    | 88.7     | 178.7       | 0.548 |
+| tt        | 5.045  |  170.0   |  213.2   |  20.9    |   37.3      | 0.803 |
+| ss        | 3.866  |  134.5   |  175.0   |  18.3    |   31.3      | 0.765 |
+| ff        | 6.785  |  212.4   |  246.9   |  27.0    |   53.1      | 0.772 |
+| high_cold | 3.271  |  101.9   |  115.2   |  28.5    |   51.0      | 0.384 |
+| high_hot  | 4.487  |  155.0   |  216.8   |  13.2    |   21.9      | 1.047 |
+| low_hot   | 7.579  |  210.5   |  258.8   |  11.8    |   21.7      | 1.400 |
+| low_cold  | 5.814  |  156.6   |  163.8   |  48.7    |  117.4      | 0.520 |
 
-## 4. Results
+## 4. Layout
 
-The table below gives the resonator's rows in `signoff run
-signoff/resonator.toml` on the winner's cells (the sign-off run of the sizing
-release; signoff 1.6c, verdict OPEN, 2026-12-20) on the schematic: the
-resonator has no layout yet, so every row is its ROW/schematic item and stands
-in `signoff/pending`. Mismatch rows are 40 fixed-seed samples at tt.
+`make layout` draws the four cells with Magic from `lugsize/layout/`; the
+resonator's top cell places ota1, ota2 and bias as subcells. The parts are
+listed below with their drawn areas from the sign-off run of section 5.
 
-| Row                   | Limit            | tt             | ss      | ff      |
-|-----------------------|------------------|----------------|---------|---------|
-| f0 (MHz)              | 4.85 to 5.15, tt | 5.034          | 3.859   | 6.769   |
-| f0_mc (MHz)           | 4.85 to 5.15     | 4.988 to 5.086 |         |         |
-| f0_sigma              | <= 0.01, stretch | 0.0048         |         |         |
-| q                     | >= 20            | 44.6           | 37.6    | 64.9    |
-| q_mc                  | >= 20            | 33.2 to 158    |         |         |
-| q_ring                | >= 20            | 44.9           | 38.0    | 64.5    |
-| current (mA)          | <= 1.5           | 0.849          | 0.809   | 0.815   |
-| noise (uV rms)        | <= 30, stretch   | 25.5           | 30.02   | 21.7    |
-| bias_start (%)        | -5 to 5          | 0.0003         | 0.0003  | 0.0012  |
-| bias_start_ramp (%)   | -5 to 5          | 0.0000         | 0.0000  | -0.0001 |
-| bias_start_branch (%) | <= 1             | 0.33           | 0.35    | 0.24    |
+| Part            | Content                                                            | Area um2 |
+|-----------------|--------------------------------------------------------------------|----------|
+| capacitor grid  | C1P C1N C2P C2N C2N C2P C1N C1P, two columns of 5 units each a capacitor, in a ring of dummy units | in top |
+| resistor rows   | R row: RIN, RI2, RFB pairs P N N P and the two RB units; Q row: RQ interleaved; Z row: RZ; a dummy at each row end | in top |
+| ota1, ota2      | subcells, ports at their top edge                                  | 6,062, 5,860 |
+| bias            | subcell, mirrored, ports at its lower edge                         | 1,056 |
+| resonator       | whole top cell                                                     | 38,521 |
 
-f0 binds at tt only; at ss and ff it is the stretch row f0_corners, which
-sizes the tuning range. Of the three faults added with the resonator,
-half_integrating_resistor (f0 5.92 MHz) and no_startup (-100 % at tt and ff)
-are caught; half_miller_capacitor_q is a listed miss (q 25.7 at ss), as
-`doc/design_review.rst` records.
+The opamps, the bias cell and the resistor rows sit under one routing
+channel, the capacitor grid and the bias cell over it. Each net has one
+metal 2 track and each pin a metal 3 stub; the two nets of each
+differential pair (INP/INN, OUT1P/OUT1N, OUT2P/OUT2N, the virtual grounds
+and the RZ nodes) are made equal in drawn length by carrying the shorter
+track on past its last pin, as the grid's own channel does for its
+tracks. The capacitors' top plates (metal 4) are the virtual grounds. The
+dummy units have both plates on VSS. Ports are labelled on metal 2 at the
+channel's left end.
 
-## 5. Benches
+## 5. Results
+
+The table below gives the resonator's rows in the sign-off run of the layout
+release (`signoff run signoff/resonator.toml` on trial 389; every cell drawn
+and extracted "rc"; signoff 1.6c, 2026-12-20), with f0 and q of the
+schematic (the winner's own figures) beside them. Mismatch rows are 40
+fixed-seed samples at tt.
+
+| Row                   | Limit            | tt         | ss         | ff         | schematic tt / ss / ff |
+|-----------------------|------------------|------------|------------|------------|------------------------|
+| f0 (MHz)              | 4.85 to 5.15, tt | 4.774    |            |            | 5.045 |
+| f0_corners (MHz)      | stretch          |            | 3.681 | 6.370 | 3.866 / 6.785 |
+| f0_mc (MHz)           | 4.85 to 5.15     | 4.729 to 4.816    |            |            |                        |
+| f0_sigma              | <= 0.01, stretch |  |            |            |                        |
+| q                     | >= 20            | 40.6     | 33.0     | 63.8     | 37.3 / 31.3 / 53.1 |
+| q_mc                  | >= 20            | 27.3 to 76.5     |            |            |                        |
+| q_ring                | >= 20            | 40.2 | 32.5 | 64.8 |                      |
+| current (mA)          | <= 1.5           | 0.759 | 0.728 | 0.724 |                   |
+| noise (uV rms)        | <= 30, stretch   | 25.3 | 30.1 | 21.3 |                        |
+| bias_start (%)        | -5 to 5          | -0.0291 | 0.0418 | -0.0163 |             |
+| bias_start_ramp (%)   | -5 to 5          | 0.0000 | -0.0002 | -0.0219 |  |
+| bias_start_branch (%) | <= 1             | 0.35 | 0.37 | 0.26 | |
+| area (um2)            | <= 40,000        | 38,521     |            |            |                        |
+
+f0 and f0_mc miss on the extraction only because Magic's sky130 deck counts
+the metal 4 over metal 3 inside each MIM unit as capacitance between the
+plates, 4.8 % of C1 and C2; both stay open with a 'tool:' reason.
+`make mimcheck` runs the AC bench on the same extraction without that
+capacitance (`doc/extraction_check.md`). `make mc N=...` draws more samples
+(`doc/mc.md`). The faults of the resonator are listed with their runs in
+`doc/design_review.rst` and `signoff/pending`.
+
+## 6. Benches
 
 The resonator benches are written by `lugsize.netlist` from the record. Each
 loads OUT1 with the next resonator's RIN to VCM and 50 fF, and OUT2 with
@@ -127,7 +152,7 @@ loads OUT1 with the next resonator's RIN to VCM and 50 fF, and OUT2 with
 
 | Bench       | Analysis                                                        | Figures                     |
 |-------------|-----------------------------------------------------------------|-----------------------------|
-| reson_ac    | AC from 1 to 20 MHz, 2000 points a decade                       | f0_mhz, q (signed)          |
+| reson_ac    | AC, 100 points a decade from 1 to 20 MHz to find the band, then 250 across it | f0_mhz, q (signed) |
 | reson_tran  | 1 ms VDD ramp; then a 20 mV differential step, 8 us at 5 ns     | ramp_error_pct, startup_branch_pct, q_ring |
 | reson_noise | noise at OUT1 over 4.8 to 5.2 MHz, input-referred               | noise_uvrms                 |
 | reson_op    | operating point; start from the bias's forced zero state        | i_total_ma, tail1_ua, tail2_ua, start_error_pct |
@@ -136,14 +161,18 @@ q is f0 over the -3 dB width and takes the sign of the phase's fall across
 the band, so a resonator whose poles lie in the right half-plane reads a
 negative q. q_ring is pi f0 tau, with tau from the envelope in two windows
 5.5 us apart. The noise bench integrates the input-referred density itself,
-since ngspice's inoise_total reads nan or far low on this circuit. The
-opamp benches take IBIAS from the bias cell on its own supply.
+since ngspice's inoise_total reads nan or far low on this circuit.
+reson_op and reson_tran are command benches (`lugsize.probe`): the tail,
+reference and start-up currents are summed over the transistors found by
+their nets, in the schematic or in the extraction. The opamp benches take
+IBIAS from the bias cell on its own supply and add the resonator's wiring
+at their ports (`design/parasitics.toml`).
 
-## 6. Limits of this release
+## 7. Limits of this release
 
-The resonator and the bias cell have no layout; every resonator row and the
-opamp rows, whose benches hold the bias cell, stand in `signoff/pending`.
-reson_op and reson_tran read tail and start-up currents as device vectors of
-the schematic, which the extraction will rename. The signed-off rows exclude
-the xhigh_po body's temperature drift, which ngspice drops;
-`doc/temperature_study.md` applies it.
+f0 and f0_mc stay open on Magic's MIM count (section 5). The opamps' guard
+rings are tied on one side and their pair wiring is not made equal, since
+the first fix slowed the rc extraction's transients past signoff's limits
+(`doc/design_review.rst`, finding 23). The signed-off rows exclude the
+xhigh_po body's temperature drift, which ngspice drops;
+`doc/temperature_study.md` applies it on the schematic cells.

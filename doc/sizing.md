@@ -146,7 +146,11 @@ packing factor. The factors are fitted to the layout release's sign-off run,
 which drew the trial-144 winner kept as `design/layout_release.json`: 2.5363
 for the opamps, to ota1 6,212.9 and ota2 5,578.5 um2 drawn, and 2.2143 for
 the whole resonator, to its 38,483.2 um2 drawn (passives, RB and the three
-cells). The passive floor is the least drawn area of the resonator's
+cells). Those opamps had their rings tied on four sides; the layouts drawn
+since tie them on one side (`doc/design_review.rst`, finding 23), and the
+trial-389 winner drawn so measures 38,521 um2 in the sign-off run of the
+layout release against the model's 38,489 um2 (+0.08 %), with ota1 and
+ota2 at 6,062 and 5,860 um2. The passive floor is the least drawn area of the resonator's
 passives that f0 and the mismatch rows allow (and the noise row, for
 all-rows), over every unit count: 10,185 um2 at five MIM units a capacitor
 for least-area, 13,444 um2 at eleven for all-rows (`python -m lugsize.area`
