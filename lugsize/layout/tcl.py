@@ -35,33 +35,53 @@ proc lugsize::fail {message} {
     quit -noprompt
 }
 
-proc lugsize::place {cell x y note expected} {
-    box values $x $y $x $y
-    set instance [getcell $cell child 0 0 parent $x $y]
+proc lugsize::selected {} {
     set saved [units]
     units microns
-    select cell $instance
     set found [box values]
     units {*}$saved
     select clear
+    return $found
+}
+
+proc lugsize::differs {found expected} {
     foreach have $found want $expected {
         if {abs($have - $want) > %(tolerance)s} {
-            error "$note: the generator drew $found, the plan expects $expected"
+            return 1
         }
+    }
+    return 0
+}
+
+proc lugsize::place {cell x y note expected} {
+    box values $x $y $x $y
+    set instance [getcell $cell child 0 0 parent $x $y]
+    select cell $instance
+    set found [lugsize::selected]
+    if {[lugsize::differs $found $expected]} {
+        error "$note: the generator drew $found, the plan expects $expected"
+    }
+}
+
+proc lugsize::subcell {cell x y flipped note expected} {
+    box values $x $y $x $y
+    set instance [getcell $cell child 0 0 parent $x $y]
+    if {$flipped} {
+        select cell $instance
+        upsidedown
+    }
+    select cell $instance
+    set found [lugsize::selected]
+    if {[lugsize::differs $found $expected]} {
+        error "$note: placed at $found, the plan expects $expected"
     }
 }
 
 proc lugsize::outline {expected} {
     select top cell
-    set saved [units]
-    units microns
-    set found [box values]
-    units {*}$saved
-    select clear
-    foreach have $found want $expected {
-        if {abs($have - $want) > %(tolerance)s} {
-            error "the cell's bounding box is $found, the plan's is $expected"
-        }
+    set found [lugsize::selected]
+    if {[lugsize::differs $found $expected]} {
+        error "the cell's bounding box is $found, the plan's is $expected"
     }
 }
 

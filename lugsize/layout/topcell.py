@@ -462,22 +462,8 @@ def script(layout, header=()):
             continue
         drawn = part.drawn
         expected = " ".join(f"{value / 1000:.3f}" for value in (drawn.x0, drawn.y0, drawn.x1, drawn.y1))
-        lines.append(f"box values {um(part.dx)} {um(part.dy)} {um(part.dx)} {um(part.dy)}")
-        lines.append(f"set instance [getcell {part.subcell} child 0 0 parent {um(part.dx)} {um(part.dy)}]")
-        if part.flipped:
-            lines.append("select cell $instance")
-            lines.append("upsidedown")
-        lines.append("set saved [units]")
-        lines.append("units microns")
-        lines.append("select cell $instance")
-        lines.append("set found [box values]")
-        lines.append("units {*}$saved")
-        lines.append("select clear")
-        lines.append(f"foreach have $found want {{{expected}}} {{")
-        lines.append(f"    if {{abs($have - $want) > {tcl.TOLERANCE_UM}}} {{")
-        lines.append(f"        error \"{part.title}: placed at $found, the plan expects {expected}\"")
-        lines.append("    }")
-        lines.append("}")
+        lines.append(f"lugsize::subcell {part.subcell} {um(part.dx)} {um(part.dy)} {int(part.flipped)} "
+                     f"{{{part.title}}} {{{expected}}}")
     lines.append("")
     marker = "    # ---- guard rings"
     if marker not in text:
