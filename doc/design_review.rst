@@ -524,8 +524,10 @@ project's own checks. Figures name the trial they were read on.
      - ``tests/test_optimise.py``: candidates just inside and just outside
        each new bound. The rerun's guards took their moves from a run with
        the opamps extracted "c"; with "rc", supply1 of trial 389 reads
-       -15.09 % at ss, 0.09 % past its row, which stands in pending for the
-       next attempt.
+       -15.09 % at ss, 0.09 % past its row; a third attempt holding that
+       move was stopped after 194 of 400 trials (``doc/sizing.md`` section
+       9.5), and supply1 with the two faults that need it stands in
+       pending.
    * - 26
      - reson_op and reson_tran read currents as device vectors, which the
        extraction renames.

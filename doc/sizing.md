@@ -303,3 +303,17 @@ design/winner.json`) reran the winner's record on every bench without a
 search and rewrote its figures, margins and damping tables in
 `design/winner.json`, moving ugf2 by +0.7 to +1.4 %, ugf1 by -0.3 to -0.5 %
 and pm1 at ff to 68.2 deg, 0.4 deg over its 67.8 deg bound.
+
+### 9.5 Third attempt, not finished
+
+The sign-off run of trial 389 extracted every cell "rc", where the moves of
+section 9.1 came from a run that held the opamps as "c". Wire resistance
+moved the supply rows by -1.8 to -2.3 points against the schematic (ota1
+-13.27 to -15.09 % at ss and -12.48 to -14.80 % at ff; ota2 1.94 to -0.30 %
+at ff), and supply1 missed its row by 0.09 points at ss. A third attempt that
+raises the lower supply bound the optimiser holds by those moves (2.32 and
+2.24 points, to -11.93 and -12.01 %) was started with 8 workers and stopped
+after 194 of its 400 trials, so that the release's CI run keeps its hour; no
+winner came of it, trial 389 stays, and supply1 stands in `signoff/pending`
+with this attempt named.
+
