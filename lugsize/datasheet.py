@@ -137,8 +137,8 @@ def table(corners, rows, hand, simulated, layout, name, marked=frozenset()):
              "prediction for its own sizes (`design/hand.toml`), which the optimiser's",
              "winner changes, and the schematic column was simulated on `cells/*.spice`",
              "by `make datasheet` when this table was written.",
-             "A figure marked * is the run's ROW/schematic item: its bench holds the",
-             "bias cell, which has no layout yet, beside the opamp's extraction.", "",
+             *(["A figure marked * is the run's ROW/schematic item: its bench holds a",
+                "cell that has no layout yet, beside the opamp's extraction."] if marked else []), "",
              "| Row         | Limit             | Corner | Hand  | Schematic | Extracted |",
              "|-------------|-------------------|--------|-------|-----------|-----------|"]
     for number, cell in enumerate(record.OTA_CELLS, start=1):

@@ -119,3 +119,11 @@ def test_bad_markers_refused(text):
 def test_committed_datasheet_has_markers():
     text = (ROOT / "doc" / "opamp.md").read_text()
     assert text.count(datasheet.BEGIN) == 1 and text.count(datasheet.END) == 1
+
+
+def test_note_on_schematic_items_only_when_there_are_some():
+    plain = datasheet.table(CORNERS, datasheet.limits(), record.load(), every_figure(1.0), every_figure(2.0), "RUN")
+    assert "ROW/schematic" not in plain
+    marked = datasheet.table(CORNERS, datasheet.limits(), record.load(), every_figure(1.0), every_figure(2.0), "RUN",
+                             frozenset({("pm1", "ss")}))
+    assert "ROW/schematic" in marked
