@@ -341,9 +341,8 @@ def plan(top, subplans, widths, order=None):
     grid = capgrid.grid("capacitors", columns, unit, rows, SUBSTRATE, pairs)
     array = resistor_array.array(top, RESISTOR_ROWS, widths, SUBSTRATE)
     found = placed_units(top, grid, array)
-    for name, device in top.devices.items():
-        wanted = 0 if name in SUBCELLS else 1
-        if name not in SUBCELLS and found.get(name, 0) != wanted:
+    for name in top.devices:
+        if name not in SUBCELLS and found.get(name, 0) != 1:
             raise LayoutError(f"{NAME}: {name} is drawn {found.get(name, 0)} times, the schematic has 1")
     for name, cell in SUBCELLS.items():
         if top.device(name).model != cell:
