@@ -218,3 +218,16 @@ def test_carry_takes_the_free_side_or_none():
     track_y = {"p": 0, "x": 0, "y": 0}
     topcell._carry("p", 500, spans, track_y)
     assert spans["p"] == [0, 1000]
+
+
+# ---- the committed record -------------------------------------------------------
+def test_committed_resonator_plan():
+    from conftest import COMMITTED_RECORD
+    from lugsize import record
+    from lugsize.layout import build
+    layout = build.plan_top(record.load(COMMITTED_RECORD), COMMITTED_RECORD)
+    assert layout.outline.width * layout.outline.height / 1e6 < 40000
+    for first, second in (("INP", "INN"), ("OUT1P", "OUT1N"), ("OUT2P", "OUT2N"), ("vg1n", "vg1p"), ("vg2n", "vg2p")):
+        assert layout.lengths[first] == layout.lengths[second]
+    assert {part.subcell for part in layout.parts if part.subcell} == {"ota1", "ota2", "bias"}
+    assert [label[0] for label in layout.labels] == ["VDD", "VSS", "VCM", "INP", "INN", "OUT1P", "OUT1N", "OUT2P", "OUT2N"]
