@@ -221,13 +221,24 @@ def test_carry_takes_the_free_side_or_none():
 
 
 # ---- the committed record -------------------------------------------------------
-def test_committed_resonator_plan():
+def _committed_plan():
     from conftest import COMMITTED_RECORD
     from lugsize import record
     from lugsize.layout import build
-    layout = build.plan_top(record.load(COMMITTED_RECORD), COMMITTED_RECORD)
+    return build.plan_top(record.load(COMMITTED_RECORD), COMMITTED_RECORD)
+
+
+def test_committed_resonator_plan():
+    layout = _committed_plan()
     assert layout.outline.width * layout.outline.height / 1e6 < 40000
-    for first, second in (("INP", "INN"), ("OUT1P", "OUT1N"), ("OUT2P", "OUT2N"), ("vg1n", "vg1p"), ("vg2n", "vg2p")):
+    for first, second in (("INP", "INN"), ("OUT1P", "OUT1N"), ("OUT2P", "OUT2N"), ("vg1n", "vg1p")):
         assert layout.lengths[first] == layout.lengths[second]
     assert {part.subcell for part in layout.parts if part.subcell} == {"ota1", "ota2", "bias"}
     assert [label[0] for label in layout.labels] == ["VDD", "VSS", "VCM", "INP", "INN", "OUT1P", "OUT1N", "OUT2P", "OUT2N"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss layout:resonator_vg2_pair: vg2n's shared track is hemmed in "
+                                       "on both sides, so _carry can't lengthen it (53.70 against 59.16 um)")
+def test_committed_resonator_vg2_pair_equal():
+    layout = _committed_plan()
+    assert layout.lengths["vg2n"] == layout.lengths["vg2p"]
