@@ -10,7 +10,7 @@
 
 This document and `doc/mc_histogram.png` were written by `lugsize.mc`, run as
 `make mc N=40` on 2026-12-20. signoff sim simulated 40 mismatch samples of the
-schematic resonator in the AC bench `benches/reson_ac.sp`. Each sample's f0
+extracted resonator in the AC bench `benches/reson_ac.sp`. Each sample's f0
 and q were read from its own ngspice log and agree with signoff's
 `spec/values.csv`. The run is described in the following table.
 
@@ -19,11 +19,11 @@ and q were read from its own ngspice log and agree with signoff's
 | Command        | `make mc N=40`, which runs `python -m lugsize.mc --samples 40 --jobs 4` |
 | Simulation     | `signoff sim signoff/resonator.toml reson_ac --corner tt --samples 40 -j 4 --out build/mc/signoff` |
 | Tool           | signoff 1.6c |
-| Netlist judged | schematic (signoff sim: schematic of resonator) |
+| Netlist judged | extracted (signoff sim: extracted netlists) |
 | Samples        | 40 |
 | Corner         | tt: process tt, 1.2 V, 27 C |
 | Seeds          | sample k draws ngspice seed k (1 to 40), read from each sample's deck; signoff's rule with --seed 0 |
-| Nominal        | f0 5.0345 MHz, q 44.6, the same bench without mismatch |
+| Nominal        | f0 4.7737 MHz, q 40.6, the same bench without mismatch |
 
 ## 2. Summary
 
@@ -33,12 +33,14 @@ sample standard deviation (n - 1), as signoff's sigma rows take it.
 
 | Figure   | Row   | Limit            | Mean     | Sigma    | Least    | Greatest | Samples holding |
 |----------|-------|------------------|----------|----------|----------|----------|-----------------|
-| f0 (MHz) | f0_mc | 4.85 to 5.15 MHz |   5.0301 |   0.0240 |   4.9878 |   5.0862 | 40 of 40        |
-| q        | q_mc  | >= 20            |     52.5 |     22.2 |     33.2 |    157.6 | 40 of 40        |
+| f0 (MHz) | f0_mc | 4.85 to 5.15 MHz |   4.7738 |   0.0217 |   4.7290 |   4.8156 | 0 of 40         |
+| q        | q_mc  | >= 20            |     43.2 |     11.2 |     27.3 |     76.5 | 40 of 40        |
 
-The sigma of f0 over its mean is 0.48 %, against 1 % for the stretch row
-f0_sigma, which it holds. Every sample holds the row f0_mc. Every sample holds
-the row q_mc.
+The sigma of f0 over its mean is 0.46 %, against 1 % for the stretch row
+f0_sigma, which it holds. Samples 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13,
+14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32,
+33, 34, 35, 36, 37, 38, 39, 40 miss the row f0_mc. Every sample holds the row
+q_mc.
 
 ## 3. Histogram of f0
 
@@ -47,34 +49,34 @@ the following table counts them.
 
 | Bin of f0 (MHz)  | Samples | Histogram                                |
 |------------------|---------|------------------------------------------|
-| [4.9878, 4.9976) |       4 | ####                                     |
-| [4.9976, 5.0075) |       4 | ####                                     |
-| [5.0075, 5.0173) |       5 | #####                                    |
-| [5.0173, 5.0272) |       6 | ######                                   |
-| [5.0272, 5.0370) |       4 | ####                                     |
-| [5.0370, 5.0469) |       7 | #######                                  |
-| [5.0469, 5.0567) |       5 | #####                                    |
-| [5.0567, 5.0665) |       3 | ###                                      |
-| [5.0665, 5.0764) |       1 | #                                        |
-| [5.0764, 5.0862] |       1 | #                                        |
+| [4.7290, 4.7376) |       3 | ###                                      |
+| [4.7376, 4.7463) |       2 | ##                                       |
+| [4.7463, 4.7550) |       4 | ####                                     |
+| [4.7550, 4.7636) |       4 | ####                                     |
+| [4.7636, 4.7723) |       2 | ##                                       |
+| [4.7723, 4.7810) |       7 | #######                                  |
+| [4.7810, 4.7896) |      10 | ##########                               |
+| [4.7896, 4.7983) |       5 | #####                                    |
+| [4.7983, 4.8070) |       1 | #                                        |
+| [4.8070, 4.8156] |       2 | ##                                       |
 
 ## 4. Histogram of q
 
 The 40 values of q fall into 10 equal bins from the least to the greatest, as
 the following table counts them.
 
-| Bin of q       | Samples | Histogram                                |
-|----------------|---------|------------------------------------------|
-| [33.2, 45.6)   |      19 | ###################                      |
-| [45.6, 58.1)   |      10 | ##########                               |
-| [58.1, 70.5)   |       6 | ######                                   |
-| [70.5, 82.9)   |       2 | ##                                       |
-| [82.9, 95.4)   |       2 | ##                                       |
-| [95.4, 107.8)  |       0 |                                          |
-| [107.8, 120.3) |       0 |                                          |
-| [120.3, 132.7) |       0 |                                          |
-| [132.7, 145.2) |       0 |                                          |
-| [145.2, 157.6] |       1 | #                                        |
+| Bin of q     | Samples | Histogram                                |
+|--------------|---------|------------------------------------------|
+| [27.3, 32.2) |       6 | ######                                   |
+| [32.2, 37.1) |       8 | ########                                 |
+| [37.1, 42.1) |       6 | ######                                   |
+| [42.1, 47.0) |       8 | ########                                 |
+| [47.0, 51.9) |       5 | #####                                    |
+| [51.9, 56.8) |       4 | ####                                     |
+| [56.8, 61.8) |       0 |                                          |
+| [61.8, 66.7) |       1 | #                                        |
+| [66.7, 71.6) |       1 | #                                        |
+| [71.6, 76.5] |       1 | #                                        |
 
 ## 5. Samples
 
@@ -83,46 +85,46 @@ the following table.
 
 | Sample | Seed | f0 (MHz) | q       | Holds |
 |--------|------|----------|---------|-------|
-|      1 |    1 |   5.0531 |    33.2 | yes   |
-|      2 |    2 |   5.0430 |    37.6 | yes   |
-|      3 |    3 |   5.0539 |    39.6 | yes   |
-|      4 |    4 |   5.0516 |    47.5 | yes   |
-|      5 |    5 |   5.0178 |   157.6 | yes   |
-|      6 |    6 |   5.0593 |    40.0 | yes   |
-|      7 |    7 |   5.0157 |    93.0 | yes   |
-|      8 |    8 |   5.0191 |    70.5 | yes   |
-|      9 |    9 |   5.0375 |    48.7 | yes   |
-|     10 |   10 |   4.9931 |    40.5 | yes   |
-|     11 |   11 |   4.9878 |    60.6 | yes   |
-|     12 |   12 |   5.0450 |    49.2 | yes   |
-|     13 |   13 |   5.0862 |    33.7 | yes   |
-|     14 |   14 |   5.0214 |    46.1 | yes   |
-|     15 |   15 |   4.9981 |    59.8 | yes   |
-|     16 |   16 |   5.0586 |    34.7 | yes   |
-|     17 |   17 |   5.0358 |    37.5 | yes   |
-|     18 |   18 |   5.0443 |    35.7 | yes   |
-|     19 |   19 |   5.0358 |    50.7 | yes   |
-|     20 |   20 |   5.0030 |    65.3 | yes   |
-|     21 |   21 |   5.0380 |    37.5 | yes   |
-|     22 |   22 |   5.0228 |    45.1 | yes   |
-|     23 |   23 |   5.0351 |    33.6 | yes   |
-|     24 |   24 |   5.0085 |    46.8 | yes   |
-|     25 |   25 |   4.9933 |    63.6 | yes   |
-|     26 |   26 |   5.0074 |    85.4 | yes   |
-|     27 |   27 |   5.0257 |    51.0 | yes   |
-|     28 |   28 |   5.0052 |    54.3 | yes   |
-|     29 |   29 |   5.0541 |    44.1 | yes   |
-|     30 |   30 |   5.0170 |    77.2 | yes   |
-|     31 |   31 |   5.0714 |    37.2 | yes   |
-|     32 |   32 |   5.0099 |    58.0 | yes   |
-|     33 |   33 |   5.0612 |    40.0 | yes   |
-|     34 |   34 |   5.0276 |    47.3 | yes   |
-|     35 |   35 |   5.0463 |    40.9 | yes   |
-|     36 |   36 |   5.0217 |    43.8 | yes   |
-|     37 |   37 |   5.0422 |    42.6 | yes   |
-|     38 |   38 |   5.0144 |    59.2 | yes   |
-|     39 |   39 |   4.9883 |    66.2 | yes   |
-|     40 |   40 |   5.0531 |    45.3 | yes   |
+|      1 |    1 |   4.7855 |    40.7 | no    |
+|      2 |    2 |   4.7863 |    43.6 | no    |
+|      3 |    3 |   4.7968 |    34.3 | no    |
+|      4 |    4 |   4.7877 |    36.2 | no    |
+|      5 |    5 |   4.7441 |    56.6 | no    |
+|      6 |    6 |   4.7768 |    65.7 | no    |
+|      7 |    7 |   4.7748 |    34.4 | no    |
+|      8 |    8 |   4.7492 |    48.5 | no    |
+|      9 |    9 |   4.7611 |    50.1 | no    |
+|     10 |   10 |   4.7764 |    31.9 | no    |
+|     11 |   11 |   4.7958 |    28.1 | no    |
+|     12 |   12 |   4.7962 |    39.2 | no    |
+|     13 |   13 |   4.7545 |    42.9 | no    |
+|     14 |   14 |   4.7949 |    31.0 | no    |
+|     15 |   15 |   4.7693 |    50.9 | no    |
+|     16 |   16 |   4.7752 |    54.4 | no    |
+|     17 |   17 |   4.7758 |    43.7 | no    |
+|     18 |   18 |   4.7830 |    41.9 | no    |
+|     19 |   19 |   4.7521 |    45.6 | no    |
+|     20 |   20 |   4.7944 |    27.3 | no    |
+|     21 |   21 |   4.7808 |    33.0 | no    |
+|     22 |   22 |   4.7466 |    56.2 | no    |
+|     23 |   23 |   4.7673 |    43.6 | no    |
+|     24 |   24 |   4.7818 |    37.0 | no    |
+|     25 |   25 |   4.8079 |    31.1 | no    |
+|     26 |   26 |   4.7594 |    40.7 | no    |
+|     27 |   27 |   4.7864 |    33.4 | no    |
+|     28 |   28 |   4.7553 |    48.7 | no    |
+|     29 |   29 |   4.7555 |    42.1 | no    |
+|     30 |   30 |   4.7828 |    39.7 | no    |
+|     31 |   31 |   4.8156 |    28.7 | no    |
+|     32 |   32 |   4.7334 |    69.1 | no    |
+|     33 |   33 |   4.7877 |    33.4 | no    |
+|     34 |   34 |   4.7892 |    50.7 | no    |
+|     35 |   35 |   4.7387 |    53.9 | no    |
+|     36 |   36 |   4.8062 |    36.0 | no    |
+|     37 |   37 |   4.7887 |    39.4 | no    |
+|     38 |   38 |   4.7749 |    42.2 | no    |
+|     39 |   39 |   4.7290 |    76.5 | no    |
+|     40 |   40 |   4.7361 |    44.8 | no    |
 
 ## 6. Plot
 
