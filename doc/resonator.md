@@ -31,21 +31,21 @@ xhigh_po 2p85 units, fu follows 1/(RB CC) as f0 follows 1/(R C).
 
 The resonator has the ports below, in this order.
 
-| Port         | Direction | Function                                         |
-|--------------|-----------|--------------------------------------------------|
-| VDD, VSS     | supply    | 1.2 V supply and ground                          |
-| VCM          | input     | common-mode reference, 0.44 V                    |
-| INP, INN     | input     | differential input, through RIN                  |
-| OUT1P, OUT1N | output    | first integrator, bandpass response              |
-| OUT2P, OUT2N | output    | second integrator                                |
+| Port           | Direction   | Function                                           |
+|----------------|-------------|----------------------------------------------------|
+| VDD, VSS       | supply      | 1.2 V supply and ground                            |
+| VCM            | input       | common-mode reference, 0.44 V                      |
+| INP, INN       | input       | differential input, through RIN                    |
+| OUT1P, OUT1N   | output      | first integrator, bandpass response                |
+| OUT2P, OUT2N   | output      | second integrator                                  |
 
 The bias cell has the ports below, in this order.
 
-| Port           | Direction | Function                                               |
-|----------------|-----------|--------------------------------------------------------|
-| VDD, VSS       | supply    | 1.2 V supply and ground                                |
-| IBIAS1, IBIAS2 | output    | 14.5 and 10.8 uA at tt into the IBIAS pin of ota1, ota2 |
-| RB             | bias      | MR2's source and n-well, to the resonator's RB units from VDD |
+| Port             | Direction   | Function                                                      |
+|------------------|-------------|---------------------------------------------------------------|
+| VDD, VSS         | supply      | 1.2 V supply and ground                                       |
+| IBIAS1, IBIAS2   | output      | 14.5 and 10.8 uA at tt into the IBIAS pin of ota1, ota2       |
+| RB               | bias        | MR2's source and n-well, to the resonator's RB units from VDD |
 
 ## 3. Sizing
 
@@ -57,13 +57,13 @@ passives are listed below; every resistor is a series string of equal
 units, written unit by unit as the layout draws them, and every capacitor a
 set of MIM units. Values are the kit's nominal ones.
 
-| Element       | Units                           | Value per side     |
-|---------------|---------------------------------|--------------------|
-| RIN, RI2, RFB | 2 x xhigh_po_2p85, 10.08 um | 14.53 kOhm |
-| RQ            | 11 x xhigh_po_1p41, 19.80 um | 322 kOhm (22.2 R) |
-| RZ            | 1 x xhigh_po_5p73, 0.85 um | 332 Ohm |
-| C1, C2        | 10 x cap_mim_m3_1, 10 x 10 um | 2.06 pF |
-| RB            | 2 x xhigh_po_2p85, 6.44 um | 9.31 kOhm |
+| Element         | Units                             | Value per side       |
+|-----------------|-----------------------------------|----------------------|
+| RIN, RI2, RFB   | 2 x xhigh_po_2p85, 10.08 um       | 14.53 kOhm           |
+| RQ              | 11 x xhigh_po_1p41, 19.80 um      | 322 kOhm (22.2 R)    |
+| RZ              | 1 x xhigh_po_5p73, 0.85 um        | 332 Ohm              |
+| C1, C2          | 10 x cap_mim_m3_1, 10 x 10 um     | 2.06 pF              |
+| RB              | 2 x xhigh_po_2p85, 6.44 um        | 9.31 kOhm            |
 
 The hand sizing takes R from the noise row at ss and R C from f0 with the
 finite-fu correction 1/(1 + 1.5 f0/fu). RB follows from the beta
@@ -78,15 +78,15 @@ extraction's measured move added to its guard. The winner's damping tables,
 refreshed on the benches that carry the layout's wiring (`make refresh`),
 are summarised below; all are schematic simulations.
 
-| Condition | f0 MHz | ugf1 MHz | ugf2 MHz | Q budget | Q simulated | I mA  |
-|-----------|--------|----------|----------|----------|-------------|-------|
-| tt        | 5.045  |  170.0   |  213.2   |  20.9    |   37.3      | 0.803 |
-| ss        | 3.866  |  134.5   |  175.0   |  18.3    |   31.3      | 0.765 |
-| ff        | 6.785  |  212.4   |  246.9   |  27.0    |   53.1      | 0.772 |
-| high_cold | 3.271  |  101.9   |  115.2   |  28.5    |   51.0      | 0.384 |
-| high_hot  | 4.487  |  155.0   |  216.8   |  13.2    |   21.9      | 1.047 |
-| low_hot   | 7.579  |  210.5   |  258.8   |  11.8    |   21.7      | 1.400 |
-| low_cold  | 5.814  |  156.6   |  163.8   |  48.7    |  117.4      | 0.520 |
+| Condition   | f0 MHz   | ugf1 MHz   | ugf2 MHz   | Q budget   | Q simulated   | I mA    |
+|-------------|----------|------------|------------|------------|---------------|---------|
+| tt          | 5.045    | 170.0      | 213.2      | 20.9       | 37.3          | 0.803   |
+| ss          | 3.866    | 134.5      | 175.0      | 18.3       | 31.3          | 0.765   |
+| ff          | 6.785    | 212.4      | 246.9      | 27.0       | 53.1          | 0.772   |
+| high_cold   | 3.271    | 101.9      | 115.2      | 28.5       | 51.0          | 0.384   |
+| high_hot    | 4.487    | 155.0      | 216.8      | 13.2       | 21.9          | 1.047   |
+| low_hot     | 7.579    | 210.5      | 258.8      | 11.8       | 21.7          | 1.400   |
+| low_cold    | 5.814    | 156.6      | 163.8      | 48.7       | 117.4         | 0.520   |
 
 ## 4. Layout
 
@@ -94,22 +94,24 @@ are summarised below; all are schematic simulations.
 resonator's top cell places ota1, ota2 and bias as subcells. The parts are
 listed below with their drawn areas from the sign-off run of section 5.
 
-| Part            | Content                                                            | Area um2 |
-|-----------------|--------------------------------------------------------------------|----------|
-| capacitor grid  | C1P C1N C2P C2N C2N C2P C1N C1P, two columns of 5 units each a capacitor, in a ring of dummy units | in top |
-| resistor rows   | R row: RIN, RI2, RFB pairs P N N P and the two RB units; Q row: RQ interleaved; Z row: RZ; a dummy at each row end | in top |
-| ota1, ota2      | subcells, ports at their top edge                                  | 6,062, 5,860 |
-| bias            | subcell, mirrored, ports at its lower edge                         | 1,056 |
-| resonator       | whole top cell                                                     | 38,521 |
+| Part              | Content                                                                                                            | Area um2     |
+|-------------------|--------------------------------------------------------------------------------------------------------------------|--------------|
+| capacitor grid    | C1P C1N C2P C2N C2N C2P C1N C1P, two columns of 5 units each a capacitor, in a ring of dummy units                 | in top       |
+| resistor rows     | R row: RIN, RI2, RFB pairs P N N P and the two RB units; Q row: RQ interleaved; Z row: RZ; a dummy at each row end | in top       |
+| ota1, ota2        | subcells, ports at their top edge                                                                                  | 6,062, 5,860 |
+| bias              | subcell, mirrored, ports at its lower edge                                                                         | 1,056        |
+| resonator         | whole top cell                                                                                                     | 38,521       |
 
-The opamps, the bias cell and the resistor rows sit under one routing
-channel, the capacitor grid and the bias cell over it. Each net has one
+The opamps and the resistor rows sit under one routing channel, the
+capacitor grid and the bias cell over it. Each net has one
 metal 2 track and each pin a metal 3 stub; the two nets of each
 differential pair (INP/INN, OUT1P/OUT1N, OUT2P/OUT2N, the virtual grounds
 and the RZ nodes) are made equal in drawn length by carrying the shorter
-track on past its last pin, as the grid's own channel does for its
-tracks. The capacitors' top plates (metal 4) are the virtual grounds. The
-dummy units have both plates on VSS. Ports are labelled on metal 2 at the
+track on past its last pin, as the grid's own channel does for its tracks;
+in trial 389's plan vg2n's track is hemmed in on both sides and stays at
+53.7 um against vg2p's 59.2 um (`signoff/pending`). The capacitors' top
+plates (metal 4) are the virtual grounds. The dummy units have both plates
+on VSS. Ports are labelled on metal 2 at the
 channel's left end.
 
 ## 5. Results
@@ -120,21 +122,21 @@ and extracted "rc"; signoff 1.6c, 2026-12-20), with f0 and q of the
 schematic (the winner's own figures) beside them. Mismatch rows are 40
 fixed-seed samples at tt.
 
-| Row                   | Limit            | tt         | ss         | ff         | schematic tt / ss / ff |
-|-----------------------|------------------|------------|------------|------------|------------------------|
-| f0 (MHz)              | 4.85 to 5.15, tt | 4.774    |            |            | 5.045 |
-| f0_corners (MHz)      | stretch          |            | 3.681 | 6.370 | 3.866 / 6.785 |
-| f0_mc (MHz)           | 4.85 to 5.15     | 4.729 to 4.816    |            |            |                        |
-| f0_sigma              | <= 0.01, stretch |  |            |            |                        |
-| q                     | >= 20            | 40.6     | 33.0     | 63.8     | 37.3 / 31.3 / 53.1 |
-| q_mc                  | >= 20            | 27.3 to 76.5     |            |            |                        |
-| q_ring                | >= 20            | 40.2 | 32.5 | 64.8 |                      |
-| current (mA)          | <= 1.5           | 0.759 | 0.728 | 0.724 |                   |
-| noise (uV rms)        | <= 30, stretch   | 25.3 | 30.1 | 21.3 |                        |
-| bias_start (%)        | -5 to 5          | -0.0291 | 0.0418 | -0.0163 |             |
-| bias_start_ramp (%)   | -5 to 5          | 0.0000 | -0.0002 | -0.0219 |  |
-| bias_start_branch (%) | <= 1             | 0.35 | 0.37 | 0.26 | |
-| area (um2)            | <= 40,000        | 38,521     |            |            |                        |
+| Row                     | Limit              | tt             | ss           | ff           | schematic tt / ss / ff   |
+|-------------------------|--------------------|----------------|--------------|--------------|--------------------------|
+| f0 (MHz)                | 4.85 to 5.15, tt   | 4.774          |              |              | 5.045                    |
+| f0_corners (MHz)        | stretch            |                | 3.681        | 6.370        | 3.866 / 6.785            |
+| f0_mc (MHz)             | 4.85 to 5.15       | 4.729 to 4.816 |              |              |                          |
+| f0_sigma                | <= 0.01, stretch   | 0.0046         |              |              |                          |
+| q                       | >= 20              | 40.6           | 33.0         | 63.8         | 37.3 / 31.3 / 53.1       |
+| q_mc                    | >= 20              | 27.3 to 76.5   |              |              |                          |
+| q_ring                  | >= 20              | 40.2           | 32.5         | 64.8         |                          |
+| current (mA)            | <= 1.5             | 0.759          | 0.728        | 0.724        |                          |
+| noise (uV rms)          | <= 30, stretch     | 25.3           | 30.1         | 21.3         |                          |
+| bias_start (%)          | -5 to 5            | -0.0291        | 0.0418       | -0.0163      |                          |
+| bias_start_ramp (%)     | -5 to 5            | 0.0000         | -0.0002      | -0.0219      |                          |
+| bias_start_branch (%)   | <= 1               | 0.35           | 0.37         | 0.26         |                          |
+| area (um2)              | <= 40,000          | 38,521         |              |              |                          |
 
 f0 and f0_mc miss on the extraction only because Magic's sky130 deck counts
 the metal 4 over metal 3 inside each MIM unit as capacitance between the
@@ -150,12 +152,12 @@ The resonator benches are written by `lugsize.netlist` from the record. Each
 loads OUT1 with the next resonator's RIN to VCM and 50 fF, and OUT2 with
 50 fF.
 
-| Bench       | Analysis                                                        | Figures                     |
-|-------------|-----------------------------------------------------------------|-----------------------------|
-| reson_ac    | AC, 100 points a decade from 1 to 20 MHz to find the band, then 250 across it | f0_mhz, q (signed) |
-| reson_tran  | 1 ms VDD ramp; then a 20 mV differential step, 8 us at 5 ns     | ramp_error_pct, startup_branch_pct, q_ring |
-| reson_noise | noise at OUT1 over 4.8 to 5.2 MHz, input-referred               | noise_uvrms                 |
-| reson_op    | operating point; start from the bias's forced zero state        | i_total_ma, tail1_ua, tail2_ua, start_error_pct |
+| Bench         | Analysis                                                                      | Figures                                         |
+|---------------|-------------------------------------------------------------------------------|-------------------------------------------------|
+| reson_ac      | AC, 100 points a decade from 1 to 20 MHz to find the band, then 250 across it | f0_mhz, q (signed)                              |
+| reson_tran    | 1 ms VDD ramp; then a 20 mV differential step, 8 us at 5 ns                   | ramp_error_pct, startup_branch_pct, q_ring      |
+| reson_noise   | noise at OUT1 over 4.8 to 5.2 MHz, input-referred                             | noise_uvrms                                     |
+| reson_op      | operating point; start from the bias's forced zero state                      | i_total_ma, tail1_ua, tail2_ua, start_error_pct |
 
 q is f0 over the -3 dB width and takes the sign of the phase's fall across
 the band, so a resonator whose poles lie in the right half-plane reads a
