@@ -165,6 +165,23 @@ def on_steps(values, variant):
     return moved
 
 
+def warm_start(variant, path=WINNER):
+    """The committed winner's variables, where it was sized for this variant, or None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        winner = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise OptimiseError(f"{path}: {error}") from None
+    parameters = winner.get("parameters") if isinstance(winner, dict) else None
+    if winner.get("variant") != variant or not isinstance(parameters, dict):
+        return None
+    if set(parameters) != {name for name, *_ in space(variant)}:
+        return None
+    return on_steps(parameters, variant)
+
+
 class OptimiseError(Exception):
     """The study can't start, or no candidate holds every constraint."""
 
@@ -554,6 +571,11 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
     study = optuna.create_study(direction="minimize", sampler=sampler)
     study.enqueue_trial(on_steps({**hand_parameters(hand), **({"resistor_units": 2} if variant == "all-rows" else {})},
                                  variant))
+    # the committed winner runs second, so that a short study holds one candidate
+    # that meets the guards
+    committed = warm_start(variant)
+    if committed is not None:
+        study.enqueue_trial(committed)
     jobs = jobs or 1
     begin = time.monotonic()
     study.optimize(lambda trial: objective(shared, trial), n_trials=trials, n_jobs=jobs)

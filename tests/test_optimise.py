@@ -7,6 +7,7 @@ reads its worst condition through the aggregator with its guard band, a
 failed trial carries the fixed violation on every constraint, and the f0
 mismatch model is held once against the 40-sample run of signoff."""
 
+import json
 import copy
 import csv
 import math
@@ -284,3 +285,23 @@ def test_attempt_report_names_its_misses():
     assert "No trial held every constraint" in block
     assert block.index("noise by 0.3") < block.index("f0 by 0.01")
     assert "q by" not in block
+
+
+# ---- warm start ---------------------------------------------------------------
+def test_warm_start_takes_the_committed_winner_of_its_variant(tmp_path):
+    names = [name for name, *_ in optimise.space("least-area")]
+    committed = json.loads((ROOT / "design" / "winner.json").read_text())
+    path = tmp_path / "winner.json"
+    path.write_text(json.dumps(committed))
+    assert set(optimise.warm_start("least-area", path)) == set(names)
+    assert optimise.warm_start("all-rows", path) is None
+
+
+def test_warm_start_refuses_a_garbled_winner_and_skips_a_missing_one(tmp_path):
+    path = tmp_path / "winner.json"
+    assert optimise.warm_start("least-area", path) is None
+    path.write_text("{ not json")
+    with pytest.raises(optimise.OptimiseError):
+        optimise.warm_start("least-area", path)
+    path.write_text(json.dumps({"variant": "least-area", "parameters": {"vcm_v": 0.44}}))
+    assert optimise.warm_start("least-area", path) is None

@@ -317,3 +317,12 @@ after 194 of its 400 trials, so that the release's CI run keeps its hour; no
 winner came of it, trial 389 stays, and supply1 stands in `signoff/pending`
 with this attempt named.
 
+### 9.6 Warm start
+
+With the recalibrated guards the hand sizing misses pm2 by 2.5 deg, and the
+16-trial study that CI runs found no candidate that holds them. The study
+now runs the committed winner's variables as its second trial, after the
+hand sizing's, so a short study holds one candidate that meets the guards
+(`python -m lugsize.optimise --trials 4 --jobs 4`: trial 1, the committed
+winner, proven at 38,489 um2).
+
