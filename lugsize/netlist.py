@@ -41,7 +41,7 @@ RESONATOR_BENCH = {
     "ramp_ms":       1.0,      # slow VDD ramp of the start-up case
     "settle_ms":     0.05,
     "start_time":    "20u",    # forced zero-state start-up
-    "start_step_max": "200n",  # largest step of the start-up transient
+    "start_step_max": "50n",   # largest step of the start-up transient
     "ramp_step_max": "20u",    # largest step of the 1 ms ramp
     "ac_coarse_points": 100,   # a decade, 1 to 20 MHz
     "ac_fine_points":   250,   # linear, across the band
