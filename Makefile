@@ -16,17 +16,19 @@ TRIALS   ?= 400
 WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
 N        ?= 40
+# Magic's netlists, with the own netlists of signoff/resonator.toml set aside
+EXTRACT  := $(SIGNOFF) extract $(CONFIG) -D own_ota1= -D own_ota2= -D own_resonator=
 
 export PYTHONPATH := $(CURDIR)
 
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size refresh verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
+.PHONY: all venv models gmid hand size refresh verify cells rebuilt layout extracted signoff datasheet study mc parasitics parasitics-check extraction-table check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
-all: venv models hand cells rebuilt layout signoff
+all: venv models hand cells rebuilt layout extracted signoff
 
 venv: .venv/.installed
 
@@ -67,6 +69,12 @@ rebuilt: venv
 layout: venv
 	$(PYTHON) -m lugsize.layout --record $(RECORD)
 
+# the project's own extraction of ota1, ota2 and the resonator, which
+# signoff simulates: Magic's netlist less the MIM plate overlap
+extracted: venv layout
+	$(EXTRACT) ota1 ota2 resonator
+	$(PYTHON) -m lugsize.extraction ota1 ota2 resonator
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
@@ -85,19 +93,18 @@ mc: venv layout
 
 # the resonator's wiring at each opamp port, for the opamp benches; then make cells
 parasitics: venv layout
-	$(SIGNOFF) extract $(CONFIG) ota1 ota2 resonator
+	$(EXTRACT) ota1 ota2 resonator
 	$(PYTHON) -m lugsize.parasitics
 
 # the committed design/parasitics.toml against a fresh extraction
 parasitics-check: venv
-	$(SIGNOFF) extract $(CONFIG) ota1 ota2 resonator
+	$(EXTRACT) ota1 ota2 resonator
 	$(PYTHON) -m lugsize.parasitics --check
 
-# f0 and q of the extracted resonator with and without the capacitance that
-# Magic puts between each MIM unit's plates, into doc/extraction_check.md
-mimcheck: venv models layout
-	$(SIGNOFF) extract $(CONFIG) resonator
-	$(PYTHON) -m lugsize.mimcheck --jobs $(JOBS)
+# f0 and q of the resonator on Magic's netlist and on the own one, into
+# section 5.1 of doc/resonator.md
+extraction-table: venv models extracted
+	$(PYTHON) -m lugsize.extraction_table --jobs $(JOBS)
 
 # ---- tests ------------------------------------------------------------------
 test: venv models

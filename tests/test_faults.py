@@ -7,7 +7,8 @@ import subprocess
 
 import pytest
 
-from lugsize import handsize, record
+from lugsize import handsize, netlist, record
+from lugsize.layout import schematic
 from conftest import COMMITTED_RECORD, ROOT
 
 FAULTS = ROOT / "tests" / "faults"
@@ -49,3 +50,19 @@ def test_every_fault_patch_is_listed_in_signoff():
     text = (ROOT / "signoff" / "resonator.toml").read_text()
     for patch in FAULTS.glob("*.patch"):
         assert f'patch = "tests/faults/{patch.name}"' in text, patch.name
+
+
+def test_open_feedback_resistor_opens_one_unit_in_schematic_and_layout_alike(tmp_path, monkeypatch):
+    """The patched template is what both the netlister and the layout generator render."""
+    shutil.copytree(ROOT / "lugsize" / "templates", tmp_path / "lugsize" / "templates")
+    patch = FAULTS / "open_feedback_resistor.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.setattr(netlist, "TEMPLATE_DIR", tmp_path / "lugsize" / "templates")
+    text = netlist.render_cell(netlist.CELL_TEMPLATES["resonator"], record.load(COMMITTED_RECORD), COMMITTED_RECORD)
+    drawn = schematic.parse(text, "resonator")
+    assert drawn.device("XRFBP_1").nodes[0] == "open_feedback"
+    assert sum("open_feedback" in device.nodes for device in drawn.devices.values()) == 1
+    assert drawn.device("XRFBN_1").nodes[0] == "OUT2P"
