@@ -22,7 +22,7 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size refresh verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
+.PHONY: all venv models gmid hand size refresh supply-plan verify cells rebuilt layout signoff datasheet study mc parasitics parasitics-check mimcheck check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
@@ -45,7 +45,8 @@ gmid: venv models
 hand: venv models gmid
 	$(PYTHON) -m lugsize.handsize
 
-# least-area sizing; CI runs a short study into build/size
+# least-area sizing, its winner and planned supply ratios (supply.toml) beside
+# SIZE_OUT; CI runs a short study into build/size
 size: venv models
 	$(PYTHON) -m lugsize.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
 
@@ -53,6 +54,11 @@ size: venv models
 # changed; its figures, margins and damping tables rewritten
 refresh: venv models
 	$(PYTHON) -m lugsize.optimise --refresh design/winner.json
+
+# design/supply.toml for a winner sized before plans were written: refresh,
+# with the plan taken from the rerun at tt; refused once the file exists
+supply-plan: venv models
+	$(PYTHON) -m lugsize.optimise --refresh design/winner.json --supply-plan
 
 # the committed benches on the committed cells against the winner's figures
 verify: venv models

@@ -52,7 +52,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lugsize import bench, gmid, models, netlist, record
+from lugsize import bench, gmid, models, netlist, record, supply
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -764,7 +764,8 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     source = folder / "hand.toml"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(record.dumps(table, ["provisional hand sizing record of lugsize.handsize"]))
-    netlist.write_all(source, folder / "cells", folder / "benches", table=table)
+    # the op benches' plan comes with the winner; these runs take the record's own
+    netlist.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
     models.write_study_includes(folder / "models")
     includes = {corner.name: models.MODEL_DIR for corner, _ in points}

@@ -5,10 +5,18 @@
 """Netlister: jinja2 templates rendered from the sizing record.
 
     python -m lugsize.netlist [--record design/hand.toml] [--cells cells] [--benches benches]
+        [--supply design/supply.toml]
 
 writes cells/bias.spice, cells/ota1.spice, cells/ota2.spice,
 cells/resonator.spice and the opamp and resonator benches whose loads follow
 the record. Every written file names its generator in its header.
+
+The otaN_op benches judge each opamp's supply ratio against the planned
+ratio of design/supply.toml, which the optimiser wrote with the winner, and
+never against one recomputed from the record: a fault patched into the
+record must not move its own plan. A missing or garbled plan file fails
+the whole run. The optimiser's and the hand sizing's own runs pass a
+provisional plan instead (lugsize.supply).
 """
 
 import argparse
@@ -18,7 +26,7 @@ from pathlib import Path
 
 import jinja2
 
-from lugsize import record
+from lugsize import record, supply
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -27,6 +35,7 @@ from lugsize.paths import relative
 ROOT          = Path(__file__).resolve().parent.parent
 TEMPLATE_DIR  = Path(__file__).resolve().parent / "templates"
 PARASITICS    = ROOT / "design" / "parasitics.toml"
+SUPPLY_PLAN   = supply.PLAN
 
 # resonator benches
 RESONATOR_BENCH = {
@@ -85,11 +94,12 @@ def parasitics(path=PARASITICS):
     return tomllib.loads(path.read_text()) if path.is_file() else {}
 
 
-def render_bench(template, name, table, source):
+def render_bench(template, name, table, source, plan):
     """One bench deck whose load follows the record and the resonator's wiring."""
     return environment().get_template(template).render(name=name, record=relative(source), table=table,
                                                        cell=table[name], resonator=table.get("resonator", {}),
-                                                       parasitics=parasitics().get(name, {}))
+                                                       parasitics=parasitics().get(name, {}),
+                                                       planned_ratio=plan.ratios[name], plan_source=plan.source)
 
 
 BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp", "ota_op.sp.j2": "{cell}_op.sp"}
@@ -98,13 +108,17 @@ RESONATOR_BENCHES = {"reson_ac.sp.j2": "reson_ac.sp", "reson_tran.sp.j2": "reson
                      "reson_noise.sp.j2": "reson_noise.sp", "reson_op.sp.j2": "reson_op.sp"}
 
 
-def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches", table=None):
+def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches", table=None, plan=None,
+              plan_path=SUPPLY_PLAN):
     """Render every cell and bench; return the written paths.
 
     A table in hand (the hand sizing's provisional one) is rendered as it is,
     with source named in the headers; otherwise source is read and checked.
+    The supply plan is read from plan_path unless one is given; it is read
+    before anything is written.
     """
     table = table if table is not None else record.load(source)
+    plan = plan if plan is not None else supply.load(plan_path)
     written = []
     Path(cells).mkdir(parents=True, exist_ok=True)
     Path(benches).mkdir(parents=True, exist_ok=True)
@@ -115,7 +129,7 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
         for template, pattern in BENCHES.items():
             if (TEMPLATE_DIR / template).is_file():
                 path = Path(benches) / pattern.format(cell=name)
-                path.write_text(render_bench(template, name, table, source))
+                path.write_text(render_bench(template, name, table, source, plan))
                 written.append(path)
     for name, template in CELL_TEMPLATES.items():
         path = Path(cells) / f"{name}.spice"
@@ -133,11 +147,12 @@ def main(argv=None):
     parser.add_argument("--record", default=str(record.HAND_RECORD))
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--benches", default=str(ROOT / "benches"))
+    parser.add_argument("--supply", default=str(SUPPLY_PLAN), help="planned supply ratios of the opamp op benches")
     options = parser.parse_args(argv)
     try:
-        for path in write_all(options.record, options.cells, options.benches):
+        for path in write_all(options.record, options.cells, options.benches, plan_path=options.supply):
             print(f"wrote {relative(path)}")
-    except (record.RecordError, jinja2.TemplateError) as error:
+    except (record.RecordError, supply.SupplyError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,11 +13,21 @@ listed from the netlist under test, so the schematic and the extraction are
 read alike although the extraction renames its devices. A transistor whose
 drain and source are one net carries no current and is skipped: the layout's
 dummies are drawn that way, and in an rc extraction their drain and source
-may be different pieces (NET__suffix) of that net. The bench prints the supply current; this module
-adds
+may be different pieces (NET__suffix) of that net. The bench prints
 
-    saturation_mv   least |vds| - |vdsat| over the transistors, mV
-    transistors     number of transistors read
+    ibias_ua          reference current that VIB reads into IBIAS, uA
+    supply_ma         VDD current plus IBIAS, mA
+    supply_ratio      supply_ma over IBIAS
+    planned_ratio     the winner's ratio at tt, from design/supply.toml
+    supply_error_pct  supply_ratio against planned_ratio, %
+
+and this module adds
+
+    saturation_mv     least |vds| - |vdsat| over the transistors, mV
+    transistors       number of transistors read
+
+A reference current or supply ratio that is not positive gives no supply
+figure to judge and raises, since the ratio would then read as a pass.
 """
 
 import re
@@ -33,7 +43,7 @@ from lugsize import bench, models
 KIT_FET    = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 MARKER     = "* transistors: lugsize.oppoint prints vds and vdsat of each one here"
 PARAMETER  = re.compile(rf"^\s*@m\.(\S+?)\[(vds|vdsat)\]\s*=\s*({bench.NUMBER})\s*$", re.I)
-FIGURES    = ("supply_ma", "planned_ma", "supply_error_pct")
+FIGURES    = ("ibias_ua", "supply_ma", "supply_ratio", "planned_ratio", "supply_error_pct")
 
 
 class OperatingPointError(Exception):
@@ -117,6 +127,16 @@ def margins(output, checked, instance):
     return values
 
 
+def checked_supply(found):
+    """The supply figures, refused when IBIAS or the ratio is not positive."""
+    for name in ("ibias_ua", "supply_ratio", "planned_ratio"):
+        if name not in found:
+            raise OperatingPointError(f"no {name} printed")
+        if not found[name] > 0:
+            raise OperatingPointError(f"{name} = {found[name]:g} is not positive: no supply ratio to judge")
+    return found
+
+
 def least_margin(values):
     """(device, margin in V) of the transistor nearest the edge of saturation."""
     if not values:
@@ -132,7 +152,7 @@ def run(deck, netlist, header, cell, folder):
     checked, skipped = transistors(netlist_text, cell)
     instance = instance_name(Path(deck).read_text(), cell)
     output = bench.run_deck(compose(deck, netlist_text, header, cell), folder, Path(deck).stem)
-    found = bench.figures(output, FIGURES)
+    found = checked_supply(bench.figures(output, FIGURES))
     name, margin = least_margin(margins(output, checked, instance))
     found["saturation_mv"] = 1e3 * margin
     found["transistors"] = len(checked)

@@ -6,7 +6,7 @@
 
     python -m lugsize.optimise [--trials 400] [--seed 20261219] [--jobs N]
         [--variant least-area|all-rows] [--out design/winner.json]
-    python -m lugsize.optimise --refresh design/winner.json
+    python -m lugsize.optimise --refresh design/winner.json [--supply-plan]
 
 Every trial turns the hand sizing and the sampled variables into a sizing
 record, renders its cells and benches, and runs the ac stage of lugsize.sim
@@ -20,13 +20,20 @@ with it within 1.2 % in the resonator release. A failed simulation or measure
 completes as an infeasible trial with a violation of FAILED on every
 constraint and is counted. At the end the smallest proven candidates run every
 committed bench whole, and the first that holds every constraint is the
-winner, written with its figures for make verify.
+winner, written with its figures for make verify, and its planned supply
+ratios (lugsize.supply) are written beside it: supply.toml beside the --out
+winner.json. Until a plan exists, supply1 and supply2 hold each candidate's
+supply ratio at the corners against its own at tt, which is the plan it
+would be given.
 
 --refresh reruns a written winner's own record on every committed bench,
 without any search, after the benches changed (make refresh): it rewrites
 the figures, the margins and the record's damping tables, and records when,
-by which command and with which design/parasitics.toml. A constraint that
-now fails is printed and exits 1, with the file still written.
+by which command and with which design/parasitics.toml. The supply rows are
+read against the plan beside the winner, which must exist. With
+--supply-plan the refresh writes that plan instead, from the rerun at tt,
+once: it refuses a winner that already has one. A constraint that now fails
+is printed and exits 1, with the file still written.
 
 Parallel trials run in threads, each with its own run folder and one
 ngspice thread per run; with more than one job, TPE sees trials complete in
@@ -50,7 +57,7 @@ from pathlib import Path
 
 import optuna
 
-from lugsize import area, corners, gmid, handsize, models, netlist, record, sim
+from lugsize import area, corners, gmid, handsize, models, netlist, record, sim, supply
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -306,15 +313,20 @@ def _bounded(name, minimum=None, maximum=None):
     return corners.Row(name, "", "", minimum, maximum, None, False, None)
 
 
-def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False, variant="least-area"):
+def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False, variant="least-area", plan=None):
     """{name: violation}, each the worst-corner margin with its sign turned, feasible at zero or below.
 
     Every margin comes from lugsize.corners over the signed-off corners, and
     over the study's conditions where the row is held there too, each set
     with its own guard bands; a constraint's violation is the worse of its sets.
+    The supply rows read each opamp's supply ratio against plan ({cell:
+    ratio}), or without one against the candidate's own ratio at tt, which
+    is the plan its win would write.
     """
     typical = next(name for name in signed_off if name == "tt")
     violations = {}
+    planned = dict(plan) if plan is not None else {cell: _at(figures, typical, f"{cell}_op", "supply_ratio")
+                                                   for cell in OPAMPS}
 
     def hold(key, values, row):
         _, _, margin = corners.worst(values, row)
@@ -322,6 +334,13 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
 
     def over(names, bench, figure):
         return {name: _at(figures, name, bench, figure) for name in names}
+
+    def supply_error(names, cell):
+        try:
+            return {name: supply.error_pct(_at(figures, name, f"{cell}_op", "supply_ratio"), planned[cell])
+                    for name in names}
+        except supply.SupplyError as error:
+            raise corners.CornerError(f"{cell}_op: {error}") from None
 
     f0 = _at(figures, typical, "reson_ac", "f0_mhz")
     hold("f0", {typical: f0}, _bounded("f0", *F0_WINDOW_MHZ))
@@ -350,7 +369,7 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
             hold(f"ugf{index}", ugf, _bounded("ugf", 80.0 * GUARD_UGF * EXTRACTED_UGF[cell]))
             hold(f"pm{index}", pm, _bounded("pm", 55.0 + GUARD_PM_DEG + EXTRACTED_PM[cell]))
             hold(f"cmfb_pm{index}", over(names, f"{cell}_cm", "cmfb_pm_deg"), _bounded("cmfb_pm", 45.0 + GUARD_PM_DEG))
-            hold(f"supply{index}", over(names, f"{cell}_op", "supply_error_pct"),
+            hold(f"supply{index}", supply_error(names, cell),
                  _bounded("supply", -15.0 * GUARD_CURRENT, 15.0 * GUARD_CURRENT))
             hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"), _bounded("saturation", 50.0))
         if proven and not study:
@@ -387,7 +406,9 @@ def render(table, folder):
     source = Path(folder) / "record.json"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(json.dumps(table, indent=1))
-    netlist.write_all(source, Path(folder) / "cells", Path(folder) / "benches", table=table)
+    # a candidate has no plan yet; its op benches print against the record's mirror ratios
+    netlist.write_all(source, Path(folder) / "cells", Path(folder) / "benches", table=table,
+                      plan=supply.mirror_plan(table))
     return sorted(Path(folder, "cells").glob("*.spice")), Path(folder) / "benches"
 
 
@@ -604,6 +625,8 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(attempt, indent=1) + "\n")
         raise
+    planned = supply.plan_from(figures, relative(supply.beside(out)))
+    figures = supply.replanned(figures, planned)
     table = refresh_bias(refresh_damping(table, figures))
     record.check(table, signed_off)
     hand_area = area.resonator_area(hand)
@@ -622,7 +645,13 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
     }
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    write_plan(planned, out, f"{summary['command']}, final run of trial {trial.number}")
     return result
+
+
+def write_plan(planned, winner, run):
+    """The winner's planned supply ratios, beside its file."""
+    return supply.write(supply.beside(winner), planned, f"lugsize.optimise from {relative(winner)}", run)
 
 
 # -----------------------------------------------------------------------------
@@ -631,6 +660,8 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
 PARASITICS     = netlist.PARASITICS
 REFRESH_REASON = ("the opamp benches add the resonator's wiring capacitance at the opamp ports from "
                   "design/parasitics.toml, which changed after the run")
+PLAN_REASON    = ("the opamp op benches judge the supply current over the IBIAS they receive against the "
+                  "planned ratio beside the winner, which this run wrote from its tt figures")
 MOVED          = 0.001         # relative change printed as a move
 
 
@@ -693,7 +724,7 @@ def moves(before, after, threshold=MOVED):
     return found
 
 
-def refresh(path=WINNER, now=None):
+def refresh(path=WINNER, now=None, write_supply=False):
     """Rerun the winner's own record on every bench and rewrite its figures.
 
     Returns the new result, the names of the failing constraints and the
@@ -703,16 +734,30 @@ def refresh(path=WINNER, now=None):
     are replaced, and a "refreshed" entry says when, by which command and
     why; every other entry stays. A failing constraint is returned, and the
     file is still written, so that the figures on disk are the benches' own.
+    The supply rows read the plan beside the winner; with write_supply the
+    plan is written there from this run's tt figures, once, for a winner
+    written before plans were.
     """
     path = Path(path)
     result = load_winner(path)
     table = record.load(path)
+    plan_path = supply.beside(path)
+    if write_supply and plan_path.exists():
+        raise OptimiseError(f"{relative(plan_path)} exists: a winner's supply plan is written once")
+    try:
+        planned = None if write_supply else supply.load(plan_path)
+    except supply.SupplyError as error:
+        raise OptimiseError(str(error)) from None
     before = committed_digest(result, path)
     shared = context(result["variant"], SIZE_DIR / f"refresh_{result['variant']}")
     try:
         figures = final_figures(shared, table, shared.folder / f"final_{result['winner_trial']:04d}")
-        violations = constraints(figures, table, shared.signed_off, proven=True, variant=result["variant"])
-    except (sim.SimulationError, corners.CornerError) as error:
+        if planned is None:
+            planned = supply.plan_from(figures, relative(plan_path))
+        figures = supply.replanned(figures, planned)
+        violations = constraints(figures, table, shared.signed_off, proven=True, variant=result["variant"],
+                                 plan=planned.ratios)
+    except (sim.SimulationError, corners.CornerError, supply.SupplyError) as error:
         raise OptimiseError(f"refresh of trial {result['winner_trial']}: {error}") from None
     table = refresh_damping(table, figures)
     record.check(table, shared.signed_off)
@@ -721,16 +766,21 @@ def refresh(path=WINNER, now=None):
     result["figures"] = winner_figures(figures, shared.signed_off)
     result["record"]["resonator"]["damping"] = table["resonator"]["damping"]
     failing = [name for name, value in violations.items() if value > 0]
+    command = f"python -m lugsize.optimise --refresh {relative(path)}" + (" --supply-plan" if write_supply else "")
+    date = (now or datetime.datetime.now(datetime.timezone.utc)).isoformat(timespec="seconds")
     result["refreshed"] = {
-        "date":                     (now or datetime.datetime.now(datetime.timezone.utc)).isoformat(timespec="seconds"),
-        "command":                  f"python -m lugsize.optimise --refresh {relative(path)}",
-        "reason":                   REFRESH_REASON,
+        "date":                     date,
+        "command":                  command,
+        "reason":                   PLAN_REASON if write_supply else REFRESH_REASON,
         "parasitics":               relative(PARASITICS),
         "parasitics_sha256_before": before,
         "parasitics_sha256_after":  digest(PARASITICS),
+        "supply_plan":              relative(plan_path),
         "failing":                  failing,
     }
     path.write_text(json.dumps(result, indent=1) + "\n")
+    if write_supply:
+        write_plan(planned, path, f"{command}, {date[:10]}, rerun of trial {result['winner_trial']}")
     return result, failing, moves(previous, result["figures"])
 
 
@@ -776,8 +826,7 @@ def report(result, name):
         refreshed = result["refreshed"]
         listed = (f"The winner's figures are listed below, at the signed-off corners and at the study's four "
                   f"conditions, where the xhigh_po body drift is applied. They come from `{refreshed['command']}` "
-                  f"of {refreshed['date'][:10]}, which reran the winner's record after `{refreshed['parasitics']}` "
-                  f"changed.")
+                  f"of {refreshed['date'][:10]}, which reran the winner's record because {refreshed['reason']}.")
     lines = [BEGIN.format(variant=result["variant"]), *textwrap.wrap(summary, 96), "",
              *textwrap.wrap(listed, 96), "",
              "| Figure      | " + " | ".join(f"{key:9s}" for key in conditions) + " |",
@@ -812,10 +861,10 @@ def write_report(winner, document):
     Path(document).write_text(text[:text.index(begin)] + block + text[text.index(end) + len(end):])
 
 
-def main_refresh(path):
+def main_refresh(path, write_supply=False):
     """make refresh: the exit is 1 on a refused file and on any failing constraint."""
     try:
-        result, failing, moved = refresh(path)
+        result, failing, moved = refresh(path, write_supply=write_supply)
     except (OptimiseError, record.RecordError, models.ModelError) as error:
         print(f"optimise: {error}", file=sys.stderr)
         return 1
@@ -823,7 +872,7 @@ def main_refresh(path):
         print(f"moved  {name:9s} {bench:11s} {figure:20s} {before:14.6g} -> {after:14.6g}  "
               f"{(after - before) / abs(before) * 100 if before else math.inf:+7.2f} %")
     print(f"refreshed trial {result['winner_trial']}: {len(moved)} figures moved by more than {MOVED:.1%}; "
-          f"wrote {relative(path)}")
+          f"wrote {relative(path)}" + (f" and {result['refreshed']['supply_plan']}" if write_supply else ""))
     if failing:
         margins = ", ".join(f"{name} {result['margins'][name]:+g}" for name in failing)
         print(f"optimise: {relative(path)} written, but constraints fail: {margins}", file=sys.stderr)
@@ -841,9 +890,13 @@ def main(argv=None):
     parser.add_argument("--doc", default=None, help="write the report of the winner --out names into this document")
     parser.add_argument("--refresh", default=None, metavar="WINNER",
                         help="rerun this winner's own record on every bench and rewrite its figures and margins")
+    parser.add_argument("--supply-plan", action="store_true",
+                        help="with --refresh: write the winner's planned supply ratios beside it, once")
     options = parser.parse_args(argv)
+    if options.supply_plan and not options.refresh:
+        parser.error("--supply-plan needs --refresh")
     if options.refresh:
-        return main_refresh(options.refresh)
+        return main_refresh(options.refresh, options.supply_plan)
     if options.doc:
         try:
             write_report(options.out, options.doc)
@@ -854,12 +907,13 @@ def main(argv=None):
         return 0
     try:
         result = run(options.trials, options.seed, options.jobs, options.variant, options.out)
-    except (OptimiseError, record.RecordError, models.ModelError) as error:
+    except (OptimiseError, record.RecordError, supply.SupplyError, models.ModelError) as error:
         print(f"optimise: {error}", file=sys.stderr)
         return 1
     print(f"winner: trial {result['winner_trial']}, {result['area_um2']:.0f} um2 against {result['hand_area_um2']:.0f} "
           f"um2 by hand; {result['simulations']} bench runs, {result['failed_trials']} failed trials, "
-          f"{result['seconds_per_evaluation']} s per evaluation; wrote {relative(options.out)}")
+          f"{result['seconds_per_evaluation']} s per evaluation; wrote {relative(options.out)} and "
+          f"{relative(supply.beside(options.out))}")
     return 0
 
 

@@ -150,6 +150,7 @@ def read(name, text, deck_text):
         found = bench.figures(text, bench.printed_in(deck_text))
         if name.endswith("_op") and name.split("_")[0] in OPAMPS:
             cell = name.split("_")[0]
+            oppoint.checked_supply(found)
             checked, _ = oppoint.transistors(deck_text, cell)
             instance = oppoint.instance_name(deck_text, cell)
             _, least = oppoint.least_margin(oppoint.margins(text, checked, instance))

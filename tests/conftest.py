@@ -2,10 +2,11 @@
 # tests/conftest.py
 # Shared fixtures and deck edits of the tests
 # =============================================================================
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
-
-import re
 
 import pytest
 
@@ -13,11 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lugsize import models, netlist  # noqa: E402
+from lugsize import models, netlist, record  # noqa: E402
 
 # the record the committed cells are rendered from, as the Makefile picks it
 HAND_RECORD      = ROOT / "design" / "hand.toml"
 COMMITTED_RECORD = ROOT / "design" / "winner.json" if (ROOT / "design" / "winner.json").is_file() else HAND_RECORD
+FAULTS           = ROOT / "tests" / "faults"
 
 
 @pytest.fixture(scope="session")
@@ -26,6 +28,18 @@ def hand_views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
     netlist.write_all(HAND_RECORD, folder / "cells", folder / "benches")
     return folder / "cells", folder / "benches"
+
+
+def patched_copy(tmp_path, name):
+    """The record of a copy of design/ in tmp_path with one fault patch applied, as signoff applies it."""
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    patch = FAULTS / name
+    head = "".join(patch.read_text().splitlines(keepends=True)[:10])
+    assert "deliberate test bug" in head.lower()
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return record.load(tmp_path / "design" / COMMITTED_RECORD.name)
 
 
 @pytest.fixture(scope="session")

@@ -2,26 +2,10 @@
 # tests/test_faults.py
 # Fault patches apply to the current record and do what they say
 # =============================================================================
-import shutil
-import subprocess
-
 import pytest
 
 from lugsize import handsize, record
-from conftest import COMMITTED_RECORD, ROOT
-
-FAULTS = ROOT / "tests" / "faults"
-
-
-def patched_copy(tmp_path, name):
-    shutil.copytree(ROOT / "design", tmp_path / "design")
-    patch = FAULTS / name
-    head = "".join(patch.read_text().splitlines(keepends=True)[:10])
-    assert "deliberate test bug" in head.lower()
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return record.load(tmp_path / "design" / COMMITTED_RECORD.name)
+from conftest import COMMITTED_RECORD, FAULTS, ROOT, patched_copy
 
 
 def capacitance(entry):

@@ -4,14 +4,15 @@
 # =============================================================================
 """The supply current against the sum of the operating-point drain currents,
 and one transistor's margin against vds and vdsat as ngspice's show prints
-them, on the ota1 schematic at tt."""
+them, on the ota1 schematic at tt; the supply ratio against its plan is held
+in tests/test_supply.py."""
 
 import re
 
 import pytest
 
 from lugsize import bench, models, oppoint
-from conftest import COMMITTED_RECORD, ROOT
+from conftest import ROOT
 
 OP   = ROOT / "benches" / "ota1_op.sp"
 CELL = ROOT / "cells" / "ota1.spice"
@@ -163,14 +164,16 @@ def test_margin_against_show(tmp_path, corner_includes):
     vds = float(re.search(rf"^\s*vds\s+({bench.NUMBER})\s*$", output, re.M)[1])
     vdsat = float(re.search(rf"^\s*vdsat\s+({bench.NUMBER})\s*$", output, re.M)[1])
     assert found["saturation_mv"] == pytest.approx(1e3 * (abs(vds) - abs(vdsat)), rel=1e-3)
-    assert found["supply_error_pct"] == pytest.approx(100 * (found["supply_ma"] / found["planned_ma"] - 1), abs=1e-3)
+    assert found["supply_ratio"] == pytest.approx(1e3 * found["supply_ma"] / found["ibias_ua"], rel=1e-5)
+    assert found["supply_error_pct"] == pytest.approx(100 * (found["supply_ratio"] / found["planned_ratio"] - 1),
+                                                      abs=1e-3)
 
 
-def test_planned_current_from_record():
-    from lugsize import record
-    planned = 1e3 * record.load(COMMITTED_RECORD)["ota1"]["current"]["total_a"]
-    written = float(re.search(r"(?m)^let planned_ma = ([0-9.eE+-]+)$", OP.read_text())[1])
-    assert written == pytest.approx(planned, rel=1e-5)
+def test_planned_ratio_from_design_file():
+    from lugsize import supply
+    written = float(re.search(r"(?m)^let planned_ratio = ([0-9.eE+-]+)$", OP.read_text())[1])
+    assert written == supply.load(ROOT / "design" / "supply.toml").ratios["ota1"]
+    assert "planned_ma" not in OP.read_text()
 
 
 def test_command_fails_on_missing_netlist(tmp_path):

@@ -34,8 +34,8 @@ def figures(changes=None):
             "reson_op":    {"start_error_pct": 0.0},
             "ota1_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0}, "ota2_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0},
             "ota1_cm": {"cmfb_pm_deg": 60.0}, "ota2_cm": {"cmfb_pm_deg": 60.0},
-            "ota1_op": {"supply_error_pct": 0.0, "saturation_mv": 100.0},
-            "ota2_op": {"supply_error_pct": 0.0, "saturation_mv": 100.0},
+            "ota1_op": {"supply_ratio": 30.0, "saturation_mv": 100.0},
+            "ota2_op": {"supply_ratio": 31.0, "saturation_mv": 100.0},
         }
     for (name, bench, figure), value in (changes or {}).items():
         found[name][bench][figure] = value
@@ -186,6 +186,54 @@ def test_ac_stage_reads_q_for_q_ring():
     found = figures({("tt", "reson_ring", "q_ring"): -5.0})
     assert violations(found, proven=False)["q_ring"] <= 0
     assert violations(found, proven=True)["q_ring"] > 0
+
+
+# -----------------------------------------------------------------------------
+# Supply ratio
+# -----------------------------------------------------------------------------
+SUPPLY_BOUND = 15.0 * optimise.GUARD_CURRENT       # 14.25 %
+
+
+@pytest.mark.parametrize("error, feasible", [(SUPPLY_BOUND - 0.01, True), (SUPPLY_BOUND + 0.01, False),
+                                             (-SUPPLY_BOUND + 0.01, True), (-SUPPLY_BOUND - 0.01, False)])
+def test_supply_against_the_candidates_own_ratio_at_tt(error, feasible):
+    """Without a plan, the ratio at tt is the one the candidate's win would write."""
+    found = figures({("ss", "ota2_op", "supply_ratio"): 31.0 * (1 + error / 100)})
+    assert (violations(found)["supply2"] <= 0) is feasible
+    assert violations(found)["supply1"] <= 0
+
+
+@pytest.mark.parametrize("error, feasible", [(SUPPLY_BOUND - 0.01, True), (SUPPLY_BOUND + 0.01, False),
+                                             (-SUPPLY_BOUND + 0.01, True), (-SUPPLY_BOUND - 0.01, False)])
+def test_supply_against_a_written_plan(error, feasible):
+    """With a plan, tt is judged as well: a refresh reads the winner's file."""
+    found = figures({("tt", "ota1_op", "supply_ratio"): 29.0 * (1 + error / 100)})
+    plan = {"ota1": 29.0, "ota2": 31.0}
+    assert (optimise.constraints(found, HAND, SIGNED_OFF, proven=True, plan=plan)["supply1"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("first, second", [(1.20, 0.90), (0.90, 1.20)])
+def test_supply_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "ota1_op", "supply_ratio"): 30.0 * first, ("ff", "ota1_op", "supply_ratio"): 30.0 * second})
+    assert violations(found)["supply1"] == pytest.approx(20.0 - SUPPLY_BOUND)
+
+
+def test_supply_reads_no_study_condition():
+    found = figures({("low_hot", "ota1_op", "supply_ratio"): 90.0})
+    assert violations(found)["supply1"] <= 0
+
+
+@pytest.mark.parametrize("value", [0.0, -30.0, float("nan")])
+def test_supply_ratio_that_is_not_positive_refused(value):
+    with pytest.raises(corners.CornerError, match="ota1_op"):
+        violations(figures({("ss", "ota1_op", "supply_ratio"): value}))
+
+
+def test_supply_without_tt_ratio_refused():
+    found = figures()
+    del found["tt"]["ota2_op"]["supply_ratio"]
+    with pytest.raises(corners.CornerError, match="ota2_op.supply_ratio"):
+        violations(found)
 
 
 def test_missing_figure_refused():

@@ -5,7 +5,8 @@
 """A refresh with a stand-in evaluator keeps the run and replaces its
 figures, margins and damping tables, and records the parasitics file's
 digest; a constraint just past its bound exits 1 with the file written; a
-missing or garbled winner file is refused."""
+missing or garbled winner file is refused. The supply rows read the plan
+beside the winner, which must exist, and --supply-plan writes one once."""
 
 import copy
 import json
@@ -13,7 +14,7 @@ import threading
 
 import pytest
 
-from lugsize import models, optimise
+from lugsize import models, optimise, supply
 from conftest import ROOT
 
 SIGNED_OFF = [corner.name for corner in models.corners()]
@@ -40,6 +41,7 @@ def stand_in(monkeypatch, tmp_path):
     """A winner file in tmp_path, refreshed by a stand-in evaluator; returns (path, set changes)."""
     path = tmp_path / "winner.json"
     path.write_text(json.dumps(WINNER, indent=1) + "\n")
+    (tmp_path / "supply.toml").write_text((ROOT / "design" / "supply.toml").read_text())
     parasitics = tmp_path / "parasitics.toml"
     parasitics.write_text("[ota1]\nOUTP = 5e-14\n")
     changes = {}
@@ -109,6 +111,50 @@ def test_missing_or_garbled_winner_refused(stand_in, capsys, text):
     assert optimise.main(["--refresh", str(path)]) == 1
     assert capsys.readouterr().err.startswith("optimise: ")
     assert not path.exists() if text is None else path.read_text() == text
+
+
+# -----------------------------------------------------------------------------
+# Supply plan
+# -----------------------------------------------------------------------------
+def test_refresh_without_plan_refused(stand_in, capsys):
+    path, _ = stand_in
+    (path.parent / "supply.toml").unlink()
+    text = path.read_text()
+    assert optimise.main(["--refresh", str(path)]) == 1
+    assert "no supply plan" in capsys.readouterr().err
+    assert path.read_text() == text
+
+
+def test_refresh_reads_the_plan_beside_the_winner(stand_in):
+    path, changes = stand_in
+    changes[("ss", "ota1_op", "supply_ratio")] = 40.0
+    (path.parent / "supply.toml").write_text("[ota1]\nplanned_ratio = 40.0\n\n[ota2]\nplanned_ratio = 30.8618\n")
+    result, failing, _ = optimise.refresh(path)
+    assert result["figures"]["ss"]["ota1_op"]["supply_error_pct"] == 0.0
+    assert result["figures"]["tt"]["ota1_op"]["planned_ratio"] == 40.0
+    assert "supply1" in failing
+
+
+def test_supply_plan_written_once_from_the_rerun_at_tt(stand_in):
+    path, changes = stand_in
+    plan = path.parent / "supply.toml"
+    plan.unlink()
+    changes[("tt", "ota1_op", "supply_ratio")] = 31.23456789
+    assert optimise.main(["--refresh", str(path), "--supply-plan"]) == 0
+    assert supply.load(plan).ratios["ota1"] == 31.2346
+    assert "--refresh" in plan.read_text() and "--supply-plan" in plan.read_text()
+    written = json.loads(path.read_text())
+    assert written["refreshed"]["command"].endswith("--supply-plan")
+    assert written["figures"]["tt"]["ota1_op"]["planned_ratio"] == 31.2346
+    text = plan.read_text()
+    with pytest.raises(optimise.OptimiseError, match="written once"):
+        optimise.refresh(path, write_supply=True)
+    assert plan.read_text() == text
+
+
+def test_supply_plan_needs_refresh(capsys):
+    with pytest.raises(SystemExit):
+        optimise.main(["--supply-plan"])
 
 
 def test_moves_past_the_threshold_only():
