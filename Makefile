@@ -2,7 +2,9 @@
 # Makefile
 # lugsize: size, lay out and sign off the resonator
 # =============================================================================
-# make          models, hand sizing, cells, rebuilt views, layout and sign-off
+# make          models, hand sizing, rebuilt views, layout and sign-off; writes
+#               only build/, so that signoff's rebuilt check compares the
+#               committed files with fresh renders
 # make check    make, a short sizing study, make verify, the tests and the
 #               pending list, as CI runs them
 
@@ -15,6 +17,8 @@ RECORD   := $(if $(wildcard design/winner.json),design/winner.json,design/hand.t
 TRIALS   ?= 400
 WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
+# the hand sizing's record; HAND_OUT=design/hand.toml rewrites the committed one
+HAND_OUT ?= build/rebuilt/design/hand.toml
 N        ?= 40
 
 export PYTHONPATH := $(CURDIR)
@@ -26,7 +30,7 @@ export PYTHONPATH := $(CURDIR)
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
-all: venv models hand cells rebuilt layout signoff
+all: venv models hand rebuilt layout signoff
 
 venv: .venv/.installed
 
@@ -43,7 +47,7 @@ gmid: venv models
 	$(PYTHON) -m lugsize.gmid sweep --jobs $(JOBS)
 
 hand: venv models gmid
-	$(PYTHON) -m lugsize.handsize
+	$(PYTHON) -m lugsize.handsize --out $(HAND_OUT) --jobs $(JOBS)
 
 # least-area sizing; CI runs a short study into build/size
 size: venv models
@@ -58,6 +62,7 @@ refresh: venv models
 verify: venv models
 	$(PYTHON) -m lugsize.verify --winner design/winner.json --jobs $(WORKERS)
 
+# the committed cells and benches, rewritten on purpose; make leaves them alone
 cells: venv
 	$(PYTHON) -m lugsize.netlist --record $(RECORD)
 

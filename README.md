@@ -17,27 +17,37 @@ cell as subcells beside its own resistor rows and common-centroid MIM grid.
 
 The project has two commands.
 
-| Command      | What it does                                                                    |
-|--------------|---------------------------------------------------------------------------------|
-| `make`       | models, gm/ID tables, hand sizing, cells, rebuilt views, layouts, `signoff run` |
-| `make check` | `make`, a 16-trial sizing study, `make verify`, the tests and the pending list  |
+| Command      | What it does                                                                   |
+|--------------|--------------------------------------------------------------------------------|
+| `make`       | models, gm/ID tables, hand sizing and rebuilt views, layouts, `signoff run`    |
+| `make check` | `make`, a 16-trial sizing study, `make verify`, the tests and the pending list |
 
 Both create `.venv` and install what they use. On a fresh clone `make` ends
 `SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
 installs the system packages and a fresh environment, then runs `make check`,
 so CI runs `make` and `signoff run` once.
 
+Neither command rewrites a committed file, and on a clean clone `git status`
+stays empty after `make check`. The hand sizing record, the cells and the
+benches are rendered into `build/rebuilt/`, and signoff's rebuilt check
+compares each with its committed copy, so a committed file that its generator
+no longer writes the same fails the run. A designer rewrites the committed
+files on purpose with `make hand HAND_OUT=design/hand.toml` and `make cells`,
+and commits them.
+
 Other targets are `models` (per-corner model includes in `build/models/`),
-`gmid` (gm/ID tables in `build/gmid/`), `hand` (`design/hand.toml`, which
-simulates the design at every corner and study condition), `cells`
-(`cells/*.spice` and every bench), `rebuilt` (the same into
-`build/rebuilt/`), `layout` (`build/layout/*.mag` and `*.gds`), `signoff`,
-`datasheet`, which writes the results table of `doc/opamp.md` from the last
-signoff run, `study`, the resistor temperature study of
-`doc/temperature_study.md`, `size`, the least-area optimiser, which writes
-`design/winner.json` (`make size TRIALS=16 SIZE_OUT=build/size/winner.json`
-for a short study), and `verify`, which reruns the committed benches on the
-committed cells against the winner's figures. `cells`, `rebuilt` and `layout`
+`gmid` (gm/ID tables in `build/gmid/`), `hand`, which simulates the design
+at every corner and study condition and writes the hand sizing record to
+`build/rebuilt/design/hand.toml` (`HAND_OUT=design/hand.toml` for the
+committed one), `cells`, which rewrites the committed `cells/*.spice` and
+every bench, `rebuilt` (the same into `build/rebuilt/`), `layout`
+(`build/layout/*.mag` and `*.gds`), `signoff`, `datasheet`, which writes the results
+table of `doc/opamp.md` from the last signoff run, `study`, the resistor
+temperature study of `doc/temperature_study.md`, `size`, the least-area
+optimiser, which writes `design/winner.json`
+(`make size TRIALS=16 SIZE_OUT=build/size/winner.json` for a short study),
+and `verify`, which reruns the committed benches on the committed cells
+against the winner's figures. `cells`, `rebuilt` and `layout`
 render the winner's record once `design/winner.json` exists, and the hand
 sizing's before. `mc N=...` runs N fixed-seed mismatch samples of the
 extracted resonator through `signoff sim` and writes `doc/mc.md` with its
