@@ -65,6 +65,19 @@ def gds_extent(path):
     return devices.Box(*(round(value * scale) for value in (min(xs), min(ys), max(xs), max(ys))))
 
 
+def gds_dates(path):
+    """The 12-byte date pairs of every library and structure record of a GDS."""
+    data, found, offset = path.read_bytes(), [], 0
+    while offset < len(data):
+        size, kind = struct.unpack(">HH", data[offset:offset + 4])
+        if kind in build.DATED_RECORDS:
+            found.append(data[offset + 4:offset + size])
+        if kind == 0x0400 or size == 0:
+            break
+        offset += size
+    return found
+
+
 def _real8(raw):
     sign = -1 if raw[0] & 0x80 else 1
     exponent = (raw[0] & 0x7F) - 64
@@ -332,6 +345,26 @@ def test_magic_draws_the_planned_cell(tmp_path, name):
         schematic.load(name, record.load(HAND)).ports)
     layout = build.plan_cell(name, record.load(HAND), HAND)
     assert gds_extent(tmp_path / f"{name}.gds") == layout.outline
+
+
+def test_two_runs_write_equal_files(tmp_path):
+    """Magic's clock is kept out: the cell's timestamp and the GDS dates are tcl.STAMP."""
+    for folder in ("first", "second"):
+        assert build.main(["--cells", "bias", "--out", str(tmp_path / folder)]) == 0
+    for suffix in (".tcl", ".mag", ".gds"):
+        first, second = ((tmp_path / folder / f"bias{suffix}").read_bytes() for folder in ("first", "second"))
+        assert first == second, suffix
+    assert re.findall(r"(?m)^timestamp (\d+)$", (tmp_path / "first" / "bias.mag").read_text()) == [str(tcl.STAMP)]
+    dates = gds_dates(tmp_path / "first" / "bias.gds")
+    assert len(dates) == 2
+    assert set(dates) == {build.gds_date() * 2}
+
+
+def test_fix_dates_refuses_a_date_record_of_another_length(tmp_path):
+    path = tmp_path / "odd.gds"
+    path.write_bytes(struct.pack(">HH", 8, 0x0102) + bytes(4) + struct.pack(">HH", 4, 0x0400))
+    with pytest.raises(LayoutError, match="date record"):
+        build.fix_dates(path)
 
 
 def test_magic_refuses_a_cell_box_off_the_plan(tmp_path):

@@ -9,12 +9,17 @@
 empties the output folder, writes CELL.tcl for each cell and has Magic draw
 CELL.mag and CELL.gds from it. Any record or plan fault stops the run before
 Magic starts; a Magic run that does not end with LUGSIZE DONE stops it after.
+Magic dates each GDS library and structure with the time of the run; the
+dates are overwritten with tcl.STAMP, so that two runs on one record write
+equal .tcl, .mag and .gds files.
 """
 
 import argparse
 import os
+import struct
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from lugsize import record
@@ -32,6 +37,9 @@ MAGIC          = "magic"
 MAGIC_RC       = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 MAGIC_TIMEOUT  = 600
 WRITTEN        = (".mag", ".gds", ".tcl", ".log", ".ext")
+# GDS records that carry two dates: BGNLIB and BGNSTR, 12 two-byte integers
+DATED_RECORDS  = (0x0102, 0x0502)
+DATED_LENGTH   = 28
 ALL_CELLS      = (*schematic.CELLS, topcell.NAME)
 
 
@@ -108,6 +116,34 @@ def draw(script, out_dir):
     return log
 
 
+def gds_date(stamp=tcl.STAMP):
+    """The 12 bytes of one GDS date: year less 1900, month, day, hour, minute, second."""
+    when = time.gmtime(stamp)
+    return struct.pack(">6h", when.tm_year - 1900, when.tm_mon, when.tm_mday, when.tm_hour, when.tm_min,
+                       when.tm_sec)
+
+
+def fix_dates(path, stamp=tcl.STAMP):
+    """Rewrite the creation and modification dates of a GDS file with stamp; return how many records."""
+    data = bytearray(Path(path).read_bytes())
+    date = gds_date(stamp)
+    position, count = 0, 0
+    while position + 4 <= len(data):
+        length, kind = struct.unpack_from(">HH", data, position)
+        if length < 4:
+            break
+        if kind in DATED_RECORDS:
+            if length != DATED_LENGTH:
+                raise LayoutError(f"{relative(path)}: a date record of {length} bytes at {position}")
+            data[position + 4:position + DATED_LENGTH] = date + date
+            count += 1
+        position += length
+    if count == 0:
+        raise LayoutError(f"{relative(path)}: no library or structure record to date")
+    Path(path).write_bytes(bytes(data))
+    return count
+
+
 def empty(out_dir):
     """The output folder without earlier drawings: Magic would load a stale .mag.
 
@@ -136,6 +172,7 @@ def build(source=record.HAND_RECORD, cells=ALL_CELLS, out_dir=OUT_DIR):
     written = []
     for script in scripts:
         draw(script, out_dir)
+        fix_dates(Path(out_dir) / f"{script.stem}.gds")
         written += [Path(out_dir) / f"{script.stem}.mag", Path(out_dir) / f"{script.stem}.gds"]
     return written
 

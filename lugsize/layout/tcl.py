@@ -11,7 +11,8 @@ instances in CELL_placed and checks every bounding box against the plan,
 flattens into CELL, paints rings, wiring and port labels, checks the cell's
 bounding box against the plan's, then writes CELL.mag and CELL.gds into the
 folder it runs in. The last line printed is LUGSIZE DONE, or LUGSIZE FAIL and
-why.
+why. The cell's timestamp is STAMP, not the time of the run, so that a parent
+that places it records the same stamp in every run.
 """
 
 from lugsize.layout import kit
@@ -25,6 +26,9 @@ FAIL          = "LUGSIZE FAIL"
 TOLERANCE_UM  = 0.0025
 VIA_SIZES     = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}
 RING_DRAW     = {"substrate": "sky130::subconn_guard_draw", "well": "sky130::nwell_draw"}
+# cell timestamp and GDS dates, 2025-01-01 00:00 UTC; Magic would write the
+# time of the run, and two runs on one record must give equal files
+STAMP         = 1735689600
 
 PREAMBLE = """\
 namespace eval lugsize {}
@@ -175,6 +179,7 @@ def script(layout, header=()):
     body.append("")
     body.append("# ---- output ------------------------------------------------------------------")
     body.append("select top cell")
+    body.append(f"cellname timestamp {layout.name} {STAMP}")
     body.append(f"save {layout.name}")
     body.append(f"gds write {layout.name}.gds")
 

@@ -41,7 +41,8 @@ at every corner and study condition and writes the hand sizing record to
 `build/rebuilt/design/hand.toml` (`HAND_OUT=design/hand.toml` for the
 committed one), `cells`, which rewrites the committed `cells/*.spice` and
 every bench, `rebuilt` (the same into `build/rebuilt/`), `layout`
-(`build/layout/*.mag` and `*.gds`), `signoff`, `datasheet`, which writes the results
+(`build/layout/*.mag` and `*.gds`, stamped with a fixed date, so that two
+runs write equal files), `signoff`, `datasheet`, which writes the results
 table of `doc/opamp.md` from the last signoff run, `study`, the resistor
 temperature study of `doc/temperature_study.md`, `size`, the least-area
 optimiser, which writes `design/winner.json`
