@@ -2,7 +2,9 @@
 # Makefile
 # lugsize: size, lay out and sign off the resonator
 # =============================================================================
-# make          models, hand sizing, cells, rebuilt views, layout and sign-off
+# make          models, hand sizing, rebuilt views, layout and sign-off; writes
+#               only build/, so that signoff's rebuilt check compares the
+#               committed files with fresh renders
 # make check    make, a short sizing study, make verify, the tests and the
 #               pending list, as CI runs them
 
@@ -15,6 +17,8 @@ RECORD   := $(if $(wildcard design/winner.json),design/winner.json,design/hand.t
 TRIALS   ?= 400
 WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
+# the hand sizing's record; HAND_OUT=design/hand.toml rewrites the committed one
+HAND_OUT ?= build/rebuilt/design/hand.toml
 N        ?= 40
 # Magic's netlists, with the own netlists of signoff/resonator.toml set aside
 EXTRACT  := $(SIGNOFF) extract $(CONFIG) -D own_ota1= -D own_ota2= -D own_resonator=
@@ -28,7 +32,7 @@ export PYTHONPATH := $(CURDIR)
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
-all: venv models hand cells rebuilt layout extracted signoff
+all: venv models hand rebuilt layout extracted signoff
 
 venv: .venv/.installed
 
@@ -45,7 +49,7 @@ gmid: venv models
 	$(PYTHON) -m lugsize.gmid sweep --jobs $(JOBS)
 
 hand: venv models gmid
-	$(PYTHON) -m lugsize.handsize
+	$(PYTHON) -m lugsize.handsize --out $(HAND_OUT) --jobs $(JOBS)
 
 # least-area sizing, its winner and planned supply ratios (supply.toml) beside
 # SIZE_OUT; CI runs a short study into build/size
@@ -66,6 +70,7 @@ supply-plan: venv models
 verify: venv models
 	$(PYTHON) -m lugsize.verify --winner design/winner.json --jobs $(WORKERS)
 
+# the committed cells and benches, rewritten on purpose; make leaves them alone
 cells: venv
 	$(PYTHON) -m lugsize.netlist --record $(RECORD)
 
