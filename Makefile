@@ -127,11 +127,17 @@ pending:
 
 # make first, so CI runs the README's main command and signoff run once
 check:
+	@date -u +"check: make all from %T"
 	$(MAKE) all
+	@date -u +"check: parasitics-check from %T"
 	$(MAKE) parasitics-check
+	@date -u +"check: short study from %T"
 	$(MAKE) size TRIALS=16 SIZE_OUT=build/size/winner.json
+	@date -u +"check: verify from %T"
 	$(MAKE) verify
+	@date -u +"check: tests from %T"
 	$(MAKE) test pending
+	@date -u +"check: done at %T"
 
 clean:
 	rm -rf build
