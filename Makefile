@@ -59,7 +59,7 @@ size: venv models
 # the winner's own record rerun on every bench, no search, after the benches
 # changed; its figures, margins and damping tables rewritten
 refresh: venv models
-	$(PYTHON) -m lugsize.optimise --refresh design/winner.json
+	$(PYTHON) -m lugsize.optimise --refresh design/winner.json $(if $(REASON),--reason "$(REASON)")
 
 # design/supply.toml for a winner sized before plans were written: refresh,
 # with the plan taken from the rerun at tt; refused once the file exists

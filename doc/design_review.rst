@@ -560,3 +560,101 @@ area model's packing factors were fitted to the drawn cells of trial 144:
 38,483 um2 against the model's earlier 42,008 um2 at the opamps' factor; the
 drawn trial-389 resonator measures 38,521 um2 against the refitted model's
 38,489 um2.
+
+9. Sign-off on the own extraction
+---------------------------------
+
+After the layout release the plan was changed in five places, and one
+reviewer worked cases against the change (findings 29 to 32 of the shared
+review's fourth section). They are followed below with the fix and the test
+or run that covers each. Figures come from the sign-off run of the
+own-extraction release (``make all`` on commit 28bbd59, ``signoff run
+signoff/resonator.toml``, signoff 1.6c, 2026-12-20) on trial 389, every cell
+extracted "rc".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - #
+     - Finding
+     - Fix or state
+     - Test or run
+   * - 29
+     - The fault open_feedback_resistor opened one RFB unit in the layout
+       generator alone. The own extraction must match the schematic, so
+       that fault could never be judged by spec:f0.
+     - fixed: the patch edits the resonator template, which the netlister
+       and the layout generator both render, so that XRFBP_1 takes its outer
+       end from a net of its own; schematic and layout agree and LVS
+       matches. Every fault's build ends with ``make extracted``.
+     - the fault run: spec:f0 reads 3.05 MHz at tt, caught;
+       ``tests/test_faults.py`` renders the patched template and finds the
+       one open unit.
+   * - 30
+     - A planned current from the hand model carries the model's own error
+       (-9 % for ota1 at tt on the schematic) and the extraction's move, and
+       a beta multiplier's current moves with RB at each corner, so supply1
+       sat at -15.09 % at ss with no fault.
+     - fixed: ota1_op and ota2_op print the supply current over the IBIAS
+       that VIB reads in the same operating point, and supply1 and supply2
+       judge that ratio against ``design/supply.toml``, written once from
+       the winner's own schematic runs at tt (30.51 and 30.86) and never
+       recomputed from the patched record.
+     - the sign-off run: supply1 -6.96 to +0.19 % and supply2 -6.81 to
+       +0.68 % at tt, ss and ff; half_stage1_load (+55.2 to +67.4 %) and
+       half_bias_diode (+65.1 to +78.4 %) caught by spec:supply1 at all
+       three corners; ``tests/test_supply.py``.
+   * - 31
+     - Rows at -40 and 85 C would repeat reson_tran's 1 ms start-up ramp at
+       two more temperatures per corner, past the sign-off budget.
+     - not built yet: the start-up cases move to a bench reson_start with
+       the temperature rows (``signoff/pending``: bench:reson_start,
+       study:hot_cold_rows).
+     - the times of the two-core CI run in the README's status.
+   * - 32
+     - The stage layout of the package must keep the separate verify
+       script separate and give the corners to the kit from its callers.
+     - not built yet (``signoff/pending``: package:stages).
+     - none yet.
+
+Finding 21 is closed by the own extraction. ``lugsize.extraction`` traces
+the nets of each drawn cell with KLayout and measures, inside every capm
+rectangle, the top plate's metal 4 over the bottom plate's metal 3 and the
+edges of either there; the tech file's coefficients give 10.47 fF for each
+10 um x 10 um unit of the grid, as the hand calculation of the generator's
+plate does (``tests/test_extraction.py`` holds one drawn unit against it
+within 5 %). Each plate pair's capacitor lines are scaled down by that
+amount, never by more than Magic put between the two nets: the grid's four
+pairs lose all of Magic's 98.9 to 101.2 fF, and the opamps' single units
+keep 0.6 to 2.3 fF of coupling that lies outside their footprint. signoff
+simulates that netlist through ``extracted``: its pex holds 2,366 fF of
+wiring against Magic's 2,895 fF, f0 reads 5.005 MHz at tt and 4.958 to
+5.049 MHz over the 40 mismatch samples, and f0_sigma 0.0046. The fault
+half_integrating_resistor reads 5.89 MHz and is caught.
+
+Two runs of the flow were compared for repeatability. The layout generator
+wrote equal geometry but stamped each .mag and .gds with the clock; it now
+sets a fixed stamp, and two runs of ``make layout`` write byte-equal files
+(``tests/test_layout.py``). ``signoff extract`` of that layout, run twice,
+gave byte-equal netlists of ota1, ota2 and bias. The resonator's differed:
+2,421 against 2,400 capacitor lines and 313 device lines with other piece
+names, with the same resistor network, every net's capacitance within
+4e-5 fF and 2,895.4 fF in all. Magic's extresist orders coupling lines and
+numbers the pieces of a net (NET__...tN) by memory address: four runs of
+signoff's own extraction script on one layout differed the same way, and
+four under ``setarch -R`` were byte-equal. signoff spreads each net's
+capacitance over its pieces by their names, so a renumbering moves
+capacitance between pieces of one net and never changes a net's total. The
+generator has no part in it and signoff is not the project's to change; the
+project's readers of extracted netlists (``lugsize.extraction``,
+``lugsize.parasitics``, ``lugsize.probe``) work on base net names. On the
+two netlists ``make mimcheck`` of the former release moved f0 by 2.6 ppm and
+q by 0.017 % at tt.
+
+``make`` no longer rewrites a committed file: the hand sizing record, the
+cells and the benches are rendered into ``build/rebuilt/``, and signoff's
+rebuilt check compares each with its committed copy (``design/hand.toml``
+now included). ``tests/test_rebuilt.py`` reads the Makefile through
+``make -n`` and holds that ``make all`` renders those three kinds of file
+into ``build/rebuilt/`` only.

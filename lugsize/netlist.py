@@ -43,7 +43,7 @@ RESONATOR_BENCH = {
     "step_start_ns": 1,
     "step_end_ns":   6,
     "step_ns":       5,        # largest transient step
-    "stop_us":       8.0,      # about 6 tau at Q = 20
+    "stop_us":       7.0,      # the end of the late window
     "early_us":      1.0,      # envelope windows
     "late_us":       6.5,
     "window_us":     0.5,
@@ -52,8 +52,8 @@ RESONATOR_BENCH = {
     "start_time":    "20u",    # forced zero-state start-up
     "start_step_max": "50n",   # largest step of the start-up transient
     "ramp_step_max": "20u",    # largest step of the 1 ms ramp
-    "ac_coarse_points": 100,   # a decade, 1 to 20 MHz
-    "ac_fine_points":   250,   # linear, across the band
+    "ac_coarse_points": 50,    # a decade, 1 to 20 MHz
+    "ac_fine_points":   100,   # linear, across the band
     "ac_margin":        0.03,  # fine sweep past the coarse edges
     "noise_points":  81,
     "noise_low_hz":  4.8e6,

@@ -724,7 +724,7 @@ def moves(before, after, threshold=MOVED):
     return found
 
 
-def refresh(path=WINNER, now=None, write_supply=False):
+def refresh(path=WINNER, now=None, write_supply=False, reason=None):
     """Rerun the winner's own record on every bench and rewrite its figures.
 
     Returns the new result, the names of the failing constraints and the
@@ -771,7 +771,7 @@ def refresh(path=WINNER, now=None, write_supply=False):
     result["refreshed"] = {
         "date":                     date,
         "command":                  command,
-        "reason":                   PLAN_REASON if write_supply else REFRESH_REASON,
+        "reason":                   reason or (PLAN_REASON if write_supply else REFRESH_REASON),
         "parasitics":               relative(PARASITICS),
         "parasitics_sha256_before": before,
         "parasitics_sha256_after":  digest(PARASITICS),
@@ -861,10 +861,10 @@ def write_report(winner, document):
     Path(document).write_text(text[:text.index(begin)] + block + text[text.index(end) + len(end):])
 
 
-def main_refresh(path, write_supply=False):
+def main_refresh(path, write_supply=False, reason=None):
     """make refresh: the exit is 1 on a refused file and on any failing constraint."""
     try:
-        result, failing, moved = refresh(path, write_supply=write_supply)
+        result, failing, moved = refresh(path, write_supply=write_supply, reason=reason)
     except (OptimiseError, record.RecordError, models.ModelError) as error:
         print(f"optimise: {error}", file=sys.stderr)
         return 1
@@ -890,13 +890,17 @@ def main(argv=None):
     parser.add_argument("--doc", default=None, help="write the report of the winner --out names into this document")
     parser.add_argument("--refresh", default=None, metavar="WINNER",
                         help="rerun this winner's own record on every bench and rewrite its figures and margins")
+    parser.add_argument("--reason", default=None,
+                        help="with --refresh: why the benches changed, as the winner's record keeps it")
     parser.add_argument("--supply-plan", action="store_true",
                         help="with --refresh: write the winner's planned supply ratios beside it, once")
     options = parser.parse_args(argv)
     if options.supply_plan and not options.refresh:
         parser.error("--supply-plan needs --refresh")
+    if options.reason is not None and not options.refresh:
+        parser.error("--reason needs --refresh")
     if options.refresh:
-        return main_refresh(options.refresh, options.supply_plan)
+        return main_refresh(options.refresh, options.supply_plan, options.reason)
     if options.doc:
         try:
             write_report(options.out, options.doc)

@@ -3,7 +3,7 @@
 # Make rewrites no committed file
 # =============================================================================
 """make renders every generated file into build/rebuilt, and signoff's
-[[rebuilt]] entries compare each with its committed copy (issue 17, item 4).
+[[rebuilt]] entries compare each with its committed copy.
 The Makefile is read through make -n, which runs nothing."""
 
 import glob

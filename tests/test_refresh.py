@@ -157,6 +157,14 @@ def test_supply_plan_needs_refresh(capsys):
         optimise.main(["--supply-plan"])
 
 
+def test_reason_is_kept_and_needs_refresh(stand_in):
+    path, _ = stand_in
+    assert optimise.main(["--refresh", str(path), "--reason", "the AC sweep of reson_ac changed"]) == 0
+    assert json.loads(path.read_text())["refreshed"]["reason"] == "the AC sweep of reson_ac changed"
+    with pytest.raises(SystemExit):
+        optimise.main(["--reason", "no refresh"])
+
+
 def test_moves_past_the_threshold_only():
     before = {"tt": {"ota2_ac": {"ugf_mhz": 100.0, "pm_deg": 70.0}}}
     after = {"tt": {"ota2_ac": {"ugf_mhz": 100.0 * (1 + optimise.MOVED * 1.1),

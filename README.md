@@ -17,15 +17,16 @@ cell as subcells beside its own resistor rows and common-centroid MIM grid.
 
 The project has two commands.
 
-| Command      | What it does                                                                   |
-|--------------|--------------------------------------------------------------------------------|
-| `make`       | models, gm/ID tables, hand sizing and rebuilt views, layouts, `signoff run`    |
-| `make check` | `make`, a 16-trial sizing study, `make verify`, the tests and the pending list |
+| Command      | What it does                                                                                   |
+|--------------|------------------------------------------------------------------------------------------------|
+| `make`       | models, gm/ID tables, hand sizing and rebuilt views, layouts, own extraction, `signoff run`    |
+| `make check` | `make`, the parasitics check, a 16-trial sizing study, `make verify`, the tests, the pending list |
 
 Both create `.venv` and install what they use. On a fresh clone `make` ends
 `SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
 installs the system packages and a fresh environment, then runs `make check`,
-so CI runs `make` and `signoff run` once.
+so CI runs `make` and `signoff run` once; `make check` prints the time at
+which each of its stages starts.
 
 Neither command rewrites a committed file, and on a clean clone `git status`
 stays empty after `make check`. The hand sizing record, the cells and the
@@ -35,33 +36,33 @@ no longer writes the same fails the run. A designer rewrites the committed
 files on purpose with `make hand HAND_OUT=design/hand.toml` and `make cells`,
 and commits them.
 
-Other targets are `models` (per-corner model includes in `build/models/`),
-`gmid` (gm/ID tables in `build/gmid/`), `hand`, which simulates the design
-at every corner and study condition and writes the hand sizing record to
-`build/rebuilt/design/hand.toml` (`HAND_OUT=design/hand.toml` for the
-committed one), `cells`, which rewrites the committed `cells/*.spice` and
-every bench, `rebuilt` (the same into `build/rebuilt/`), `layout`
-(`build/layout/*.mag` and `*.gds`, stamped with a fixed date, so that two
-runs write equal files), `signoff`, `datasheet`, which writes the results
-table of `doc/opamp.md` from the last signoff run, `study`, the resistor
-temperature study of `doc/temperature_study.md`, `size`, the least-area
-optimiser, which writes `design/winner.json` and beside it `design/supply.toml`,
-the opamps' planned supply ratios (`make size TRIALS=16
-SIZE_OUT=build/size/winner.json` for a short study, which writes
-`build/size/supply.toml`), `supply-plan`, which gives a winner sized before
-plans existed its `design/supply.toml` once,
-and `verify`, which reruns the committed benches on the committed cells
-against the winner's figures. `cells`, `rebuilt` and `layout`
-render the winner's record once `design/winner.json` exists, and the hand
-sizing's before. `mc N=...` runs N fixed-seed mismatch samples of the
-extracted resonator through `signoff sim` and writes `doc/mc.md` with its
-f0 and q histograms. `parasitics` extracts the opamps and the resonator and
-writes `design/parasitics.toml`, the resonator's wiring at each opamp port,
-which the opamp benches add (then `make cells`); `parasitics-check`, which
-`make check` runs, compares the committed file with a fresh extraction.
-`mimcheck` runs the AC bench on the extracted resonator with and without the
-capacitance that Magic counts between each MIM unit's plates, the project's
-own f0 check while signoff's f0 rows stay open (`doc/extraction_check.md`).
+The other targets are listed below.
+
+| Target                 | What it does                                                                                         |
+|------------------------|------------------------------------------------------------------------------------------------------|
+| `models`               | per-corner model includes in `build/models/`                                                         |
+| `gmid`                 | gm/ID tables in `build/gmid/`                                                                        |
+| `hand`                 | the hand sizing, simulated at every corner and study condition, into `build/rebuilt/design/hand.toml` (`HAND_OUT=design/hand.toml` for the committed record) |
+| `cells`                | rewrites the committed `cells/*.spice` and every bench from the record                               |
+| `rebuilt`              | the same into `build/rebuilt/`                                                                       |
+| `layout`               | `build/layout/*.mag` and `*.gds`, stamped with a fixed date, so that two runs write equal files      |
+| `extracted`            | `signoff extract` of ota1, ota2 and the resonator, then the own netlists `build/extracted/*_own.spice` that signoff simulates |
+| `signoff`              | `signoff run signoff/resonator.toml`                                                                 |
+| `extraction-table`     | f0 and q of the resonator on Magic's netlist and on the own one, into section 5.1 of `doc/resonator.md` |
+| `datasheet`            | the results table of `doc/opamp.md` from the last signoff run                                        |
+| `study`                | the resistor temperature study of `doc/temperature_study.md`                                         |
+| `size`                 | the least-area optimiser: `design/winner.json` and beside it `design/supply.toml`, the opamps' planned supply ratios (`TRIALS=16 SIZE_OUT=build/size/winner.json` for a short study) |
+| `supply-plan`          | gives a winner sized before plans existed its `design/supply.toml`, once                             |
+| `refresh`              | reruns the winner's own record on every bench and rewrites its figures                              |
+| `verify`               | reruns the committed benches on the committed cells against the winner's figures                     |
+| `mc N=...`             | N fixed-seed mismatch samples of the extracted resonator through `signoff sim`, into `doc/mc.md`     |
+| `parasitics`           | `design/parasitics.toml`, the resonator's wiring at each opamp port, which the opamp benches add     |
+| `parasitics-check`     | compares the committed `design/parasitics.toml` with a fresh extraction                              |
+
+`cells`, `rebuilt` and `layout` render the winner's record once
+`design/winner.json` exists, and the hand sizing's before; `cells` and
+`rebuilt` fail without `design/supply.toml`, since the opamp op benches carry
+its ratios.
 
 ## 2. Tools
 
@@ -73,7 +74,7 @@ lugsize needs these programs on the machine.
 | ngspice  | every simulation, one thread per run                                                  |
 | Magic    | layout from generated Tcl, and the extraction signoff runs                            |
 | Netgen   | the LVS match signoff runs                                                            |
-| KLayout  | the kit's DRC deck signoff runs                                                       |
+| KLayout  | the kit's DRC deck signoff runs; its Python module traces the nets of the own extraction |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, which CI prints;
@@ -85,13 +86,13 @@ The folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, probe, datasheet, study, corners, sim, area, optimise, verify, mc, parasitics, mimcheck, layout |
+| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, probe, supply, datasheet, study, corners, sim, area, optimise, verify, mc, parasitics, extraction, extraction_table, layout |
 | `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
 | `design/`     | `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, `supply.toml`, its planned supply ratios, and `parasitics.toml`, the resonator's wiring at the opamp ports |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
-| `tests/`      | pytest tests, `cases/` (written here), `fixtures/`, `faults/`      |
-| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the extraction check, the design review |
+| `tests/`      | pytest tests, `cases/` (inputs written here), `faults/` (the fault patches) |
+| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

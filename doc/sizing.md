@@ -120,14 +120,14 @@ against a passive floor of 10,185 um2 at 5 MIM units a capacitor.
 
 The winner's figures are listed below, at the signed-off corners and at the study's four
 conditions, where the xhigh_po body drift is applied. They come from `python -m lugsize.optimise
---refresh design/winner.json --supply-plan` of 2026-12-20, which reran the winner's record
-because the opamp op benches judge the supply current over the IBIAS they receive against the
-planned ratio beside the winner, which this run wrote from its tt figures.
+--refresh design/winner.json` of 2026-12-20, which reran the winner's record because reson_ac
+now sweeps 50 points a decade to find the band and 100 across it, and reson_tran's ring-down
+ends with its late window, so that CI ends within 60 minutes on two cores.
 
 | Figure      | tt        | ss        | ff        | high_cold | high_hot  | low_hot   | low_cold  |
 |-------------|-----------|-----------|-----------|-----------|-----------|-----------|-----------|
 | f0 MHz      |     5.045 |     3.866 |     6.785 |     3.271 |     4.487 |     7.579 |     5.813 |
-| q           |      37.3 |      31.3 |      53.1 |      51.0 |      21.9 |      21.7 |     117.4 |
+| q           |      37.3 |      31.3 |      52.9 |      50.9 |      21.8 |      21.7 |     117.5 |
 | q_ring      |      37.6 |      31.7 |      52.8 |      50.9 |      22.0 |      21.9 |     119.2 |
 | current mA  |     0.803 |     0.765 |     0.772 |     0.384 |     1.047 |     1.400 |     0.521 |
 | ugf1 MHz    |     170.0 |     134.5 |     212.4 |     101.9 |     155.0 |     210.5 |     156.6 |
