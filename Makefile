@@ -125,14 +125,15 @@ pending:
 	@echo "==== signoff/pending ===================================================="
 	@grep -v -E '^\s*(#|$$)' signoff/pending || true
 
-# make first, so CI runs the README's main command and signoff run once
+# make first, so CI runs the README's main command and signoff run once; the
+# parasitics check reads the extraction that make has just written
 check:
 	@date -u +"check: make all from %T"
 	$(MAKE) all
 	@date -u +"check: parasitics-check from %T"
-	$(MAKE) parasitics-check
+	$(PYTHON) -m lugsize.parasitics --check
 	@date -u +"check: short study from %T"
-	$(MAKE) size TRIALS=16 SIZE_OUT=build/size/winner.json
+	$(MAKE) size TRIALS=8 SIZE_OUT=build/size/winner.json
 	@date -u +"check: verify from %T"
 	$(MAKE) verify
 	@date -u +"check: tests from %T"

@@ -20,7 +20,7 @@ The project has two commands.
 | Command      | What it does                                                                                   |
 |--------------|------------------------------------------------------------------------------------------------|
 | `make`       | models, gm/ID tables, hand sizing and rebuilt views, layouts, own extraction, `signoff run`    |
-| `make check` | `make`, the parasitics check, a 16-trial sizing study, `make verify`, the tests, the pending list |
+| `make check` | `make`, the parasitics check, an 8-trial sizing study, `make verify`, the tests, the pending list |
 
 Both create `.venv` and install what they use. On a fresh clone `make` ends
 `SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
@@ -51,7 +51,7 @@ The other targets are listed below.
 | `extraction-table`     | f0 and q of the resonator on Magic's netlist and on the own one, into section 5.1 of `doc/resonator.md` |
 | `datasheet`            | the results table of `doc/opamp.md` from the last signoff run                                        |
 | `study`                | the resistor temperature study of `doc/temperature_study.md`                                         |
-| `size`                 | the least-area optimiser: `design/winner.json` and beside it `design/supply.toml`, the opamps' planned supply ratios (`TRIALS=16 SIZE_OUT=build/size/winner.json` for a short study) |
+| `size`                 | the least-area optimiser: `design/winner.json` and beside it `design/supply.toml`, the opamps' planned supply ratios (`TRIALS=8 SIZE_OUT=build/size/winner.json` for the short study of `make check`) |
 | `supply-plan`          | gives a winner sized before plans existed its `design/supply.toml`, once                             |
 | `refresh`              | reruns the winner's own record on every bench and rewrites its figures                              |
 | `verify`               | reruns the committed benches on the committed cells against the winner's figures                     |

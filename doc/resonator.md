@@ -75,18 +75,18 @@ RZ is set by the damping budget: to first order, 1/Q is R/RQ plus, for each
 integrator, G/(w0 C A0) and w0 RZ C, less the excess phase (f0/fu)(1 +
 Cin/C). The optimiser holds 1/Q in a window at every condition, with the
 extraction's measured move added to its guard. The winner's damping tables,
-refreshed on the benches that carry the layout's wiring (`make refresh`),
-are summarised below; all are schematic simulations.
+refreshed on the committed benches (`make refresh` of 2026-12-20, after the
+AC sweep was thinned), are summarised below; all are schematic simulations.
 
 | Condition   | f0 MHz   | ugf1 MHz   | ugf2 MHz   | Q budget   | Q simulated   | I mA    |
 |-------------|----------|------------|------------|------------|---------------|---------|
 | tt          | 5.045    | 170.0      | 213.2      | 20.9       | 37.3          | 0.803   |
 | ss          | 3.866    | 134.5      | 175.0      | 18.3       | 31.3          | 0.765   |
-| ff          | 6.785    | 212.4      | 246.9      | 27.0       | 53.1          | 0.772   |
-| high_cold   | 3.271    | 101.9      | 115.2      | 28.5       | 51.0          | 0.384   |
-| high_hot    | 4.487    | 155.0      | 216.8      | 13.2       | 21.9          | 1.047   |
+| ff          | 6.785    | 212.4      | 246.9      | 27.0       | 52.9          | 0.772   |
+| high_cold   | 3.271    | 101.9      | 115.2      | 28.5       | 50.9          | 0.384   |
+| high_hot    | 4.487    | 155.0      | 216.8      | 13.2       | 21.8          | 1.047   |
 | low_hot     | 7.579    | 210.5      | 258.8      | 11.8       | 21.7          | 1.400   |
-| low_cold    | 5.814    | 156.6      | 163.8      | 48.7       | 117.4         | 0.520   |
+| low_cold    | 5.814    | 156.6      | 163.8      | 48.7       | 117.5         | 0.520   |
 
 ## 4. Layout
 

@@ -327,7 +327,7 @@ with this attempt named.
 ### 9.6 Warm start
 
 With the recalibrated guards the hand sizing misses pm2 by 2.5 deg, and the
-16-trial study that CI runs found no candidate that holds them. The study
+16-trial study that CI then ran found no candidate that holds them. The study
 now runs the committed winner's variables as its second trial, after the
 hand sizing's, so a short study holds one candidate that meets the guards
 (`python -m lugsize.optimise --trials 4 --jobs 4`: trial 1, the committed
