@@ -13,8 +13,9 @@ This document follows each finding of the shared design review of the plan
 (thirteen findings), each case of the second review of the plan (three
 cases), each finding of the first review of the opamp release (five
 findings and a fault draw), each finding of the review of the damping
-budget and the bias (findings 14 to 20), the sizing release's own faults
-and the layout release's findings (21 to 28) into the project. A finding is
+budget and the bias (findings 14 to 20), the sizing release's own faults,
+the layout release's findings (21 to 28) and the review of the sign-off
+route (findings 29 to 32) into the project. A finding is
 closed only by the test or run named in its row; a part that is not built
 yet names its row in ``signoff/pending``.
 

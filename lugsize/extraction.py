@@ -31,6 +31,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from lugsize import bench
 from lugsize.paths import relative
 
@@ -253,8 +255,6 @@ def drawn_units(gds, name=None):
     of another net over a unit are errors, since the rules would then be
     applied to a field this model does not hold.
     """
-    import klayout.db as db
-
     name = name or relative(gds)
     if not Path(gds).is_file():
         raise ExtractionError(f"{name}: no such layout")

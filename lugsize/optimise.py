@@ -91,9 +91,9 @@ EXTRACTED_UGF = {cell: 1 / (1 - loss) for cell, loss in UGF_LOSS.items()}
 EXTRACTED_PM  = {"ota1": 9.8, "ota2": 11.9}
 # 1/q: worst of q and q_ring, q_ring at ss (37.97 to 34.35)
 EXTRACTED_INVERSE_Q = 0.0028
-# f0 at tt by make mimcheck of branch mimcheck (5.034 to 5.007 MHz); of
-# the sign-off run's -5.1 %, -4.6 % is Magic's deck counting metal 4 over
-# metal 3 inside each MIM unit, a tool fault left out here
+# f0 at tt without Magic's MIM plate count, by the former make mimcheck of
+# branch mimcheck (5.034 to 5.007 MHz); the own extraction that signoff now
+# simulates leaves out the same count (5.005 MHz)
 EXTRACTED_F0  = -0.0055
 
 # windows the optimiser holds: f0 on the schematic, so that f0 extracted

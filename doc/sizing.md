@@ -228,8 +228,8 @@ its record against that run, are listed below.
 | cmfb_pm1, cmfb_pm2 ff | 53.37, 60.41        | 57.88, 55.49        | none needed for 45 + 3 deg            |
 
 Of f0's -5.1 %, -4.6 % is Magic's extraction deck counting metal 4 over
-metal 3 inside each MIM unit, a fault of the tool that stays open; `make
-mimcheck` (branch mimcheck), the project's own check without it, gives
+metal 3 inside each MIM unit, a fault of the tool; the former `make
+mimcheck` (branch mimcheck), the project's own check without it, gave
 5.007 MHz, -0.55 %.
 
 ### 9.2 Recalibrated guards
