@@ -568,10 +568,11 @@ drawn trial-389 resonator measures 38,521 um2 against the refitted model's
 After the layout release the plan was changed in five places, and one
 reviewer worked cases against the change (findings 29 to 32 of the shared
 review's fourth section). They are followed below with the fix and the test
-or run that covers each. Figures come from the sign-off run of the
-own-extraction release (``make all`` on commit 28bbd59, ``signoff run
-signoff/resonator.toml``, signoff 1.6c, 2026-12-20) on trial 389, every cell
-extracted "rc".
+or run that covers each. Figures come from the sign-off run inside the
+two-core CI run on commit 3aa5472 (``signoff run signoff/resonator.toml``,
+signoff 1.6c, 2026-12-20) on trial 389, every cell extracted "rc"; an
+earlier run on commit 28bbd59, before the AC sweep was thinned, gave the same
+figures to the digits below.
 
 .. list-table::
    :header-rows: 1
@@ -612,7 +613,9 @@ extracted "rc".
      - not built yet: the start-up cases move to a bench reson_start with
        the temperature rows (``signoff/pending``: bench:reson_start,
        study:hot_cold_rows).
-     - the times of the two-core CI run in the README's status.
+     - the two-core CI runs in the README's status: the sign-off run took
+       43 min 22 s of 60 min 17 s on commit cc3a73c, and 36 min 1 s of
+       48 min 24 s once the AC sweep was thinned (commit 3aa5472).
    * - 32
      - The stage layout of the package must keep the separate verify
        script separate and give the corners to the kit from its callers.

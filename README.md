@@ -101,20 +101,41 @@ made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 `make size` sized the resonator for least area into `design/winner.json`
 (trial 389 of the rerun after the layout's extraction), and the committed
-cells are its record. All four cells are drawn and clean in drc and lvs, and
-signoff simulates every bench on their "rc" extraction. Every binding row of
-the resonator and the project's rows are met there at tt, ss and ff and over
-40 mismatch samples, except f0 and f0_mc: Magic's sky130 deck counts metal 4
-over metal 3 inside each MIM unit as capacitance between the plates, which
-lowers the extracted f0 by 4.6 %, and those rows stay open with a 'tool:'
-reason while `make mimcheck` stands in (`doc/extraction_check.md`). In the
-layout release's sign-off run supply1 also missed, by 0.09 points at ss,
-when the supply rows judged the current against the record's planned
-current. They now judge each opamp's supply current over the IBIAS it
-receives against the winner's planned ratio (`doc/sizing.md` section 10) and
-read -4.8 to +2.4 % on the schematic at tt, ss and ff; the next sign-off run
-gives their extracted figures.
-`doc/resonator.md`, `doc/opamp.md` and `doc/sizing.md` give the figures and
-the runs that made them. The behavioural loop model and the hand-over views
-are not built yet; each open item stands in `signoff/pending` with its
-reason.
+cells are its record. All four cells are drawn and clean in drc and lvs.
+signoff simulates every bench on the "rc" extraction, and for ota1, ota2 and
+the resonator on the project's own extraction (`make extracted`): Magic's
+netlist less the metal 4 over metal 3 that Magic's sky130 deck counts inside
+each MIM unit, where the capm plate stands in silicon. On it every binding
+row of the resonator and every project row is met at tt, ss and ff and over
+40 mismatch samples, among them f0 (5.005 MHz at tt) and the supply rows,
+which now judge each opamp's supply current over the IBIAS it receives
+against the winner's planned ratio (`design/supply.toml`). Every fault is
+caught but half_miller_capacitor_q, a listed miss. `doc/resonator.md`,
+`doc/opamp.md` and `doc/sizing.md` give the figures and the runs that made
+them. The behavioural loop model, the hand-over views and the rows at -40
+and 85 C are not built yet; each open item stands in `signoff/pending` with
+its reason.
+
+CI was run on a clean clone restricted to two cores (`taskset -c 0,1` with
+an empty HOME). The first run's clone lay where no `../shared` is, so its
+lock check read not applicable; the second lay beside the project and passed
+it. The first run, on commit cc3a73c, passed but took 60 min 17
+s, past the hour. The reson_ac sweep was then thinned to 50 points a decade
+to find the band and 100 across it (f0 equal within 1 ppm and q within
+0.4 % at the seven conditions of `make refresh`), reson_tran's ring-down was
+ended with its late window (no figure moves), the short study went from 16
+to 8 trials, and the parasitics check reads the extraction that `make` has
+just written. The second run, on commit 3aa5472, passed in 48 min 24 s and
+left `git status` empty; the times of both runs are given below, taken from
+the stage times that `make check` prints and those that signoff reports.
+
+| Stage                                                               | cc3a73c                         | 3aa5472                        |
+|---------------------------------------------------------------------|---------------------------------|--------------------------------|
+| install (`.ci/run` before `make check`)                             | 1 min 9 s                       | 42 s                           |
+| `make`: models, gm/ID, hand sizing, rebuilt, layout, own extraction | 6 min 36 s                      | 5 min 33 s                     |
+| `make`: `signoff run` (spec and faults as it reports them)          | 43 min 22 s (1,984 s and 617 s) | 36 min 1 s (1,551 s and 608 s) |
+| parasitics check                                                    | 38 s                            | 1 s                            |
+| short study                                                         | 6 min 8 s                       | 3 min 53 s                     |
+| `make verify`                                                       | 28 s                            | 21 s                           |
+| tests and pending list                                              | 1 min 56 s                      | 1 min 53 s                     |
+| whole run                                                           | 60 min 17 s                     | 48 min 24 s                    |

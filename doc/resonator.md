@@ -116,44 +116,56 @@ channel's left end.
 
 ## 5. Results
 
-The table below gives the resonator's rows in the sign-off run of the layout
-release (`signoff run signoff/resonator.toml` on trial 389; every cell drawn
-and extracted "rc"; signoff 1.6c, 2026-12-20), with f0 and q of the
-schematic (the winner's own figures) beside them. Mismatch rows are 40
-fixed-seed samples at tt.
+The table below gives the resonator's rows in the sign-off run of the
+own-extraction release (`signoff run signoff/resonator.toml` inside
+`make check` of the two-core CI run on commit 3aa5472; every cell drawn and
+extracted "rc", and ota1, ota2 and the resonator simulated on their own
+extraction of section 5.1; signoff 1.6c, 2026-12-20), with f0, q and q_ring
+of the schematic (the winner's own figures) beside them. Mismatch rows are
+40 fixed-seed samples at tt.
 
-| Row                     | Limit              | tt             | ss           | ff           | schematic tt / ss / ff   |
-|-------------------------|--------------------|----------------|--------------|--------------|--------------------------|
-| f0 (MHz)                | 4.85 to 5.15, tt   | 4.774          |              |              | 5.045                    |
-| f0_corners (MHz)        | stretch            |                | 3.681        | 6.370        | 3.866 / 6.785            |
-| f0_mc (MHz)             | 4.85 to 5.15       | 4.729 to 4.816 |              |              |                          |
-| f0_sigma                | <= 0.01, stretch   | 0.0046         |              |              |                          |
-| q                       | >= 20              | 40.6           | 33.0         | 63.8         | 37.3 / 31.3 / 53.1       |
-| q_mc                    | >= 20              | 27.3 to 76.5   |              |              |                          |
-| q_ring                  | >= 20              | 40.2           | 32.5         | 64.8         |                          |
-| current (mA)            | <= 1.5             | 0.759          | 0.728        | 0.724        |                          |
-| noise (uV rms)          | <= 30, stretch     | 25.3           | 30.1         | 21.3         |                          |
-| bias_start (%)          | -5 to 5            | -0.0291        | 0.0418       | -0.0163      |                          |
-| bias_start_ramp (%)     | -5 to 5            | 0.0000         | -0.0002      | -0.0219      |                          |
-| bias_start_branch (%)   | <= 1               | 0.35           | 0.37         | 0.26         |                          |
-| area (um2)              | <= 40,000          | 38,521         |              |              |                          |
+| Row                   | Limit            | tt             | ss      | ff      | schematic tt / ss / ff |
+|-----------------------|------------------|----------------|---------|---------|------------------------|
+| f0 (MHz)              | 4.85 to 5.15, tt | 5.005          |         |         | 5.045                  |
+| f0_corners (MHz)      | stretch          |                | 3.837   | 6.724   | 3.866 / 6.785          |
+| f0_mc (MHz)           | 4.85 to 5.15     | 4.958 to 5.049 |         |         |                        |
+| f0_sigma              | <= 0.01, stretch | 0.0046         |         |         |                        |
+| q                     | >= 20            | 42.8           | 34.1    | 71.5    | 37.3 / 31.3 / 52.9     |
+| q_mc                  | >= 20            | 28.1 to 85.3   |         |         |                        |
+| q_ring                | >= 20            | 42.8           | 34.2    | 71.5    | 37.6 / 31.7 / 52.8     |
+| current (mA)          | <= 1.5           | 0.759          | 0.728   | 0.724   |                        |
+| noise (uV rms)        | <= 30, stretch   | 25.4           | 29.9    | 21.5    |                        |
+| bias_start (%)        | -5 to 5          | -0.0058        | 0.0026  | 0.0080  |                        |
+| bias_start_ramp (%)   | -5 to 5          | 0.0000         | -0.0002 | -0.0219 |                        |
+| bias_start_branch (%) | <= 1             | 0.35           | 0.37    | 0.26    |                        |
+| area (um2)            | <= 40,000        | 38,521         |         |         |                        |
 
-f0 and f0_mc miss on the extraction only because Magic's sky130 deck counts
-the metal 4 over metal 3 inside each MIM unit as capacitance between the
-plates, 4.8 % of C1 and C2; both stay open with a 'tool:' reason.
-`make mimcheck` runs the AC bench on the same extraction without that
-capacitance (`doc/extraction_check.md`). `make mc N=...` draws more samples
-(`doc/mc.md`). The faults of the resonator are listed with their runs in
-`doc/design_review.rst` and `signoff/pending`.
+Every binding row and every project row is met at tt, ss and ff and in every
+mismatch sample. Of the stretch rows, noise is met at every corner (29.9 uV
+rms at ss), f0_sigma is met, and area_half and f0_corners are not
+(`signoff/pending`). Every fault but half_miller_capacitor_q is caught; that
+one stays a listed miss, since q with ota1's CC halved stays above 20: 23.5,
+21.1 and 28.6 at tt, ss and ff in the same run's fault runs
+(`doc/design_review.rst`, section 7). `make mc N=...` draws more mismatch
+samples on the same netlists (`doc/mc.md`).
 
 ### 5.1 Own extraction
+
+The netlists that signoff simulates for ota1, ota2 and the resonator are the
+project's own (`make extracted`, `lugsize.extraction`): Magic's rc
+extraction less the metal 4 over metal 3 that Magic's sky130 deck counts
+between the plates inside each MIM unit, where the capm plate stands in
+silicon. The amount is measured on the drawn capm rectangles with the deck's
+own coefficients, and never exceeds what Magic put between the two plate
+nets (`doc/design_review.rst`, section 9). The bias cell holds no MIM unit,
+so signoff simulates Magic's netlist of it.
 
 <!-- extraction: generated by lugsize.extraction_table (make extraction-table); do not edit -->
 
 The table below gives f0 and q of `benches/reson_ac.sp` on Magic's netlist
 (`build/extracted/resonator.spice`) and on the own netlist
 (`build/extracted/resonator_own.spice`), from one run of `python -m
-lugsize.extraction_table --jobs 4`. The own netlist takes 529.2 fF out of 12
+lugsize.extraction_table --jobs 6`. The own netlist takes 529.2 fF out of 12
 plate pairs. The 4 pairs of the capacitor grid (40 units) lose 398.3 fF, all
 that Magic put between their plates, against 10.47 fF drawn per unit.
 
@@ -161,7 +173,7 @@ that Magic put between their plates, against 10.47 fF drawn per unit.
 |--------|----------------|--------------|--------|---------|-------|
 | tt     | 4.7737         | 5.0048       | +4.84% | 40.6    | 42.8  |
 | ss     | 3.6806         | 3.8375       | +4.26% | 33.0    | 34.1  |
-| ff     | 6.3704         | 6.7236       | +5.55% | 63.9    | 71.6  |
+| ff     | 6.3704         | 6.7236       | +5.55% | 64.0    | 71.5  |
 
 <!-- end of extraction -->
 
@@ -173,8 +185,8 @@ loads OUT1 with the next resonator's RIN to VCM and 50 fF, and OUT2 with
 
 | Bench         | Analysis                                                                      | Figures                                         |
 |---------------|-------------------------------------------------------------------------------|-------------------------------------------------|
-| reson_ac      | AC, 100 points a decade from 1 to 20 MHz to find the band, then 250 across it | f0_mhz, q (signed)                              |
-| reson_tran    | 1 ms VDD ramp; then a 20 mV differential step, 8 us at 5 ns                   | ramp_error_pct, startup_branch_pct, q_ring      |
+| reson_ac      | AC, 50 points a decade from 1 to 20 MHz to find the band, then 100 across it  | f0_mhz, q (signed)                              |
+| reson_tran    | 1 ms VDD ramp; then a 20 mV differential step, 7 us at 5 ns                   | ramp_error_pct, startup_branch_pct, q_ring      |
 | reson_noise   | noise at OUT1 over 4.8 to 5.2 MHz, input-referred                             | noise_uvrms                                     |
 | reson_op      | operating point; start from the bias's forced zero state                      | i_total_ma, tail1_ua, tail2_ua, start_error_pct |
 
@@ -191,9 +203,9 @@ at their ports (`design/parasitics.toml`).
 
 ## 7. Limits of this release
 
-f0 and f0_mc stay open on Magic's MIM count (section 5). The opamps' guard
-rings are tied on one side and their pair wiring is not made equal, since
-the first fix slowed the rc extraction's transients past signoff's limits
-(`doc/design_review.rst`, finding 23). The signed-off rows exclude the
-xhigh_po body's temperature drift, which ngspice drops;
-`doc/temperature_study.md` applies it on the schematic cells.
+The opamps' guard rings are tied on one side and their pair wiring is not
+made equal, since the first fix slowed the rc extraction's transients past
+signoff's limits (`doc/design_review.rst`, finding 23). The signed-off rows
+exclude the xhigh_po body's temperature drift, which ngspice drops;
+`doc/temperature_study.md` applies it on the schematic cells. The rows at
+-40 and 85 C at every corner are not built yet (`signoff/pending`).
