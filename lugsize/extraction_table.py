@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lugsize import bench, extraction, models
+from lugsize.study import markdown
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -108,12 +109,6 @@ def removed_lines(path):
 # -----------------------------------------------------------------------------
 # Document
 # -----------------------------------------------------------------------------
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    line = lambda cells: "| " + " | ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)) + " |"
-    return [line(header), "|" + "|".join("-" * (width + 2) for width in widths) + "|"] + [line(row) for row in rows]
-
-
 def block(results, corners, removed, command):
     """The marked block of doc/resonator.md."""
     grid = [row for row in removed if row[1] > 1]
@@ -134,7 +129,7 @@ def block(results, corners, removed, command):
         magic, own = results[f"magic_{corner}"][0], results[f"own_{corner}"][0]
         rows.append((corner, f"{magic['f0_mhz']:.4f}", f"{own['f0_mhz']:.4f}",
                      f"{own['f0_mhz'] / magic['f0_mhz'] - 1:+.2%}", f"{magic['q']:.1f}", f"{own['q']:.1f}"))
-    lines += table(("Corner", "f0 Magic (MHz)", "f0 own (MHz)", "Change", "q Magic", "q own"), rows)
+    lines += markdown([("Corner", "f0 Magic (MHz)", "f0 own (MHz)", "Change", "q Magic", "q own"), *rows])
     lines += ["", END]
     return "\n".join(lines)
 
