@@ -4,16 +4,24 @@
 # =============================================================================
 """Runs benches/otaN_op.sp with every transistor of the cell in its print list.
 
-    python -m lugsize.oppoint benches/ota1_op.sp --cell ota1
-        [--netlist cells/ota1.spice] [--header build/models/tt.spice] [--folder DIR]
-
 Under signoff the netlist and header come from $SIGNOFF_NETLIST and
 $SIGNOFF_HEADER, and the run folder from $SIGNOFF_DIR. The transistors are
 listed from the netlist under test, so the schematic and the extraction are
 read alike although the extraction renames its devices. A transistor whose
 drain and source are one net carries no current and is skipped: the layout's
 dummies are drawn that way, and in an rc extraction their drain and source
-may be different pieces (NET__suffix) of that net. The bench prints
+may be different pieces (NET__suffix) of that net.
+
+Every X and M line of the cell is read by one rule. An M line, or an X line
+that names a kit FET, is a transistor and must give its name, drain, gate,
+source, body and kit FET model in that order, followed by parameters only.
+An X line that calls a kit resistor, capacitor or diode, or a subcircuit
+that the netlist defines or cells/ holds, is not a transistor. Any other X
+line is refused with the line named, since a line that can't be read would
+leave its device out of the saturation check. Lines of other letters (R, C,
+V and the like) are not transistors.
+
+The bench prints
 
     ibias_ua          reference current that VIB reads into IBIAS, uA
     supply_ma         VDD current plus IBIAS, mA
@@ -40,10 +48,12 @@ from lugsize import bench, models
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
-KIT_FET    = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
-MARKER     = "* transistors: lugsize.oppoint prints vds and vdsat of each one here"
-PARAMETER  = re.compile(rf"^\s*@m\.(\S+?)\[(vds|vdsat)\]\s*=\s*({bench.NUMBER})\s*$", re.I)
-FIGURES    = ("ibias_ua", "supply_ma", "supply_ratio", "planned_ratio", "supply_error_pct")
+KIT_FET     = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+KIT_PASSIVE = re.compile(r"^sky130_fd_pr__(res|cap|diode)_\w+$", re.I)
+CELLS       = bench.ROOT / "cells"
+MARKER      = "* transistors: lugsize.oppoint prints vds and vdsat of each one here"
+PARAMETER   = re.compile(rf"^\s*@m\.(\S+?)\[(vds|vdsat)\]\s*=\s*({bench.NUMBER})\s*$", re.I)
+FIGURES     = ("ibias_ua", "supply_ma", "supply_ratio", "planned_ratio", "supply_error_pct")
 
 
 class OperatingPointError(Exception):
@@ -66,15 +76,41 @@ class Transistor:
 # -----------------------------------------------------------------------------
 # Netlist
 # -----------------------------------------------------------------------------
-def transistors(text, cell):
-    """(checked, skipped) transistors of a cell's subcircuit."""
+def project_cells(text, folder=CELLS):
+    """Lower-case names of the subcircuits the netlist defines or the folder holds."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    return defined | {path.stem.lower() for path in Path(folder).glob("*.spice")}
+
+
+def transistor(line, cell, known):
+    """The transistor of one line of the cell, None for a line that is none."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    names = [word for word in words[1:] if "=" not in word]
+    if words[0][0].lower() == "m" or any(KIT_FET.match(word) for word in names):
+        readable = (len(words) >= 6 and all("=" not in word for word in words[1:6]) and KIT_FET.match(words[5])
+                    and all("=" in word for word in words[6:]))
+        if not readable:
+            raise OperatingPointError(f"{cell}: can't read the line {line.strip()!r}: a transistor gives drain, "
+                                      f"gate, source, body, a kit FET model and then parameters only")
+        return Transistor(words[0], words[5], words[1], words[3])
+    model = names[-1] if names else ""
+    if KIT_PASSIVE.match(model) or model.lower() in known:
+        return None
+    raise OperatingPointError(f"{cell}: can't read the line {line.strip()!r}: "
+                              f"{model or 'no model'} is no kit passive and no project cell")
+
+
+def transistors(text, cell, folder=CELLS):
+    """(checked, skipped) transistors of a cell's subcircuit; raise on a line that can't be read."""
     _, inside = bench.subcircuit(text, cell, OperatingPointError)
+    known = project_cells(text, folder)
     checked, skipped = [], []
     for line in inside:
-        words = line.split()
-        if len(words) < 6 or words[0][0].lower() not in "xm" or not KIT_FET.match(words[5]):
+        device = transistor(line, cell, known)
+        if device is None:
             continue
-        device = Transistor(words[0], words[5], words[1], words[3])
         shorted = bench.net_of(device.drain).lower() == bench.net_of(device.source).lower()
         (skipped if shorted else checked).append(device)
     if not checked:

@@ -75,6 +75,72 @@ def test_cell_of_dummies_refused():
 
 
 # -----------------------------------------------------------------------------
+# Lines that are no transistor, lines that can't be read
+# -----------------------------------------------------------------------------
+def cut(line):
+    """The ota1 schematic with its XM5 line replaced."""
+    text, count = re.subn(r"(?m)^XM5 .*$", line, CELL.read_text())
+    assert count == 1
+    return text
+
+
+def test_cut_tail_line_refused():
+    with pytest.raises(oppoint.OperatingPointError, match=re.escape("'XM5 tail pbias VDD'")):
+        oppoint.transistors(cut("XM5 tail pbias VDD"), "ota1")
+
+
+@pytest.mark.parametrize("line", [
+    "XM5   tail  pbias VDD   sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0",
+    "XM5   tail  pbias VDD   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0",
+    "XM5   tail  pbias VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w = 5.0 l=1.0",
+    "XM5   tail  pbias VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 extra",
+    "XM5   tail  pbias VDD   VDD   nokit__pfet_01v8_lvt w=5.0 l=1.0",
+    "XM5   tail  pbias VDD   VDD   ota9 w=5.0",
+    "XM5",
+    "M5    tail  pbias VDD   VDD   pmos w=5.0 l=1.0",
+    "M5    tail  pbias VDD",
+])
+def test_unreadable_tail_line_refused(line):
+    """Too few nodes, a model out of place, a spaced or bare parameter, an unknown model."""
+    with pytest.raises(oppoint.OperatingPointError, match="can't read the line 'XM5|can't read the line 'M5"):
+        oppoint.transistors(cut(line), "ota1")
+
+
+def test_tail_as_m_line_read():
+    checked, _ = oppoint.transistors(cut("M5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0"), "ota1")
+    assert len(checked) == 17
+    assert [device.vector("xdut") for device in checked if device.name == "M5"] == ["@m.xdut.m5"]
+
+
+def test_passives_and_project_cells_are_no_transistors():
+    """R and C elements, kit passives, and calls of a subcircuit the netlist defines or cells/ holds."""
+    text = EXTRACTED_STYLE.replace("C0 OUTP VSS 1.2f", "\n".join([
+        "C0 OUTP VSS 1.2f",
+        "R0 OUTP OUTN 10k",
+        "XC1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "XB1 VDD VSS IBIAS spare rb bias",
+        "XH1 OUTP OUTN helper",
+    ])) + ".subckt helper a b\nR1 a b 1k\n.ends helper\n"
+    checked, skipped = oppoint.transistors(text, "lincell")
+    assert [device.name for device in checked] == ["X0", "X2"]
+    assert [device.name for device in skipped] == ["X1"]
+
+
+def test_call_of_unknown_cell_refused(tmp_path):
+    """bias is a project cell only while the cells folder holds it."""
+    text = EXTRACTED_STYLE.replace("C0 OUTP VSS 1.2f", "XB1 VDD VSS IBIAS spare rb bias")
+    with pytest.raises(oppoint.OperatingPointError, match="bias is no kit passive and no project cell"):
+        oppoint.transistors(text, "lincell", folder=tmp_path)
+
+
+def test_command_fails_on_cut_line(tmp_path, capsys):
+    netlist = tmp_path / "ota1.spice"
+    netlist.write_text(cut("XM5 tail pbias VDD"))
+    assert oppoint.main([str(OP), "--cell", "ota1", "--netlist", str(netlist), "--folder", str(tmp_path)]) == 1
+    assert "XM5 tail pbias VDD" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
 # Deck and reading
 # -----------------------------------------------------------------------------
 def test_deck_prints_each_transistor(corner_includes):
