@@ -46,6 +46,16 @@ TANK_STEP_A = 1e-3        # ring-down kick
 DIVIDER_OHM = 10e3        # each of the noise divider's two resistors
 DIVIDER_C   = 27.0
 
+# planted tails: operating-point currents, A
+TAIL1_A     = 20e-6
+TAIL2_A     = 30e-6
+
+# tail picks: figure, operating-point vectors and their scale, final vectors
+PICKS = {
+    "reson_op":   ("start_error_pct", ("tail1_ua", "tail2_ua"), 1e6, ("tail1_start", "tail2_start")),
+    "reson_tran": ("ramp_error_pct",  ("tail1_op", "tail2_op"), 1.0, ("tail1_ramp", "tail2_ramp")),
+}
+
 
 # -----------------------------------------------------------------------------
 # Decks
@@ -269,6 +279,58 @@ def test_noise_bench_integrates_its_own_density():
     commands = [line for line in control("reson_noise").splitlines() if not line.lstrip().startswith("*")]
     assert not any(re.search(r"\b[io]noise_total\b", line) for line in commands)
     assert any(re.search(r"\binteg\(\s*inoise_spectrum\b", line) for line in commands)
+
+
+def tail_pick(name):
+    """The committed bench's lines from error1 to the print of its worse tail."""
+    figure = PICKS[name][0]
+    lines = control(name).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("let error1 = ")]
+    assert len(starts) == 1 and f"print {figure}" in lines, f"{name}: no single tail pick"
+    return lines[starts[0]:lines.index(f"print {figure}") + 1]
+
+
+def planted_tails(name, operating, final):
+    """A deck that plants the two tails' currents and runs the bench's own pick.
+
+    The operating-point vectors go into plot op1 as the bench writes them,
+    magnitude times scale; the final currents, signed as ngspice's find gives
+    a PMOS drain, go into the transient plot. A final of None is left out.
+    """
+    figure, operating_names, scale, final_names = PICKS[name]
+    lines = ["* known answer: planted tail currents", "VHOLD hold 0 1", "RHOLD hold 0 1k", ".control", "op"]
+    lines += [f"let {vector} = {abs(value) * scale!r}" for vector, value in zip(operating_names, operating)]
+    lines += ["tran 1n 10n"]
+    lines += [f"let {vector} = {value!r}" for vector, value in zip(final_names, final) if value is not None]
+    return "\n".join([*lines, *tail_pick(name), ".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("name", sorted(PICKS))
+@pytest.mark.parametrize("errors, worst", [
+    ((3.0, 1.0),  3.0),
+    ((1.0, 3.0),  3.0),
+    ((-4.0, 2.0), -4.0),
+    ((2.0, -4.0), -4.0),
+])
+def test_tail_pick_takes_worse_tail(name, errors, worst, tmp_path):
+    """Unequal tails in both orders and of opposite signs; the pick keeps the sign."""
+    operating = (TAIL1_A, TAIL2_A)
+    final = [-current * (1 + error / 100) for current, error in zip(operating, errors)]
+    found = run(planted_tails(name, operating, final), tmp_path, [PICKS[name][0]])
+    assert found[PICKS[name][0]] == pytest.approx(worst, abs=1e-6)
+
+
+def test_ramp_error_against_hand_value(tmp_path):
+    """Tail1 14.5 to 14.21 uA is -2.0 %; tail2 10.9 to 11.336 uA is +4.0 %, the worse."""
+    text = planted_tails("reson_tran", (14.5e-6, 10.9e-6), (-14.21e-6, -11.336e-6))
+    assert run(text, tmp_path, ["ramp_error_pct"])["ramp_error_pct"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", sorted(PICKS))
+def test_tail_pick_without_second_tail_fails(name, tmp_path):
+    """A tail the transient does not give leaves error2 unset: ngspice's error fails the run."""
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        run(planted_tails(name, (TAIL1_A, TAIL2_A), (-TAIL1_A, None)), tmp_path, [PICKS[name][0]])
 
 
 # -----------------------------------------------------------------------------
