@@ -17,16 +17,21 @@ never against one recomputed from the record: a fault patched into the
 record must not move its own plan. A missing or garbled plan file fails
 the whole run. The optimiser's and the hand sizing's own runs pass a
 provisional plan instead (lugsize.supply).
+
+The opamp benches add the resonator's wiring capacitance at each port from
+design/parasitics.toml. A missing file, a missing [ota1] or [ota2] section or
+a missing port fails the whole run, since the benches would otherwise be
+written without the wiring and pass on a lighter load.
 """
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from lugsize import record, supply
+from lugsize.parasitics import ParasiticsError, load as load_parasitics
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -89,16 +94,15 @@ def render_resonator_bench(template, table, source):
 
 
 def parasitics(path=PARASITICS):
-    """The resonator's wiring capacitance at each opamp port, once a layout has given it."""
-    path = Path(path)
-    return tomllib.loads(path.read_text()) if path.is_file() else {}
+    """The resonator's wiring capacitance at each opamp port; raise on a missing file, section or port."""
+    return load_parasitics(path)
 
 
-def render_bench(template, name, table, source, plan):
+def render_bench(template, name, table, source, plan, wiring):
     """One bench deck whose load follows the record and the resonator's wiring."""
     return environment().get_template(template).render(name=name, record=relative(source), table=table,
                                                        cell=table[name], resonator=table.get("resonator", {}),
-                                                       parasitics=parasitics().get(name, {}),
+                                                       parasitics=wiring[name],
                                                        planned_ratio=plan.ratios[name], plan_source=plan.source)
 
 
@@ -109,16 +113,17 @@ RESONATOR_BENCHES = {"reson_ac.sp.j2": "reson_ac.sp", "reson_tran.sp.j2": "reson
 
 
 def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches", table=None, plan=None,
-              plan_path=SUPPLY_PLAN):
+              plan_path=SUPPLY_PLAN, parasitics_path=PARASITICS):
     """Render every cell and bench; return the written paths.
 
     A table in hand (the hand sizing's provisional one) is rendered as it is,
     with source named in the headers; otherwise source is read and checked.
-    The supply plan is read from plan_path unless one is given; it is read
-    before anything is written.
+    The supply plan is read from plan_path unless one is given. It and the
+    wiring capacitance of parasitics_path are read before anything is written.
     """
     table = table if table is not None else record.load(source)
     plan = plan if plan is not None else supply.load(plan_path)
+    wiring = parasitics(parasitics_path)
     written = []
     Path(cells).mkdir(parents=True, exist_ok=True)
     Path(benches).mkdir(parents=True, exist_ok=True)
@@ -129,7 +134,7 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
         for template, pattern in BENCHES.items():
             if (TEMPLATE_DIR / template).is_file():
                 path = Path(benches) / pattern.format(cell=name)
-                path.write_text(render_bench(template, name, table, source, plan))
+                path.write_text(render_bench(template, name, table, source, plan, wiring))
                 written.append(path)
     for name, template in CELL_TEMPLATES.items():
         path = Path(cells) / f"{name}.spice"
@@ -148,11 +153,13 @@ def main(argv=None):
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--benches", default=str(ROOT / "benches"))
     parser.add_argument("--supply", default=str(SUPPLY_PLAN), help="planned supply ratios of the opamp op benches")
+    parser.add_argument("--parasitics", default=str(PARASITICS), help="wiring capacitance the opamp benches add")
     options = parser.parse_args(argv)
     try:
-        for path in write_all(options.record, options.cells, options.benches, plan_path=options.supply):
+        for path in write_all(options.record, options.cells, options.benches, plan_path=options.supply,
+                              parasitics_path=options.parasitics):
             print(f"wrote {relative(path)}")
-    except (record.RecordError, supply.SupplyError, jinja2.TemplateError) as error:
+    except (record.RecordError, supply.SupplyError, ParasiticsError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,10 +22,13 @@ from each output to ground and from each input's replica to VCM (second
 review, case 3). A net that is missing, a line that can't be read, or a
 resonator net below its opamp port is an error. --check compares the
 committed file with the extractions instead of writing it, and fails where a
-value is off by more than TOLERANCE.
+value is off by more than TOLERANCE. The netlister reads the committed file
+through load(), which refuses a missing file, a missing [ota1] or [ota2]
+section, a missing port and a value that is not a capacitance.
 """
 
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -133,15 +136,34 @@ def render(values, sources):
 
 
 def committed(text, name="parasitics"):
-    """{cell: {port: farads}} of a written file."""
+    """{cell: {port: farads}} of a written file; raise naming the file and section of a gap."""
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ParasiticsError(f"{name}: {error}") from None
     for cell, ports in OPAMPS.items():
-        if sorted(table.get(cell, {})) != sorted(ports):
-            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)}")
+        section = table.get(cell)
+        if not isinstance(section, dict):
+            raise ParasiticsError(f"{name}: no [{cell}] section")
+        missing = [port for port in ports if port not in section]
+        if missing:
+            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)} and lacks {', '.join(missing)}")
+        unknown = [key for key in section if key not in ports]
+        if unknown:
+            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)} and gives {', '.join(unknown)}")
+        for port in ports:
+            value = section[port]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
+                raise ParasiticsError(f"{name}: [{cell}] {port} = {value!r} is not a capacitance in farads")
     return table
+
+
+def load(path=OUT):
+    """The committed wiring capacitance that the opamp benches add; raise on a missing file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParasiticsError(f"{relative(path)}: no such file (make parasitics writes it from the extractions)")
+    return committed(path.read_text(), relative(path))
 
 
 def differences(written, fresh):

@@ -2,12 +2,14 @@
 # tests/test_parasitics.py
 # Resonator wiring capacitance at the opamp ports
 # =============================================================================
+import re
 from pathlib import Path
 
 import pytest
 
-from lugsize import parasitics
+from lugsize import netlist, parasitics
 from lugsize.parasitics import ParasiticsError
+from conftest import COMMITTED_RECORD
 
 CASES = Path(__file__).parent / "cases"
 
@@ -94,7 +96,7 @@ def test_check_passes_within_tolerance_and_fails_past_it():
 def test_check_reads_only_a_whole_file():
     text = parasitics.render(_written(), ["a.spice"])
     assert parasitics.committed(text)["ota1"]["OUTP"] == pytest.approx(40e-15)
-    with pytest.raises(ParasiticsError, match="must give"):
+    with pytest.raises(ParasiticsError, match=r"\[ota1\] must give .* and lacks INN"):
         parasitics.committed(text.replace("INN   =", "INX   ="))
     with pytest.raises(ParasiticsError):
         parasitics.committed("[ota1\nOUTP = 1")
@@ -113,3 +115,80 @@ def test_mim_plate_overlap_is_left_out_in_either_order():
     totals = parasitics.net_capacitance(text)
     assert totals["top"] == pytest.approx(2e-15) and totals["bot"] == pytest.approx(3e-15)
     assert parasitics.plate_pairs(text) == {frozenset({"top", "bot"})}
+
+
+# -----------------------------------------------------------------------------
+# The file the opamp benches read
+# -----------------------------------------------------------------------------
+def _file(tmp_path, values):
+    path = tmp_path / "parasitics.toml"
+    path.write_text(parasitics.render(values, ["a.spice"]) if isinstance(values, dict) else values)
+    return path
+
+
+def _render(tmp_path, path):
+    return netlist.write_all(COMMITTED_RECORD, tmp_path / "cells", tmp_path / "benches", parasitics_path=path)
+
+
+def test_benches_carry_each_opamps_own_wiring(tmp_path):
+    values = _written()
+    values["ota2"]["OUTP"] = 12.345e-15
+    _render(tmp_path, _file(tmp_path, values))
+    for name in ("ac", "cm", "op"):
+        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+1\.2345e-14$", (tmp_path / "benches" / f"ota2_{name}.sp").read_text())
+        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+4e-14$", (tmp_path / "benches" / f"ota1_{name}.sp").read_text())
+
+
+def test_missing_file_fails_before_writing(tmp_path):
+    path = tmp_path / "parasitics.toml"
+    with pytest.raises(ParasiticsError, match=re.escape(f"{path}: no such file")):
+        _render(tmp_path, path)
+    assert not (tmp_path / "cells").exists() and not (tmp_path / "benches").exists()
+
+
+@pytest.mark.parametrize("cell", ["ota1", "ota2"])
+def test_missing_section_fails(cell, tmp_path):
+    values = _written()
+    del values[cell]
+    path = _file(tmp_path, values)
+    with pytest.raises(ParasiticsError, match=re.escape(f"{path}: no [{cell}] section")):
+        _render(tmp_path, path)
+    assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("cell, port", [("ota1", "OUTP"), ("ota2", "INN")])
+def test_missing_port_fails(cell, port, tmp_path):
+    values = _written()
+    del values[cell][port]
+    path = _file(tmp_path, values)
+    with pytest.raises(ParasiticsError, match=re.escape(f"{path}: [{cell}] must give") + f".* and lacks {port}$"):
+        _render(tmp_path, path)
+
+
+@pytest.mark.parametrize("value", ['"4e-14"', "-1e-15", "nan", "inf", "true"])
+def test_value_that_is_no_capacitance_fails(value, tmp_path):
+    text = parasitics.render(_written(), ["a.spice"])
+    path = _file(tmp_path, re.sub(r"(?m)^(INP\s+=).*$", rf"\g<1> {value}", text, count=1))
+    with pytest.raises(ParasiticsError, match=re.escape(f"{path}: [ota1] INP = ")):
+        _render(tmp_path, path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = _file(tmp_path, "[ota1\nOUTP = 1\n")
+    with pytest.raises(ParasiticsError, match=re.escape(str(path))):
+        _render(tmp_path, path)
+
+
+def test_netlist_command_fails_on_missing_section(tmp_path, capsys):
+    values = _written()
+    del values["ota2"]
+    path = _file(tmp_path, values)
+    assert netlist.main(["--record", str(COMMITTED_RECORD), "--cells", str(tmp_path / "cells"),
+                         "--benches", str(tmp_path / "benches"), "--parasitics", str(path)]) == 1
+    assert f"{path}: no [ota2] section" in capsys.readouterr().err
+
+
+def test_committed_file_reads_whole():
+    table = parasitics.load()
+    assert sorted(table) == ["ota1", "ota2"]
+    assert all(sorted(table[cell]) == sorted(ports) for cell, ports in parasitics.OPAMPS.items())
