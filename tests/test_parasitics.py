@@ -135,8 +135,9 @@ def test_benches_carry_each_opamps_own_wiring(tmp_path):
     values["ota2"]["OUTP"] = 12.345e-15
     _render(tmp_path, _file(tmp_path, values))
     for name in ("ac", "cm", "op"):
-        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+1\.2345e-14$", (tmp_path / "benches" / f"ota2_{name}.sp").read_text())
-        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+4e-14$", (tmp_path / "benches" / f"ota1_{name}.sp").read_text())
+        benches = tmp_path / "benches"
+        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+1\.2345e-14$", (benches / f"ota2_{name}.sp").read_text())
+        assert re.search(r"(?m)^CWOP\s+outp\s+vss\s+4e-14$", (benches / f"ota1_{name}.sp").read_text())
 
 
 def test_missing_file_fails_before_writing(tmp_path):
