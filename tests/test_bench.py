@@ -2,7 +2,6 @@
 # tests/test_bench.py
 # Bench runner: figures, refusals and one hand check
 # =============================================================================
-import math
 
 import pytest
 
@@ -59,15 +58,24 @@ def test_ngspice_error_refused(tmp_path):
 # A lone resistor, by hand and by ngspice
 # -----------------------------------------------------------------------------
 def test_kit_resistor_against_hand(tmp_path):
-    """A 2p85 unit of 10 um: body 2000 (10 - 0.0592)/2.794 plus two heads."""
+    """2p85 units of 10 and 20 um: body 2000 (l - 0.0592)/2.794 plus two heads.
+
+    The difference of the two lengths is body alone, and the 10 um unit less
+    its body is the two heads, so a wrong sheet, width or head each fails.
+    """
     deck = tmp_path / "unit.sp"
-    deck.write_text("* unit resistor\nVA a 0 0.1\nX1 a 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=10\n"
-                    ".control\nop\nlet unit_ohm = 0.1 / abs(i(va))\nprint unit_ohm\n.endc\n.end\n")
+    deck.write_text("* unit resistor\n"
+                    "VA a 0 0.1\nX1 a 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=10\n"
+                    "VB b 0 0.1\nX2 b 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=20\n"
+                    ".control\nop\nlet unit_ohm = 0.1 / abs(i(va))\nlet long_ohm = 0.1 / abs(i(vb))\n"
+                    "print unit_ohm\nprint long_ohm\n.endc\n.end\n")
     found = bench.simulate(deck, [], "tt", tmp_path / "run")
     effective = 2.85 - 0.056
-    hand = 2000 * (10 - 0.0592) / effective + 2 * 188.2 / (effective + 1.41)
-    assert found["unit_ohm"] == pytest.approx(hand, rel=0.01)
-    assert not math.isclose(found["unit_ohm"], 2 * hand, rel_tol=0.1)
+    body = 2000 * (10 - 0.0592) / effective
+    heads = 2 * 188.2 / (effective + 1.41)
+    assert found["unit_ohm"] == pytest.approx(body + heads, rel=0.01)
+    assert found["long_ohm"] - found["unit_ohm"] == pytest.approx(2000 * 10 / effective, rel=0.01)
+    assert found["unit_ohm"] - body == pytest.approx(heads, rel=0.05)
 
 
 def test_figure_printed_twice_alike_read():
