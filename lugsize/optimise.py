@@ -4,39 +4,33 @@
 # =============================================================================
 """Minimises the resonator's area model against the specification's rows.
 
-    python -m lugsize.optimise [--trials 400] [--seed 20261219] [--jobs N]
-        [--variant least-area|all-rows] [--out design/winner.json]
-    python -m lugsize.optimise --refresh design/winner.json [--supply-plan]
-
 Every trial turns the hand sizing and the sampled variables into a sizing
 record, renders its cells and benches, and runs the ac stage of lugsize.sim
 at tt, ss, ff and the study's four conditions. Each constraint is the
 worst-corner margin of a row (lugsize.corners), with the schematic guard
-bands and the extraction losses of the last sign-off run. A candidate that
+bands and the extraction moves of the last sign-off runs. A candidate that
 passes every ac constraint and is smaller than the best one proven so far
 also runs the transient stage (ring-down at every condition, forced start at
-the corners); others carry the signed ac q in place of q_ring, which agreed
+the corners). Others carry the signed ac q in place of q_ring, which agreed
 with it within 1.2 % in the resonator release. A failed simulation or measure
 completes as an infeasible trial with a violation of FAILED on every
 constraint and is counted. At the end the smallest proven candidates run every
 committed bench whole, and the first that holds every constraint is the
-winner, written with its figures for make verify, and its planned supply
-ratios (lugsize.supply) are written beside it: supply.toml beside the --out
-winner.json. Until a plan exists, supply1 and supply2 hold each candidate's
-supply ratio at the corners against its own at tt, which is the plan it
-would be given.
+winner. It is written with its figures for make verify, and its planned
+supply ratios (lugsize.supply) are written beside it in supply.toml. Until a
+plan exists, supply1 and supply2 hold each candidate's supply ratio at the
+corners against its own at tt, which is the plan it would be given.
 
---refresh reruns a written winner's own record on every committed bench,
-without any search, after the benches changed (make refresh): it rewrites
-the figures, the margins and the record's damping tables, and records when,
-by which command and with which design/parasitics.toml. The supply rows are
-read against the plan beside the winner, which must exist. With
---supply-plan the refresh writes that plan instead, from the rerun at tt,
-once: it refuses a winner that already has one. A constraint that now fails
-is printed and exits 1, with the file still written.
+A refresh reruns a written winner's own record on every committed bench
+after the benches changed, without any search. It rewrites the figures, the
+margins and the record's damping tables, and records when, by which command
+and with which design/parasitics.toml. The supply rows are read against the
+plan beside the winner, which must exist, except on the one refresh that
+writes that plan from the rerun at tt. A constraint that then fails is
+printed and exits 1, with the file still written.
 
 Parallel trials run in threads, each with its own run folder and one
-ngspice thread per run; with more than one job, TPE sees trials complete in
+ngspice thread per run. With more than one job, TPE sees trials complete in
 an order the seed does not fix, so two runs may differ.
 """
 
@@ -96,13 +90,27 @@ EXTRACTED_INVERSE_Q = 0.0028
 # simulates leaves out the same count (5.005 MHz)
 EXTRACTED_F0  = -0.0055
 
+# limits of the specification's rows (signoff/resonator.limits.toml and
+# signoff/resonator.toml)
+Q_MINIMUM         = 20.0
+CURRENT_MA        = 1.5
+UGF_MHZ           = 80.0
+PM_DEG            = 55.0
+CMFB_PM_DEG       = 45.0
+SUPPLY_PCT        = 15.0
+SATURATION_MV     = 50.0
+START_BRANCH_PCT  = 1.0
+START_ERROR_PCT   = 5.0
+NOISE_UV          = 30.0
+F0_SIGMA          = 0.01
+
 # windows the optimiser holds: f0 on the schematic, so that f0 extracted
 # lands within the row's 4.85 to 5.15 MHz less GUARD_F0
-F0_WINDOW_MHZ = ((4.85 + 5.0 * GUARD_F0) / (1 + EXTRACTED_F0), (5.15 - 5.0 * GUARD_F0) / (1 + EXTRACTED_F0))
-GUARD_Q       = 1 / (1 / 20 - handsize.DAMPING_GUARD - EXTRACTED_INVERSE_Q)       # 23.7
-STUDY_UGF_MHZ = 80 * handsize.LAYOUT_BANDWIDTH               # as the hand sizing holds it
-F0_MISMATCH   = 0.03           # |f0 - 5 MHz| + 4 sigma, of 5 MHz
-SIGMAS        = 4.0
+F0_WINDOW_MHZ  = ((4.85 + 5.0 * GUARD_F0) / (1 + EXTRACTED_F0), (5.15 - 5.0 * GUARD_F0) / (1 + EXTRACTED_F0))
+GUARD_Q        = 1 / (1 / Q_MINIMUM - handsize.DAMPING_GUARD - EXTRACTED_INVERSE_Q)   # 23.7
+STUDY_UGF_MHZ  = UGF_MHZ * handsize.LAYOUT_BANDWIDTH         # as the hand sizing holds it
+F0_MISMATCH    = 0.03          # |f0 - 5 MHz| + 4 sigma, of 5 MHz
+SIGMAS         = 4.0
 # the 40-sample run of the resonator release read sigma/mean 0.53 % against
 # the model's 0.32 %: the opamps' and bias cell's mismatch move fu, and f0
 # with it; the model is scaled by their ratio
@@ -304,7 +312,7 @@ def f0_sigma(table):
 def _at(figures, name, bench, figure):
     try:
         return figures[name][bench][figure]
-    except KeyError:
+    except (KeyError, TypeError):
         raise corners.CornerError(f"no {bench}.{figure} at {name}") from None
 
 
@@ -318,15 +326,24 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
 
     Every margin comes from lugsize.corners over the signed-off corners, and
     over the study's conditions where the row is held there too, each set
-    with its own guard bands; a constraint's violation is the worse of its sets.
-    The supply rows read each opamp's supply ratio against plan ({cell:
+    with its own guard bands. A constraint's violation is the worse of its
+    sets. The supply rows read each opamp's supply ratio against plan ({cell:
     ratio}), or without one against the candidate's own ratio at tt, which
     is the plan its win would write.
     """
-    typical = next(name for name in signed_off if name == "tt")
+    if variant not in VARIANT_CONSTRAINTS:
+        raise corners.CornerError(f"no variant {variant}")
+    if "tt" not in signed_off:
+        raise corners.CornerError(f"no tt among the corners {', '.join(signed_off)}")
+    typical = "tt"
     violations = {}
-    planned = dict(plan) if plan is not None else {cell: _at(figures, typical, f"{cell}_op", "supply_ratio")
-                                                   for cell in OPAMPS}
+    if plan is None:
+        planned = {cell: _at(figures, typical, f"{cell}_op", "supply_ratio") for cell in OPAMPS}
+    else:
+        missing = [cell for cell in OPAMPS if cell not in plan]
+        if missing:
+            raise corners.CornerError(f"no planned supply ratio of {', '.join(missing)}")
+        planned = dict(plan)
 
     def hold(key, values, row):
         _, _, margin = corners.worst(values, row)
@@ -355,30 +372,38 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     for names, study in ((list(signed_off), False), (list(conditions), True)):
         if not names:
             continue
+        q_bound = Q_MINIMUM if study else GUARD_Q
         q = over(names, "reson_ac", "q")
-        hold("q", q, _bounded("q", 20.0 if study else GUARD_Q))
-        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q, _bounded("q_ring", 20.0 if study else GUARD_Q))
-        hold("current", over(names, "reson_point", "i_total_ma"), _bounded("current", None, 1.5 if study else 1.5 * GUARD_CURRENT))
-        hold("bias_start_branch", over(names, "reson_point", "startup_branch_pct"), _bounded("bias_start_branch", None, 1.0))
+        hold("q", q, _bounded("q", q_bound))
+        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q, _bounded("q_ring", q_bound))
+        hold("current", over(names, "reson_point", "i_total_ma"),
+             _bounded("current", None, CURRENT_MA if study else CURRENT_MA * GUARD_CURRENT))
+        hold("bias_start_branch", over(names, "reson_point", "startup_branch_pct"),
+             _bounded("bias_start_branch", None, START_BRANCH_PCT))
         for index, cell in enumerate(OPAMPS, start=1):
             ugf, pm = over(names, f"{cell}_ac", "ugf_mhz"), over(names, f"{cell}_ac", "pm_deg")
             if study:
                 hold(f"ugf{index}", ugf, _bounded("ugf", STUDY_UGF_MHZ))
-                hold(f"pm{index}", pm, _bounded("pm", 55.0))
+                hold(f"pm{index}", pm, _bounded("pm", PM_DEG))
                 continue
-            hold(f"ugf{index}", ugf, _bounded("ugf", 80.0 * GUARD_UGF * EXTRACTED_UGF[cell]))
-            hold(f"pm{index}", pm, _bounded("pm", 55.0 + GUARD_PM_DEG + EXTRACTED_PM[cell]))
-            hold(f"cmfb_pm{index}", over(names, f"{cell}_cm", "cmfb_pm_deg"), _bounded("cmfb_pm", 45.0 + GUARD_PM_DEG))
+            hold(f"ugf{index}", ugf, _bounded("ugf", UGF_MHZ * GUARD_UGF * EXTRACTED_UGF[cell]))
+            hold(f"pm{index}", pm, _bounded("pm", PM_DEG + GUARD_PM_DEG + EXTRACTED_PM[cell]))
+            hold(f"cmfb_pm{index}", over(names, f"{cell}_cm", "cmfb_pm_deg"),
+                 _bounded("cmfb_pm", CMFB_PM_DEG + GUARD_PM_DEG))
             hold(f"supply{index}", supply_error(names, cell),
-                 _bounded("supply", -15.0 * GUARD_CURRENT, 15.0 * GUARD_CURRENT))
-            hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"), _bounded("saturation", 50.0))
+                 _bounded("supply", -SUPPLY_PCT * GUARD_CURRENT, SUPPLY_PCT * GUARD_CURRENT))
+            hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"),
+                 _bounded("saturation", SATURATION_MV))
         if proven and not study:
-            hold("bias_start", over(names, "reson_op", "start_error_pct"), _bounded("bias_start", -5.0, 5.0))
+            hold("bias_start", over(names, "reson_op", "start_error_pct"),
+                 _bounded("bias_start", -START_ERROR_PCT, START_ERROR_PCT))
+    # forced start runs in the transient stage only: an unproven trial can't
+    # win, and TPE reads its bias_start as held
     if not proven:
         violations["bias_start"] = 0.0
     if variant == "all-rows":
-        hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, 30.0))
-        hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, 0.01))
+        hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, NOISE_UV))
+        hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, F0_SIGMA))
     return violations
 
 
@@ -461,7 +486,8 @@ def objective(shared, trial):
         shared.seconds += elapsed
         shared.evaluations += 1
     trial.set_user_attr("violations", violations)
-    for name, value in zip(CONSTRAINT_NAMES, constraint_values(violations)):
+    names = constraint_names(shared.variant)
+    for name, value in zip(names, constraint_values(violations, shared.variant)):
         trial.set_constraint(name, value)
     worst = max(violations, key=violations.get)
     print(f"trial {trial.number:4d}  area {size:9.0f} um2  worst {worst:18s} {violations[worst]:+9.3f}  "
@@ -469,32 +495,56 @@ def objective(shared, trial):
     return size if math.isfinite(size) else 1e9
 
 
-def constraint_values(violations):
-    """A trial's violations in a fixed order, for TPE."""
+def constraint_names(variant):
+    """The constraints of a variant, in the order TPE reads them."""
+    if variant not in VARIANT_CONSTRAINTS:
+        raise OptimiseError(f"no variant {variant}; the variants are {', '.join(VARIANT_CONSTRAINTS)}")
+    return CONSTRAINT_NAMES + VARIANT_CONSTRAINTS[variant]
+
+
+def constraint_values(violations, variant="least-area"):
+    """A trial's violations in the variant's order, for TPE; a constraint not computed is refused."""
+    names = constraint_names(variant)
     if "failed" in violations:
-        return [FAILED] * len(CONSTRAINT_NAMES)
-    return [violations.get(name, 0.0) for name in CONSTRAINT_NAMES]
+        return [FAILED] * len(names)
+    problems = []
+    missing = [name for name in names if name not in violations]
+    if missing:
+        problems.append(f"{', '.join(missing)} not computed")
+    extra = sorted(set(violations) - set(names))
+    if extra:
+        problems.append(f"{', '.join(extra)} not among its constraints")
+    if problems:
+        raise OptimiseError(f"violations of variant {variant}: {'; '.join(problems)}")
+    return [violations[name] for name in names]
 
 
 CONSTRAINT_NAMES = ("f0", "f0_mismatch", "f0_unit_area", "q", "q_ring", "current", "bias_start_branch", "bias_start",
                     "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
-                    "saturation1", "saturation2", "noise", "f0_sigma")
-# benches the all-rows variant adds at the corners
-VARIANT_BENCHES = {"least-area": (), "all-rows": ("reson_noise",)}
+                    "saturation1", "saturation2")
+# constraints and benches each variant adds at the corners
+VARIANT_CONSTRAINTS = {"least-area": (), "all-rows": ("noise", "f0_sigma")}
+VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",)}
 
 
 # -----------------------------------------------------------------------------
 # Study
 # -----------------------------------------------------------------------------
+def staged(figures):
+    """Committed benches' figures with the ac and transient stages' bench names added, as the constraints read them."""
+    for name, by_bench in figures.items():
+        try:
+            by_bench["reson_point"] = {**by_bench["reson_op"],
+                                       "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
+            by_bench["reson_ring"] = by_bench["reson_tran"]
+        except (KeyError, TypeError):
+            raise corners.CornerError(f"no reson_op and reson_tran.startup_branch_pct at {name}") from None
+    return figures
+
+
 def final_figures(shared, table, folder):
     """{condition: {bench: figures}} of a record on every committed bench, as the constraints read them."""
-    figures = evaluate(shared, table, folder, ("final",))
-    # the committed benches give what the ac and transient stages read
-    for by_bench in figures.values():
-        by_bench["reson_point"] = {**by_bench["reson_op"],
-                                   "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
-        by_bench["reson_ring"] = by_bench["reson_tran"]
-    return figures
+    return staged(evaluate(shared, table, folder, ("final",)))
 
 
 def context(variant, folder, hand=None):
@@ -509,6 +559,13 @@ def context(variant, folder, hand=None):
     for name in signed_off:
         models.include_path(name)
     return Shared(hand, signed_off, model_folders, Path(folder), variant=variant, lock=threading.Lock())
+
+
+def nearest(trials):
+    """The trial whose worst violation is least; a trial without violations counts as failed."""
+    if not trials:
+        raise OptimiseError("no trials")
+    return min(trials, key=lambda item: max(item.user_attrs.get("violations", {"failed": FAILED}).values()))
 
 
 def final_check(shared, study):
@@ -618,10 +675,10 @@ def run(trials=TRIALS, seed=SEED, jobs=None, variant="least-area", out=WINNER):
         trial, table, figures, violations = final_check(shared, study)
     except OptimiseError:
         # the attempt is recorded with its nearest trial, and still fails
-        nearest = min(study.trials, key=lambda item: max(item.user_attrs.get("violations", {"failed": FAILED}).values()))
-        attempt = dict(summary, winner_trial=None, nearest_trial=nearest.number, parameters=nearest.params,
-                       area_um2=round(nearest.value, 1),
-                       margins={name: round(-value, 4) for name, value in nearest.user_attrs["violations"].items()})
+        closest = nearest(study.trials)
+        attempt = dict(summary, winner_trial=None, nearest_trial=closest.number, parameters=closest.params,
+                       area_um2=round(closest.value, 1),
+                       margins={name: round(-value, 4) for name, value in closest.user_attrs["violations"].items()})
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(attempt, indent=1) + "\n")
         raise

@@ -3,19 +3,23 @@
 # Optimiser: candidate record, constraints, mismatch model
 # =============================================================================
 """The hand sizing's variables give back the hand record, each constraint
-reads its worst condition through the aggregator with its guard band, a
-failed trial carries the fixed violation on every constraint, and the f0
-mismatch model is held once against the 40-sample run of signoff."""
+reads its worst condition through the aggregator with its guard band and
+holds just inside its bound and fails just past it, a constraint that was not
+computed is refused, a failed trial carries the fixed violation on every
+constraint, and the f0 mismatch model is held once against the 40-sample
+run of signoff."""
 
 import json
 import copy
 import csv
 import math
 import statistics
+import threading
+import types
 
 import pytest
 
-from lugsize import corners, models, optimise, record
+from lugsize import corners, handsize, models, optimise, record
 from conftest import ROOT
 
 HAND       = record.load(ROOT / "design" / "hand.toml")
@@ -36,14 +40,19 @@ def figures(changes=None):
             "ota1_cm": {"cmfb_pm_deg": 60.0}, "ota2_cm": {"cmfb_pm_deg": 60.0},
             "ota1_op": {"supply_ratio": 30.0, "saturation_mv": 100.0},
             "ota2_op": {"supply_ratio": 31.0, "saturation_mv": 100.0},
+            "reson_noise": {"noise_uvrms": 25.0},
         }
     for (name, bench, figure), value in (changes or {}).items():
         found[name][bench][figure] = value
     return found
 
 
-def violations(found, proven=True):
-    return optimise.constraints(found, HAND, SIGNED_OFF, proven=proven)
+def violations(found, proven=True, variant="least-area", table=HAND):
+    return optimise.constraints(found, table, SIGNED_OFF, proven=proven, variant=variant)
+
+
+def holds(changes, key, **options):
+    return violations(figures(changes), **options)[key] <= 0
 
 
 # -----------------------------------------------------------------------------
@@ -182,10 +191,174 @@ def test_current_just_past_its_guard(value, feasible):
     assert (violations(figures({("ff", "reson_point", "i_total_ma"): value}))["current"] <= 0) is feasible
 
 
+@pytest.mark.parametrize("value, feasible", [(optimise.CURRENT_MA - 0.001, True), (optimise.CURRENT_MA + 0.001, False)])
+def test_current_at_a_study_condition_without_guard(value, feasible):
+    assert holds({("high_hot", "reson_point", "i_total_ma"): value}, "current") is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("ugf1", optimise.STUDY_UGF_MHZ + 0.01, True),
+                                                  ("ugf1", optimise.STUDY_UGF_MHZ - 0.01, False),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ + 0.01, True),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ - 0.01, False)])
+def test_ugf_at_a_study_condition_with_the_layout_bandwidth(key, value, feasible):
+    """80 MHz times 1.10, as the hand sizing holds it: 88 MHz."""
+    bench = "ota1_ac" if key == "ugf1" else "ota2_ac"
+    assert holds({("low_hot", bench, "ugf_mhz"): value}, key) is feasible
+
+
+CMFB_BOUND = optimise.CMFB_PM_DEG + optimise.GUARD_PM_DEG        # 48 deg
+
+
+@pytest.mark.parametrize("key, value, feasible", [("cmfb_pm1", CMFB_BOUND + 0.01, True),
+                                                  ("cmfb_pm1", CMFB_BOUND - 0.01, False),
+                                                  ("cmfb_pm2", CMFB_BOUND + 0.01, True),
+                                                  ("cmfb_pm2", CMFB_BOUND - 0.01, False)])
+def test_cmfb_pm_just_past_its_guard(key, value, feasible):
+    bench = "ota1_cm" if key == "cmfb_pm1" else "ota2_cm"
+    assert holds({("ff", bench, "cmfb_pm_deg"): value}, key) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("saturation1", optimise.SATURATION_MV + 0.01, True),
+                                                  ("saturation1", optimise.SATURATION_MV - 0.01, False),
+                                                  ("saturation2", optimise.SATURATION_MV + 0.01, True),
+                                                  ("saturation2", optimise.SATURATION_MV - 0.01, False)])
+def test_saturation_just_past_its_row(key, value, feasible):
+    bench = "ota1_op" if key == "saturation1" else "ota2_op"
+    assert holds({("ss", bench, "saturation_mv"): value}, key) is feasible
+
+
+@pytest.mark.parametrize("condition", ["ss", "low_cold"])
+@pytest.mark.parametrize("value, feasible", [(optimise.START_BRANCH_PCT - 0.001, True),
+                                             (optimise.START_BRANCH_PCT + 0.001, False)])
+def test_bias_start_branch_just_past_its_row(condition, value, feasible):
+    assert holds({(condition, "reson_point", "startup_branch_pct"): value}, "bias_start_branch") is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.START_ERROR_PCT - 0.01, True),
+                                             (optimise.START_ERROR_PCT + 0.01, False),
+                                             (-optimise.START_ERROR_PCT + 0.01, True),
+                                             (-optimise.START_ERROR_PCT - 0.01, False)])
+def test_bias_start_just_past_its_row(value, feasible):
+    assert holds({("ff", "reson_op", "start_error_pct"): value}, "bias_start") is feasible
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -7.0), (-7.0, 3.0)])
+def test_bias_start_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "reson_op", "start_error_pct"): first, ("ff", "reson_op", "start_error_pct"): second})
+    assert violations(found)["bias_start"] == pytest.approx(7.0 - optimise.START_ERROR_PCT)
+
+
+def test_bias_start_without_its_figure_refused_once_proven():
+    found = figures()
+    del found["ss"]["reson_op"]["start_error_pct"]
+    assert violations(found, proven=False)["bias_start"] == 0.0
+    with pytest.raises(corners.CornerError, match="start_error_pct at ss"):
+        violations(found, proven=True)
+
+
+def unit_area_table(scale):
+    """The hand record with a side's f0 string of scale times the unit-area rule."""
+    table = copy.deepcopy(HAND)
+    unit = table["resonator"]["integrating_resistor"]
+    width = record.RESISTOR_WIDTHS[unit["model"]]
+    unit["l"] = 2 * scale * handsize.UNIT_AREA_UM2 / (width * unit["positive_units"])
+    return table
+
+
+@pytest.mark.parametrize("scale, feasible", [(1.001, True), (0.999, False)])
+def test_f0_unit_area_just_past_its_rule(scale, feasible):
+    assert holds({}, "f0_unit_area", table=unit_area_table(scale)) is feasible
+
+
+def mismatch_f0(offset):
+    """The f0 at tt whose centre error and spread sum to the window plus offset."""
+    spread = optimise.SIGMAS * optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(HAND)
+    return 5.0 * (1 + optimise.F0_MISMATCH - spread + offset) / (1 + optimise.EXTRACTED_F0)
+
+
+@pytest.mark.parametrize("offset, feasible", [(-1e-4, True), (1e-4, False)])
+def test_f0_mismatch_window_just_past_its_edge(offset, feasible):
+    value = mismatch_f0(offset)
+    assert optimise.F0_WINDOW_MHZ[0] < value < optimise.F0_WINDOW_MHZ[1]
+    found = violations(figures({("tt", "reson_ac", "f0_mhz"): value}))
+    assert (found["f0_mismatch"] <= 0) is feasible
+    assert found["f0"] <= 0
+
+
 def test_ac_stage_reads_q_for_q_ring():
     found = figures({("tt", "reson_ring", "q_ring"): -5.0})
     assert violations(found, proven=False)["q_ring"] <= 0
     assert violations(found, proven=True)["q_ring"] > 0
+
+
+# -----------------------------------------------------------------------------
+# All-rows variant
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("value, feasible", [(optimise.NOISE_UV - 0.01, True), (optimise.NOISE_UV + 0.01, False)])
+def test_noise_just_past_its_row(value, feasible):
+    assert holds({("ss", "reson_noise", "noise_uvrms"): value}, "noise", variant="all-rows") is feasible
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 29.0), (29.0, 20.0)])
+def test_noise_worst_corner_in_both_orders(first, second):
+    found = figures({("tt", "reson_noise", "noise_uvrms"): first, ("ff", "reson_noise", "noise_uvrms"): second})
+    assert violations(found, variant="all-rows")["noise"] == pytest.approx(29.0 - optimise.NOISE_UV)
+
+
+@pytest.mark.parametrize("sigma, feasible", [(optimise.F0_SIGMA - 1e-5, True), (optimise.F0_SIGMA + 1e-5, False)])
+def test_f0_sigma_just_past_its_row(monkeypatch, sigma, feasible):
+    monkeypatch.setattr(optimise, "f0_sigma", lambda table: sigma / optimise.MISMATCH_CALIBRATION)
+    assert holds({}, "f0_sigma", variant="all-rows") is feasible
+
+
+def test_all_rows_without_noise_figure_refused():
+    found = figures()
+    del found["ff"]["reson_noise"]
+    assert "noise" not in violations(found)
+    with pytest.raises(corners.CornerError, match="reson_noise.noise_uvrms at ff"):
+        violations(found, variant="all-rows")
+
+
+def test_unknown_variant_refused():
+    with pytest.raises(corners.CornerError, match="nokit"):
+        violations(figures(), variant="nokit")
+
+
+# -----------------------------------------------------------------------------
+# Constraints not computed
+# -----------------------------------------------------------------------------
+def computed(variant="least-area"):
+    return dict.fromkeys(optimise.constraint_names(variant), -1.0)
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_CONSTRAINTS))
+def test_every_constraint_of_a_variant_computed(variant):
+    found = violations(figures(), variant=variant)
+    assert set(found) == set(optimise.constraint_names(variant))
+    assert optimise.constraint_values(found, variant) == [found[name] for name in optimise.constraint_names(variant)]
+
+
+@pytest.mark.parametrize("variant, name", [("least-area", "pm2"), ("all-rows", "noise"), ("all-rows", "f0_sigma")])
+def test_constraint_not_computed_refused(variant, name):
+    found = computed(variant)
+    del found[name]
+    with pytest.raises(optimise.OptimiseError, match=f"{name} not computed"):
+        optimise.constraint_values(found, variant)
+
+
+def test_constraint_of_another_variant_refused():
+    with pytest.raises(optimise.OptimiseError, match="f0_sigma, noise not among"):
+        optimise.constraint_values(computed("all-rows"), "least-area")
+
+
+def test_proven_constraints_without_plan_cell_refused():
+    with pytest.raises(corners.CornerError, match="ota2"):
+        optimise.constraints(figures(), HAND, SIGNED_OFF, proven=True, plan={"ota1": 30.0})
+
+
+def test_constraints_without_tt_refused():
+    with pytest.raises(corners.CornerError, match="no tt"):
+        optimise.constraints(figures(), HAND, ["ss", "ff"], proven=True)
 
 
 # -----------------------------------------------------------------------------
@@ -248,8 +421,10 @@ def test_garbled_figure_refused():
         violations(figures({("tt", "ota1_ac", "ugf_mhz"): float("nan")}))
 
 
-def test_failed_trial_violates_every_constraint():
-    assert optimise.constraint_values({"failed": optimise.FAILED}) == [optimise.FAILED] * len(optimise.CONSTRAINT_NAMES)
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_CONSTRAINTS))
+def test_failed_trial_violates_every_constraint(variant):
+    expected = [optimise.FAILED] * len(optimise.constraint_names(variant))
+    assert optimise.constraint_values({"failed": optimise.FAILED}, variant) == expected
 
 
 # -----------------------------------------------------------------------------
@@ -299,7 +474,84 @@ def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
     assert states == [optuna.trial.TrialState.COMPLETE] * 3
     assert shared.failed == 1
     assert study.trials[1].user_attrs["violations"] == {"failed": optimise.FAILED}
-    assert list(study.trials[1].constraints.values()) == [optimise.FAILED] * len(optimise.CONSTRAINT_NAMES)
+    expected = [optimise.FAILED] * len(optimise.constraint_names("least-area"))
+    assert list(study.trials[1].constraints.values()) == expected
+
+
+# -----------------------------------------------------------------------------
+# Final check and nearest trial
+# -----------------------------------------------------------------------------
+def stand_in(number, value, worst=-1.0, proven=True, violations=None):
+    """A finished trial of the hand variables with its area and worst violation."""
+    attributes = {"proven": proven}
+    attributes["violations"] = {"q": worst, "pm1": worst - 1.0} if violations is None else violations
+    if violations == {}:
+        del attributes["violations"]
+    return types.SimpleNamespace(number=number, value=value, user_attrs=attributes,
+                                 params=optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
+
+
+@pytest.fixture
+def whole_run(monkeypatch, tmp_path):
+    """A stand-in final run that fails q at ss for the trial numbers in the returned set."""
+    failing = set()
+
+    def final_figures(shared, table, folder):
+        number = int(folder.name.split("_")[1])
+        return figures({("ss", "reson_ac", "q"): 10.0} if number in failing else {})
+    monkeypatch.setattr(optimise, "final_figures", final_figures)
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    return shared, failing
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_final_check_takes_the_smaller_candidate(whole_run, order):
+    shared, _ = whole_run
+    trials = [stand_in(3, 41000.0), stand_in(7, 39000.0)]
+    trial, _, _, found = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 7
+    assert max(found.values()) <= 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_final_check_passes_over_a_smaller_candidate_that_fails_whole(whole_run, order):
+    shared, failing = whole_run
+    failing.add(7)
+    trials = [stand_in(3, 41000.0), stand_in(7, 39000.0)]
+    trial, _, _, _ = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 3
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_final_check_reads_only_proven_feasible_candidates(whole_run, order):
+    shared, _ = whole_run
+    trials = [stand_in(1, 30000.0, proven=False), stand_in(2, 35000.0, worst=0.01), stand_in(3, 41000.0)]
+    trial, _, _, _ = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 3
+
+
+def test_final_check_without_a_holding_candidate_refused(whole_run):
+    shared, failing = whole_run
+    failing.update({3, 7})
+    with pytest.raises(optimise.OptimiseError, match="none of 2 proven candidates"):
+        optimise.final_check(shared, types.SimpleNamespace(trials=[stand_in(3, 41000.0), stand_in(7, 39000.0)]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_trial_has_the_least_worst_violation(order):
+    trials = [stand_in(4, 38000.0, worst=0.3), stand_in(9, 45000.0, worst=0.1)]
+    assert optimise.nearest([trials[i] for i in order]).number == 9
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_trial_counts_one_without_violations_as_failed(order):
+    trials = [stand_in(4, 38000.0, violations={}), stand_in(9, 45000.0, worst=5.0)]
+    assert optimise.nearest([trials[i] for i in order]).number == 9
+
+
+def test_nearest_of_no_trials_refused():
+    with pytest.raises(optimise.OptimiseError, match="no trials"):
+        optimise.nearest([])
 
 
 # -----------------------------------------------------------------------------
