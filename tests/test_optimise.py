@@ -6,12 +6,13 @@
 reads its worst condition through the aggregator with its guard band and
 holds just inside its bound and fails just past it, a constraint that was not
 computed is refused, a failed trial carries the fixed violation on every
-constraint, and the f0 mismatch model is held once against the 40-sample
-run of signoff."""
+constraint, and the winner's f0 mismatch model is held against the 40
+samples of the last signoff run, which simulated the same record."""
 
 import json
 import copy
 import csv
+import hashlib
 import math
 import statistics
 import threading
@@ -430,16 +431,35 @@ def test_failed_trial_violates_every_constraint(variant):
 # -----------------------------------------------------------------------------
 # Mismatch model
 # -----------------------------------------------------------------------------
-def test_f0_sigma_against_monte_carlo():
-    """Once against the 40 samples of the last signoff run, which make runs first."""
-    path = ROOT / "build" / "signoff" / "resonator" / "spec" / "values.csv"
-    with path.open(newline="") as handle:
-        samples = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == "f0_mc"]
-    assert len(samples) == 40
+SIGNOFF_RUN  = ROOT / "build" / "signoff" / "resonator"
+WINNER_PATH  = ROOT / "design" / "winner.json"
+MC_TOLERANCE = math.sqrt(2)    # measured over model, either way
+
+
+def test_signoff_run_simulated_the_committed_cells():
+    """The run's rebuilt cells are the committed ones, which make cells renders from the winner."""
+    inputs = json.loads((SIGNOFF_RUN / "report.json").read_text())["inputs"]
+    for cell in ("bias", "ota1", "ota2", "resonator"):
+        committed = hashlib.sha256((ROOT / "cells" / f"{cell}.spice").read_bytes()).hexdigest()
+        assert inputs[f"build/rebuilt/cells/{cell}.spice"] == committed, cell
+
+
+def test_f0_sigma_of_the_winner_against_its_monte_carlo():
+    """The winner's calibrated model against the 40 f0_mc samples of its own extraction.
+
+    A ratio within sqrt(2) either way puts any model off by a factor of 2
+    outside it, since sqrt(2) is the geometric midpoint of 1 and 2. The
+    standard deviation of 40 samples alone reads 0.72 to 1.30 of the true
+    one at 99 % (chi-square of 39 degrees), which the band holds.
+    """
+    with (SIGNOFF_RUN / "spec" / "values.csv").open(newline="") as handle:
+        rows = [line for line in csv.DictReader(handle) if line["row"] == "f0_mc"]
+    assert len(rows) == 40
+    assert {line["netlist"] for line in rows} == {"layout"}
+    samples = [float(line["value"]) for line in rows]
     measured = statistics.stdev(samples) / statistics.mean(samples)
-    model = optimise.f0_sigma(record.load(ROOT / "design" / "hand.toml"))
-    assert 0.5 < measured / model < 2.0
-    assert measured / (optimise.MISMATCH_CALIBRATION * model) == pytest.approx(1.0, abs=0.35)
+    model = optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(record.load(WINNER_PATH))
+    assert 1 / MC_TOLERANCE < measured / model < MC_TOLERANCE, measured / model
 
 
 def test_more_units_less_sigma():
