@@ -295,15 +295,23 @@ def test_ac_stage_reads_q_for_q_ring():
 # -----------------------------------------------------------------------------
 # All-rows variant
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("value, feasible", [(optimise.NOISE_UV - 0.01, True), (optimise.NOISE_UV + 0.01, False)])
-def test_noise_just_past_its_row(value, feasible):
+@pytest.mark.parametrize("value, feasible", [(optimise.NOISE_BOUND_UV - 0.01, True),
+                                             (optimise.NOISE_BOUND_UV + 0.01, False)])
+def test_noise_just_past_its_extraction_guard(value, feasible):
+    """30 uV less the 1.78 uV that the own extraction added at ss."""
+    assert value < optimise.NOISE_UV
     assert holds({("ss", "reson_noise", "noise_uvrms"): value}, "noise", variant="all-rows") is feasible
 
 
 @pytest.mark.parametrize("first, second", [(20.0, 29.0), (29.0, 20.0)])
 def test_noise_worst_corner_in_both_orders(first, second):
     found = figures({("tt", "reson_noise", "noise_uvrms"): first, ("ff", "reson_noise", "noise_uvrms"): second})
-    assert violations(found, variant="all-rows")["noise"] == pytest.approx(29.0 - optimise.NOISE_UV)
+    assert violations(found, variant="all-rows")["noise"] == pytest.approx(29.0 - optimise.NOISE_BOUND_UV)
+
+
+def test_noise_guard_is_the_largest_move():
+    assert optimise.EXTRACTED_NOISE_UV == pytest.approx(29.930 - 28.153)
+    assert optimise.NOISE_BOUND_UV == pytest.approx(optimise.NOISE_UV - 1.777)
 
 
 @pytest.mark.parametrize("sigma, feasible", [(optimise.F0_SIGMA - 1e-5, True), (optimise.F0_SIGMA + 1e-5, False)])
@@ -572,6 +580,67 @@ def test_nearest_trial_counts_one_without_violations_as_failed(order):
 def test_nearest_of_no_trials_refused():
     with pytest.raises(optimise.OptimiseError, match="no trials"):
         optimise.nearest([])
+
+
+# -----------------------------------------------------------------------------
+# Margins of the committed winner
+# -----------------------------------------------------------------------------
+@pytest.fixture
+def winner_copy(tmp_path):
+    """The committed winner and its plan in tmp_path; returns (path, its table)."""
+    path = tmp_path / "winner.json"
+    path.write_text(WINNER_PATH.read_text())
+    (tmp_path / "supply.toml").write_text((ROOT / "design" / "supply.toml").read_text())
+    return path, json.loads(path.read_text())
+
+
+def test_winner_margins_give_back_the_recorded_ones():
+    margins = optimise.winner_margins(WINNER_PATH, "least-area")
+    assert {name: round(value, 4) for name, value in margins.items()} == winner_result()["margins"]
+
+
+def test_winner_margins_under_all_rows_read_its_noise_against_the_guard():
+    margins = optimise.winner_margins(WINNER_PATH, "all-rows")
+    figures = winner_result()["figures"]
+    worst = max(figures[name]["reson_noise"]["noise_uvrms"] for name in SIGNED_OFF)
+    assert margins["noise"] == pytest.approx(optimise.NOISE_BOUND_UV - worst)
+    sigma = optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(record.load(WINNER_PATH))
+    assert margins["f0_sigma"] == pytest.approx(optimise.F0_SIGMA - sigma)
+
+
+@pytest.mark.parametrize("offset, status", [(-0.01, 0), (0.01, 1)])
+def test_margins_command_exits_on_noise_past_the_guard(winner_copy, capsys, offset, status):
+    path, result = winner_copy
+    result["figures"]["ss"]["reson_noise"]["noise_uvrms"] = optimise.NOISE_BOUND_UV + offset
+    path.write_text(json.dumps(result))
+    assert optimise.main(["--margins", "--variant", "all-rows", "--out", str(path)]) == status
+    assert ("noise" in capsys.readouterr().err) == bool(status)
+
+
+def test_margins_without_noise_figure_refused(winner_copy):
+    path, result = winner_copy
+    del result["figures"]["tt"]["reson_noise"]
+    path.write_text(json.dumps(result))
+    assert optimise.winner_margins(path, "least-area")
+    with pytest.raises(optimise.OptimiseError, match="reson_noise.noise_uvrms at tt"):
+        optimise.winner_margins(path, "all-rows")
+
+
+def test_margins_without_plan_or_winner_refused(winner_copy, tmp_path):
+    path, _ = winner_copy
+    (tmp_path / "supply.toml").unlink()
+    with pytest.raises(optimise.OptimiseError, match="supply.toml"):
+        optimise.winner_margins(path, "all-rows")
+    with pytest.raises(optimise.OptimiseError, match="no winner file"):
+        optimise.winner_margins(tmp_path / "absent.json", "all-rows")
+
+
+def test_margins_without_ring_down_refused(winner_copy):
+    path, result = winner_copy
+    del result["figures"]["high_hot"]["reson_tran"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(optimise.OptimiseError, match="at high_hot"):
+        optimise.winner_margins(path, "least-area")
 
 
 # -----------------------------------------------------------------------------
