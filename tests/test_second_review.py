@@ -20,7 +20,7 @@ NEXT = re.compile(r"(?m)^(XRNX[PN]_\d+|CN[PN])\s.*\n")
 
 def test_ota1_bench_carries_next_stage_load():
     text = AC.read_text()
-    assert re.search(r"(?m)^XRNXP_1 outp ", text) and re.search(r"(?m)^XRNXN_1 outn ", text)
+    assert re.search(r"(?m)^XRNXP_1\s+outp\s", text) and re.search(r"(?m)^XRNXN_1\s+outn\s", text)
     assert re.search(r"(?m)^CNP\s+outp vss\s+5e-14$", text) and re.search(r"(?m)^CNN\s+outn vss\s+5e-14$", text)
 
 

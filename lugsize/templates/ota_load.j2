@@ -4,16 +4,18 @@
     ============================================================================= #}
 {% macro string(prefix, first, last, unit, units) %}
 {%- for index in range(units) %}
-XR{{ prefix }}_{{ index + 1 }} {{ first if index == 0 else prefix|lower ~ '_' ~ index }} {{ last if index == units - 1 else prefix|lower ~ '_' ~ (index + 1) }} vss sky130_fd_pr__res_xhigh_po_{{ unit.model }} l={{ unit.l }}
+{%- set head = first if index == 0 else prefix|lower ~ '_' ~ index %}
+{%- set tail = last if index == units - 1 else prefix|lower ~ '_' ~ (index + 1) %}
+{{ "%-9s %-7s %-7s %-4s" | format("XR" ~ prefix ~ "_" ~ (index + 1), head, tail, "vss") }} sky130_fd_pr__res_xhigh_po_{{ unit.model }} l={{ unit.l }}
 {%- endfor %}
 {%- endmacro %}
 {% macro capacitor(prefix, top, bottom, unit) %}
 {%- for index in range(unit.m) %}
-XC{{ prefix }}_{{ index + 1 }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ unit.w }} l={{ unit.l }}
+{{ "%-9s %-7s %-7s" | format("XC" ~ prefix ~ "_" ~ (index + 1), top, bottom) }} sky130_fd_pr__cap_mim_m3_1 w={{ unit.w }} l={{ unit.l }}
 {%- endfor %}
 {%- endmacro %}
 
-{% macro supplies(name, cell, bias, drive=true) %}
+{% macro supplies(name, cell, bias, drive=true) -%}
 * ---- supplies and bias ------------------------------------------------------
 * the bias cell has its own supply, so that VDD carries the opamp alone, and
 * VIB reads the reference current the opamp takes from it
@@ -46,9 +48,9 @@ CDP   sp   inp  1
 CDN   sn   inn  1
 LHP   outn inp  1e9
 LHN   outp inn  1e9
-{% endmacro %}
+{%- endmacro %}
 
-{% macro load(name, cell, resonator, parasitics={}) %}
+{% macro load(name, cell, resonator, parasitics={}) -%}
 {% if name == "ota1" %}
 * ---- load: first integrator ------------------------------------------------
 * C1 with RZ1, and RQ, return to replicas of the inputs they feed back to
@@ -73,7 +75,7 @@ CRN   rinn vcm  {{ cell.input_capacitance_f }}
 {{- string("NXN", "outn", "vcm", resonator.input_resistor, resonator.input_resistor.negative_units) }}
 CNP   outp vss  {{ resonator.next_stage_capacitance_f }}
 CNN   outn vss  {{ resonator.next_stage_capacitance_f }}
-{% else %}
+{%- else %}
 * ---- load: second integrator -----------------------------------------------
 * C2 with RZ2 returns to replicas of the inputs it feeds back to
 {{- string("ZP", "outp", "zcp", resonator.zero_resistor, resonator.zero_resistor.positive_units) }}
@@ -91,8 +93,9 @@ CRN   rinn vcm  {{ cell.input_capacitance_f }}
 * quantizer and feedforward paths
 CQP   outp vss  {{ resonator.quantizer_capacitance_f }}
 CQN   outn vss  {{ resonator.quantizer_capacitance_f }}
-{% endif %}
+{%- endif %}
 {%- if parasitics %}
+
 * ---- resonator wiring ------------------------------------------------------
 * the resonator's own wiring and plate capacitance at this opamp's ports, from
 * its extraction less the opamp's (design/parasitics.toml); inputs at their replicas

@@ -4,11 +4,13 @@
     ============================================================================= #}
 {% macro string(prefix, first, last, unit, units) %}
 {%- for index in range(units) %}
-XR{{ prefix }}_{{ index + 1 }} {{ first if index == 0 else prefix|lower ~ '_' ~ index }} {{ last if index == units - 1 else prefix|lower ~ '_' ~ (index + 1) }} vss sky130_fd_pr__res_xhigh_po_{{ unit.model }} l={{ unit.l }}
+{%- set head = first if index == 0 else prefix|lower ~ '_' ~ index %}
+{%- set tail = last if index == units - 1 else prefix|lower ~ '_' ~ (index + 1) %}
+{{ "%-9s %-7s %-7s %-4s" | format("XR" ~ prefix ~ "_" ~ (index + 1), head, tail, "vss") }} sky130_fd_pr__res_xhigh_po_{{ unit.model }} l={{ unit.l }}
 {%- endfor %}
 {%- endmacro %}
 
-{% macro supplies(vcm, ramp_ms=none) %}
+{% macro supplies(vcm, ramp_ms=none) -%}
 * ---- supplies ---------------------------------------------------------------
 .param vcm={{ vcm }}
 {%- if ramp_ms %}
@@ -36,6 +38,6 @@ CQP   out2p vss {{ resonator.quantizer_capacitance_f }}
 CQN   out2n vss {{ resonator.quantizer_capacitance_f }}
 {% endmacro %}
 
-{% macro dut() %}
+{% macro dut() -%}
 XDUT  vdd vss vcm inp inn out1p out1n out2p out2n resonator
 {%- endmacro %}
