@@ -2,14 +2,11 @@
 # lugsize/netlist.py
 # Render cell schematics and benches from the record
 # =============================================================================
-"""Netlister: jinja2 templates rendered from the sizing record.
+"""The cell schematics and the benches, rendered from the sizing record.
 
-    python -m lugsize.netlist [--record design/hand.toml] [--cells cells] [--benches benches]
-        [--supply design/supply.toml]
-
-writes cells/bias.spice, cells/ota1.spice, cells/ota2.spice,
-cells/resonator.spice and the opamp and resonator benches whose loads follow
-the record. Every written file names its generator in its header.
+The cells are bias, ota1, ota2 and resonator, and the opamp and resonator
+benches carry loads that follow the record. Every written file names its
+generator in its header.
 
 The otaN_op benches judge each opamp's supply ratio against the planned
 ratio of design/supply.toml, which the optimiser wrote with the winner, and
@@ -144,9 +141,9 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="render cells and benches from a sizing record")
-    parser.add_argument("--record", default=str(record.HAND_RECORD))
-    parser.add_argument("--cells", default=str(ROOT / "cells"))
-    parser.add_argument("--benches", default=str(ROOT / "benches"))
+    parser.add_argument("--record", default=str(record.HAND_RECORD), help="sizing record, TOML or a winner's JSON")
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the written cells")
+    parser.add_argument("--benches", default=str(ROOT / "benches"), help="folder of the written benches")
     parser.add_argument("--supply", default=str(SUPPLY_PLAN), help="planned supply ratios of the opamp op benches")
     options = parser.parse_args(argv)
     try:
