@@ -267,6 +267,12 @@ entries from the faults check of ``signoff run``, all on the opamps of the
 opamp release; the resonator release resized them, and only the two named
 entries were run again (section 6).
 
+A second draw of twelve faults with seed 20261220, over the winner record
+(trial 389) and the cell templates, was judged on the schematic at tt, ss
+and ff and caught eleven. Its one survivor doubles ``ota2.cmfb_load.m``, the
+fault of the first draw's last row, and stands in the table's last row with
+its figures before and after the fault.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 14 62
@@ -297,6 +303,42 @@ entries were run again (section 6).
      - survived
      - Only moves margins: cmfb_pm2 down 0.5 to 1.1 deg (58.6 deg at ff on
        the schematic), saturation2 moves by 4 mV or less; supply unchanged.
+   * - m of ota2's CMFB NMOS loads XME3, XME4 doubled, second draw
+       (``ota2.cmfb_load.m`` 1 to 2 on trial 389)
+     - survived
+     - Only moves margins. cmfb_pm2 goes from 62.1 to 61.4 deg at tt, 65.9
+       to 65.1 deg at ss and 58.9 to 58.4 deg at ff. The output common mode
+       of ota2 goes from 439.9 to 444.1 mV at tt, 440.5 to 445.3 mV at ss
+       and 439.0 to 442.1 mV at ff, with VCM at 440 mV. saturation2 falls by
+       2.9 to 4.3 mV, to 91.5 mV at ff on the tail XM5. supply2 moves by
+       under 0.1 percentage point, pm2 by under 0.1 deg and ugf2 by under
+       0.5 %.
+
+The second draw's row comes from one run on commit e8a38f1, which is
+53b7e30 with the whitespace change of the generated cells and benches, on
+2026-12-20. ``python -m lugsize.netlist --record`` rendered the winner and a
+copy of it with ``ota2.cmfb_load.m`` doubled into two folders under
+``build/``. On each, ota2_ac through ``lugsize.bench``, ota2_cm through
+``lugsize.cmloop`` and ota2_op through ``lugsize.oppoint`` ran at tt, ss and
+ff as ``make verify`` runs them, three ngspice runs at a time; the op deck
+was a copy that also prints the mean of OUTP and OUTN. The committed side
+reads the winner record's figures at every corner. Both loads double, so the
+CMFB amplifier's mirror ratio stays at one, but the diode voltage of XME3
+falls from 626 to 575 mV at tt while the CMFB node stays at 625 mV. The two
+loads then run at unequal vds, and the common-mode loop settles about 4 mV
+above VCM.
+
+No row of the specification or of the project should catch this fault, and
+none does. At its worst corner, ff, cmfb_pm2 stays 13.4 deg above its limit
+of 45 deg and saturation2 41.5 mV above its limit of 50 mV. Neither the
+specification nor the project has a row on the output common mode. The
+nearest bound is the VCM window of the record, which keeps the input pair,
+the tails and the output devices in saturation: 329 to 512 mV over the three
+corners, with the fault's 442 to 445 mV well inside it. A row that caught the
+fault, such as cmfb_pm2 above 58.6 deg or the output common mode within 2 mV
+of VCM, would take its limit from the fault and not from what the resonator
+needs. The layout was not drawn for the fault, so the area row was not run
+on it; the fault adds two fingers of 1.77 by 1.0 um.
 
 6. Review of the damping budget and the bias
 --------------------------------------------
