@@ -2,11 +2,6 @@
 # Makefile
 # lugsize: size, lay out and sign off the resonator
 # =============================================================================
-# make          models, hand sizing, rebuilt views, layout and sign-off; writes
-#               only build/, so that signoff's rebuilt check compares the
-#               committed files with fresh renders
-# make check    make, a short sizing study, make verify, the tests and the
-#               pending list, as CI runs them
 
 PYTHON   ?= .venv/bin/python
 SIGNOFF  ?= signoff

@@ -473,24 +473,27 @@ project's own checks. Figures name the trial they were read on.
        metal 4, and the kit's model holds the plates with their perimeter.
        The extracted f0 reads 4.774 MHz at tt against 5.045 MHz on the
        schematic (trial 389), below the f0 row.
-     - open, 'tool:' rows for spec:f0, spec:f0_mc and the two f0 faults;
-       ``make mimcheck`` stands in; ``lugsize.parasitics`` leaves the same
-       capacitance out of the opamp ports' figures.
-     - ``doc/extraction_check.md`` (trial 389): about 99 fF removed from
-       each pair, against 10.47 fF a unit by hand from the deck's
-       coefficients; f0 5.005 MHz at tt, 3.838 at ss, 6.724 at ff without
-       it.
+     - Closed by the own extraction of section 9, which signoff now
+       simulates. Until then spec:f0, spec:f0_mc and the two f0 faults
+       stood in pending as 'tool:' rows with a former own check in their
+       place. ``lugsize.parasitics`` leaves the same capacitance out of the
+       opamp ports' figures.
+     - The former check on trial 389 removed about 99 fF from each plate
+       pair, against 10.47 fF a unit by hand from the deck's coefficients.
+       Without the count f0 read 5.005 MHz at tt, 3.838 at ss and 6.724 at
+       ff.
    * - 22
      - Wire resistance moves q: trial 144's resonator extracted "c" gave q
        79.7 and q_ring 80.6 at tt, "rc" 40.8 and 40.5, the schematic 44.6
        and 44.9.
        The resistance in series with C1, C2 and RZ (straps, tracks, vias and
        plates) adds to each integrator's damping.
-     - every cell is extracted "rc"; the CMFB loop bench breaks the gates on
-       every piece of net cmfb, and the operating-point bench knows a dummy
-       whose drain and source are two pieces of one net.
-     - ``signoff sim`` runs of reson_ac and reson_tran at tt on both
-       extractions; ``tests/test_cmloop.py``, ``tests/test_oppoint.py``.
+     - Every cell is extracted "rc". The CMFB loop bench breaks the gates
+       on every piece of net cmfb, and the operating-point bench knows a
+       dummy whose drain and source are two pieces of one net.
+     - ``signoff sim`` ran reson_ac and reson_tran at tt on both
+       extractions. ``tests/test_cmloop.py`` and ``tests/test_oppoint.py``
+       hold the split nets.
    * - 23
      - The opamps' four-side ring ties and equal-length pair straps (the
        first fix of the weaknesses of finding 28) gave an rc extraction of
@@ -499,50 +502,53 @@ project's own checks. Figures name the trial they were read on.
        ran past signoff's 30 minutes. ngspice's KLU solver ran reson_op
        five times faster, but printed a range error in 5 of the 40
        mismatch samples of reson_ac, which voids those runs.
-     - the opamp rings are tied on one side again and the pair straps are
-       the earlier ones, both listed in pending; the default solver stays;
-       the AC bench sweeps 100 points a decade to find the band and 250
-       across it, in place of 2000 a decade.
-     - one-off runs of the transient at tt on the three extractions; the
-       new sweep on the schematic at tt, ss and ff: f0 and q equal the old
-       sweep's within 0.01 %.
+     - The opamp rings are tied on one side again and the pair straps are
+       the earlier ones, and both stand in pending. The default solver
+       stays. The AC bench sweeps 100 points a decade to find the band and
+       250 across it, in place of 2000 a decade.
+     - The transient ran once at tt on each of the three extractions. The
+       new sweep ran on the schematic at tt, ss and ff, and its f0 and q
+       equal the old sweep's within 0.01 %.
    * - 24
      - The resonator's wiring at the opamp ports (second review, case 3):
        42 to 50 fF at the outputs and 41 to 90 fF at the virtual grounds of
        trial 389, once the MIM count of finding 21 is left out. On trial 144
        it took pm1 from 59.0 to 57.0 deg and pm2 from 64.1 to 61.8 deg at
        ff.
-     - fixed: ``design/parasitics.toml`` from ``make parasitics``; the opamp
-       benches add it at the outputs and at the input replicas;
-       ``make parasitics-check`` in CI compares it with a fresh extraction.
-     - ``tests/test_parasitics.py``; pm1, pm2 in the sign-off run.
+     - Fixed. ``make parasitics`` writes ``design/parasitics.toml``, and
+       the opamp benches add it at the outputs and at the input replicas.
+       In CI ``make check`` compares it with a fresh extraction.
+     - ``tests/test_parasitics.py`` holds the reader, and the sign-off run
+       judges pm1 and pm2 with it.
    * - 25
      - Extraction moved pm, ugf and q past the guard bands the sizing
        release took from the opamps alone: pm1 -9.8 deg and pm2 -11.9 deg
        against 4.9 and 9.8, q's 1/q by up to 0.0028.
-     - the guard bands were recalibrated and the optimiser rerun
+     - The guard bands were recalibrated and the optimiser rerun
        (``doc/sizing.md`` section 9).
-     - ``tests/test_optimise.py``: candidates just inside and just outside
-       each new bound. The rerun's guards took their moves from a run with
-       the opamps extracted "c"; with "rc", supply1 of trial 389 reads
-       -15.09 % at ss, 0.09 % past its row; a third attempt holding that
-       move was stopped after 194 of 400 trials (``doc/sizing.md`` section
-       9.5), and supply1 with the two faults that need it stands in
-       pending.
+     - ``tests/test_optimise.py`` holds candidates just inside and just
+       outside each new bound. The rerun's guards took their moves from a
+       run with the opamps extracted "c". With "rc", supply1 of trial 389
+       read -15.09 % at ss, 0.09 % past its row, and a third attempt that
+       held that move was stopped after 194 of 400 trials (``doc/sizing.md``
+       section 9.5). The supply rows of section 9 now judge the current
+       over the IBIAS each opamp receives, and both are met.
    * - 26
      - reson_op and reson_tran read currents as device vectors, which the
        extraction renames.
-     - fixed: ``lugsize.probe`` finds the transistors by their nets in either
-       netlist and writes the sums.
-     - ``tests/test_probe.py``; the same figures on the schematic as the deck
-       benches at tt, ss and ff.
+     - Fixed. ``lugsize.probe`` finds the transistors by their nets in
+       either netlist and writes the sums.
+     - ``tests/test_probe.py`` holds the search. On the schematic the probed
+       figures equal the deck benches' at tt, ss and ff.
    * - 27
      - Finding 11 asks for an open RFB unit planted in the layout generator.
-     - the fault open_feedback_resistor patches the resistor rows so that the
-       inner end of XRFBP_1 joins nothing; f0 reads 2.90 MHz at tt in its
-       fault run. As spec:f0 fails without it (finding 21), signoff can't
-       count it caught, and it stands in pending.
-     - the fault run of the sign-off run of the layout release.
+     - The fault open_feedback_resistor leaves the inner end of XRFBP_1
+       joined to nothing. In the layout release f0 read 2.90 MHz at tt in
+       its fault run, but spec:f0 failed without it (finding 21), so signoff
+       could not count it caught. Since section 9 it patches the resonator
+       template and is caught at 3.05 MHz.
+     - The fault runs of the sign-off runs of the layout release and of
+       section 9.
    * - 28
      - The opamp layout weaknesses named when the opamps landed.
      - listed in pending: rings tied on one side, pair wiring of unequal
