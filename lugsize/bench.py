@@ -4,8 +4,6 @@
 # =============================================================================
 """Plain ngspice runs of the project's benches with the per-corner includes.
 
-    python -m lugsize.bench benches/ota1_ac.sp --corner ss
-
 A deck is its title line, the corner's model include, the cell netlists and
 the bench body. Figures are the lines `name = number` that the bench prints.
 A failed run, a failed measure or an unparsed figure raises BenchError.

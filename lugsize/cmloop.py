@@ -4,9 +4,6 @@
 # =============================================================================
 """Runs benches/otaN_cm.sp on a netlist whose CMFB loop is broken.
 
-    python -m lugsize.cmloop benches/ota1_cm.sp --cell ota1
-        [--netlist cells/ota1.spice] [--header build/models/tt.spice] [--folder DIR]
-
 Under signoff the netlist and header come from $SIGNOFF_NETLIST and
 $SIGNOFF_HEADER, and the run folder from $SIGNOFF_DIR. The cell's subcircuit is
 copied as CELL_cmloop with two more ports, cmfb and cmfb_gate: every MOSFET

@@ -4,15 +4,6 @@
 # =============================================================================
 """gm/ID tables: ngspice DC sweeps of one unit finger, and their lookup.
 
-    python -m lugsize.gmid sweep [--jobs N] [--out build/gmid]
-    python -m lugsize.gmid small [--device D] [--corner C] [--l L] [--out FILE]
-    python -m lugsize.gmid at DEVICE CORNER --gm-id G --l L --vds V
-
-`sweep` runs one ngspice process per (device, corner, L), each in its own run
-folder under build/gmid/runs/, and writes build/gmid/DEVICE_CORNER.csv. `small`
-writes one length of one device and corner, the table the tests read. `at`
-prints one lookup.
-
 A table holds, per drawn length, |VDS| and |VGS|, the columns of COLUMNS: the
 current per micron of width, gm/ID, gm/gds, fT, gate capacitance per micron and
 threshold. The pfet is swept with source and bulk at ground and negative gate

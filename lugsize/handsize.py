@@ -4,45 +4,9 @@
 # =============================================================================
 """First design of ota1 and ota2 from the specification and the gm/ID tables.
 
-    python -m lugsize.handsize [--out design/hand.toml] [--gmid build/gmid]
-
-make hand writes build/rebuilt/design/hand.toml, which signoff's rebuilt
-check compares with the committed record.
-
-The sizing runs in six steps:
-
-1. Resonator estimate. R from the noise row at ss (resistor share of the
-   noise power), C from f0 with the finite-fu correction 1/(1 + 1.5 f0/fu),
-   rounded to whole MIM units and R trimmed to the rounded C. RQ = Q_RATIO R.
-   Every resistor is a string of equal xhigh_po units.
-2. Opamp load. The branches each output drives in the resonator, each ending
-   in a replica of its real node, with the next resonator's RIN on OUT1,
-   because that branch costs ota1 about 3 dB of gain in use.
-3. Opamp. gm1 starts from the opamps' share of the noise, and CC from the
-   unity-gain target at the slowest corner with an ideal second stage, never
-   under the MIM floor. The branch current then rises until the unity-gain
-   frequency holds at every corner, and the stage-2 current until the phase
-   margin does, with the output pole
-       p2 = (gm2 CC + GL (C1 + CC)) / (C1 CL + CC (C1 + CL))
-   whose stage-1 node C1 in the denominator keeps the margin from reading
-   about 7 deg high, the load conductance GL of the resistive load added,
-   the nulling-resistor zero and the pole RC C1.
-4. VCM window at each corner from |VGS| of the input pair and VDSAT of the
-   tail and the output devices; VCM is the middle of the common window.
-5. Bias cell. The reference MR1 is a PMOS of the input pair's length at the
-   pair's current density, so the pair's gm is a fixed multiple of the
-   reference's. RB follows from the beta multiplier's equation
-       |VGS|(I / W) - |VGS|(I / (K W)) = I RB
-   with |VGS| from the gm/ID tables, and the same equation solved for I at
-   each corner is the bias cell's hand model.
-6. Damping budget. The opamp benches are simulated with the bias cell at
-   every corner and study condition, and the budget of section 4.1 of the
-   plan, evaluated with those ugf and gain values, sets RZ so that 1/Q is
-   centred in its window over all the conditions. The resonator is then
-   simulated at every condition, RZ is trimmed once by the simulated 1/Q,
-   and the budget's Q is recorded beside the simulated Q.
-
-Everything here is estimated; the schematic simulation is the judge.
+The six steps are those of section 11 of "make size: least-area sizing of
+the resonator". Every figure here is an estimate that the schematic
+simulation judges.
 """
 
 import argparse

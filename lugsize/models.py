@@ -4,9 +4,7 @@
 # =============================================================================
 """Model includes written from the [[corner]] entries of the locked limits.
 
-    python -m lugsize.models
-
-writes build/models/CORNER.spice. Each include loads the kit's continuous
+The includes are build/models/CORNER.spice. Each loads the kit's continuous
 FET, resistor and capacitor files for the corner's process, with the resistor
 and capacitor corner swapped in where the entry names one, then sets the
 corner's temperature and supply. The kit's

@@ -4,9 +4,6 @@
 # =============================================================================
 """Runs a resonator bench whose device currents are declared by net.
 
-    python -m lugsize.probe benches/reson_op.sp --cell resonator
-        [--netlist cells/resonator.spice] [--header build/models/tt.spice] [--folder DIR]
-
 Under signoff the netlist and header come from $SIGNOFF_NETLIST and
 $SIGNOFF_HEADER, and the run folder from $SIGNOFF_DIR. The netlist under test
 is either the hierarchical schematic (the cell with its subcircuits) or a

@@ -4,9 +4,6 @@
 # =============================================================================
 """The separate testbench script of `make verify`.
 
-    python -m lugsize.verify [--winner design/winner.json] [--cells cells]
-        [--benches benches] [--corners tt ss ff] [--runs build/verify] [--jobs N]
-
 Every deck in the benches folder runs on the cells folder's schematics at
 every signed-off corner, as signoff runs it: a deck bench through
 lugsize.bench, a command bench through the module its signoff command names

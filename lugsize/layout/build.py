@@ -4,9 +4,7 @@
 # =============================================================================
 """Command line and the Magic run.
 
-    python -m lugsize.layout [--record design/hand.toml] [--cells ota1 ota2] [--out build/layout]
-
-empties the output folder, writes CELL.tcl for each cell and has Magic draw
+The run empties the output folder, writes CELL.tcl for each cell and has Magic draw
 CELL.mag and CELL.gds from it. Any record or plan fault stops the run before
 Magic starts; a Magic run that does not end with LUGSIZE DONE stops it after.
 Magic dates each GDS library and structure with the time of the run; the

@@ -4,8 +4,6 @@
 # =============================================================================
 """The script that Magic runs in batch to draw one planned cell.
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc CELL.tcl
-
 It makes each distinct device once with magic::gencell_makecell, places the
 instances in CELL_placed and checks every bounding box against the plan,
 flattens into CELL, paints rings, wiring and port labels, checks the cell's

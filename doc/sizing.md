@@ -372,3 +372,43 @@ the schematic before and after the change read as follows.
 |---------|-------------------------|-------------------------|
 | supply1 | -8.97, -13.27, -12.48   | 0.00, +2.26, -4.53      |
 | supply2 | +6.36, +1.47, +1.94     | 0.00, +2.39, -4.80      |
+
+## 11. Hand sizing
+
+`make hand` (`lugsize/handsize.py`) gives the first design from the
+specification and the gm/ID tables, and the optimiser starts from it. It
+runs in the six steps below, and every figure it writes is an estimate that
+the schematic simulation judges.
+
+1. Resonator estimate. R comes from the noise row at ss, as the resistors'
+   share of the noise power, and C from f0 with the finite-fu correction
+   1/(1 + 1.5 f0/fu). C is rounded to whole MIM units and R trimmed to the
+   rounded C, and RQ is Q_RATIO times R. Every resistor is a string of equal
+   xhigh_po units.
+2. Opamp load. Each output drives the resonator's branches, each ending in a
+   replica of its real node. OUT1 also drives the next resonator's RIN,
+   because that branch costs ota1 about 3 dB of gain in use.
+3. Opamp. gm1 starts from the opamps' share of the noise, and CC from the
+   unity-gain target at the slowest corner with an ideal second stage, never
+   under the MIM floor. The branch current then rises until the unity-gain
+   frequency holds at every corner, and the stage-2 current until the phase
+   margin does. The output pole is p2 = (gm2 CC + GL (C1 + CC)) /
+   (C1 CL + CC (C1 + CL)), with the load conductance GL of the resistive
+   load. Its stage-1 node C1 in the denominator keeps the margin from
+   reading about 7 degrees high. The nulling resistor's zero and the pole
+   RC C1 are added.
+4. VCM window. At each corner the window follows from |VGS| of the input
+   pair and VDSAT of the tail and the output devices, and VCM is the middle
+   of the window common to all corners.
+5. Bias cell. The reference MR1 is a PMOS of the input pair's length at the
+   pair's current density, so the pair's gm is a fixed multiple of the
+   reference's. RB follows from the beta multiplier's equation
+   |VGS|(I / W) - |VGS|(I / (K W)) = I RB, with |VGS| from the gm/ID
+   tables. The same equation solved for I at each corner is the bias cell's
+   hand model.
+6. Damping budget. The opamp benches are simulated with the bias cell at
+   every corner and study condition. The budget of the plan's damping
+   section, evaluated with those ugf and gain values, sets RZ so that 1/Q
+   is centred in its window over all the conditions. The resonator is then
+   simulated at every condition, RZ is trimmed once by the simulated 1/Q,
+   and the budget's Q is recorded beside the simulated Q.
