@@ -12,7 +12,7 @@ RECORD   := $(if $(wildcard design/winner.json),design/winner.json,design/hand.t
 TRIALS   ?= 400
 WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
-# the hand sizing's record; HAND_OUT=design/hand.toml rewrites the committed one
+# hand sizing record (HAND_OUT=design/hand.toml rewrites the committed one)
 HAND_OUT ?= build/rebuilt/design/hand.toml
 N        ?= 40
 # Magic's netlists, with the own netlists of signoff/resonator.toml set aside
@@ -20,7 +20,7 @@ EXTRACT  := $(SIGNOFF) extract $(CONFIG) -D own_ota1= -D own_ota2= -D own_resona
 
 export PYTHONPATH := $(CURDIR)
 
-# the steps run in the order given; gmid runs its own jobs
+# steps in the order given, gmid with its own jobs
 .NOTPARALLEL:
 
 .PHONY: all venv models gmid hand size refresh supply-plan verify cells rebuilt layout extracted signoff datasheet study mc parasitics parasitics-check extraction-table check test pending clean
@@ -46,18 +46,16 @@ gmid: venv models
 hand: venv models gmid
 	$(PYTHON) -m lugsize.handsize --out $(HAND_OUT) --jobs $(JOBS)
 
-# least-area sizing, its winner and planned supply ratios (supply.toml) beside
-# SIZE_OUT; CI runs a short study into build/size
+# least-area sizing: the winner at SIZE_OUT and its planned supply ratios
+# (supply.toml) beside it
 size: venv models
 	$(PYTHON) -m lugsize.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
 
-# the winner's own record rerun on every bench, no search, after the benches
-# changed; its figures, margins and damping tables rewritten
+# winner's record rerun on every bench after the benches changed, no search
 refresh: venv models
 	$(PYTHON) -m lugsize.optimise --refresh design/winner.json $(if $(REASON),--reason "$(REASON)")
 
-# design/supply.toml for a winner sized before plans were written: refresh,
-# with the plan taken from the rerun at tt; refused once the file exists
+# planned supply ratios of a winner sized before plans, once
 supply-plan: venv models
 	$(PYTHON) -m lugsize.optimise --refresh design/winner.json --supply-plan
 
@@ -65,7 +63,7 @@ supply-plan: venv models
 verify: venv models
 	$(PYTHON) -m lugsize.verify --winner design/winner.json --jobs $(WORKERS)
 
-# the committed cells and benches, rewritten on purpose; make leaves them alone
+# committed cells and benches, rewritten on purpose
 cells: venv
 	$(PYTHON) -m lugsize.netlist --record $(RECORD)
 
@@ -91,13 +89,11 @@ datasheet: venv models
 study: venv models
 	$(PYTHON) -m lugsize.study --jobs $(JOBS) --doc doc/temperature_study.md
 
-# N fixed-seed mismatch samples of the resonator through signoff sim, into
-# doc/mc.md and doc/mc_histogram.png; the layout first, which signoff sim
-# simulates once the resonator is drawn
+# N fixed-seed mismatch samples of the drawn resonator through signoff sim
 mc: venv layout
 	$(PYTHON) -m lugsize.mc --samples $(N) --jobs $(JOBS)
 
-# the resonator's wiring at each opamp port, for the opamp benches; then make cells
+# resonator's wiring at each opamp port, for the opamp benches
 parasitics: venv layout
 	$(EXTRACT) ota1 ota2 resonator
 	$(PYTHON) -m lugsize.parasitics
@@ -120,8 +116,7 @@ pending:
 	@echo "==== signoff/pending ===================================================="
 	@grep -v -E '^\s*(#|$$)' signoff/pending || true
 
-# make first, so CI runs the README's main command and signoff run once; the
-# parasitics check reads the extraction that make has just written
+# make first, so that CI runs signoff once, then checks on its build
 check:
 	@date -u +"check: make all from %T"
 	$(MAKE) all

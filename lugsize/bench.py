@@ -117,7 +117,7 @@ def figures(output, expected=()):
             if not math.isfinite(value):
                 raise BenchError(f"{match[1]} is not finite")
             name = match[1].lower()
-            # meas and print may both show a figure; they must agree
+            # a figure both measured and printed must agree
             if name in found and not math.isclose(found[name], value, rel_tol=1e-6, abs_tol=1e-12):
                 raise BenchError(f"{name} printed as {found[name]:g} and as {value:g}")
             found[name] = value

@@ -439,7 +439,7 @@ def _along_vgs(table, length, drain, gm_id):
     peak = int(np.argmax(curve))
     branch = curve[peak:]
     where = f"{table.path}: L = {table.l_um[length]:g} um, VDS = {table.vds_v[drain]:g} V"
-    # gm/ID falls with VGS above its peak; a rise there means a garbled sweep
+    # a rise of gm/ID above its peak means a garbled sweep
     if np.any(np.diff(branch) >= 0):
         raise TableError(f"{where}: gm/ID does not fall steadily above its peak")
     if gm_id > branch[0] or gm_id < branch[-1]:

@@ -36,15 +36,15 @@ GUARD_CURRENT     = 0.95
 LAYOUT_BANDWIDTH  = 1.10
 LAYOUT_PHASE_DEG  = 4.0
 # simulated margin over the limit, from the first extracted run with the bias
-# cell, where ota2 lost 6.8 deg at ff; with RC gm2 at 2.97 it loses 9.4 deg
+# cell, where ota2 lost 6.8 deg at ff (9.4 deg with RC gm2 at 2.97)
 EXTRACTED_PHASE_DEG = 7.0
 
 # resonator estimate
 NOISE_BAND_HZ     = (4.8e6, 5.2e6)
-RESISTOR_SHARE    = 0.72      # of the noise power; the rest is the opamps'
+RESISTOR_SHARE    = 0.72      # resistors' share of the noise power
 NOISE_RESISTORS   = 6.0       # RIN, RFB, RI2 on both sides, referred at f0
 Q_RATIO           = 30.0      # RQ / R
-UNIT_AREA_UM2     = 21.5      # W L of one f0 unit; 4 sigma of f0 within 3 %
+UNIT_AREA_UM2     = 21.5      # W L of one f0 unit, for 4 sigma of f0 within 3 %
 F0_MODEL          = "2p85"
 DAMPING_MODEL     = "1p41"
 ZERO_MODEL        = "5p73"
@@ -446,7 +446,7 @@ def size_opamp(spec, name, tables, resonator, scale=1.0, nulling=NULLING_FACTOR)
                     "stage2_load": stage2, "tail": 2 * branch, "bias_pmos": IBIAS_A,
                     "bias_diode": IBIAS_A, "bias_mirror": IBIAS_A, "cmfb_tail": CMFB_TAIL_RATIO * IBIAS_A,
                     "cmfb_pair": CMFB_TAIL_RATIO * IBIAS_A / 2, "cmfb_load": CMFB_TAIL_RATIO * IBIAS_A / 2}
-        # every device keeps its planned density; the widths follow the currents
+        # widths from the currents at the planned densities
         widths = {key: currents[key] / density[key] for key in PLAN}
         typical_point = corner_point(tables, typical.name, density, currents, widths)
         gm2 = typical_point["stage2"]["gm"]
@@ -739,7 +739,7 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     source = folder / "hand.toml"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(record.dumps(table, ["provisional hand sizing record of lugsize.handsize"]))
-    # the op benches' plan comes with the winner; these runs take the record's own
+    # the record's own supply plan, since the committed plan belongs to the winner
     netlist.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
     models.write_study_includes(folder / "models")

@@ -41,8 +41,8 @@ TRAN_CONDITION = ("reson_ring",)
 FINAL_CORNER  = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_noise",
                  "reson_op", "reson_tran")
 FINAL_CONDITION = ("ota1_ac", "ota2_ac", "reson_ac", "reson_op", "reson_tran")
-# start-up devices of the bias cell, read only in the evaluator's own op deck;
-# lugsize.probe finds them by net, as reson_tran declares them
+# start-up devices of the bias cell, for the evaluator's own op deck, found by
+# net as reson_tran declares them
 STARTUP_LINES = (
     "* probe startup_a    pfet drain=xbias.s gate=xbias.nref",
     "* probe startup_a    nfet drain=xbias.pref gate=xbias.s",

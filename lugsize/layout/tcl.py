@@ -24,8 +24,8 @@ FAIL          = "LUGSIZE FAIL"
 TOLERANCE_UM  = 0.0025
 VIA_SIZES     = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}
 RING_DRAW     = {"substrate": "sky130::subconn_guard_draw", "well": "sky130::nwell_draw"}
-# cell timestamp and GDS dates, 2025-01-01 00:00 UTC; Magic would write the
-# time of the run, and two runs on one record must give equal files
+# cell timestamp and GDS dates, 2025-01-01 00:00 UTC, in place of the time of
+# the run, so that two runs on one record give equal files
 STAMP         = 1735689600
 
 PREAMBLE = """\
