@@ -4,8 +4,6 @@
 # =============================================================================
 """Plain ngspice runs of the project's benches with the per-corner includes.
 
-    python -m lugsize.bench benches/ota1_ac.sp --corner ss
-
 A deck is its title line, the corner's model include, the cell netlists and
 the bench body. Figures are the lines `name = number` that the bench prints.
 A failed run, a failed measure or an unparsed figure raises BenchError.
@@ -119,7 +117,7 @@ def figures(output, expected=()):
             if not math.isfinite(value):
                 raise BenchError(f"{match[1]} is not finite")
             name = match[1].lower()
-            # meas and print may both show a figure; they must agree
+            # a figure both measured and printed must agree
             if name in found and not math.isclose(found[name], value, rel_tol=1e-6, abs_tol=1e-12):
                 raise BenchError(f"{name} printed as {found[name]:g} and as {value:g}")
             found[name] = value

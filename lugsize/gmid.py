@@ -4,15 +4,6 @@
 # =============================================================================
 """gm/ID tables: ngspice DC sweeps of one unit finger, and their lookup.
 
-    python -m lugsize.gmid sweep [--jobs N] [--out build/gmid]
-    python -m lugsize.gmid small [--device D] [--corner C] [--l L] [--out FILE]
-    python -m lugsize.gmid at DEVICE CORNER --gm-id G --l L --vds V
-
-`sweep` runs one ngspice process per (device, corner, L), each in its own run
-folder under build/gmid/runs/, and writes build/gmid/DEVICE_CORNER.csv. `small`
-writes one length of one device and corner, the table the tests read. `at`
-prints one lookup.
-
 A table holds, per drawn length, |VDS| and |VGS|, the columns of COLUMNS: the
 current per micron of width, gm/ID, gm/gds, fT, gate capacitance per micron and
 threshold. The pfet is swept with source and bulk at ground and negative gate
@@ -448,7 +439,7 @@ def _along_vgs(table, length, drain, gm_id):
     peak = int(np.argmax(curve))
     branch = curve[peak:]
     where = f"{table.path}: L = {table.l_um[length]:g} um, VDS = {table.vds_v[drain]:g} V"
-    # gm/ID falls with VGS above its peak; a rise there means a garbled sweep
+    # a rise of gm/ID above its peak means a garbled sweep
     if np.any(np.diff(branch) >= 0):
         raise TableError(f"{where}: gm/ID does not fall steadily above its peak")
     if gm_id > branch[0] or gm_id < branch[-1]:

@@ -4,45 +4,9 @@
 # =============================================================================
 """First design of ota1 and ota2 from the specification and the gm/ID tables.
 
-    python -m lugsize.handsize [--out design/hand.toml] [--gmid build/gmid]
-
-make hand writes build/rebuilt/design/hand.toml, which signoff's rebuilt
-check compares with the committed record.
-
-The sizing runs in six steps:
-
-1. Resonator estimate. R from the noise row at ss (resistor share of the
-   noise power), C from f0 with the finite-fu correction 1/(1 + 1.5 f0/fu),
-   rounded to whole MIM units and R trimmed to the rounded C. RQ = Q_RATIO R.
-   Every resistor is a string of equal xhigh_po units.
-2. Opamp load. The branches each output drives in the resonator, each ending
-   in a replica of its real node, with the next resonator's RIN on OUT1,
-   because that branch costs ota1 about 3 dB of gain in use.
-3. Opamp. gm1 starts from the opamps' share of the noise, and CC from the
-   unity-gain target at the slowest corner with an ideal second stage, never
-   under the MIM floor. The branch current then rises until the unity-gain
-   frequency holds at every corner, and the stage-2 current until the phase
-   margin does, with the output pole
-       p2 = (gm2 CC + GL (C1 + CC)) / (C1 CL + CC (C1 + CL))
-   whose stage-1 node C1 in the denominator keeps the margin from reading
-   about 7 deg high, the load conductance GL of the resistive load added,
-   the nulling-resistor zero and the pole RC C1.
-4. VCM window at each corner from |VGS| of the input pair and VDSAT of the
-   tail and the output devices; VCM is the middle of the common window.
-5. Bias cell. The reference MR1 is a PMOS of the input pair's length at the
-   pair's current density, so the pair's gm is a fixed multiple of the
-   reference's. RB follows from the beta multiplier's equation
-       |VGS|(I / W) - |VGS|(I / (K W)) = I RB
-   with |VGS| from the gm/ID tables, and the same equation solved for I at
-   each corner is the bias cell's hand model.
-6. Damping budget. The opamp benches are simulated with the bias cell at
-   every corner and study condition, and the budget of section 4.1 of the
-   plan, evaluated with those ugf and gain values, sets RZ so that 1/Q is
-   centred in its window over all the conditions. The resonator is then
-   simulated at every condition, RZ is trimmed once by the simulated 1/Q,
-   and the budget's Q is recorded beside the simulated Q.
-
-Everything here is estimated; the schematic simulation is the judge.
+The six steps are those of section 11 of "make size: least-area sizing of
+the resonator". Every figure here is an estimate that the schematic
+simulation judges.
 """
 
 import argparse
@@ -72,15 +36,15 @@ GUARD_CURRENT     = 0.95
 LAYOUT_BANDWIDTH  = 1.10
 LAYOUT_PHASE_DEG  = 4.0
 # simulated margin over the limit, from the first extracted run with the bias
-# cell, where ota2 lost 6.8 deg at ff; with RC gm2 at 2.97 it loses 9.4 deg
+# cell, where ota2 lost 6.8 deg at ff (9.4 deg with RC gm2 at 2.97)
 EXTRACTED_PHASE_DEG = 7.0
 
 # resonator estimate
 NOISE_BAND_HZ     = (4.8e6, 5.2e6)
-RESISTOR_SHARE    = 0.72      # of the noise power; the rest is the opamps'
+RESISTOR_SHARE    = 0.72      # resistors' share of the noise power
 NOISE_RESISTORS   = 6.0       # RIN, RFB, RI2 on both sides, referred at f0
 Q_RATIO           = 30.0      # RQ / R
-UNIT_AREA_UM2     = 21.5      # W L of one f0 unit; 4 sigma of f0 within 3 %
+UNIT_AREA_UM2     = 21.5      # W L of one f0 unit, for 4 sigma of f0 within 3 %
 F0_MODEL          = "2p85"
 DAMPING_MODEL     = "1p41"
 ZERO_MODEL        = "5p73"
@@ -482,7 +446,7 @@ def size_opamp(spec, name, tables, resonator, scale=1.0, nulling=NULLING_FACTOR)
                     "stage2_load": stage2, "tail": 2 * branch, "bias_pmos": IBIAS_A,
                     "bias_diode": IBIAS_A, "bias_mirror": IBIAS_A, "cmfb_tail": CMFB_TAIL_RATIO * IBIAS_A,
                     "cmfb_pair": CMFB_TAIL_RATIO * IBIAS_A / 2, "cmfb_load": CMFB_TAIL_RATIO * IBIAS_A / 2}
-        # every device keeps its planned density; the widths follow the currents
+        # widths from the currents at the planned densities
         widths = {key: currents[key] / density[key] for key in PLAN}
         typical_point = corner_point(tables, typical.name, density, currents, widths)
         gm2 = typical_point["stage2"]["gm"]
@@ -775,7 +739,7 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     source = folder / "hand.toml"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(record.dumps(table, ["provisional hand sizing record of lugsize.handsize"]))
-    # the op benches' plan comes with the winner; these runs take the record's own
+    # the record's own supply plan, since the committed plan belongs to the winner
     netlist.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
     models.write_study_includes(folder / "models")

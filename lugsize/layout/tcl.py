@@ -4,8 +4,6 @@
 # =============================================================================
 """The script that Magic runs in batch to draw one planned cell.
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc CELL.tcl
-
 It makes each distinct device once with magic::gencell_makecell, places the
 instances in CELL_placed and checks every bounding box against the plan,
 flattens into CELL, paints rings, wiring and port labels, checks the cell's
@@ -26,8 +24,8 @@ FAIL          = "LUGSIZE FAIL"
 TOLERANCE_UM  = 0.0025
 VIA_SIZES     = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}
 RING_DRAW     = {"substrate": "sky130::subconn_guard_draw", "well": "sky130::nwell_draw"}
-# cell timestamp and GDS dates, 2025-01-01 00:00 UTC; Magic would write the
-# time of the run, and two runs on one record must give equal files
+# cell timestamp and GDS dates, 2025-01-01 00:00 UTC, in place of the time of
+# the run, so that two runs on one record give equal files
 STAMP         = 1735689600
 
 PREAMBLE = """\
