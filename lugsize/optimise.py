@@ -74,10 +74,10 @@ GUARD_UGF     = 1.10
 GUARD_PM_DEG  = 3.0
 GUARD_CURRENT = 0.95
 
-# moves to extraction at the worst corner: the layout release's winner
-# (trial 144, design/layout_release.json) against its sign-off run
-# (signoff run signoff/resonator.toml, signoff 1.6c, 2026-12-20; resonator
-# extracted "rc", opamp benches with design/parasitics.toml at their ports)
+# Moves to extraction at the worst corner. They are the layout release's
+# winner (trial 144, design/layout_release.json) against its sign-off run
+# (signoff run signoff/resonator.toml, signoff 1.6c, 2026-12-20), with the
+# resonator extracted "rc" and design/parasitics.toml at the opamp ports.
 # ugf loss: the larger of the resonator release's (14.7, 15.8 %) and the
 # layout release's at ss (170.0 to 145.2 MHz, 132.2 to 113.5 MHz)
 UGF_LOSS      = {"ota1": max(0.147, 1 - 145.2 / 170.0), "ota2": max(0.158, 1 - 113.5 / 132.2)}
@@ -87,12 +87,12 @@ EXTRACTED_PM  = {"ota1": 9.8, "ota2": 11.9}
 # 1/q: worst of q and q_ring, q_ring at ss (37.97 to 34.35)
 EXTRACTED_INVERSE_Q = 0.0028
 # f0 at tt without Magic's MIM plate count, by the former make mimcheck of
-# branch mimcheck (5.034 to 5.007 MHz); the own extraction that signoff now
-# simulates leaves out the same count (5.005 MHz)
+# branch mimcheck (5.034 to 5.007 MHz). The own extraction that signoff now
+# simulates leaves out the same count (5.005 MHz).
 EXTRACTED_F0  = -0.0055
 # noise at tt, ss, ff: the own extraction in the sign-off run of the two-core
 # CI run on 3aa5472 (signoff 1.6c, 2026-12-20) against trial 389's schematic
-# figures in design/winner.json; the largest move, at ss, guards every corner
+# figures in design/winner.json. The largest move, at ss, guards every corner.
 EXTRACTED_NOISE_UV = max(25.353 - 23.895, 29.930 - 28.153, 21.542 - 20.358)   # 1.777
 
 # limits of the specification's rows (signoff/resonator.limits.toml and
@@ -117,9 +117,9 @@ STUDY_UGF_MHZ  = UGF_MHZ * handsize.LAYOUT_BANDWIDTH         # as the hand sizin
 NOISE_BOUND_UV = NOISE_UV - EXTRACTED_NOISE_UV               # 28.223, all-rows only
 F0_MISMATCH    = 0.03          # |f0 - 5 MHz| + 4 sigma, of 5 MHz
 SIGMAS         = 4.0
-# the 40-sample run of the resonator release read sigma/mean 0.53 % against
-# the model's 0.32 %: the opamps' and bias cell's mismatch move fu, and f0
-# with it; the model is scaled by their ratio
+# The 40-sample run of the resonator release read sigma/mean 0.53 % against
+# the model's 0.32 %, since the opamps' and bias cell's mismatch move fu and
+# f0 with it. The model is scaled by their ratio.
 MISMATCH_CALIBRATION = 1.68
 
 # kit mismatch: body of xhigh_po per sqrt(um2), MIM per sqrt(um2)
@@ -437,7 +437,7 @@ def render(table, folder):
     source = Path(folder) / "record.json"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(json.dumps(table, indent=1))
-    # a candidate has no plan yet; its op benches print against the record's mirror ratios
+    # op benches against the record's mirror ratios, since a candidate has no plan
     netlist.write_all(source, Path(folder) / "cells", Path(folder) / "benches", table=table,
                       plan=supply.mirror_plan(table))
     return sorted(Path(folder, "cells").glob("*.spice")), Path(folder) / "benches"
