@@ -89,9 +89,10 @@ extracted: venv layout
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# results table of doc/opamp.md from the last signoff run
+# results table of doc/opamp.md from the last signoff run, and the sizing
+# tables of doc/opamp.md and doc/resonator.md from the record
 datasheet: venv models
-	$(PYTHON) -m lugsize.datasheet
+	$(PYTHON) -m lugsize.datasheet --record $(RECORD)
 
 study: venv models
 	$(PYTHON) -m lugsize.study --jobs $(JOBS) --doc doc/temperature_study.md

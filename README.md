@@ -49,7 +49,7 @@ The other targets are listed below.
 | `extracted`            | `signoff extract` of ota1, ota2 and the resonator, then the own netlists `build/extracted/*_own.spice` that signoff simulates |
 | `signoff`              | `signoff run signoff/resonator.toml`                                                                 |
 | `extraction-table`     | f0 and q of the resonator on Magic's netlist and on the own one, into section 5.1 of `doc/resonator.md` |
-| `datasheet`            | the results table of `doc/opamp.md` from the last signoff run                                        |
+| `datasheet`            | the results table of `doc/opamp.md` from the last signoff run, and the sizing tables of `doc/opamp.md` and `doc/resonator.md` from the record |
 | `study`                | the resistor temperature study of `doc/temperature_study.md`                                         |
 | `size`                 | the least-area optimiser: `design/winner.json` and beside it `design/supply.toml`, the opamps' planned supply ratios (`TRIALS=8 SIZE_OUT=build/size/winner.json` for the short study of `make check`) |
 | `supply-plan`          | gives a winner sized before plans existed its `design/supply.toml`, once                             |
