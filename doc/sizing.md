@@ -301,8 +301,9 @@ trial 144's are listed below.
 
 Its closest constraints are pm1 at ff (68.7 deg, 0.9 deg over 67.8), the
 current at low_hot (1.400 mA of 1.5), q at low_hot (21.7, 1.7 over 20) and
-f0_mismatch (0.006 of f0). The winner is not yet laid out: its layout,
-`design/parasitics.toml` and a sign-off run on its extraction follow.
+f0_mismatch (0.006 of f0). The winner was then laid out whole, and its
+sign-off run on the own extraction is given in section 5 of the datasheet of
+the resonator and its bias cell.
 
 After `make parasitics` wrote `design/parasitics.toml` from trial 389's own
 layout, `make refresh` (`python -m lugsize.optimise --refresh
