@@ -23,13 +23,13 @@ amplifier.
 
 Both cells have the ports below, in this order.
 
-| Port       | Direction | Function                                               |
-|------------|-----------|--------------------------------------------------------|
-| VDD, VSS   | supply    | 1.2 V supply and ground                                |
+| Port       | Direction | Function                                                      |
+|------------|-----------|---------------------------------------------------------------|
+| VDD, VSS   | supply    | 1.2 V supply and ground                                       |
 | IBIAS      | input     | this opamp's reference from the bias cell, into an NMOS diode |
-| VCM        | input     | common-mode reference of the output CMFB               |
-| INP, INN   | input     | differential input (virtual ground in the resonator)   |
-| OUTP, OUTN | output    | differential output, in phase with INP and INN         |
+| VCM        | input     | common-mode reference of the output CMFB                      |
+| INP, INN   | input     | differential input (virtual ground in the resonator)          |
+| OUTP, OUTN | output    | differential output, in phase with INP and INN                |
 
 ## 3. Sizing
 

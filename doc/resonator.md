@@ -41,11 +41,11 @@ The resonator has the ports below, in this order.
 
 The bias cell has the ports below, in this order.
 
-| Port             | Direction   | Function                                                      |
-|------------------|-------------|---------------------------------------------------------------|
-| VDD, VSS         | supply      | 1.2 V supply and ground                                       |
-| IBIAS1, IBIAS2   | output      | reference currents into the IBIAS pins of ota1, ota2 (section 3) |
-| RB               | bias        | MR2's source and n-well, to the resonator's RB units from VDD |
+| Port           | Direction | Function                                                         |
+|----------------|-----------|------------------------------------------------------------------|
+| VDD, VSS       | supply    | 1.2 V supply and ground                                          |
+| IBIAS1, IBIAS2 | output    | reference currents into the IBIAS pins of ota1, ota2 (section 3) |
+| RB             | bias      | MR2's source and n-well, to the resonator's RB units from VDD    |
 
 ## 3. Sizing
 
