@@ -385,7 +385,7 @@ def bias_block(table, source, folder=netlist.TEMPLATE_DIR):
     """Sizing block of the bias cell: its transistors, reference and outputs."""
     devices = template("bias.spice.j2", folder)
     lines = wrap(f"The bias cell's transistors are listed below, from {source} and the bias "
-                 "template; m is the finger count.")
+                 "template. m is the finger count.")
     lines += [""] + device_table(devices, [("", subtable(table, "bias", ""), "bias")]) + [""]
     lines += wrap("The reference current, RB and the output currents that the record gives at tt "
                   "are listed below.")

@@ -25,7 +25,7 @@ The project has two commands.
 Both create `.venv` and install what they use. On a fresh clone `make` ends
 `SIGNOFF OPEN` (exit 0) while `signoff/pending` holds rows. `bash .ci/run`
 installs the system packages and a fresh environment, then runs `make check`,
-so CI runs `make` and `signoff run` once; `make check` prints the time at
+so CI runs `make` and `signoff run` once. `make check` prints the time at
 which each of its stages starts.
 
 Neither command rewrites a committed file, and on a clean clone `git status`
@@ -60,7 +60,7 @@ The other targets are listed below.
 | `parasitics-check`     | compares the committed `design/parasitics.toml` with a fresh extraction                              |
 
 `cells`, `rebuilt` and `layout` render the winner's record once
-`design/winner.json` exists, and the hand sizing's before; `cells` and
+`design/winner.json` exists, and the hand sizing's before. `cells` and
 `rebuilt` fail without `design/supply.toml`, since the opamp op benches carry
 its ratios.
 
@@ -77,8 +77,8 @@ lugsize needs these programs on the machine.
 | KLayout  | the kit's DRC deck signoff runs; its Python module traces the nets of the own extraction |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`, which CI prints;
-it is not a sign-off.
+means that everything that failed stands in `signoff/pending`, which CI prints.
+It is not a sign-off.
 
 ## 3. Layout of the repository
 
@@ -113,12 +113,12 @@ against the winner's planned ratio (`design/supply.toml`). Every fault is
 caught but half_miller_capacitor_q, a listed miss. `doc/resonator.md`,
 `doc/opamp.md` and `doc/sizing.md` give the figures and the runs that made
 them. The behavioural loop model, the hand-over views and the rows at -40
-and 85 C are not built yet; each open item stands in `signoff/pending` with
+and 85 C are not built yet. Each open item stands in `signoff/pending` with
 its reason.
 
 CI was run on a clean clone restricted to two cores (`taskset -c 0,1` with
 an empty HOME). The first run's clone lay where no `../shared` is, so its
-lock check read not applicable; the second lay beside the project and passed
+lock check read not applicable. The second lay beside the project and passed
 it. The first run, on commit cc3a73c, passed but took 60 min 17
 s, past the hour. The reson_ac sweep was then thinned to 50 points a decade
 to find the band and 100 across it (f0 equal within 1 ppm and q within
@@ -126,7 +126,7 @@ to find the band and 100 across it (f0 equal within 1 ppm and q within
 ended with its late window (no figure moves), the short study went from 16
 to 8 trials, and the parasitics check reads the extraction that `make` has
 just written. The second run, on commit 3aa5472, passed in 48 min 24 s and
-left `git status` empty; the times of both runs are given below, taken from
+left `git status` empty. The times of both runs are given below, taken from
 the stage times that `make check` prints and those that signoff reports.
 
 | Stage                                                               | cc3a73c                         | 3aa5472                        |
