@@ -547,9 +547,9 @@ project's own checks. Figures name the trial they were read on.
      - The opamp layout weaknesses named when the opamps landed.
      - listed in pending: rings tied on one side, pair wiring of unequal
        length, gate contacts on one end, lone dummies, the bias reference's
-       centroid (finding 23 gives why the first fix was taken back); the
-       bias cell's start-up segments are optional, so the fault no_startup
-       builds.
+       centroid (finding 23 gives why the first fix was taken back). The
+       bias cell's plan draws the whole start-up branch or refuses, and the
+       fault no_startup carries its floorplan edit in its patch.
      - ``tests/test_layout.py``; drc and lvs of ota1, ota2 and bias.
 
 Extracted against schematic f0 (finding 6): the schematic lists every

@@ -2,8 +2,10 @@
 # tests/test_faults.py
 # Fault patches apply to the current record and do what they say
 # =============================================================================
+import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -53,3 +55,26 @@ def test_open_feedback_resistor_opens_one_unit_in_schematic_and_layout_alike(tmp
     assert drawn.device("XRFBP_1").nodes[0] == "open_feedback"
     assert sum("open_feedback" in device.nodes for device in drawn.devices.values()) == 1
     assert drawn.device("XRFBN_1").nodes[0] == "OUT2P"
+
+
+def test_no_startup_plans_the_bias_cell_without_its_branch(tmp_path):
+    """The patched copy's own layout generator plans the bias cell, as the fault's make layout does."""
+    for tree in ("lugsize", "design", "signoff"):
+        shutil.copytree(ROOT / tree, tmp_path / tree, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = FAULTS / "no_startup.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    script = ("from pathlib import Path\n"
+              "from lugsize import record\n"
+              "from lugsize.layout import build, floorplan\n"
+              f"source = Path({str(tmp_path / 'design' / COMMITTED_RECORD.name)!r})\n"
+              "layout = build.plan_cell('bias', record.load(source), source)\n"
+              "print(' '.join(sorted(floorplan.placed_fingers([layout]))))\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert done.returncode == 0, done.stdout + done.stderr
+    placed = done.stdout.split()
+    assert placed and not any(name.startswith("XMS") for name in placed)
+    assert "XMR1" in placed and "XMN1" in placed

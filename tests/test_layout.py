@@ -376,16 +376,23 @@ def test_magic_refuses_a_cell_box_off_the_plan(tmp_path):
         build.draw(script, tmp_path)
 
 
-def test_bias_without_its_start_up_branch_planned():
-    # the fault no_startup removes MS1 to MS3; the layout draws what is left
-    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS\d .*\n", "", text))
-    assert not any(name.startswith("XMS") for name in drawn.devices)
+def test_bias_draws_its_whole_start_up_branch():
+    drawn, layout = bias_plan()
     found = floorplan.placed_fingers([layout])
-    assert sorted(found) == sorted(drawn.devices)
+    for name in ("XMS1", "XMS2", "XMS3"):
+        assert found[name] == int(drawn.device(name).value("m")), name
 
 
-def test_bias_without_part_of_its_start_up_branch_planned():
-    drawn, layout = bias_plan(lambda text: re.sub(r"(?m)^XMS2 .*\n", "", text))
-    assert sorted(floorplan.placed_fingers([layout])) == sorted(drawn.devices)
+def test_bias_without_its_start_up_branch_refused():
+    # the fault no_startup removes MS1 to MS3 and carries its own floorplan edit
+    with pytest.raises(LayoutError, match="segment start-up pull names XMS3, which the schematic lacks"):
+        bias_plan(lambda text: re.sub(r"(?m)^XMS\d .*\n", "", text))
+
+
+@pytest.mark.parametrize("device, segment", [("XMS1", "start-up"), ("XMS2", "start-up"),
+                                             ("XMS3", "start-up pull")])
+def test_bias_without_part_of_its_start_up_branch_refused(device, segment):
+    with pytest.raises(LayoutError, match=f"segment {segment} names {device}, which the schematic lacks"):
+        bias_plan(lambda text: re.sub(rf"(?m)^{device} .*\n", "", text))
 
 

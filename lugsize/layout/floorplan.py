@@ -32,10 +32,9 @@ from lugsize.layout.kit import LayoutError
 # source rail and ring net come from the schematic. Segments fill rows up to
 # the row width; a segment longer than that folds, grouped ones in even
 # chunks, matched ones in swapped pairs of rows, mirrors row by row. Every
-# segment ends in dummies but an unmatched one. An optional segment is
-# unmatched and drawn only with the devices that the schematic holds: the
-# start-up branch, which the fault no_startup removes. A family of None is the
-# row of the cell's resistor strings.
+# segment ends in dummies but an unmatched one. Every device that a segment
+# names is drawn, and a schematic that lacks one is refused. A family of None
+# is the row of the cell's resistor strings.
 @dataclass(frozen=True)
 class CellPlan:
     families:  tuple
@@ -67,16 +66,16 @@ OPAMP = CellPlan(
 BIAS = CellPlan(
     families=(
         ("pmos",       (("reference mirror", ("XMR1", "XMO1", "XMO2"), "mirror"),
-                        ("start-up pull",    ("XMS3",),               "optional"))),
+                        ("start-up pull",    ("XMS3",),               "unmatched"))),
         ("wide pmos",  (("wide reference",   ("XMR2",),               "grouped"),)),
         ("nmos",       (("nmos mirror",      ("XMN1", "XMN2"),        "interdigitated"),
-                        ("start-up",         ("XMS2", "XMS1"),        "optional"))),
+                        ("start-up",         ("XMS2", "XMS1"),        "unmatched"))),
     ))
 
 PLANS = {"ota1": OPAMP, "ota2": OPAMP, "bias": BIAS}
 
-CAPACITOR_MODEL = kit.CAP_MODEL          # every MIM capacitor goes to the left column
-UNMATCHED       = ("unmatched", "optional")   # rules of segments without dummies
+CAPACITOR_MODEL = kit.CAP_MODEL       # every MIM capacitor goes to the left column
+UNMATCHED       = ("unmatched",)      # rules of segments without dummies
 
 
 def cell_plan(name):
@@ -256,22 +255,18 @@ def segments(schematic, title, names, rule, ring, width):
     return parts
 
 
-def present(schematic, specs):
-    """The specs with an optional segment's absent devices left out, and empty ones dropped."""
-    kept = []
-    for title, names, rule in specs:
-        if rule == "optional":
-            names = tuple(name for name in names if name in schematic.devices)
-        if names:
-            kept.append((title, names, rule))
-    return tuple(kept)
+def complete(schematic, specs):
+    """Refuse a segment that names a device the schematic lacks."""
+    for title, names, _ in specs:
+        missing = [name for name in names if name not in schematic.devices]
+        if missing:
+            raise LayoutError(f"{schematic.name}: segment {title} names {', '.join(missing)}, which the "
+                              f"schematic lacks; a segment is drawn whole or not at all")
 
 
 def transistor_rows(schematic, family, specs, width):
     """The rows of one family: its segments in order, as many to a row as fit."""
-    specs = present(schematic, specs)
-    if not specs:
-        return []
+    complete(schematic, specs)
     members = [_transistor(schematic, name) for _, names, _ in specs for name in names]
     bulks = {member.bulk for member in members}
     if len(bulks) != 1:
