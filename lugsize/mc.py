@@ -2,20 +2,20 @@
 # lugsize/mc.py
 # Resonator mismatch samples: f0 and q histograms
 # =============================================================================
-"""Runs the resonator's AC bench over N mismatch samples through signoff sim.
+"""Histograms of signoff's mismatch samples of the resonator.
 
-    python -m lugsize.mc --samples 40 [--jobs 4] [--doc doc/mc.md] [--plot doc/mc_histogram.png]
+signoff sim draws, seeds and simulates the samples of the AC bench, on the
+extracted resonator once it has a layout and on its schematic until then.
+It writes each sample's f0_mc and q_mc and the nominal f0 and q to its
+spec/values.csv, and this module reads them from there and nowhere else.
+signoff judges the rows f0_mc, q_mc and f0_sigma in its own run. This module
+judges none of them: it draws the figures as tables and histograms into
+doc/mc.md and doc/mc_histogram.png.
 
-signoff sim draws the samples, seeds them and simulates them, on the
-extracted resonator once it has a layout and on its schematic until then; it
-prints only each figure's spread. Each sample's f0_mhz and q are therefore
-read from that sample's own ngspice log, its seed from its deck, and both are
-compared with signoff's spec/values.csv, whose netlist column names the
-netlist judged. A sample with no figure, a garbled or doubled one, a missing
-folder, a failed run or a disagreement with values.csv raises MonteCarloError;
-nothing is skipped or read as zero. The document and the plot are written
-from the figures read, and a sample outside a binding row's limits makes the
-exit code 1 once they are written.
+A values.csv that is missing, lacks a sample or a nominal figure, or holds a
+value that is not one finite number raises MonteCarloError, and nothing is
+written. A signoff sim exit of 1 means that a row it judges was missed. The
+document is then written all the same, and the exit code is 1.
 """
 
 import argparse
@@ -32,7 +32,6 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from lugsize import corners
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -49,63 +48,36 @@ BENCH     = "reson_ac"
 CORNER    = "tt"
 BINS      = 10
 BAR_WIDTH = 40
-AGREEMENT = 1e-12   # under one unit of the log's tenth digit
-NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\b", re.I | re.M)
-MISMATCH  = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.I | re.M)
-LAST_LINE = re.compile(r"^Not a sign-off\. (Schematic of (?P<cells>.+)|Extracted netlists); runs in \S+$")
+COLUMNS   = {"row", "where", "value", "netlist"}
+NETLISTS  = {"schematic": "schematic", "layout": "extracted"}
+NUMBER    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SAMPLE    = re.compile(rf"{re.escape(CORNER)} sample (\d+)")
 
 
 @dataclass(frozen=True)
 class Figure:
-    name:   str    # as the bench prints it
-    row:    str    # per-sample row of the limits file
-    label:  str
-    unit:   str
-    digits: int
+    row:     str    # per-sample row of values.csv
+    nominal: str    # the same figure without mismatch
+    label:   str
+    unit:    str
+    digits:  int
 
 
 FIGURES = (
-    Figure("f0_mhz", "f0_mc", "f0", "MHz", 4),
-    Figure("q",      "q_mc",  "q",  "",    1),
+    Figure("f0_mc", "f0", "f0", "MHz", 4),
+    Figure("q_mc",  "q",  "q",  "",    1),
 )
-SPREAD_ROW = "f0_sigma"
 
 
 class MonteCarloError(Exception):
-    """The samples cannot be run, read or judged."""
-
-
-@dataclass(frozen=True)
-class Limit:
-    row:     str
-    figure:  str
-    minimum: float = None
-    maximum: float = None
-    stretch: bool  = False
-    samples: int   = 0
-
-    def holds(self, value):
-        return ((self.minimum is None or value >= self.minimum)
-                and (self.maximum is None or value <= self.maximum))
-
-    def text(self, unit=""):
-        return corners.bound_text(self.minimum, self.maximum, unit)
-
-
-@dataclass(frozen=True)
-class Sample:
-    number: int
-    seed:   int
-    values: dict
+    """The samples cannot be run or read."""
 
 
 @dataclass(frozen=True)
 class Run:
-    samples:  list
-    nominal:  dict
+    samples:  list    # {row: value} of sample 1 to N
+    nominal:  dict    # {row: value} without mismatch
     netlist:  str     # schematic or layout, from values.csv
-    judged:   str     # signoff sim's own words
 
 
 @dataclass(frozen=True)
@@ -114,44 +86,6 @@ class Spread:
     sigma:    float
     least:    float
     greatest: float
-
-
-# -----------------------------------------------------------------------------
-# Limits
-# -----------------------------------------------------------------------------
-def limits(path=LIMITS):
-    """{row: Limit} of the rows of FIGURES and SPREAD_ROW."""
-    path = Path(path)
-    try:
-        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MonteCarloError(f"{relative(path)}: {error}") from None
-    wanted = [(figure.row, f"{BENCH}.{figure.name}") for figure in FIGURES] + [(SPREAD_ROW, f"{BENCH}.f0_mhz")]
-    found = {}
-    for name, quantity in wanted:
-        row = rows.get(name)
-        if row is None:
-            raise MonteCarloError(f"{relative(path)}: no [[spec]] row {name}")
-        if row.get("figure") != quantity:
-            raise MonteCarloError(f"{relative(path)}: row {name} judges {row.get('figure')!r}, not {quantity}")
-        if "min" not in row and "max" not in row:
-            raise MonteCarloError(f"{relative(path)}: row {name} has no min or max")
-        found[name] = Limit(name, quantity, row.get("min"), row.get("max"), bool(row.get("stretch")),
-                            int(row.get("samples", 0)))
-    if found[SPREAD_ROW].maximum is None:
-        raise MonteCarloError(f"{relative(path)}: row {SPREAD_ROW} has no max")
-    return found
-
-
-def corner(name=CORNER, path=LIMITS):
-    """The limits file's description of a corner."""
-    try:
-        for entry in tomllib.loads(Path(path).read_text()).get("corner", []):
-            if entry.get("name") == name:
-                return f"{name}: process {entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C"
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise MonteCarloError(f"{relative(path)}: corner {name}: {error}") from None
-    raise MonteCarloError(f"{relative(path)}: no [[corner]] {name}")
 
 
 # -----------------------------------------------------------------------------
@@ -186,125 +120,67 @@ def version():
     return done.stdout.strip()
 
 
+def corner(name=CORNER, path=LIMITS):
+    """The limits file's description of a corner."""
+    try:
+        for entry in tomllib.loads(Path(path).read_text()).get("corner", []):
+            if entry.get("name") == name:
+                return f"{name}: process {entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C"
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MonteCarloError(f"{relative(path)}: corner {name}: {error}") from None
+    raise MonteCarloError(f"{relative(path)}: no [[corner]] {name}")
+
+
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def figure(text, name, where):
-    """The one value printed as 'name = number' in a log; a line printed twice must agree."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=(.*)$", re.I | re.M)
-    lines = [match[1].strip() for match in pattern.finditer(text)]
-    if not lines:
-        raise MonteCarloError(f"{where}: no line '{name} = number' was printed")
-    values = []
-    for words in lines:
-        if not re.fullmatch(NUMBER, words) or not math.isfinite(float(words)):
-            raise MonteCarloError(f"{where}: {name} = {words!r} is not one finite number")
-        values.append(float(words))
-    if len(set(values)) > 1:
-        raise MonteCarloError(f"{where}: {name} was printed {len(values)} times with different values")
-    return values[0]
+def number(text, where):
+    """One finite number as values.csv writes it."""
+    if not NUMBER.fullmatch(text or "") or not math.isfinite(float(text)):
+        raise MonteCarloError(f"{where}: value {text!r} is not one finite number")
+    return float(text)
 
 
-def seed(deck_text, where):
-    """The ngspice seed of a sample's deck, which must also switch mismatch on."""
-    seeds = SEED_LINE.findall(deck_text)
-    if len(seeds) != 1:
-        raise MonteCarloError(f"{where}: the deck sets {len(seeds)} seeds, not one")
-    if not MISMATCH.search(deck_text):
-        raise MonteCarloError(f"{where}: the deck does not switch mismatch on (MC_MM_SWITCH=1)")
-    return int(seeds[0])
-
-
-def read_file(path):
-    try:
-        return Path(path).read_text()
-    except OSError:
-        raise MonteCarloError(f"{relative(path)}: missing") from None
-
-
-def samples(run, count):
-    """Sample 1 to count: seed from run.sp, figures from run.log."""
-    folder = Path(run) / "spec" / BENCH
-    pattern = re.compile(rf"{re.escape(CORNER)}_sample_(\d+)")
-    found = {int(match[1]): path for path in folder.glob(f"{CORNER}_sample_*")
-             if (match := pattern.fullmatch(path.name))}
-    if sorted(found) != list(range(1, count + 1)):
-        raise MonteCarloError(f"{relative(folder)}: sample folders {sorted(found) or 'none'}, "
-                              f"not 1 to {count}")
-    read = []
-    for number in range(1, count + 1):
-        where = f"sample {number} ({relative(found[number])})"
-        log = read_file(found[number] / "run.log")
-        read.append(Sample(number, seed(read_file(found[number] / "run.sp"), where),
-                           {item.name: figure(log, item.name, where) for item in FIGURES}))
-    seeds = [sample.seed for sample in read]
-    if len(set(seeds)) != len(seeds):
-        raise MonteCarloError(f"the samples share seeds: {seeds}")
-    return read
-
-
-def nominal(run):
-    """The figures of the run without mismatch, which signoff sim adds for the nominal rows."""
-    path = Path(run) / "spec" / BENCH / CORNER / "run.log"
-    return {item.name: figure(read_file(path), item.name, f"nominal run ({relative(path)})") for item in FIGURES}
-
-
-def recorded(run, read):
-    """The netlist column of values.csv, after each sample's figure there matches the log's."""
+def read(run, count):
+    """Sample 1 to count and the nominal figures, from the run's spec/values.csv."""
     path = Path(run) / "spec" / "values.csv"
-    rows = {item.row: item for item in FIGURES}
     if not path.is_file():
         raise MonteCarloError(f"{relative(path)}: no values of a signoff sim run")
-    table, netlists = {}, set()
+    sampled = {figure.row: {} for figure in FIGURES}
+    nominal = {figure.nominal: [] for figure in FIGURES}
+    netlists = set()
     with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or ()):
-            raise MonteCarloError(f"{relative(path)}: no row, where, value and netlist columns")
-        for line in reader:
-            if line["row"] not in rows:
+        table = csv.DictReader(handle)
+        if not COLUMNS <= set(table.fieldnames or ()):
+            raise MonteCarloError(f"{relative(path)}: no {', '.join(sorted(COLUMNS))} columns")
+        for line in table:
+            row, where = line["row"], line["where"] or ""
+            if row not in sampled and row not in nominal:
                 continue
-            match = re.fullmatch(rf"{re.escape(CORNER)} sample (\d+)", line["where"] or "")
-            if not match or not re.fullmatch(NUMBER, line["value"] or ""):
-                raise MonteCarloError(f"{relative(path)}: {line['row']} at {line['where']!r}: "
-                                      f"value {line['value']!r} is not read")
-            table[(line["row"], int(match[1]))] = float(line["value"])
+            place = f"{relative(path)}: {row} at {where!r}"
+            if row in sampled:
+                match = SAMPLE.fullmatch(where)
+                if not match:
+                    raise MonteCarloError(f"{place}: not a sample at {CORNER}")
+                if int(match[1]) in sampled[row]:
+                    raise MonteCarloError(f"{place}: listed twice")
+                sampled[row][int(match[1])] = number(line["value"], place)
+            elif where != CORNER:
+                raise MonteCarloError(f"{place}: not the nominal run at {CORNER}")
+            else:
+                nominal[row].append(number(line["value"], place))
             netlists.add(line["netlist"])
-    for sample in read:
-        for row, item in rows.items():
-            if (row, sample.number) not in table:
-                raise MonteCarloError(f"{relative(path)}: no {row} of sample {sample.number}")
-            logged, listed = sample.values[item.name], table[(row, sample.number)]
-            if abs(logged - listed) > AGREEMENT * max(abs(logged), abs(listed)):
-                raise MonteCarloError(f"sample {sample.number}: {item.name} {logged!r} in its log, "
-                                      f"{listed!r} in {relative(path)}")
-    if len(table) != len(rows) * len(read):
-        raise MonteCarloError(f"{relative(path)}: {len(table)} sample values, not {len(rows) * len(read)}")
-    if len(netlists) != 1 or not netlists <= {"schematic", "layout"}:
-        raise MonteCarloError(f"{relative(path)}: netlist column {sorted(netlists)}, not one of schematic or layout")
-    return netlists.pop()
-
-
-def judged(output, netlist):
-    """signoff sim's words for the netlist it simulated, which must agree with values.csv."""
-    summaries = [line for line in output.splitlines() if line.startswith(f"{BENCH} {CORNER} mismatch:")]
-    if len(summaries) != 1:
-        raise MonteCarloError(f"signoff sim printed {len(summaries)} mismatch summaries of {BENCH}, not one")
-    if "runs failed" in summaries[0] or "=none" in summaries[0]:
-        raise MonteCarloError(f"signoff sim: {summaries[0]}")
-    lines = output.rstrip("\n").splitlines()
-    match = LAST_LINE.fullmatch(lines[-1].strip()) if lines else None
-    if not match:
-        raise MonteCarloError(f"signoff sim's last line is not its netlist line: {lines[-1] if lines else ''!r}")
-    if bool(match["cells"]) != (netlist == "schematic"):
-        raise MonteCarloError(f"signoff sim says {match[1]!r}, values.csv says {netlist}")
-    return f"schematic of {match['cells']}" if match["cells"] else "extracted netlists"
-
-
-def collect(run, output, count):
-    """Every sample's figures, the nominal figures and the netlist judged."""
-    read = samples(run, count)
-    netlist = recorded(run, read)
-    return Run(read, nominal(run), netlist, judged(output, netlist))
+    for row, found in sampled.items():
+        if sorted(found) != list(range(1, count + 1)):
+            raise MonteCarloError(f"{relative(path)}: {row} of samples {sorted(found) or 'none'}, not 1 to {count}")
+    for row, found in nominal.items():
+        if len(found) != 1:
+            raise MonteCarloError(f"{relative(path)}: {len(found)} nominal values of {row}, not one")
+    if len(netlists) != 1 or not netlists <= set(NETLISTS):
+        raise MonteCarloError(f"{relative(path)}: netlist column {sorted(netlists)}, "
+                              f"not one of {' or '.join(NETLISTS)}")
+    samples = [{row: found[index] for row, found in sampled.items()} for index in range(1, count + 1)]
+    return Run(samples, {row: found[0] for row, found in nominal.items()}, netlists.pop())
 
 
 # -----------------------------------------------------------------------------
@@ -318,7 +194,7 @@ def spread(values):
 
 
 def bins(values, count=BINS):
-    """(low, high, samples) of count equal bins from least to greatest; the last bin holds its top."""
+    """(low, high, samples) of count equal bins from least to greatest, the last one closed."""
     least, greatest = min(values), max(values)
     if greatest == least:
         raise MonteCarloError(f"all {len(values)} samples are {least:g}: mismatch did not act")
@@ -330,30 +206,16 @@ def bins(values, count=BINS):
             for index in range(count)]
 
 
-def misses(run, bounds):
-    """{row: [sample numbers]} of the samples outside each binding per-sample row."""
-    return {item.row: [sample.number for sample in run.samples if not bounds[item.row].holds(sample.values[item.name])]
-            for item in FIGURES if not bounds[item.row].stretch}
-
-
 # -----------------------------------------------------------------------------
 # Document
 # -----------------------------------------------------------------------------
-def seed_rule(read):
-    """The seed rule as read from the decks."""
-    if [sample.seed for sample in read] == [sample.number for sample in read]:
-        return (f"sample k draws ngspice seed k ({read[0].seed} to {read[-1].seed}), "
-                "read from each sample's deck; signoff's rule with --seed 0")
-    return "as read from each sample's deck: " + ", ".join(str(sample.seed) for sample in read)
-
-
-def histogram_table(item, rows):
+def histogram_table(figure, rows):
     """Text histogram of one figure."""
-    unit = f" ({item.unit})" if item.unit else ""
+    unit = f" ({figure.unit})" if figure.unit else ""
     scale = max(1.0, max(count for _, _, count in rows) / BAR_WIDTH)
-    spans = [f"[{low:.{item.digits}f}, {high:.{item.digits}f}{']' if index == len(rows) - 1 else ')'}"
+    spans = [f"[{low:.{figure.digits}f}, {high:.{figure.digits}f}{']' if index == len(rows) - 1 else ')'}"
              for index, (low, high, _) in enumerate(rows)]
-    head = f"Bin of {item.label}{unit}"
+    head = f"Bin of {figure.label}{unit}"
     width = max(len(head), *map(len, spans))
     lines = [f"| {head:{width}s} | Samples | {'Histogram':{BAR_WIDTH}s} |",
              f"|{'-' * (width + 2)}|---------|{'-' * (BAR_WIDTH + 2)}|"]
@@ -367,15 +229,12 @@ def paragraph(text):
     return textwrap.wrap(text, 78)
 
 
-def document(run, bounds, spreads, histograms, context):
+def document(run, spreads, histograms, context):
     """The text of doc/mc.md."""
     count = len(run.samples)
-    missed = misses(run, bounds)
-    sigma_limit = bounds[SPREAD_ROW]
-    relative_sigma = spreads["f0_mhz"].sigma / abs(spreads["f0_mhz"].mean)
-    nominal = ", ".join(f"{item.label} {run.nominal[item.name]:.{item.digits}f}{' ' + item.unit if item.unit else ''}"
-                        for item in FIGURES)
-    netlist = "extracted" if run.netlist == "layout" else "schematic"
+    netlist = NETLISTS[run.netlist]
+    nominal = ", ".join(f"{figure.label} {run.nominal[figure.nominal]:.{figure.digits}f}"
+                        f"{' ' + figure.unit if figure.unit else ''}" for figure in FIGURES)
     lines = [
         "<!-- =============================================================================",
         "     doc/mc.md",
@@ -389,93 +248,73 @@ def document(run, bounds, spreads, histograms, context):
         "",
         *paragraph(f"This document and `doc/mc_histogram.png` were written by `lugsize.mc`, run as "
                    f"`{context['make']}` on {context['day']}. signoff sim simulated {count} mismatch "
-                   f"samples of the {netlist} resonator in the AC bench `benches/{BENCH}.sp`. Each "
-                   "sample's f0 and q were read from its own ngspice log and agree with signoff's "
-                   "`spec/values.csv`. The run is described in the following table."),
+                   f"samples of the {netlist} resonator in the AC bench `benches/{BENCH}.sp`, and every "
+                   "figure below is read from its `spec/values.csv`. signoff judges the rows f0_mc, "
+                   "q_mc and f0_sigma in its own run, and this document judges none of them. The run "
+                   "is described in the following table."),
         "",
-        "| Item           | Value |",
-        "|----------------|-------|",
-        f"| Command        | `{context['make']}`, which runs `{context['module']}` |",
-        f"| Simulation     | `{context['command']}` |",
-        f"| Tool           | {context['version']} |",
-        f"| Netlist judged | {netlist} (signoff sim: {run.judged}) |",
-        f"| Samples        | {count} |",
-        f"| Corner         | {context['corner']} |",
-        f"| Seeds          | {seed_rule(run.samples)} |",
-        f"| Nominal        | {nominal}, the same bench without mismatch |",
+        "| Item       | Value |",
+        "|------------|-------|",
+        f"| Command    | `{context['make']}`, which runs `{context['module']}` |",
+        f"| Simulation | `{context['command']}` |",
+        f"| Tool       | {context['version']} |",
+        f"| Netlist    | {netlist} (values.csv netlist column: {run.netlist}) |",
+        f"| Samples    | {count} |",
+        f"| Corner     | {context['corner']} |",
+        "| Seeds      | fixed by signoff sim, as the command gives no --seed |",
+        f"| Nominal    | {nominal}, the same bench without mismatch |",
         "",
         "## 2. Summary",
         "",
-        *paragraph("The spread of each figure over the samples and the limits of its row in "
-                   "`signoff/resonator.limits.toml` are given in the following table. Sigma is "
-                   "the sample standard deviation (n - 1), as signoff's sigma rows take it."),
+        *paragraph("The spread of each figure over the samples is given in the following table. "
+                   "Sigma is the sample standard deviation (n - 1), as signoff's sigma rows take it."),
         "",
-        "| Figure   | Row   | Limit            | Mean     | Sigma    | Least    | Greatest | Samples holding |",
-        "|----------|-------|------------------|----------|----------|----------|----------|-----------------|",
+        "| Figure   | Row   | Mean     | Sigma    | Least    | Greatest |",
+        "|----------|-------|----------|----------|----------|----------|",
     ]
-    for item in FIGURES:
-        stats, bound = spreads[item.name], bounds[item.row]
-        holding = f"{count - len(missed.get(item.row, []))} of {count}"
-        label = f"{item.label} ({item.unit})" if item.unit else item.label
-        lines.append(f"| {label:8s} | {item.row:5s} | {bound.text(item.unit):16s} "
-                     f"| {stats.mean:8.{item.digits}f} | {stats.sigma:8.{item.digits}f} "
-                     f"| {stats.least:8.{item.digits}f} | {stats.greatest:8.{item.digits}f} "
-                     f"| {holding:15s} |")
-    closing = (f"The sigma of f0 over its mean is {100 * relative_sigma:.2f} %, against "
-               f"{100 * sigma_limit.maximum:g} % for the{' stretch' if sigma_limit.stretch else ''} "
-               f"row {SPREAD_ROW}, which it {'holds' if sigma_limit.holds(relative_sigma) else 'misses'}.")
-    for row, numbers in missed.items():
-        closing += (f" Samples {', '.join(map(str, numbers))} miss the row {row}." if numbers
-                    else f" Every sample holds the row {row}.")
-    lines += ["", *paragraph(closing)]
+    for figure in FIGURES:
+        stats = spreads[figure.row]
+        label = f"{figure.label} ({figure.unit})" if figure.unit else figure.label
+        lines.append(f"| {label:8s} | {figure.row:5s} "
+                     f"| {stats.mean:8.{figure.digits}f} | {stats.sigma:8.{figure.digits}f} "
+                     f"| {stats.least:8.{figure.digits}f} | {stats.greatest:8.{figure.digits}f} |")
     section = 3
-    for item in FIGURES:
-        lines += ["", f"## {section}. Histogram of {item.label}", "",
-                  *paragraph(f"The {count} values of {item.label} fall into {len(histograms[item.name])} "
+    for figure in FIGURES:
+        lines += ["", f"## {section}. Histogram of {figure.label}", "",
+                  *paragraph(f"The {count} values of {figure.label} fall into {len(histograms[figure.row])} "
                              "equal bins from the least to the greatest, as the following table counts them."),
                   ""]
-        lines += histogram_table(item, histograms[item.name])
+        lines += histogram_table(figure, histograms[figure.row])
         section += 1
     lines += ["", f"## {section}. Samples", "",
-              *paragraph("Each sample's figures, and whether it holds both rows' limits, are listed "
-                         "in the following table."), "",
-              "| Sample | Seed | f0 (MHz) | q       | Holds |",
-              "|--------|------|----------|---------|-------|"]
-    for sample in run.samples:
-        holds = all(bounds[item.row].holds(sample.values[item.name]) for item in FIGURES)
-        lines.append(f"| {sample.number:6d} | {sample.seed:4d} | {sample.values['f0_mhz']:8.4f} "
-                     f"| {sample.values['q']:7.1f} | {'yes' if holds else 'no':5s} |")
+              *paragraph("Each sample's figures are listed in the following table."), "",
+              "| Sample | f0 (MHz) | q       |",
+              "|--------|----------|---------|"]
+    for index, sample in enumerate(run.samples, start=1):
+        lines.append(f"| {index:6d} | {sample['f0_mc']:8.4f} | {sample['q_mc']:7.1f} |")
     lines += ["", f"## {section + 1}. Plot", "",
-              *paragraph("`doc/mc_histogram.png` draws the same bins, with each row's limits as red "
-                         "dashed lines and the mean as a black line."), ""]
+              *paragraph("`doc/mc_histogram.png` draws the same bins, with the mean as a black line."), ""]
     return "\n".join(lines)
 
 
-def plot(run, bounds, spreads, histograms, path, title):
+def plot(spreads, histograms, path, title):
     """The two histograms in one PNG."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot, ticker
 
     canvas, axes = pyplot.subplots(1, len(FIGURES), figsize=(10, 4))
-    for axis, item in zip(axes, FIGURES):
-        rows, bound, stats = histograms[item.name], bounds[item.row], spreads[item.name]
+    for axis, figure in zip(axes, FIGURES):
+        rows, stats = histograms[figure.row], spreads[figure.row]
         axis.bar([low for low, _, _ in rows], [count for _, _, count in rows],
                  width=[high - low for low, high, _ in rows], align="edge", color="#4a7ab0", edgecolor="black")
-        edges = [edge for edge in (bound.minimum, bound.maximum) if edge is not None]
-        for edge in edges:
-            axis.axvline(edge, color="red", linestyle="--", label=f"{item.row} limit")
         axis.axvline(stats.mean, color="black", label="mean")
-        span = max(stats.greatest, *edges) - min(stats.least, *edges)
-        axis.set_xlim(min(stats.least, *edges) - 0.05 * span, max(stats.greatest, *edges) + 0.05 * span)
-        unit = f" ({item.unit})" if item.unit else ""
-        axis.set_xlabel(f"{item.label}{unit}")
+        unit = f" ({figure.unit})" if figure.unit else ""
+        axis.set_xlabel(f"{figure.label}{unit}")
         axis.set_ylabel("samples")
         axis.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
-        axis.set_title(f"{item.label}: mean {stats.mean:.{item.digits}f}, sigma {stats.sigma:.{item.digits}f}")
-        handles, labels = axis.get_legend_handles_labels()
-        unique = dict(zip(labels, handles))
-        axis.legend(unique.values(), unique.keys(), fontsize=8)
+        axis.set_title(f"{figure.label}: mean {stats.mean:.{figure.digits}f}, sigma {stats.sigma:.{figure.digits}f}")
+        axis.legend(fontsize=8)
     canvas.suptitle(title, fontsize=10)
     canvas.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -487,18 +326,18 @@ def plot(run, bounds, spreads, histograms, path, title):
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="resonator mismatch samples through signoff sim")
-    parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--run", default=str(RUN))
-    parser.add_argument("--doc", default=str(DOCUMENT))
-    parser.add_argument("--plot", default=str(PLOT))
+    parser = argparse.ArgumentParser(prog="python -m lugsize.mc",
+                                     description="histograms of signoff's mismatch samples of the resonator")
+    parser.add_argument("--samples", type=int, required=True, help="mismatch samples, 2 or more")
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim jobs")
+    parser.add_argument("--run", default=str(RUN), help="signoff sim's output folder (default build/mc/signoff)")
+    parser.add_argument("--doc", default=str(DOCUMENT), help="document written (default doc/mc.md)")
+    parser.add_argument("--plot", default=str(PLOT), help="plot written (default doc/mc_histogram.png)")
     options = parser.parse_args(argv)
     if options.samples < 2 or options.jobs < 1:
         print("mc: --samples takes 2 or more and --jobs 1 or more", file=sys.stderr)
         return 2
     try:
-        bounds = limits()
         context = {"make":    f"make mc N={options.samples}",
                    "module":  shlex.join(["python", "-m", "lugsize.mc", *(sys.argv[1:] if argv is None else argv)]),
                    "command": shlex.join(command(options.samples, options.jobs, options.run)),
@@ -509,21 +348,20 @@ def main(argv=None):
         if code not in (0, 1):
             tail = "\n".join(output.rstrip("\n").splitlines()[-3:])
             raise MonteCarloError(f"signoff sim exited {code}; see {relative(LOG)}:\n{tail}")
-        run = collect(options.run, output, options.samples)
-        spreads = {item.name: spread([sample.values[item.name] for sample in run.samples]) for item in FIGURES}
-        histograms = {item.name: bins([sample.values[item.name] for sample in run.samples]) for item in FIGURES}
-        Path(options.doc).write_text(document(run, bounds, spreads, histograms, context))
+        run = read(options.run, options.samples)
+        spreads = {figure.row: spread([sample[figure.row] for sample in run.samples]) for figure in FIGURES}
+        histograms = {figure.row: bins([sample[figure.row] for sample in run.samples]) for figure in FIGURES}
+        Path(options.doc).write_text(document(run, spreads, histograms, context))
         title = (f"{options.samples} mismatch samples of the resonator at {CORNER}, "
-                 f"{'extracted' if run.netlist == 'layout' else 'schematic'}; {context['make']}, {context['day']}")
-        plot(run, bounds, spreads, histograms, options.plot, title)
+                 f"{NETLISTS[run.netlist]}; {context['make']}, {context['day']}")
+        plot(spreads, histograms, options.plot, title)
     except MonteCarloError as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
     print(f"wrote {relative(options.doc)} and {relative(options.plot)}")
-    missed = {row: numbers for row, numbers in misses(run, bounds).items() if numbers}
-    for row, numbers in missed.items():
-        print(f"mc: {len(numbers)} of {options.samples} samples miss {row}: {numbers}", file=sys.stderr)
-    return 1 if missed else 0
+    if code == 1:
+        print(f"mc: signoff sim exited 1, so a row it judges is missed; see {relative(LOG)}", file=sys.stderr)
+    return code
 
 
 if __name__ == "__main__":
