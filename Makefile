@@ -19,6 +19,8 @@ WORKERS  ?= $(shell nproc)
 SIZE_OUT ?= design/winner.json
 # the hand sizing's record; HAND_OUT=design/hand.toml rewrites the committed one
 HAND_OUT ?= build/rebuilt/design/hand.toml
+# the area model's drawn outlines; AREA_OUT=design/drawn_area.toml rewrites the committed one
+AREA_OUT ?= build/rebuilt/design/drawn_area.toml
 N        ?= 40
 # Magic's netlists, with the own netlists of signoff/resonator.toml set aside
 EXTRACT  := $(SIGNOFF) extract $(CONFIG) -D own_ota1= -D own_ota2= -D own_resonator=
@@ -28,11 +30,11 @@ export PYTHONPATH := $(CURDIR)
 # the steps run in the order given; gmid runs its own jobs
 .NOTPARALLEL:
 
-.PHONY: all venv models gmid hand size refresh supply-plan verify cells rebuilt layout extracted signoff datasheet study mc parasitics parasitics-check extraction-table check test pending clean
+.PHONY: all venv models gmid hand size refresh supply-plan verify cells rebuilt drawn-area layout extracted signoff datasheet study mc parasitics parasitics-check extraction-table check test pending clean
 
 # ---- job --------------------------------------------------------------------
 # everything signoff run reads, then the run itself
-all: venv models hand rebuilt layout extracted signoff
+all: venv models hand rebuilt drawn-area layout extracted signoff
 
 venv: .venv/.installed
 
@@ -76,6 +78,11 @@ cells: venv
 
 rebuilt: venv
 	$(PYTHON) -m lugsize.netlist --record $(RECORD) --cells build/rebuilt/cells --benches build/rebuilt/benches
+
+# the outlines that the area model is fitted to and tested on, from the
+# layout generator's plans of the layout release and the winner
+drawn-area: venv
+	$(PYTHON) -m lugsize.area --measure --out $(AREA_OUT)
 
 layout: venv
 	$(PYTHON) -m lugsize.layout --record $(RECORD)

@@ -4,8 +4,6 @@
 # =============================================================================
 """Drawn area of the opamps, the bias cell and the resonator, from the record.
 
-    python -m lugsize.area [--record design/hand.toml]
-
 Each device counts its own box with the overheads that the layout generator
 (lugsize.layout) draws around it, in the generator's own geometry:
 
@@ -14,11 +12,15 @@ Each device counts its own box with the overheads that the layout generator
     resistor   units x (l + heads) x (w + spacing between bodies)
     MIM set    m units of (w + via3 column + end spacing) x (l + surround + spacing)
 
-A cell's model area is the sum over its tables times PACKING["opamp"], which
-takes in the guard rings, straps, the routing channel and the unused corners
-of the bounding box. The resonator adds its own passives, C1 and C2 of both
-sides as one common-centroid grid in a ring of dummy units, to the three
-cells' sums and multiplies the whole by PACKING["resonator"].
+A cell's model area is the sum over its tables times the opamps' packing
+factor, which takes in the guard rings, straps, the routing channel and the
+unused corners of the bounding box. The resonator adds its own passives, C1
+and C2 of both sides as one common-centroid grid in a ring of dummy units, to
+the three cells' sums and multiplies the whole by the resonator's factor.
+
+Both factors are fitted to the drawn outlines of the layout release's record
+in design/drawn_area.toml, which the --measure option writes from the layout
+generator's plans of the committed records. No drawn area is typed here.
 
 The passive floor is the least drawn area of the resonator's passives that f0
 and the mismatch rows allow, and in the all-rows variant the noise row too
@@ -26,12 +28,16 @@ and the mismatch rows allow, and in the all-rows variant the noise row too
 """
 
 import argparse
+import functools
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from lugsize import handsize, models, record
-from lugsize.layout import devices, kit
+from lugsize.paths import relative
+from lugsize.layout import build, devices, kit, schematic, topcell
 from lugsize.layout.kit import LayoutError
 
 # -----------------------------------------------------------------------------
@@ -43,19 +49,14 @@ DUMMIES_PER_DEVICE   = 1        # two a segment, which holds about two devices
 GRID_ASPECT_MAX      = 2.0      # longer over shorter side of the capacitor grid
 SQUARE_UM2           = 1e6      # nm2 in one um2
 
-# measured: `make layout` of design/winner.json in the layout release's
-# sign-off run (build/signoff/resonator/report.json, CELL.area_um2); that
-# winner, trial 144, is kept as design/layout_release.json
+# drawn outlines: the layout generator's plans of committed records, written
+# by --measure; the factors are fitted to the layout release, trial 144
+ROOT                 = Path(__file__).resolve().parent.parent
+DRAWN_FILE           = ROOT / "design" / "drawn_area.toml"
 MEASURED_RECORD      = "design/layout_release.json"
-MEASURED_UM2         = {"ota1": 6212.9, "ota2": 5578.5}
-MEASURED_TOP_UM2     = 38483.2
-
-# measured over raw model: the opamps' summed over ota1 and ota2, the
-# resonator's over its passives and the three cells (fitted_packing and
-# fitted_top_packing on the measured record)
-OPAMP_PACKING        = 2.5363
-RESONATOR_PACKING    = 2.2143
-PACKING              = {"opamp": OPAMP_PACKING, "resonator": RESONATOR_PACKING}
+MEASURED_RECORDS     = (MEASURED_RECORD, "design/winner.json")
+OPAMPS               = record.OTA_CELLS
+DRAWN_CELLS          = (*schematic.CELLS, topcell.NAME)
 
 # record table: (schematic devices it sizes, kit model), as in templates/
 OTA_TRANSISTORS      = {"bias_diode":     (1, NFET), "bias_mirror":    (1, NFET), "bias_pmos": (1, PFET),
@@ -246,7 +247,7 @@ def raw_cell_area(table, cell):
 
 def cell_area(table, cell):
     """Model area of ota1, ota2 or bias, um2."""
-    return PACKING["opamp"] * raw_cell_area(table, cell)
+    return packing()["opamp"] * raw_cell_area(table, cell)
 
 
 def _square_unit(table):
@@ -275,20 +276,98 @@ def raw_passive_area(table):
     return total + resonator_grid(table).area_um2
 
 
+def raw_resonator_area(table):
+    """The resonator's passives and its three cells before packing, um2."""
+    return raw_passive_area(table) + sum(raw_cell_area(table, cell) for cell in CELL_PARTS)
+
+
 def resonator_area(table):
     """Model area of the whole resonator: passives and the three cells, um2."""
-    raw = raw_passive_area(table) + sum(raw_cell_area(table, cell) for cell in CELL_PARTS)
-    return PACKING["resonator"] * raw
+    return packing()["resonator"] * raw_resonator_area(table)
 
 
-def fitted_packing(table, measured=MEASURED_UM2):
-    """Measured over raw model area, summed over the laid-out cells."""
-    return sum(measured.values()) / sum(raw_cell_area(table, cell) for cell in measured)
+def fitted_packing(table, outline, cells=OPAMPS):
+    """Drawn over raw model area, summed over the given cells."""
+    return sum(outline[cell] for cell in cells) / sum(raw_cell_area(table, cell) for cell in cells)
 
 
-def fitted_top_packing(table, measured=MEASURED_TOP_UM2):
-    """The resonator's measured area over its raw model: passives and the three cells."""
-    return measured / (raw_passive_area(table) + sum(raw_cell_area(table, cell) for cell in CELL_PARTS))
+def fitted_top_packing(table, outline):
+    """The resonator's drawn outline over its raw model: passives and the three cells."""
+    return outline[topcell.NAME] / raw_resonator_area(table)
+
+
+# -----------------------------------------------------------------------------
+# Drawn outlines
+# -----------------------------------------------------------------------------
+def outlines(source):
+    """Each cell's outline in the layout generator's plan of a record, um2.
+
+    The outline is the bounding box of the GDS that Magic writes from the
+    plan, implants included, which is the box that signoff's area_um2 reads.
+    """
+    table = record.load(source)
+    plans = {cell: build.plan_cell(cell, table, source) for cell in schematic.CELLS}
+    plans[topcell.NAME] = topcell.plan(topcell.load(table, source), plans, record.RESISTOR_WIDTHS)
+    return {cell: plans[cell].outline.width * plans[cell].outline.height / SQUARE_UM2 for cell in DRAWN_CELLS}
+
+
+def dumps(measured):
+    """design/drawn_area.toml from {record path: {cell: um2}}."""
+    lines = ["# " + "=" * 77,
+             "# design/drawn_area.toml",
+             "# Drawn outlines of the laid-out cells",
+             "# " + "=" * 77,
+             "# generated by lugsize.area (python -m lugsize.area --measure) from the",
+             "# layout generator's plans of the records below; do not edit",
+             "# um2, the bounding box of the GDS that Magic writes from each plan"]
+    for source, cells in measured.items():
+        lines += ["", f"[{Path(source).stem}]", f'{"record":9s} = "{source}"']
+        lines += [f"{cell:9s} = {cells[cell]:.6f}" for cell in DRAWN_CELLS]
+    return "\n".join(lines) + "\n"
+
+
+def drawn(path=DRAWN_FILE):
+    """{record path: {cell: um2}} of design/drawn_area.toml, every table checked whole."""
+    path = Path(path)
+    try:
+        tables = tomllib.loads(path.read_text())
+    except OSError:
+        raise AreaError(f"{relative(path)}: no drawn outlines; python -m lugsize.area --measure writes them") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AreaError(f"{relative(path)}: {error}") from None
+    found = {}
+    for name, body in tables.items():
+        if not isinstance(body, dict):
+            raise AreaError(f"{relative(path)}: {name} is not a table")
+        keys = {"record", *DRAWN_CELLS}
+        if set(body) != keys:
+            raise AreaError(f"{relative(path)}: [{name}] holds {', '.join(sorted(body))}, "
+                            f"not {', '.join(sorted(keys))}")
+        source = body["record"]
+        if not isinstance(source, str) or Path(source).stem != name:
+            raise AreaError(f"[{name}]: record {source!r} is not the record of that name")
+        for cell in DRAWN_CELLS:
+            value = body[cell]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise AreaError(f"{relative(path)}: [{name}] {cell} = {value!r} is not a positive area")
+        found[source] = {cell: float(body[cell]) for cell in DRAWN_CELLS}
+    return found
+
+
+def drawn_outlines(source, path=DRAWN_FILE):
+    """{cell: um2} of one record in design/drawn_area.toml."""
+    found = drawn(Path(path))
+    if source not in found:
+        raise AreaError(f"{relative(path)}: no outlines of {source}; python -m lugsize.area --measure writes them")
+    return found[source]
+
+
+@functools.cache
+def packing(path=DRAWN_FILE, source=MEASURED_RECORD):
+    """{"opamp", "resonator"} factors fitted to one record's drawn outlines."""
+    table = record.load(ROOT / source)
+    outline = drawn_outlines(source, Path(path))
+    return {"opamp": fitted_packing(table, outline), "resonator": fitted_top_packing(table, outline)}
 
 
 # -----------------------------------------------------------------------------
@@ -362,23 +441,26 @@ def passive_floor(spec, variant="least-area", table=None):
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
-def report(table, spec):
-    """The printed lines of the model, the floors and the grid."""
-    lines = ["cell        raw um2   model um2   measured um2"]
+def report(table, spec, outline=None):
+    """The printed lines of the model, the floors and the grid; outline is the record's drawn one, if measured."""
+    factors = packing()
+    outline = outline or {}
+    known = lambda cell: f"{outline[cell]:12,.1f}" if cell in outline else f"{'none':>12s}"
+    lines = ["cell        raw um2   model um2      drawn um2"]
     for cell in CELL_PARTS:
-        measured = f"{MEASURED_UM2[cell]:12,.1f}" if cell in MEASURED_UM2 else f"{'none':>12s}"
-        lines.append(f"{cell:9s} {raw_cell_area(table, cell):9,.1f} {cell_area(table, cell):11,.1f}   {measured}")
+        lines.append(f"{cell:9s} {raw_cell_area(table, cell):9,.1f} {cell_area(table, cell):11,.1f}   {known(cell)}")
     passives = raw_passive_area(table)
-    lines.append(f"{'passives':9s} {passives:9,.1f} {PACKING['resonator'] * passives:11,.1f}   {'none':>12s}")
-    lines.append(f"resonator total {resonator_area(table):,.1f} um2 at packing {PACKING['resonator']:.4f}, "
-                 f"fitted to the drawn resonator's {MEASURED_TOP_UM2:,.1f} um2 ({MEASURED_RECORD}); "
-                 f"this record fits {fitted_top_packing(table):.4f}")
-    lines.append(f"packing opamp {PACKING['opamp']:.4f} fitted to ota1 {MEASURED_UM2['ota1']:,.1f} and "
-                 f"ota2 {MEASURED_UM2['ota2']:,.1f} um2 ({MEASURED_RECORD}); this record fits "
-                 f"{fitted_packing(table):.4f}")
+    lines.append(f"{'passives':9s} {passives:9,.1f} {factors['resonator'] * passives:11,.1f}   {'none':>12s}")
+    lines.append(f"{topcell.NAME:9s} {raw_resonator_area(table):9,.1f} {resonator_area(table):11,.1f}   "
+                 f"{known(topcell.NAME)}")
+    lines.append(f"packing opamp {factors['opamp']:.4f} and resonator {factors['resonator']:.4f}, fitted to the "
+                 f"drawn outlines of {MEASURED_RECORD} ({relative(DRAWN_FILE)})")
+    if outline:
+        lines.append(f"this record fits opamp {fitted_packing(table, outline):.4f} and resonator "
+                     f"{fitted_top_packing(table, outline):.4f}")
     for variant in VARIANTS:
         area, units, resistance = passive_floor(spec, variant, table)
-        lines.append(f"passive floor {variant:10s} {area:9,.1f} um2 drawn ({PACKING['resonator'] * area:,.1f} packed) "
+        lines.append(f"passive floor {variant:10s} {area:9,.1f} um2 drawn ({factors['resonator'] * area:,.1f} packed) "
                      f"at {units} MIM units a capacitor, R {resistance / 1e3:.2f} kOhm")
     grid = resonator_grid(table)
     lines.append(f"capacitor grid {grid.units} units in {grid.rows} x {grid.columns} with the ring "
@@ -389,13 +471,32 @@ def report(table, spec):
     return lines
 
 
+def measure(sources, out):
+    """Write the drawn outlines of each record to out."""
+    measured = {}
+    for source in sources:
+        source = relative(ROOT / source)
+        measured[source] = outlines(ROOT / source)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(dumps(measured))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lugsize.area", description="area model and passive floor")
     parser.add_argument("--record", default=str(record.HAND_RECORD), help="sizing record (default design/hand.toml)")
+    parser.add_argument("--measure", action="store_true",
+                        help="write the drawn outlines of the layout generator's plans of --records to --out")
+    parser.add_argument("--records", nargs="+", default=list(MEASURED_RECORDS),
+                        help=f"records measured (default {' '.join(MEASURED_RECORDS)})")
+    parser.add_argument("--out", default=str(DRAWN_FILE), help="outlines written (default design/drawn_area.toml)")
     options = parser.parse_args(argv)
     try:
+        if options.measure:
+            measure(options.records, options.out)
+            print(f"wrote {relative(options.out)}")
+            return 0
         table = record.load(options.record)
-        lines = report(table, handsize.specification())
+        lines = report(table, handsize.specification(), drawn().get(relative(options.record)))
     except (record.RecordError, AreaError, LayoutError, handsize.SizingError, models.ModelError) as error:
         print(f"area: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
