@@ -45,6 +45,7 @@ The other targets are listed below.
 | `hand`                 | the hand sizing, simulated at every corner and study condition, into `build/rebuilt/design/hand.toml` (`HAND_OUT=design/hand.toml` for the committed record) |
 | `cells`                | rewrites the committed `cells/*.spice` and every bench from the record                               |
 | `rebuilt`              | the same into `build/rebuilt/`                                                                       |
+| `drawn-area`           | the area model's drawn outlines, from the layout plans of the layout release and the winner, into `build/rebuilt/design/drawn_area.toml` (`AREA_OUT=design/drawn_area.toml` for the committed record) |
 | `layout`               | `build/layout/*.mag` and `*.gds`, stamped with a fixed date, so that two runs write equal files      |
 | `extracted`            | `signoff extract` of ota1, ota2 and the resonator, then the own netlists `build/extracted/*_own.spice` that signoff simulates |
 | `signoff`              | `signoff run signoff/resonator.toml`                                                                 |

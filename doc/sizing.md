@@ -149,19 +149,44 @@ The predicted figures of the faulted rows, from the winner's record, are these:
 `lugsize.area` adds each device's drawn box in the layout generator's own
 geometry (fingers with their shared contacts and a dummy, resistor units with
 their heads, MIM units with their vias and spacing) and multiplies by a
-packing factor. The factors are fitted to the layout release's sign-off run,
-which drew the trial-144 winner kept as `design/layout_release.json`: 2.5363
-for the opamps, to ota1 6,212.9 and ota2 5,578.5 um2 drawn, and 2.2143 for
-the whole resonator, to its 38,483.2 um2 drawn (passives, RB and the three
-cells). Those opamps had their rings tied on four sides; the layouts drawn
-since tie them on one side (`doc/design_review.rst`, finding 23), and the
-trial-389 winner drawn so measures 38,521 um2 in the sign-off run of the
-layout release against the model's 38,489 um2 (+0.08 %), with ota1 and
-ota2 at 6,062 and 5,860 um2. The passive floor is the least drawn area of the resonator's
-passives that f0 and the mismatch rows allow (and the noise row, for
-all-rows), over every unit count: 10,185 um2 at five MIM units a capacitor
-for least-area, 13,444 um2 at eleven for all-rows (`python -m lugsize.area`
-on the hand sizing).
+packing factor. The opamps' factor covers ota1, ota2 and the bias cell, and
+the resonator has its own for its passives, RB and the three cells.
+
+Both factors are fitted to the drawn outlines of the layout release's
+record, the trial-144 winner kept as `design/layout_release.json`. They are
+tested on the committed winner, trial 389, which the fit never saw. The
+outlines are the bounding boxes of the layout generator's plans of both
+records, the boxes that signoff's area figures read.
+`make drawn-area AREA_OUT=design/drawn_area.toml` writes them to
+`design/drawn_area.toml`. `make` writes the same file into `build/rebuilt/`,
+and signoff's rebuilt check compares the two, so a generator change that
+moves an outline fails the run until the file is rewritten. Both records are
+measured with the current generator, which ties the opamp rings on one side
+(`doc/design_review.rst`, finding 23), so the release's outlines are not
+those of its own sign-off run.
+
+The fit and the test are given in the following table, from
+`python -m lugsize.area --record design/winner.json` on commit ca6deec,
+2026-12-20. The tests hold each prediction to 3 %, inside the 3.7 % by which
+the winner's 38,521 um2 stays under the 40,000 um2 area row.
+
+| Cell      | Factor | Trial 144 drawn um2 | Trial 389 model um2 | Trial 389 drawn um2 | Error   |
+|-----------|--------|---------------------|---------------------|---------------------|---------|
+| ota1      | 2.5209 | 6,209.6             | 6,112.0             | 6,061.8             | +0.8 %  |
+| ota2      | 2.5209 | 5,510.4             | 5,946.5             | 5,859.9             | +1.5 %  |
+| bias      | 2.5209 | 1,020.4             | 939.8               | 1,055.9             | -11.0 % |
+| resonator | 2.2280 | 38,721.2            | 38,726.6            | 38,520.7            | +0.5 %  |
+
+The opamps' factor does not carry over to other cells. On the bias cell it
+errs by -11.0 %, and fitted to trial 389's own opamps (2.4923) it gives that
+resonator 43,322 um2, +12.5 % over its drawn outline. Both stand as listed
+misses of the area tests. The resonator's area, which the optimiser
+minimises, takes its own factor and no cell's.
+
+The passive floor is the least drawn area of the resonator's passives that
+f0 and the mismatch rows allow (and the noise row, for all-rows), over every
+unit count: 10,185 um2 at five MIM units a capacitor for least-area, 13,444
+um2 at eleven for all-rows (`python -m lugsize.area` on the hand sizing).
 
 ## 7. Limits of this release
 
@@ -278,8 +303,8 @@ whose load stood near 12 over its 8 cores; its figures are listed below.
 | bench runs                 | 15,850                                                                                  |
 | make verify                | PASS at tt, ss and ff: all 159 figures of 30 runs agree                                 |
 
-Trial 144, the previous winner, models 38,484 um2 with the packing factors
-fitted to its own layout (section 6), and 42,008 um2 in its own run, which
+Trial 144, the previous winner, models 38,721 um2 with the packing factors
+fitted to its own outlines (section 6), and 42,008 um2 in its own run, which
 took the opamps' factor for the whole resonator; trial 389 is 5 um2 larger
 by the same model and holds the recalibrated guards. Its devices against
 trial 144's are listed below.
