@@ -10,7 +10,7 @@ import pytest
 from lugsize import mc
 from conftest import ROOT
 
-CASE     = ROOT / "tests" / "cases" / "mc_run"
+CASE     = ROOT / "tests" / "fixtures" / "mc_run"
 F0       = (5.0530802417, 5.0429832693, 5.0538930349)
 Q        = (33.178465146, 37.584558228, 39.5936592)
 CONTEXT  = {"make": "make mc N=3", "module": "python -m lugsize.mc --samples 3", "command": "signoff sim ...",

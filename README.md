@@ -92,7 +92,7 @@ The folders are listed below.
 | `benches/`    | generated ngspice benches that signoff runs                        |
 | `design/`     | `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, `supply.toml`, its planned supply ratios, and `parasitics.toml`, the resonator's wiring at the opamp ports |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
-| `tests/`      | pytest tests, `cases/` (inputs written here), `faults/` (the fault patches) |
+| `tests/`      | pytest tests, `cases/` (inputs written here), `fixtures/` (files taken from a tool run: signoff sim's values.csv), `faults/` (the fault patches) |
 | `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
