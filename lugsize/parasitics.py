@@ -5,10 +5,6 @@
 """The capacitance that the resonator's own wiring and plates add to each
 opamp's outputs and virtual grounds, from the extractions.
 
-    python -m lugsize.parasitics [--resonator build/extracted/resonator.spice]
-        [--ota1 build/extracted/ota1.spice] [--ota2 build/extracted/ota2.spice]
-        [--out design/parasitics.toml] [--check]
-
 A net's wiring capacitance is the sum of the extraction's capacitors on it
 (Cw lines), coupling ones counted whole, as to an AC ground; with "rc" the
 pieces of a net (NET__suffix) are summed as one net. Capacitance between the

@@ -4,9 +4,7 @@
 # =============================================================================
 """The resonator with the kit's xhigh_po body drift, which ngspice drops.
 
-    python -m lugsize.study [--jobs N] [--doc doc/temperature_study.md]
-
-writes the study's model includes to build/study/models and runs reson_ac,
+The study writes its model includes to build/study/models and runs reson_ac,
 reson_tran, reson_op, ota1_ac and ota2_ac on the committed cells at each of
 the four study conditions (tt devices; R and C high or low; -40 or 85 C), one
 run folder per run under build/study/runs/BENCH_CONDITION. The same five
@@ -17,7 +15,7 @@ constant-gm cell's currents add. Lines of a bench that read the bias cell's
 insides, its probe groups included, are left out of the fixed-bias decks.
 
 Each condition is judged against the rows q, q_ring, current, ugf1, ugf2,
-pm1 and pm2 of the locked limits; f0 binds at tt only and is printed. A
+pm1 and pm2 of the locked limits. f0 binds at tt only and is printed. A
 failed run, a failed measure or a missing figure ends the command with a
 one-line message and exit status 1. Rows that fail are the study's result,
 not a failure of the command. With --doc the results tables replace the text
