@@ -90,9 +90,9 @@ EXTRACTED_INVERSE_Q = 0.0028
 # branch mimcheck (5.034 to 5.007 MHz). The own extraction that signoff now
 # simulates leaves out the same count (5.005 MHz).
 EXTRACTED_F0  = -0.0055
-# noise at tt, ss, ff: the own extraction in the sign-off run of the two-core
-# CI run on 3aa5472 (signoff 1.6c, 2026-12-20) against trial 389's schematic
-# figures in design/winner.json. The largest move, at ss, guards every corner.
+# noise at tt, ss, ff: the own extraction in the sign-off run of make check
+# on 67ba425 (signoff 1.6c, 2026-12-20) against trial 389's schematic figures
+# in design/winner.json. The largest move, at ss, guards every corner.
 EXTRACTED_NOISE_UV = max(25.353 - 23.895, 29.930 - 28.153, 21.542 - 20.358)   # 1.777
 
 # limits of the specification's rows (signoff/resonator.limits.toml and

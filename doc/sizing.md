@@ -84,8 +84,8 @@ side a string of units and the two sides averaged, times 1.68. That factor is
 the 40-sample run of signoff over the model for the hand sizing (0.53 %
 against 0.32 %). The rest is the opamps' and the bias cell's mismatch, which
 moves fu and f0 with it. On the committed winner the calibrated model gives
-0.514 % against 0.456 % from the 40 f0_mc samples of the two-core CI run on
-3aa5472, a ratio of 0.89, and `tests/test_optimise.py` holds that ratio
+0.514 % against 0.456 % from the 40 f0_mc samples of the sign-off run of
+`make check` on commit 67ba425 (2026-12-20), a ratio of 0.89, and `tests/test_optimise.py` holds that ratio
 within a factor of the square root of 2 either way.
 
 ## 4. Evaluation
