@@ -14,10 +14,11 @@ This document follows each finding of the shared design review of the plan
 cases), each finding of the first review of the opamp release (five
 findings and a fault draw), each finding of the review of the damping
 budget and the bias (findings 14 to 20), the sizing release's own faults,
-the layout release's findings (21 to 28) and the review of the sign-off
-route (findings 29 to 32) into the project. A finding is
-closed only by the test or run named in its row; a part that is not built
-yet names its row in ``signoff/pending``.
+the layout release's findings (21 to 28), the review of the sign-off
+route (findings 29 to 32) and the review of the own checks and documents
+(findings 33 to 47) into the project. A finding is closed only by the test
+or run named in its row. A part that is not built yet names its row in
+``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -710,3 +711,104 @@ rebuilt check compares each with its committed copy (``design/hand.toml``
 now included). ``tests/test_rebuilt.py`` reads the Makefile through
 ``make -n`` and holds that ``make all`` renders those three kinds of file
 into ``build/rebuilt/`` only.
+
+10. Review of the own checks and documents
+-------------------------------------------
+
+A read of main at b470643 against the rules for the project's own checks
+and documents found the defects below. Each was repaired with the test or
+run its row names. The whole suite ran in ``make check`` on commit 67ba425
+(2026-12-20): 915 tests passed and 6 listed misses failed as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - Fix and test
+   * - 33
+     - ``oppoint.transistors`` skipped a device line it could not read, so
+       a tail cut to ``XM5 tail pbias VDD`` left saturation1 unjudged.
+     - Every X and M line is read by one rule, and a line that is neither
+       a readable transistor nor a kit passive or project cell raises.
+       ``tests/test_oppoint.py`` holds the cut tail and nine other forms.
+   * - 34
+     - The worst-of-two-tails picks of start_error_pct and ramp_error_pct
+       had no case with unequal tails.
+     - ``tests/test_resonator.py`` runs the committed pick lines in ngspice
+       with planted tails, unequal in both orders and of opposite signs,
+       and ramp_error_pct against a hand value of 4.0 %.
+   * - 35
+     - ``optimise.constraints`` had edge cases for five rows only, and a
+       constraint never computed read as met.
+     - Each edge has a pair just inside and just past it, final_check and
+       the nearest-trial pick see unequal candidates in both orders, and a
+       missing constraint raises (``tests/test_optimise.py``). An unproven
+       trial's bias_start alone stands in as held, since the forced start
+       runs in the transient stage and only a proven trial can win.
+   * - 36
+     - The area test compared the packing factor with the outline it was
+       fitted to, and the drawn areas were typed.
+     - ``make drawn-area`` writes ``design/drawn_area.toml`` from the
+       layout plans, and signoff's rebuilt check compares it. The factors
+       fitted to trial 144 predict trial 389's cells within 1.5 %. The
+       opamps' factor misses the bias cell by -11.0 % and the resonator by
+       +12.5 %, two listed misses (``size:area_model``).
+   * - 37
+     - A missing ``design/parasitics.toml`` or section left the resonator's
+       wiring out of the opamp benches without a word.
+     - The netlister refuses a missing file, section, port or value before
+       it writes anything (``tests/test_parasitics.py``).
+   * - 38
+     - The former own check of the MIM count printed PASS with q missed.
+     - It is gone (section 9). ``make extraction-table`` judges no row and
+       fails on a failed run, measure or figure.
+   * - 39
+     - ``make mc`` re-judged signoff's mismatch rows and cross-checked its
+       logs.
+     - It reads signoff sim's values.csv and draws the tables and
+       histograms only (``tests/test_mc.py``, with its values.csv under
+       ``tests/fixtures/``).
+   * - 40
+     - The bias cell's plan allowed a missing start-up device, a switch in
+       the product for the fault no_startup.
+     - The plan draws the whole branch or refuses, and the fault's patch
+       carries its floorplan edit (``tests/test_layout.py``).
+   * - 41
+     - A lone-resistor test could not fail once the line before it passed,
+       and the mismatch model was held against another design's samples
+       within a factor of 2.
+     - ``tests/test_bench.py`` reads a 10 and a 20 um unit, so that body and
+       heads each meet the hand model. ``tests/test_optimise.py`` holds the
+       winner's calibrated model against its own 40 samples within a factor
+       of the square root of 2 (0.89 in the run above).
+   * - 42
+     - The opamp datasheet's sizing described trial 144.
+     - ``make datasheet`` writes the sizing tables of the opamp and
+       resonator datasheets from the record (``tests/test_datasheet.py``).
+   * - 43
+     - The temperature study ran on trial 144's cells.
+     - ``make study`` reran it on trial 389, and the document names the
+       record by its git object hash.
+   * - 44
+     - README and the sizing document stated what the last run no longer
+       gave.
+     - Corrected from the run, and ``tests/fixtures/`` now exists.
+   * - 45
+     - ``size:all_rows`` said no candidate holds every row.
+     - The all-rows noise bound carries the own extraction's noise move
+       (1.78 uV at ss), and ``python -m lugsize.optimise --margins --variant
+       all-rows`` finds that trial 389 misses no all-rows constraint. The row
+       now says that no all-rows winner has been written.
+   * - 46
+     - Module docstrings opened with usage, the Makefile repeated the
+       README, explanations were fragments joined by semicolons, and the
+       generated cells and benches were unaligned or held double blank
+       lines.
+     - Rewritten. ``make rebuilt`` gives the committed cells and benches,
+       which differ from the former ones in white space only.
+   * - 47
+     - The second fault draw's survivor, ``ota2.cmfb_load.m`` 1 to 2.
+     - Section 5 gives its figures. No row catches it, and none should.
+
