@@ -10,35 +10,32 @@
 
 This document and `doc/mc_histogram.png` were written by `lugsize.mc`, run as
 `make mc N=40` on 2026-12-20. signoff sim simulated 40 mismatch samples of the
-extracted resonator in the AC bench `benches/reson_ac.sp`. Each sample's f0
-and q were read from its own ngspice log and agree with signoff's
-`spec/values.csv`. The run is described in the following table.
+extracted resonator in the AC bench `benches/reson_ac.sp`, and every figure
+below is read from its `spec/values.csv`. signoff judges the rows f0_mc, q_mc
+and f0_sigma in its own run, and this document judges none of them. The run is
+described in the following table.
 
-| Item           | Value |
-|----------------|-------|
-| Command        | `make mc N=40`, which runs `python -m lugsize.mc --samples 40 --jobs 6` |
-| Simulation     | `signoff sim signoff/resonator.toml reson_ac --corner tt --samples 40 -j 6 --out build/mc/signoff` |
-| Tool           | signoff 1.6c |
-| Netlist judged | extracted (signoff sim: extracted netlists) |
-| Samples        | 40 |
-| Corner         | tt: process tt, 1.2 V, 27 C |
-| Seeds          | sample k draws ngspice seed k (1 to 40), read from each sample's deck; signoff's rule with --seed 0 |
-| Nominal        | f0 5.0048 MHz, q 42.8, the same bench without mismatch |
+| Item       | Value |
+|------------|-------|
+| Command    | `make mc N=40`, which runs `python -m lugsize.mc --samples 40 --jobs 6` |
+| Simulation | `signoff sim signoff/resonator.toml reson_ac --corner tt --samples 40 -j 6 --out build/mc/signoff` |
+| Tool       | signoff 1.6c |
+| Netlist    | extracted (values.csv netlist column: layout) |
+| Samples    | 40 |
+| Corner     | tt: process tt, 1.2 V, 27 C |
+| Seeds      | fixed by signoff sim, as the command gives no --seed |
+| Nominal    | f0 5.0048 MHz, q 42.8, the same bench without mismatch |
 
 ## 2. Summary
 
-The spread of each figure over the samples and the limits of its row in
-`signoff/resonator.limits.toml` are given in the following table. Sigma is the
-sample standard deviation (n - 1), as signoff's sigma rows take it.
+The spread of each figure over the samples is given in the following table.
+Sigma is the sample standard deviation (n - 1), as signoff's sigma rows take
+it.
 
-| Figure   | Row   | Limit            | Mean     | Sigma    | Least    | Greatest | Samples holding |
-|----------|-------|------------------|----------|----------|----------|----------|-----------------|
-| f0 (MHz) | f0_mc | 4.85 to 5.15 MHz |   5.0050 |   0.0228 |   4.9578 |   5.0488 | 40 of 40        |
-| q        | q_mc  | >= 20            |     45.9 |     12.9 |     28.1 |     85.3 | 40 of 40        |
-
-The sigma of f0 over its mean is 0.46 %, against 1 % for the stretch row
-f0_sigma, which it holds. Every sample holds the row f0_mc. Every sample holds
-the row q_mc.
+| Figure   | Row   | Mean     | Sigma    | Least    | Greatest |
+|----------|-------|----------|----------|----------|----------|
+| f0 (MHz) | f0_mc |   5.0050 |   0.0228 |   4.9579 |   5.0489 |
+| q        | q_mc  |     45.9 |     12.9 |     28.1 |     85.2 |
 
 ## 3. Histogram of f0
 
@@ -47,16 +44,16 @@ the following table counts them.
 
 | Bin of f0 (MHz)  | Samples | Histogram                                |
 |------------------|---------|------------------------------------------|
-| [4.9578, 4.9669) |       3 | ###                                      |
-| [4.9669, 4.9760) |       2 | ##                                       |
-| [4.9760, 4.9851) |       4 | ####                                     |
-| [4.9851, 4.9942) |       4 | ####                                     |
-| [4.9942, 5.0033) |       2 | ##                                       |
-| [5.0033, 5.0124) |       7 | #######                                  |
-| [5.0124, 5.0215) |      10 | ##########                               |
-| [5.0215, 5.0306) |       5 | #####                                    |
-| [5.0306, 5.0397) |       1 | #                                        |
-| [5.0397, 5.0488] |       2 | ##                                       |
+| [4.9579, 4.9670) |       3 | ###                                      |
+| [4.9670, 4.9761) |       2 | ##                                       |
+| [4.9761, 4.9852) |       4 | ####                                     |
+| [4.9852, 4.9943) |       4 | ####                                     |
+| [4.9943, 5.0034) |       2 | ##                                       |
+| [5.0034, 5.0125) |       7 | #######                                  |
+| [5.0125, 5.0216) |      10 | ##########                               |
+| [5.0216, 5.0307) |       5 | #####                                    |
+| [5.0307, 5.0398) |       1 | #                                        |
+| [5.0398, 5.0489] |       2 | ##                                       |
 
 ## 4. Histogram of q
 
@@ -66,65 +63,63 @@ the following table counts them.
 | Bin of q     | Samples | Histogram                                |
 |--------------|---------|------------------------------------------|
 | [28.1, 33.8) |       6 | ######                                   |
-| [33.8, 39.6) |       8 | ########                                 |
-| [39.6, 45.3) |       8 | ########                                 |
-| [45.3, 51.0) |       6 | ######                                   |
-| [51.0, 56.7) |       5 | #####                                    |
+| [33.8, 39.5) |       8 | ########                                 |
+| [39.5, 45.2) |       8 | ########                                 |
+| [45.2, 50.9) |       6 | ######                                   |
+| [50.9, 56.7) |       5 | #####                                    |
 | [56.7, 62.4) |       4 | ####                                     |
 | [62.4, 68.1) |       0 |                                          |
 | [68.1, 73.8) |       1 | #                                        |
 | [73.8, 79.5) |       1 | #                                        |
-| [79.5, 85.3] |       1 | #                                        |
+| [79.5, 85.2] |       1 | #                                        |
 
 ## 5. Samples
 
-Each sample's figures, and whether it holds both rows' limits, are listed in
-the following table.
+Each sample's figures are listed in the following table.
 
-| Sample | Seed | f0 (MHz) | q       | Holds |
-|--------|------|----------|---------|-------|
-|      1 |    1 |   5.0173 |    42.9 | yes   |
-|      2 |    2 |   5.0180 |    46.2 | yes   |
-|      3 |    3 |   5.0291 |    35.8 | yes   |
-|      4 |    4 |   5.0196 |    37.9 | yes   |
-|      5 |    5 |   4.9738 |    61.2 | yes   |
-|      6 |    6 |   5.0080 |    72.1 | yes   |
-|      7 |    7 |   5.0060 |    35.8 | yes   |
-|      8 |    8 |   4.9791 |    51.8 | yes   |
-|      9 |    9 |   4.9917 |    53.7 | yes   |
-|     10 |   10 |   5.0077 |    33.1 | yes   |
-|     11 |   11 |   5.0281 |    29.0 | yes   |
-|     12 |   12 |   5.0285 |    41.3 | yes   |
-|     13 |   13 |   4.9847 |    45.3 | yes   |
-|     14 |   14 |   5.0271 |    32.1 | yes   |
-|     15 |   15 |   5.0001 |    54.5 | yes   |
-|     16 |   16 |   5.0064 |    58.6 | yes   |
-|     17 |   17 |   5.0070 |    46.2 | yes   |
-|     18 |   18 |   5.0146 |    44.2 | yes   |
-|     19 |   19 |   4.9822 |    48.5 | yes   |
-|     20 |   20 |   5.0266 |    28.1 | yes   |
-|     21 |   21 |   5.0123 |    34.3 | yes   |
-|     22 |   22 |   4.9765 |    60.7 | yes   |
-|     23 |   23 |   4.9981 |    46.2 | yes   |
-|     24 |   24 |   5.0134 |    38.7 | yes   |
-|     25 |   25 |   5.0407 |    32.3 | yes   |
-|     26 |   26 |   4.9899 |    42.8 | yes   |
-|     27 |   27 |   5.0182 |    34.8 | yes   |
-|     28 |   28 |   4.9855 |    51.9 | yes   |
-|     29 |   29 |   4.9858 |    44.5 | yes   |
-|     30 |   30 |   5.0144 |    41.8 | yes   |
-|     31 |   31 |   5.0488 |    29.7 | yes   |
-|     32 |   32 |   4.9625 |    76.5 | yes   |
-|     33 |   33 |   5.0195 |    34.8 | yes   |
-|     34 |   34 |   5.0211 |    54.2 | yes   |
-|     35 |   35 |   4.9680 |    58.2 | yes   |
-|     36 |   36 |   5.0390 |    37.6 | yes   |
-|     37 |   37 |   5.0206 |    41.4 | yes   |
-|     38 |   38 |   5.0061 |    44.6 | yes   |
-|     39 |   39 |   4.9578 |    85.3 | yes   |
-|     40 |   40 |   4.9654 |    47.6 | yes   |
+| Sample | f0 (MHz) | q       |
+|--------|----------|---------|
+|      1 |   5.0173 |    42.8 |
+|      2 |   5.0180 |    46.1 |
+|      3 |   5.0291 |    35.8 |
+|      4 |   5.0196 |    37.8 |
+|      5 |   4.9738 |    61.1 |
+|      6 |   5.0080 |    72.1 |
+|      7 |   5.0060 |    35.8 |
+|      8 |   4.9791 |    51.7 |
+|      9 |   4.9917 |    53.6 |
+|     10 |   5.0077 |    33.1 |
+|     11 |   5.0282 |    29.0 |
+|     12 |   5.0285 |    41.2 |
+|     13 |   4.9847 |    45.3 |
+|     14 |   5.0271 |    32.1 |
+|     15 |   5.0002 |    54.5 |
+|     16 |   5.0064 |    58.5 |
+|     17 |   5.0070 |    46.2 |
+|     18 |   5.0146 |    44.2 |
+|     19 |   4.9822 |    48.5 |
+|     20 |   5.0266 |    28.1 |
+|     21 |   5.0123 |    34.3 |
+|     22 |   4.9765 |    60.7 |
+|     23 |   4.9981 |    46.2 |
+|     24 |   5.0134 |    38.7 |
+|     25 |   5.0408 |    32.2 |
+|     26 |   4.9899 |    42.8 |
+|     27 |   5.0182 |    34.8 |
+|     28 |   4.9855 |    51.9 |
+|     29 |   4.9858 |    44.5 |
+|     30 |   5.0145 |    41.7 |
+|     31 |   5.0489 |    29.7 |
+|     32 |   4.9625 |    76.4 |
+|     33 |   5.0195 |    34.8 |
+|     34 |   5.0211 |    54.2 |
+|     35 |   4.9680 |    58.1 |
+|     36 |   5.0390 |    37.6 |
+|     37 |   5.0206 |    41.4 |
+|     38 |   5.0062 |    44.5 |
+|     39 |   4.9579 |    85.2 |
+|     40 |   4.9654 |    47.6 |
 
 ## 6. Plot
 
-`doc/mc_histogram.png` draws the same bins, with each row's limits as red
-dashed lines and the mean as a black line.
+`doc/mc_histogram.png` draws the same bins, with the mean as a black line.
