@@ -40,30 +40,30 @@ venv: .venv/.installed
 	touch $@
 
 models: venv
-	$(PYTHON) -m lugsize.models
+	$(PYTHON) -m lugsize.kit.models
 
 gmid: venv models
-	$(PYTHON) -m lugsize.gmid sweep --jobs $(JOBS)
+	$(PYTHON) -m lugsize.kit.gmid sweep --jobs $(JOBS)
 
 hand: venv models gmid
-	$(PYTHON) -m lugsize.handsize --out $(HAND_OUT) --jobs $(JOBS)
+	$(PYTHON) -m lugsize.sizing.handsize --out $(HAND_OUT) --jobs $(JOBS)
 
 # least-area sizing: the winner at SIZE_OUT and its planned supply ratios
 # (supply.toml) beside it
 size: venv models
-	$(PYTHON) -m lugsize.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
+	$(PYTHON) -m lugsize.sizing.optimise --trials $(TRIALS) --jobs $(WORKERS) --out $(SIZE_OUT)
 
 # winner's record rerun on every bench after the benches changed, no search
 refresh: venv models
-	$(PYTHON) -m lugsize.optimise --refresh design/winner.json $(if $(REASON),--reason "$(REASON)")
+	$(PYTHON) -m lugsize.sizing.optimise --refresh design/winner.json $(if $(REASON),--reason "$(REASON)")
 
 # planned supply ratios of a winner sized before plans, once
 supply-plan: venv models
-	$(PYTHON) -m lugsize.optimise --refresh design/winner.json --supply-plan
+	$(PYTHON) -m lugsize.sizing.optimise --refresh design/winner.json --supply-plan
 
 # the committed benches on the committed cells against the winner's figures
 verify: venv models
-	$(PYTHON) -m lugsize.verify --winner design/winner.json --jobs $(WORKERS)
+	$(PYTHON) -m lugsize.checks.verify --winner design/winner.json --jobs $(WORKERS)
 
 # committed cells and benches, rewritten on purpose
 cells: venv
@@ -75,7 +75,7 @@ rebuilt: venv
 # the outlines that the area model is fitted to and tested on, from the
 # layout generator's plans of the layout release and the winner
 drawn-area: venv
-	$(PYTHON) -m lugsize.area --measure --out $(AREA_OUT)
+	$(PYTHON) -m lugsize.sizing.area --measure --out $(AREA_OUT)
 
 layout: venv
 	$(PYTHON) -m lugsize.layout --record $(RECORD)
@@ -84,7 +84,7 @@ layout: venv
 # signoff simulates: Magic's netlist less the MIM plate overlap
 extracted: venv layout
 	$(EXTRACT) ota1 ota2 resonator
-	$(PYTHON) -m lugsize.extraction ota1 ota2 resonator
+	$(PYTHON) -m lugsize.checks.extraction ota1 ota2 resonator
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -92,29 +92,29 @@ signoff:
 # results table of doc/opamp.md from the last signoff run, and the sizing
 # tables of doc/opamp.md and doc/resonator.md from the record
 datasheet: venv models
-	$(PYTHON) -m lugsize.datasheet --record $(RECORD)
+	$(PYTHON) -m lugsize.handover.datasheet --record $(RECORD)
 
 study: venv models
-	$(PYTHON) -m lugsize.study --jobs $(JOBS) --doc doc/temperature_study.md
+	$(PYTHON) -m lugsize.checks.study --jobs $(JOBS) --doc doc/temperature_study.md
 
 # N fixed-seed mismatch samples of the drawn resonator through signoff sim
 mc: venv layout
-	$(PYTHON) -m lugsize.mc --samples $(N) --jobs $(JOBS)
+	$(PYTHON) -m lugsize.checks.mc --samples $(N) --jobs $(JOBS)
 
 # resonator's wiring at each opamp port, for the opamp benches
 parasitics: venv layout
 	$(EXTRACT) ota1 ota2 resonator
-	$(PYTHON) -m lugsize.parasitics
+	$(PYTHON) -m lugsize.checks.parasitics
 
 # the committed design/parasitics.toml against a fresh extraction
 parasitics-check: venv
 	$(EXTRACT) ota1 ota2 resonator
-	$(PYTHON) -m lugsize.parasitics --check
+	$(PYTHON) -m lugsize.checks.parasitics --check
 
 # f0 and q of the resonator on Magic's netlist and on the own one, into
 # section 5.1 of doc/resonator.md
 extraction-table: venv models extracted
-	$(PYTHON) -m lugsize.extraction_table --jobs $(JOBS)
+	$(PYTHON) -m lugsize.checks.extraction_table --jobs $(JOBS)
 
 # ---- tests ------------------------------------------------------------------
 test: venv models
@@ -129,7 +129,7 @@ check:
 	@date -u +"check: make all from %T"
 	$(MAKE) all
 	@date -u +"check: parasitics-check from %T"
-	$(PYTHON) -m lugsize.parasitics --check
+	$(PYTHON) -m lugsize.checks.parasitics --check
 	@date -u +"check: short study from %T"
 	$(MAKE) size TRIALS=8 SIZE_OUT=build/size/winner.json
 	@date -u +"check: verify from %T"

@@ -230,10 +230,10 @@ the modules. Its findings are listed below with their fixes and tests.
        current against IBIAS plus the PMOS drain currents at VDD within 1 %,
        and the tail's margin against ngspice's show.
    * - 3
-     - With PDK_ROOT unset, ``python -m lugsize.models`` ended in a
+     - With PDK_ROOT unset, ``python -m lugsize.kit.models`` ended in a
        traceback; a sizing record with a line deleted from a table that does
        not feed the netlist was accepted.
-     - ``lugsize.models`` prints one line and exits 1; ``lugsize/record.py``
+     - ``lugsize.kit.models`` prints one line and exits 1; ``lugsize/record.py``
        reads every table whole against a schema and names the table as the
        file writes it.
      - ``tests/test_models.py``; ``tests/test_record.py``: the first key of
@@ -319,8 +319,8 @@ The second draw's row comes from one run on commit e8a38f1, which is
 53b7e30 with the whitespace change of the generated cells and benches, on
 2026-12-20. ``python -m lugsize.netlist --record`` rendered the winner and a
 copy of it with ``ota2.cmfb_load.m`` doubled into two folders under
-``build/``. On each, ota2_ac through ``lugsize.bench``, ota2_cm through
-``lugsize.cmloop`` and ota2_op through ``lugsize.oppoint`` ran at tt, ss and
+``build/``. On each, ota2_ac through ``lugsize.benches.bench``, ota2_cm through
+``lugsize.benches.cmloop`` and ota2_op through ``lugsize.benches.oppoint`` ran at tt, ss and
 ff as ``make verify`` runs them, three ngspice runs at a time; the op deck
 was a copy that also prints the mean of OUTP and OUTN. The committed side
 reads the winner record's figures at every corner. Both loads double, so the
@@ -519,7 +519,7 @@ project's own checks. Figures name the trial they were read on.
      - Closed by the own extraction of section 9, which signoff now
        simulates. Until then spec:f0, spec:f0_mc and the two f0 faults
        stood in pending as 'tool:' rows with a former own check in their
-       place. ``lugsize.parasitics`` leaves the same capacitance out of the
+       place. ``lugsize.checks.parasitics`` leaves the same capacitance out of the
        opamp ports' figures.
      - The former check on trial 389 removed about 99 fF from each plate
        pair, against 10.47 fF a unit by hand from the deck's coefficients.
@@ -579,7 +579,7 @@ project's own checks. Figures name the trial they were read on.
    * - 26
      - reson_op and reson_tran read currents as device vectors, which the
        extraction renames.
-     - Fixed. ``lugsize.probe`` finds the transistors by their nets in
+     - Fixed. ``lugsize.benches.probe`` finds the transistors by their nets in
        either netlist and writes the sums.
      - ``tests/test_probe.py`` holds the search. On the schematic the probed
        figures equal the deck benches' at tt, ss and ff.
@@ -671,7 +671,7 @@ figures to the digits below.
      - not built yet (``signoff/pending``: package:stages).
      - none yet.
 
-Finding 21 is closed by the own extraction. ``lugsize.extraction`` traces
+Finding 21 is closed by the own extraction. ``lugsize.checks.extraction`` traces
 the nets of each drawn cell with KLayout and measures, inside every capm
 rectangle, the top plate's metal 4 over the bottom plate's metal 3 and the
 edges of either there; the tech file's coefficients give 10.47 fF for each
@@ -700,8 +700,8 @@ four under ``setarch -R`` were byte-equal. signoff spreads each net's
 capacitance over its pieces by their names, so a renumbering moves
 capacitance between pieces of one net and never changes a net's total. The
 generator has no part in it and signoff is not the project's to change; the
-project's readers of extracted netlists (``lugsize.extraction``,
-``lugsize.parasitics``, ``lugsize.probe``) work on base net names. On the
+project's readers of extracted netlists (``lugsize.checks.extraction``,
+``lugsize.checks.parasitics``, ``lugsize.benches.probe``) work on base net names. On the
 two netlists ``make mimcheck`` of the former release moved f0 by 2.6 ppm and
 q by 0.017 % at tt.
 

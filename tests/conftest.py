@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lugsize import models, netlist, record  # noqa: E402
+from lugsize.kit import models  # noqa: E402
+from lugsize.netlist import record, render  # noqa: E402
 
 # the record the committed cells are rendered from, as the Makefile picks it
 HAND_RECORD      = ROOT / "design" / "hand.toml"
@@ -26,7 +27,7 @@ FAULTS           = ROOT / "tests" / "faults"
 def hand_views(tmp_path_factory):
     """(cells folder, benches folder) rendered from the hand sizing's record."""
     folder = tmp_path_factory.mktemp("hand")
-    netlist.write_all(HAND_RECORD, folder / "cells", folder / "benches")
+    render.write_all(HAND_RECORD, folder / "cells", folder / "benches")
     return folder / "cells", folder / "benches"
 
 

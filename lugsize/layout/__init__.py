@@ -2,10 +2,11 @@
 # lugsize/layout/__init__.py
 # Layout generator for the opamps and the bias
 # =============================================================================
-"""Layout of ota1, ota2 and bias, drawn by Magic from the sizing record.
+"""Layout of ota1, ota2, bias and the resonator, drawn by Magic from the record.
 
-    kit         SKY130 rules and generator constants
-    devices     geometry of each generated device
+The kit's rules and generator constants (lugsize.kit.drawing) and the
+geometry of each generated device (lugsize.kit.devices) sit in the kit stage.
+
     schematic   devices and nets, rendered from the record
     arrays      finger orders and diffusion sharing
     blocks      rows and capacitors with their straps
@@ -15,6 +16,6 @@
 """
 
 from lugsize.layout.build import main
-from lugsize.layout.kit import LayoutError
+from lugsize.kit.drawing import LayoutError
 
 __all__ = ["main", "LayoutError"]

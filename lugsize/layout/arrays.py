@@ -12,7 +12,7 @@ are equal and the kit's spacing allows it; elsewhere the diffusion breaks.
 
 from dataclasses import dataclass
 
-from lugsize.layout.kit import LayoutError
+from lugsize.kit.drawing import LayoutError
 
 
 # -----------------------------------------------------------------------------

@@ -13,20 +13,21 @@ All lengths are nanometres, about the block's own origin until it is moved.
 
 from dataclasses import dataclass, field, replace
 
-from lugsize.layout import arrays, devices, kit
-from lugsize.layout.devices import Box
-from lugsize.layout.kit import LayoutError
+from lugsize.kit import devices, drawing
+from lugsize.layout import arrays
+from lugsize.kit.devices import Box
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Wiring sizes
 # -----------------------------------------------------------------------------
 STUB_WIDTH    = 260       # metal 1, as wide as via1
 STRAP_WIDTH   = 300       # metal 2, holds via1 and via2
-TRACK_PITCH   = STRAP_WIDTH + kit.METAL2_SPACING
+TRACK_PITCH   = STRAP_WIDTH + drawing.METAL2_SPACING
 TRACK_START   = 350       # ring centre line to the first strap centre
 STRAP_GAP     = 200       # between two straps on one track
-VIA_REACH     = kit.VIA1_SIZE // 2 + kit.VIA_END
-RING_MCON_END = kit.RING_CONTACT_INSET + 100
+VIA_REACH     = drawing.VIA1_SIZE // 2 + drawing.VIA_END
+RING_MCON_END = drawing.RING_CONTACT_INSET + 100
 CAP_STRAP     = 400       # metal 4, holds via3
 CAP_RISER     = 1000      # metal 4 from the top plate
 
@@ -173,12 +174,12 @@ def mos_row(title, segments, ring_net, counted=None):
                 raise LayoutError(f"{title}: contact at {spot} nm is both {contacts[spot]} and {net}")
             if spot not in contacts:
                 contacts[spot] = net
-                block.terminals.append(Terminal(net, spot, 100 - kit.half_up(finger.w), "down"))
+                block.terminals.append(Terminal(net, spot, 100 - drawing.half_up(finger.w), "down"))
 
-    left = min(x - finger.diffusion_half for x, finger in zip(xs, geometry)) - kit.RING_TO_DIFF
-    right = max(x + finger.diffusion_half for x, finger in zip(xs, geometry)) + kit.RING_TO_DIFF
-    bottom = min(finger.poly_bottom for finger in geometry) - kit.RING_TO_POLY
-    top = max(finger.poly_top for finger in geometry) + kit.RING_TO_POLY
+    left = min(x - finger.diffusion_half for x, finger in zip(xs, geometry)) - drawing.RING_TO_DIFF
+    right = max(x + finger.diffusion_half for x, finger in zip(xs, geometry)) + drawing.RING_TO_DIFF
+    bottom = min(finger.poly_bottom for finger in geometry) - drawing.RING_TO_POLY
+    top = max(finger.poly_top for finger in geometry) + drawing.RING_TO_POLY
     _ring(block, "well" if polarity == "p" else "substrate", Box(left, bottom, right, top))
     return block
 
@@ -189,11 +190,11 @@ def _ring(block, kind, line):
     kind is "substrate" (p+ taps) or "well" (n+ taps in an n-well over the ring).
     """
     block.rings.append((kind, line))
-    mcon = Box(line.x0 - kit.RING_HALF, line.y0 + RING_MCON_END, line.x0 + kit.RING_HALF, line.y1 - RING_MCON_END)
+    mcon = Box(line.x0 - drawing.RING_HALF, line.y0 + RING_MCON_END, line.x0 + drawing.RING_HALF, line.y1 - RING_MCON_END)
     block.mcons.append(mcon)
     block.terminals.append(Terminal(block.ring_net, line.x0, mcon.y0, "down"))
-    block.outline = line.grown(kit.RING_WELL)
-    block.well = line.grown(kit.RING_WELL) if kind == "well" else None
+    block.outline = line.grown(drawing.RING_WELL)
+    block.well = line.grown(drawing.RING_WELL) if kind == "well" else None
 
 
 # -----------------------------------------------------------------------------
@@ -214,12 +215,12 @@ def resistor_row(title, units, ring_net):
     x = 0
     for index, each in enumerate(units):
         if index:
-            x += kit.half_up(units[index - 1].unit.w) + kit.RESISTOR_SPACING + kit.half_up(each.unit.w)
+            x += drawing.half_up(units[index - 1].unit.w) + drawing.RESISTOR_SPACING + drawing.half_up(each.unit.w)
         block.instances.append(Instance(each.unit, x, 0, each.unit.cell_box().moved(x, 0), each.name))
         block.terminals.append(Terminal(each.top, x, each.unit.pad_y, "up"))
         block.terminals.append(Terminal(each.bottom, x, -each.unit.pad_y, "down"))
     boxes = [instance.box for instance in block.instances]
-    reach = kit.RING_TO_RESISTOR
+    reach = drawing.RING_TO_RESISTOR
     line = Box(min(box.x0 for box in boxes) - reach, min(box.y0 for box in boxes) - reach,
                max(box.x1 for box in boxes) + reach, max(box.y1 for box in boxes) + reach)
     _ring(block, "substrate", line)
@@ -251,7 +252,7 @@ def capacitor(title, capacitor, top_net, bottom_net):
     block.instances.append(Instance(capacitor, 0, 0, capacitor.cell_box(), title))
     centre = capacitor.unit_centres()[-1]
     reach = capacitor.metal4_reach
-    strap = reach + kit.METAL4_SPACING + CAP_STRAP // 2 + 100
+    strap = reach + drawing.METAL4_SPACING + CAP_STRAP // 2 + 100
     riser = Box(capacitor.top_x - CAP_RISER // 2, centre + capacitor.top_half[1] - CAP_RISER,
                 capacitor.top_x + CAP_RISER // 2, strap + CAP_STRAP // 2)
     block.rects.append(("metal4", riser))

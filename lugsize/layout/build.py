@@ -20,10 +20,10 @@ import sys
 import time
 from pathlib import Path
 
-from lugsize import record
+from lugsize.netlist import record
 from lugsize.paths import relative
 from lugsize.layout import floorplan, schematic, tcl, topcell
-from lugsize.layout.kit import LayoutError
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Constants

@@ -26,10 +26,10 @@ a bus above and below the grid and side bars that join the two buses.
 
 from dataclasses import dataclass, field
 
-from lugsize.layout import devices, kit
+from lugsize.kit import devices, drawing
 from lugsize.layout.blocks import Instance
-from lugsize.layout.devices import Box
-from lugsize.layout.kit import LayoutError
+from lugsize.kit.devices import Box
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -38,7 +38,7 @@ COLUMN_GAP     = 1200     # metal 3 plate to plate, as the generator stacks unit
 STRIP_HALF     = 260      # metal 4 strip that joins the units of a column
 STRIP_PAST     = 600      # strip end past the last plate
 TRACK_WIDTH    = 400      # metal 3 channel track, holds via3 and via2
-TRACK_PITCH    = TRACK_WIDTH + kit.METAL3_SPACING
+TRACK_PITCH    = TRACK_WIDTH + drawing.METAL3_SPACING
 TRACK_CLEAR    = 1200     # plate edge to a track: capm.11 asks 1.34 um from the MIM layer
 DROP_WIDTH     = 300      # metal 2 drop, holds via2
 DROP_PITCH     = 800
@@ -49,7 +49,7 @@ BUS_WIDTH      = 800      # metal 4 substrate bus
 BUS_CLEAR      = 400      # plate edge to the bus
 SIDE_CLEAR     = 600      # plate edge to a side bar
 PIN_CLEAR      = 700      # bus to the pin row
-VIA_END        = kit.VIA_END
+VIA_END        = drawing.VIA_END
 
 
 # -----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
     centre = (xs[0] + xs[-1]) // 2
     xs = [x - centre for x in xs]
 
-    plate_top = stack.unit_centres()[-1] + stack.half_l + kit.CAP_BOTTOM_SURROUND
+    plate_top = stack.unit_centres()[-1] + stack.half_l + drawing.CAP_BOTTOM_SURROUND
     plate_bottom = -plate_top
     strip_end = plate_bottom - STRIP_PAST
 
@@ -159,7 +159,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
     track_y = {net: plate_bottom - TRACK_CLEAR - TRACK_WIDTH // 2 - index * TRACK_PITCH
                for index, net in enumerate(nets)}
     lowest = min(track_y.values()) - TRACK_WIDTH // 2
-    dummy_pitch = single.half_l * 2 + 2 * kit.CAP_BOTTOM_SURROUND
+    dummy_pitch = single.half_l * 2 + 2 * drawing.CAP_BOTTOM_SURROUND
     lower_row_y = lowest - TRACK_CLEAR - dummy_pitch // 2
     upper_row_y = plate_top + COLUMN_GAP + dummy_pitch // 2
     for row, y in (("upper", upper_row_y), ("lower", lower_row_y)):
@@ -189,7 +189,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
         x = xs[index]
         for net, strip_x in ((column.top, x + stack.top_x), (column.bottom, x + stack.bottom_contact_x)):
             y = track_y[net]
-            block.rects.append(("metal4", Box(strip_x - STRIP_HALF, y - kit.VIA3_SIZE // 2 - VIA_END,
+            block.rects.append(("metal4", Box(strip_x - STRIP_HALF, y - drawing.VIA3_SIZE // 2 - VIA_END,
                                               strip_x + STRIP_HALF, strip_end)))
             block.vias.append(("via3", strip_x, y))
             reach[net].append(strip_x)
@@ -198,7 +198,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
     for net in nets:
         group = [member for member in pair_of(net, pairs) if member in reach]
         points = [x for member in group for x in reach[member]]
-        spans[net] = [min(points) - kit.VIA3_SIZE // 2 - VIA_END, max(points) + kit.VIA3_SIZE // 2 + VIA_END]
+        spans[net] = [min(points) - drawing.VIA3_SIZE // 2 - VIA_END, max(points) + drawing.VIA3_SIZE // 2 + VIA_END]
     # vertical wiring: strips from the column ends to the track, and the drop
     for net in nets:
         block.lengths[net] = (track_y[net] - pin_y) + sum(strip_end - track_y[net] for _ in reach[net][1:])
@@ -214,7 +214,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
         block.rects.append(("metal3", Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)))
 
     # ---- substrate buses and dummy ties --------------------------------------------
-    upper_plate = upper_row_y + single.half_l + kit.CAP_BOTTOM_SURROUND
+    upper_plate = upper_row_y + single.half_l + drawing.CAP_BOTTOM_SURROUND
     lower_bus = lower_bus_y(lower_row_y, single) + BUS_WIDTH // 2
     upper_bus = upper_plate + BUS_CLEAR + BUS_WIDTH // 2
     side_left = xs[0] + left - SIDE_CLEAR - BUS_WIDTH // 2
@@ -250,7 +250,7 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
         x, y = drop_x[net], track_y[net]
         block.vias.append(("via2", x, y))
         block.rects.append(("metal2", Box(x - DROP_WIDTH // 2, pin_y - PIN_PAD // 2,
-                                          x + DROP_WIDTH // 2, y + kit.VIA2_SIZE // 2 + VIA_END)))
+                                          x + DROP_WIDTH // 2, y + drawing.VIA2_SIZE // 2 + VIA_END)))
         block.vias.append(("via2", x, pin_y))
         block.rects.append(("metal3", Box(x - PIN_PAD // 2, pin_y + PIN_PAD // 2 - PIN_LENGTH, x + PIN_PAD // 2,
                                           pin_y + PIN_PAD // 2)))
@@ -275,4 +275,4 @@ def grid(title, capacitors, unit, rows, dummy_net, pairs=()):
 
 def lower_bus_y(lower_row_y, single):
     """Lower edge of the substrate bus under the lower dummy row."""
-    return lower_row_y - single.half_l - kit.CAP_BOTTOM_SURROUND - BUS_CLEAR - BUS_WIDTH
+    return lower_row_y - single.half_l - drawing.CAP_BOTTOM_SURROUND - BUS_CLEAR - BUS_WIDTH

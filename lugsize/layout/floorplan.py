@@ -20,9 +20,10 @@ least bounding box.
 
 from dataclasses import dataclass, field
 
-from lugsize.layout import arrays, blocks, devices, kit
-from lugsize.layout.devices import Box
-from lugsize.layout.kit import LayoutError
+from lugsize.kit import devices, drawing
+from lugsize.layout import arrays, blocks
+from lugsize.kit.devices import Box
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Plans of the templates' devices
@@ -74,7 +75,7 @@ BIAS = CellPlan(
 
 PLANS = {"ota1": OPAMP, "ota2": OPAMP, "bias": BIAS}
 
-CAPACITOR_MODEL = kit.CAP_MODEL       # every MIM capacitor goes to the left column
+CAPACITOR_MODEL = drawing.CAP_MODEL       # every MIM capacitor goes to the left column
 UNMATCHED       = ("unmatched",)      # rules of segments without dummies
 
 
@@ -94,7 +95,7 @@ CAP_GAP       = 1500      # between stacked capacitors
 CAP_CLEAR     = 1500      # capacitor plate to the first trunk, past capm.11
 ROW_CLEAR     = 400       # last trunk to the rows
 TRUNK_WIDTH   = 400
-TRUNK_PITCH   = TRUNK_WIDTH + kit.METAL3_SPACING
+TRUNK_PITCH   = TRUNK_WIDTH + drawing.METAL3_SPACING
 TRUNK_GAP     = 600       # between two trunks in one column
 TRUNK_END     = 250       # trunk past its last via
 TRUNK_MIN     = 1000      # shortest trunk, for metal 3 area
@@ -149,8 +150,8 @@ class Layout:
         boxes += [_via_box(layer, x, y) for layer, x, y in self.vias]
         boxes += [instance.box for instance in self.instances]
         boxes += [mcon_metal(box) for box in self.mcons]
-        drawn = boxes + [line.grown(kit.RING_WELL if kind == "well" else kit.RING_HALF) for kind, line in self.rings]
-        written = boxes + [line.grown(kit.RING_WELL if kind == "well" else kit.RING_HALF + kit.IMPLANT_SURROUND)
+        drawn = boxes + [line.grown(drawing.RING_WELL if kind == "well" else drawing.RING_HALF) for kind, line in self.rings]
+        written = boxes + [line.grown(drawing.RING_WELL if kind == "well" else drawing.RING_HALF + drawing.IMPLANT_SURROUND)
                            for kind, line in self.rings]
         if not boxes:
             raise LayoutError(f"{self.name}: nothing is drawn")
@@ -165,17 +166,17 @@ def _union(boxes):
 
 
 def _via_box(layer, x, y):
-    half = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}[layer] // 2
+    half = {"via1": drawing.VIA1_SIZE, "via2": drawing.VIA2_SIZE, "via3": drawing.VIA3_SIZE}[layer] // 2
     return Box(x - half, y - half, x + half, y + half)
 
 
 def mcon_metal(box):
     """The metal 1 that sky130::mcon_draw paints around a contact box."""
     if box.width < box.height:
-        return Box(box.x0 - kit.MCON_METAL_SIDE, box.y0 - kit.MCON_METAL_END,
-                   box.x1 + kit.MCON_METAL_SIDE, box.y1 + kit.MCON_METAL_END)
-    return Box(box.x0 - kit.MCON_METAL_END, box.y0 - kit.MCON_METAL_SIDE,
-               box.x1 + kit.MCON_METAL_END, box.y1 + kit.MCON_METAL_SIDE)
+        return Box(box.x0 - drawing.MCON_METAL_SIDE, box.y0 - drawing.MCON_METAL_END,
+                   box.x1 + drawing.MCON_METAL_SIDE, box.y1 + drawing.MCON_METAL_END)
+    return Box(box.x0 - drawing.MCON_METAL_END, box.y0 - drawing.MCON_METAL_SIDE,
+               box.x1 + drawing.MCON_METAL_END, box.y1 + drawing.MCON_METAL_SIDE)
 
 
 # -----------------------------------------------------------------------------
@@ -348,7 +349,7 @@ def _stack(column, align):
             above = placed[-1]
             gap = CAP_GAP if above.ring_net is None or block.ring_net is None else ROW_GAP
             if above.well and block.well:
-                gap = max(gap, kit.WELL_SPACING + 200 - (above.well.y0 - above.outline.y0)
+                gap = max(gap, drawing.WELL_SPACING + 200 - (above.well.y0 - above.outline.y0)
                           - (block.outline.y1 - block.well.y1))
             top = above.outline.y0 - gap
         dx = -block.outline.x0 if align == "left" else -block.outline.x1
@@ -369,7 +370,7 @@ def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
     caps = [capacitor(schematic, name) for name, device in schematic.devices.items() if device.model == CAPACITOR_MODEL]
     placed = placed_fingers([*rows, *caps])
     for name, device in schematic.devices.items():
-        wanted = int(device.value("m")) if device.model in kit.MOSFETS else 1
+        wanted = int(device.value("m")) if device.model in drawing.MOSFETS else 1
         if placed.get(name, 0) != wanted:
             raise LayoutError(f"{schematic.name}: {name} is placed {placed.get(name, 0)} times, "
                               f"the schematic has {wanted}")
@@ -420,8 +421,8 @@ def plan_at(schematic, widths, row_width, moved=0, devices_plan=None):
             layout.rects.append(("metal3", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)))
 
     # ---- straps into the channel ---------------------------------------------
-    via2_reach = kit.VIA2_SIZE // 2 + kit.VIA_END
-    via3_reach = kit.VIA3_SIZE // 2 + kit.VIA_END + 10
+    via2_reach = drawing.VIA2_SIZE // 2 + drawing.VIA_END
+    via3_reach = drawing.VIA3_SIZE // 2 + drawing.VIA_END + 10
     half4 = blocks.CAP_STRAP // 2
     for block in left_column:
         for end in block.ends:

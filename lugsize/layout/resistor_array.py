@@ -16,17 +16,18 @@ the block's bottom edge, where the resonator's channel picks it up.
 
 from dataclasses import dataclass, field
 
-from lugsize.layout import arrays, blocks, devices, kit
+from lugsize.kit import devices, drawing
+from lugsize.layout import arrays, blocks
 from lugsize.layout.capgrid import PIN_LENGTH, PIN_PAD, Pin
-from lugsize.layout.devices import Box
+from lugsize.kit.devices import Box
 from lugsize.layout.floorplan import ROW_GAP
-from lugsize.layout.kit import LayoutError
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
 TRUNK_WIDTH  = 400
-TRUNK_PITCH  = TRUNK_WIDTH + kit.METAL3_SPACING
+TRUNK_PITCH  = TRUNK_WIDTH + drawing.METAL3_SPACING
 ROW_CLEAR    = 600        # last trunk to the rows
 PIN_DROP     = 1200       # trunk past the lowest row
 
@@ -149,7 +150,7 @@ def array(schematic, rows, widths, dummy_net, title="resistors"):
     nets = sorted(highest, key=lambda net: -highest[net])
     trunk_x = {net: -ROW_CLEAR - TRUNK_WIDTH // 2 - index * TRUNK_PITCH for index, net in enumerate(nets)}
     pin_y = bottom - PIN_DROP
-    via2_reach = kit.VIA2_SIZE // 2 + kit.VIA_END
+    via2_reach = drawing.VIA2_SIZE // 2 + drawing.VIA_END
     for row in placed:
         block.instances += row.instances
         block.rects += row.rects

@@ -14,8 +14,8 @@ can't drift apart. Subcircuit lines are read as
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lugsize import netlist, record
-from lugsize.layout.kit import LayoutError
+from lugsize.netlist import record, render
+from lugsize.kit.drawing import LayoutError
 
 # -----------------------------------------------------------------------------
 # Cells
@@ -80,5 +80,5 @@ def load(name, table, source=record.HAND_RECORD):
     if name not in CELLS:
         raise LayoutError(f"{name} is not one of {', '.join(CELLS)}")
     if name in record.OTA_CELLS:
-        return parse(netlist.render_ota(name, table, Path(source)), name)
-    return parse(netlist.render_cell(netlist.CELL_TEMPLATES[name], table, Path(source)), name)
+        return parse(render.render_ota(name, table, Path(source)), name)
+    return parse(render.render_cell(render.CELL_TEMPLATES[name], table, Path(source)), name)

@@ -13,8 +13,8 @@ why. The cell's timestamp is STAMP, not the time of the run, so that a parent
 that places it records the same stamp in every run.
 """
 
-from lugsize.layout import kit
-from lugsize.layout.kit import um
+from lugsize.kit import drawing
+from lugsize.kit.drawing import um
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -22,7 +22,7 @@ from lugsize.layout.kit import um
 DONE          = "LUGSIZE DONE"
 FAIL          = "LUGSIZE FAIL"
 TOLERANCE_UM  = 0.0025
-VIA_SIZES     = {"via1": kit.VIA1_SIZE, "via2": kit.VIA2_SIZE, "via3": kit.VIA3_SIZE}
+VIA_SIZES     = {"via1": drawing.VIA1_SIZE, "via2": drawing.VIA2_SIZE, "via3": drawing.VIA3_SIZE}
 RING_DRAW     = {"substrate": "sky130::subconn_guard_draw", "well": "sky130::nwell_draw"}
 # cell timestamp and GDS dates, 2025-01-01 00:00 UTC, in place of the time of
 # the run, so that two runs on one record give equal files

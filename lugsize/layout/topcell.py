@@ -23,12 +23,13 @@ box wins.
 
 from dataclasses import dataclass, field, replace
 
-from lugsize import netlist
-from lugsize.layout import capgrid, devices, kit, resistor_array, schematic, tcl
+from lugsize.netlist import render
+from lugsize.kit import devices, drawing
+from lugsize.layout import capgrid, resistor_array, schematic, tcl
 from lugsize.layout.capgrid import Column
-from lugsize.layout.devices import Box
+from lugsize.kit.devices import Box
 from lugsize.layout.floorplan import Layout
-from lugsize.layout.kit import LayoutError, um
+from lugsize.kit.drawing import LayoutError, um
 
 # -----------------------------------------------------------------------------
 # Plan of the template's devices
@@ -60,10 +61,10 @@ TRACK_WIDTH   = 300       # metal 2
 POWER_WIDTH   = 1000
 TRACK_SPACE   = 300
 STUB_WIDTH    = 400       # metal 3
-STUB_SPACE    = kit.METAL3_SPACING
+STUB_SPACE    = drawing.METAL3_SPACING
 LABEL_LENGTH  = 1000
-VIA_REACH     = kit.VIA2_SIZE // 2 + kit.VIA_END
-STUB_CLEAR    = 2 * VIA_REACH + kit.METAL3_SPACING   # track to track where stubs face each other
+VIA_REACH     = drawing.VIA2_SIZE // 2 + drawing.VIA_END
+STUB_CLEAR    = 2 * VIA_REACH + drawing.METAL3_SPACING   # track to track where stubs face each other
 
 
 # -----------------------------------------------------------------------------
@@ -449,7 +450,7 @@ def _assemble(top, lower, upper, pairs, ports):
 # -----------------------------------------------------------------------------
 def load(table, source):
     """The resonator's schematic, rendered from a loaded record."""
-    return schematic.parse(netlist.render_cell("resonator.spice.j2", table, source), NAME)
+    return schematic.parse(render.render_cell("resonator.spice.j2", table, source), NAME)
 
 
 def script(layout, header=()):

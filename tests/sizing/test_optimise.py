@@ -1,0 +1,698 @@
+# =============================================================================
+# tests/sizing/test_optimise.py
+# Optimiser: candidate record, constraints, mismatch model
+# =============================================================================
+"""The hand sizing's variables give back the hand record, each constraint
+reads its worst condition through the aggregator with its guard band and
+holds just inside its bound and fails just past it, a constraint that was not
+computed is refused, a failed trial carries the fixed violation on every
+constraint, and the winner's f0 mismatch model is held against the 40
+samples of the last signoff run, which simulated the same record."""
+
+import json
+import copy
+import csv
+import hashlib
+import math
+import statistics
+import threading
+import types
+
+import pytest
+
+from lugsize.kit import models
+from lugsize.netlist import record
+from lugsize.sizing import corners, handsize, optimise
+from conftest import ROOT
+
+HAND       = record.load(ROOT / "design" / "hand.toml")
+SIGNED_OFF = [corner.name for corner in models.corners()]
+ALL        = SIGNED_OFF + list(optimise.CONDITIONS)
+
+
+def figures(changes=None):
+    """A passing set of figures at every condition; changes as {(condition, bench, figure): value}."""
+    found = {}
+    for name in ALL:
+        found[name] = {
+            "reson_ac":    {"f0_mhz": 5.0, "q": 40.0},
+            "reson_ring":  {"q_ring": 40.0},
+            "reson_point": {"i_total_ma": 0.7, "startup_branch_pct": 0.4},
+            "reson_op":    {"start_error_pct": 0.0},
+            "ota1_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0}, "ota2_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0},
+            "ota1_cm": {"cmfb_pm_deg": 60.0}, "ota2_cm": {"cmfb_pm_deg": 60.0},
+            "ota1_op": {"supply_ratio": 30.0, "saturation_mv": 100.0},
+            "ota2_op": {"supply_ratio": 31.0, "saturation_mv": 100.0},
+            "reson_noise": {"noise_uvrms": 25.0},
+        }
+    for (name, bench, figure), value in (changes or {}).items():
+        found[name][bench][figure] = value
+    return found
+
+
+def violations(found, proven=True, variant="least-area", table=HAND):
+    return optimise.constraints(found, table, SIGNED_OFF, proven=proven, variant=variant)
+
+
+def holds(changes, key, **options):
+    return violations(figures(changes), **options)[key] <= 0
+
+
+# -----------------------------------------------------------------------------
+# Candidate record
+# -----------------------------------------------------------------------------
+def test_hand_parameters_give_back_the_hand_devices():
+    table = optimise.candidate(HAND, optimise.hand_parameters(HAND))
+    record.check(table, SIGNED_OFF)
+    for cell in record.OTA_CELLS:
+        for name in record.TRANSISTORS + record.CAPACITORS + record.RESISTORS:
+            assert table[cell][name] == HAND[cell][name], (cell, name)
+    for name in ("input_resistor", "feedback_resistor", "zero_resistor", "integrating_capacitor"):
+        assert table["resonator"][name] == HAND["resonator"][name], name
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_SPACE))
+def test_capacitor_units_the_space_can_draw_are_even(variant):
+    """The layout splits each capacitor into two equal columns."""
+    import optuna
+
+    (low, high, step), = [entry[1:] for entry in optimise.space(variant) if entry[0] == "capacitor_units"]
+    assert all(units % 2 == 0 for units in range(low, high + 1, step))
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    drawn = set()
+    for sampler in (optuna.samplers.RandomSampler(seed=3), optuna.samplers.TPESampler(seed=3, multivariate=True)):
+        study = optuna.create_study(sampler=sampler)
+        study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), variant))
+        study.optimize(lambda trial: optimise.suggest(trial, variant)["capacitor_units"], n_trials=40)
+        drawn |= {trial.params["capacitor_units"] for trial in study.trials}
+    assert drawn and all(units % 2 == 0 and low <= units <= high for units in drawn), drawn
+
+
+@pytest.mark.parametrize("units, moved", [(7, 8), (8, 8), (11, 12), (14, 14), (15, 14)])
+def test_enqueued_units_move_onto_the_steps(units, moved):
+    values = dict(optimise.hand_parameters(HAND), capacitor_units=units)
+    assert optimise.on_steps(values, "least-area")["capacitor_units"] == moved
+
+
+def test_more_capacitor_units_shorten_the_resistors():
+    values = dict(optimise.hand_parameters(HAND), capacitor_units=14)
+    table = optimise.candidate(HAND, values)
+    assert table["resonator"]["integrating_resistor"]["l"] < HAND["resonator"]["integrating_resistor"]["l"]
+
+
+# -----------------------------------------------------------------------------
+# Constraints
+# -----------------------------------------------------------------------------
+def test_passing_figures_are_feasible():
+    assert max(violations(figures()).values()) <= 0
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.GUARD_Q - 0.01, False), (optimise.GUARD_Q + 0.01, True)])
+def test_q_just_past_its_guard(value, feasible):
+    assert (violations(figures({("ss", "reson_ac", "q"): value}))["q"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(19.99, False), (20.01, True)])
+def test_q_at_a_study_condition_without_guard(value, feasible):
+    assert (violations(figures({("low_hot", "reson_ac", "q"): value}))["q"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("first, second", [(30.0, -30.0), (-30.0, 30.0)])
+def test_worst_condition_in_both_orders(first, second):
+    found = figures({("tt", "reson_ac", "q"): first, ("ff", "reson_ac", "q"): second})
+    assert violations(found)["q"] == pytest.approx(optimise.GUARD_Q + 30.0)
+
+
+@pytest.mark.parametrize("value, feasible", [(5.1281, True), (5.1283, False), (4.9272, True), (4.9270, False)])
+def test_f0_window_with_its_guard_and_shift(value, feasible):
+    """4.90 to 5.10 MHz extracted, over the -0.55 % of make mimcheck."""
+    assert (violations(figures({("tt", "reson_ac", "f0_mhz"): value}))["f0"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(5.1281, True), (4.9272, True)])
+def test_f0_shift_recentres_the_mismatch_window(value, feasible):
+    """At either end of the window the centre error is that of 4.90 or 5.10 MHz."""
+    found = violations(figures({("tt", "reson_ac", "f0_mhz"): value}))
+    spread = optimise.SIGMAS * optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(HAND)
+    assert found["f0_mismatch"] == pytest.approx(0.02 + spread - optimise.F0_MISMATCH, abs=1e-4)
+
+
+# -----------------------------------------------------------------------------
+# Extraction moves of the layout release
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("figure", [("reson_ac", "q"), ("reson_ring", "q_ring")])
+@pytest.mark.parametrize("value, feasible", [(23.69, False), (23.70, True)])
+def test_q_guard_carries_the_extraction_move(figure, value, feasible):
+    """1/20 less 0.005 of guard and 0.0028 of extraction: 23.70."""
+    bench, name = figure
+    changes = {("ss", bench, name): value}
+    if name == "q_ring":
+        changes[("ss", "reson_ac", "q")] = 40.0
+    assert (violations(figures(changes))[name] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(19.99, False), (20.01, True)])
+def test_q_ring_at_a_study_condition_without_extraction(value, feasible):
+    assert (violations(figures({("high_hot", "reson_ring", "q_ring"): value}))["q_ring"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("pm1", 67.79, False), ("pm1", 67.81, True),
+                                                  ("pm2", 69.89, False), ("pm2", 69.91, True)])
+def test_pm_guard_carries_the_extraction_move(key, value, feasible):
+    """55 deg, 3 deg of guard, and 9.8 and 11.9 deg lost at ff."""
+    bench = "ota1_ac" if key == "pm1" else "ota2_ac"
+    assert (violations(figures({("ff", bench, "pm_deg"): value}))[key] <= 0) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("ugf1", 103.16, False), ("ugf1", 103.17, True),
+                                                  ("ugf2", 104.51, False), ("ugf2", 104.52, True)])
+def test_ugf_guard_keeps_the_larger_loss(key, value, feasible):
+    """The resonator release lost more (14.7, 15.8 %) than the layout release (14.6, 14.2 %)."""
+    bench = "ota1_ac" if key == "ugf1" else "ota2_ac"
+    assert (violations(figures({("ss", bench, "ugf_mhz"): value}))[key] <= 0) is feasible
+
+
+def test_ugf_loss_is_the_larger_of_the_two_runs():
+    assert optimise.UGF_LOSS["ota1"] == 0.147 > 1 - 145.2 / 170.0
+    assert optimise.UGF_LOSS["ota2"] == 0.158 > 1 - 113.5 / 132.2
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 75.0), (75.0, 60.0)])
+def test_pm_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "ota1_ac", "pm_deg"): first, ("ff", "ota1_ac", "pm_deg"): second})
+    assert violations(found)["pm1"] == pytest.approx(55.0 + optimise.GUARD_PM_DEG + 9.8 - 60.0)
+
+
+@pytest.mark.parametrize("value, feasible", [(54.99, False), (55.01, True)])
+def test_pm_at_a_study_condition_without_extraction(value, feasible):
+    assert (violations(figures({("low_hot", "ota1_ac", "pm_deg"): value}))["pm1"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(1.5 * optimise.GUARD_CURRENT + 0.001, False),
+                                             (1.5 * optimise.GUARD_CURRENT - 0.001, True)])
+def test_current_just_past_its_guard(value, feasible):
+    assert (violations(figures({("ff", "reson_point", "i_total_ma"): value}))["current"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.CURRENT_MA - 0.001, True), (optimise.CURRENT_MA + 0.001, False)])
+def test_current_at_a_study_condition_without_guard(value, feasible):
+    assert holds({("high_hot", "reson_point", "i_total_ma"): value}, "current") is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("ugf1", optimise.STUDY_UGF_MHZ + 0.01, True),
+                                                  ("ugf1", optimise.STUDY_UGF_MHZ - 0.01, False),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ + 0.01, True),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ - 0.01, False)])
+def test_ugf_at_a_study_condition_with_the_layout_bandwidth(key, value, feasible):
+    """80 MHz times 1.10, as the hand sizing holds it: 88 MHz."""
+    bench = "ota1_ac" if key == "ugf1" else "ota2_ac"
+    assert holds({("low_hot", bench, "ugf_mhz"): value}, key) is feasible
+
+
+CMFB_BOUND = optimise.CMFB_PM_DEG + optimise.GUARD_PM_DEG        # 48 deg
+
+
+@pytest.mark.parametrize("key, value, feasible", [("cmfb_pm1", CMFB_BOUND + 0.01, True),
+                                                  ("cmfb_pm1", CMFB_BOUND - 0.01, False),
+                                                  ("cmfb_pm2", CMFB_BOUND + 0.01, True),
+                                                  ("cmfb_pm2", CMFB_BOUND - 0.01, False)])
+def test_cmfb_pm_just_past_its_guard(key, value, feasible):
+    bench = "ota1_cm" if key == "cmfb_pm1" else "ota2_cm"
+    assert holds({("ff", bench, "cmfb_pm_deg"): value}, key) is feasible
+
+
+@pytest.mark.parametrize("key, value, feasible", [("saturation1", optimise.SATURATION_MV + 0.01, True),
+                                                  ("saturation1", optimise.SATURATION_MV - 0.01, False),
+                                                  ("saturation2", optimise.SATURATION_MV + 0.01, True),
+                                                  ("saturation2", optimise.SATURATION_MV - 0.01, False)])
+def test_saturation_just_past_its_row(key, value, feasible):
+    bench = "ota1_op" if key == "saturation1" else "ota2_op"
+    assert holds({("ss", bench, "saturation_mv"): value}, key) is feasible
+
+
+@pytest.mark.parametrize("condition", ["ss", "low_cold"])
+@pytest.mark.parametrize("value, feasible", [(optimise.START_BRANCH_PCT - 0.001, True),
+                                             (optimise.START_BRANCH_PCT + 0.001, False)])
+def test_bias_start_branch_just_past_its_row(condition, value, feasible):
+    assert holds({(condition, "reson_point", "startup_branch_pct"): value}, "bias_start_branch") is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.START_ERROR_PCT - 0.01, True),
+                                             (optimise.START_ERROR_PCT + 0.01, False),
+                                             (-optimise.START_ERROR_PCT + 0.01, True),
+                                             (-optimise.START_ERROR_PCT - 0.01, False)])
+def test_bias_start_just_past_its_row(value, feasible):
+    assert holds({("ff", "reson_op", "start_error_pct"): value}, "bias_start") is feasible
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -7.0), (-7.0, 3.0)])
+def test_bias_start_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "reson_op", "start_error_pct"): first, ("ff", "reson_op", "start_error_pct"): second})
+    assert violations(found)["bias_start"] == pytest.approx(7.0 - optimise.START_ERROR_PCT)
+
+
+def test_bias_start_without_its_figure_refused_once_proven():
+    found = figures()
+    del found["ss"]["reson_op"]["start_error_pct"]
+    assert violations(found, proven=False)["bias_start"] == 0.0
+    with pytest.raises(corners.CornerError, match="start_error_pct at ss"):
+        violations(found, proven=True)
+
+
+def unit_area_table(scale):
+    """The hand record with a side's f0 string of scale times the unit-area rule."""
+    table = copy.deepcopy(HAND)
+    unit = table["resonator"]["integrating_resistor"]
+    width = record.RESISTOR_WIDTHS[unit["model"]]
+    unit["l"] = 2 * scale * handsize.UNIT_AREA_UM2 / (width * unit["positive_units"])
+    return table
+
+
+@pytest.mark.parametrize("scale, feasible", [(1.001, True), (0.999, False)])
+def test_f0_unit_area_just_past_its_rule(scale, feasible):
+    assert holds({}, "f0_unit_area", table=unit_area_table(scale)) is feasible
+
+
+def mismatch_f0(offset):
+    """The f0 at tt whose centre error and spread sum to the window plus offset."""
+    spread = optimise.SIGMAS * optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(HAND)
+    return 5.0 * (1 + optimise.F0_MISMATCH - spread + offset) / (1 + optimise.EXTRACTED_F0)
+
+
+@pytest.mark.parametrize("offset, feasible", [(-1e-4, True), (1e-4, False)])
+def test_f0_mismatch_window_just_past_its_edge(offset, feasible):
+    value = mismatch_f0(offset)
+    assert optimise.F0_WINDOW_MHZ[0] < value < optimise.F0_WINDOW_MHZ[1]
+    found = violations(figures({("tt", "reson_ac", "f0_mhz"): value}))
+    assert (found["f0_mismatch"] <= 0) is feasible
+    assert found["f0"] <= 0
+
+
+def test_ac_stage_reads_q_for_q_ring():
+    found = figures({("tt", "reson_ring", "q_ring"): -5.0})
+    assert violations(found, proven=False)["q_ring"] <= 0
+    assert violations(found, proven=True)["q_ring"] > 0
+
+
+# -----------------------------------------------------------------------------
+# All-rows variant
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("value, feasible", [(optimise.NOISE_BOUND_UV - 0.01, True),
+                                             (optimise.NOISE_BOUND_UV + 0.01, False)])
+def test_noise_just_past_its_extraction_guard(value, feasible):
+    """30 uV less the 1.78 uV that the own extraction added at ss."""
+    assert value < optimise.NOISE_UV
+    assert holds({("ss", "reson_noise", "noise_uvrms"): value}, "noise", variant="all-rows") is feasible
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 29.0), (29.0, 20.0)])
+def test_noise_worst_corner_in_both_orders(first, second):
+    found = figures({("tt", "reson_noise", "noise_uvrms"): first, ("ff", "reson_noise", "noise_uvrms"): second})
+    assert violations(found, variant="all-rows")["noise"] == pytest.approx(29.0 - optimise.NOISE_BOUND_UV)
+
+
+def test_noise_guard_is_the_largest_move():
+    assert optimise.EXTRACTED_NOISE_UV == pytest.approx(29.930 - 28.153)
+    assert optimise.NOISE_BOUND_UV == pytest.approx(optimise.NOISE_UV - 1.777)
+
+
+@pytest.mark.parametrize("sigma, feasible", [(optimise.F0_SIGMA - 1e-5, True), (optimise.F0_SIGMA + 1e-5, False)])
+def test_f0_sigma_just_past_its_row(monkeypatch, sigma, feasible):
+    monkeypatch.setattr(optimise, "f0_sigma", lambda table: sigma / optimise.MISMATCH_CALIBRATION)
+    assert holds({}, "f0_sigma", variant="all-rows") is feasible
+
+
+def test_all_rows_without_noise_figure_refused():
+    found = figures()
+    del found["ff"]["reson_noise"]
+    assert "noise" not in violations(found)
+    with pytest.raises(corners.CornerError, match="reson_noise.noise_uvrms at ff"):
+        violations(found, variant="all-rows")
+
+
+def test_unknown_variant_refused():
+    with pytest.raises(corners.CornerError, match="nokit"):
+        violations(figures(), variant="nokit")
+
+
+# -----------------------------------------------------------------------------
+# Constraints not computed
+# -----------------------------------------------------------------------------
+def computed(variant="least-area"):
+    return dict.fromkeys(optimise.constraint_names(variant), -1.0)
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_CONSTRAINTS))
+def test_every_constraint_of_a_variant_computed(variant):
+    found = violations(figures(), variant=variant)
+    assert set(found) == set(optimise.constraint_names(variant))
+    assert optimise.constraint_values(found, variant) == [found[name] for name in optimise.constraint_names(variant)]
+
+
+@pytest.mark.parametrize("variant, name", [("least-area", "pm2"), ("all-rows", "noise"), ("all-rows", "f0_sigma")])
+def test_constraint_not_computed_refused(variant, name):
+    found = computed(variant)
+    del found[name]
+    with pytest.raises(optimise.OptimiseError, match=f"{name} not computed"):
+        optimise.constraint_values(found, variant)
+
+
+def test_constraint_of_another_variant_refused():
+    with pytest.raises(optimise.OptimiseError, match="f0_sigma, noise not among"):
+        optimise.constraint_values(computed("all-rows"), "least-area")
+
+
+def test_proven_constraints_without_plan_cell_refused():
+    with pytest.raises(corners.CornerError, match="ota2"):
+        optimise.constraints(figures(), HAND, SIGNED_OFF, proven=True, plan={"ota1": 30.0})
+
+
+def test_constraints_without_tt_refused():
+    with pytest.raises(corners.CornerError, match="no tt"):
+        optimise.constraints(figures(), HAND, ["ss", "ff"], proven=True)
+
+
+# -----------------------------------------------------------------------------
+# Supply ratio
+# -----------------------------------------------------------------------------
+SUPPLY_BOUND = 15.0 * optimise.GUARD_CURRENT       # 14.25 %
+
+
+@pytest.mark.parametrize("error, feasible", [(SUPPLY_BOUND - 0.01, True), (SUPPLY_BOUND + 0.01, False),
+                                             (-SUPPLY_BOUND + 0.01, True), (-SUPPLY_BOUND - 0.01, False)])
+def test_supply_against_the_candidates_own_ratio_at_tt(error, feasible):
+    """Without a plan, the ratio at tt is the one the candidate's win would write."""
+    found = figures({("ss", "ota2_op", "supply_ratio"): 31.0 * (1 + error / 100)})
+    assert (violations(found)["supply2"] <= 0) is feasible
+    assert violations(found)["supply1"] <= 0
+
+
+@pytest.mark.parametrize("error, feasible", [(SUPPLY_BOUND - 0.01, True), (SUPPLY_BOUND + 0.01, False),
+                                             (-SUPPLY_BOUND + 0.01, True), (-SUPPLY_BOUND - 0.01, False)])
+def test_supply_against_a_written_plan(error, feasible):
+    """With a plan, tt is judged as well: a refresh reads the winner's file."""
+    found = figures({("tt", "ota1_op", "supply_ratio"): 29.0 * (1 + error / 100)})
+    plan = {"ota1": 29.0, "ota2": 31.0}
+    assert (optimise.constraints(found, HAND, SIGNED_OFF, proven=True, plan=plan)["supply1"] <= 0) is feasible
+
+
+@pytest.mark.parametrize("first, second", [(1.20, 0.90), (0.90, 1.20)])
+def test_supply_worst_corner_in_both_orders(first, second):
+    found = figures({("ss", "ota1_op", "supply_ratio"): 30.0 * first, ("ff", "ota1_op", "supply_ratio"): 30.0 * second})
+    assert violations(found)["supply1"] == pytest.approx(20.0 - SUPPLY_BOUND)
+
+
+def test_supply_reads_no_study_condition():
+    found = figures({("low_hot", "ota1_op", "supply_ratio"): 90.0})
+    assert violations(found)["supply1"] <= 0
+
+
+@pytest.mark.parametrize("value", [0.0, -30.0, float("nan")])
+def test_supply_ratio_that_is_not_positive_refused(value):
+    with pytest.raises(corners.CornerError, match="ota1_op"):
+        violations(figures({("ss", "ota1_op", "supply_ratio"): value}))
+
+
+def test_supply_without_tt_ratio_refused():
+    found = figures()
+    del found["tt"]["ota2_op"]["supply_ratio"]
+    with pytest.raises(corners.CornerError, match="ota2_op.supply_ratio"):
+        violations(found)
+
+
+def test_missing_figure_refused():
+    found = figures()
+    del found["ss"]["ota2_cm"]
+    with pytest.raises(corners.CornerError, match="ota2_cm"):
+        violations(found)
+
+
+def test_garbled_figure_refused():
+    with pytest.raises(corners.CornerError):
+        violations(figures({("tt", "ota1_ac", "ugf_mhz"): float("nan")}))
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_CONSTRAINTS))
+def test_failed_trial_violates_every_constraint(variant):
+    expected = [optimise.FAILED] * len(optimise.constraint_names(variant))
+    assert optimise.constraint_values({"failed": optimise.FAILED}, variant) == expected
+
+
+# -----------------------------------------------------------------------------
+# Mismatch model
+# -----------------------------------------------------------------------------
+SIGNOFF_RUN  = ROOT / "build" / "signoff" / "resonator"
+WINNER_PATH  = ROOT / "design" / "winner.json"
+MC_TOLERANCE = math.sqrt(2)    # measured over model, either way
+
+
+def test_signoff_run_simulated_the_committed_cells():
+    """The run's rebuilt cells are the committed ones, which make cells renders from the winner."""
+    inputs = json.loads((SIGNOFF_RUN / "report.json").read_text())["inputs"]
+    for cell in ("bias", "ota1", "ota2", "resonator"):
+        committed = hashlib.sha256((ROOT / "cells" / f"{cell}.spice").read_bytes()).hexdigest()
+        assert inputs[f"build/rebuilt/cells/{cell}.spice"] == committed, cell
+
+
+def test_f0_sigma_of_the_winner_against_its_monte_carlo():
+    """The winner's calibrated model against the 40 f0_mc samples of its own extraction.
+
+    A ratio within sqrt(2) either way puts any model off by a factor of 2
+    outside it, since sqrt(2) is the geometric midpoint of 1 and 2. The
+    standard deviation of 40 samples alone reads 0.72 to 1.30 of the true
+    one at 99 % (chi-square of 39 degrees), which the band holds.
+    """
+    with (SIGNOFF_RUN / "spec" / "values.csv").open(newline="") as handle:
+        rows = [line for line in csv.DictReader(handle) if line["row"] == "f0_mc"]
+    assert len(rows) == 40
+    assert {line["netlist"] for line in rows} == {"layout"}
+    samples = [float(line["value"]) for line in rows]
+    measured = statistics.stdev(samples) / statistics.mean(samples)
+    model = optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(record.load(WINNER_PATH))
+    assert 1 / MC_TOLERANCE < measured / model < MC_TOLERANCE, measured / model
+
+
+def test_more_units_less_sigma():
+    wider = copy.deepcopy(HAND)
+    wider["resonator"]["integrating_capacitor"]["m"] *= 2
+    assert optimise.f0_sigma(wider) < optimise.f0_sigma(HAND)
+
+
+# -----------------------------------------------------------------------------
+# Failed trials
+# -----------------------------------------------------------------------------
+def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
+    """Finding 12: the failed trial is infeasible and counted; the others run."""
+    import threading
+
+    import optuna
+
+    from lugsize.benches import sim
+
+    def evaluate(shared, table, folder, stages=("ac",)):
+        if folder.name == "trial_0001":
+            raise sim.SimulationError("reson_ac: no figure printed for q")
+        found = figures()
+        return {name: found[name] for name in found}
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=1))
+    study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
+    study.optimize(lambda trial: optimise.objective(shared, trial), n_trials=3)
+    states = [trial.state for trial in study.trials]
+    assert states == [optuna.trial.TrialState.COMPLETE] * 3
+    assert shared.failed == 1
+    assert study.trials[1].user_attrs["violations"] == {"failed": optimise.FAILED}
+    expected = [optimise.FAILED] * len(optimise.constraint_names("least-area"))
+    assert list(study.trials[1].constraints.values()) == expected
+
+
+# -----------------------------------------------------------------------------
+# Final check and nearest trial
+# -----------------------------------------------------------------------------
+def stand_in(number, value, worst=-1.0, proven=True, violations=None):
+    """A finished trial of the hand variables with its area and worst violation."""
+    attributes = {"proven": proven}
+    attributes["violations"] = {"q": worst, "pm1": worst - 1.0} if violations is None else violations
+    if violations == {}:
+        del attributes["violations"]
+    return types.SimpleNamespace(number=number, value=value, user_attrs=attributes,
+                                 params=optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
+
+
+@pytest.fixture
+def whole_run(monkeypatch, tmp_path):
+    """A stand-in final run that fails q at ss for the trial numbers in the returned set."""
+    failing = set()
+
+    def final_figures(shared, table, folder):
+        number = int(folder.name.split("_")[1])
+        return figures({("ss", "reson_ac", "q"): 10.0} if number in failing else {})
+    monkeypatch.setattr(optimise, "final_figures", final_figures)
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    return shared, failing
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_final_check_takes_the_smaller_candidate(whole_run, order):
+    shared, _ = whole_run
+    trials = [stand_in(3, 41000.0), stand_in(7, 39000.0)]
+    trial, _, _, found = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 7
+    assert max(found.values()) <= 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_final_check_passes_over_a_smaller_candidate_that_fails_whole(whole_run, order):
+    shared, failing = whole_run
+    failing.add(7)
+    trials = [stand_in(3, 41000.0), stand_in(7, 39000.0)]
+    trial, _, _, _ = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 3
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_final_check_reads_only_proven_feasible_candidates(whole_run, order):
+    shared, _ = whole_run
+    trials = [stand_in(1, 30000.0, proven=False), stand_in(2, 35000.0, worst=0.01), stand_in(3, 41000.0)]
+    trial, _, _, _ = optimise.final_check(shared, types.SimpleNamespace(trials=[trials[i] for i in order]))
+    assert trial.number == 3
+
+
+def test_final_check_without_a_holding_candidate_refused(whole_run):
+    shared, failing = whole_run
+    failing.update({3, 7})
+    with pytest.raises(optimise.OptimiseError, match="none of 2 proven candidates"):
+        optimise.final_check(shared, types.SimpleNamespace(trials=[stand_in(3, 41000.0), stand_in(7, 39000.0)]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_trial_has_the_least_worst_violation(order):
+    trials = [stand_in(4, 38000.0, worst=0.3), stand_in(9, 45000.0, worst=0.1)]
+    assert optimise.nearest([trials[i] for i in order]).number == 9
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_trial_counts_one_without_violations_as_failed(order):
+    trials = [stand_in(4, 38000.0, violations={}), stand_in(9, 45000.0, worst=5.0)]
+    assert optimise.nearest([trials[i] for i in order]).number == 9
+
+
+def test_nearest_of_no_trials_refused():
+    with pytest.raises(optimise.OptimiseError, match="no trials"):
+        optimise.nearest([])
+
+
+# -----------------------------------------------------------------------------
+# Margins of the committed winner
+# -----------------------------------------------------------------------------
+@pytest.fixture
+def winner_copy(tmp_path):
+    """The committed winner and its plan in tmp_path; returns (path, its table)."""
+    path = tmp_path / "winner.json"
+    path.write_text(WINNER_PATH.read_text())
+    (tmp_path / "supply.toml").write_text((ROOT / "design" / "supply.toml").read_text())
+    return path, json.loads(path.read_text())
+
+
+def test_winner_margins_give_back_the_recorded_ones():
+    margins = optimise.winner_margins(WINNER_PATH, "least-area")
+    assert {name: round(value, 4) for name, value in margins.items()} == winner_result()["margins"]
+
+
+def test_winner_margins_under_all_rows_read_its_noise_against_the_guard():
+    margins = optimise.winner_margins(WINNER_PATH, "all-rows")
+    figures = winner_result()["figures"]
+    worst = max(figures[name]["reson_noise"]["noise_uvrms"] for name in SIGNED_OFF)
+    assert margins["noise"] == pytest.approx(optimise.NOISE_BOUND_UV - worst)
+    sigma = optimise.MISMATCH_CALIBRATION * optimise.f0_sigma(record.load(WINNER_PATH))
+    assert margins["f0_sigma"] == pytest.approx(optimise.F0_SIGMA - sigma)
+
+
+@pytest.mark.parametrize("offset, status", [(-0.01, 0), (0.01, 1)])
+def test_margins_command_exits_on_noise_past_the_guard(winner_copy, capsys, offset, status):
+    path, result = winner_copy
+    result["figures"]["ss"]["reson_noise"]["noise_uvrms"] = optimise.NOISE_BOUND_UV + offset
+    path.write_text(json.dumps(result))
+    assert optimise.main(["--margins", "--variant", "all-rows", "--out", str(path)]) == status
+    assert ("noise" in capsys.readouterr().err) == bool(status)
+
+
+def test_margins_without_noise_figure_refused(winner_copy):
+    path, result = winner_copy
+    del result["figures"]["tt"]["reson_noise"]
+    path.write_text(json.dumps(result))
+    assert optimise.winner_margins(path, "least-area")
+    with pytest.raises(optimise.OptimiseError, match="reson_noise.noise_uvrms at tt"):
+        optimise.winner_margins(path, "all-rows")
+
+
+def test_margins_without_plan_or_winner_refused(winner_copy, tmp_path):
+    path, _ = winner_copy
+    (tmp_path / "supply.toml").unlink()
+    with pytest.raises(optimise.OptimiseError, match="supply.toml"):
+        optimise.winner_margins(path, "all-rows")
+    with pytest.raises(optimise.OptimiseError, match="no winner file"):
+        optimise.winner_margins(tmp_path / "absent.json", "all-rows")
+
+
+def test_margins_without_ring_down_refused(winner_copy):
+    path, result = winner_copy
+    del result["figures"]["high_hot"]["reson_tran"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(optimise.OptimiseError, match="at high_hot"):
+        optimise.winner_margins(path, "least-area")
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+def winner_result():
+    import json
+    return json.loads((ROOT / "design" / "winner.json").read_text())
+
+
+def test_report_names_the_run_and_each_condition():
+    result = winner_result()
+    block = optimise.report(result, "design/winner.json")
+    assert result["command"].split()[-1] in block.replace("\n", " ")
+    assert all(name in block for name in ALL)
+    assert block.startswith(optimise.BEGIN.format(variant=result["variant"]))
+
+
+def test_report_without_markers_refused(tmp_path):
+    document = tmp_path / "sizing.md"
+    document.write_text("# no markers\n")
+    with pytest.raises(optimise.OptimiseError, match="markers"):
+        optimise.write_report(ROOT / "design" / "winner.json", document)
+
+
+def test_attempt_report_names_its_misses():
+    attempt = {"variant": "all-rows", "command": "python -m lugsize.sizing.optimise --variant all-rows", "wall_seconds": 60.0,
+               "trials": 3, "jobs": 2, "seconds_per_evaluation": 3.0, "simulations": 9, "failed_trials": 0,
+               "nearest_trial": 2, "area_um2": 45000.0, "margins": {"noise": -0.3, "q": 2.0, "f0": -0.01}}
+    block = " ".join(optimise.report(attempt, "attempt.json").splitlines())
+    assert "No trial held every constraint" in block
+    assert block.index("noise by 0.3") < block.index("f0 by 0.01")
+    assert "q by" not in block
+
+
+# ---- warm start ---------------------------------------------------------------
+def test_warm_start_takes_the_committed_winner_of_its_variant(tmp_path):
+    names = [name for name, *_ in optimise.space("least-area")]
+    committed = json.loads((ROOT / "design" / "winner.json").read_text())
+    path = tmp_path / "winner.json"
+    path.write_text(json.dumps(committed))
+    assert set(optimise.warm_start("least-area", path)) == set(names)
+    assert optimise.warm_start("all-rows", path) is None
+
+
+def test_warm_start_refuses_a_garbled_winner_and_skips_a_missing_one(tmp_path):
+    path = tmp_path / "winner.json"
+    assert optimise.warm_start("least-area", path) is None
+    path.write_text("{ not json")
+    with pytest.raises(optimise.OptimiseError):
+        optimise.warm_start("least-area", path)
+    path.write_text(json.dumps({"variant": "least-area", "parameters": {"vcm_v": 0.44}}))
+    assert optimise.warm_start("least-area", path) is None

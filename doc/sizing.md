@@ -7,15 +7,15 @@
 
 ## 1. Function
 
-`make size` (`lugsize.optimise`) minimises the resonator's area model
-(`lugsize.area`) subject to every binding row of the specification at tt, ss
+`make size` (`lugsize.sizing.optimise`) minimises the resonator's area model
+(`lugsize.sizing.area`) subject to every binding row of the specification at tt, ss
 and ff, the project's rows, and q, q_ring, current, ugf and pm at the four
 conditions of the temperature study. It starts from the hand sizing, which it
 enqueues as its first trial, draws the rest with optuna's TPE sampler under a
 fixed seed and a fixed trial count, and writes the winner to
 `design/winner.json` and its planned supply ratios to `design/supply.toml`
 (section 10). `make cells` then renders `cells/*.spice` from the winner,
-and `make verify` (`lugsize.verify`), which shares no code with the optimiser's
+and `make verify` (`lugsize.checks.verify`), which shares no code with the optimiser's
 runner, reruns the committed benches on them and compares every figure.
 
 ## 2. Variables
@@ -45,7 +45,7 @@ in steps of two, and the hand sizing's 11 go up to 12 in the first trial
 
 ## 3. Constraints
 
-Each constraint is the worst-condition margin that `lugsize.corners` takes,
+Each constraint is the worst-condition margin that `lugsize.sizing.corners` takes,
 with the guard bands below. At the corners f0, q, q_ring, ugf and pm also
 carry the moves to extraction of the layout release's sign-off run, since
 those rows are judged on the extracted resonator (section 9): f0 -0.55 %,
@@ -90,7 +90,7 @@ within a factor of the square root of 2 either way.
 
 ## 4. Evaluation
 
-A trial runs in three stages (`lugsize.sim`), each corner or condition in one
+A trial runs in three stages (`lugsize.benches.sim`), each corner or condition in one
 ngspice process through spicelib that sources every bench of the stage.
 
 | Stage     | Runs                                                              | Who             |
@@ -153,7 +153,7 @@ The predicted figures of the faulted rows, from the winner's record, are these:
 
 ## 6. Area model
 
-`lugsize.area` adds each device's drawn box in the layout generator's own
+`lugsize.sizing.area` adds each device's drawn box in the layout generator's own
 geometry (fingers with their shared contacts and a dummy, resistor units with
 their heads, MIM units with their vias and spacing) and multiplies by a
 packing factor. The opamps' factor covers ota1, ota2 and the bias cell, and
@@ -193,7 +193,7 @@ minimises, takes its own factor and no cell's.
 The passive floor is the least drawn area of the resonator's passives that
 f0 and the mismatch rows allow (and the noise row, for all-rows), over every
 unit count: 10,185 um2 at five MIM units a capacitor for least-area, 13,444
-um2 at eleven for all-rows (`python -m lugsize.area` on the hand sizing).
+um2 at eleven for all-rows (`python -m lugsize.sizing.area` on the hand sizing).
 
 ## 7. Limits of this release
 
@@ -256,7 +256,7 @@ The layout release laid out the resonator whole and signed it off on its
 "rc" extraction (`signoff run signoff/resonator.toml`, signoff 1.6c,
 2026-12-20, on the cells of trial 144); its opamp benches carry the
 resonator's wiring at their ports from `design/parasitics.toml`. Where
-extraction moved a row, the guard bands of `lugsize.optimise` were
+extraction moved a row, the guard bands of `lugsize.sizing.optimise` were
 recalibrated and the study was rerun. The moves, trial 144's own figures in
 its record against that run, are listed below.
 
@@ -383,7 +383,7 @@ winner, proven at 38,489 um2).
 
 Rows supply1 and supply2 judge each opamp's supply ratio, its VDD current
 plus IBIAS over IBIAS in one operating point, against the planned ratio of
-`design/supply.toml` (`lugsize.supply`). The constant-gm reference moves with
+`design/supply.toml` (`lugsize.netlist.supply`). The constant-gm reference moves with
 the corner and RB, and each branch of the opamp follows it by its mirror
 ratio, so the ratio holds where the current does not. The row read the
 current against the record's planned current before: the hand plan's own
