@@ -19,18 +19,19 @@ review, case 3). A net that is missing, a line that can't be read, or a
 resonator net below its opamp port is an error. --check compares the
 committed file with the extractions instead of writing it, and fails where a
 value is off by more than TOLERANCE. The netlister reads the committed file
-through load(), which refuses a missing file, a missing [ota1] or [ota2]
-section, a missing port and a value that is not a capacitance.
+through lugsize.netlist.wiring, which refuses a missing file, a missing
+[ota1] or [ota2] section, a missing port and a value that is not a
+capacitance.
 """
 
 import argparse
-import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from lugsize.benches import bench
+from lugsize.netlist import wiring
+from lugsize.netlist.wiring import ParasiticsError
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -38,7 +39,7 @@ from lugsize.paths import relative
 # -----------------------------------------------------------------------------
 ROOT       = Path(__file__).resolve().parents[2]
 EXTRACTED  = ROOT / "build" / "extracted"
-OUT        = ROOT / "design" / "parasitics.toml"
+OUT        = wiring.PATH
 TOLERANCE  = (0.05, 0.5e-15)   # relative, absolute
 MIM_MODEL  = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITOR  = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({bench.NUMBER})\s*$", re.I)
@@ -48,10 +49,6 @@ OPAMPS = {
     "ota1": {"OUTP": "OUT1P", "OUTN": "OUT1N", "INP": "vg1p", "INN": "vg1n"},
     "ota2": {"OUTP": "OUT2P", "OUTN": "OUT2N", "INP": "vg2p", "INN": "vg2n"},
 }
-
-
-class ParasiticsError(Exception):
-    """An extraction that gives no capacitance to read."""
 
 
 # -----------------------------------------------------------------------------
@@ -131,37 +128,6 @@ def render(values, sources):
     return "\n".join(lines)
 
 
-def committed(text, name="parasitics"):
-    """{cell: {port: farads}} of a written file; raise naming the file and section of a gap."""
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ParasiticsError(f"{name}: {error}") from None
-    for cell, ports in OPAMPS.items():
-        section = table.get(cell)
-        if not isinstance(section, dict):
-            raise ParasiticsError(f"{name}: no [{cell}] section")
-        missing = [port for port in ports if port not in section]
-        if missing:
-            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)} and lacks {', '.join(missing)}")
-        unknown = [key for key in section if key not in ports]
-        if unknown:
-            raise ParasiticsError(f"{name}: [{cell}] must give {', '.join(ports)} and gives {', '.join(unknown)}")
-        for port in ports:
-            value = section[port]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
-                raise ParasiticsError(f"{name}: [{cell}] {port} = {value!r} is not a capacitance in farads")
-    return table
-
-
-def load(path=OUT):
-    """The committed wiring capacitance that the opamp benches add; raise on a missing file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ParasiticsError(f"{relative(path)}: no such file (make parasitics writes it from the extractions)")
-    return committed(path.read_text(), relative(path))
-
-
 def differences(written, fresh):
     """Lines naming each value off by more than TOLERANCE."""
     relative_limit, absolute_limit = TOLERANCE
@@ -200,7 +166,7 @@ def main(argv=None):
                   for cell in OPAMPS}
         values = added(resonator, opamps)
         if options.check:
-            found = differences(committed(read(options.out), relative(options.out)), values)
+            found = differences(wiring.committed(read(options.out), relative(options.out)), values)
             for line in found:
                 print(f"parasitics: {line}", file=sys.stderr)
             print(f"parasitics: {relative(options.out)} {'differs from' if found else 'agrees with'} the extractions")

@@ -27,8 +27,8 @@ from pathlib import Path
 
 import jinja2
 
-from lugsize.netlist import record, supply
-from lugsize.checks.parasitics import ParasiticsError, load as load_parasitics
+from lugsize.netlist import record, supply, wiring
+from lugsize.netlist.wiring import ParasiticsError
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -38,7 +38,7 @@ ROOT              = Path(__file__).resolve().parents[2]
 TEMPLATE_DIR      = Path(__file__).resolve().parent
 CELL_TEMPLATE_DIR = TEMPLATE_DIR / "cells"
 TEMPLATE_FOLDERS  = ("cells", "benches", "parts")
-PARASITICS        = ROOT / "design" / "parasitics.toml"
+PARASITICS        = wiring.PATH
 SUPPLY_PLAN       = supply.PLAN
 
 # resonator benches
@@ -95,14 +95,14 @@ def render_resonator_bench(template, table, source):
 
 def parasitics(path=PARASITICS):
     """The resonator's wiring capacitance at each opamp port; raise on a missing file, section or port."""
-    return load_parasitics(path)
+    return wiring.load(path)
 
 
-def render_bench(template, name, table, source, plan, wiring):
+def render_bench(template, name, table, source, plan, capacitance):
     """One bench deck whose load follows the record and the resonator's wiring."""
     return environment().get_template(template).render(name=name, record=relative(source), table=table,
                                                        cell=table[name], resonator=table.get("resonator", {}),
-                                                       parasitics=wiring[name],
+                                                       parasitics=capacitance[name],
                                                        planned_ratio=plan.ratios[name], plan_source=plan.source)
 
 
@@ -123,7 +123,7 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
     """
     table = table if table is not None else record.load(source)
     plan = plan if plan is not None else supply.load(plan_path)
-    wiring = parasitics(parasitics_path)
+    capacitance = parasitics(parasitics_path)
     written = []
     Path(cells).mkdir(parents=True, exist_ok=True)
     Path(benches).mkdir(parents=True, exist_ok=True)
@@ -134,7 +134,7 @@ def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "b
         for template, pattern in BENCHES.items():
             if (TEMPLATE_DIR / "benches" / template).is_file():
                 path = Path(benches) / pattern.format(cell=name)
-                path.write_text(render_bench(template, name, table, source, plan, wiring))
+                path.write_text(render_bench(template, name, table, source, plan, capacitance))
                 written.append(path)
     for name, template in CELL_TEMPLATES.items():
         path = Path(cells) / f"{name}.spice"

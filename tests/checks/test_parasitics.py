@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from lugsize.checks import parasitics
-from lugsize.netlist import render
+from lugsize.netlist import render, wiring
 from lugsize.checks.parasitics import ParasiticsError
 from conftest import COMMITTED_RECORD, ROOT
 
@@ -96,11 +96,11 @@ def test_check_passes_within_tolerance_and_fails_past_it():
 
 def test_check_reads_only_a_whole_file():
     text = parasitics.render(_written(), ["a.spice"])
-    assert parasitics.committed(text)["ota1"]["OUTP"] == pytest.approx(40e-15)
+    assert wiring.committed(text)["ota1"]["OUTP"] == pytest.approx(40e-15)
     with pytest.raises(ParasiticsError, match=r"\[ota1\] must give .* and lacks INN"):
-        parasitics.committed(text.replace("INN   =", "INX   ="))
+        wiring.committed(text.replace("INN   =", "INX   ="))
     with pytest.raises(ParasiticsError):
-        parasitics.committed("[ota1\nOUTP = 1")
+        wiring.committed("[ota1\nOUTP = 1")
 
 
 def test_pieces_of_an_rc_net_sum_as_one():
@@ -191,6 +191,6 @@ def test_netlist_command_fails_on_missing_section(tmp_path, capsys):
 
 
 def test_committed_file_reads_whole():
-    table = parasitics.load()
+    table = wiring.load()
     assert sorted(table) == ["ota1", "ota2"]
     assert all(sorted(table[cell]) == sorted(ports) for cell, ports in parasitics.OPAMPS.items())
