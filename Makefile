@@ -75,7 +75,7 @@ rebuilt: venv
 # the outlines that the area model is fitted to and tested on, from the
 # layout generator's plans of the layout release and the winner
 drawn-area: venv
-	$(PYTHON) -m lugsize.sizing.area --measure --out $(AREA_OUT)
+	$(PYTHON) -m lugsize.layout.outlines --out $(AREA_OUT)
 
 layout: venv
 	$(PYTHON) -m lugsize.layout --record $(RECORD)
