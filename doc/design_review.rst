@@ -41,7 +41,7 @@ the fix or the reason for none, and what covers it.
      - high
      - ``lugsize/models.py`` writes one include per ``[[corner]]`` entry, with
        the passive corner swapped in; every project simulation uses it.
-     - ``tests/test_corner_include.py``: ota1_ac at ss and ff through
+     - ``tests/kit/test_corner_include.py``: ota1_ac at ss and ff through
        ``signoff sim --schematic`` and through the include, every figure
        within 0.5 %.
    * - 2
@@ -51,7 +51,7 @@ the fix or the reason for none, and what covers it.
      - Every load branch of ``benches/ota1_ac.sp`` and ``ota2_ac.sp`` ends in
        a replica of its real node: return branches in RIN and RFB (RI2 for
        ota2) to VCM plus the input capacitance, RI2 and RFB into AC grounds.
-     - ``tests/test_handsize.py``: a 57 MHz macro opamp reads 57 MHz in the
+     - ``tests/sizing/test_handsize.py``: a 57 MHz macro opamp reads 57 MHz in the
        ota1 load; ugf against gm1/(2 pi CC) from the operating point; signoff
        fault half_miller_capacitor (spec:pm1).
    * - 3
@@ -59,7 +59,7 @@ the fix or the reason for none, and what covers it.
      - high
      - The bias cell gives each opamp its own output branch at a mirror
        ratio held in the record.
-     - ``tests/test_resonator.py``: each tail current in reson_op against
+     - ``tests/benches/test_resonator.py``: each tail current in reson_op against
        its opamp's own bench at tt, ss and ff, within 1 % (0.07 to 0.16 %
        apart in the run that wrote the test).
    * - 4
@@ -73,7 +73,7 @@ the fix or the reason for none, and what covers it.
        listed miss: q falls to 25.7 at ss, still above 20
        (``resonator:faults:half_miller_capacitor_q``), as the winner's
        ``predicted_faults`` have it (26.0), and its unit test in
-       ``tests/test_resonator.py`` is a listed xfail. On the first winner of
+       ``tests/benches/test_resonator.py`` is a listed xfail. On the first winner of
        the sizing release, whose q sat nearer its guard, the same fault read
        18.1 and was caught; the design keeps its margin (section 7).
    * - 5
@@ -84,7 +84,7 @@ the fix or the reason for none, and what covers it.
        each corner's benches in one ngspice process through spicelib, and
        the transient stage only for a candidate that holds every ac
        constraint and is smaller than the best proven one.
-     - ``tests/test_sim.py``: the one-process run reads the plain runner's
+     - ``tests/benches/test_sim.py``: the one-process run reads the plain runner's
        figures. Seconds per evaluation are recorded in ``design/winner.json``
        and ``doc/sizing.md``, a benchmark and not a gate.
    * - 6
@@ -101,8 +101,8 @@ the fix or the reason for none, and what covers it.
      - low
      - ``lugsize/handsize.py`` scales R C by 1/(1 + 1.5 f0/fu) and uses the
        corrected p2, with the load conductance added.
-     - ``tests/test_handsize.py``: hand ugf, p2 and PM of ota1 against its
-       schematic at tt. ``tests/test_resonator.py``: f0 from the kit's R and
+     - ``tests/sizing/test_handsize.py``: hand ugf, p2 and PM of ota1 against its
+       schematic at tt. ``tests/benches/test_resonator.py``: f0 from the kit's R and
        C with the correction, and ``handsize.predicted_f0``, against reson_ac
        at tt within 1 %.
    * - 8
@@ -110,7 +110,7 @@ the fix or the reason for none, and what covers it.
      - medium
      - ``make study`` (``lugsize/study.py``) scales the xhigh_po sheet by the
        kit's body coefficients at the four conditions; ``doc/temperature_study.md``.
-     - ``tests/test_study.py``: one unit at -40, 27 and 85 C through the
+     - ``tests/checks/test_study.py``: one unit at -40, 27 and 85 C through the
        study's model against the kit's coefficients within 5 %.
    * - 9
      - ``trnoise`` cannot be seeded and halves its variance between points.
@@ -137,8 +137,8 @@ the fix or the reason for none, and what covers it.
      - Failed trials complete as infeasible in the optimiser only; the
        project's other readers raise on a missing value (``lugsize/bench.py``
        raises on a failed measure or a missing figure).
-     - ``tests/test_bench.py`` for the readers;
-       ``tests/test_optimise.py``: a study whose second trial fails to
+     - ``tests/benches/test_bench.py`` for the readers;
+       ``tests/sizing/test_optimise.py``: a study whose second trial fails to
        simulate completes all its trials, with that one infeasible and
        counted, and a missing corner value still raises in the aggregator.
    * - 13
@@ -147,10 +147,10 @@ the fix or the reason for none, and what covers it.
      - low
      - The hand sizing takes R from the noise row at ss with a resistor share
        of the noise power (13.4 kOhm in design/hand.toml against a bound of 18.75 kOhm).
-     - ``tests/test_handsize.py``: the R bound at ss. ``lugsize/area.py``
+     - ``tests/sizing/test_handsize.py``: the R bound at ss. ``lugsize/area.py``
        gives the passive floor of both variants and the capacitor grid,
        44 units in a dummy ring at 11,512 um2, inside the finding's range
-       (``tests/test_area.py``).
+       (``tests/sizing/test_area.py``).
 
 3. Cases of the second review
 -----------------------------
@@ -181,7 +181,7 @@ on one block at one corner or more, where a part exists.
        VCM and 50 fF. With the schematic of this release, that load lowers
        ota1's DC gain by 3.1 to 3.3 dB and its ugf by 4 to 5 % at tt, ss
        and ff (one-off runs of ota1_ac with and without the branch);
-       ``tests/test_second_review.py`` keeps the case at tt. Every resonator
+       ``tests/netlist/test_second_review.py`` keeps the case at tt. Every resonator
        bench loads OUT1 with the next RIN to VCM and 50 fF and OUT2 with
        50 fF (``lugsize/templates/reson_parts.j2``).
    * - 3
@@ -226,7 +226,7 @@ the modules. Its findings are listed below with their fixes and tests.
        vds - vdsat over the transistors; project rows supply1, supply2
        (within 15 %) and saturation1, saturation2 (at least 50 mV).
      - signoff faults half_stage1_load and half_bias_diode, caught by
-       spec:supply1 at tt, ss and ff; ``tests/test_oppoint.py``: supply
+       spec:supply1 at tt, ss and ff; ``tests/benches/test_oppoint.py``: supply
        current against IBIAS plus the PMOS drain currents at VDD within 1 %,
        and the tail's margin against ngspice's show.
    * - 3
@@ -236,7 +236,7 @@ the modules. Its findings are listed below with their fixes and tests.
      - ``lugsize.kit.models`` prints one line and exits 1; ``lugsize/record.py``
        reads every table whole against a schema and names the table as the
        file writes it.
-     - ``tests/test_models.py``; ``tests/test_record.py``: the first key of
+     - ``tests/kit/test_models.py``; ``tests/netlist/test_record.py``: the first key of
        every table deleted in turn, deleted tables and headers, unknown keys
        and tables, a garbled prediction, an inverted VCM window.
    * - 4
@@ -253,7 +253,7 @@ the modules. Its findings are listed below with their fixes and tests.
      - Text corrected; ``make datasheet`` (``lugsize/datasheet.py``) writes
        the results table from the signoff run's values and names the run;
        the comments say what the code does and why.
-     - ``tests/test_datasheet.py``.
+     - ``tests/handover/test_datasheet.py``.
 
 5. Fault draw
 -------------
@@ -382,7 +382,7 @@ four conditions.
      - q_ring at tt, ss and ff in the resonator release's sign-off run; q and q_ring at the study's
        conditions in ``make study`` on the hand sizing's cells (least 24.9
        and 25.2 at high_hot);
-       ``tests/test_resonator.py`` reads -30 on a tank with negative R.
+       ``tests/benches/test_resonator.py`` reads -30 on a tank with negative R.
    * - 16
      - With a fixed bias no RQ and RZ hold Q at ss and at 85 C with low R
        and C.
@@ -423,7 +423,7 @@ four conditions.
      - Fault no_startup (the branch removed from the template): bias_start
        reads -100 % at tt and ff in the resonator release's sign-off run (at
        ss, 85 C, leakage starts the reference without it), while the ramp
-       case still starts, as the finding says. ``tests/test_resonator.py`` runs the
+       case still starts, as the finding says. ``tests/benches/test_resonator.py`` runs the
        patched cell at tt.
    * - 20
      - Free pair widths break the current density rule, and an NMOS
@@ -433,7 +433,7 @@ four conditions.
        density, and the wide MR2 sits in its own n-well on its source, so
        the tables' beta-multiplier equation gives RB within 1 % of the
        simulated current; the output ratios are in the record.
-     - ``tests/test_bias.py``: the hand model's reference current and gm
+     - ``tests/benches/test_bias.py``: the hand model's reference current and gm
        against the operating point at tt, ss and ff within 5 % (0.5 to
        2.9 % in the run that wrote the test).
 
@@ -467,7 +467,7 @@ with their fixes.
        winner's figures then disagreed with ``make verify`` by up to 15 %.
      - ``lugsize/sim.py`` passes the candidate's own cell folder to
        ``cmloop.compose`` and ``oppoint.compose``; the study was run again.
-     - ``tests/test_sim.py``: a marked bias cell in the candidate's folder
+     - ``tests/benches/test_sim.py``: a marked bias cell in the candidate's folder
        reaches both decks. ``make verify`` on the second winner: all 153
        figures of 30 runs agree.
    * - The plan's currents of a candidate did not follow RB, so the supply
@@ -480,7 +480,7 @@ with their fixes.
    * - optuna 5 deprecates ``constraints_func``, which the plan names.
      - Each trial's violations go to ``Trial.set_constraint`` in a fixed
        order, which TPE reads the same way.
-     - ``tests/test_optimise.py``: a failed trial's constraints are all
+     - ``tests/sizing/test_optimise.py``: a failed trial's constraints are all
        1,000.
 
 The half-CC fault shows what a least-area winner costs in catchable faults.
@@ -535,7 +535,7 @@ project's own checks. Figures name the trial they were read on.
        on every piece of net cmfb, and the operating-point bench knows a
        dummy whose drain and source are two pieces of one net.
      - ``signoff sim`` ran reson_ac and reson_tran at tt on both
-       extractions. ``tests/test_cmloop.py`` and ``tests/test_oppoint.py``
+       extractions. ``tests/benches/test_cmloop.py`` and ``tests/benches/test_oppoint.py``
        hold the split nets.
    * - 23
      - The opamps' four-side ring ties and equal-length pair straps (the
@@ -561,7 +561,7 @@ project's own checks. Figures name the trial they were read on.
      - Fixed. ``make parasitics`` writes ``design/parasitics.toml``, and
        the opamp benches add it at the outputs and at the input replicas.
        In CI ``make check`` compares it with a fresh extraction.
-     - ``tests/test_parasitics.py`` holds the reader, and the sign-off run
+     - ``tests/checks/test_parasitics.py`` holds the reader, and the sign-off run
        judges pm1 and pm2 with it.
    * - 25
      - Extraction moved pm, ugf and q past the guard bands the sizing
@@ -569,7 +569,7 @@ project's own checks. Figures name the trial they were read on.
        against 4.9 and 9.8, q's 1/q by up to 0.0028.
      - The guard bands were recalibrated and the optimiser rerun
        (``doc/sizing.md`` section 9).
-     - ``tests/test_optimise.py`` holds candidates just inside and just
+     - ``tests/sizing/test_optimise.py`` holds candidates just inside and just
        outside each new bound. The rerun's guards took their moves from a
        run with the opamps extracted "c". With "rc", supply1 of trial 389
        read -15.09 % at ss, 0.09 % past its row, and a third attempt that
@@ -581,7 +581,7 @@ project's own checks. Figures name the trial they were read on.
        extraction renames.
      - Fixed. ``lugsize.benches.probe`` finds the transistors by their nets in
        either netlist and writes the sums.
-     - ``tests/test_probe.py`` holds the search. On the schematic the probed
+     - ``tests/benches/test_probe.py`` holds the search. On the schematic the probed
        figures equal the deck benches' at tt, ss and ff.
    * - 27
      - Finding 11 asks for an open RFB unit planted in the layout generator.
@@ -599,7 +599,7 @@ project's own checks. Figures name the trial they were read on.
        centroid (finding 23 gives why the first fix was taken back). The
        bias cell's plan draws the whole start-up branch or refuses, and the
        fault no_startup carries its floorplan edit in its patch.
-     - ``tests/test_layout.py``; drc and lvs of ota1, ota2 and bias.
+     - ``tests/layout/test_layout.py``; drc and lvs of ota1, ota2 and bias.
 
 Extracted against schematic f0 (finding 6): the schematic lists every
 resistor unit as drawn, so the heads are in both netlists, and with the MIM
@@ -640,7 +640,7 @@ figures to the digits below.
        end from a net of its own; schematic and layout agree and LVS
        matches. Every fault's build ends with ``make extracted``.
      - the fault run: spec:f0 reads 3.05 MHz at tt, caught;
-       ``tests/test_faults.py`` renders the patched template and finds the
+       ``tests/flow/test_faults.py`` renders the patched template and finds the
        one open unit.
    * - 30
      - A planned current from the hand model carries the model's own error
@@ -655,7 +655,7 @@ figures to the digits below.
      - the sign-off run: supply1 -6.96 to +0.19 % and supply2 -6.81 to
        +0.68 % at tt, ss and ff; half_stage1_load (+55.2 to +67.4 %) and
        half_bias_diode (+65.1 to +78.4 %) caught by spec:supply1 at all
-       three corners; ``tests/test_supply.py``.
+       three corners; ``tests/netlist/test_supply.py``.
    * - 31
      - Rows at -40 and 85 C would repeat reson_tran's 1 ms start-up ramp at
        two more temperatures per corner, past the sign-off budget.
@@ -676,7 +676,7 @@ the nets of each drawn cell with KLayout and measures, inside every capm
 rectangle, the top plate's metal 4 over the bottom plate's metal 3 and the
 edges of either there; the tech file's coefficients give 10.47 fF for each
 10 um x 10 um unit of the grid, as the hand calculation of the generator's
-plate does (``tests/test_extraction.py`` holds one drawn unit against it
+plate does (``tests/checks/test_extraction.py`` holds one drawn unit against it
 within 5 %). Each plate pair's capacitor lines are scaled down by that
 amount, never by more than Magic put between the two nets: the grid's four
 pairs lose all of Magic's 98.9 to 101.2 fF, and the opamps' single units
@@ -689,7 +689,7 @@ half_integrating_resistor reads 5.89 MHz and is caught.
 Two runs of the flow were compared for repeatability. The layout generator
 wrote equal geometry but stamped each .mag and .gds with the clock; it now
 sets a fixed stamp, and two runs of ``make layout`` write byte-equal files
-(``tests/test_layout.py``). ``signoff extract`` of that layout, run twice,
+(``tests/layout/test_layout.py``). ``signoff extract`` of that layout, run twice,
 gave byte-equal netlists of ota1, ota2 and bias. The resonator's differed:
 2,421 against 2,400 capacitor lines and 313 device lines with other piece
 names, with the same resistor network, every net's capacitance within
@@ -708,7 +708,7 @@ q by 0.017 % at tt.
 ``make`` no longer rewrites a committed file: the hand sizing record, the
 cells and the benches are rendered into ``build/rebuilt/``, and signoff's
 rebuilt check compares each with its committed copy (``design/hand.toml``
-now included). ``tests/test_rebuilt.py`` reads the Makefile through
+now included). ``tests/flow/test_rebuilt.py`` reads the Makefile through
 ``make -n`` and holds that ``make all`` renders those three kinds of file
 into ``build/rebuilt/`` only.
 
@@ -732,11 +732,11 @@ run its row names. The whole suite ran in ``make check`` on commit 67ba425
        a tail cut to ``XM5 tail pbias VDD`` left saturation1 unjudged.
      - Every X and M line is read by one rule, and a line that is neither
        a readable transistor nor a kit passive or project cell raises.
-       ``tests/test_oppoint.py`` holds the cut tail and nine other forms.
+       ``tests/benches/test_oppoint.py`` holds the cut tail and nine other forms.
    * - 34
      - The worst-of-two-tails picks of start_error_pct and ramp_error_pct
        had no case with unequal tails.
-     - ``tests/test_resonator.py`` runs the committed pick lines in ngspice
+     - ``tests/benches/test_resonator.py`` runs the committed pick lines in ngspice
        with planted tails, unequal in both orders and of opposite signs,
        and ramp_error_pct against a hand value of 4.0 %.
    * - 35
@@ -744,7 +744,7 @@ run its row names. The whole suite ran in ``make check`` on commit 67ba425
        constraint never computed read as met.
      - Each edge has a pair just inside and just past it, final_check and
        the nearest-trial pick see unequal candidates in both orders, and a
-       missing constraint raises (``tests/test_optimise.py``). An unproven
+       missing constraint raises (``tests/sizing/test_optimise.py``). An unproven
        trial's bias_start alone stands in as held, since the forced start
        runs in the transient stage and only a proven trial can win.
    * - 36
@@ -759,7 +759,7 @@ run its row names. The whole suite ran in ``make check`` on commit 67ba425
      - A missing ``design/parasitics.toml`` or section left the resonator's
        wiring out of the opamp benches without a word.
      - The netlister refuses a missing file, section, port or value before
-       it writes anything (``tests/test_parasitics.py``).
+       it writes anything (``tests/checks/test_parasitics.py``).
    * - 38
      - The former own check of the MIM count printed PASS with q missed.
      - It is gone (section 9). ``make extraction-table`` judges no row and
@@ -768,25 +768,25 @@ run its row names. The whole suite ran in ``make check`` on commit 67ba425
      - ``make mc`` re-judged signoff's mismatch rows and cross-checked its
        logs.
      - It reads signoff sim's values.csv and draws the tables and
-       histograms only (``tests/test_mc.py``, with its values.csv under
+       histograms only (``tests/checks/test_mc.py``, with its values.csv under
        ``tests/fixtures/``).
    * - 40
      - The bias cell's plan allowed a missing start-up device, a switch in
        the product for the fault no_startup.
      - The plan draws the whole branch or refuses, and the fault's patch
-       carries its floorplan edit (``tests/test_layout.py``).
+       carries its floorplan edit (``tests/layout/test_layout.py``).
    * - 41
      - A lone-resistor test could not fail once the line before it passed,
        and the mismatch model was held against another design's samples
        within a factor of 2.
-     - ``tests/test_bench.py`` reads a 10 and a 20 um unit, so that body and
-       heads each meet the hand model. ``tests/test_optimise.py`` holds the
+     - ``tests/benches/test_bench.py`` reads a 10 and a 20 um unit, so that body and
+       heads each meet the hand model. ``tests/sizing/test_optimise.py`` holds the
        winner's calibrated model against its own 40 samples within a factor
        of the square root of 2 (0.89 in the run above).
    * - 42
      - The opamp datasheet's sizing described trial 144.
      - ``make datasheet`` writes the sizing tables of the opamp and
-       resonator datasheets from the record (``tests/test_datasheet.py``).
+       resonator datasheets from the record (``tests/handover/test_datasheet.py``).
    * - 43
      - The temperature study ran on trial 144's cells.
      - ``make study`` reran it on trial 389, and the document names the

@@ -28,7 +28,7 @@ The deck holds three kinds of comment line:
 
 ngspice gives [id] of a kit transistor as its channel current, positive
 whichever terminal the netlist calls drain, so swapped fingers add alike
-(tests/test_probe.py runs a swapped finger against its load's Ohm's law).
+(tests/benches/test_probe.py runs a swapped finger against its load's Ohm's law).
 A transistor whose drain and source are one net is a dummy and is left out.
 Nodes written v(INSTANCE.x.n) in the deck (.ic, .nodeset and probes) are
 renamed to the netlist's own node. A group that matches no transistor, a

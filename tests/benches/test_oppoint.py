@@ -5,7 +5,7 @@
 """The supply current against the sum of the operating-point drain currents,
 and one transistor's margin against vds and vdsat as ngspice's show prints
 them, on the ota1 schematic at tt; the supply ratio against its plan is held
-in tests/test_supply.py."""
+in tests/netlist/test_supply.py."""
 
 import re
 

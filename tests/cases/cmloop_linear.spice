@@ -2,7 +2,7 @@
 * tests/cases/cmloop_linear.spice
 * Linear two-pole loop through net cmfb, for the loop bench
 * =============================================================================
-* Written for tests/test_cmloop.py. linfet_n sinks gm v(g) at its drain,
+* Written for tests/benches/test_cmloop.py. linfet_n sinks gm v(g) at its drain,
 * linfet_p sources it, so the loop has one inversion. Each gate has its own
 * capacitance, which the break must leave on the load side.
 .subckt linfet_n d g s b gm=1m cg=0.1p

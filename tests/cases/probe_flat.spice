@@ -2,7 +2,7 @@
 * tests/cases/probe_flat.spice
 * Made-up flat netlist shaped like a resonator extraction
 * =============================================================================
-* written here for tests/test_probe.py, not extracted: transistors are
+* written here for tests/benches/test_probe.py, not extracted: transistors are
 * renumbered one per finger, nets keep the schematic's names joined by '_',
 * some fingers have drain and source swapped, dummies have drain on source,
 * and the piece xota1_tail__2 of net xota1_tail stands for an "rc" extraction.

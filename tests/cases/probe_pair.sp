@@ -3,7 +3,7 @@
 * tests/cases/probe_pair.sp
 * Two-finger probe group into a known resistor
 * =============================================================================
-* written here for tests/test_probe.py; the two fingers' current flows only
+* written here for tests/benches/test_probe.py; the two fingers' current flows only
 * through RLOAD, so the group's sum is v(out) / RLOAD.
 
 VDD   vdd  0    1.2

@@ -2,7 +2,7 @@
 * tests/cases/probe_pair.spice
 * Two unequal PMOS fingers and a dummy on one output
 * =============================================================================
-* written here for tests/test_probe.py: X2 is written source first, as an
+* written here for tests/benches/test_probe.py: X2 is written source first, as an
 * extraction may write a finger, and X3 is a dummy with drain on source.
 
 .subckt pair VDD VSS G OUT

@@ -83,16 +83,31 @@ It is not a sign-off.
 
 ## 3. Layout of the repository
 
-The folders are listed below.
+The package `lugsize/` is laid out by stage, in the order of the flow. A
+module imports only from its own stage and the stages above it in the first
+table, and `tests/` holds the tests of each stage in a folder of the same
+name.
+
+| Stage                | Contents                                                                                       |
+|----------------------|------------------------------------------------------------------------------------------------|
+| `lugsize/spec.py`    | the specification from the locked limits and the project's settings from `design/settings.toml` |
+| `lugsize/kit/`       | model includes, gm/ID tables, the xhigh_po drift and the Magic generators' drawing rules          |
+| `lugsize/netlist/`   | the sizing record, the templates in `cells/`, `benches/` and `parts/`, and their rendering       |
+| `lugsize/benches/`   | bench runners: plain decks, operating point, CMFB loop, probes, the optimiser's runner          |
+| `lugsize/sizing/`    | hand sizing, area model, worst-corner aggregation, optimiser                                    |
+| `lugsize/layout/`    | device rows, capacitor grid, resistor rows, top cell, Magic Tcl, drawn outlines                 |
+| `lugsize/checks/`    | `make verify`, own extraction, extraction table, wiring at the opamp ports, mismatch pages, temperature study |
+| `lugsize/handover/`  | the datasheet writer                                                                            |
+
+The other folders are listed below.
 
 | Path          | Contents                                                           |
 |---------------|--------------------------------------------------------------------|
-| `lugsize/`    | models, gmid, handsize, record, netlist and templates, bench, cmloop, oppoint, probe, supply, datasheet, study, corners, sim, area, optimise, verify, mc, parasitics, extraction, extraction_table, layout |
 | `cells/`      | generated schematics of the opamps, the bias cell and the resonator |
 | `benches/`    | generated ngspice benches that signoff runs                        |
-| `design/`     | `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, `supply.toml`, its planned supply ratios, and `parasitics.toml`, the resonator's wiring at the opamp ports |
+| `design/`     | `settings.toml`, the project's own settings, `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, `supply.toml`, its planned supply ratios, `parasitics.toml`, the resonator's wiring at the opamp ports, and `drawn_area.toml`, the drawn outlines |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
-| `tests/`      | pytest tests, `cases/` (inputs written here), `fixtures/` (files taken from a tool run: signoff sim's values.csv), `faults/` (the fault patches) |
+| `tests/`      | pytest tests by stage (`flow/` for the fault patches, the rebuilt views and the stage order), `cases/` (inputs written here), `fixtures/` (files taken from a tool run: signoff sim's values.csv), `faults/` (the fault patches) |
 | `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,

@@ -181,7 +181,7 @@ resonator's RIN and 50 fF, and OUT2 carries 50 fF. The common-mode bench is a
 command that `lugsize.benches.cmloop` runs: it copies the cell with the gates on net
 cmfb moved to a new net, and the loop gain follows from the two injections by
 the general feedback theorem. Its result on a linear two-pole loop agrees with
-the analytic margin within 0.5 deg (tests/test_cmloop.py). The operating-point
+the analytic margin within 0.5 deg (tests/benches/test_cmloop.py). The operating-point
 bench is a command that `lugsize.benches.oppoint` runs: it lists the transistors of the
 netlist under test, so the extraction's renamed fingers are read as well, and
 prints the least margin. The bias cell has its own supply in these benches,
@@ -189,7 +189,7 @@ and VIB reads the reference current it gives the opamp. On the ota1 schematic
 at tt the supply current agrees with the diode's current plus the drain
 currents of the PMOS devices at VDD within 1 %, and
 the margin of the tail with vds and vdsat as ngspice's show prints them
-(tests/test_oppoint.py).
+(tests/benches/test_oppoint.py).
 
 The supply figures of the operating-point bench are listed below.
 
@@ -220,7 +220,7 @@ On the ota1 and ota2 schematics at tt each mirror is within 15 % of its
 multipliers and the branches sum to the supply ratio within 1 %. The tail
 and CMFB tail, at vds of 0.21 and 0.25 V against their diode's 0.53 V, carry
 9 to 12 % under theirs, which puts the ratio 12 to 13 % under the hand sum
-(tests/test_supply.py).
+(tests/netlist/test_supply.py).
 
 ## 6. Limits of this release
 

@@ -85,7 +85,7 @@ the 40-sample run of signoff over the model for the hand sizing (0.53 %
 against 0.32 %). The rest is the opamps' and the bias cell's mismatch, which
 moves fu and f0 with it. On the committed winner the calibrated model gives
 0.514 % against 0.456 % from the 40 f0_mc samples of the sign-off run of
-`make check` on commit 67ba425 (2026-12-20), a ratio of 0.89, and `tests/test_optimise.py` holds that ratio
+`make check` on commit 67ba425 (2026-12-20), a ratio of 0.89, and `tests/sizing/test_optimise.py` holds that ratio
 within a factor of the square root of 2 either way.
 
 ## 4. Evaluation
@@ -293,7 +293,7 @@ The f0 window is the row's 4.85 to 5.15 MHz less GUARD_F0 (1 %), divided by
 mismatch window takes the same shift on its centre, since f0_mc binds on the
 extraction too. The study conditions keep their bounds (q 20, pm 55 deg, ugf
 88 MHz). Under the new guards trial 144 misses pm1 by 1.0 deg at ff.
-`tests/test_optimise.py` holds a case just inside and just outside each new
+`tests/sizing/test_optimise.py` holds a case just inside and just outside each new
 bound.
 
 ### 9.3 Even capacitor units
@@ -301,7 +301,7 @@ bound.
 The resonator's layout splits each capacitor into two equal columns, so
 capacitor_units is drawn from 8 to 14 in steps of two (8 to 18 for
 all-rows), and the hand sizing's 11 units go up to 12 in the enqueued first
-trial, with R following for f0. `tests/test_optimise.py` draws the space of
+trial, with R following for f0. `tests/sizing/test_optimise.py` draws the space of
 both variants and finds only even values.
 
 ### 9.4 Run
@@ -411,7 +411,7 @@ record's mirror multipliers (IBIAS, MB3, tail, CMFB tail and stage 2:
 
 The tail and CMFB tail run at vds of 0.21 and 0.25 V against the 0.53 V of
 their diode and carry 9 to 12 % under their multipliers, which puts the
-ratio 12 to 13 % under the hand sum (`tests/test_supply.py`). The rows on
+ratio 12 to 13 % under the hand sum (`tests/netlist/test_supply.py`). The rows on
 the schematic before and after the change read as follows.
 
 | Row     | Before: tt, ss, ff %    | After: tt, ss, ff %     |

@@ -47,7 +47,7 @@ constant-gm reference follows R as the kit's coefficients have it. The heads
 keep their coefficients, which ngspice applies, and the MIM capacitors keep the
 kit's own model. One unit of the integrating resistor simulated through such an
 include at -40, 27 and 85 C follows the kit's body and head coefficients within
-5 % of the expected change (tests/test_study.py).
+5 % of the expected change (tests/checks/test_study.py).
 
 The benches below run at each condition on the committed cells, which are
 rendered from the sizing record of trial 389 (`design/winner.json`), one
