@@ -11,9 +11,9 @@ simulated here on cells/*.spice with the project's own bench runners.
 
 The sizing tables of both datasheets are read from the sizing record, with
 each device's instances and kit type taken from the cell templates that
-render it, so that a table lists what the committed cells hold. Only the
-text between a table's two marker lines is replaced. A missing file, record
-key, row, corner or marker raises.
+render it and the passives macros they import, so that a table lists what
+the committed cells hold. Only the text between a table's two marker lines
+is replaced. A missing file, record key, row, corner or marker raises.
 """
 
 import argparse
@@ -51,11 +51,14 @@ SIZING_END         = "<!-- end of sizing {name} -->"
 PARTS              = ("results", "sizing")
 WRAP               = 80
 
-# template parts: a device line, a macro, a call of the string or capacitor macro
+# template parts: a device line, an import, a macro, a macro's kit type and
+# instance name, a macro call
 DEVICE_LINE        = re.compile(r"^(X\w+)\s.*?\bsky130_fd_pr__(\w+)\s+w=\{\{\s*(\w+)\.w\s*\}\}", re.M)
+IMPORT             = re.compile(r'\{%-?\s*import\s+"([^"]+)"\s+as\s+(\w+)')
 MACRO              = re.compile(r"\{%-?\s*macro\s+(\w+)\(.*?%\}(.*?)\{%-?\s*endmacro", re.S)
 MACRO_MODEL        = re.compile(r"sky130_fd_pr__(\w*?)(\{\{\s*unit\.model\s*\}\})?\s+[wl]=")
-MACRO_CALL         = re.compile(r'\b(string|capacitor)\("(\w+)",\s*"[^"]*",\s*"[^"]*",\s*([\w.]+)')
+MACRO_INSTANCE     = re.compile(r'"(X[A-Z]+)"\s*~\s*prefix\b(\s*~\s*"_")?')
+MACRO_CALL         = re.compile(r'\b(?:(\w+)\.)?(\w+)\("(\w+)",\s*"[^"]*",\s*"[^"]*",\s*([\w.]+)')
 
 # damping table: key, heading, format
 DAMPING            = (("f0_mhz",      "f0 MHz",      "{:.3f}"),
@@ -212,25 +215,64 @@ class Device:
     string:    bool    # a string of resistor units, whose width code the record gives
 
 
+@dataclass(frozen=True)
+class Macro:
+    kind:     str      # kit type, or a resistor string's type less its width code
+    string:   bool     # writes a string of resistor units
+    instance: str      # instance name ahead of the call's prefix
+    suffix:   str      # "_*" for a macro that numbers one line a unit
+
+
+def macros(text):
+    """{name: Macro} of a template's macros, or None for a macro that writes no kit device."""
+    found = {}
+    for name, body in MACRO.findall(text):
+        model = MACRO_MODEL.search(body)
+        if not model:
+            found[name] = None
+            continue
+        instance = MACRO_INSTANCE.search(body)
+        if not instance:
+            raise DatasheetError(f"template macro {name} names no instance")
+        found[name] = Macro(model[1], bool(model[2]), instance[1], "_*" if instance[2] else "")
+    return found
+
+
+def part(name):
+    """An imported template's text, from the first template folder that holds it, as the renderer reads it."""
+    for folder in render.TEMPLATE_FOLDERS:
+        path = Path(render.TEMPLATE_DIR) / folder / name
+        if path.is_file():
+            return path.read_text()
+    raise DatasheetError(f"template imports {name}, which no template folder holds")
+
+
 def template_devices(text):
     """Devices of a cell template in their first order, each key once.
 
-    A device line gives its kit type beside w={{ KEY.w }}. A call of the
-    string or capacitor macro takes the type from the macro's own line, and
-    a resistor string its width code from the record.
+    A device line gives its kit type beside w={{ KEY.w }}. A call of an
+    imported macro takes the type and the instance name from the macro's own
+    line, and a resistor string its width code from the record. A template
+    that defines a kit macro of its own is refused, since the passives are
+    written by the one macro file that every template imports.
     """
-    macros = {}
-    for name, body in MACRO.findall(text):
-        found = MACRO_MODEL.search(body)
-        if not found:
-            raise DatasheetError(f"template macro {name} names no kit device")
-        macros[name] = (found[1], bool(found[2]))
+    own = [name for name, macro in macros(text).items() if macro]
+    if own:
+        raise DatasheetError(f"template defines kit macro {own[0]} of its own")
+    imported = {alias: macros(part(name)) for name, alias in IMPORT.findall(text)}
     parts = [(found.start(), found[3], found[1], found[2], False) for found in DEVICE_LINE.finditer(text)]
     for found in MACRO_CALL.finditer(text):
-        if found[1] not in macros:
-            raise DatasheetError(f"template calls macro {found[1]}, which it does not define")
-        kind, string = macros[found[1]]
-        parts.append((found.start(), found[3], f"X{'R' if string else 'C'}{found[2]}_*", kind, string))
+        alias, name, prefix, key = found.groups()
+        if alias is None:
+            raise DatasheetError(f"template calls macro {name}, which it does not define")
+        if alias not in imported:
+            raise DatasheetError(f"template calls {alias}.{name} but imports no {alias}")
+        if name not in imported[alias]:
+            raise DatasheetError(f"template calls macro {alias}.{name}, which {alias} does not define")
+        macro = imported[alias][name]
+        if macro is None:
+            raise DatasheetError(f"template macro {alias}.{name} names no kit device")
+        parts.append((found.start(), key, f"{macro.instance}{prefix}{macro.suffix}", macro.kind, macro.string))
     devices = {}
     for _, key, instance, kind, string in sorted(parts):
         known = devices.get(key)

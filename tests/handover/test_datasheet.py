@@ -293,14 +293,64 @@ def test_template_devices_in_order():
     assert devices[2].instances == ("XMN1", "XMN2") and devices[2].kind == "nfet_01v8_lvt"
 
 
+def test_passives_named_from_the_macro_file():
+    devices = {device.key: device for device in datasheet.template("ota.spice.j2")}
+    assert devices["miller_capacitor"].instances == ("XCCP", "XCCN")
+    assert (devices["miller_capacitor"].kind, devices["miller_capacitor"].string) == ("cap_mim_m3_1", False)
+    assert devices["load_resistor"].instances == ("XRLP_*", "XRLN_*")
+    assert (devices["load_resistor"].kind, devices["load_resistor"].string) == ("res_xhigh_po_", True)
+
+
+def test_capacitor_units_numbered():
+    devices = {device.key: device for device in datasheet.template("resonator.spice.j2")}
+    assert devices["resonator.integrating_capacitor"].instances == ("XC1P_*", "XC1N_*", "XC2P_*", "XC2N_*")
+
+
+def test_device_lines_and_macro_calls_in_template_order():
+    keys = [device.key for device in datasheet.template("ota.spice.j2")]
+    assert keys.index("load") < keys.index("load_resistor") < keys.index("stage2")
+    assert keys.index("miller_capacitor") < keys.index("nulling_resistor") < keys.index("cmfb_tail")
+
+
+# part files of the refusal cases: a kit macro, a macro without a kit device, one without an instance name
+PART_FILES = {
+    "kit.j2":       '{%- macro string(prefix, unit) %}\n{{ "XR" ~ prefix }} a b VSS sky130_fd_pr__res_xhigh_po_'
+                    '{{ unit.model }} l={{ unit.l }}\n{%- endmacro %}\n',
+    "plain.j2":     '{%- macro string(prefix, unit) %}\nXR{{ prefix }} a b VSS resistor\n{%- endmacro %}\n',
+    "nameless.j2":  '{%- macro string(prefix, unit) %}\nX1 a b sky130_fd_pr__cap_mim_m3_1 w={{ unit.w }}\n'
+                    '{%- endmacro %}\n',
+}
+
+
+@pytest.fixture()
+def part_files(tmp_path, monkeypatch):
+    """A template folder whose parts hold the refusal cases' macro files."""
+    (tmp_path / "parts").mkdir()
+    for name, text in PART_FILES.items():
+        (tmp_path / "parts" / name).write_text(text)
+    monkeypatch.setattr(datasheet.render, "TEMPLATE_DIR", tmp_path)
+    return tmp_path
+
+
+def test_part_macro_read(part_files):
+    devices = datasheet.template_devices('{%- import "kit.j2" as kit %}\n{{- kit.string("LP", "a", "b", a) }}\n')
+    assert [(device.key, device.instances, device.kind, device.string) for device in devices] == \
+        [("a", ("XRLP",), "res_xhigh_po_", True)]
+
+
 @pytest.mark.parametrize("text, message", [
     ("* no devices\n", "no kit device"),
     ("XM1 d g s b sky130_fd_pr__nfet_01v8 w={{ a.w }}\nXM2 d g s b sky130_fd_pr__pfet_01v8 w={{ a.w }}\n",
      "two kit types"),
-    ('{{- string("LP", "x1", "g", a) }}\n', "does not define"),
-    ('{%- macro string(p, f, l, unit) %}\nXR{{ p }} a b VSS resistor\n{%- endmacro %}\n', "names no kit device"),
+    ('{{- string("LP", "x1", "g", a) }}\n', "string, which it does not define"),
+    ('{{- kit.string("LP", "x1", "g", a) }}\n', "imports no kit"),
+    ('{%- import "kit.j2" as kit %}\n{{- kit.strings("LP", "x1", "g", a) }}\n', "kit does not define"),
+    ('{%- import "missing.j2" as kit %}\n{{- kit.string("LP", "x1", "g", a) }}\n', "no template folder"),
+    ('{%- import "plain.j2" as kit %}\n{{- kit.string("LP", "x1", "g", a) }}\n', "names no kit device"),
+    ('{%- import "nameless.j2" as kit %}\n{{- kit.string("LP", "x1", "g", a) }}\n', "names no instance"),
+    (PART_FILES["kit.j2"] + '{{- string("LP", "x1", "g", a) }}\n', "string of its own"),
 ])
-def test_garbled_template_refused(text, message):
+def test_garbled_template_refused(part_files, text, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.template_devices(text)
 

@@ -2,13 +2,8 @@
     reson_parts.j2
     Supplies, drive and next-stage load of the resonator benches
     ============================================================================= #}
-{% macro string(prefix, first, last, unit, units) %}
-{%- for index in range(units) %}
-{%- set head = first if index == 0 else prefix|lower ~ '_' ~ index %}
-{%- set tail = last if index == units - 1 else prefix|lower ~ '_' ~ (index + 1) %}
-{{ "%-9s %-7s %-7s %-4s" | format("XR" ~ prefix ~ "_" ~ (index + 1), head, tail, "vss") }} sky130_fd_pr__res_xhigh_po_{{ unit.model }} l={{ unit.l }}
-{%- endfor %}
-{%- endmacro %}
+{%- import "passives.j2" as passives %}
+{%- set columns = passives.bench_columns %}
 
 {% macro supplies(vcm, ramp_ms=none) -%}
 * ---- supplies ---------------------------------------------------------------
@@ -30,8 +25,8 @@ VCM   vcm  0    {vcm}
 * ---- next-stage load ----------------------------------------------------------
 * OUT1 drives the next resonator's RIN and the modulator input, OUT2 the
 * quantizer and feedforward paths
-{{- string("NXP", "out1p", "vcm", resonator.input_resistor, resonator.input_resistor.positive_units) }}
-{{- string("NXN", "out1n", "vcm", resonator.input_resistor, resonator.input_resistor.negative_units) }}
+{{- passives.resistor_string("NXP", "out1p", "vcm", resonator.input_resistor, resonator.input_resistor.positive_units, columns) }}
+{{- passives.resistor_string("NXN", "out1n", "vcm", resonator.input_resistor, resonator.input_resistor.negative_units, columns) }}
 CNP   out1p vss {{ resonator.next_stage_capacitance_f }}
 CNN   out1n vss {{ resonator.next_stage_capacitance_f }}
 CQP   out2p vss {{ resonator.quantizer_capacitance_f }}
