@@ -183,7 +183,7 @@ on one block at one corner or more, where a part exists.
        and ff (one-off runs of ota1_ac with and without the branch);
        ``tests/netlist/test_second_review.py`` keeps the case at tt. Every resonator
        bench loads OUT1 with the next RIN to VCM and 50 fF and OUT2 with
-       50 fF (``lugsize/templates/reson_parts.j2``).
+       50 fF (``lugsize/netlist/parts/reson_parts.j2``).
    * - 3
      - PM on the extracted opamps leaves out the resonator's own wiring and
        capacitor-plate capacitance.
