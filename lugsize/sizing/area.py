@@ -60,7 +60,7 @@ MEASURED_RECORDS     = (MEASURED_RECORD, "design/winner.json")
 OPAMPS               = record.OTA_CELLS
 DRAWN_CELLS          = (*record.OTA_CELLS, "bias", "resonator")
 
-# record table: (schematic devices it sizes, kit model), as in templates/
+# record table: (schematic devices it sizes, kit model), as in the cell templates
 OTA_TRANSISTORS      = {"bias_diode":     (1, NFET), "bias_mirror":    (1, NFET), "bias_pmos": (1, PFET),
                         "tail":           (1, PFET), "input_pair":     (2, PFET), "load":      (2, NFET),
                         "stage2":         (2, NFET), "stage2_load":    (2, PFET), "cmfb_tail": (1, PFET),
