@@ -45,6 +45,7 @@ from pathlib import Path
 
 from lugsize.benches import bench
 from lugsize.kit import models
+from lugsize.netlist import markers
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -52,7 +53,6 @@ from lugsize.kit import models
 KIT_FET     = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 KIT_PASSIVE = re.compile(r"^sky130_fd_pr__(res|cap|diode)_\w+$", re.I)
 CELLS       = bench.ROOT / "cells"
-MARKER      = "* transistors: lugsize.benches.oppoint prints vds and vdsat of each one here"
 PARAMETER   = re.compile(rf"^\s*@m\.(\S+?)\[(vds|vdsat)\]\s*=\s*({bench.NUMBER})\s*$", re.I)
 FIGURES     = ("ibias_ua", "supply_ma", "supply_ratio", "planned_ratio", "supply_error_pct")
 
@@ -137,12 +137,12 @@ def compose(deck, netlist_text, header_path, cell, support=None):
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise OperatingPointError(f"{deck}: the first line must be a title comment")
-    if lines.count(MARKER) != 1:
+    if lines.count(markers.TRANSISTORS) != 1:
         raise OperatingPointError(f"{deck}: no single transistor marker line")
     checked, _ = transistors(netlist_text, cell)
     instance = instance_name(text, cell)
     prints = [f"print {device.vector(instance)}[vds] {device.vector(instance)}[vdsat]" for device in checked]
-    body = [line for part in lines[1:] for line in (prints if part == MARKER else [part])]
+    body = [line for part in lines[1:] for line in (prints if part == markers.TRANSISTORS else [part])]
     support = bench.support_cells(text, netlist_text, *([support] if support else []))
     return "\n".join([lines[0], f".include {header_path}", netlist_text.rstrip("\n"), *support, *body]) + "\n"
 

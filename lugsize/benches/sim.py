@@ -28,11 +28,12 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from lugsize.benches import bench, cmloop, oppoint
 from lugsize.kit import models
+from lugsize.netlist import markers
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
-MARKER        = "@@section"
+SECTION       = "@@section"             # driver's log mark, before each bench
 OPAMPS        = ("ota1", "ota2")
 # benches read at the signed-off corners and at the study's conditions
 AC_CORNER     = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_point")
@@ -85,10 +86,10 @@ def point_deck(text):
 
 
 def ring_deck(text):
-    """reson_tran cut to its ring-down, on the flat supply."""
+    """reson_tran from its ring-down marker on, the ring-down on a flat supply."""
     before, control, after = _control(text)
     try:
-        start = control.index("* ring-down from the operating point, on a flat supply")
+        start = control.index(markers.RING_DOWN)
     except ValueError:
         raise SimulationError("reson_tran has no ring-down part") from None
     return "\n".join(before + control[start:] + after) + "\n"
@@ -122,8 +123,8 @@ def driver_text(names):
     """The deck that sources each bench in turn, marking its section."""
     lines = ["* driver: one ngspice process for the benches of one corner", ".control"]
     for name in names:
-        lines += [f"echo {MARKER} {name}", f"source {name}.cir", "remcirc", "destroy all"]
-    lines += [f"echo {MARKER} end", ".endc", ".end"]
+        lines += [f"echo {SECTION} {name}", f"source {name}.cir", "remcirc", "destroy all"]
+    lines += [f"echo {SECTION} end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -131,8 +132,8 @@ def sections(log, names):
     """{bench: its lines of the log}; raise unless every bench has one."""
     found, current = {}, None
     for line in log.splitlines():
-        if line.startswith(MARKER):
-            current = line[len(MARKER):].strip()
+        if line.startswith(SECTION):
+            current = line[len(SECTION):].strip()
             found[current] = []
         elif current is not None:
             found[current].append(line)

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import jinja2
 
-from lugsize.netlist import record, supply
+from lugsize.netlist import markers, record, supply
 from lugsize.checks.parasitics import ParasiticsError, load as load_parasitics
 from lugsize.paths import relative
 
@@ -67,9 +67,12 @@ RESONATOR_BENCH = {
 
 def environment():
     folders = [str(TEMPLATE_DIR / folder) for folder in TEMPLATE_FOLDERS]
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(folders),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                              trim_blocks=False, lstrip_blocks=False)
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(folders),
+                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                   trim_blocks=False, lstrip_blocks=False)
+    # runner markers, one constant each
+    templates.globals["markers"] = markers.BY_NAME
+    return templates
 
 
 # -----------------------------------------------------------------------------

@@ -13,6 +13,7 @@ import pytest
 
 from lugsize.benches import bench, oppoint
 from lugsize.kit import models
+from lugsize.netlist import markers
 from conftest import ROOT
 
 OP   = ROOT / "benches" / "ota1_op.sp"
@@ -147,12 +148,12 @@ def test_command_fails_on_cut_line(tmp_path, capsys):
 def test_deck_prints_each_transistor(corner_includes):
     text = oppoint.compose(OP, CELL.read_text(), corner_includes["tt"], "ota1")
     assert len(re.findall(r"(?m)^print @m\.xdut\.\w+\.msky130_fd_pr__[np]fet_01v8_lvt\[vds\] ", text)) == 17
-    assert oppoint.MARKER not in text
+    assert markers.TRANSISTORS not in text
 
 
 def test_bench_without_marker_refused(tmp_path, corner_includes):
     deck = tmp_path / "op.sp"
-    deck.write_text(OP.read_text().replace(oppoint.MARKER, "* no marker"))
+    deck.write_text(OP.read_text().replace(markers.TRANSISTORS, "* no marker"))
     with pytest.raises(oppoint.OperatingPointError, match="marker"):
         oppoint.compose(deck, CELL.read_text(), corner_includes["tt"], "ota1")
 

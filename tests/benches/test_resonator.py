@@ -21,7 +21,7 @@ import pytest
 
 from lugsize.benches import bench, oppoint
 from lugsize.kit import models
-from lugsize.netlist import record
+from lugsize.netlist import markers, record
 from lugsize.sizing import handsize
 from conftest import COMMITTED_RECORD, ROOT, after_op, readings
 
@@ -235,7 +235,7 @@ def tank_resistance(sign):
 def ring_down():
     """The ring-down lines of reson_tran's control block, as a block of their own."""
     lines = control("reson_tran").splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith("* ring-down"))
+    start = lines.index(markers.RING_DOWN)
     end = lines.index("print q_ring")
     return "\n".join([".control", *lines[start:end + 1], ".endc"])
 

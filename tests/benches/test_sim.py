@@ -20,24 +20,24 @@ CELLS   = sorted((ROOT / "cells").glob("*.spice"))
 # Log sections
 # -----------------------------------------------------------------------------
 def test_sections_split_by_marker():
-    log = f"head\n{sim.MARKER} a\nx = 1\n{sim.MARKER} b\ny = 2\n{sim.MARKER} end\n"
+    log = f"head\n{sim.SECTION} a\nx = 1\n{sim.SECTION} b\ny = 2\n{sim.SECTION} end\n"
     assert sim.sections(log, ["a", "b"]) == {"a": "x = 1", "b": "y = 2"}
 
 
 def test_section_missing_refused():
     with pytest.raises(sim.SimulationError, match="before b"):
-        sim.sections(f"{sim.MARKER} a\nx = 1\n{sim.MARKER} end\n", ["a", "b"])
+        sim.sections(f"{sim.SECTION} a\nx = 1\n{sim.SECTION} end\n", ["a", "b"])
 
 
 def test_run_without_end_refused():
     with pytest.raises(sim.SimulationError, match="its end"):
-        sim.sections(f"{sim.MARKER} a\nx = 1\n", ["a"])
+        sim.sections(f"{sim.SECTION} a\nx = 1\n", ["a"])
 
 
 def test_driver_sources_in_order():
     lines = sim.driver_text(["first", "second"]).splitlines()
     assert lines.index("source first.cir") < lines.index("source second.cir")
-    assert lines[-3] == f"echo {sim.MARKER} end"
+    assert lines[-3] == f"echo {sim.SECTION} end"
 
 
 # -----------------------------------------------------------------------------
