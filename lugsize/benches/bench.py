@@ -30,6 +30,7 @@ FIGURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.I)
 ERROR_LINE  = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                          r"no such command|unable to open|too (few|many) parameters|could not find a valid modelname|"
                          r"^undefined parameter|singular matrix|no convergence", re.I)
+PROBE_LINE  = re.compile(r"^\*\s*probe\b", re.I)
 FAILED_LINE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^\s*(\w+)\s*=\s*failed\s*$",
                          re.I)
 
@@ -41,13 +42,15 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def compose(bench, cells, corner, model_folder=models.MODEL_DIR, text=None):
+def compose(bench, cells, corner, model_folder=models.MODEL_DIR, text=None, probes=None):
     """Deck text: title, corner include, cells, bench body.
 
     A project cell the bench instantiates but cells does not give is read
-    from cells/, as the opamp benches' bias cell is. A body with probe lines
-    gets its save, let and node names from lugsize.benches.probe for these cells.
-    text, when given, stands for the bench file's own text.
+    from cells/, as the opamp benches' bias cell is. text, when given, stands
+    for the bench file's own text. probes, when given, writes a body's probe
+    lines for the composed cells (lugsize.benches.probe.written); a body with
+    probe lines and no probes is refused, since ngspice would read them as
+    comments and fail later on the currents they define.
     """
     bench = Path(bench)
     if text is None:
@@ -66,13 +69,13 @@ def compose(bench, cells, corner, model_folder=models.MODEL_DIR, text=None):
         parts.append(cell.read_text())
     parts.extend(support_cells(text, "\n".join(parts)))
     body = "\n".join(lines[1:])
-    # late import: lugsize.benches.probe runs its command through this module
-    from lugsize.benches import probe
-    if probe.declared(body):
+    if probes is not None:
         try:
-            body, _ = probe.resolve(body, "\n".join(parts[2:]))
-        except probe.ProbeError as error:
+            body = probes(body, "\n".join(parts[2:]))
+        except BenchError as error:
             raise BenchError(f"{bench}: {error}") from None
+    elif any(PROBE_LINE.match(line.strip()) for line in lines[1:]):
+        raise BenchError(f"{bench}: the body declares probes; compose it with lugsize.benches.probe.written")
     parts.append(body)
     return "\n".join(parts) + "\n"
 
@@ -193,11 +196,11 @@ def printed_names(bench):
     return names
 
 
-def simulate(bench, cells, corner, folder=None):
+def simulate(bench, cells, corner, folder=None, probes=None):
     """Figures of one bench at one corner on schematic cells."""
     bench = Path(bench)
     folder = Path(folder or RUN_DIR / f"{bench.stem}_{corner}")
-    output = run_deck(compose(bench, cells, corner), folder, bench.stem)
+    output = run_deck(compose(bench, cells, corner, probes=probes), folder, bench.stem)
     return figures(output, printed_names(bench))
 
 

@@ -28,8 +28,9 @@ The deck holds three kinds of comment line:
 
 ngspice gives [id] of a kit transistor as its channel current, positive
 whichever terminal the netlist calls drain, so swapped fingers add alike
-(tests/test_probe.py runs a swapped finger against its load's Ohm's law).
-A transistor whose drain and source are one net is a dummy and is left out.
+(tests/benches/test_probe.py runs a swapped finger against its load's Ohm's
+law). A transistor whose drain and source are one net is a dummy and is
+left out.
 Nodes written v(INSTANCE.x.n) in the deck (.ic, .nodeset and probes) are
 renamed to the netlist's own node. A group that matches no transistor, a
 node that is not in the netlist, an unused group and an unparsed netlist line
@@ -52,7 +53,7 @@ KIT_DEVICE   = re.compile(r"^sky130_fd_pr__\w+$", re.I)
 DECLARATION  = re.compile(r"^\*\s*probe\s+(?!save\b|let\b)([a-z]\w*)\s+(\S+)(.*)$", re.I)
 SAVE_MARKER  = re.compile(r"^\*\s*probe\s+save\s*$", re.I)
 LET_MARKER   = re.compile(r"^\*\s*probe\s+let\s+(.*)$", re.I)
-ANY_PROBE    = re.compile(r"^\*\s*probe\b", re.I)
+ANY_PROBE    = bench.PROBE_LINE
 TERMINALS    = ("drain", "gate", "source")
 ELEMENTS     = set("abcdefghijklmnopqrstuvwxyz")
 PER_LINE     = 8           # vectors per save or let line
@@ -412,6 +413,21 @@ def without_nets_under(text, path):
 def declared(text):
     """True when a deck holds any probe line."""
     return any(ANY_PROBE.match(line.strip()) for line in text.splitlines())
+
+
+def written(body, netlist_text):
+    """A bench body with its probes written for the netlist; unchanged when it declares none.
+
+    lugsize.benches.bench.compose takes this as its probes, so that a plain
+    deck with probe lines is composed without bench importing this module.
+    """
+    if not declared(body):
+        return body
+    try:
+        text, _ = resolve(body, netlist_text)
+    except ProbeError as error:
+        raise bench.BenchError(str(error)) from None
+    return text
 
 
 # -----------------------------------------------------------------------------

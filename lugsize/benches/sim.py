@@ -26,7 +26,7 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from lugsize.benches import bench, cmloop, oppoint
+from lugsize.benches import bench, cmloop, oppoint, probe
 from lugsize.kit import models
 from lugsize.netlist import markers
 
@@ -111,7 +111,7 @@ def deck_texts(names, cells, benches, corner, model_folder):
             texts[name] = oppoint.compose(deck, cells[cell].read_text(), header, cell, cells[cell].parent)
         else:
             text = point_deck(deck.read_text()) if name == "reson_point" else None
-            text = bench.compose(deck, list(cells.values()), corner, model_folder, text=text)
+            text = bench.compose(deck, list(cells.values()), corner, model_folder, text=text, probes=probe.written)
             texts[name] = ring_deck(text) if name == "reson_ring" else text
     return texts
 

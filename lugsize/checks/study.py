@@ -303,7 +303,7 @@ def output_currents(cells, folder):
         terms = " + ".join(f"abs({device.vector(path)}[id])" for device in found)
         block += [f"let {output_name(port)} = ({terms}) * 1e6", f"print {output_name(port)}"]
     block.append(".endc")
-    text = replace_control(bench.compose(deck, [cells[name] for name in CELLS], TYPICAL), block)
+    text = replace_control(bench.compose(deck, [cells[name] for name in CELLS], TYPICAL, probes=probe.written), block)
     output = bench.run_deck(text, folder, "reson_op")
     found = bench.figures(output, [output_name(port) for port in devices])
     return {port: 1e-6 * found[output_name(port)] for port in devices}
@@ -413,7 +413,7 @@ def one(job, table, cells, fixed_cell, study_benches):
     else:
         deck = BENCH_DIR / f"{job.bench}.sp"
         netlists = [cells[name] for name in CELLS]
-    text = bench.compose(deck, netlists, job.condition, MODEL_DIR)
+    text = bench.compose(deck, netlists, job.condition, MODEL_DIR, probes=probe.written)
     return bench_figures(bench.run_deck(text, job.folder, job.bench), job.bench, table)
 
 

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lugsize.benches import bench
+from lugsize.benches import bench, probe
 from lugsize.kit import gmid, models
 from lugsize.netlist import record, render, supply
 
@@ -751,7 +751,7 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     def one(job):
         name, corner = job
         deck = folder / "benches" / f"{name}.sp"
-        text = bench.compose(deck, cells, corner.name, includes[corner.name])
+        text = bench.compose(deck, cells, corner.name, includes[corner.name], probes=probe.written)
         output = bench.run_deck(text, folder / "runs" / f"{name}_{corner.name}", name)
         return job, bench.figures(output, bench.printed_names(deck))
     jobs = jobs or os.cpu_count() or 1

@@ -49,6 +49,38 @@ def test_missing_bench_refused(tmp_path):
         bench.compose(tmp_path / "absent.sp", [], "tt")
 
 
+def test_probe_deck_needs_a_probe_writer(tmp_path):
+    deck = tmp_path / "probed.sp"
+    deck.write_text("* probed\n* probe tail_a pfet drain=xdut.tail\n.control\n* probe save\nop\n.endc\n")
+    with pytest.raises(bench.BenchError, match="declares probes"):
+        bench.compose(deck, [], "tt")
+
+
+def test_probe_writer_gets_the_body_and_cells(tmp_path):
+    deck = tmp_path / "probed.sp"
+    deck.write_text("* probed\n* probe tail_a pfet drain=xdut.tail\n.end\n")
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cell a\n.ends\n")
+    seen = []
+
+    def writer(body, netlist):
+        seen.append((body, netlist))
+        return "* written\n.end"
+    text = bench.compose(deck, [cell], "tt", probes=writer)
+    assert seen == [("* probe tail_a pfet drain=xdut.tail\n.end", ".subckt cell a\n.ends\n")]
+    assert text.endswith(".subckt cell a\n.ends\n\n* written\n.end\n")
+
+
+def test_probe_writer_fault_names_the_bench(tmp_path):
+    deck = tmp_path / "probed.sp"
+    deck.write_text("* probed\n* probe tail_a pfet drain=xdut.tail\n.end\n")
+
+    def writer(body, netlist):
+        raise bench.BenchError("probe tail_a matches no transistor")
+    with pytest.raises(bench.BenchError, match=r"probed\.sp: probe tail_a matches no transistor"):
+        bench.compose(deck, [], "tt", probes=writer)
+
+
 def test_ngspice_error_refused(tmp_path):
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.run_deck("* broken\nR1 a 0 1k\nX1 a b nosuchcell\n.end\n", tmp_path)

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from lugsize.benches import bench
+from lugsize.benches import bench, probe
 from lugsize.kit import models
 from lugsize.netlist import record
 from conftest import COMMITTED_RECORD, ROOT, after_op, readings
@@ -51,10 +51,11 @@ def operating_point(tmp_path_factory, corner_includes):
     models_folder = corner_includes["tt"].parent
     lines = readings([*((f"id_{device}", f"abs({vector(device, 'id')})") for device in DEVICES),
                       ("gm_mr1", vector("mr1", "gm"))])
-    decks = {corner: after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, models_folder), lines)
+    decks = {corner: after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, models_folder,
+                                            probes=probe.written), lines)
              for corner in CORNERS}
-    decks["startup"] = through(bench.compose(BENCHES / "reson_tran.sp", CELLS, "tt", models_folder),
-                               "print startup_branch_pct")
+    decks["startup"] = through(bench.compose(BENCHES / "reson_tran.sp", CELLS, "tt", models_folder,
+                                             probes=probe.written), "print startup_branch_pct")
 
     def one(key):
         return key, bench.figures(bench.run_deck(decks[key], folder / key))

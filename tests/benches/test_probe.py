@@ -212,6 +212,22 @@ def test_command_exits_non_zero_without_netlist(tmp_path, corner_includes, capsy
     assert code == 1 and capsys.readouterr().out == ""
 
 
+def test_writer_leaves_a_plain_body():
+    assert probe.written("op\nprint q\n", schematic_text()) == "op\nprint q\n"
+
+
+def test_writer_fault_is_a_bench_fault():
+    with pytest.raises(bench.BenchError, match="0 instances"):
+        probe.written(body("reson_op"), (ROOT / "cells" / "ota1.spice").read_text())
+
+
+def test_deck_with_probes_composed_through_the_writer(corner_includes):
+    paths = [ROOT / "cells" / f"{name}.spice" for name in CELLS]
+    text = bench.compose(BENCHES / "reson_op.sp", paths, "tt", corner_includes["tt"].parent, probes=probe.written)
+    assert not re.search(r"(?m)^\* probe (save|let)", text) and re.search(r"(?m)^save @m\.xdut\.", text)
+    assert text.endswith(probe.resolve(body("reson_op"), schematic_text())[0].rstrip("\n") + "\n")
+
+
 def test_deck_without_probes_composed_as_written(corner_includes):
     deck = BENCHES / "reson_ac.sp"
     paths = [ROOT / "cells" / f"{name}.spice" for name in CELLS]

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from lugsize.benches import bench, oppoint
+from lugsize.benches import bench, oppoint, probe
 from lugsize.kit import models
 from lugsize.netlist import markers, record
 from lugsize.sizing import handsize
@@ -131,13 +131,13 @@ def model_folder(corner_includes):
 def simulated(tmp_path_factory, model_folder):
     """{(bench, corner): figures} of the resonator benches and the opamp op benches."""
     folder = tmp_path_factory.mktemp("resonator")
-    decks = {(name, "tt"): bench.compose(BENCHES / f"{name}.sp", CELLS, "tt", model_folder)
+    decks = {(name, "tt"): bench.compose(BENCHES / f"{name}.sp", CELLS, "tt", model_folder, probes=probe.written)
              for name in ("reson_ac", "reson_tran")}
     supply = readings([*((name, f"abs({vector})") for name, vector in supply_branches()),
                        ("vcm_source_a", "abs(i(vcm))")])
     for corner in CORNERS:
-        decks[("reson_op", corner)] = after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, model_folder),
-                                               supply)
+        decks[("reson_op", corner)] = after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, model_folder,
+                                                             probes=probe.written), supply)
         for cell in OPAMPS:
             text = bench.compose(BENCHES / f"{cell}_op.sp", [ROOT / "cells" / f"{cell}.spice",
                                                               ROOT / "cells" / "bias.spice"], corner, model_folder)
@@ -426,7 +426,7 @@ def test_no_startup_keeps_tails_off(tmp_path, model_folder):
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?m)^XMS", (copy / "cells" / "bias.spice").read_text())
     cells = [copy / "cells" / path.name for path in CELLS]
-    text = bench.compose(copy / "benches" / "reson_op.sp", cells, "tt", model_folder)
+    text = bench.compose(copy / "benches" / "reson_op.sp", cells, "tt", model_folder, probes=probe.written)
     found = run(text, tmp_path / "run", ["start_error_pct"])
     assert found["start_error_pct"] < ROWS["bias_start"]["min"] - 5
 
