@@ -4,12 +4,21 @@
 # =============================================================================
 """The separate testbench script of `make verify`.
 
-Every deck in the benches folder runs on the cells folder's schematics at
-every signed-off corner, as signoff runs it: a deck bench through
-lugsize.benches.bench, a command bench through the module its signoff command names
-(lugsize.benches.cmloop, lugsize.benches.oppoint or lugsize.benches.probe). Each run has its own folder
-RUNS/BENCH_CORNER, and at most --jobs run at once, one ngspice thread each.
-Every figure of the winner record is compared with its rerun:
+Every bench of the benches folder runs on the cells folder's schematics at
+every signed-off corner, as signoff runs it, through this module's own
+runner and parser. A deck bench is its title line, the corner's model
+include, every cell and its body, run in batch ngspice. A command bench runs
+as the shell command of its [[bench]] entry in signoff/resonator.toml, from
+the project's root, with SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and
+the corner's variables set as signoff sets them. Its command names the deck
+as benches/NAME.sp, and that word is replaced by the folder's own copy. Each
+run has its own folder RUNS/BENCH_CORNER, and at most --jobs run at once.
+
+A run's figures are its lines `name = number`. The run is void on an ngspice
+error, a failed measure, a figure its deck prints that the run does not, a
+figure printed twice with unlike values, a figure that is not a finite
+number, and a command's non-zero exit. Every figure of the winner record is
+compared with its rerun:
 
     name ends in _deg    absolute 0.5, a phase in degrees
     name ends in _pct    absolute 0.5, already a percentage, often near zero
@@ -17,22 +26,24 @@ Every figure of the winner record is compared with its rerun:
     any other            0.5 % of the recorded value
 
 The exit is 1 on any disagreement, on a recorded figure the run does not
-print, on a bench or corner the record lacks, on a failed run and on a
-missing or garbled record. This script shares no code with the optimiser's
-evaluator (lugsize.benches.sim, lugsize.sizing.optimise) and must import neither.
+print, on a bench or corner the record lacks, on a void run and on a missing
+or garbled record. This script shares no code with the optimiser's evaluator
+or the bench runners: of the project it imports the kit alone.
 """
 
 import argparse
 import json
 import math
 import os
+import re
+import shlex
+import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lugsize.benches import bench, cmloop, oppoint, probe
 from lugsize.kit import models
 
 # -----------------------------------------------------------------------------
@@ -49,21 +60,33 @@ RELATIVE      = 0.005
 PHASE_DEG     = 0.5
 PERCENT       = 0.5
 COUNTS        = ("transistors",)
-RUNNERS       = {"lugsize.benches.cmloop": "cmloop", "lugsize.benches.oppoint": "oppoint", "lugsize.benches.probe": "probe"}
-RUN_ERRORS    = (bench.BenchError, cmloop.LoopError, oppoint.OperatingPointError, probe.ProbeError, models.ModelError,
-                 OSError)
+SAME_VALUE    = 1e-6                    # a figure printed twice, relative
+NUMBER        = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+ASSIGNMENT    = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+PRINTED       = re.compile(r"^\s*print\s+([a-z_][a-z0-9_]*)\s*$", re.I | re.M)
+FAILED        = (re.compile(r"^\s*error:\s*measure\s+(\S+)", re.I),
+                 re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*\bfailed!", re.I),
+                 re.compile(r"^\s*(\w+)\s*=\s*failed\s*$", re.I))
+ERROR         = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                           r"no such command|unable to open|too (?:few|many) parameters|"
+                           r"could not find a valid modelname|^\s*undefined parameter|singular matrix|no convergence",
+                           re.I)
 
 
 class VerifyError(Exception):
     """The record or the benches can't be compared."""
 
 
+class RunError(Exception):
+    """A run failed or printed no figures to compare."""
+
+
 @dataclass(frozen=True)
 class Bench:
-    name:   str
-    deck:   Path
-    runner: str
-    cell:   str = ""
+    name:    str
+    deck:    Path
+    command: str = ""                   # shell command of a command bench, its deck word replaced
+    cell:    str = ""
 
 
 @dataclass(frozen=True)
@@ -180,7 +203,7 @@ def _signoff(path):
 def cell_files(folder, signoff=SIGNOFF):
     """The netlists of the folder, which must hold every cell of the library.
 
-    lugsize.benches.bench reads a cell the deck needs but is not given from the
+    The command benches read a cell the deck needs but is not given from the
     project's cells/, so a short folder would run partly on other cells.
     """
     files = sorted(Path(folder).glob("*.spice"))
@@ -192,7 +215,7 @@ def cell_files(folder, signoff=SIGNOFF):
 
 
 def benches(folder, signoff=SIGNOFF):
-    """Every deck of a folder, with the runner its signoff entry names."""
+    """Every deck of a folder, as its signoff entry runs it."""
     decks = sorted(Path(folder).glob("*.sp"))
     if not decks:
         raise VerifyError(f"{folder}: no bench decks")
@@ -203,19 +226,102 @@ def benches(folder, signoff=SIGNOFF):
         if entry is None:
             raise VerifyError(f"{deck}: {Path(signoff).name} has no bench {deck.stem}")
         if "deck" in entry:
-            found.append(Bench(deck.stem, deck, "deck"))
+            found.append(Bench(deck.stem, deck))
             continue
-        words = str(entry.get("command", "")).split()
-        module = words[words.index("-m") + 1] if "-m" in words[:-1] else ""
-        if module not in RUNNERS or not entry.get("cell"):
-            raise VerifyError(f"{deck}: signoff runs it as {entry.get('command')!r}, which this script can't rerun")
-        found.append(Bench(deck.stem, deck, RUNNERS[module], entry["cell"]))
+        command, cell = entry.get("command"), entry.get("cell")
+        if not isinstance(command, str) or not command.strip() or not isinstance(cell, str) or not cell:
+            raise VerifyError(f"{deck}: signoff's bench {deck.stem} is neither a deck nor a command with its cell")
+        word = re.compile(rf"(?<!\S)benches/{re.escape(deck.name)}(?!\S)")
+        if len(word.findall(command)) != 1:
+            raise VerifyError(f"{deck}: the command {command!r} does not name benches/{deck.name} once, "
+                              f"so it can't run this folder's copy")
+        path = deck.resolve()
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        found.append(Bench(deck.stem, deck, word.sub(lambda _: shlex.quote(str(shown)), command), cell))
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def printed(deck):
+    """Names that a deck prints with `print NAME`, in order."""
+    try:
+        names = [name.lower() for name in PRINTED.findall(Path(deck).read_text())]
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"{deck}: can't read it: {error}") from None
+    if not names:
+        raise RunError(f"{deck}: prints no figure")
+    return names
+
+
+def _failed(line):
+    for pattern in FAILED:
+        match = pattern.match(line)
+        if match:
+            return match[1].lower()
+    return None
+
+
+def read(output, expected=()):
+    """{name: value} of a run's `name = number` lines; raise RunError on any fault."""
+    lines = output.splitlines()
+    failed = sorted({name for name in map(_failed, lines) if name})
+    if failed:
+        raise RunError(f"failed measures: {', '.join(failed)}")
+    errors = [line.strip() for line in lines if ERROR.search(line)]
+    if errors:
+        raise RunError(f"ngspice reported: {errors[0]}")
+    found = {}
+    for line in lines:
+        match = ASSIGNMENT.match(line)
+        if not match:
+            continue
+        name, text = match[1].lower(), match[2]
+        if not NUMBER.fullmatch(text):
+            raise RunError(f"garbled figure: {line.strip()}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise RunError(f"{name} = {text} is not finite")
+        if name in found and not math.isclose(found[name], value, rel_tol=SAME_VALUE):
+            raise RunError(f"{name} printed as {found[name]:g} and as {value:g}")
+        found[name] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise RunError(f"no figure printed for {', '.join(missing)}")
     return found
 
 
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+def compose(deck, cells, corner):
+    """Deck text: title, corner include, every cell, bench body, as signoff composes a deck bench."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise RunError(f"{deck}: the first line must be a title comment")
+    texts = [Path(path).read_text() for path in cells]
+    return "\n".join([lines[0], f".include {models.include_path(corner)}", *texts, "\n".join(lines[1:])]) + "\n"
+
+
+def run_deck(text, folder, name):
+    """ngspice's output of one deck, run in its own folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=models.spice_environment(folder),
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    output = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.out").write_text(output)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited {done.returncode} in {folder}")
+    return output
+
+
 def netlist(cells, cell, folder):
     """One netlist of the cell and every other cell, written to the run folder.
 
@@ -225,7 +331,7 @@ def netlist(cells, cell, folder):
     """
     own = [path for path in cells if path.stem == cell]
     if not own:
-        raise bench.BenchError(f"no netlist {cell}.spice among the cells")
+        raise RunError(f"no netlist {cell}.spice among the cells")
     folder.mkdir(parents=True, exist_ok=True)
     texts = [path.read_text().rstrip("\n") for path in own + [path for path in cells if path.stem != cell]]
     combined = folder / "cells.spice"
@@ -233,24 +339,49 @@ def netlist(cells, cell, folder):
     return combined
 
 
+def command_environment(corner, netlist_path, header, folder):
+    """The variables signoff sets for a command bench at one corner."""
+    point = models.corner(corner)
+    return dict(os.environ,
+                SIGNOFF_CORNER=point.name,
+                SIGNOFF_PROCESS=point.process,
+                SIGNOFF_VDD=f"{point.vdd:g}",
+                SIGNOFF_TEMP=f"{point.temp:g}",
+                SIGNOFF_SEED="",        # nominal run, no mismatch sample
+                SIGNOFF_NETLIST=str(Path(netlist_path).resolve()),
+                SIGNOFF_HEADER=str(Path(header).resolve()),
+                SIGNOFF_DIR=str(Path(folder).resolve()),
+                OMP_NUM_THREADS="1",
+                OPENBLAS_NUM_THREADS="1")
+
+
+def run_command(entry, corner, cells, folder):
+    """Figures that a command bench prints at one corner."""
+    folder = Path(folder)
+    path = netlist(cells, entry.cell, folder)
+    environment = command_environment(corner, path, models.include_path(corner), folder)
+    try:
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", entry.command], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("bash is not on PATH") from None
+    (folder / "command.log").write_text(done.stdout + "\n" + done.stderr)
+    if done.returncode != 0:
+        last = (done.stderr.strip().splitlines() or ["no message"])[-1]
+        raise RunError(f"the command of {entry.name} exited {done.returncode}: {last}")
+    return read(done.stdout, printed(entry.deck))
+
+
 def run(case, cells, folder):
     """(figures, error) of one case; error is None when the run gave figures."""
     entry, corner = case.bench, case.corner
     folder = Path(folder) / f"{entry.name}_{corner}"
     try:
-        if entry.runner == "deck":
-            output = bench.run_deck(bench.compose(entry.deck, cells, corner), folder, entry.name)
-            return bench.figures(output, bench.printed_names(entry.deck)), None
-        header = models.include_path(corner)
-        path = netlist(cells, entry.cell, folder)
-        if entry.runner == "cmloop":
-            return cmloop.run(entry.deck, path, header, entry.cell, folder), None
-        if entry.runner == "probe":
-            found, _ = probe.run(entry.deck, path, header, entry.cell, folder)
-            return found, None
-        found, _, _ = oppoint.run(entry.deck, path, header, entry.cell, folder)
-        return found, None
-    except RUN_ERRORS as error:
+        if entry.command:
+            return run_command(entry, corner, cells, folder), None
+        output = run_deck(compose(entry.deck, cells, corner), folder, entry.name)
+        return read(output, printed(entry.deck)), None
+    except (RunError, models.ModelError, OSError, UnicodeDecodeError) as error:
         return {}, str(error)
 
 

@@ -126,29 +126,209 @@ def test_study_condition_skipped_and_unknown_refused():
 
 
 # -----------------------------------------------------------------------------
+# Imports
+# -----------------------------------------------------------------------------
+def project_imports(text):
+    """Dotted names of the project modules a source text imports; None for a relative import."""
+    found = []
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Import):
+            found += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            if node.level:
+                found.append(None)
+            elif node.module == "lugsize":
+                found += [f"lugsize.{alias.name}" for alias in node.names]
+            else:
+                found.append(node.module)
+    return [name for name in found if name is None or name == "lugsize" or name.startswith("lugsize.")]
+
+
+def shared(text):
+    """Project imports other than the specification and the kit."""
+    return [name for name in project_imports(text)
+            if name not in ("lugsize.spec", "lugsize.kit") and not (name or "").startswith("lugsize.kit.")]
+
+
+def test_no_code_shared_with_the_evaluator():
+    text = (ROOT / "lugsize" / "checks" / "verify.py").read_text()
+    assert project_imports(text), "verify imports nothing of the project: the test reads the wrong file"
+    assert shared(text) == []
+
+
+@pytest.mark.parametrize("line, refused", [
+    ("from lugsize.kit import models", False),
+    ("import lugsize.kit.models", False),
+    ("from lugsize import spec", False),
+    ("from lugsize.benches import bench", True),
+    ("from lugsize import kit, netlist", True),
+    ("import lugsize.benches.probe as probe", True),
+    ("from .models import corners", True),
+])
+def test_import_rule_edges(line, refused):
+    assert bool(shared(line + "\n")) == refused
+
+
+def test_garbled_source_refused():
+    with pytest.raises(SyntaxError):
+        shared("from lugsize.kit import (models\n")
+
+
+# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
-def test_no_code_shared_with_the_evaluator():
-    tree = ast.parse((ROOT / "lugsize" / "checks" / "verify.py").read_text())
-    names = {alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
-             for alias in node.names}
-    names |= {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.module}
-    assert not names & {"sim", "optimise", "lugsize.benches.sim", "lugsize.sizing.optimise"}
-
-
 def test_runners_from_signoff():
     found = {entry.name: entry for entry in verify.benches(ROOT / "benches")}
-    assert (found["ota1_cm"].runner, found["ota1_cm"].cell) == ("cmloop", "ota1")
-    assert (found["ota2_op"].runner, found["ota2_op"].cell) == ("oppoint", "ota2")
-    assert (found["reson_op"].runner, found["reson_op"].cell) == ("probe", "resonator")
-    assert (found["reson_tran"].runner, found["reson_tran"].cell) == ("probe", "resonator")
-    assert found["reson_ac"].runner == "deck"
+    assert (found["ota1_cm"].cell, found["ota1_cm"].command) == (
+        "ota1", ".venv/bin/python -m lugsize.benches.cmloop benches/ota1_cm.sp --cell ota1")
+    assert (found["ota2_op"].cell, found["ota2_op"].command) == (
+        "ota2", ".venv/bin/python -m lugsize.benches.oppoint benches/ota2_op.sp --cell ota2")
+    assert found["reson_op"].cell == "resonator" and "lugsize.benches.probe benches/reson_op.sp" in found["reson_op"].command
+    assert found["reson_tran"].cell == "resonator" and "benches/reson_tran.sp" in found["reson_tran"].command
+    assert found["reson_ac"].command == "" and found["reson_noise"].command == ""
+
+
+def test_command_runs_the_folders_deck(tmp_path):
+    shutil.copy(ROOT / "benches" / "ota1_cm.sp", tmp_path)
+    found = verify.benches(tmp_path)
+    assert found[0].command.split()[3] == str(tmp_path / "ota1_cm.sp")
+
+
+def _signoff(tmp_path, entry):
+    path = tmp_path / "signoff.toml"
+    lines = ["[library]", 'cells = ["ota1"]', "", "[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _command_bench(tmp_path, command, cell="ota1"):
+    """A command bench fake_cm of a folder in tmp_path, its deck printing vdd_v."""
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "fake_cm.sp").write_text("* fake command bench\n.control\nprint vdd_v\n.endc\n.end\n")
+    signoff = _signoff(tmp_path, {"name": "fake_cm", "cell": cell, "command": command})
+    return verify.benches(folder, signoff)[0]
+
+
+def test_command_without_its_deck_refused(tmp_path):
+    with pytest.raises(verify.VerifyError, match="does not name benches/fake_cm.sp"):
+        _command_bench(tmp_path, "echo 'vdd_v = 1.2'")
+
+
+def test_command_without_cell_refused(tmp_path):
+    with pytest.raises(verify.VerifyError, match="neither a deck nor a command"):
+        _command_bench(tmp_path, "cat benches/fake_cm.sp", cell="")
 
 
 def test_short_cell_folder_refused(tmp_path):
     shutil.copy(ROOT / "cells" / "ota1.spice", tmp_path)
     with pytest.raises(verify.VerifyError, match="resonator"):
         verify.cell_files(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def test_figures_read():
+    output = "Doing analysis at TEMP = 27.000000\npeak_db = 3.255710e+01 at= 5.0e+06\nq = 4.27e+01\nugf_mhz = 1.0e+02\n"
+    assert verify.read(output, ["q", "ugf_mhz"]) == {"q": 42.7, "ugf_mhz": 100.0}
+
+
+def test_missing_figure_refused():
+    with pytest.raises(verify.RunError, match="no figure printed for q"):
+        verify.read("f0_mhz = 5.0\n", ["f0_mhz", "q"])
+
+
+@pytest.mark.parametrize("value", ["6.5e+0x1", "nan", "1.2,3.4", "68deg"])
+def test_garbled_figure_refused(value):
+    with pytest.raises(verify.RunError, match="garbled figure: pm_deg"):
+        verify.read(f"pm_deg = {value}\n", ["pm_deg"])
+
+
+def test_infinite_figure_refused():
+    with pytest.raises(verify.RunError, match="not finite"):
+        verify.read("pm_deg = 1e999\n", ["pm_deg"])
+
+
+@pytest.mark.parametrize("output", [
+    "Error: measure  ugf_hz  when(WHEN) : out of interval\nugf_mhz = 1.0e+02\n",
+    "ugf_hz = failed\nugf_mhz = 1.0e+02\n",
+    "meas ac ugf_hz when vdb(out)=0 failed!\nugf_mhz = 1.0e+02\n",
+])
+def test_failed_measure_refused(output):
+    with pytest.raises(verify.RunError, match="failed measures: ugf_hz"):
+        verify.read(output, ["ugf_mhz"])
+
+
+def test_ngspice_error_refused():
+    with pytest.raises(verify.RunError, match="Timestep too small"):
+        verify.read("doAnalyses: TRAN:  Timestep too small\nq = 20\n", ["q"])
+
+
+def test_figure_printed_twice():
+    # a measure's 7 digits and a print's 11 of one value agree
+    assert verify.read("peak_db = 3.255710e+01\npeak_db = 3.2557100000e+01\n") == {"peak_db": 32.5571}
+    for first, second in (("32.5571", "32.5575"), ("32.5575", "32.5571")):
+        with pytest.raises(verify.RunError, match="peak_db printed as"):
+            verify.read(f"peak_db = {first}\npeak_db = {second}\n")
+
+
+def test_deck_without_figures_refused(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet\n.control\nop\n.endc\n")
+    with pytest.raises(verify.RunError, match="prints no figure"):
+        verify.printed(deck)
+    with pytest.raises(verify.RunError, match="can't read"):
+        verify.printed(tmp_path / "absent.sp")
+
+
+# -----------------------------------------------------------------------------
+# Runner
+# -----------------------------------------------------------------------------
+def test_deck_composed_as_signoff_composes_it(tmp_path):
+    deck = ROOT / "benches" / "reson_ac.sp"
+    cells = [ROOT / "cells" / f"{name}.spice" for name in ("bias", "ota1")]
+    text = verify.compose(deck, cells, "tt")
+    lines = deck.read_text().splitlines()
+    expected = [lines[0], f".include {verify.models.include_path('tt')}", *(path.read_text() for path in cells),
+                "\n".join(lines[1:])]
+    assert text == "\n".join(expected) + "\n"
+    (tmp_path / "untitled.sp").write_text(".control\n.endc\n")
+    with pytest.raises(verify.RunError, match="title"):
+        verify.compose(tmp_path / "untitled.sp", cells, "tt")
+
+
+def test_deck_with_failed_measure_fails(tmp_path):
+    (tmp_path / "divider.sp").write_text("\n".join([
+        "* divider with one measure past the sweep", "V1 a 0 1", "R1 a b 1k", "R2 b 0 1k", ".control",
+        "dc v1 0 1 0.5", "meas dc half find v(b) at=0.5", "meas dc over find v(b) at=2", "print half", ".endc", ".end"]))
+    case = verify.Case(verify.Bench("divider", tmp_path / "divider.sp"), "tt", {"half": 0.25})
+    found, error = verify.run(case, [], tmp_path / "runs")
+    assert found == {} and "failed measures: over" in error
+
+
+def test_command_bench_reads_signoffs_variables(tmp_path):
+    command = 'cat benches/fake_cm.sp > /dev/null && test -s "$SIGNOFF_HEADER" && echo "vdd_v = $SIGNOFF_VDD"'
+    entry = _command_bench(tmp_path, command)
+    (tmp_path / "ota1.spice").write_text(".subckt ota1 a b\nR1 a b 1k\n.ends\n")
+    (tmp_path / "bias.spice").write_text(".subckt bias a\nR1 a 0 1k\n.ends\n")
+    cells = [tmp_path / "bias.spice", tmp_path / "ota1.spice"]
+    found, error = verify.run(verify.Case(entry, "tt", {}), cells, tmp_path / "runs")
+    assert (found, error) == ({"vdd_v": 1.2}, None)
+    assert (tmp_path / "runs" / "fake_cm_tt" / "cells.spice").read_text().startswith(".subckt ota1")
+
+
+@pytest.mark.parametrize("command, message", [
+    ("cat benches/fake_cm.sp > /dev/null && echo 'vdd_v = 1.2' && echo 'no convergence' >&2 && exit 3",
+     "exited 3: no convergence"),
+    ("cat benches/fake_cm.sp > /dev/null && echo 'vdd_v = 1.2V'", "garbled figure"),
+    ("cat benches/fake_cm.sp > /dev/null && echo 'vcm_v = 0.6'", "no figure printed for vdd_v"),
+])
+def test_command_bench_faults_fail(tmp_path, command, message):
+    entry = _command_bench(tmp_path, command)
+    (tmp_path / "ota1.spice").write_text(".subckt ota1 a b\nR1 a b 1k\n.ends\n")
+    found, error = verify.run(verify.Case(entry, "tt", {}), [tmp_path / "ota1.spice"], tmp_path / "runs")
+    assert found == {} and message in error
 
 
 # -----------------------------------------------------------------------------
