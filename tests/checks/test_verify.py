@@ -1,9 +1,11 @@
 # =============================================================================
 # tests/checks/test_verify.py
-# Winner rerun: tolerances, record checks, one live pass
+# Winner rerun: tolerances, record, own runner and parser
 # =============================================================================
-"""The comparison's edges, the record's refusals, and one rerun at tt of a
-small winner written here from live runs of reson_ac and ota1_ac."""
+"""The comparison's edges, the record's refusals, the imports that keep
+verify apart from the evaluator, its own parser's refusals, its deck and
+command runs on small cases written here, and one rerun at tt of a small
+winner written here from live runs of reson_ac and ota1_ac."""
 
 import ast
 import json
@@ -183,7 +185,8 @@ def test_runners_from_signoff():
         "ota1", ".venv/bin/python -m lugsize.benches.cmloop benches/ota1_cm.sp --cell ota1")
     assert (found["ota2_op"].cell, found["ota2_op"].command) == (
         "ota2", ".venv/bin/python -m lugsize.benches.oppoint benches/ota2_op.sp --cell ota2")
-    assert found["reson_op"].cell == "resonator" and "lugsize.benches.probe benches/reson_op.sp" in found["reson_op"].command
+    assert found["reson_op"].cell == "resonator"
+    assert "lugsize.benches.probe benches/reson_op.sp" in found["reson_op"].command
     assert found["reson_tran"].cell == "resonator" and "benches/reson_tran.sp" in found["reson_tran"].command
     assert found["reson_ac"].command == "" and found["reson_noise"].command == ""
 
@@ -196,7 +199,8 @@ def test_command_runs_the_folders_deck(tmp_path):
 
 def _signoff(tmp_path, entry):
     path = tmp_path / "signoff.toml"
-    lines = ["[library]", 'cells = ["ota1"]', "", "[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    lines = ["[library]", 'cells = ["ota1"]', "", "[[bench]]"]
+    lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -301,7 +305,8 @@ def test_deck_composed_as_signoff_composes_it(tmp_path):
 def test_deck_with_failed_measure_fails(tmp_path):
     (tmp_path / "divider.sp").write_text("\n".join([
         "* divider with one measure past the sweep", "V1 a 0 1", "R1 a b 1k", "R2 b 0 1k", ".control",
-        "dc v1 0 1 0.5", "meas dc half find v(b) at=0.5", "meas dc over find v(b) at=2", "print half", ".endc", ".end"]))
+        "dc v1 0 1 0.5", "meas dc half find v(b) at=0.5", "meas dc over find v(b) at=2", "print half",
+        ".endc", ".end"]))
     case = verify.Case(verify.Bench("divider", tmp_path / "divider.sp"), "tt", {"half": 0.25})
     found, error = verify.run(case, [], tmp_path / "runs")
     assert found == {} and "failed measures: over" in error

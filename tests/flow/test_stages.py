@@ -104,7 +104,7 @@ def project_files(path):
     """String constants of a source that name the project's signoff/ or design/."""
     return sorted({node.value.split("/")[0] for node in ast.walk(_tree(path))
                    if isinstance(node, ast.Constant) and isinstance(node.value, str)
-                   and node.value.split("/")[0] in PROJECT and (node.value in PROJECT or "/" in node.value)})
+                   and node.value.split("/")[0] in PROJECT})
 
 
 def faults(root):
@@ -158,7 +158,8 @@ def rings(root):
 
 def is_known(fault):
     rule, name, target = fault
-    return any(rule == known[0] and name == known[1] and target.startswith(known[2]) for known in KNOWN)
+    return any((rule, name) == (known_rule, known_name) and target.startswith(start)
+               for known_rule, known_name, start in KNOWN)
 
 
 # -----------------------------------------------------------------------------
