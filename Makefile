@@ -40,10 +40,10 @@ venv: .venv/.installed
 	touch $@
 
 models: venv
-	$(PYTHON) -m lugsize.kit.models
+	$(PYTHON) -m lugsize.benches.prepare models
 
 gmid: venv models
-	$(PYTHON) -m lugsize.kit.gmid sweep --jobs $(JOBS)
+	$(PYTHON) -m lugsize.benches.prepare gmid --jobs $(JOBS)
 
 hand: venv models gmid
 	$(PYTHON) -m lugsize.sizing.handsize --out $(HAND_OUT) --jobs $(JOBS)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from lugsize import spec  # noqa: E402
 from lugsize.kit import models  # noqa: E402
 from lugsize.netlist import record, render  # noqa: E402
 
@@ -47,7 +48,7 @@ def patched_copy(tmp_path, name):
 def corner_includes(tmp_path_factory):
     """Model includes of every corner in a folder of the test session."""
     folder = tmp_path_factory.mktemp("models")
-    return models.write_includes(folder)
+    return models.write_includes(spec.load().corners, folder)
 
 
 # -----------------------------------------------------------------------------

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.benches import bench
 from lugsize.checks import extraction
 from lugsize.kit import models
@@ -149,7 +150,7 @@ def replace(text, new):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lugsize.checks.extraction_table",
                                      description="f0 and q on Magic's and the own netlist")
-    parser.add_argument("--corners", nargs="+", default=[corner.name for corner in models.corners()])
+    parser.add_argument("--corners", nargs="+", default=spec.load().corner_names)
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--doc", default=str(DOCUMENT))
     options = parser.parse_args(argv)
@@ -162,9 +163,8 @@ def main(argv=None):
         text = document.read_text() if document.is_file() else ""
         replace(text, "")
         # write the includes here, not in the threads, which would race on them
-        for corner in options.corners:
-            models.include_path(corner)
-    except (extraction.ExtractionError, TableError, models.ModelError) as error:
+        models.ensure_includes([spec.load().corner(corner) for corner in options.corners])
+    except (extraction.ExtractionError, TableError, models.ModelError, spec.SpecError) as error:
         print(f"extraction_table: {error}", file=sys.stderr)
         return 1
     cases = [Case(kind, path, corner) for corner in options.corners

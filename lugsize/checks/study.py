@@ -33,13 +33,13 @@ import shutil
 import subprocess
 import sys
 import textwrap
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.benches import bench, oppoint, probe
-from lugsize.kit import models
+from lugsize.kit import models, passives
 from lugsize.netlist import record
 from lugsize.sizing import corners
 from lugsize.paths import relative
@@ -117,30 +117,17 @@ class Run:
 # -----------------------------------------------------------------------------
 # Rows and judging
 # -----------------------------------------------------------------------------
-def rows(names=tuple(name for name, _, _ in COLUMNS), limits=models.LIMITS):
-    """{name: Row} of the named [[spec]] rows of the limits, figure and bounds as written."""
-    path = Path(limits)
+def rows(names=tuple(name for name, _, _ in COLUMNS), limits=None):
+    """{name: Row} of the named [[spec]] rows of the limits, from lugsize.spec."""
     try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{relative(path)}: no readable limits: {error}") from None
-    found = {}
-    for entry in table.get("spec", []):
-        if entry.get("name") not in names:
-            continue
-        bench_name, _, figure = str(entry.get("figure", "")).partition(".")
-        if not bench_name or not figure:
-            raise StudyError(f"{relative(path)}: row {entry['name']} names no bench.figure")
-        if "min" not in entry and "max" not in entry:
-            raise StudyError(f"{relative(path)}: row {entry['name']} has no bound")
-        found[entry["name"]] = Row(entry["name"], bench_name, figure,
-                                   float(entry["min"]) if "min" in entry else None,
-                                   float(entry["max"]) if "max" in entry else None,
-                                   entry.get("unit", ""))
-    missing = [name for name in names if name not in found]
+        loaded = spec.load(limits=limits)
+    except spec.SpecError as error:
+        raise StudyError(f"no readable limits: {error}") from None
+    missing = [name for name in names if name not in loaded.rows]
     if missing:
-        raise StudyError(f"{relative(path)}: no [[spec]] row {', '.join(missing)}")
-    return found
+        raise StudyError(f"{relative(loaded.limits)}: no [[spec]] row {', '.join(missing)}")
+    return {name: Row(name, loaded.rows[name].bench, loaded.rows[name].figure, loaded.rows[name].minimum,
+                      loaded.rows[name].maximum, loaded.rows[name].unit) for name in names}
 
 
 def margin(value, row):
@@ -427,10 +414,10 @@ def run_study(table, jobs=None, folder=STUDY_DIR):
     folder = Path(folder)
     for part in ("runs", "cells", "benches"):
         shutil.rmtree(folder / part, ignore_errors=True)
-    conditions = [entry.name for entry in models.study_conditions()]
+    conditions = list(spec.load().study_names)
     if FIXED_AT not in conditions:
         raise StudyError(f"no study condition {FIXED_AT}")
-    models.write_study_includes(MODEL_DIR)
+    passives.write_study_includes(spec.load().study_conditions, MODEL_DIR)
     cells = committed_cells()
     names = benches(table)
 
@@ -526,8 +513,8 @@ def record_description(cells):
 
 def condition_entry(condition):
     """(corner, body drift factor) of a study condition."""
-    entry = next(entry for entry in models.study_conditions() if entry.name == condition)
-    return entry, models.drift_factor(entry.res, entry.temp)
+    entry = next(entry for entry in spec.load().study_conditions if entry.name == condition)
+    return entry, passives.drift_factor(entry.res, entry.temp)
 
 
 def results_table(results, table):

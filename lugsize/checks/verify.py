@@ -32,6 +32,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.benches import bench, cmloop, oppoint, probe
 from lugsize.kit import models
 
@@ -148,8 +149,8 @@ def cases(record, corners, benches):
     record was written.
     """
     table = record["figures"]
-    signed = [entry.name for entry in models.corners()]
-    unknown = sorted(set(table) - set(signed) - set(models.STUDY_NAMES))
+    signed = spec.load().corner_names
+    unknown = sorted(set(table) - set(signed) - set(spec.load().study_names))
     if unknown:
         raise VerifyError(f"the record holds {', '.join(unknown)}, which the limits do not sign off")
     names = {entry.name for entry in benches}
@@ -325,7 +326,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         record = load(options.winner)
-        signed = [entry.name for entry in models.corners()]
+        signed = spec.load().corner_names
         corners = options.corners or signed
         unknown = [corner for corner in corners if corner not in signed]
         if unknown:
@@ -333,8 +334,7 @@ def main(argv=None):
         found = cases(record, corners, benches(options.benches))
         cells = cell_files(options.cells)
         # write the includes here, not in the threads, which would race on them
-        for corner in corners:
-            models.include_path(corner)
+        models.ensure_includes([spec.load().corner(corner) for corner in corners])
     except (VerifyError, models.ModelError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 1

@@ -28,9 +28,10 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.benches import bench, cmloop, oppoint
 from lugsize.checks import study
-from lugsize.kit import models
+from lugsize.kit import models, passives
 from lugsize.netlist import record, render
 from lugsize.sizing import handsize
 from lugsize.paths import relative
@@ -312,7 +313,7 @@ def nominal(device, table, where):
     if device.string:
         model = recorded(table, f"{device.key}.model", where)
         length = recorded(table, f"{device.key}.l", where)
-        return ohms(units(table, device, where)[0] * handsize.unit_resistance(model, length))
+        return ohms(units(table, device, where)[0] * passives.unit_resistance(model, length))
     sides = [recorded(table, f"{device.key}.{key}", where) for key in ("w", "l", "m")]
     return f"{1e12 * handsize.mim_capacitance(*sides):.3g} pF"
 
@@ -450,7 +451,7 @@ def main(argv=None):
         if options.only in (None, "sizing"):
             texts = sizing(texts, record.load(options.record), record_name(options.record))
         if options.only in (None, "results"):
-            corners = [corner.name for corner in models.corners()]
+            corners = spec.load().corner_names
             layout, name = extracted(options.run), run_name(options.run)
             # rows whose bench holds an unlaid cell are signoff's schematic items
             held = {key: value for key, value in extracted(options.run, "schematic").items() if key not in layout}

@@ -17,7 +17,9 @@ inner-node ratio, which source resistance barely moves.
 
 `load` reads a table and raises TableError unless it is a full grid of finite
 numbers; `at` interpolates it at a gm/ID, linearly in L and VDS, and raises
-TableError outside it.
+TableError outside it. `sweep` runs the corners its caller names, whose
+model includes must be written; make gmid runs it through
+lugsize.benches.prepare, which takes the corners from the specification.
 """
 
 import argparse
@@ -34,7 +36,6 @@ from pathlib import Path
 import numpy as np
 
 from lugsize.kit import models
-from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -73,6 +74,16 @@ OPERATING     = ("id", "gm", "gds", "gmbs", "vth", "vgs", "vds", "vbs",
                  "cgg", "cgd", "cgb", "cgso", "cgdo", "cgbo")
 LOG_PATTERN   = re.compile(r"error|warning|could not find|fatal|abort", re.I)
 TOLERANCE     = 1e-9                  # axis match, relative
+
+
+# lugsize.paths.relative again, since the kit imports nothing of the project
+def relative(path):
+    """A path as the project names it, or whole when outside the project."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 class TableError(Exception):
@@ -309,11 +320,9 @@ def write_table(path, device, corner, lengths, results, command, vds=VDS_V):
     return path
 
 
-def sweep(out=GMID_DIR, jobs=1, corners=None, command=None):
-    """Full tables of every device at every corner; return their paths."""
+def sweep(corners, command, out=GMID_DIR, jobs=1):
+    """Full tables of every device at the named corners, whose includes are written; return their paths."""
     out = Path(out)
-    corners = corners or [entry.name for entry in models.corners()]
-    command = command or f"python -m lugsize.kit.gmid sweep --jobs {jobs} --out {relative(out)}"
     runs = [Run(device, corner, length, run_folder(out / "runs", device, corner, length))
             for device in DEVICES for corner in corners for length in LENGTHS_UM[device]]
     results = run_all(runs, jobs)
@@ -485,9 +494,6 @@ def at(table, gm_id, l, vds):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lugsize.kit.gmid", description="gm/ID tables of the low-VT FETs")
     commands = parser.add_subparsers(dest="command", required=True)
-    full = commands.add_parser("sweep", help="full tables of both devices at every corner")
-    full.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
-    full.add_argument("--out", default=str(GMID_DIR))
     one = commands.add_parser("small", help="one length of one device and corner, for the tests")
     one.add_argument("--device", default="nfet_01v8_lvt", choices=DEVICES)
     one.add_argument("--corner", default="tt")
@@ -504,9 +510,7 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        if options.command == "sweep":
-            written = sweep(options.out, options.jobs)
-        elif options.command == "small":
+        if options.command == "small":
             written = [small(Path(options.out), options.device, options.corner, options.l)]
         else:
             values = at(load_device(options.device, options.corner, options.folder),

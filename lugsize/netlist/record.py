@@ -18,7 +18,8 @@ import numbers
 import tomllib
 from pathlib import Path
 
-from lugsize.kit import models
+from lugsize import spec
+from lugsize.kit import passives
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -32,7 +33,7 @@ TRANSISTORS   = ("bias_diode", "bias_mirror", "bias_pmos", "tail", "input_pair",
                  "stage2", "stage2_load", "cmfb_tail", "cmfb_pair", "cmfb_load")
 RESISTORS     = ("load_resistor", "nulling_resistor", "sense_resistor")
 CAPACITORS    = ("miller_capacitor", "cmfb_capacitor")
-RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+RESISTOR_WIDTHS = passives.RESISTOR_WIDTHS
 GRID_UM       = 0.005
 # a FET is drawn about its centre, so an odd 5 nm size grows by 5 nm
 TRANSISTOR_GRID_UM = 0.01
@@ -67,7 +68,7 @@ class RecordError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def load(path=HAND_RECORD, limits=models.LIMITS):
+def load(path=HAND_RECORD, limits=None):
     """The record as a dictionary, every table checked whole."""
     path = Path(path)
     if not path.is_file():
@@ -91,18 +92,19 @@ def load(path=HAND_RECORD, limits=models.LIMITS):
 def _checked(path, table, limits):
     """The table, checked whole against the limits' corners."""
     try:
-        corners = [corner.name for corner in models.corners(limits)]
-    except models.ModelError as error:
+        loaded = spec.load(limits=limits)
+    except spec.SpecError as error:
         raise RecordError(f"{path}: no corners to check against: {error}") from None
     try:
-        check(table, corners)
+        check(table, loaded.corner_names, loaded.study_names)
     except RecordError as error:
         raise RecordError(f"{path}: {error}") from None
     return table
 
 
-def schema(corners, conditions=models.STUDY_NAMES):
-    """{table name as written: its scalar keys} of a whole record."""
+def schema(corners, conditions=None):
+    """{table name as written: its scalar keys} of a whole record; the study's conditions by default."""
+    conditions = spec.load().study_names if conditions is None else conditions
     tables = {"resonator": RESONATOR_KEYS, "resonator.current": RESONATOR_CURRENT_KEYS,
               "resonator.damping": ()}
     tables.update({f"resonator.{name}": SIDED_KEYS for name in RESONATOR_RESISTORS})
@@ -214,11 +216,11 @@ def _ota_values(record, cell, corners):
     return record[cell]
 
 
-def check(record, corners):
+def check(record, corners, conditions=None):
     """Raise unless the whole record is present with legal values."""
     if not corners:
         raise RecordError("no corners to check against")
-    _whole(record, schema(corners))
+    _whole(record, schema(corners, conditions))
     resonator = record["resonator"]
     for key in RESONATOR_KEYS:
         _number(resonator, key, "resonator")

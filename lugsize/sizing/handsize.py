@@ -19,8 +19,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import lugsize.spec
 from lugsize.benches import bench
-from lugsize.kit import gmid, models
+from lugsize.kit import gmid, models, passives
 from lugsize.netlist import record, render, supply
 
 # -----------------------------------------------------------------------------
@@ -56,14 +57,6 @@ MIM_AREA_F_UM2    = {"typ": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}   # kit'
 MIM_GROW_UM       = {"typ": 0.15,    "high": 0.245,    "low": 0.055}      # drawn to electrical
 NEXT_STAGE_F      = 50e-15    # modulator input at OUT1
 QUANTIZER_F       = 50e-15    # quantizer and feedforward at OUT2
-
-# xhigh_po model, nominal (kit's models_resistors.spice)
-SHEET_OHM         = 2000.0
-LENGTH_LOSS_UM    = 0.0592
-WIDTH_LOSS_UM     = 0.056
-HEAD_OHM_UM       = 188.2
-HEAD_WIDTH_UM     = 1.41
-RESISTOR_WIDTHS   = record.RESISTOR_WIDTHS
 
 # opamp plan: device, length (um), gm/ID (1/V)
 PLAN = {
@@ -104,7 +97,6 @@ BIAS_UNITS        = 2         # RB units of the resonator's width
 BIAS_STARTUP      = {"startup_pull":   {"w": 0.42, "l": 8.0, "m": 1},    # weak: sets the branch current
                      "startup_sense":  {"w": 2.0,  "l": 0.5, "m": 1},
                      "startup_switch": {"w": 0.42, "l": 1.0, "m": 1}}
-HEAD_FACTOR       = {"typ": 1.0, "high": 1.125, "low": 0.875}             # kit's sw_poly_head_res
 
 # damping budget: 1/Q between the floor and 1/Q_min less the guard
 DAMPING_GUARD     = 0.005     # Q at least 22.2 at the worst condition
@@ -147,13 +139,13 @@ class Specification:
     q_min:       float
 
 
-def specification(limits=models.LIMITS):
+def specification(limits=lugsize.spec.LIMITS):
     """The rows the hand sizing designs for, read from the limits."""
     text = Path(limits).read_text()
     table = tomllib.loads(text)
     rows = {row["name"]: row for row in table.get("spec", [])}
     try:
-        corners = models.corners(limits)
+        corners = list(lugsize.spec.load(limits=limits).corners)
         vdd = {corner.vdd for corner in corners}
         if len(vdd) != 1:
             raise SizingError("the corners disagree on VDD")
@@ -166,35 +158,25 @@ def specification(limits=models.LIMITS):
                              rows["q"]["min"])
     except KeyError as error:
         raise SizingError(f"{limits}: no row or bound {error}") from None
+    except lugsize.spec.SpecError as error:
+        raise SizingError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
-# Kit passives
+# Resistor strings and MIM units
 # -----------------------------------------------------------------------------
-def _effective_width(width):
-    return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
-
-
-def unit_resistance(model, length, sheet=SHEET_OHM, head=1.0):
-    """One xhigh_po unit, body and both heads, ohm."""
-    width = RESISTOR_WIDTHS[model]
-    effective = _effective_width(width)
-    return sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head * HEAD_OHM_UM / (effective + HEAD_WIDTH_UM)
-
-
 def unit_length(model, resistance):
     """Length of one unit of the given resistance, on the grid."""
-    width = RESISTOR_WIDTHS[model]
-    effective = _effective_width(width)
-    body = resistance - 2 * HEAD_OHM_UM / (effective + HEAD_WIDTH_UM)
+    effective = passives.effective_width(passives.RESISTOR_WIDTHS[model])
+    body = resistance - 2 * passives.HEAD_OHM_UM / (effective + passives.HEAD_WIDTH_UM)
     if body <= 0:
         raise SizingError(f"{resistance:.0f} ohm is less than the heads of a {model} unit")
-    return round(body * effective / SHEET_OHM + LENGTH_LOSS_UM, 2)
+    return round(body * effective / passives.SHEET_OHM + passives.LENGTH_LOSS_UM, 2)
 
 
 def string(model, resistance, longest, shortest=0.5):
     """Fewest equal units of at most `longest` um that make `resistance`."""
-    units = max(1, math.ceil(resistance / unit_resistance(model, longest)))
+    units = max(1, math.ceil(resistance / passives.unit_resistance(model, longest)))
     length = unit_length(model, resistance / units)
     if length < shortest:
         raise SizingError(f"{resistance:.0f} ohm needs a {model} unit under {shortest} um")
@@ -202,7 +184,7 @@ def string(model, resistance, longest, shortest=0.5):
 
 
 def string_resistance(entry):
-    return entry["units"] * unit_resistance(entry["model"], entry["l"])
+    return entry["units"] * passives.unit_resistance(entry["model"], entry["l"])
 
 
 def mim_capacitance(side_w, side_l, units=1, corner="typ"):
@@ -236,9 +218,9 @@ def resonator_estimate(spec, unity_hz):
     units_c = max(1, round(ideal_c / unit_c))
     capacitance = units_c * unit_c
     resistance = 1.0 / (2 * math.pi * spec.f0_hz * capacitance * correction)
-    longest = max(UNIT_LENGTH_MAX, UNIT_AREA_UM2 / RESISTOR_WIDTHS[F0_MODEL])
+    longest = max(UNIT_LENGTH_MAX, UNIT_AREA_UM2 / passives.RESISTOR_WIDTHS[F0_MODEL])
     f0_string = string(F0_MODEL, resistance, longest)
-    if f0_string["l"] * RESISTOR_WIDTHS[F0_MODEL] < UNIT_AREA_UM2:
+    if f0_string["l"] * passives.RESISTOR_WIDTHS[F0_MODEL] < UNIT_AREA_UM2:
         raise SizingError(f"R unit of {f0_string['l']} um is under {UNIT_AREA_UM2} um2")
     return {
         "f0_hz":                    spec.f0_hz,
@@ -494,7 +476,7 @@ def opamp_table(spec, name, tables, design, figures):
     cmfb_side = max(4.0, round(math.sqrt(design["cmfb_f"] / MIM_AREA_F_UM2["typ"]) - MIM_GROW_UM["typ"], 1))
     table["cmfb_capacitor"] = {"w": cmfb_side, "l": cmfb_side, "m": 1}
     table["load_resistor"] = string("0p35", design["load_resistor_ohm"], 20.0)
-    table["nulling_resistor"] = string("2p85", max(design["nulling_ohm"], unit_resistance("2p85", 0.5)), 8.0)
+    table["nulling_resistor"] = string("2p85", max(design["nulling_ohm"], passives.unit_resistance("2p85", 0.5)), 8.0)
     table["sense_resistor"] = string("0p35", design["sense_resistor_ohm"], 20.0)
     typical = next(corner.name for corner in spec.corners if corner.process == "tt")
     cgg = look(tables, "input_pair", typical)["cgg_f_per_um"]
@@ -535,12 +517,6 @@ def reference_current(tables, corner, width, ratio, resistance):
     return math.sqrt(low * high)
 
 
-def bias_resistance(entry, passive="typ", drift=1.0):
-    """RB or any plain string at a passive corner, body drift applied."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    return entry["units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-
-
 def bias_cell(spec, tables, cells):
     """The bias cell's record: reference at the pairs' density, RB for IBIAS at tt."""
     densities = [pair_density(cells[name]) for name in record.OTA_CELLS]
@@ -556,7 +532,7 @@ def bias_cell(spec, tables, cells):
     wide = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / (BIAS_WIDE_RATIO * reference_width))["vgs_v"]
     target = (narrow - wide) / IBIAS_A
     resistor = {"model": F0_MODEL, "l": unit_length(F0_MODEL, target / BIAS_UNITS), "units": BIAS_UNITS}
-    table = {"reference_a": IBIAS_A, "resistance_ohm": round(bias_resistance(resistor), 1),
+    table = {"reference_a": IBIAS_A, "resistance_ohm": round(passives.bias_resistance(resistor), 1),
              "reference": dict(reference, l=length),
              "wide": dict(reference, l=length, m=BIAS_WIDE_RATIO * reference["m"]),
              "mirror": dict(cells["ota1"]["bias_diode"])}
@@ -567,7 +543,7 @@ def bias_cell(spec, tables, cells):
     table["resistor"] = resistor
     predicted = {}
     for corner in spec.corners:
-        resistance = bias_resistance(resistor, corner.res)
+        resistance = passives.bias_resistance(resistor, corner.res)
         current = reference_current(tables, corner.name, reference_width, BIAS_WIDE_RATIO, resistance)
         gm = gm_id_at_density(tables, "input_pair", corner.name, current / reference_width)["gm_id"] * current
         predicted[corner.name] = {"reference_a": float(f"{current:.5g}"), "gm_s": float(f"{gm:.5g}"),
@@ -579,12 +555,6 @@ def bias_cell(spec, tables, cells):
 # -----------------------------------------------------------------------------
 # Damping budget
 # -----------------------------------------------------------------------------
-def side_resistance(entry, passive, drift):
-    """One side of a resonator string at a passive corner, body drift applied."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    return entry["positive_units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-
-
 def damping_budget(table, condition, opamps, drift=1.0):
     """First-order 1/Q of the resonator at one condition, and its RZ slope.
 
@@ -595,7 +565,7 @@ def damping_budget(table, condition, opamps, drift=1.0):
     gain1_db and gain2_db simulated at the condition.
     """
     resonator = table["resonator"]
-    values = {name: side_resistance(resonator[name], condition.res, drift) for name in record.RESONATOR_RESISTORS}
+    values = {name: passives.side_resistance(resonator[name], condition.res, drift) for name in record.RESONATOR_RESISTORS}
     unit = resonator["integrating_capacitor"]
     capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], condition.cap)
     unity = [opamps["ugf1_mhz"] * 1e6, opamps["ugf2_mhz"] * 1e6]
@@ -611,10 +581,10 @@ def damping_budget(table, condition, opamps, drift=1.0):
         inverse -= f0 / unity[index] * (1 + inputs[index] / capacitance)
     # slope per ohm of RZ as drawn at tt, which the condition scales
     zero = resonator["zero_resistor"]
-    scale = side_resistance(zero, condition.res, drift) / side_resistance(zero, "typ", 1.0)
+    scale = passives.side_resistance(zero, condition.res, drift) / passives.side_resistance(zero, "typ", 1.0)
     slope = 2 * omega * capacitance * scale
     return {"f0_hz": f0, "without_zero": inverse, "slope": slope,
-            "inverse_q": inverse + slope * side_resistance(zero, "typ", 1.0)}
+            "inverse_q": inverse + slope * passives.side_resistance(zero, "typ", 1.0)}
 
 
 def centre_zero(points, ceiling=None, floor=DAMPING_FLOOR):
@@ -646,13 +616,6 @@ def zero_string(resistance):
 # -----------------------------------------------------------------------------
 # Predictions from the record
 # -----------------------------------------------------------------------------
-def side_conductance(entry, passive="typ", drift=1.0):
-    """Differential-mode conductance of a resonator string: the sides' mean."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    unit = unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-    return 0.5 * (1 / (entry["positive_units"] * unit) + 1 / (entry["negative_units"] * unit))
-
-
 def predicted_f0(table, corner="tt", passive="typ"):
     """f0 in Hz from the record's strings and C, with the finite-fu correction.
 
@@ -663,8 +626,8 @@ def predicted_f0(table, corner="tt", passive="typ"):
     resonator = table["resonator"]
     unit = resonator["integrating_capacitor"]
     capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], passive)
-    conductance = math.sqrt(side_conductance(resonator["integrating_resistor"], passive)
-                            * side_conductance(resonator["feedback_resistor"], passive))
+    conductance = math.sqrt(passives.side_conductance(resonator["integrating_resistor"], passive)
+                            * passives.side_conductance(resonator["feedback_resistor"], passive))
     ideal = conductance / (2 * math.pi * capacitance)
     row = resonator["damping"][corner]
     unity = 0.5 * (row["ugf1_mhz"] + row["ugf2_mhz"]) * 1e6
@@ -678,7 +641,7 @@ def predicted_q(clean, changed, corner):
     record's simulated 1/Q, so the budget's own offset cancels. The opamps'
     ugf scales with 1/CC of each record.
     """
-    entry = next(item for item in models.corners() if item.name == corner)
+    entry = lugsize.spec.load().corner(corner)
     row = clean["resonator"]["damping"][corner]
     opamps = {key: row[key] for key in ("ugf1_mhz", "ugf2_mhz", "gain1_db", "gain2_db")}
     moved = dict(opamps)
@@ -704,14 +667,14 @@ def within(value, row):
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
 
 
-def rows_at_typical(table, limits=models.LIMITS):
+def rows_at_typical(table, limits=lugsize.spec.LIMITS):
     """[(row, value, met)] of the binding rows the hand sizing simulated at tt.
 
     q_ring, the mismatch rows and the layout's area are not simulated here;
     signoff judges them.
     """
     rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
-    typical = next(corner.name for corner in models.corners(limits) if corner.process == "tt")
+    typical = next(corner.name for corner in lugsize.spec.load(limits=limits).corners if corner.process == "tt")
     damping = table["resonator"]["damping"].get(typical)
     if damping is None:
         raise SizingError(f"the record has no damping table at {typical}")
@@ -729,7 +692,7 @@ def rows_at_typical(table, limits=models.LIMITS):
 def conditions(spec):
     """Signed-off corners and study conditions, with each one's drift factor."""
     found = [(corner, 1.0) for corner in spec.corners]
-    found += [(corner, models.drift_factor(corner.res, corner.temp)) for corner in models.study_conditions()]
+    found += [(corner, passives.drift_factor(corner.res, corner.temp)) for corner in lugsize.spec.load().study_conditions]
     return found
 
 
@@ -744,9 +707,10 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     # the record's own supply plan, since the committed plan belongs to the winner
     render.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
-    models.write_study_includes(folder / "models")
+    study = lugsize.spec.load().study_conditions
+    passives.write_study_includes(study, folder / "models")
     includes = {corner.name: models.MODEL_DIR for corner, _ in points}
-    includes.update({corner.name: folder / "models" for corner in models.study_conditions()})
+    includes.update({corner.name: folder / "models" for corner in study})
 
     def one(job):
         name, corner = job
@@ -792,7 +756,7 @@ def damping_design(spec, table, jobs=None):
         inverse = [1 / simulated[("reson_ac", corner.name)]["q"] for corner, _ in points]
         if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (0.05 - DAMPING_GUARD + DAMPING_FLOOR)) < ZERO_CENTRED:
             break
-        drawn = side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
+        drawn = passives.side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
         trimmed = centre_zero([(1 / simulated[("reson_ac", name)]["q"] - budget["slope"] * drawn, budget["slope"])
                                for name, budget in budgets.items()])
         table["resonator"]["zero_resistor"] = zero_string(trimmed)
@@ -808,7 +772,7 @@ def damping_design(spec, table, jobs=None):
     return table
 
 
-def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR, jobs=None):
+def hand_design(limits=lugsize.spec.LIMITS, folder=gmid.GMID_DIR, jobs=None):
     """The whole record as a dictionary.
 
     The opamps are sized for the corners, then simulated with the bias cell
@@ -823,7 +787,7 @@ def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR, jobs=None):
     """
     spec = specification(limits)
     tables = Tables(Path(folder))
-    conditions_only = set(models.STUDY_NAMES)
+    conditions_only = set(lugsize.spec.load().study_names)
     corners = {corner.name for corner in spec.corners}
     need = spec.ugf_hz * LAYOUT_BANDWIDTH / 1e6
     phase = spec.pm_deg + GUARD_PHASE_DEG + EXTRACTED_PHASE_DEG

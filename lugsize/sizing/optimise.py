@@ -52,8 +52,9 @@ from pathlib import Path
 
 import optuna
 
+from lugsize import spec
 from lugsize.benches import sim
-from lugsize.kit import gmid, models
+from lugsize.kit import gmid, models, passives
 from lugsize.netlist import record, render, supply
 from lugsize.sizing import area, corners, handsize
 from lugsize.paths import relative
@@ -68,7 +69,7 @@ SEED          = 20261219
 TRIALS        = 400
 FAILED        = 1e3            # violation of every constraint of a failed trial
 FINAL_TRIES   = 8              # proven candidates run whole at most
-CONDITIONS    = models.STUDY_NAMES
+CONDITIONS    = spec.load().study_names
 OPAMPS        = record.OTA_CELLS
 
 # guard bands at schematic level
@@ -243,8 +244,7 @@ def reference_at(table, corner="tt"):
     bias = table["bias"]
     width = bias["reference"]["w"] * bias["reference"]["m"]
     ratio = bias["wide"]["m"] / bias["reference"]["m"]
-    passive = next(item.res for item in models.corners() if item.name == corner)
-    resistance = handsize.bias_resistance(bias["resistor"], passive)
+    resistance = passives.bias_resistance(bias["resistor"], spec.load().corner(corner).res)
     return handsize.reference_current(_TABLES["tables"], corner, width, ratio, resistance)
 
 
@@ -258,7 +258,7 @@ def candidate(hand, values):
     bias = table["bias"]
     reference = bias["reference"]["m"]
     bias["resistor"]["l"] = round(values["bias_resistor_um"], 2)
-    bias["resistance_ohm"] = round(handsize.bias_resistance(bias["resistor"]), 1)
+    bias["resistance_ohm"] = round(passives.bias_resistance(bias["resistor"]), 1)
     current = reference_at(table)
     scale = current / hand["bias"]["reference_a"]
     bias["reference_a"] = float(f"{current:.5g}")
@@ -289,7 +289,7 @@ def candidate(hand, values):
     length = handsize.unit_length(handsize.F0_MODEL, resistance / count)
     for name in ("input_resistor", "integrating_resistor", "feedback_resistor"):
         resonator[name].update(model=handsize.F0_MODEL, l=length, positive_units=count, negative_units=count)
-    resonator["resistance_ohm"] = round(count * handsize.unit_resistance(handsize.F0_MODEL, length), 1)
+    resonator["resistance_ohm"] = round(count * passives.unit_resistance(handsize.F0_MODEL, length), 1)
     resonator["capacitance_f"] = units * handsize.mim_capacitance(10.0, 10.0)
     damping = handsize.string(handsize.DAMPING_MODEL, values["damping_ratio"] * resistance, 20.0)
     resonator["damping_resistor"] = handsize.sided(damping)
@@ -558,15 +558,14 @@ def final_figures(shared, table, folder):
 
 def context(variant, folder, hand=None):
     """The state every simulation of a run shares: corners, model folders, a clean run folder."""
-    signed_off = [corner.name for corner in models.corners()]
+    signed_off = spec.load().corner_names
     shutil.rmtree(folder, ignore_errors=True)
     Path(folder).mkdir(parents=True)
     sim.prepare_environment(SIZE_DIR / "spiceinit")
-    study_models = models.write_study_includes(SIZE_DIR / "models")
+    study_models = passives.write_study_includes(spec.load().study_conditions, SIZE_DIR / "models")
     model_folders = {name: models.MODEL_DIR for name in signed_off}
     model_folders.update({name: path.parent for name, path in study_models.items()})
-    for name in signed_off:
-        models.include_path(name)
+    models.ensure_includes(spec.load().corners)
     return Shared(hand, signed_off, model_folders, Path(folder), variant=variant, lock=threading.Lock())
 
 
@@ -600,10 +599,10 @@ def refresh_bias(table):
     """The bias cell's hand model at every corner, for the winner's RB."""
     bias = table["bias"]
     width = bias["reference"]["w"] * bias["reference"]["m"]
-    for corner in models.corners():
+    for corner in spec.load().corners:
         current = reference_at(table, corner.name)
         point = handsize.gm_id_at_density(_TABLES["tables"], "input_pair", corner.name, current / width)
-        resistance = handsize.bias_resistance(bias["resistor"], corner.res)
+        resistance = passives.bias_resistance(bias["resistor"], corner.res)
         bias["predicted"][corner.name] = {"reference_a": float(f"{current:.5g}"),
                                           "gm_s": float(f"{point['gm_id'] * current:.5g}"),
                                           "gm_resistance": float(f"{point['gm_id'] * current * resistance:.5g}")}
@@ -612,9 +611,9 @@ def refresh_bias(table):
 
 def refresh_damping(table, figures):
     """The record's damping tables from the winner's own runs."""
-    points = {corner.name: (corner, 1.0) for corner in models.corners()}
-    points.update({corner.name: (corner, models.drift_factor(corner.res, corner.temp))
-                   for corner in models.study_conditions()})
+    points = {corner.name: (corner, 1.0) for corner in spec.load().corners}
+    points.update({corner.name: (corner, passives.drift_factor(corner.res, corner.temp))
+                   for corner in spec.load().study_conditions})
     for name, (corner, drift) in points.items():
         table["resonator"]["damping"][name] = handsize.damping_row(table, corner, drift, figures[name])
     return table
@@ -631,7 +630,7 @@ def fault_predictions(table):
     open_f0 = handsize.predicted_f0(table) * math.sqrt(0.5)
     return {
         "half_miller_capacitor_q": {corner.name: round(handsize.predicted_q(table, half_cc, corner.name), 2)
-                                    for corner in models.corners()},
+                                    for corner in spec.load().corners},
         "half_integrating_resistor": {"f0_mhz": round(handsize.predicted_f0(half_ri2) / 1e6, 4)},
         "open_feedback_resistor": {"f0_mhz": round(open_f0 / 1e6, 4)},
     }
@@ -863,7 +862,7 @@ def winner_margins(path=WINNER, variant=None):
     path = Path(path)
     result = load_winner(path)
     table = record.load(path)
-    signed_off = [corner.name for corner in models.corners()]
+    signed_off = spec.load().corner_names
     try:
         planned = supply.load(supply.beside(path))
         figures = staged(copy.deepcopy(result["figures"]))

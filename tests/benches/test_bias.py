@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lugsize.benches import bench
-from lugsize.kit import models
+from lugsize import spec
 from lugsize.netlist import record
 from conftest import COMMITTED_RECORD, ROOT, after_op, readings
 
@@ -24,7 +24,7 @@ RECORD     = record.load(COMMITTED_RECORD)
 BENCHES  = ROOT / "benches"
 CELLS    = [ROOT / "cells" / f"{name}.spice" for name in ("ota1", "ota2", "bias", "resonator")]
 ROWS     = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "resonator.toml").read_text())["spec"]}
-CORNERS  = [corner.name for corner in models.corners()]
+CORNERS  = spec.load().corner_names
 JOBS     = 2           # CI's cores
 DEVICES  = {"mr1": "pfet", "ms1": "nfet", "ms2": "nfet", "mo1": "pfet", "mo2": "pfet"}
 

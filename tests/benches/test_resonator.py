@@ -19,8 +19,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from lugsize import spec
 from lugsize.benches import bench, oppoint
-from lugsize.kit import models
 from lugsize.netlist import record
 from lugsize.sizing import handsize
 from conftest import COMMITTED_RECORD, ROOT, after_op, readings
@@ -32,9 +32,9 @@ RECORD        = record.load(COMMITTED_RECORD)
 BENCHES     = ROOT / "benches"
 CELLS       = [ROOT / "cells" / f"{name}.spice" for name in ("ota1", "ota2", "bias", "resonator")]
 FAULTS      = ROOT / "tests" / "faults"
-LIMITS      = {row["name"]: row for row in tomllib.loads(models.LIMITS.read_text())["spec"]}
+LIMITS      = {row["name"]: row for row in tomllib.loads(spec.LIMITS.read_text())["spec"]}
 ROWS        = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "resonator.toml").read_text())["spec"]}
-CORNERS     = [corner.name for corner in models.corners()]
+CORNERS     = spec.load().corner_names
 OPAMPS      = ("ota1", "ota2")
 JOBS        = 2           # CI's cores
 F0_GUARD    = 1.01        # schematic guard band of f0

@@ -10,9 +10,9 @@ import pytest
 
 from lugsize.benches import bench, probe
 from lugsize.checks import study
-from lugsize.kit import models
+from lugsize import spec
+from lugsize.kit import passives
 from lugsize.netlist import record
-from lugsize.sizing import handsize
 from conftest import ROOT
 
 # -----------------------------------------------------------------------------
@@ -37,10 +37,10 @@ def integrating_unit():
 
 def simulated_unit(tmp_path, model, length, temp):
     """One unit's resistance at temp, tt devices with typical R and C, body drift applied."""
-    typical = models.corner("tt")
-    entry = models.Corner(f"unit_{temp:+.0f}", "tt", typical.vdd, temp, "typ", "typ")
+    typical = spec.load().typical
+    entry = spec.Corner(f"unit_{temp:+.0f}", typical.process, typical.vdd, temp, "typ", "typ", typical.kit)
     include = tmp_path / f"{entry.name}.spice"
-    include.write_text(models.study_include_text(entry, tmp_path))
+    include.write_text(passives.study_include_text(entry, tmp_path))
     deck = (f"* one xhigh_po_{model} unit at {temp:g} C\n.include {include}\n"
             f"XR a 0 0 sky130_fd_pr__res_xhigh_po_{model} l={length}\nVR a 0 {PROBE_V}\n"
             f".control\nop\nlet r_ohm = {PROBE_V} / abs(i(vr))\nprint r_ohm\n.endc\n.end\n")
@@ -50,12 +50,12 @@ def simulated_unit(tmp_path, model, length, temp):
 
 def expected_unit(model, length, temp):
     """The kit's coefficients on the body and on the two heads, ohm."""
-    _, sheet = models.sheet_resistance("typ")
-    body = handsize.unit_resistance(model, length, sheet=sheet, head=0.0)
-    heads = handsize.unit_resistance(model, length, sheet=0.0, head=1.0)
+    _, sheet = passives.sheet_resistance("typ")
+    body = passives.unit_resistance(model, length, sheet=sheet, head=0.0)
+    heads = passives.unit_resistance(model, length, sheet=0.0, head=1.0)
     linear, quadratic, nominal = HEAD_TC
     delta = temp - nominal
-    return body * models.drift_factor("typ", temp) + heads * (1 + linear * delta + quadratic * delta * delta)
+    return body * passives.drift_factor("typ", temp) + heads * (1 + linear * delta + quadratic * delta * delta)
 
 
 def test_unit_follows_kit_coefficients(tmp_path):

@@ -8,8 +8,8 @@ import json
 import pytest
 
 from lugsize.handover import datasheet
+from lugsize.kit import passives
 from lugsize.netlist import record
-from lugsize.sizing import handsize
 from conftest import ROOT
 
 CORNERS = ["tt", "ss", "ff"]
@@ -192,7 +192,7 @@ def test_resonator_sizing_follows_a_changed_value(winner):
     winner["resonator"]["damping_resistor"]["negative_units"] = 12
     cells = table_line(datasheet.resonator_block(winner, SOURCE), "resonator.damping_resistor")
     assert cells[3:6] == ["1.41", "19.8", "12"]
-    assert cells[6] == f"{12 * handsize.unit_resistance('1p41', 19.8) / 1e3:.4g} kOhm"
+    assert cells[6] == f"{12 * passives.unit_resistance('1p41', 19.8) / 1e3:.4g} kOhm"
 
 
 def test_unequal_sides_both_written(winner):

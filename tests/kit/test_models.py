@@ -1,13 +1,16 @@
 # =============================================================================
 # tests/kit/test_models.py
-# Per-corner model includes against the locked corners
+# Per-corner model includes of the corners handed in
 # =============================================================================
 import os
+import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
+from lugsize import spec
 from lugsize.kit import models
 from conftest import ROOT
 
@@ -41,38 +44,39 @@ def test_ss_never_pairs_nominal_passives(corner_includes):
 # -----------------------------------------------------------------------------
 # Refusals
 # -----------------------------------------------------------------------------
-def write_limits(tmp_path, body):
-    path = tmp_path / "limits.toml"
-    path.write_text(body)
-    return path
-
-
-CORNER = '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\ntemp = 85\nres = "high"\ncap = "high"\n'
-
-
-def test_missing_limits_refused(tmp_path):
-    with pytest.raises(models.ModelError, match="no limits file"):
-        models.corners(tmp_path / "absent.toml")
-
-
-def test_garbled_limits_refused(tmp_path):
-    with pytest.raises(models.ModelError, match="not TOML"):
-        models.corners(write_limits(tmp_path, 'kit = "sky130"\n[[corner]\nname = '))
+SS = spec.Corner("ss", "ss", 1.2, 85.0, "high", "high", "sky130")
 
 
 def test_wrong_kit_refused(tmp_path):
     with pytest.raises(models.ModelError, match="nokit"):
-        models.corners(write_limits(tmp_path, 'kit = "nokit"\n' + CORNER))
+        models.write_includes([replace(SS, kit="nokit")], tmp_path)
+
+
+def test_unknown_process_refused(tmp_path):
+    with pytest.raises(models.ModelError, match="process 'nn'"):
+        models.write_includes([replace(SS, process="nn")], tmp_path)
 
 
 def test_passives_must_move_together(tmp_path):
     with pytest.raises(models.ModelError, match="together"):
-        models.corners(write_limits(tmp_path, 'kit = "sky130"\n' + CORNER.replace('cap = "high"', 'cap = "typ"')))
+        models.write_includes([replace(SS, cap="typ")], tmp_path)
 
 
-def test_corner_without_temperature_refused(tmp_path):
-    with pytest.raises(models.ModelError, match="temp"):
-        models.corners(write_limits(tmp_path, 'kit = "sky130"\n' + CORNER.replace("temp = 85\n", "")))
+def test_unknown_passive_corner_refused(tmp_path):
+    with pytest.raises(models.ModelError, match="res and cap"):
+        models.write_includes([replace(SS, res="mid", cap="mid")], tmp_path)
+
+
+def test_include_not_written_refused(tmp_path):
+    with pytest.raises(models.ModelError, match="make models"):
+        models.include_path("ss", tmp_path)
+
+
+def test_missing_includes_written_once(tmp_path):
+    (tmp_path / "ss.spice").write_text("* kept\n")
+    found = models.ensure_includes([SS, replace(SS, name="ss_copy")], tmp_path)
+    assert found["ss"].read_text() == "* kept\n"
+    assert found["ss_copy"].read_text().startswith("* corner ss_copy: ss")
 
 
 def test_missing_kit_refused(monkeypatch):
@@ -90,8 +94,14 @@ def test_unknown_section_refused(tmp_path):
 
 def test_command_without_kit_prints_one_line():
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    done = subprocess.run([sys.executable, "-m", "lugsize.kit.models"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "lugsize.benches.prepare", "models"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     lines = (done.stdout + done.stderr).strip().splitlines()
     assert done.returncode != 0
     assert lines == ["models: PDK_ROOT is not set"]
+
+
+def test_kit_imports_nothing_of_the_project():
+    for path in sorted((ROOT / "lugsize" / "kit").glob("*.py")):
+        imported = re.findall(r"^\s*(?:from|import)\s+(lugsize\.?[\w.]*)", path.read_text(), re.M)
+        assert all(name.startswith("lugsize.kit") for name in imported), (path.name, imported)

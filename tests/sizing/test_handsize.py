@@ -13,6 +13,7 @@ import re
 import pytest
 
 from lugsize.benches import bench
+from lugsize.kit import passives
 from lugsize.netlist import record
 from lugsize.sizing import handsize
 from conftest import ROOT
@@ -35,7 +36,7 @@ def test_unit_resistance(model, length, tmp_path):
     deck.write_text(f"* unit\nVA a 0 0.05\nX1 a 0 0 sky130_fd_pr__res_xhigh_po_{model} l={length}\n"
                     ".control\nop\nlet unit_ohm = 0.05 / abs(i(va))\nprint unit_ohm\n.endc\n.end\n")
     found = bench.simulate(deck, [], "tt", tmp_path / "run")
-    assert found["unit_ohm"] == pytest.approx(handsize.unit_resistance(model, length), rel=0.01)
+    assert found["unit_ohm"] == pytest.approx(passives.unit_resistance(model, length), rel=0.01)
 
 
 @pytest.mark.parametrize("corner, cap", [("tt", "typ"), ("ss", "high"), ("ff", "low")])

@@ -20,13 +20,13 @@ import types
 
 import pytest
 
-from lugsize.kit import models
+from lugsize import spec
 from lugsize.netlist import record
 from lugsize.sizing import corners, handsize, optimise
 from conftest import ROOT
 
 HAND       = record.load(ROOT / "design" / "hand.toml")
-SIGNED_OFF = [corner.name for corner in models.corners()]
+SIGNED_OFF = spec.load().corner_names
 ALL        = SIGNED_OFF + list(optimise.CONDITIONS)
 
 
