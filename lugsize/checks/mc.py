@@ -32,6 +32,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -45,7 +46,7 @@ LOG       = ROOT / "build" / "mc" / "sim.log"
 DOCUMENT  = ROOT / "doc" / "mc.md"
 PLOT      = ROOT / "doc" / "mc_histogram.png"
 BENCH     = "reson_ac"
-CORNER    = "tt"
+CORNER    = spec.load().typical.name
 BINS      = 10
 BAR_WIDTH = 40
 COLUMNS   = {"row", "where", "value", "netlist"}

@@ -27,6 +27,7 @@ from pathlib import Path
 
 import jinja2
 
+from lugsize import spec
 from lugsize.netlist import record, supply
 from lugsize.checks.parasitics import ParasiticsError, load as load_parasitics
 from lugsize.paths import relative
@@ -41,28 +42,16 @@ TEMPLATE_FOLDERS  = ("cells", "benches", "parts")
 PARASITICS        = ROOT / "design" / "parasitics.toml"
 SUPPLY_PLAN       = supply.PLAN
 
-# resonator benches
-RESONATOR_BENCH = {
-    "step_mv":       20.0,     # differential input step
-    "step_start_ns": 1,
-    "step_end_ns":   6,
-    "step_ns":       5,        # largest transient step
-    "stop_us":       7.0,      # the end of the late window
-    "early_us":      1.0,      # envelope windows
-    "late_us":       6.5,
-    "window_us":     0.5,
-    "ramp_ms":       1.0,      # slow VDD ramp of the start-up case
-    "settle_ms":     0.05,
-    "start_time":    "20u",    # forced zero-state start-up
-    "start_step_max": "50n",   # largest step of the start-up transient
-    "ramp_step_max": "20u",    # largest step of the 1 ms ramp
-    "ac_coarse_points": 50,    # a decade, 1 to 20 MHz
-    "ac_fine_points":   100,   # linear, across the band
-    "ac_margin":        0.03,  # fine sweep past the coarse edges
-    "noise_points":  81,
-    "noise_low_hz":  4.8e6,
-    "noise_high_hz": 5.2e6,
-}
+SPEC              = spec.load()
+
+# resonator benches: the windows of design/settings.toml as written, the
+# noise band centred on f0 and the start-up rows' bounds for the decks' notes
+NOISE_BAND_HZ     = SPEC.noise_band_hz
+RESONATOR_BENCH   = {**SPEC.settings["bench"],
+                     "noise_low_hz":    NOISE_BAND_HZ[0],
+                     "noise_high_hz":   NOISE_BAND_HZ[1],
+                     "start_error_pct": f"{SPEC.row('bias_start').maximum:g}",
+                     "ramp_error_pct":  f"{SPEC.row('bias_start_ramp').maximum:g}"}
 
 
 def environment():
@@ -83,7 +72,7 @@ def render_ota(name, table, source):
 def render_cell(template, table, source):
     """The schematic of the bias or resonator cell."""
     return environment().get_template(template).render(record=relative(source), resonator=table["resonator"],
-                                                       bias=table["bias"], **table["bias"])
+                                                       bias=table["bias"], f0_mhz=f"{SPEC.f0_mhz:g}", **table["bias"])
 
 
 def render_resonator_bench(template, table, source):

@@ -41,6 +41,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.paths import ROOT, relative
 
 # -----------------------------------------------------------------------------
@@ -48,7 +49,7 @@ from lugsize.paths import ROOT, relative
 # -----------------------------------------------------------------------------
 PLAN        = ROOT / "design" / "supply.toml"
 OPAMPS      = ("ota1", "ota2")
-CONDITION   = "tt"             # the winner's run the plan is taken from
+CONDITION   = spec.load().typical.name   # the winner's run the plan is taken from
 KEY         = "planned_ratio"
 DIGITS      = 6                # significant digits written and rendered
 PROVISIONAL = "the record's mirror ratios (provisional, never signed off)"

@@ -407,10 +407,8 @@ def passive_cost(units, f0_hz, unity_hz, side_um, models_used, bound_ohm=None):
 
 
 def floor_inputs(spec, table):
-    """f0, fu at the hand record's tt, the MIM unit and the string models."""
-    typical = next((corner.name for corner in spec.corners if corner.process == "tt"), None)
-    if typical is None:
-        raise AreaError("the specification has no tt corner to take fu at")
+    """f0, fu at the hand record's typical corner, the MIM unit and the string models."""
+    typical = spec.typical.name
     unity = min(_entry(table, f"{cell}.predicted.{typical}", ("ugf_mhz",))["ugf_mhz"]
                 for cell in record.OTA_CELLS) * 1e6
     side, _ = _square_unit(table)

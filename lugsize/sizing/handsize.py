@@ -14,7 +14,6 @@ import math
 import os
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,22 +27,22 @@ from lugsize.netlist import record, render, supply
 # Constants
 # -----------------------------------------------------------------------------
 ROOT              = Path(__file__).resolve().parents[2]
+SETTINGS          = lugsize.spec.load().settings
 BOLTZMANN         = 1.380649e-23
 KELVIN            = 273.15
 
-# guard bands at schematic level, for the figures layout moves
-GUARD_BANDWIDTH   = 1.10
-GUARD_PHASE_DEG   = 3.0
-GUARD_CURRENT     = 0.95
+# guard bands at schematic level, for the figures layout moves; the
+# optimiser holds the same ones
+GUARD_BANDWIDTH   = SETTINGS["guard"]["bandwidth"]
+GUARD_PHASE_DEG   = SETTINGS["guard"]["phase_deg"]
+GUARD_CURRENT     = SETTINGS["guard"]["current"]
+GUARD_INVERSE_Q   = SETTINGS["guard"]["inverse_q"]
 # extra margin for layout parasitics, recalibrated after extraction
-LAYOUT_BANDWIDTH  = 1.10
-LAYOUT_PHASE_DEG  = 4.0
-# simulated margin over the limit, from the first extracted run with the bias
-# cell, where ota2 lost 6.8 deg at ff (9.4 deg with RC gm2 at 2.97)
-EXTRACTED_PHASE_DEG = 7.0
+LAYOUT_BANDWIDTH  = SETTINGS["layout"]["bandwidth"]
+LAYOUT_PHASE_DEG  = SETTINGS["layout"]["phase_deg"]
+EXTRACTED_PHASE_DEG = SETTINGS["extraction"]["hand_phase"]["pm_deg"]
 
 # resonator estimate
-NOISE_BAND_HZ     = (4.8e6, 5.2e6)
 RESISTOR_SHARE    = 0.72      # resistors' share of the noise power
 NOISE_RESISTORS   = 6.0       # RIN, RFB, RI2 on both sides, referred at f0
 Q_RATIO           = 30.0      # RQ / R
@@ -98,8 +97,7 @@ BIAS_STARTUP      = {"startup_pull":   {"w": 0.42, "l": 8.0, "m": 1},    # weak:
                      "startup_sense":  {"w": 2.0,  "l": 0.5, "m": 1},
                      "startup_switch": {"w": 0.42, "l": 1.0, "m": 1}}
 
-# damping budget: 1/Q between the floor and 1/Q_min less the guard
-DAMPING_GUARD     = 0.005     # Q at least 22.2 at the worst condition
+# damping budget: 1/Q between the floor and 1/Q_min less GUARD_INVERSE_Q
 DAMPING_FLOOR     = 0.004     # Q at most 250 at the best, so none rings up
 ZERO_TRIMS        = 3         # simulated trims of RZ at most
 UNITY_ATTEMPTS    = 6         # designs at raised unity-gain and phase targets at most
@@ -129,35 +127,42 @@ class SizingError(Exception):
 # -----------------------------------------------------------------------------
 @dataclass
 class Specification:
-    corners:     list
-    vdd:         float
-    f0_hz:       float
-    ugf_hz:      float
-    pm_deg:      float
-    current_a:   float
-    noise_v:     float
-    q_min:       float
+    corners:        list
+    vdd:            float
+    f0_hz:          float
+    ugf_hz:         float
+    pm_deg:         float
+    current_a:      float
+    noise_v:        float
+    q_min:          float
+    typical:        lugsize.spec.Corner
+    noise_band_hz:  tuple
+    study:          tuple
+    rows:           dict
 
 
-def specification(limits=lugsize.spec.LIMITS):
-    """The rows the hand sizing designs for, read from the limits."""
-    text = Path(limits).read_text()
-    table = tomllib.loads(text)
-    rows = {row["name"]: row for row in table.get("spec", [])}
+def _bound(loaded, name, key):
+    value = getattr(loaded.row(name), key)
+    if value is None:
+        raise SizingError(f"{loaded.limits}: row {name} has no {key}")
+    return value
+
+
+def specification(limits=None):
+    """The rows the hand sizing designs for, from lugsize.spec; limits names a copy of the limits."""
     try:
-        corners = list(lugsize.spec.load(limits=limits).corners)
+        loaded = lugsize.spec.load(limits=limits)
+        corners = list(loaded.corners)
         vdd = {corner.vdd for corner in corners}
         if len(vdd) != 1:
             raise SizingError("the corners disagree on VDD")
-        return Specification(corners, vdd.pop(),
-                             0.5 * (rows["f0"]["min"] + rows["f0"]["max"]) * 1e6,
-                             min(rows["ugf1"]["min"], rows["ugf2"]["min"]) * 1e6,
-                             max(rows["pm1"]["min"], rows["pm2"]["min"]),
-                             rows["current"]["max"] * 1e-3,
-                             rows["noise"]["max"] * 1e-6,
-                             rows["q"]["min"])
-    except KeyError as error:
-        raise SizingError(f"{limits}: no row or bound {error}") from None
+        return Specification(corners, vdd.pop(), loaded.f0_hz,
+                             min(_bound(loaded, "ugf1", "minimum"), _bound(loaded, "ugf2", "minimum")) * 1e6,
+                             max(_bound(loaded, "pm1", "minimum"), _bound(loaded, "pm2", "minimum")),
+                             _bound(loaded, "current", "maximum") * 1e-3,
+                             _bound(loaded, "noise", "maximum") * 1e-6,
+                             _bound(loaded, "q", "minimum"),
+                             loaded.typical, loaded.noise_band_hz, loaded.study_conditions, loaded.rows)
     except lugsize.spec.SpecError as error:
         raise SizingError(str(error)) from None
 
@@ -203,7 +208,7 @@ def mim_scale(side, corner):
 def resistor_noise_bound(spec):
     """Largest R whose resistors alone meet the noise row at the hottest corner."""
     hottest = max(corner.temp for corner in spec.corners)
-    band = NOISE_BAND_HZ[1] - NOISE_BAND_HZ[0]
+    band = spec.noise_band_hz[1] - spec.noise_band_hz[0]
     density = 4 * BOLTZMANN * (hottest + KELVIN) * (NOISE_RESISTORS + 2.0 / Q_RATIO)
     return spec.noise_v ** 2 / (band * density)
 
@@ -416,7 +421,7 @@ def size_opamp(spec, name, tables, resonator, scale=1.0, nulling=NULLING_FACTOR)
     slow = min(spec.corners, key=lambda corner: look(tables, "input_pair", corner.name)["id_a_per_um"])
     unity_target = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH * scale
     phase_target = spec.pm_deg + GUARD_PHASE_DEG + LAYOUT_PHASE_DEG
-    typical = next(corner for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical
     density = {key: look(tables, key, typical.name)["id_a_per_um"] for key in PLAN}
     slow_gm_id = gm_id_at_density(tables, "input_pair", slow.name, density["input_pair"])["gm_id"]
     branch = noise_gm1(resonator["resistance_ohm"]) / slow_gm_id
@@ -478,7 +483,7 @@ def opamp_table(spec, name, tables, design, figures):
     table["load_resistor"] = string("0p35", design["load_resistor_ohm"], 20.0)
     table["nulling_resistor"] = string("2p85", max(design["nulling_ohm"], passives.unit_resistance("2p85", 0.5)), 8.0)
     table["sense_resistor"] = string("0p35", design["sense_resistor_ohm"], 20.0)
-    typical = next(corner.name for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical.name
     cgg = look(tables, "input_pair", typical)["cgg_f_per_um"]
     table["input_capacitance_f"] = float(f"{cgg * table['input_pair']['w'] * table['input_pair']['m']:.4g}")
     currents = design["currents"]
@@ -527,7 +532,7 @@ def bias_cell(spec, tables, cells):
     length = PLAN["input_pair"][1]
     reference = device_entry("input_pair", width)
     reference_width = reference["w"] * reference["m"]
-    typical = next(corner for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical
     narrow = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / reference_width)["vgs_v"]
     wide = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / (BIAS_WIDE_RATIO * reference_width))["vgs_v"]
     target = (narrow - wide) / IBIAS_A
@@ -587,9 +592,8 @@ def damping_budget(table, condition, opamps, drift=1.0):
             "inverse_q": inverse + slope * passives.side_resistance(zero, "typ", 1.0)}
 
 
-def centre_zero(points, ceiling=None, floor=DAMPING_FLOOR):
+def centre_zero(points, ceiling, floor=DAMPING_FLOOR):
     """RZ in ohm at tt that centres min and max of base + slope RZ in the window."""
-    ceiling = ceiling if ceiling is not None else 0.05 - DAMPING_GUARD
     if not points:
         raise SizingError("no conditions to centre the damping on")
     middle = 0.5 * (ceiling + floor)
@@ -616,7 +620,7 @@ def zero_string(resistance):
 # -----------------------------------------------------------------------------
 # Predictions from the record
 # -----------------------------------------------------------------------------
-def predicted_f0(table, corner="tt", passive="typ"):
+def predicted_f0(table, corner=None, passive="typ"):
     """f0 in Hz from the record's strings and C, with the finite-fu correction.
 
     fu is the mean ugf of the opamps simulated at the corner, from
@@ -629,7 +633,7 @@ def predicted_f0(table, corner="tt", passive="typ"):
     conductance = math.sqrt(passives.side_conductance(resonator["integrating_resistor"], passive)
                             * passives.side_conductance(resonator["feedback_resistor"], passive))
     ideal = conductance / (2 * math.pi * capacitance)
-    row = resonator["damping"][corner]
+    row = resonator["damping"][corner or lugsize.spec.load().typical.name]
     unity = 0.5 * (row["ugf1_mhz"] + row["ugf2_mhz"]) * 1e6
     return ideal / (1 + 1.5 * ideal / unity)
 
@@ -653,37 +657,38 @@ def predicted_q(clean, changed, corner):
     return 1 / (1 / row["q_simulated"] + change)
 
 # -----------------------------------------------------------------------------
-# Binding rows at tt
+# Binding rows at the typical corner
 # -----------------------------------------------------------------------------
 # row of the limits: key of the damping table, in the row's unit
-TT_ROWS = (("f0", "f0_mhz"), ("q", "q_simulated"), ("ugf1", "ugf1_mhz"), ("ugf2", "ugf2_mhz"),
+TYPICAL_ROWS = (("f0", "f0_mhz"), ("q", "q_simulated"), ("ugf1", "ugf1_mhz"), ("ugf2", "ugf2_mhz"),
            ("pm1", "pm1_deg"), ("pm2", "pm2_deg"), ("current", "current_ma"))
 
 
 def within(value, row):
     """True when value meets the row's min and max; a value on a bound meets it."""
-    if "min" not in row and "max" not in row:
-        raise SizingError(f"row {row.get('name', '?')} has no bound")
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+    if row.minimum is None and row.maximum is None:
+        raise SizingError(f"row {row.name} has no bound")
+    minimum = -math.inf if row.minimum is None else row.minimum
+    maximum = math.inf if row.maximum is None else row.maximum
+    return minimum <= value <= maximum
 
 
-def rows_at_typical(table, limits=lugsize.spec.LIMITS):
-    """[(row, value, met)] of the binding rows the hand sizing simulated at tt.
+def rows_at_typical(table, limits=None):
+    """[(row, value, met)] of the binding rows the hand sizing simulated at the typical corner.
 
     q_ring, the mismatch rows and the layout's area are not simulated here;
     signoff judges them.
     """
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
-    typical = next(corner.name for corner in lugsize.spec.load(limits=limits).corners if corner.process == "tt")
-    damping = table["resonator"]["damping"].get(typical)
+    spec = specification(limits)
+    damping = table["resonator"]["damping"].get(spec.typical.name)
     if damping is None:
-        raise SizingError(f"the record has no damping table at {typical}")
+        raise SizingError(f"the record has no damping table at {spec.typical.name}")
     found = []
-    for name, key in TT_ROWS:
-        if name not in rows:
-            raise SizingError(f"{limits}: no row {name}")
+    for name, key in TYPICAL_ROWS:
+        if name not in spec.rows:
+            raise SizingError(f"no row {name} in the limits")
         value = damping[key]
-        found.append((name, value, within(value, rows[name])))
+        found.append((name, value, within(value, spec.rows[name])))
     return found
 
 # -----------------------------------------------------------------------------
@@ -692,12 +697,12 @@ def rows_at_typical(table, limits=lugsize.spec.LIMITS):
 def conditions(spec):
     """Signed-off corners and study conditions, with each one's drift factor."""
     found = [(corner, 1.0) for corner in spec.corners]
-    found += [(corner, passives.drift_factor(corner.res, corner.temp)) for corner in lugsize.spec.load().study_conditions]
+    found += [(corner, passives.drift_factor(corner.res, corner.temp)) for corner in spec.study]
     return found
 
 
-def simulate(table, names, points, folder=HAND_DIR, jobs=None):
-    """{(bench, condition): figures} of the given benches on the table's cells."""
+def simulate(table, names, points, study, folder=HAND_DIR, jobs=None):
+    """{(bench, condition): figures} of the given benches on the table's cells; study lists the study's conditions."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -707,7 +712,6 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     # the record's own supply plan, since the committed plan belongs to the winner
     render.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
-    study = lugsize.spec.load().study_conditions
     passives.write_study_includes(study, folder / "models")
     includes = {corner.name: models.MODEL_DIR for corner, _ in points}
     includes.update({corner.name: folder / "models" for corner in study})
@@ -744,25 +748,26 @@ def damping_row(table, corner, drift, runs):
 def damping_design(spec, table, jobs=None):
     """RZ from the budget over every condition, trimmed once by simulation."""
     points = conditions(spec)
-    found = simulate(table, ("ota1_ac", "ota2_ac"), points, jobs=jobs)
+    found = simulate(table, ("ota1_ac", "ota2_ac"), points, spec.study, jobs=jobs)
     opamps = {corner.name: opamp_figures({name: found[(name, corner.name)] for name in ("ota1_ac", "ota2_ac")})
               for corner, _ in points}
     budgets = {corner.name: damping_budget(table, corner, opamps[corner.name], drift) for corner, drift in points}
-    resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()])
+    ceiling = 1 / spec.q_min - GUARD_INVERSE_Q
+    resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()], ceiling)
     table["resonator"]["zero_resistor"] = zero_string(resistance)
     # trims by the simulated 1/Q, whose slope in RZ the budget gives
-    simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+    simulated = simulate(table, ("reson_ac",), points, spec.study, jobs=jobs)
     for _ in range(ZERO_TRIMS):
         inverse = [1 / simulated[("reson_ac", corner.name)]["q"] for corner, _ in points]
-        if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (0.05 - DAMPING_GUARD + DAMPING_FLOOR)) < ZERO_CENTRED:
+        if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (ceiling + DAMPING_FLOOR)) < ZERO_CENTRED:
             break
         drawn = passives.side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
         trimmed = centre_zero([(1 / simulated[("reson_ac", name)]["q"] - budget["slope"] * drawn, budget["slope"])
-                               for name, budget in budgets.items()])
+                               for name, budget in budgets.items()], ceiling)
         table["resonator"]["zero_resistor"] = zero_string(trimmed)
-        simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+        simulated = simulate(table, ("reson_ac",), points, spec.study, jobs=jobs)
     # the opamps again in the load with the final RZ, and the current
-    final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, jobs=jobs)
+    final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, spec.study, jobs=jobs)
     damping = {}
     for corner, drift in points:
         runs = {name: final[(name, corner.name)] for name in ("ota1_ac", "ota2_ac", "reson_op")}
@@ -772,7 +777,7 @@ def damping_design(spec, table, jobs=None):
     return table
 
 
-def hand_design(limits=lugsize.spec.LIMITS, folder=gmid.GMID_DIR, jobs=None):
+def hand_design(limits=None, folder=gmid.GMID_DIR, jobs=None):
     """The whole record as a dictionary.
 
     The opamps are sized for the corners, then simulated with the bias cell
@@ -787,7 +792,7 @@ def hand_design(limits=lugsize.spec.LIMITS, folder=gmid.GMID_DIR, jobs=None):
     """
     spec = specification(limits)
     tables = Tables(Path(folder))
-    conditions_only = set(lugsize.spec.load().study_names)
+    conditions_only = {corner.name for corner in spec.study}
     corners = {corner.name for corner in spec.corners}
     need = spec.ugf_hz * LAYOUT_BANDWIDTH / 1e6
     phase = spec.pm_deg + GUARD_PHASE_DEG + EXTRACTED_PHASE_DEG
@@ -822,7 +827,7 @@ def design_at(spec, tables, scale, nulling, jobs):
             design, figures, _ = size_opamp(spec, name, tables, resonator, scale, nulling[name])
             cells[name] = opamp_table(spec, name, tables, design, figures)
             cells[name]["nulling_factor"] = round(nulling[name], 4)
-        typical = next(corner.name for corner in spec.corners if corner.process == "tt")
+        typical = spec.typical.name
         unity = min(cells[name]["predicted"][typical]["ugf_mhz"] for name in cells) * 1e6
         resonator = resonator_estimate(spec, unity)
     vcm = round(sum(cells[name]["vcm_v"] for name in cells) / len(cells), 2)

@@ -69,57 +69,55 @@ SEED          = 20261219
 TRIALS        = 400
 FAILED        = 1e3            # violation of every constraint of a failed trial
 FINAL_TRIES   = 8              # proven candidates run whole at most
-CONDITIONS    = spec.load().study_names
+SPEC          = spec.load()
+SETTINGS      = SPEC.settings
+EXTRACTION    = SETTINGS["extraction"]
+CONDITIONS    = SPEC.study_names
+TYPICAL       = SPEC.typical.name
 OPAMPS        = record.OTA_CELLS
 
-# guard bands at schematic level
-GUARD_F0      = 0.01
-GUARD_UGF     = 1.10
-GUARD_PM_DEG  = 3.0
-GUARD_CURRENT = 0.95
+# guard band of f0 at schematic level; the other guard bands are the hand
+# sizing's (handsize.GUARD_*)
+GUARD_F0      = SETTINGS["guard"]["f0"]
 
-# Moves to extraction at the worst corner. They are the layout release's
-# winner (trial 144, design/layout_release.json) against its sign-off run
-# (signoff run signoff/resonator.toml, signoff 1.6c, 2026-12-20), with the
-# resonator extracted "rc" and design/parasitics.toml at the opamp ports.
-# ugf loss: the larger of the resonator release's (14.7, 15.8 %) and the
-# layout release's at ss (170.0 to 145.2 MHz, 132.2 to 113.5 MHz)
-UGF_LOSS      = {"ota1": max(0.147, 1 - 145.2 / 170.0), "ota2": max(0.158, 1 - 113.5 / 132.2)}
+# moves to extraction at the worst corner, each with its run in
+# design/settings.toml
+UGF_LOSS      = EXTRACTION["ugf"]["loss"]
 EXTRACTED_UGF = {cell: 1 / (1 - loss) for cell, loss in UGF_LOSS.items()}
-# pm at ff: 66.77 to 56.97 deg and 73.69 to 61.83 deg
-EXTRACTED_PM  = {"ota1": 9.8, "ota2": 11.9}
-# 1/q: worst of q and q_ring, q_ring at ss (37.97 to 34.35)
-EXTRACTED_INVERSE_Q = 0.0028
-# f0 at tt without Magic's MIM plate count, by the former make mimcheck of
-# branch mimcheck (5.034 to 5.007 MHz). The own extraction that signoff now
-# simulates leaves out the same count (5.005 MHz).
-EXTRACTED_F0  = -0.0055
-# noise at tt, ss, ff: the own extraction in the sign-off run of make check
-# on 67ba425 (signoff 1.6c, 2026-12-20) against trial 389's schematic figures
-# in design/winner.json. The largest move, at ss, guards every corner.
-EXTRACTED_NOISE_UV = max(25.353 - 23.895, 29.930 - 28.153, 21.542 - 20.358)   # 1.777
+EXTRACTED_PM  = EXTRACTION["pm"]["deg"]
+EXTRACTED_INVERSE_Q = EXTRACTION["inverse_q"]["move"]
+EXTRACTED_F0  = EXTRACTION["f0"]["move"]
+EXTRACTED_NOISE_UV = max(extracted - schematic for extracted, schematic
+                         in EXTRACTION["noise"]["extracted_schematic_uv"].values())
 
-# limits of the specification's rows (signoff/resonator.limits.toml and
-# signoff/resonator.toml)
-Q_MINIMUM         = 20.0
-CURRENT_MA        = 1.5
-UGF_MHZ           = 80.0
-PM_DEG            = 55.0
-CMFB_PM_DEG       = 45.0
-SUPPLY_PCT        = 15.0
-SATURATION_MV     = 50.0
-START_BRANCH_PCT  = 1.0
-START_ERROR_PCT   = 5.0
-NOISE_UV          = 30.0
-F0_SIGMA          = 0.01
+# limits of the specification's rows (the locked limits and the project rows
+# of the sign-off configuration), by opamp where each has its row
+Q_MINIMUM         = SPEC.row("q").minimum
+Q_RING_MINIMUM    = SPEC.row("q_ring").minimum
+CURRENT_MA        = SPEC.row("current").maximum
+UGF_MHZ           = {cell: SPEC.row(f"ugf{index}").minimum for index, cell in enumerate(OPAMPS, start=1)}
+PM_DEG            = {cell: SPEC.row(f"pm{index}").minimum for index, cell in enumerate(OPAMPS, start=1)}
+CMFB_PM_DEG       = {cell: SPEC.row(f"cmfb_pm{index}").minimum for index, cell in enumerate(OPAMPS, start=1)}
+SUPPLY_ROWS       = {cell: SPEC.row(f"supply{index}") for index, cell in enumerate(OPAMPS, start=1)}
+SATURATION_MV     = {cell: SPEC.row(f"saturation{index}").minimum for index, cell in enumerate(OPAMPS, start=1)}
+START_BRANCH_PCT  = SPEC.row("bias_start_branch").maximum
+START_ERROR_ROW   = SPEC.row("bias_start")
+NOISE_UV          = SPEC.row("noise").maximum
+F0_SIGMA          = SPEC.row("f0_sigma").maximum
+F0_MHZ            = SPEC.f0_mhz
+F0_ROW            = SPEC.row("f0")
+F0_MC_ROW         = SPEC.row("f0_mc")
 
 # windows the optimiser holds: f0 on the schematic, so that f0 extracted
-# lands within the row's 4.85 to 5.15 MHz less GUARD_F0
-F0_WINDOW_MHZ  = ((4.85 + 5.0 * GUARD_F0) / (1 + EXTRACTED_F0), (5.15 - 5.0 * GUARD_F0) / (1 + EXTRACTED_F0))
-GUARD_Q        = 1 / (1 / Q_MINIMUM - handsize.DAMPING_GUARD - EXTRACTED_INVERSE_Q)   # 23.7
-STUDY_UGF_MHZ  = UGF_MHZ * handsize.LAYOUT_BANDWIDTH         # as the hand sizing holds it
+# lands within the f0 row's window less GUARD_F0
+F0_WINDOW_MHZ  = ((F0_ROW.minimum + F0_MHZ * GUARD_F0) / (1 + EXTRACTED_F0),
+                  (F0_ROW.maximum - F0_MHZ * GUARD_F0) / (1 + EXTRACTED_F0))
+GUARD_Q        = 1 / (1 / Q_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)   # 23.7
+GUARD_Q_RING   = 1 / (1 / Q_RING_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
+STUDY_UGF_MHZ  = {cell: minimum * handsize.LAYOUT_BANDWIDTH for cell, minimum in UGF_MHZ.items()}
 NOISE_BOUND_UV = NOISE_UV - EXTRACTED_NOISE_UV               # 28.223, all-rows only
-F0_MISMATCH    = 0.03          # |f0 - 5 MHz| + 4 sigma, of 5 MHz
+# |f0 - f0 centre| + 4 sigma, of the centre: the f0_mc row's half window
+F0_MISMATCH    = (F0_MC_ROW.maximum - F0_MC_ROW.minimum) / (F0_MC_ROW.maximum + F0_MC_ROW.minimum)
 SIGMAS         = 4.0
 # The 40-sample run of the resonator release read sigma/mean 0.53 % against
 # the model's 0.32 %, since the opamps' and bias cell's mismatch move fu and
@@ -237,14 +235,14 @@ def hand_parameters(hand):
 _TABLES = {}
 
 
-def reference_at(table, corner="tt"):
+def reference_at(table, corner=TYPICAL):
     """The bias cell's reference current by the hand model, at a corner."""
     if "tables" not in _TABLES:
         _TABLES["tables"] = handsize.Tables(gmid.GMID_DIR)
     bias = table["bias"]
     width = bias["reference"]["w"] * bias["reference"]["m"]
     ratio = bias["wide"]["m"] / bias["reference"]["m"]
-    resistance = passives.bias_resistance(bias["resistor"], spec.load().corner(corner).res)
+    resistance = passives.bias_resistance(bias["resistor"], SPEC.corner(corner).res)
     return handsize.reference_current(_TABLES["tables"], corner, width, ratio, resistance)
 
 
@@ -305,7 +303,7 @@ def f0_sigma(table):
     terms = []
     for name in ("integrating_resistor", "feedback_resistor"):
         entry = resonator[name]
-        width = record.RESISTOR_WIDTHS[entry["model"]]
+        width = passives.RESISTOR_WIDTHS[entry["model"]]
         unit = RESISTOR_MISMATCH / math.sqrt(width * entry["l"])
         # each side a string of units, and the two sides averaged
         terms.append(unit / math.sqrt(entry["positive_units"]) / math.sqrt(2))
@@ -342,9 +340,9 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     """
     if variant not in VARIANT_CONSTRAINTS:
         raise corners.CornerError(f"no variant {variant}")
-    if "tt" not in signed_off:
-        raise corners.CornerError(f"no tt among the corners {', '.join(signed_off)}")
-    typical = "tt"
+    typical = TYPICAL
+    if typical not in signed_off:
+        raise corners.CornerError(f"no {typical} among the corners {', '.join(signed_off)}")
     violations = {}
     if plan is None:
         planned = {cell: _at(figures, typical, f"{cell}_op", "supply_ratio") for cell in OPAMPS}
@@ -372,40 +370,41 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     hold("f0", {typical: f0}, _bounded("f0", *F0_WINDOW_MHZ))
     # f0_mc binds on the extraction too, so its centre takes the same shift
     spread = SIGMAS * MISMATCH_CALIBRATION * f0_sigma(table)
-    centre = abs(f0 * (1 + EXTRACTED_F0) / 5.0 - 1)
+    centre = abs(f0 * (1 + EXTRACTED_F0) / F0_MHZ - 1)
     hold("f0_mismatch", {typical: centre + spread}, _bounded("f0_mismatch", None, F0_MISMATCH))
     # the mismatch rule of two units a side, held as the area of a side's string
     unit = table["resonator"]["integrating_resistor"]
-    string_area = record.RESISTOR_WIDTHS[unit["model"]] * unit["l"] * unit["positive_units"] / 2
+    string_area = passives.RESISTOR_WIDTHS[unit["model"]] * unit["l"] * unit["positive_units"] / 2
     hold("f0_unit_area", {typical: string_area}, _bounded("f0_unit_area", handsize.UNIT_AREA_UM2))
     for names, study in ((list(signed_off), False), (list(conditions), True)):
         if not names:
             continue
-        q_bound = Q_MINIMUM if study else GUARD_Q
         q = over(names, "reson_ac", "q")
-        hold("q", q, _bounded("q", q_bound))
-        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q, _bounded("q_ring", q_bound))
+        hold("q", q, _bounded("q", Q_MINIMUM if study else GUARD_Q))
+        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q,
+             _bounded("q_ring", Q_RING_MINIMUM if study else GUARD_Q_RING))
         hold("current", over(names, "reson_point", "i_total_ma"),
-             _bounded("current", None, CURRENT_MA if study else CURRENT_MA * GUARD_CURRENT))
+             _bounded("current", None, CURRENT_MA if study else CURRENT_MA * handsize.GUARD_CURRENT))
         hold("bias_start_branch", over(names, "reson_point", "startup_branch_pct"),
              _bounded("bias_start_branch", None, START_BRANCH_PCT))
         for index, cell in enumerate(OPAMPS, start=1):
             ugf, pm = over(names, f"{cell}_ac", "ugf_mhz"), over(names, f"{cell}_ac", "pm_deg")
             if study:
-                hold(f"ugf{index}", ugf, _bounded("ugf", STUDY_UGF_MHZ))
-                hold(f"pm{index}", pm, _bounded("pm", PM_DEG))
+                hold(f"ugf{index}", ugf, _bounded("ugf", STUDY_UGF_MHZ[cell]))
+                hold(f"pm{index}", pm, _bounded("pm", PM_DEG[cell]))
                 continue
-            hold(f"ugf{index}", ugf, _bounded("ugf", UGF_MHZ * GUARD_UGF * EXTRACTED_UGF[cell]))
-            hold(f"pm{index}", pm, _bounded("pm", PM_DEG + GUARD_PM_DEG + EXTRACTED_PM[cell]))
+            hold(f"ugf{index}", ugf, _bounded("ugf", UGF_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell]))
+            hold(f"pm{index}", pm, _bounded("pm", PM_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell]))
             hold(f"cmfb_pm{index}", over(names, f"{cell}_cm", "cmfb_pm_deg"),
-                 _bounded("cmfb_pm", CMFB_PM_DEG + GUARD_PM_DEG))
+                 _bounded("cmfb_pm", CMFB_PM_DEG[cell] + handsize.GUARD_PHASE_DEG))
             hold(f"supply{index}", supply_error(names, cell),
-                 _bounded("supply", -SUPPLY_PCT * GUARD_CURRENT, SUPPLY_PCT * GUARD_CURRENT))
+                 _bounded("supply", SUPPLY_ROWS[cell].minimum * handsize.GUARD_CURRENT,
+                          SUPPLY_ROWS[cell].maximum * handsize.GUARD_CURRENT))
             hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"),
-                 _bounded("saturation", SATURATION_MV))
+                 _bounded("saturation", SATURATION_MV[cell]))
         if proven and not study:
             hold("bias_start", over(names, "reson_op", "start_error_pct"),
-                 _bounded("bias_start", -START_ERROR_PCT, START_ERROR_PCT))
+                 _bounded("bias_start", START_ERROR_ROW.minimum, START_ERROR_ROW.maximum))
     # forced start runs in the transient stage only: an unproven trial can't
     # win, and TPE reads its bias_start as held
     if not proven:
@@ -558,14 +557,14 @@ def final_figures(shared, table, folder):
 
 def context(variant, folder, hand=None):
     """The state every simulation of a run shares: corners, model folders, a clean run folder."""
-    signed_off = spec.load().corner_names
+    signed_off = SPEC.corner_names
     shutil.rmtree(folder, ignore_errors=True)
     Path(folder).mkdir(parents=True)
     sim.prepare_environment(SIZE_DIR / "spiceinit")
-    study_models = passives.write_study_includes(spec.load().study_conditions, SIZE_DIR / "models")
+    study_models = passives.write_study_includes(SPEC.study_conditions, SIZE_DIR / "models")
     model_folders = {name: models.MODEL_DIR for name in signed_off}
     model_folders.update({name: path.parent for name, path in study_models.items()})
-    models.ensure_includes(spec.load().corners)
+    models.ensure_includes(SPEC.corners)
     return Shared(hand, signed_off, model_folders, Path(folder), variant=variant, lock=threading.Lock())
 
 
@@ -599,7 +598,7 @@ def refresh_bias(table):
     """The bias cell's hand model at every corner, for the winner's RB."""
     bias = table["bias"]
     width = bias["reference"]["w"] * bias["reference"]["m"]
-    for corner in spec.load().corners:
+    for corner in SPEC.corners:
         current = reference_at(table, corner.name)
         point = handsize.gm_id_at_density(_TABLES["tables"], "input_pair", corner.name, current / width)
         resistance = passives.bias_resistance(bias["resistor"], corner.res)
@@ -611,9 +610,9 @@ def refresh_bias(table):
 
 def refresh_damping(table, figures):
     """The record's damping tables from the winner's own runs."""
-    points = {corner.name: (corner, 1.0) for corner in spec.load().corners}
+    points = {corner.name: (corner, 1.0) for corner in SPEC.corners}
     points.update({corner.name: (corner, passives.drift_factor(corner.res, corner.temp))
-                   for corner in spec.load().study_conditions})
+                   for corner in SPEC.study_conditions})
     for name, (corner, drift) in points.items():
         table["resonator"]["damping"][name] = handsize.damping_row(table, corner, drift, figures[name])
     return table
@@ -630,7 +629,7 @@ def fault_predictions(table):
     open_f0 = handsize.predicted_f0(table) * math.sqrt(0.5)
     return {
         "half_miller_capacitor_q": {corner.name: round(handsize.predicted_q(table, half_cc, corner.name), 2)
-                                    for corner in spec.load().corners},
+                                    for corner in SPEC.corners},
         "half_integrating_resistor": {"f0_mhz": round(handsize.predicted_f0(half_ri2) / 1e6, 4)},
         "open_feedback_resistor": {"f0_mhz": round(open_f0 / 1e6, 4)},
     }
@@ -862,7 +861,7 @@ def winner_margins(path=WINNER, variant=None):
     path = Path(path)
     result = load_winner(path)
     table = record.load(path)
-    signed_off = spec.load().corner_names
+    signed_off = SPEC.corner_names
     try:
         planned = supply.load(supply.beside(path))
         figures = staged(copy.deepcopy(result["figures"]))

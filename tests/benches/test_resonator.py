@@ -272,7 +272,7 @@ def test_noise_integral_on_divider(tmp_path):
         f"R1    inp   out1p {DIVIDER_OHM!r}", f"R2    out1p inn   {DIVIDER_OHM!r}", "VTIE  out1n inn  0",
         control("reson_noise"), ".end"]) + "\n"
     found = run(text, tmp_path, ["noise_uvrms"])
-    low, high = handsize.NOISE_BAND_HZ
+    low, high = spec.load().noise_band_hz
     density = 4 * handsize.BOLTZMANN * (DIVIDER_C + KELVIN) * 2 * DIVIDER_OHM
     assert found["noise_uvrms"] == pytest.approx(1e6 * math.sqrt(density * (high - low)), rel=0.02)
 
@@ -414,7 +414,7 @@ def test_half_miller_capacitor_moves_q_past_guard(tmp_path):
     faulty = record.load(patched(tmp_path, "half_miller_capacitor.patch", ["design"]) / "design" / COMMITTED_RECORD.name)
     inverse = {corner: 1 / handsize.predicted_q(RECORD, faulty, corner) for corner in CORNERS}
     corner, worst = most_damped(inverse)
-    assert worst > 1 / LIMITS["q"]["min"] + handsize.DAMPING_GUARD, f"{corner}: {inverse}"
+    assert worst > 1 / LIMITS["q"]["min"] + handsize.GUARD_INVERSE_Q, f"{corner}: {inverse}"
 
 
 def test_no_startup_keeps_tails_off(tmp_path, model_folder):

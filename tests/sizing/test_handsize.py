@@ -12,6 +12,7 @@ import re
 
 import pytest
 
+from lugsize import spec
 from lugsize.benches import bench
 from lugsize.kit import passives
 from lugsize.netlist import record
@@ -134,6 +135,47 @@ def test_resistor_noise_bound_at_ss():
 
 
 # -----------------------------------------------------------------------------
+# Specification from the limits
+# -----------------------------------------------------------------------------
+def limits_with(tmp_path, bounds):
+    """A copy of the limits with {(row, key): value} rewritten."""
+    text = spec.LIMITS.read_text()
+    for (name, key), value in bounds.items():
+        start = text.index(f'name = "{name}"\n')
+        end = text.index("about", start)
+        line = next(line for line in text[start:end].splitlines() if line.startswith(f"{key} = "))
+        text = text[:start] + text[start:end].replace(line, f"{key} = {value}") + text[end:]
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(80, 90), (90, 80)])
+def test_specification_takes_the_lesser_ugf_row(tmp_path, first, second):
+    found = handsize.specification(limits_with(tmp_path, {("ugf1", "min"): first, ("ugf2", "min"): second}))
+    assert found.ugf_hz == 80e6
+
+
+@pytest.mark.parametrize("first, second", [(55, 60), (60, 55)])
+def test_specification_takes_the_greater_pm_row(tmp_path, first, second):
+    found = handsize.specification(limits_with(tmp_path, {("pm1", "min"): first, ("pm2", "min"): second}))
+    assert found.pm_deg == 60.0
+
+
+def test_specification_without_a_bound_refused(tmp_path):
+    path = limits_with(tmp_path, {})
+    text = path.read_text().replace('"ota2_ac.ugf_mhz"\nmin = 80\n', '"ota2_ac.ugf_mhz"\nmax = 800\n')
+    path.write_text(text)
+    with pytest.raises(handsize.SizingError, match="row ugf2 has no minimum"):
+        handsize.specification(path)
+
+
+def test_specification_of_a_missing_limits_file_refused(tmp_path):
+    with pytest.raises(handsize.SizingError, match="no limits file"):
+        handsize.specification(tmp_path / "absent.toml")
+
+
+# -----------------------------------------------------------------------------
 # VCM window over corners
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
@@ -162,24 +204,27 @@ def test_empty_windows_refused():
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("value, met", [(4.85, True), (4.8499, False), (5.15, True), (5.1501, False)])
 def test_two_sided_row_just_past_each_bound(value, met):
-    assert handsize.within(value, {"name": "f0", "min": 4.85, "max": 5.15}) is met
+    assert handsize.within(value, spec.Row("f0", "reson_ac", "f0_mhz", 4.85, 5.15)) is met
 
 
-@pytest.mark.parametrize("row, value, met", [({"name": "q", "min": 20}, 19.99, False), ({"name": "q", "min": 20}, 20, True),
-                                             ({"name": "current", "max": 1.5}, 1.5001, False),
-                                             ({"name": "current", "max": 1.5}, 1.5, True)])
+Q_ROW       = spec.Row("q", "reson_ac", "q", minimum=20.0)
+CURRENT_ROW = spec.Row("current", "reson_op", "i_total_ma", maximum=1.5)
+
+
+@pytest.mark.parametrize("row, value, met", [(Q_ROW, 19.99, False), (Q_ROW, 20, True),
+                                             (CURRENT_ROW, 1.5001, False), (CURRENT_ROW, 1.5, True)])
 def test_one_sided_rows_just_past_the_bound(row, value, met):
     assert handsize.within(value, row) is met
 
 
 def test_row_without_bound_refused():
     with pytest.raises(handsize.SizingError, match="no bound"):
-        handsize.within(1.0, {"name": "odd"})
+        handsize.within(1.0, spec.Row("odd", "bench", "figure"))
 
 
 def test_record_meets_binding_rows_at_tt():
     rows = handsize.rows_at_typical(HAND)
-    assert [name for name, _, _ in rows] == [name for name, _ in handsize.TT_ROWS]
+    assert [name for name, _, _ in rows] == [name for name, _ in handsize.TYPICAL_ROWS]
     assert all(met for _, _, met in rows), rows
 
 

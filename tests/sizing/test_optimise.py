@@ -180,7 +180,7 @@ def test_ugf_loss_is_the_larger_of_the_two_runs():
 @pytest.mark.parametrize("first, second", [(60.0, 75.0), (75.0, 60.0)])
 def test_pm_worst_corner_in_both_orders(first, second):
     found = figures({("ss", "ota1_ac", "pm_deg"): first, ("ff", "ota1_ac", "pm_deg"): second})
-    assert violations(found)["pm1"] == pytest.approx(55.0 + optimise.GUARD_PM_DEG + 9.8 - 60.0)
+    assert violations(found)["pm1"] == pytest.approx(55.0 + handsize.GUARD_PHASE_DEG + 9.8 - 60.0)
 
 
 @pytest.mark.parametrize("value, feasible", [(54.99, False), (55.01, True)])
@@ -188,8 +188,8 @@ def test_pm_at_a_study_condition_without_extraction(value, feasible):
     assert (violations(figures({("low_hot", "ota1_ac", "pm_deg"): value}))["pm1"] <= 0) is feasible
 
 
-@pytest.mark.parametrize("value, feasible", [(1.5 * optimise.GUARD_CURRENT + 0.001, False),
-                                             (1.5 * optimise.GUARD_CURRENT - 0.001, True)])
+@pytest.mark.parametrize("value, feasible", [(1.5 * handsize.GUARD_CURRENT + 0.001, False),
+                                             (1.5 * handsize.GUARD_CURRENT - 0.001, True)])
 def test_current_just_past_its_guard(value, feasible):
     assert (violations(figures({("ff", "reson_point", "i_total_ma"): value}))["current"] <= 0) is feasible
 
@@ -199,17 +199,17 @@ def test_current_at_a_study_condition_without_guard(value, feasible):
     assert holds({("high_hot", "reson_point", "i_total_ma"): value}, "current") is feasible
 
 
-@pytest.mark.parametrize("key, value, feasible", [("ugf1", optimise.STUDY_UGF_MHZ + 0.01, True),
-                                                  ("ugf1", optimise.STUDY_UGF_MHZ - 0.01, False),
-                                                  ("ugf2", optimise.STUDY_UGF_MHZ + 0.01, True),
-                                                  ("ugf2", optimise.STUDY_UGF_MHZ - 0.01, False)])
+@pytest.mark.parametrize("key, value, feasible", [("ugf1", optimise.STUDY_UGF_MHZ["ota1"] + 0.01, True),
+                                                  ("ugf1", optimise.STUDY_UGF_MHZ["ota1"] - 0.01, False),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ["ota2"] + 0.01, True),
+                                                  ("ugf2", optimise.STUDY_UGF_MHZ["ota2"] - 0.01, False)])
 def test_ugf_at_a_study_condition_with_the_layout_bandwidth(key, value, feasible):
     """80 MHz times 1.10, as the hand sizing holds it: 88 MHz."""
     bench = "ota1_ac" if key == "ugf1" else "ota2_ac"
     assert holds({("low_hot", bench, "ugf_mhz"): value}, key) is feasible
 
 
-CMFB_BOUND = optimise.CMFB_PM_DEG + optimise.GUARD_PM_DEG        # 48 deg
+CMFB_BOUND = optimise.CMFB_PM_DEG["ota1"] + handsize.GUARD_PHASE_DEG        # 48 deg
 
 
 @pytest.mark.parametrize("key, value, feasible", [("cmfb_pm1", CMFB_BOUND + 0.01, True),
@@ -221,10 +221,10 @@ def test_cmfb_pm_just_past_its_guard(key, value, feasible):
     assert holds({("ff", bench, "cmfb_pm_deg"): value}, key) is feasible
 
 
-@pytest.mark.parametrize("key, value, feasible", [("saturation1", optimise.SATURATION_MV + 0.01, True),
-                                                  ("saturation1", optimise.SATURATION_MV - 0.01, False),
-                                                  ("saturation2", optimise.SATURATION_MV + 0.01, True),
-                                                  ("saturation2", optimise.SATURATION_MV - 0.01, False)])
+@pytest.mark.parametrize("key, value, feasible", [("saturation1", optimise.SATURATION_MV["ota1"] + 0.01, True),
+                                                  ("saturation1", optimise.SATURATION_MV["ota1"] - 0.01, False),
+                                                  ("saturation2", optimise.SATURATION_MV["ota2"] + 0.01, True),
+                                                  ("saturation2", optimise.SATURATION_MV["ota2"] - 0.01, False)])
 def test_saturation_just_past_its_row(key, value, feasible):
     bench = "ota1_op" if key == "saturation1" else "ota2_op"
     assert holds({("ss", bench, "saturation_mv"): value}, key) is feasible
@@ -237,10 +237,10 @@ def test_bias_start_branch_just_past_its_row(condition, value, feasible):
     assert holds({(condition, "reson_point", "startup_branch_pct"): value}, "bias_start_branch") is feasible
 
 
-@pytest.mark.parametrize("value, feasible", [(optimise.START_ERROR_PCT - 0.01, True),
-                                             (optimise.START_ERROR_PCT + 0.01, False),
-                                             (-optimise.START_ERROR_PCT + 0.01, True),
-                                             (-optimise.START_ERROR_PCT - 0.01, False)])
+@pytest.mark.parametrize("value, feasible", [(optimise.START_ERROR_ROW.maximum - 0.01, True),
+                                             (optimise.START_ERROR_ROW.maximum + 0.01, False),
+                                             (optimise.START_ERROR_ROW.minimum + 0.01, True),
+                                             (optimise.START_ERROR_ROW.minimum - 0.01, False)])
 def test_bias_start_just_past_its_row(value, feasible):
     assert holds({("ff", "reson_op", "start_error_pct"): value}, "bias_start") is feasible
 
@@ -248,7 +248,7 @@ def test_bias_start_just_past_its_row(value, feasible):
 @pytest.mark.parametrize("first, second", [(3.0, -7.0), (-7.0, 3.0)])
 def test_bias_start_worst_corner_in_both_orders(first, second):
     found = figures({("ss", "reson_op", "start_error_pct"): first, ("ff", "reson_op", "start_error_pct"): second})
-    assert violations(found)["bias_start"] == pytest.approx(7.0 - optimise.START_ERROR_PCT)
+    assert violations(found)["bias_start"] == pytest.approx(7.0 + optimise.START_ERROR_ROW.minimum)
 
 
 def test_bias_start_without_its_figure_refused_once_proven():
@@ -375,7 +375,7 @@ def test_constraints_without_tt_refused():
 # -----------------------------------------------------------------------------
 # Supply ratio
 # -----------------------------------------------------------------------------
-SUPPLY_BOUND = 15.0 * optimise.GUARD_CURRENT       # 14.25 %
+SUPPLY_BOUND = 15.0 * handsize.GUARD_CURRENT       # 14.25 %
 
 
 @pytest.mark.parametrize("error, feasible", [(SUPPLY_BOUND - 0.01, True), (SUPPLY_BOUND + 0.01, False),

@@ -16,13 +16,13 @@ import pytest
 
 from lugsize import spec
 from lugsize.netlist import supply
-from lugsize.sizing import optimise
+from lugsize.sizing import handsize, optimise
 from conftest import ROOT
 
 SIGNED_OFF = spec.load().corner_names
 WINNER     = json.loads((ROOT / "design" / "winner.json").read_text())
 UGF_MOVE   = 1.012         # ota2_ac ugf over the recorded one, as the benches moved it
-PM1_BOUND  = 55.0 + optimise.GUARD_PM_DEG + optimise.EXTRACTED_PM["ota1"]
+PM1_BOUND  = 55.0 + handsize.GUARD_PHASE_DEG + optimise.EXTRACTED_PM["ota1"]
 
 
 # -----------------------------------------------------------------------------
