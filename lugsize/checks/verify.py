@@ -44,6 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.kit import models
 
 # -----------------------------------------------------------------------------
@@ -171,8 +172,8 @@ def cases(record, corners, benches):
     record was written.
     """
     table = record["figures"]
-    signed = [entry.name for entry in models.corners()]
-    unknown = sorted(set(table) - set(signed) - set(models.STUDY_NAMES))
+    signed = spec.load().corner_names
+    unknown = sorted(set(table) - set(signed) - set(spec.load().study_names))
     if unknown:
         raise VerifyError(f"the record holds {', '.join(unknown)}, which the limits do not sign off")
     names = {entry.name for entry in benches}
@@ -341,7 +342,7 @@ def netlist(cells, cell, folder):
 
 def command_environment(corner, netlist_path, header, folder):
     """The variables signoff sets for a command bench at one corner."""
-    point = models.corner(corner)
+    point = spec.load().corner(corner)
     return dict(os.environ,
                 SIGNOFF_CORNER=point.name,
                 SIGNOFF_PROCESS=point.process,
@@ -456,7 +457,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         record = load(options.winner)
-        signed = [entry.name for entry in models.corners()]
+        signed = spec.load().corner_names
         corners = options.corners or signed
         unknown = [corner for corner in corners if corner not in signed]
         if unknown:
@@ -464,8 +465,7 @@ def main(argv=None):
         found = cases(record, corners, benches(options.benches))
         cells = cell_files(options.cells)
         # write the includes here, not in the threads, which would race on them
-        for corner in corners:
-            models.include_path(corner)
+        models.ensure_includes([spec.load().corner(corner) for corner in corners])
     except (VerifyError, models.ModelError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 1

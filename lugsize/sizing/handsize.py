@@ -14,35 +14,35 @@ import math
 import os
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import lugsize.spec
 from lugsize.benches import bench, probe
-from lugsize.kit import gmid, models
+from lugsize.kit import gmid, models, passives
 from lugsize.netlist import record, render, supply
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
 ROOT              = Path(__file__).resolve().parents[2]
+SETTINGS          = lugsize.spec.load().settings
 BOLTZMANN         = 1.380649e-23
 KELVIN            = 273.15
 
-# guard bands at schematic level, for the figures layout moves
-GUARD_BANDWIDTH   = 1.10
-GUARD_PHASE_DEG   = 3.0
-GUARD_CURRENT     = 0.95
+# guard bands at schematic level, for the figures layout moves; the
+# optimiser holds the same ones
+GUARD_BANDWIDTH   = SETTINGS["guard"]["bandwidth"]
+GUARD_PHASE_DEG   = SETTINGS["guard"]["phase_deg"]
+GUARD_CURRENT     = SETTINGS["guard"]["current"]
+GUARD_INVERSE_Q   = SETTINGS["guard"]["inverse_q"]
 # extra margin for layout parasitics, recalibrated after extraction
-LAYOUT_BANDWIDTH  = 1.10
-LAYOUT_PHASE_DEG  = 4.0
-# simulated margin over the limit, from the first extracted run with the bias
-# cell, where ota2 lost 6.8 deg at ff (9.4 deg with RC gm2 at 2.97)
-EXTRACTED_PHASE_DEG = 7.0
+LAYOUT_BANDWIDTH  = SETTINGS["layout"]["bandwidth"]
+LAYOUT_PHASE_DEG  = SETTINGS["layout"]["phase_deg"]
+EXTRACTED_PHASE_DEG = SETTINGS["extraction"]["hand_phase"]["pm_deg"]
 
 # resonator estimate
-NOISE_BAND_HZ     = (4.8e6, 5.2e6)
 RESISTOR_SHARE    = 0.72      # resistors' share of the noise power
 NOISE_RESISTORS   = 6.0       # RIN, RFB, RI2 on both sides, referred at f0
 Q_RATIO           = 30.0      # RQ / R
@@ -56,14 +56,6 @@ MIM_AREA_F_UM2    = {"typ": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}   # kit'
 MIM_GROW_UM       = {"typ": 0.15,    "high": 0.245,    "low": 0.055}      # drawn to electrical
 NEXT_STAGE_F      = 50e-15    # modulator input at OUT1
 QUANTIZER_F       = 50e-15    # quantizer and feedforward at OUT2
-
-# xhigh_po model, nominal (kit's models_resistors.spice)
-SHEET_OHM         = 2000.0
-LENGTH_LOSS_UM    = 0.0592
-WIDTH_LOSS_UM     = 0.056
-HEAD_OHM_UM       = 188.2
-HEAD_WIDTH_UM     = 1.41
-RESISTOR_WIDTHS   = record.RESISTOR_WIDTHS
 
 # opamp plan: device, length (um), gm/ID (1/V)
 PLAN = {
@@ -104,10 +96,8 @@ BIAS_UNITS        = 2         # RB units of the resonator's width
 BIAS_STARTUP      = {"startup_pull":   {"w": 0.42, "l": 8.0, "m": 1},    # weak: sets the branch current
                      "startup_sense":  {"w": 2.0,  "l": 0.5, "m": 1},
                      "startup_switch": {"w": 0.42, "l": 1.0, "m": 1}}
-HEAD_FACTOR       = {"typ": 1.0, "high": 1.125, "low": 0.875}             # kit's sw_poly_head_res
 
-# damping budget: 1/Q between the floor and 1/Q_min less the guard
-DAMPING_GUARD     = 0.005     # Q at least 22.2 at the worst condition
+# damping budget: 1/Q between the floor and 1/Q_min less GUARD_INVERSE_Q
 DAMPING_FLOOR     = 0.004     # Q at most 250 at the best, so none rings up
 ZERO_TRIMS        = 3         # simulated trims of RZ at most
 UNITY_ATTEMPTS    = 6         # designs at raised unity-gain and phase targets at most
@@ -137,64 +127,61 @@ class SizingError(Exception):
 # -----------------------------------------------------------------------------
 @dataclass
 class Specification:
-    corners:     list
-    vdd:         float
-    f0_hz:       float
-    ugf_hz:      float
-    pm_deg:      float
-    current_a:   float
-    noise_v:     float
-    q_min:       float
+    corners:        list
+    vdd:            float
+    f0_hz:          float
+    ugf_hz:         float
+    pm_deg:         float
+    current_a:      float
+    noise_v:        float
+    q_min:          float
+    typical:        lugsize.spec.Corner
+    noise_band_hz:  tuple
+    study:          tuple
+    rows:           dict
 
 
-def specification(limits=models.LIMITS):
-    """The rows the hand sizing designs for, read from the limits."""
-    text = Path(limits).read_text()
-    table = tomllib.loads(text)
-    rows = {row["name"]: row for row in table.get("spec", [])}
+def _bound(loaded, name, key):
+    value = getattr(loaded.row(name), key)
+    if value is None:
+        raise SizingError(f"{loaded.limits}: row {name} has no {key}")
+    return value
+
+
+def specification(limits=None):
+    """The rows the hand sizing designs for, from lugsize.spec; limits names a copy of the limits."""
     try:
-        corners = models.corners(limits)
+        loaded = lugsize.spec.load(limits=limits)
+        corners = list(loaded.corners)
         vdd = {corner.vdd for corner in corners}
         if len(vdd) != 1:
             raise SizingError("the corners disagree on VDD")
-        return Specification(corners, vdd.pop(),
-                             0.5 * (rows["f0"]["min"] + rows["f0"]["max"]) * 1e6,
-                             min(rows["ugf1"]["min"], rows["ugf2"]["min"]) * 1e6,
-                             max(rows["pm1"]["min"], rows["pm2"]["min"]),
-                             rows["current"]["max"] * 1e-3,
-                             rows["noise"]["max"] * 1e-6,
-                             rows["q"]["min"])
-    except KeyError as error:
-        raise SizingError(f"{limits}: no row or bound {error}") from None
+        return Specification(corners, vdd.pop(), loaded.f0_hz,
+                             min(_bound(loaded, "ugf1", "minimum"), _bound(loaded, "ugf2", "minimum")) * 1e6,
+                             max(_bound(loaded, "pm1", "minimum"), _bound(loaded, "pm2", "minimum")),
+                             _bound(loaded, "current", "maximum") * 1e-3,
+                             _bound(loaded, "noise", "maximum") * 1e-6,
+                             _bound(loaded, "q", "minimum"),
+                             loaded.typical, loaded.noise_band_hz, loaded.study_conditions, loaded.rows)
+    except lugsize.spec.SpecError as error:
+        raise SizingError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
-# Kit passives
+# Resistor strings and MIM units
 # -----------------------------------------------------------------------------
-def _effective_width(width):
-    return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
-
-
-def unit_resistance(model, length, sheet=SHEET_OHM, head=1.0):
-    """One xhigh_po unit, body and both heads, ohm."""
-    width = RESISTOR_WIDTHS[model]
-    effective = _effective_width(width)
-    return sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head * HEAD_OHM_UM / (effective + HEAD_WIDTH_UM)
-
-
 def unit_length(model, resistance):
     """Length of one unit of the given resistance, on the grid."""
-    width = RESISTOR_WIDTHS[model]
-    effective = _effective_width(width)
-    body = resistance - 2 * HEAD_OHM_UM / (effective + HEAD_WIDTH_UM)
+    effective = passives.effective_width(passives.RESISTOR_WIDTHS[model])
+    body = resistance - 2 * passives.HEAD_OHM_UM / (effective + passives.HEAD_WIDTH_UM)
     if body <= 0:
         raise SizingError(f"{resistance:.0f} ohm is less than the heads of a {model} unit")
-    return round(body * effective / SHEET_OHM + LENGTH_LOSS_UM, 2)
+    return round(body * effective / passives.SHEET_OHM + passives.LENGTH_LOSS_UM, 2)
 
 
 def string(model, resistance, longest, shortest=0.5):
     """Fewest equal units of at most `longest` um that make `resistance`."""
-    units = max(1, math.ceil(resistance / unit_resistance(model, longest)))
+    units = max(1, math.ceil(resistance / passives.unit_resistance(model, longest)))
     length = unit_length(model, resistance / units)
     if length < shortest:
         raise SizingError(f"{resistance:.0f} ohm needs a {model} unit under {shortest} um")
@@ -202,7 +189,7 @@ def string(model, resistance, longest, shortest=0.5):
 
 
 def string_resistance(entry):
-    return entry["units"] * unit_resistance(entry["model"], entry["l"])
+    return entry["units"] * passives.unit_resistance(entry["model"], entry["l"])
 
 
 def mim_capacitance(side_w, side_l, units=1, corner="typ"):
@@ -221,7 +208,7 @@ def mim_scale(side, corner):
 def resistor_noise_bound(spec):
     """Largest R whose resistors alone meet the noise row at the hottest corner."""
     hottest = max(corner.temp for corner in spec.corners)
-    band = NOISE_BAND_HZ[1] - NOISE_BAND_HZ[0]
+    band = spec.noise_band_hz[1] - spec.noise_band_hz[0]
     density = 4 * BOLTZMANN * (hottest + KELVIN) * (NOISE_RESISTORS + 2.0 / Q_RATIO)
     return spec.noise_v ** 2 / (band * density)
 
@@ -236,9 +223,9 @@ def resonator_estimate(spec, unity_hz):
     units_c = max(1, round(ideal_c / unit_c))
     capacitance = units_c * unit_c
     resistance = 1.0 / (2 * math.pi * spec.f0_hz * capacitance * correction)
-    longest = max(UNIT_LENGTH_MAX, UNIT_AREA_UM2 / RESISTOR_WIDTHS[F0_MODEL])
+    longest = max(UNIT_LENGTH_MAX, UNIT_AREA_UM2 / passives.RESISTOR_WIDTHS[F0_MODEL])
     f0_string = string(F0_MODEL, resistance, longest)
-    if f0_string["l"] * RESISTOR_WIDTHS[F0_MODEL] < UNIT_AREA_UM2:
+    if f0_string["l"] * passives.RESISTOR_WIDTHS[F0_MODEL] < UNIT_AREA_UM2:
         raise SizingError(f"R unit of {f0_string['l']} um is under {UNIT_AREA_UM2} um2")
     return {
         "f0_hz":                    spec.f0_hz,
@@ -434,7 +421,7 @@ def size_opamp(spec, name, tables, resonator, scale=1.0, nulling=NULLING_FACTOR)
     slow = min(spec.corners, key=lambda corner: look(tables, "input_pair", corner.name)["id_a_per_um"])
     unity_target = spec.ugf_hz * GUARD_BANDWIDTH * LAYOUT_BANDWIDTH * scale
     phase_target = spec.pm_deg + GUARD_PHASE_DEG + LAYOUT_PHASE_DEG
-    typical = next(corner for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical
     density = {key: look(tables, key, typical.name)["id_a_per_um"] for key in PLAN}
     slow_gm_id = gm_id_at_density(tables, "input_pair", slow.name, density["input_pair"])["gm_id"]
     branch = noise_gm1(resonator["resistance_ohm"]) / slow_gm_id
@@ -494,9 +481,9 @@ def opamp_table(spec, name, tables, design, figures):
     cmfb_side = max(4.0, round(math.sqrt(design["cmfb_f"] / MIM_AREA_F_UM2["typ"]) - MIM_GROW_UM["typ"], 1))
     table["cmfb_capacitor"] = {"w": cmfb_side, "l": cmfb_side, "m": 1}
     table["load_resistor"] = string("0p35", design["load_resistor_ohm"], 20.0)
-    table["nulling_resistor"] = string("2p85", max(design["nulling_ohm"], unit_resistance("2p85", 0.5)), 8.0)
+    table["nulling_resistor"] = string("2p85", max(design["nulling_ohm"], passives.unit_resistance("2p85", 0.5)), 8.0)
     table["sense_resistor"] = string("0p35", design["sense_resistor_ohm"], 20.0)
-    typical = next(corner.name for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical.name
     cgg = look(tables, "input_pair", typical)["cgg_f_per_um"]
     table["input_capacitance_f"] = float(f"{cgg * table['input_pair']['w'] * table['input_pair']['m']:.4g}")
     currents = design["currents"]
@@ -535,12 +522,6 @@ def reference_current(tables, corner, width, ratio, resistance):
     return math.sqrt(low * high)
 
 
-def bias_resistance(entry, passive="typ", drift=1.0):
-    """RB or any plain string at a passive corner, body drift applied."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    return entry["units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-
-
 def bias_cell(spec, tables, cells):
     """The bias cell's record: reference at the pairs' density, RB for IBIAS at tt."""
     densities = [pair_density(cells[name]) for name in record.OTA_CELLS]
@@ -551,12 +532,12 @@ def bias_cell(spec, tables, cells):
     length = PLAN["input_pair"][1]
     reference = device_entry("input_pair", width)
     reference_width = reference["w"] * reference["m"]
-    typical = next(corner for corner in spec.corners if corner.process == "tt")
+    typical = spec.typical
     narrow = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / reference_width)["vgs_v"]
     wide = gm_id_at_density(tables, "input_pair", typical.name, IBIAS_A / (BIAS_WIDE_RATIO * reference_width))["vgs_v"]
     target = (narrow - wide) / IBIAS_A
     resistor = {"model": F0_MODEL, "l": unit_length(F0_MODEL, target / BIAS_UNITS), "units": BIAS_UNITS}
-    table = {"reference_a": IBIAS_A, "resistance_ohm": round(bias_resistance(resistor), 1),
+    table = {"reference_a": IBIAS_A, "resistance_ohm": round(passives.bias_resistance(resistor), 1),
              "reference": dict(reference, l=length),
              "wide": dict(reference, l=length, m=BIAS_WIDE_RATIO * reference["m"]),
              "mirror": dict(cells["ota1"]["bias_diode"])}
@@ -567,7 +548,7 @@ def bias_cell(spec, tables, cells):
     table["resistor"] = resistor
     predicted = {}
     for corner in spec.corners:
-        resistance = bias_resistance(resistor, corner.res)
+        resistance = passives.bias_resistance(resistor, corner.res)
         current = reference_current(tables, corner.name, reference_width, BIAS_WIDE_RATIO, resistance)
         gm = gm_id_at_density(tables, "input_pair", corner.name, current / reference_width)["gm_id"] * current
         predicted[corner.name] = {"reference_a": float(f"{current:.5g}"), "gm_s": float(f"{gm:.5g}"),
@@ -579,12 +560,6 @@ def bias_cell(spec, tables, cells):
 # -----------------------------------------------------------------------------
 # Damping budget
 # -----------------------------------------------------------------------------
-def side_resistance(entry, passive, drift):
-    """One side of a resonator string at a passive corner, body drift applied."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    return entry["positive_units"] * unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-
-
 def damping_budget(table, condition, opamps, drift=1.0):
     """First-order 1/Q of the resonator at one condition, and its RZ slope.
 
@@ -595,7 +570,7 @@ def damping_budget(table, condition, opamps, drift=1.0):
     gain1_db and gain2_db simulated at the condition.
     """
     resonator = table["resonator"]
-    values = {name: side_resistance(resonator[name], condition.res, drift) for name in record.RESONATOR_RESISTORS}
+    values = {name: passives.side_resistance(resonator[name], condition.res, drift) for name in record.RESONATOR_RESISTORS}
     unit = resonator["integrating_capacitor"]
     capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], condition.cap)
     unity = [opamps["ugf1_mhz"] * 1e6, opamps["ugf2_mhz"] * 1e6]
@@ -611,15 +586,14 @@ def damping_budget(table, condition, opamps, drift=1.0):
         inverse -= f0 / unity[index] * (1 + inputs[index] / capacitance)
     # slope per ohm of RZ as drawn at tt, which the condition scales
     zero = resonator["zero_resistor"]
-    scale = side_resistance(zero, condition.res, drift) / side_resistance(zero, "typ", 1.0)
+    scale = passives.side_resistance(zero, condition.res, drift) / passives.side_resistance(zero, "typ", 1.0)
     slope = 2 * omega * capacitance * scale
     return {"f0_hz": f0, "without_zero": inverse, "slope": slope,
-            "inverse_q": inverse + slope * side_resistance(zero, "typ", 1.0)}
+            "inverse_q": inverse + slope * passives.side_resistance(zero, "typ", 1.0)}
 
 
-def centre_zero(points, ceiling=None, floor=DAMPING_FLOOR):
+def centre_zero(points, ceiling, floor=DAMPING_FLOOR):
     """RZ in ohm at tt that centres min and max of base + slope RZ in the window."""
-    ceiling = ceiling if ceiling is not None else 0.05 - DAMPING_GUARD
     if not points:
         raise SizingError("no conditions to centre the damping on")
     middle = 0.5 * (ceiling + floor)
@@ -646,14 +620,7 @@ def zero_string(resistance):
 # -----------------------------------------------------------------------------
 # Predictions from the record
 # -----------------------------------------------------------------------------
-def side_conductance(entry, passive="typ", drift=1.0):
-    """Differential-mode conductance of a resonator string: the sides' mean."""
-    sheet = models.sheet_resistance(passive)[1] * drift
-    unit = unit_resistance(entry["model"], entry["l"], sheet=sheet, head=HEAD_FACTOR[passive])
-    return 0.5 * (1 / (entry["positive_units"] * unit) + 1 / (entry["negative_units"] * unit))
-
-
-def predicted_f0(table, corner="tt", passive="typ"):
+def predicted_f0(table, corner=None, passive="typ"):
     """f0 in Hz from the record's strings and C, with the finite-fu correction.
 
     fu is the mean ugf of the opamps simulated at the corner, from
@@ -663,10 +630,10 @@ def predicted_f0(table, corner="tt", passive="typ"):
     resonator = table["resonator"]
     unit = resonator["integrating_capacitor"]
     capacitance = mim_capacitance(unit["w"], unit["l"], unit["m"], passive)
-    conductance = math.sqrt(side_conductance(resonator["integrating_resistor"], passive)
-                            * side_conductance(resonator["feedback_resistor"], passive))
+    conductance = math.sqrt(passives.side_conductance(resonator["integrating_resistor"], passive)
+                            * passives.side_conductance(resonator["feedback_resistor"], passive))
     ideal = conductance / (2 * math.pi * capacitance)
-    row = resonator["damping"][corner]
+    row = resonator["damping"][corner or lugsize.spec.load().typical.name]
     unity = 0.5 * (row["ugf1_mhz"] + row["ugf2_mhz"]) * 1e6
     return ideal / (1 + 1.5 * ideal / unity)
 
@@ -678,7 +645,7 @@ def predicted_q(clean, changed, corner):
     record's simulated 1/Q, so the budget's own offset cancels. The opamps'
     ugf scales with 1/CC of each record.
     """
-    entry = next(item for item in models.corners() if item.name == corner)
+    entry = lugsize.spec.load().corner(corner)
     row = clean["resonator"]["damping"][corner]
     opamps = {key: row[key] for key in ("ugf1_mhz", "ugf2_mhz", "gain1_db", "gain2_db")}
     moved = dict(opamps)
@@ -690,37 +657,38 @@ def predicted_q(clean, changed, corner):
     return 1 / (1 / row["q_simulated"] + change)
 
 # -----------------------------------------------------------------------------
-# Binding rows at tt
+# Binding rows at the typical corner
 # -----------------------------------------------------------------------------
 # row of the limits: key of the damping table, in the row's unit
-TT_ROWS = (("f0", "f0_mhz"), ("q", "q_simulated"), ("ugf1", "ugf1_mhz"), ("ugf2", "ugf2_mhz"),
+TYPICAL_ROWS = (("f0", "f0_mhz"), ("q", "q_simulated"), ("ugf1", "ugf1_mhz"), ("ugf2", "ugf2_mhz"),
            ("pm1", "pm1_deg"), ("pm2", "pm2_deg"), ("current", "current_ma"))
 
 
 def within(value, row):
     """True when value meets the row's min and max; a value on a bound meets it."""
-    if "min" not in row and "max" not in row:
-        raise SizingError(f"row {row.get('name', '?')} has no bound")
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+    if row.minimum is None and row.maximum is None:
+        raise SizingError(f"row {row.name} has no bound")
+    minimum = -math.inf if row.minimum is None else row.minimum
+    maximum = math.inf if row.maximum is None else row.maximum
+    return minimum <= value <= maximum
 
 
-def rows_at_typical(table, limits=models.LIMITS):
-    """[(row, value, met)] of the binding rows the hand sizing simulated at tt.
+def rows_at_typical(table, limits=None):
+    """[(row, value, met)] of the binding rows the hand sizing simulated at the typical corner.
 
     q_ring, the mismatch rows and the layout's area are not simulated here;
     signoff judges them.
     """
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
-    typical = next(corner.name for corner in models.corners(limits) if corner.process == "tt")
-    damping = table["resonator"]["damping"].get(typical)
+    spec = specification(limits)
+    damping = table["resonator"]["damping"].get(spec.typical.name)
     if damping is None:
-        raise SizingError(f"the record has no damping table at {typical}")
+        raise SizingError(f"the record has no damping table at {spec.typical.name}")
     found = []
-    for name, key in TT_ROWS:
-        if name not in rows:
-            raise SizingError(f"{limits}: no row {name}")
+    for name, key in TYPICAL_ROWS:
+        if name not in spec.rows:
+            raise SizingError(f"no row {name} in the limits")
         value = damping[key]
-        found.append((name, value, within(value, rows[name])))
+        found.append((name, value, within(value, spec.rows[name])))
     return found
 
 # -----------------------------------------------------------------------------
@@ -729,12 +697,12 @@ def rows_at_typical(table, limits=models.LIMITS):
 def conditions(spec):
     """Signed-off corners and study conditions, with each one's drift factor."""
     found = [(corner, 1.0) for corner in spec.corners]
-    found += [(corner, models.drift_factor(corner.res, corner.temp)) for corner in models.study_conditions()]
+    found += [(corner, passives.drift_factor(corner.res, corner.temp)) for corner in spec.study]
     return found
 
 
-def simulate(table, names, points, folder=HAND_DIR, jobs=None):
-    """{(bench, condition): figures} of the given benches on the table's cells."""
+def simulate(table, names, points, study, folder=HAND_DIR, jobs=None):
+    """{(bench, condition): figures} of the given benches on the table's cells; study lists the study's conditions."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -744,9 +712,9 @@ def simulate(table, names, points, folder=HAND_DIR, jobs=None):
     # the record's own supply plan, since the committed plan belongs to the winner
     render.write_all(source, folder / "cells", folder / "benches", table=table, plan=supply.mirror_plan(table))
     cells = sorted(str(path) for path in (folder / "cells").glob("*.spice"))
-    models.write_study_includes(folder / "models")
+    passives.write_study_includes(study, folder / "models")
     includes = {corner.name: models.MODEL_DIR for corner, _ in points}
-    includes.update({corner.name: folder / "models" for corner in models.study_conditions()})
+    includes.update({corner.name: folder / "models" for corner in study})
 
     def one(job):
         name, corner = job
@@ -780,25 +748,26 @@ def damping_row(table, corner, drift, runs):
 def damping_design(spec, table, jobs=None):
     """RZ from the budget over every condition, trimmed once by simulation."""
     points = conditions(spec)
-    found = simulate(table, ("ota1_ac", "ota2_ac"), points, jobs=jobs)
+    found = simulate(table, ("ota1_ac", "ota2_ac"), points, spec.study, jobs=jobs)
     opamps = {corner.name: opamp_figures({name: found[(name, corner.name)] for name in ("ota1_ac", "ota2_ac")})
               for corner, _ in points}
     budgets = {corner.name: damping_budget(table, corner, opamps[corner.name], drift) for corner, drift in points}
-    resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()])
+    ceiling = 1 / spec.q_min - GUARD_INVERSE_Q
+    resistance = centre_zero([(budget["without_zero"], budget["slope"]) for budget in budgets.values()], ceiling)
     table["resonator"]["zero_resistor"] = zero_string(resistance)
     # trims by the simulated 1/Q, whose slope in RZ the budget gives
-    simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+    simulated = simulate(table, ("reson_ac",), points, spec.study, jobs=jobs)
     for _ in range(ZERO_TRIMS):
         inverse = [1 / simulated[("reson_ac", corner.name)]["q"] for corner, _ in points]
-        if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (0.05 - DAMPING_GUARD + DAMPING_FLOOR)) < ZERO_CENTRED:
+        if abs(0.5 * (max(inverse) + min(inverse)) - 0.5 * (ceiling + DAMPING_FLOOR)) < ZERO_CENTRED:
             break
-        drawn = side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
+        drawn = passives.side_resistance(table["resonator"]["zero_resistor"], "typ", 1.0)
         trimmed = centre_zero([(1 / simulated[("reson_ac", name)]["q"] - budget["slope"] * drawn, budget["slope"])
-                               for name, budget in budgets.items()])
+                               for name, budget in budgets.items()], ceiling)
         table["resonator"]["zero_resistor"] = zero_string(trimmed)
-        simulated = simulate(table, ("reson_ac",), points, jobs=jobs)
+        simulated = simulate(table, ("reson_ac",), points, spec.study, jobs=jobs)
     # the opamps again in the load with the final RZ, and the current
-    final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, jobs=jobs)
+    final = simulate(table, ("ota1_ac", "ota2_ac", "reson_op"), points, spec.study, jobs=jobs)
     damping = {}
     for corner, drift in points:
         runs = {name: final[(name, corner.name)] for name in ("ota1_ac", "ota2_ac", "reson_op")}
@@ -808,7 +777,7 @@ def damping_design(spec, table, jobs=None):
     return table
 
 
-def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR, jobs=None):
+def hand_design(limits=None, folder=gmid.GMID_DIR, jobs=None):
     """The whole record as a dictionary.
 
     The opamps are sized for the corners, then simulated with the bias cell
@@ -823,7 +792,7 @@ def hand_design(limits=models.LIMITS, folder=gmid.GMID_DIR, jobs=None):
     """
     spec = specification(limits)
     tables = Tables(Path(folder))
-    conditions_only = set(models.STUDY_NAMES)
+    conditions_only = {corner.name for corner in spec.study}
     corners = {corner.name for corner in spec.corners}
     need = spec.ugf_hz * LAYOUT_BANDWIDTH / 1e6
     phase = spec.pm_deg + GUARD_PHASE_DEG + EXTRACTED_PHASE_DEG
@@ -858,7 +827,7 @@ def design_at(spec, tables, scale, nulling, jobs):
             design, figures, _ = size_opamp(spec, name, tables, resonator, scale, nulling[name])
             cells[name] = opamp_table(spec, name, tables, design, figures)
             cells[name]["nulling_factor"] = round(nulling[name], 4)
-        typical = next(corner.name for corner in spec.corners if corner.process == "tt")
+        typical = spec.typical.name
         unity = min(cells[name]["predicted"][typical]["ugf_mhz"] for name in cells) * 1e6
         resonator = resonator_estimate(spec, unity)
     vcm = round(sum(cells[name]["vcm_v"] for name in cells) / len(cells), 2)
