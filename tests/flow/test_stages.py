@@ -26,13 +26,6 @@ LATER     = "imports a later stage"
 KIT       = "kit imports the project"
 KIT_FILE  = "kit names a project file"
 PROJECT   = ("signoff", "design")
-# faults the lead is lifting now; each is (rule, module, target or its start)
-KNOWN     = (
-    (LATER,    "lugsize.netlist.render", "lugsize.checks.parasitics"),
-    (LATER,    "lugsize.sizing.area",    "lugsize.layout."),
-    (KIT,      "lugsize.kit.gmid",       "lugsize.paths"),
-    (KIT_FILE, "lugsize.kit.models",     "signoff"),
-)
 
 
 class StageError(Exception):
@@ -156,12 +149,6 @@ def rings(root):
     return sorted(found)
 
 
-def is_known(fault):
-    rule, name, target = fault
-    return any((rule, name) == (known_rule, known_name) and target.startswith(start)
-               for known_rule, known_name, start in KNOWN)
-
-
 # -----------------------------------------------------------------------------
 # The package
 # -----------------------------------------------------------------------------
@@ -174,13 +161,6 @@ def test_no_modules_import_each_other():
     assert rings(ROOT) == []
 
 
-def test_no_stage_fault_but_the_known():
-    assert [fault for fault in faults(ROOT) if not is_known(fault)] == []
-
-
-@pytest.mark.xfail(strict=True, reason="known faults the lead lifts: netlist/render.py imports "
-                   "checks.parasitics, sizing/area.py imports layout, kit/gmid.py imports lugsize.paths "
-                   "and kit/models.py names the limits file in signoff/")
 def test_stage_order_holds():
     assert faults(ROOT) == []
 
@@ -199,33 +179,29 @@ def plant(root, module, line):
     path.write_text(path.read_text() + line + "\n")
 
 
-def new_faults(root):
-    return [fault for fault in faults(root) if not is_known(fault)]
-
-
 def test_later_stage_import_fails(copy):
     plant(copy, "benches/cmloop.py", "from lugsize.sizing import corners")
-    assert new_faults(copy) == [(LATER, "lugsize.benches.cmloop", "lugsize.sizing.corners")]
+    assert faults(copy) == [(LATER, "lugsize.benches.cmloop", "lugsize.sizing.corners")]
 
 
 def test_earlier_stage_import_passes(copy):
     plant(copy, "sizing/corners.py", "from lugsize.benches import cmloop")
-    assert new_faults(copy) == []
+    assert faults(copy) == []
 
 
 def test_relative_later_stage_import_fails(copy):
     plant(copy, "benches/cmloop.py", "    from ..sizing import corners")
-    assert new_faults(copy) == [(LATER, "lugsize.benches.cmloop", "lugsize.sizing.corners")]
+    assert faults(copy) == [(LATER, "lugsize.benches.cmloop", "lugsize.sizing.corners")]
 
 
 def test_kit_importing_the_base_fails(copy):
     plant(copy, "kit/drawing.py", "from lugsize.paths import ROOT")
-    assert new_faults(copy) == [(KIT, "lugsize.kit.drawing", "lugsize.paths")]
+    assert faults(copy) == [(KIT, "lugsize.kit.drawing", "lugsize.paths")]
 
 
 def test_kit_naming_design_fails(copy):
     plant(copy, "kit/devices.py", 'SETTINGS = "design/settings.toml"')
-    assert new_faults(copy) == [(KIT_FILE, "lugsize.kit.devices", "design")]
+    assert faults(copy) == [(KIT_FILE, "lugsize.kit.devices", "design")]
 
 
 def test_two_modules_importing_each_other_fail(copy):
