@@ -27,7 +27,6 @@ import statistics
 import subprocess
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -40,7 +39,6 @@ from lugsize.paths import relative
 # -----------------------------------------------------------------------------
 ROOT      = Path(__file__).resolve().parents[2]
 CONFIG    = "signoff/resonator.toml"
-LIMITS    = ROOT / "signoff" / "resonator.limits.toml"
 RUN       = ROOT / "build" / "mc" / "signoff"
 LOG       = ROOT / "build" / "mc" / "sim.log"
 DOCUMENT  = ROOT / "doc" / "mc.md"
@@ -121,15 +119,13 @@ def version():
     return done.stdout.strip()
 
 
-def corner(name=CORNER, path=LIMITS):
-    """The limits file's description of a corner."""
+def corner(name=CORNER):
+    """The specification's description of a corner."""
     try:
-        for entry in tomllib.loads(Path(path).read_text()).get("corner", []):
-            if entry.get("name") == name:
-                return f"{name}: process {entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C"
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise MonteCarloError(f"{relative(path)}: corner {name}: {error}") from None
-    raise MonteCarloError(f"{relative(path)}: no [[corner]] {name}")
+        entry = spec.load().corner(name)
+    except spec.SpecError as error:
+        raise MonteCarloError(f"corner {name}: {error}") from None
+    return f"{name}: process {entry.process}, {entry.vdd:g} V, {entry.temp:g} C"
 
 
 # -----------------------------------------------------------------------------

@@ -194,13 +194,9 @@ def test_corner_described_from_limits():
     assert mc.corner() == "tt: process tt, 1.2 V, 27 C"
 
 
-@pytest.mark.parametrize("text", [None, "", '[[corner]]\nname = "tt"\n', "[[corner]\n"])
-def test_missing_or_garbled_corner_refused(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    if text is not None:
-        path.write_text(text)
+def test_unknown_corner_refused():
     with pytest.raises(mc.MonteCarloError, match="corner"):
-        mc.corner("tt", path)
+        mc.corner("nocorner")
 
 
 # -----------------------------------------------------------------------------
