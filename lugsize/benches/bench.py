@@ -17,6 +17,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lugsize import spec
 from lugsize.kit import models
 
 # -----------------------------------------------------------------------------
@@ -214,7 +215,8 @@ def command_parser(description):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--corner", default="tt", help="corner of the project's include when no header is given")
+    parser.add_argument("--corner", default=spec.load().typical.name,
+                        help="corner of the project's include when no header is given")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     return parser
 
@@ -234,7 +236,7 @@ def command_inputs(options):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a bench on schematic cells")
     parser.add_argument("bench")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=spec.load().typical.name)
     parser.add_argument("--cells", nargs="*", default=None)
     options = parser.parse_args(argv)
     cells = options.cells if options.cells is not None else sorted(str(path) for path in (ROOT / "cells").glob("*.spice"))

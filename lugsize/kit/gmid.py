@@ -336,7 +336,7 @@ def sweep(corners, command, out=GMID_DIR, jobs=1):
     return written
 
 
-def small(out=SMALL_TABLE, device="nfet_01v8_lvt", corner="tt", length=0.5, runs=GMID_DIR / "runs"):
+def small(corner, out=SMALL_TABLE, device="nfet_01v8_lvt", length=0.5, runs=GMID_DIR / "runs"):
     """One length of one device and corner, for the tests; return its path."""
     _check_device(device, SweepError)
     command = (f"python -m lugsize.kit.gmid small --device {device} --corner {corner} --l {length:g}"
@@ -496,7 +496,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("small", help="one length of one device and corner, for the tests")
     one.add_argument("--device", default="nfet_01v8_lvt", choices=DEVICES)
-    one.add_argument("--corner", default="tt")
+    one.add_argument("--corner", required=True, help="corner of a written include")
     one.add_argument("--l", type=float, default=0.5, help="drawn length, um")
     one.add_argument("--out", default=str(SMALL_TABLE))
     look = commands.add_parser("at", help="print one lookup")
@@ -511,7 +511,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         if options.command == "small":
-            written = [small(Path(options.out), options.device, options.corner, options.l)]
+            written = [small(options.corner, Path(options.out), options.device, options.l)]
         else:
             values = at(load_device(options.device, options.corner, options.folder),
                         options.gm_id, options.l, options.vds)

@@ -89,7 +89,7 @@ def test_lookup_matches_fresh_operating_point(tmp_path, gm_id, vds):
 
 
 def test_small_table_is_reproduced(tmp_path):
-    fresh = gmid.load(gmid.small(tmp_path / "small.csv", DEVICE, CORNER, LENGTH_UM, runs=tmp_path / "runs"))
+    fresh = gmid.load(gmid.small(CORNER, tmp_path / "small.csv", DEVICE, LENGTH_UM, runs=tmp_path / "runs"))
     committed = gmid.load(SMALL)
     assert fresh.shape == committed.shape
     for name in gmid.COLUMNS:
