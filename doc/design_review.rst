@@ -16,7 +16,8 @@ findings and a fault draw), each finding of the review of the damping
 budget and the bias (findings 14 to 20), the sizing release's own faults,
 the layout release's findings (21 to 28), the review of the sign-off
 route (findings 29 to 32) and the review of the own checks and documents
-(findings 33 to 47) into the project. A finding is closed only by the test
+(findings 33 to 47) and the package's stage layout (section 11) into the
+project. A finding is closed only by the test
 or run named in its row. A part that is not built yet names its row in
 ``signoff/pending``.
 
@@ -39,7 +40,7 @@ the fix or the reason for none, and what covers it.
      - The kit's ``.lib ss`` pairs ss devices with nominal R and C, another
        corner than the one signed off.
      - high
-     - ``lugsize/models.py`` writes one include per ``[[corner]]`` entry, with
+     - ``lugsize/kit/models.py`` writes one include per ``[[corner]]`` entry, with
        the passive corner swapped in; every project simulation uses it.
      - ``tests/kit/test_corner_include.py``: ota1_ac at ss and ff through
        ``signoff sim --schematic`` and through the include, every figure
@@ -80,7 +81,7 @@ the fix or the reason for none, and what covers it.
      - The kit's combined library loads slowly and one evaluation cannot
        meet 3 s.
      - high
-     - Per-corner includes load in about 0.3 s; ``lugsize/sim.py`` runs
+     - Per-corner includes load in about 0.3 s; ``lugsize/benches/sim.py`` runs
        each corner's benches in one ngspice process through spicelib, and
        the transient stage only for a candidate that holds every ac
        constraint and is smaller than the best proven one.
@@ -99,7 +100,7 @@ the fix or the reason for none, and what covers it.
      - f0 = 1/(2 pi R C) ignores finite fu; the plan's p2 relation put PM
        about 7 deg high.
      - low
-     - ``lugsize/handsize.py`` scales R C by 1/(1 + 1.5 f0/fu) and uses the
+     - ``lugsize/sizing/handsize.py`` scales R C by 1/(1 + 1.5 f0/fu) and uses the
        corrected p2, with the load conductance added.
      - ``tests/sizing/test_handsize.py``: hand ugf, p2 and PM of ota1 against its
        schematic at tt. ``tests/benches/test_resonator.py``: f0 from the kit's R and
@@ -108,7 +109,7 @@ the fix or the reason for none, and what covers it.
    * - 8
      - ngspice drops the xhigh_po body's tc1, so the corners omit R drift.
      - medium
-     - ``make study`` (``lugsize/study.py``) scales the xhigh_po sheet by the
+     - ``make study`` (``lugsize/checks/study.py``) scales the xhigh_po sheet by the
        kit's body coefficients at the four conditions; ``doc/temperature_study.md``.
      - ``tests/checks/test_study.py``: one unit at -40, 27 and 85 C through the
        study's model against the kit's coefficients within 5 %.
@@ -135,7 +136,7 @@ the fix or the reason for none, and what covers it.
      - A failed simulation stops the optimiser or teaches it nothing.
      - medium
      - Failed trials complete as infeasible in the optimiser only; the
-       project's other readers raise on a missing value (``lugsize/bench.py``
+       project's other readers raise on a missing value (``lugsize/benches/bench.py``
        raises on a failed measure or a missing figure).
      - ``tests/benches/test_bench.py`` for the readers;
        ``tests/sizing/test_optimise.py``: a study whose second trial fails to
@@ -147,7 +148,7 @@ the fix or the reason for none, and what covers it.
      - low
      - The hand sizing takes R from the noise row at ss with a resistor share
        of the noise power (13.4 kOhm in design/hand.toml against a bound of 18.75 kOhm).
-     - ``tests/sizing/test_handsize.py``: the R bound at ss. ``lugsize/area.py``
+     - ``tests/sizing/test_handsize.py``: the R bound at ss. ``lugsize/sizing/area.py``
        gives the passive floor of both variants and the capacitor grid,
        44 units in a dummy ring at 11,512 um2, inside the finding's range
        (``tests/sizing/test_area.py``).
@@ -221,7 +222,7 @@ the modules. Its findings are listed below with their fixes and tests.
    * - 2
      - No bench held an opamp's operating point, so two harmful faults of the
        draw passed every row (section 5).
-     - Benches ``ota1_op`` and ``ota2_op`` (``lugsize/oppoint.py``) print
+     - Benches ``ota1_op`` and ``ota2_op`` (``lugsize/benches/oppoint.py``) print
        the supply current against the sizing record's plan and the least
        vds - vdsat over the transistors; project rows supply1, supply2
        (within 15 %) and saturation1, saturation2 (at least 50 mV).
@@ -233,7 +234,7 @@ the modules. Its findings are listed below with their fixes and tests.
      - With PDK_ROOT unset, ``python -m lugsize.kit.models`` ended in a
        traceback; a sizing record with a line deleted from a table that does
        not feed the netlist was accepted.
-     - ``lugsize.kit.models`` prints one line and exits 1; ``lugsize/record.py``
+     - ``lugsize.kit.models`` prints one line and exits 1; ``lugsize/netlist/record.py``
        reads every table whole against a schema and names the table as the
        file writes it.
      - ``tests/kit/test_models.py``; ``tests/netlist/test_record.py``: the first key of
@@ -249,8 +250,8 @@ the modules. Its findings are listed below with their fixes and tests.
    * - 5
      - ``doc/opamp.md`` gave a 5 % layout bandwidth margin where the code
        holds 10 %; its results table was typed by hand; comments of
-       ``lugsize/handsize.py`` sent the reader to the plan.
-     - Text corrected; ``make datasheet`` (``lugsize/datasheet.py``) writes
+       ``lugsize/sizing/handsize.py`` sent the reader to the plan.
+     - Text corrected; ``make datasheet`` (``lugsize/handover/datasheet.py``) writes
        the results table from the signoff run's values and names the run;
        the comments say what the code does and why.
      - ``tests/handover/test_datasheet.py``.
@@ -465,7 +466,7 @@ with their fixes.
        ``cells/``, the committed one, so the first full study judged every
        candidate's supply and CMFB rows with the hand sizing's bias; its
        winner's figures then disagreed with ``make verify`` by up to 15 %.
-     - ``lugsize/sim.py`` passes the candidate's own cell folder to
+     - ``lugsize/benches/sim.py`` passes the candidate's own cell folder to
        ``cmloop.compose`` and ``oppoint.compose``; the study was run again.
      - ``tests/benches/test_sim.py``: a marked bias cell in the candidate's folder
        reaches both decks. ``make verify`` on the second winner: all 153
@@ -668,8 +669,11 @@ figures to the digits below.
    * - 32
      - The stage layout of the package must keep the separate verify
        script separate and give the corners to the kit from its callers.
-     - not built yet (``signoff/pending``: package:stages).
-     - none yet.
+     - Built (section 11). ``lugsize.checks.verify`` imports only
+       ``lugsize.spec`` and the kit and keeps its own runner and parser, and
+       ``lugsize.spec`` hands the corners to the kit through its callers.
+     - ``tests/flow/test_stages.py`` holds the stage order,
+       ``tests/checks/test_verify.py`` the imports of verify.
 
 Finding 21 is closed by the own extraction. ``lugsize.checks.extraction`` traces
 the nets of each drawn cell with KLayout and measures, inside every capm

@@ -278,7 +278,7 @@ mimcheck` (branch mimcheck), the project's own check without it, gave
 
 ### 9.2 Recalibrated guards
 
-Each constant names the run in its comment in `lugsize/optimise.py`; the
+Each move names its run in the `run` key of its table in `design/settings.toml`; the
 bounds the optimiser now holds at the signed-off corners are these:
 
 | Constant                | Before       | After                                   | Bound held                       |
@@ -421,7 +421,7 @@ the schematic before and after the change read as follows.
 
 ## 11. Hand sizing
 
-`make hand` (`lugsize/handsize.py`) gives the first design from the
+`make hand` (`lugsize/sizing/handsize.py`) gives the first design from the
 specification and the gm/ID tables, and the optimiser starts from it. It
 runs in the six steps below, and every figure it writes is an estimate that
 the schematic simulation judges.
