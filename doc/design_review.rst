@@ -816,3 +816,77 @@ run its row names. The whole suite ran in ``make check`` on commit 67ba425
      - The second fault draw's survivor, ``ota2.cmfb_load.m`` 1 to 2.
      - Section 5 gives its figures. No row catches it, and none should.
 
+
+11. Package by stage
+--------------------
+
+The package ``lugsize/`` is laid out by stage, as the README's layout table
+gives it: ``spec.py``, then ``kit/``, ``netlist/``, ``benches/``,
+``sizing/``, ``layout/``, ``checks/`` and ``handover/``. The moves that the
+stage order needed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Where it went and why
+   * - Specification
+     - ``lugsize/spec.py`` reads the locked limits, the project rows and
+       ``design/settings.toml``, the one file of the project's own settings
+       (guard bands, extraction moves with their runs, study conditions,
+       bench windows, the noise band's width). f0 is the centre of the f0
+       row's window and the typical corner the one the f0 row binds at.
+   * - Corners to the kit
+     - ``lugsize/kit/`` imports nothing of the project. ``make models`` and
+       ``make gmid`` run ``lugsize.benches.prepare``, which hands the kit
+       the corners from spec.
+   * - Temperature scaling
+     - The xhigh_po unit model, body drift and string resistance at a
+       passive corner moved to ``lugsize/kit/passives.py``, which the hand
+       sizing, the optimiser and the temperature study share (finding 32).
+   * - Wiring reader
+     - The reader of ``design/parasitics.toml`` moved to
+       ``lugsize/netlist/wiring.py``, so the netlister imports nothing of the
+       checks stage. ``lugsize.checks.parasitics`` still writes and checks
+       the file.
+   * - Drawn outlines
+     - Their writer moved to ``lugsize/layout/outlines.py``, so the area
+       model imports nothing of the layout stage.
+   * - bench and probe
+     - They no longer import each other: the deck composer takes the
+       writer of probe lines as an argument.
+   * - verify
+     - It imports only ``lugsize.spec`` and the kit. It composes and runs
+       deck benches with its own ngspice runner and parser, and runs each
+       command bench as the command of signoff's configuration.
+   * - Templates
+     - Cells, benches and parts sit in ``lugsize/netlist/cells``,
+       ``benches`` and ``parts``. Every passive line comes from one macro
+       file, ``parts/passives.j2``. The lines a runner looks for (the
+       transistor list of the op benches and the ring-down mark) are
+       rendered from constants of ``lugsize/netlist/markers.py`` that the
+       runners import.
+
+``tests/flow/test_stages.py`` fails on an import from a later stage, on two
+modules that import each other and on a kit module that imports the project.
+``tests/spec/test_f0_flow.py`` searches ``lugsize/`` for the
+specification's numbers typed outside ``spec.py`` (5 MHz in any spelling,
+the f0 window's and noise band's edges, and the moved limits with their
+units). It finds none, against 44 hits on 35 lines before the move. With a
+copy of the limits whose f0 rows sit at 9.7 to 10.3 MHz, the hand
+estimate's uncorrected R C halves (0.49996 of the committed one). The
+corrected R C, 1/(2 pi f0 (1 + 1.5 f0/fu)) at the committed fu of
+162.12 MHz, is 0.479 of it, as the hand calculation
+0.5 x 1.0463 / 1.0925 gives. That case stays a listed miss, since the
+finite-fu term grows with f0.
+
+``make check`` on the package by stage (2026-12-20) gave the same result as
+that of the own-checks release. The signoff run ended SIGNOFF OPEN with spec
+21 of 21 and faults 6 of 7. ``make verify`` agreed on all 171 figures of
+30 runs. Against the CI run of the own-checks release, every opamp figure
+was equal. The resonator's figures moved by at most 4.7 ppm in f0 and
+noise and 0.04 % in q, which is the spread of Magic's rc extraction of
+the resonator from run to run (section 9). ``make cells``, ``make rebuilt``
+and ``make hand`` wrote files equal to the committed ones. The move itself
+changed only the header lines that name a generator or a template path.

@@ -4,7 +4,7 @@
 # =============================================================================
 """A copy of the limits with f0 at 10 MHz moves the hand sizing's resonator
 estimate, which needs no ngspice, and a search of lugsize/ finds no number
-of the specification typed outside lugsize/spec.py (issue 19, item 4)."""
+of the specification typed outside lugsize/spec.py."""
 
 import re
 
