@@ -322,6 +322,10 @@ whose load stood near 12 over its 8 cores; its figures are listed below.
 | bench runs                 | 15,850                                                                                  |
 | make verify                | PASS at tt, ss and ff: all 159 figures of 30 runs agree                                 |
 
+`make verify` now runs each command bench as signoff's command and reads
+every figure it prints, so `make check` on the package by stage compared 171
+figures of the same 30 runs, and all agreed.
+
 Trial 144, the previous winner, models 38,721 um2 with the packing factors
 fitted to its own outlines (section 6), and 42,008 um2 in its own run, which
 took the opamps' factor for the whole resonator; trial 389 is 5 um2 larger
