@@ -85,20 +85,6 @@ class StudyError(Exception):
 
 
 @dataclass(frozen=True)
-class Row:
-    name:    str
-    bench:   str
-    figure:  str
-    minimum: float | None = None
-    maximum: float | None = None
-    unit:    str = ""
-
-    def limit(self):
-        """The bound as the tables write it."""
-        return corners.bound_text(self.minimum, self.maximum, self.unit)
-
-
-@dataclass(frozen=True)
 class BiasPorts:
     ports:   tuple   # every port, in the cell's order
     supply:  str
@@ -118,7 +104,7 @@ class Run:
 # Rows and judging
 # -----------------------------------------------------------------------------
 def rows(names=tuple(name for name, _, _ in COLUMNS), limits=None):
-    """{name: Row} of the named [[spec]] rows of the limits, from lugsize.spec."""
+    """{name: spec.Row} of the named rows of the limits."""
     try:
         loaded = spec.load(limits=limits)
     except spec.SpecError as error:
@@ -126,8 +112,12 @@ def rows(names=tuple(name for name, _, _ in COLUMNS), limits=None):
     missing = [name for name in names if name not in loaded.rows]
     if missing:
         raise StudyError(f"{relative(loaded.limits)}: no [[spec]] row {', '.join(missing)}")
-    return {name: Row(name, loaded.rows[name].bench, loaded.rows[name].figure, loaded.rows[name].minimum,
-                      loaded.rows[name].maximum, loaded.rows[name].unit) for name in names}
+    return {name: loaded.rows[name] for name in names}
+
+
+def limit_text(row):
+    """The row's bound as the tables write it."""
+    return corners.bound_text(row.minimum, row.maximum, row.unit)
 
 
 def margin(value, row):
@@ -520,7 +510,7 @@ def condition_entry(condition):
 def results_table(results, table):
     """The main table: limits, then one line per condition and bias."""
     headings = ["Condition", "R, C", "Temp C", "Body drift", "Bias"] + [heading for _, heading, _ in COLUMNS] + ["Fails"]
-    limit = ["limit", "", "", "", ""] + ["tt only" if name in PRINTED else table[name].limit()
+    limit = ["limit", "", "", "", ""] + ["tt only" if name in PRINTED else limit_text(table[name])
                                          for name, _, _ in COLUMNS] + [""]
     body = []
     for (condition, bias), values in results.items():
@@ -538,7 +528,7 @@ def worst_table(results, table):
         by_condition = {condition: values[name] for (condition, bias), values in results.items() if bias == CONSTANT_GM}
         condition, value = worst(by_condition, table[name])
         form = next(form for column, _, form in COLUMNS if column == name)
-        lines.append([name, table[name].limit(), condition, form.format(value),
+        lines.append([name, limit_text(table[name]), condition, form.format(value),
                       "holds" if passes(value, table[name]) else "fails"])
     return markdown(lines, numeric=(3,))
 

@@ -32,7 +32,7 @@ from lugsize.benches import bench, cmloop, oppoint
 from lugsize.checks import study
 from lugsize.kit import models, passives
 from lugsize.netlist import record, render
-from lugsize.sizing import handsize
+from lugsize.sizing import corners, handsize
 from lugsize.paths import relative
 
 # -----------------------------------------------------------------------------
@@ -96,12 +96,7 @@ def limits(specification=None):
     specification = specification or spec.load()
     rows = {}
     for name, row in specification.rows.items():
-        unit = f" {row.unit}" if row.unit else ""
-        if row.minimum is not None and row.maximum is not None:
-            text = f"{row.minimum:g} to {row.maximum:g}{unit}"
-        else:
-            text = f">= {row.minimum:g}{unit}" if row.minimum is not None else f"<= {row.maximum:g}{unit}"
-        rows[name] = text + (", stretch" if row.stretch else "")
+        rows[name] = corners.bound_text(row.minimum, row.maximum, row.unit) + (", stretch" if row.stretch else "")
     return rows
 
 
