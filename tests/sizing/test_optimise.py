@@ -15,6 +15,7 @@ import csv
 import hashlib
 import math
 import statistics
+import shutil
 import threading
 import types
 
@@ -696,3 +697,11 @@ def test_warm_start_refuses_a_garbled_winner_and_skips_a_missing_one(tmp_path):
         optimise.warm_start("least-area", path)
     path.write_text(json.dumps({"variant": "least-area", "parameters": {"vcm_v": 0.44}}))
     assert optimise.warm_start("least-area", path) is None
+
+
+def test_committed_sizing_document_rewritten_alike(tmp_path):
+    """The winner's block of the sizing document is what --doc writes from the winner."""
+    copy = tmp_path / "sizing.md"
+    shutil.copy(ROOT / "doc" / "sizing.md", copy)
+    optimise.write_report(ROOT / "design" / "winner.json", copy)
+    assert copy.read_text() == (ROOT / "doc" / "sizing.md").read_text()
