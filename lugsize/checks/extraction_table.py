@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lugsize import spec
+from lugsize.document import replaced
 from lugsize.benches import bench
 from lugsize.checks import extraction
 from lugsize.kit import models
@@ -139,9 +140,10 @@ def block(results, corners, removed, command):
 
 def replace(text, new):
     """Text with the marked block replaced; one BEGIN before one END or an error."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+    found = replaced(text, new, BEGIN, END)
+    if found is None:
         raise TableError(f"{relative(DOCUMENT)}: no single pair of extraction markers")
-    return text[:text.index(BEGIN)] + new + text[text.index(END) + len(END):]
+    return found
 
 
 # -----------------------------------------------------------------------------

@@ -38,6 +38,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lugsize import spec
+from lugsize.document import replaced
 from lugsize.benches import bench, oppoint, probe
 from lugsize.kit import models, passives
 from lugsize.netlist import record
@@ -580,9 +581,10 @@ def block(results, table, hand, currents, description, command, source, date):
 
 def replace(text, generated):
     """The document with its generated block replaced."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+    found = replaced(text, generated, BEGIN, END)
+    if found is None:
         raise StudyError("the document has no single pair of result markers")
-    return text[:text.index(BEGIN)] + generated + text[text.index(END) + len(END):]
+    return found
 
 
 def main(argv=None):

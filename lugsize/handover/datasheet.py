@@ -28,6 +28,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from lugsize import spec
+from lugsize.document import replaced
 from lugsize.benches import bench, cmloop, oppoint
 from lugsize.checks import study
 from lugsize.kit import models, passives
@@ -192,9 +193,10 @@ def table(corners, rows, hand, simulated, layout, name, marked=frozenset()):
 
 def replace(text, block, begin=BEGIN, end=END, name="result"):
     """The document with its generated block replaced."""
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+    found = replaced(text, block, begin, end)
+    if found is None:
         raise DatasheetError(f"the document has no single pair of {name} markers")
-    return text[:text.index(begin)] + block + text[text.index(end) + len(end):]
+    return found
 
 
 # -----------------------------------------------------------------------------

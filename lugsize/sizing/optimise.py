@@ -53,6 +53,7 @@ from pathlib import Path
 import optuna
 
 from lugsize import spec
+from lugsize.document import replaced
 from lugsize.benches import sim
 from lugsize.kit import gmid, models, passives
 from lugsize.netlist import record, render, supply
@@ -961,10 +962,10 @@ def write_report(winner, document):
     result = json.loads(Path(winner).read_text())
     text = Path(document).read_text()
     begin, end = BEGIN.format(variant=result["variant"]), END.format(variant=result["variant"])
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+    found = replaced(text, report(result, relative(winner)), begin, end)
+    if found is None:
         raise OptimiseError(f"{document}: no single pair of {result['variant']} winner markers")
-    block = report(result, relative(winner))
-    Path(document).write_text(text[:text.index(begin)] + block + text[text.index(end) + len(end):])
+    Path(document).write_text(found)
 
 
 def main_refresh(path, write_supply=False, reason=None):
