@@ -890,3 +890,24 @@ noise and 0.04 % in q, which is the spread of Magic's rc extraction of
 the resonator from run to run (section 9). ``make cells``, ``make rebuilt``
 and ``make hand`` wrote files equal to the committed ones. The move itself
 changed only the header lines that name a generator or a template path.
+
+12. A recovered singular matrix
+-------------------------------
+
+The CI run of the package by stage failed in the fault run of
+``no_startup``. At ff, the forced start of reson_op on that run's own
+extraction printed one line ``Warning: singular matrix: check node
+xrnxp_1.x0.t2``, inside the kit model of a next-stage load resistor, and
+no other error line, and the bench runner refused the whole run for that
+warning. The item went to error instead of from pass to fail, so the fault
+counted as not caught. The same fault passed in every run on this machine,
+each on its own rc extraction, whose run-to-run spread section 9 records.
+
+ngspice prints that warning when one Newton iteration meets a singular
+matrix, and answers it by cutting the time step or by stepping gmin; an
+analysis that still fails then prints an error, a failed solution or an
+abort. The runners of ``lugsize.benches.bench`` and ``lugsize.checks.verify``
+now read the warning alone as no failure and refuse ``solution failed`` as
+well as the lines they refused before. ``tests/benches/test_bench.py`` runs a
+capacitor-only node, which ngspice solves after the warning, and two
+sources on one node, which fail in op and in the transient.

@@ -28,9 +28,12 @@ RUN_DIR     = ROOT / "build" / "runs"
 STEP_LIMIT  = 200000
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.I)
+# A singular matrix alone is no failure: ngspice answers it by cutting the
+# step or by stepping gmin, and an analysis that still fails prints an error,
+# a failed solution or an abort, which these lines catch
 ERROR_LINE  = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                          r"no such command|unable to open|too (few|many) parameters|could not find a valid modelname|"
-                         r"^undefined parameter|singular matrix|no convergence", re.I)
+                         r"^undefined parameter|solution failed|no convergence", re.I)
 PROBE_LINE  = re.compile(r"^\*\s*probe\b", re.I)
 FAILED_LINE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^\s*(\w+)\s*=\s*failed\s*$",
                          re.I)

@@ -68,9 +68,10 @@ PRINTED       = re.compile(r"^\s*print\s+([a-z_][a-z0-9_]*)\s*$", re.I | re.M)
 FAILED        = (re.compile(r"^\s*error:\s*measure\s+(\S+)", re.I),
                  re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*\bfailed!", re.I),
                  re.compile(r"^\s*(\w+)\s*=\s*failed\s*$", re.I))
+# a singular matrix alone is a warning that ngspice recovers from
 ERROR         = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                            r"no such command|unable to open|too (?:few|many) parameters|"
-                           r"could not find a valid modelname|^\s*undefined parameter|singular matrix|no convergence",
+                           r"could not find a valid modelname|^\s*undefined parameter|solution failed|no convergence",
                            re.I)
 
 

@@ -86,6 +86,25 @@ def test_ngspice_error_refused(tmp_path):
         bench.run_deck("* broken\nR1 a 0 1k\nX1 a b nosuchcell\n.end\n", tmp_path)
 
 
+# a capacitor-only node: singular, then solved by ngspice's stepping
+RECOVERED = ("* recovered singular matrix\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\nC1 c 0 1p\n"
+             ".control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n")
+# two sources on one node: no solution in op or transient
+UNSOLVED  = "* unsolved\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.control\n{analysis}\nlet level = v(a)\nprint level\n.endc\n.end\n"
+
+
+def test_recovered_singular_matrix_read(tmp_path):
+    output = bench.run_deck(RECOVERED, tmp_path)
+    assert "singular matrix" in output
+    assert bench.figures(output, ["half"]) == {"half": pytest.approx(0.5)}
+
+
+@pytest.mark.parametrize("analysis", ["op", "tran 1n 10n"])
+def test_unsolved_analysis_refused(tmp_path, analysis):
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run_deck(UNSOLVED.format(analysis=analysis), tmp_path)
+
+
 # -----------------------------------------------------------------------------
 # A lone resistor, by hand and by ngspice
 # -----------------------------------------------------------------------------

@@ -269,6 +269,18 @@ def test_ngspice_error_refused():
         verify.read("doAnalyses: TRAN:  Timestep too small\nq = 20\n", ["q"])
 
 
+def test_recovered_singular_matrix_read():
+    output = ("Warning: singular matrix:  check node c\nNote: Starting dynamic gmin stepping\n"
+              "Note: Transient op finished successfully\nhalf = 5.0e-01\n")
+    assert verify.read(output, ["half"]) == {"half": 0.5}
+
+
+@pytest.mark.parametrize("line", ["DC solution failed -", "Transient solution failed -", "op simulation(s) aborted"])
+def test_unsolved_analysis_refused(line):
+    with pytest.raises(verify.RunError, match="ngspice reported"):
+        verify.read(f"Warning: singular matrix:  check node v1#branch\n{line}\nlevel = 0\n", ["level"])
+
+
 def test_figure_printed_twice():
     # a measure's 7 digits and a print's 11 of one value agree
     assert verify.read("peak_db = 3.255710e+01\npeak_db = 3.2557100000e+01\n") == {"peak_db": 32.5571}
