@@ -13,8 +13,10 @@ and a garbled value each raise SpecError.
 The typical corner is the one corner the f0 row binds at, and f0 is the
 centre of that row's window. The study's conditions are corners too: the
 typical corner's process and supply, with the passive corner and the
-temperature of each [[study]] entry. This module imports nothing of the
-project, so that every stage may read it.
+temperature of each [[study]] entry. A row with at = {temp = [...]} holds at
+each of those temperatures at every signed-off corner; the temperature
+conditions are the corners at each such temperature other than their own.
+This module imports nothing of the project, so that every stage may read it.
 """
 
 import math
@@ -100,6 +102,7 @@ class Row:
     samples: int | None = None
     unit:    str = field(default="", compare=False)
     project: bool = field(default=False, compare=False)
+    temperatures: tuple | None = None        # at = {temp = [...]}
 
 
 # -----------------------------------------------------------------------------
@@ -175,7 +178,27 @@ def make_row(entry, corner_names, project=False, where="limits"):
     unit = entry.get("unit", "")
     if not isinstance(unit, str):
         raise SpecError(f"{where}: row {name}: unit {unit!r} is not text")
-    return Row(name, parts[0], parts[1], bounds["min"], bounds["max"], listed, stretch, samples, unit, project)
+    return Row(name, parts[0], parts[1], bounds["min"], bounds["max"], listed, stretch, samples, unit, project,
+               _temperatures(entry.get("at"), name, where))
+
+
+def _temperatures(at, name, where):
+    """The temperatures of a row's at table, or None; any other key of at is refused."""
+    if at is None:
+        return None
+    if not isinstance(at, dict) or set(at) != {"temp"}:
+        raise SpecError(f"{where}: row {name}: at {at!r} is not {{temp = [...]}}")
+    listed = at["temp"]
+    if not isinstance(listed, list) or not listed or not all(_is_number(value) for value in listed):
+        raise SpecError(f"{where}: row {name}: at temp {listed!r} is not a list of finite numbers")
+    if len(set(listed)) != len(listed):
+        raise SpecError(f"{where}: row {name}: at temp {listed!r} names a temperature twice")
+    return tuple(float(value) for value in listed)
+
+
+def condition_name(corner, temp):
+    """Name of a signed-off corner run at another temperature: tt_at_m40, ff_at_85."""
+    return f"{corner}_at_{'m' if temp < 0 else ''}{abs(temp):g}"
 
 
 def _value(where, value, kind):
@@ -299,6 +322,28 @@ class Specification:
     def study_names(self):
         return tuple(entry.name for entry in self.study_conditions)
 
+    @property
+    def temperature_rows(self):
+        """The rows held at more temperatures than their corners' own."""
+        return tuple(row for row in self.rows.values() if row.temperatures)
+
+    @property
+    def temperature_conditions(self):
+        """Each signed-off corner at each temperature of an at row, other than its own."""
+        temps = sorted({temp for row in self.temperature_rows for temp in row.temperatures})
+        return tuple(Corner(condition_name(corner.name, temp), corner.process, corner.vdd, temp, corner.res,
+                            corner.cap, corner.kit)
+                     for corner in self.corners for temp in temps if temp != corner.temp)
+
+    @property
+    def temperature_names(self):
+        return tuple(entry.name for entry in self.temperature_conditions)
+
+    @property
+    def condition_names(self):
+        """Every condition that is not a signed-off corner: the study's and the temperature ones."""
+        return self.study_names + self.temperature_names
+
 
 def read(limits=LIMITS, project=PROJECT, settings=SETTINGS):
     """The specification of the given files, checked whole."""
@@ -327,9 +372,9 @@ def read(limits=LIMITS, project=PROJECT, settings=SETTINGS):
     found = Specification(kit, corners, rows, _settings(settings), limits)
     # the typical corner and f0 checked now, not at their first use
     found.typical, found.f0_mhz
-    conditions = found.study_names
+    conditions = found.condition_names
     if len(set(conditions) | set(names)) != len(conditions) + len(names):
-        raise SpecError(f"{settings}: a study condition is named twice or as a corner")
+        raise SpecError(f"{settings}: a study or temperature condition is named twice or as a corner")
     return found
 
 

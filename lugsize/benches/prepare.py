@@ -23,8 +23,9 @@ from lugsize.paths import relative
 
 
 def write_models(folder=models.MODEL_DIR):
-    """Write the include of every signed-off corner; return {corner: path}."""
-    return models.write_includes(spec.load().corners, folder)
+    """Write the include of every signed-off corner and temperature condition; return {name: path}."""
+    found = spec.load()
+    return models.write_includes(found.corners + found.temperature_conditions, folder)
 
 
 def sweep_tables(out=gmid.GMID_DIR, jobs=1):

@@ -21,7 +21,7 @@ The deck holds three kinds of comment line:
         the extraction writes a finger's drain and source in either order
     * probe save
         replaced by the save lines of every group's devices, before the
-        first analysis
+        first analysis; again after a reset, which drops the save list
     * probe let NAME [NAME ...]
         replaced by `let NAME = ...`, the sum of the group's [id], in the
         plot of the analysis just run
@@ -355,8 +355,8 @@ def resolve(deck_text, netlist_text, cell=None):
     chosen = {name: members(group, flat) for name, group in groups.items()}
     lines = deck_text.splitlines()
     saves = [index for index, line in enumerate(lines) if SAVE_MARKER.match(line.strip())]
-    if groups and len(saves) != 1:
-        raise ProbeError(f"the deck declares probes and has {len(saves)} '* probe save' lines, not one")
+    if groups and not saves:
+        raise ProbeError("the deck declares probes and has no '* probe save' line")
     used, body = set(), []
     for line in lines:
         stripped = line.strip()

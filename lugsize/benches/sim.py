@@ -13,11 +13,11 @@ failed measure or a missing figure raises SimulationError, which the optimiser
 turns into an infeasible trial.
 
 The stages are
-    ac          every corner and study condition: the opamp AC benches and
-                reson_ac, the op of reson_op with the start-up branch read;
-                at the signed-off corners also the CMFB and op benches
+    ac          every corner and condition: the opamp AC benches, reson_ac
+                and reson_op; at the signed-off corners also the CMFB and
+                op benches
     transient   the ring-down of reson_tran at every condition, and the
-                forced zero-state start of reson_op at the corners
+                start-up cases of reson_start at the corners
     final       every committed bench whole, for the winner's record
 """
 
@@ -28,31 +28,20 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from lugsize.benches import bench, cmloop, oppoint, probe
 from lugsize.kit import models
-from lugsize.netlist import markers
 
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
 SECTION       = "@@section"             # driver's log mark, before each bench
 OPAMPS        = ("ota1", "ota2")
-# benches read at the signed-off corners and at the study's conditions
-AC_CORNER     = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_point")
-AC_CONDITION  = ("ota1_ac", "ota2_ac", "reson_ac", "reson_point")
-TRAN_CORNER   = ("reson_ring", "reson_op")
-TRAN_CONDITION = ("reson_ring",)
+# benches read at the signed-off corners and at the other conditions
+AC_CORNER     = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_op")
+AC_CONDITION  = ("ota1_ac", "ota2_ac", "reson_ac", "reson_op")
+TRAN_CORNER   = ("reson_tran", "reson_start")
+TRAN_CONDITION = ("reson_tran",)
 FINAL_CORNER  = ("ota1_ac", "ota2_ac", "ota1_cm", "ota2_cm", "ota1_op", "ota2_op", "reson_ac", "reson_noise",
-                 "reson_op", "reson_tran")
+                 "reson_op", "reson_tran", "reson_start")
 FINAL_CONDITION = ("ota1_ac", "ota2_ac", "reson_ac", "reson_op", "reson_tran")
-# start-up devices of the bias cell, for the evaluator's own op deck, found by
-# net as reson_tran declares them
-STARTUP_LINES = (
-    "* probe startup_a    pfet drain=xbias.s gate=xbias.nref",
-    "* probe startup_a    nfet drain=xbias.pref gate=xbias.s",
-    "* probe let startup_a",
-    "let startup_ua = abs(startup_a) * 1e6",
-    "let startup_branch_pct = 100 * startup_ua / reference_ua",
-    "print startup_branch_pct",
-)
 
 
 class SimulationError(Exception):
@@ -62,57 +51,21 @@ class SimulationError(Exception):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def _control(text):
-    """(before, control lines, after) of a deck with one .control block."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or starts[0] > ends[0]:
-        raise SimulationError("a bench has no single .control block")
-    return lines[:starts[0] + 1], lines[starts[0] + 1:ends[0]], lines[ends[0]:]
-
-
-def point_deck(text):
-    """reson_op cut to its operating point, with the start-up branch read.
-
-    The cut runs on the bench file's text, before lugsize.benches.probe writes the
-    probes of the start-up group it adds.
-    """
-    before, control, after = _control(text)
-    if "op" not in [line.strip() for line in control]:
-        raise SimulationError("reson_op runs no op")
-    stop = next((index for index, line in enumerate(control) if line.startswith("tran ")), len(control))
-    return "\n".join(before + control[:stop] + list(STARTUP_LINES) + after) + "\n"
-
-
-def ring_deck(text):
-    """reson_tran from its ring-down marker on, the ring-down on a flat supply."""
-    before, control, after = _control(text)
-    try:
-        start = control.index(markers.RING_DOWN)
-    except ValueError:
-        raise SimulationError("reson_tran has no ring-down part") from None
-    return "\n".join(before + control[start:] + after) + "\n"
-
-
 def deck_texts(names, cells, benches, corner, model_folder):
     """{bench: composed deck text} of the given benches at one corner or condition."""
     cells = {Path(path).stem: Path(path) for path in cells}
     header = models.include_path(corner, model_folder).resolve()
     texts = {}
     for name in names:
-        source = {"reson_point": "reson_op", "reson_ring": "reson_tran"}.get(name, name)
-        deck = Path(benches) / f"{source}.sp"
-        cell = source.split("_")[0]
+        deck = Path(benches) / f"{name}.sp"
+        cell = name.split("_")[0]
         # the candidate's own bias cell, never the committed one
         if name.endswith("_cm"):
             texts[name] = cmloop.compose(deck, cells[cell].read_text(), header, cell, cells[cell].parent)
         elif name.endswith("_op") and cell in OPAMPS:
             texts[name] = oppoint.compose(deck, cells[cell].read_text(), header, cell, cells[cell].parent)
         else:
-            text = point_deck(deck.read_text()) if name == "reson_point" else None
-            text = bench.compose(deck, list(cells.values()), corner, model_folder, text=text, probes=probe.written)
-            texts[name] = ring_deck(text) if name == "reson_ring" else text
+            texts[name] = bench.compose(deck, list(cells.values()), corner, model_folder, probes=probe.written)
     return texts
 
 

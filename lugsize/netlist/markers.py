@@ -15,11 +15,8 @@ together. Rewording a template's comments moves neither.
 # -----------------------------------------------------------------------------
 # otaN_op: lugsize.benches.oppoint writes its print list in place of this line
 TRANSISTORS = "* transistors: lugsize.benches.oppoint prints vds and vdsat of each one here"
-# reson_tran: lugsize.benches.sim cuts the ring-down from here to .endc
-RING_DOWN   = "* ring-down from the operating point, on a flat supply"
 
 # the names the templates use
 BY_NAME = {
     "transistors": TRANSISTORS,
-    "ring_down":   RING_DOWN,
 }

@@ -100,8 +100,11 @@ def render_bench(template, name, table, source, plan, capacitance):
 
 BENCHES = {"ota_ac.sp.j2": "{cell}_ac.sp", "ota_cm.sp.j2": "{cell}_cm.sp", "ota_op.sp.j2": "{cell}_op.sp"}
 CELL_TEMPLATES = {"bias": "bias.spice.j2", "resonator": "resonator.spice.j2"}
-RESONATOR_BENCHES = {"reson_ac.sp.j2": "reson_ac.sp", "reson_tran.sp.j2": "reson_tran.sp",
-                     "reson_noise.sp.j2": "reson_noise.sp", "reson_op.sp.j2": "reson_op.sp"}
+RESONATOR_BENCHES = {"reson_ac.sp.j2":    "reson_ac.sp",
+                     "reson_tran.sp.j2":  "reson_tran.sp",
+                     "reson_start.sp.j2": "reson_start.sp",
+                     "reson_noise.sp.j2": "reson_noise.sp",
+                     "reson_op.sp.j2":    "reson_op.sp"}
 
 
 def write_all(source=record.HAND_RECORD, cells=ROOT / "cells", benches=ROOT / "benches", table=None, plan=None,

@@ -74,6 +74,7 @@ SPEC          = spec.load()
 SETTINGS      = SPEC.settings
 EXTRACTION    = SETTINGS["extraction"]
 CONDITIONS    = SPEC.study_names
+TEMPERATURES  = SPEC.temperature_names
 TYPICAL       = SPEC.typical.name
 OPAMPS        = record.OTA_CELLS
 
@@ -103,6 +104,11 @@ SUPPLY_ROWS       = {cell: SPEC.row(f"supply{index}") for index, cell in enumera
 SATURATION_MV     = {cell: SPEC.row(f"saturation{index}").minimum for index, cell in enumerate(OPAMPS, start=1)}
 START_BRANCH_PCT  = SPEC.row("bias_start_branch").maximum
 START_ERROR_ROW   = SPEC.row("bias_start")
+START_RAMP_ROW    = SPEC.row("bias_start_ramp")
+UGF_TEMP_MHZ      = {cell: SPEC.row(f"ugf{index}_temp").minimum for index, cell in enumerate(OPAMPS, start=1)}
+PM_TEMP_DEG       = {cell: SPEC.row(f"pm{index}_temp").minimum for index, cell in enumerate(OPAMPS, start=1)}
+Q_TEMP_MINIMUM    = SPEC.row("q_temp").minimum
+Q_RING_TEMP_MINIMUM = SPEC.row("q_ring_temp").minimum
 NOISE_UV          = SPEC.row("noise").maximum
 F0_SIGMA          = SPEC.row("f0_sigma").maximum
 F0_MHZ            = SPEC.f0_mhz
@@ -115,6 +121,8 @@ F0_WINDOW_MHZ  = ((F0_ROW.minimum + F0_MHZ * GUARD_F0) / (1 + EXTRACTED_F0),
                   (F0_ROW.maximum - F0_MHZ * GUARD_F0) / (1 + EXTRACTED_F0))
 GUARD_Q        = 1 / (1 / Q_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)   # 23.7
 GUARD_Q_RING   = 1 / (1 / Q_RING_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
+GUARD_Q_TEMP   = 1 / (1 / Q_TEMP_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
+GUARD_Q_RING_TEMP = 1 / (1 / Q_RING_TEMP_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
 STUDY_UGF_MHZ  = {cell: minimum * handsize.LAYOUT_BANDWIDTH for cell, minimum in UGF_MHZ.items()}
 NOISE_BOUND_UV = NOISE_UV - EXTRACTED_NOISE_UV               # 28.223, all-rows only
 # |f0 - f0 centre| + 4 sigma, of the centre: the f0_mc row's half window
@@ -329,7 +337,8 @@ def _bounded(name, minimum=None, maximum=None):
     return corners.Row(name, "", "", minimum, maximum, None, False, None)
 
 
-def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False, variant="least-area", plan=None):
+def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False, variant="least-area", plan=None,
+                temperatures=TEMPERATURES):
     """{name: violation}, each the worst-corner margin with its sign turned, feasible at zero or below.
 
     Every margin comes from lugsize.sizing.corners over the signed-off corners, and
@@ -337,7 +346,9 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     with its own guard bands. A constraint's violation is the worse of its
     sets. The supply rows read each opamp's supply ratio against plan ({cell:
     ratio}), or without one against the candidate's own ratio at tt, which
-    is the plan its win would write.
+    is the plan its win would write. The rows at more temperatures are held
+    at the temperature conditions with the corners' guard bands, for a proven
+    candidate only.
     """
     if variant not in VARIANT_CONSTRAINTS:
         raise corners.CornerError(f"no variant {variant}")
@@ -382,11 +393,11 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
             continue
         q = over(names, "reson_ac", "q")
         hold("q", q, _bounded("q", Q_MINIMUM if study else GUARD_Q))
-        hold("q_ring", over(names, "reson_ring", "q_ring") if proven else q,
+        hold("q_ring", over(names, "reson_tran", "q_ring") if proven else q,
              _bounded("q_ring", Q_RING_MINIMUM if study else GUARD_Q_RING))
-        hold("current", over(names, "reson_point", "i_total_ma"),
+        hold("current", over(names, "reson_op", "i_total_ma"),
              _bounded("current", None, CURRENT_MA if study else CURRENT_MA * handsize.GUARD_CURRENT))
-        hold("bias_start_branch", over(names, "reson_point", "startup_branch_pct"),
+        hold("bias_start_branch", over(names, "reson_op", "startup_branch_pct"),
              _bounded("bias_start_branch", None, START_BRANCH_PCT))
         for index, cell in enumerate(OPAMPS, start=1):
             ugf, pm = over(names, f"{cell}_ac", "ugf_mhz"), over(names, f"{cell}_ac", "pm_deg")
@@ -404,12 +415,23 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
             hold(f"saturation{index}", over(names, f"{cell}_op", "saturation_mv"),
                  _bounded("saturation", SATURATION_MV[cell]))
         if proven and not study:
-            hold("bias_start", over(names, "reson_op", "start_error_pct"),
+            hold("bias_start", over(names, "reson_start", "start_error_pct"),
                  _bounded("bias_start", START_ERROR_ROW.minimum, START_ERROR_ROW.maximum))
-    # forced start runs in the transient stage only: an unproven trial can't
-    # win, and TPE reads its bias_start as held
+            hold("bias_start_ramp", over(names, "reson_start", "ramp_error_pct"),
+                 _bounded("bias_start_ramp", START_RAMP_ROW.minimum, START_RAMP_ROW.maximum))
+    if proven and temperatures:
+        names = list(temperatures)
+        hold("q_temp", over(names, "reson_ac", "q"), _bounded("q_temp", GUARD_Q_TEMP))
+        hold("q_ring_temp", over(names, "reson_tran", "q_ring"), _bounded("q_ring_temp", GUARD_Q_RING_TEMP))
+        for index, cell in enumerate(OPAMPS, start=1):
+            hold(f"ugf{index}_temp", over(names, f"{cell}_ac", "ugf_mhz"),
+                 _bounded("ugf_temp", UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell]))
+            hold(f"pm{index}_temp", over(names, f"{cell}_ac", "pm_deg"),
+                 _bounded("pm_temp", PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell]))
+    # the start-up cases and the temperature conditions run for a proven
+    # candidate only: an unproven trial can't win, and TPE reads them as held
     if not proven:
-        violations["bias_start"] = 0.0
+        violations.update({name: 0.0 for name in PROVEN_ONLY})
     if variant == "all-rows":
         hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, NOISE_BOUND_UV))
         hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, F0_SIGMA))
@@ -446,13 +468,14 @@ def candidate_views(table, folder):
     return sorted(Path(folder, "cells").glob("*.spice")), Path(folder) / "benches"
 
 
-def evaluate(shared, table, folder, stages=("ac",)):
-    """{condition: {bench: figures}} of a record over the stages given."""
+def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=CONDITIONS):
+    """{condition: {bench: figures}} of a record over the stages given, at the corners and conditions given."""
     cells, benches = candidate_views(table, folder)
+    signed_off = shared.signed_off if signed_off is None else signed_off
     figures = {}
     for stage in stages:
         extra = VARIANT_BENCHES[shared.variant] if stage == "ac" else ()
-        found = sim.run_stage(stage, cells, benches, folder, shared.signed_off, CONDITIONS, shared.model_folders, extra)
+        found = sim.run_stage(stage, cells, benches, folder, signed_off, conditions, shared.model_folders, extra)
         for name, by_bench in found.items():
             figures.setdefault(name, {}).update(by_bench)
         with shared.lock:
@@ -474,8 +497,11 @@ def objective(shared, trial):
         with shared.lock:
             attempt = max(violations.values()) <= 0 and size < shared.best_proven
         if attempt:
+            # the temperature conditions' ac, then the transient stage everywhere
+            figures.update(evaluate(shared, table, folder, ("ac",), signed_off=(), conditions=TEMPERATURES))
             figures.update({name: {**figures[name], **by_bench} for name, by_bench in
-                            evaluate(shared, table, folder, ("transient",)).items()})
+                            evaluate(shared, table, folder, ("transient",),
+                                     conditions=CONDITIONS + TEMPERATURES).items()})
             violations = constraints(figures, table, shared.signed_off, proven=True, variant=shared.variant)
             proven = True
             if max(violations.values()) <= 0:
@@ -528,9 +554,11 @@ def constraint_values(violations, variant="least-area"):
     return [violations[name] for name in names]
 
 
+TEMPERATURE_CONSTRAINTS = ("q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp", "pm1_temp", "pm2_temp")
+PROVEN_ONLY      = ("bias_start", "bias_start_ramp") + TEMPERATURE_CONSTRAINTS
 CONSTRAINT_NAMES = ("f0", "f0_mismatch", "f0_unit_area", "q", "q_ring", "current", "bias_start_branch", "bias_start",
-                    "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
-                    "saturation1", "saturation2")
+                    "bias_start_ramp", "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
+                    "saturation1", "saturation2") + TEMPERATURE_CONSTRAINTS
 # constraints and benches each variant adds at the corners
 VARIANT_CONSTRAINTS = {"least-area": (), "all-rows": ("noise", "f0_sigma")}
 VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",)}
@@ -539,21 +567,9 @@ VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",)}
 # -----------------------------------------------------------------------------
 # Study
 # -----------------------------------------------------------------------------
-def staged(figures):
-    """Committed benches' figures with the ac and transient stages' bench names added, as the constraints read them."""
-    for name, by_bench in figures.items():
-        try:
-            by_bench["reson_point"] = {**by_bench["reson_op"],
-                                       "startup_branch_pct": by_bench["reson_tran"]["startup_branch_pct"]}
-            by_bench["reson_ring"] = by_bench["reson_tran"]
-        except (KeyError, TypeError):
-            raise corners.CornerError(f"no reson_op and reson_tran.startup_branch_pct at {name}") from None
-    return figures
-
-
 def final_figures(shared, table, folder):
     """{condition: {bench: figures}} of a record on every committed bench, as the constraints read them."""
-    return staged(evaluate(shared, table, folder, ("final",)))
+    return evaluate(shared, table, folder, ("final",), conditions=CONDITIONS + TEMPERATURES)
 
 
 def context(variant, folder, hand=None):
@@ -563,9 +579,9 @@ def context(variant, folder, hand=None):
     Path(folder).mkdir(parents=True)
     sim.prepare_environment(SIZE_DIR / "spiceinit")
     study_models = passives.write_study_includes(SPEC.study_conditions, SIZE_DIR / "models")
-    model_folders = {name: models.MODEL_DIR for name in signed_off}
+    model_folders = {name: models.MODEL_DIR for name in signed_off + list(TEMPERATURES)}
     model_folders.update({name: path.parent for name, path in study_models.items()})
-    models.ensure_includes(SPEC.corners)
+    models.ensure_includes(SPEC.corners + SPEC.temperature_conditions)
     return Shared(hand, signed_off, model_folders, Path(folder), variant=variant, lock=threading.Lock())
 
 
@@ -865,7 +881,7 @@ def winner_margins(path=WINNER, variant=None):
     signed_off = SPEC.corner_names
     try:
         planned = supply.load(supply.beside(path))
-        figures = staged(copy.deepcopy(result["figures"]))
+        figures = copy.deepcopy(result["figures"])
         violations = constraints(figures, table, signed_off, proven=True, variant=variant or result["variant"],
                                  plan=planned.ratios)
     except (corners.CornerError, supply.SupplyError) as error:

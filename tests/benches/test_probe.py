@@ -181,8 +181,16 @@ def test_undeclared_let_refused():
 
 
 def test_missing_save_refused():
-    with pytest.raises(probe.ProbeError, match="0 '\\* probe save' lines"):
+    with pytest.raises(probe.ProbeError, match="no '\\* probe save' line"):
         probe.resolve(body("reson_op").replace("* probe save\n", ""), FLAT.read_text())
+
+
+def test_save_repeated_after_reset():
+    # reson_start saves again after its reset, and each marker is written out
+    text = probe.resolve(body("reson_start"), FLAT.read_text())
+    lines = text.splitlines()
+    saves = [index for index, line in enumerate(lines) if line == "save all"]
+    assert len(saves) == 2 and lines.index("reset") < saves[1]
 
 
 def test_garbled_probe_line_refused():

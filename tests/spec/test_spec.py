@@ -214,3 +214,40 @@ def test_study_condition_named_as_corner_refused(tmp_path):
     settings = edited(SETTINGS, 'name    = "low_cold"', 'name    = "ff"')
     with pytest.raises(spec.SpecError, match="named twice or as a corner"):
         written(tmp_path, settings=settings)
+
+
+# -----------------------------------------------------------------------------
+# Rows at more temperatures
+# -----------------------------------------------------------------------------
+Q_TEMP = 'name   = "q_temp"\nfigure = "reson_ac.q"\nmin    = 20\nat     = { temp = [-40, 85] }'
+
+
+def test_temperature_rows_and_conditions():
+    found = spec.load()
+    assert [row.name for row in found.temperature_rows] == ["q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp",
+                                                            "pm1_temp", "pm2_temp"]
+    assert found.row("q_temp").temperatures == (-40.0, 85.0) and found.row("q").temperatures is None
+    # ss runs at 85 C and ff at -40 C already, so each gains one condition
+    assert found.temperature_names == ("tt_at_m40", "tt_at_85", "ss_at_m40", "ff_at_85")
+    assert found.temperature_conditions[2] == spec.Corner("ss_at_m40", "ss", 1.2, -40.0, "high", "high", "sky130")
+    assert found.condition_names == found.study_names + found.temperature_names
+
+
+def test_condition_names_both_signs():
+    assert spec.condition_name("tt", -40.0) == "tt_at_m40"
+    assert spec.condition_name("ff", 85.0) == "ff_at_85"
+    assert spec.condition_name("ss", 0.5) == "ss_at_0.5"
+
+
+@pytest.mark.parametrize("at, message", [
+    ("at     = { vdd = [1.1] }", "is not {temp"),
+    ("at     = { temp = [-40], vdd = [1.1] }", "is not {temp"),
+    ("at     = { temp = [] }", "not a list of finite numbers"),
+    ('at     = { temp = ["hot"] }', "not a list of finite numbers"),
+    ("at     = { temp = -40 }", "not a list of finite numbers"),
+    ("at     = { temp = [85, 85] }", "names a temperature twice"),
+])
+def test_garbled_at_refused(tmp_path, at, message):
+    project = edited(PROJECT, Q_TEMP, Q_TEMP.replace("at     = { temp = [-40, 85] }", at))
+    with pytest.raises(spec.SpecError, match=message):
+        written(tmp_path, project=project)
