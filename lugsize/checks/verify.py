@@ -168,13 +168,13 @@ def load(path):
 def cases(record, corners, benches):
     """One case per bench and corner, with its recorded figures.
 
-    Study conditions in the record are skipped. Any other condition that is
+    Study and temperature conditions in the record are skipped. Any other condition that is
     not a signed-off corner is refused: the limits have changed since the
     record was written.
     """
     table = record["figures"]
     signed = spec.load().corner_names
-    unknown = sorted(set(table) - set(signed) - set(spec.load().study_names))
+    unknown = sorted(set(table) - set(signed) - set(spec.load().condition_names))
     if unknown:
         raise VerifyError(f"the record holds {', '.join(unknown)}, which the limits do not sign off")
     names = {entry.name for entry in benches}
