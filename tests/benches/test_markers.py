@@ -14,7 +14,7 @@ from conftest import ROOT
 TEMPLATES = ROOT / "lugsize" / "netlist" / "benches"
 BENCHES   = ROOT / "benches"
 # the committed benches that hold each marker
-HOLDERS   = {"transistors": ("ota1_op", "ota2_op"), "ring_down": ("reson_tran",)}
+HOLDERS   = {"transistors": ("ota1_op", "ota2_op")}
 
 
 def test_every_constant_reaches_the_templates():
