@@ -60,13 +60,13 @@ def readings(pairs):
 
 
 def after_op(text, lines):
-    """Deck text with lines read at its first op, and no transient after it.
+    """Deck text with lines read at its op, which is its only analysis.
 
-    The transient of reson_op is the forced start-up; every figure read
-    here comes from the op, so the copy stops there to save its 10 s.
+    reson_op runs its op alone since the start-up cases moved to
+    reson_start. A deck with a transient after its op is refused: the
+    copies read op figures only, and a transient would add its run time.
     """
     head, found, tail = text.partition("\nop\n")
     assert found, "the deck runs no op"
-    body, count = re.subn(r"(?ms)^tran .*?(?=^\.endc$)", "", tail)
-    assert count == 1, "the deck has no single transient after its op"
-    return head + found + "\n".join(lines) + "\n" + body
+    assert not re.search(r"(?m)^tran ", tail), "the deck runs a transient after its op"
+    return head + found + "\n".join(lines) + "\n" + tail

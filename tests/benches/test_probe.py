@@ -2,7 +2,7 @@
 # tests/benches/test_probe.py
 # Current probes by net: matching, refusals, known sums
 # =============================================================================
-"""The probe groups of reson_op and reson_tran on the schematic and on a
+"""The probe groups of reson_op and reson_start on the schematic and on a
 made-up flat netlist shaped like an extraction; refusals of a group without
 a transistor, a garbled netlist line and a node the netlist lacks; the sum
 of a two-finger group against Ohm's law at its load; and reson_op's
@@ -47,7 +47,7 @@ def names(chosen):
 # Schematic
 # -----------------------------------------------------------------------------
 def test_schematic_groups():
-    _, chosen = probe.resolve(body("reson_tran"), schematic_text())
+    _, chosen = probe.resolve(body("reson_op"), schematic_text())
     assert names(chosen) == {"tail1_a": ["xota1.xm5"], "tail2_a": ["xota2.xm5"], "reference_a": ["xbias.xmr1"],
                              "startup_a": ["xbias.xms1", "xbias.xms3"]}
 
@@ -56,32 +56,39 @@ def test_schematic_vectors_and_nodes():
     text, _ = probe.resolve(body("reson_op"), schematic_text())
     assert f"let tail1_a = 0 + @m.xdut.xota1.xm5.{PFET}[id]" in text
     assert f"save @m.xdut.xota1.xm5.{PFET}[id] @m.xdut.xota2.xm5.{PFET}[id] @m.xdut.xbias.xmr1.{PFET}[id]" in text
-    assert ".ic v(xdut.xbias.pref)={vdd} v(xdut.xbias.nref)=0" in text
-    assert "* probe" not in text.replace("* probe tail", "").replace("* probe reference", "")
+    assert not re.search(r"(?m)^\* probe (save|let)\b", text)
+    # held zero state of reson_start
+    text, _ = probe.resolve(body("reson_start"), schematic_text())
+    assert ".ic v(xdut.xbias.pref)={vdd*start_level} v(xdut.xbias.nref)=0" in text
 
 
 def test_let_written_in_each_plot():
-    text, _ = probe.resolve(body("reson_op"), schematic_text())
+    """reson_start reads its tails after the op, the ramp and the forced start."""
+    text, _ = probe.resolve(body("reson_start"), schematic_text())
     lines = text.splitlines()
-    assert [line.split()[1] for line in lines if line.startswith("let ") and line.split()[3:4] == ["0"]] == \
-        ["tail1_a", "tail2_a", "reference_a", "tail1_a", "tail2_a"]
-    assert lines.index("op") < lines.index(f"let tail1_a = 0 + @m.xdut.xota1.xm5.{PFET}[id]")
+    lets = [index for index, line in enumerate(lines) if line.startswith("let ") and line.split()[3:4] == ["0"]]
+    assert [lines[index].split()[1] for index in lets] == ["tail1_a", "tail2_a"] * 3
+    analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith("tran ")]
+    assert len(analyses) == 3
+    for turn, analysis in enumerate(analyses):
+        end = analyses[turn + 1] if turn + 1 < len(analyses) else len(lines)
+        assert analysis < lets[2 * turn] < lets[2 * turn + 1] < end, analysis
 
 
-def test_op_bench_names_no_startup_device():
-    """The forced zero-state case still runs with the start-up branch removed."""
+def test_start_bench_names_no_startup_device():
+    """The start-up cases still run with the start-up branch removed; reson_op reads it."""
     without = re.sub(r"(?m)^XMS\d.*\n", "", schematic_text())
-    _, chosen = probe.resolve(body("reson_op"), without)
-    assert set(chosen) == {"tail1_a", "tail2_a", "reference_a"}
+    _, chosen = probe.resolve(body("reson_start"), without)
+    assert set(chosen) == {"tail1_a", "tail2_a"}
     with pytest.raises(probe.ProbeError, match="startup_a: no net xbias.s"):
-        probe.resolve(body("reson_tran"), without)
+        probe.resolve(body("reson_op"), without)
 
 
 # -----------------------------------------------------------------------------
 # Flat netlist shaped like an extraction
 # -----------------------------------------------------------------------------
 def test_flat_groups():
-    _, chosen = probe.resolve(body("reson_tran"), FLAT.read_text())
+    _, chosen = probe.resolve(body("reson_op"), FLAT.read_text())
     assert names(chosen) == {"tail1_a": ["x0", "x1", "x2"], "tail2_a": ["x6"], "reference_a": ["x8", "x9"],
                              "startup_a": ["x11", "x13"]}
 
@@ -89,7 +96,8 @@ def test_flat_groups():
 def test_flat_vectors_and_nodes():
     text, _ = probe.resolve(body("reson_op"), FLAT.read_text())
     assert f"let tail1_a = 0 + @m.xdut.x0.{PFET}[id] + @m.xdut.x1.{PFET}[id] + @m.xdut.x2.{PFET}[id]" in text
-    assert ".ic v(xdut.xbias_pref)={vdd} v(xdut.xbias_nref)=0" in text
+    text, _ = probe.resolve(body("reson_start"), FLAT.read_text())
+    assert ".ic v(xdut.xbias_pref)={vdd*start_level} v(xdut.xbias_nref)=0" in text
 
 
 def test_flat_dummies_left_out():
@@ -175,7 +183,7 @@ def test_unused_group_refused():
 
 
 def test_undeclared_let_refused():
-    deck = body("reson_op").replace("* probe let tail1_a tail2_a\n", "* probe let tail1_a tail3_a\n")
+    deck = body("reson_start").replace("* probe let tail1_a tail2_a\n", "* probe let tail1_a tail3_a\n")
     with pytest.raises(probe.ProbeError, match="tail3_a, which no probe line declares"):
         probe.resolve(deck, FLAT.read_text())
 
@@ -186,11 +194,13 @@ def test_missing_save_refused():
 
 
 def test_save_repeated_after_reset():
-    # reson_start saves again after its reset, and each marker is written out
-    text = probe.resolve(body("reson_start"), FLAT.read_text())
+    """reson_start saves again after its reset, and each marker is written out."""
+    text, _ = probe.resolve(body("reson_start"), FLAT.read_text())
     lines = text.splitlines()
     saves = [index for index, line in enumerate(lines) if line == "save all"]
-    assert len(saves) == 2 and lines.index("reset") < saves[1]
+    assert len(saves) == 2 and saves[0] < lines.index("op") < lines.index("reset") < saves[1]
+    assert lines[saves[0] + 1] == lines[saves[1] + 1] and lines[saves[1] + 1].startswith("save @m.xdut.")
+    assert "* probe save" not in text
 
 
 def test_garbled_probe_line_refused():
@@ -302,6 +312,9 @@ def flat_copy(text, cell):
     return "\n".join([f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}"]) + "\n"
 
 
+OP_FIGURES = ["i_total_ma", "tail1_ua", "tail2_ua", "reference_ua", "startup_branch_pct"]
+
+
 def test_flat_copy_op_equals_schematic(tmp_path, corner_includes):
     """reson_op's operating point, schematic against a flat copy of it."""
     schematic = schematic_text()
@@ -313,11 +326,10 @@ def test_flat_copy_op_equals_schematic(tmp_path, corner_includes):
         path.write_text(netlist)
         text, chosen = probe.compose(BENCHES / "reson_op.sp", netlist, corner_includes["tt"], "resonator")
         output = bench.run_deck(after_op(text, []), tmp_path / label, "reson_op")
-        found[label] = (bench.figures(output, ["i_total_ma", "tail1_ua", "tail2_ua", "reference_ua"]),
-                        {group: len(devices) for group, devices in chosen.items()})
-    assert found["schematic"][1] == {"tail1_a": 1, "tail2_a": 1, "reference_a": 1}
-    assert found["flat"][1] == {"tail1_a": 64, "tail2_a": 64, "reference_a": 6}
-    for figure in ("i_total_ma", "tail1_ua", "tail2_ua", "reference_ua"):
+        found[label] = (bench.figures(output, OP_FIGURES), {group: len(devices) for group, devices in chosen.items()})
+    assert found["schematic"][1] == {"tail1_a": 1, "tail2_a": 1, "reference_a": 1, "startup_a": 2}
+    assert found["flat"][1] == {"tail1_a": 64, "tail2_a": 64, "reference_a": 6, "startup_a": 2}
+    for figure in OP_FIGURES:
         assert found["flat"][0][figure] == pytest.approx(found["schematic"][0][figure], rel=1e-4), figure
 
 
@@ -325,7 +337,7 @@ def test_flat_copy_op_equals_schematic(tmp_path, corner_includes):
 # Groups inside a stand-in instance
 # -----------------------------------------------------------------------------
 def test_bias_groups_dropped_for_a_stand_in():
-    text, dropped = probe.without_nets_under((BENCHES / "reson_tran.sp").read_text(), "xdut.xbias")
+    text, dropped = probe.without_nets_under((BENCHES / "reson_op.sp").read_text(), "xdut.xbias")
     assert dropped == ["reference_a", "startup_a"]
     assert "* probe let tail1_a tail2_a\n" in text and "xbias.pref" not in text
     assert "* probe tail1_a      pfet drain=xota1.tail source=VDD" in text
@@ -334,4 +346,7 @@ def test_bias_groups_dropped_for_a_stand_in():
 def test_drop_keeps_groups_outside_the_instance():
     text, dropped = probe.without_nets_under((BENCHES / "reson_op.sp").read_text(), "xdut.xota2")
     assert dropped == ["tail2_a"]
-    assert "* probe let tail1_a reference_a" in text and "* probe let tail1_a\n" in text
+    assert "* probe let tail1_a reference_a startup_a\n" in text
+    text, dropped = probe.without_nets_under((BENCHES / "reson_start.sp").read_text(), "xdut.xota2")
+    assert dropped == ["tail2_a"]
+    assert text.count("* probe let tail1_a\n") == 3
