@@ -21,7 +21,7 @@ import pytest
 
 from lugsize import spec
 from lugsize.benches import bench, oppoint, probe
-from lugsize.netlist import markers, record
+from lugsize.netlist import record
 from lugsize.sizing import handsize
 from conftest import COMMITTED_RECORD, ROOT, after_op, readings
 
@@ -53,11 +53,13 @@ DIVIDER_C   = 27.0
 TAIL1_A     = 20e-6
 TAIL2_A     = 30e-6
 
-# tail picks: figure, operating-point vectors and their scale, final vectors
+# tail picks of reson_start: figure and its final vectors; both read the
+# operating point's tails in plot op1
 PICKS = {
-    "reson_op":   ("start_error_pct", ("tail1_ua", "tail2_ua"), 1e6, ("tail1_start", "tail2_start")),
-    "reson_tran": ("ramp_error_pct",  ("tail1_op", "tail2_op"), 1.0, ("tail1_ramp", "tail2_ramp")),
+    "start_error_pct": ("tail1_start", "tail2_start"),
+    "ramp_error_pct":  ("tail1_ramp", "tail2_ramp"),
 }
+OPERATING = ("tail1_op", "tail2_op")
 
 
 # -----------------------------------------------------------------------------
@@ -232,14 +234,6 @@ def tank_resistance(sign):
     return sign * TANK_Q * 2 * math.pi * TANK_F0_HZ * TANK_L_H
 
 
-def ring_down():
-    """The ring-down lines of reson_tran's control block, as a block of their own."""
-    lines = control("reson_tran").splitlines()
-    start = lines.index(markers.RING_DOWN)
-    end = lines.index("print q_ring")
-    return "\n".join([".control", *lines[start:end + 1], ".endc"])
-
-
 @pytest.mark.parametrize("sign", [1, -1])
 def test_ac_measure_on_known_tank(sign, tmp_path):
     """A tank of negative R has the same magnitude; the phase slope signs q."""
@@ -251,14 +245,13 @@ def test_ac_measure_on_known_tank(sign, tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_ring_down_measure_on_known_tank(sign, tmp_path):
-    """The ring-down alters VRAMP, so the deck has one.
+    """reson_tran's control block whole on the tank.
 
     The kick starts at once: ngspice's meas counts a crossing at every step
     of a ring held at exactly 0, which a tank at rest is.
     """
     text = "\n".join([tank(tank_resistance(sign), f"dc 0 pwl(0 0 5n {TANK_STEP_A})"),
-                      "VRAMP  vramp 0 dc 0 pwl(0 -1 1m 0)", "RRAMP  vramp 0 1k",
-                      ring_down(), ".end"]) + "\n"
+                      control("reson_tran"), ".end"]) + "\n"
     found = run(text, tmp_path, ["ring_f0_mhz", "q_ring"])
     assert 1e6 * found["ring_f0_mhz"] == pytest.approx(TANK_F0_HZ, rel=0.01)
     assert found["q_ring"] == pytest.approx(sign * TANK_Q, rel=0.05)
@@ -284,56 +277,67 @@ def test_noise_bench_integrates_its_own_density():
     assert any(re.search(r"\binteg\(\s*inoise_spectrum\b", line) for line in commands)
 
 
-def tail_pick(name):
-    """The committed bench's lines from error1 to the print of its worse tail."""
-    figure = PICKS[name][0]
-    lines = control(name).splitlines()
-    starts = [index for index, line in enumerate(lines) if line.startswith("let error1 = ")]
-    assert len(starts) == 1 and f"print {figure}" in lines, f"{name}: no single tail pick"
-    return lines[starts[0]:lines.index(f"print {figure}") + 1]
+def tail_pick(figure):
+    """reson_start's lines of one pick, from the error1 on its first final vector to its print."""
+    lines = control("reson_start").splitlines()
+    first = PICKS[figure][0]
+    starts = [index for index, line in enumerate(lines)
+              if line.startswith("let error1 = ") and re.search(rf"\b{first}\b", line)]
+    assert len(starts) == 1 and lines.count(f"print {figure}") == 1, f"reson_start: no single pick of {figure}"
+    end = lines.index(f"print {figure}")
+    assert starts[0] < end, f"reson_start: the pick of {figure} prints before its error1"
+    return lines[starts[0]:end + 1]
 
 
-def planted_tails(name, operating, final):
-    """A deck that plants the two tails' currents and runs the bench's own pick.
+def planted_tails(figure, operating, final):
+    """A deck that plants the two tails' currents and runs reson_start's own pick.
 
-    The operating-point vectors go into plot op1 as the bench writes them,
-    magnitude times scale; the final currents, signed as ngspice's find gives
-    a PMOS drain, go into the transient plot. A final of None is left out.
+    The operating-point magnitudes go into plot op1 as the bench writes them;
+    the final currents, signed as ngspice's find gives a PMOS drain, go into
+    the transient plot. A final of None is left out.
     """
-    figure, operating_names, scale, final_names = PICKS[name]
     lines = ["* known answer: planted tail currents", "VHOLD hold 0 1", "RHOLD hold 0 1k", ".control", "op"]
-    lines += [f"let {vector} = {abs(value) * scale!r}" for vector, value in zip(operating_names, operating)]
+    lines += [f"let {vector} = {abs(value)!r}" for vector, value in zip(OPERATING, operating)]
     lines += ["tran 1n 10n"]
-    lines += [f"let {vector} = {value!r}" for vector, value in zip(final_names, final) if value is not None]
-    return "\n".join([*lines, *tail_pick(name), ".endc", ".end"]) + "\n"
+    lines += [f"let {vector} = {value!r}" for vector, value in zip(PICKS[figure], final) if value is not None]
+    return "\n".join([*lines, *tail_pick(figure), ".endc", ".end"]) + "\n"
 
 
-@pytest.mark.parametrize("name", sorted(PICKS))
+def test_picks_read_their_own_finals():
+    """Each pick's error lines name its own final vectors and the op's tails, never the other pick's."""
+    for figure, finals in PICKS.items():
+        text = "\n".join(tail_pick(figure))
+        others = [vector for name, vectors in PICKS.items() if name != figure for vector in vectors]
+        assert all(re.search(rf"\b{vector}\b", text) for vector in finals + OPERATING), figure
+        assert not any(re.search(rf"\b{vector}\b", text) for vector in others), figure
+
+
+@pytest.mark.parametrize("figure", sorted(PICKS))
 @pytest.mark.parametrize("errors, worst", [
     ((3.0, 1.0),  3.0),
     ((1.0, 3.0),  3.0),
     ((-4.0, 2.0), -4.0),
     ((2.0, -4.0), -4.0),
 ])
-def test_tail_pick_takes_worse_tail(name, errors, worst, tmp_path):
+def test_tail_pick_takes_worse_tail(figure, errors, worst, tmp_path):
     """Unequal tails in both orders and of opposite signs; the pick keeps the sign."""
     operating = (TAIL1_A, TAIL2_A)
     final = [-current * (1 + error / 100) for current, error in zip(operating, errors)]
-    found = run(planted_tails(name, operating, final), tmp_path, [PICKS[name][0]])
-    assert found[PICKS[name][0]] == pytest.approx(worst, abs=1e-6)
+    found = run(planted_tails(figure, operating, final), tmp_path, [figure])
+    assert found[figure] == pytest.approx(worst, abs=1e-6)
 
 
 def test_ramp_error_against_hand_value(tmp_path):
     """Tail1 14.5 to 14.21 uA is -2.0 %; tail2 10.9 to 11.336 uA is +4.0 %, the worse."""
-    text = planted_tails("reson_tran", (14.5e-6, 10.9e-6), (-14.21e-6, -11.336e-6))
+    text = planted_tails("ramp_error_pct", (14.5e-6, 10.9e-6), (-14.21e-6, -11.336e-6))
     assert run(text, tmp_path, ["ramp_error_pct"])["ramp_error_pct"] == pytest.approx(4.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", sorted(PICKS))
-def test_tail_pick_without_second_tail_fails(name, tmp_path):
+@pytest.mark.parametrize("figure", sorted(PICKS))
+def test_tail_pick_without_second_tail_fails(figure, tmp_path):
     """A tail the transient does not give leaves error2 unset: ngspice's error fails the run."""
     with pytest.raises(bench.BenchError, match="ngspice failed"):
-        run(planted_tails(name, (TAIL1_A, TAIL2_A), (-TAIL1_A, None)), tmp_path, [PICKS[name][0]])
+        run(planted_tails(figure, (TAIL1_A, TAIL2_A), (-TAIL1_A, None)), tmp_path, [figure])
 
 
 # -----------------------------------------------------------------------------
@@ -426,7 +430,7 @@ def test_no_startup_keeps_tails_off(tmp_path, model_folder):
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?m)^XMS", (copy / "cells" / "bias.spice").read_text())
     cells = [copy / "cells" / path.name for path in CELLS]
-    text = bench.compose(copy / "benches" / "reson_op.sp", cells, "tt", model_folder, probes=probe.written)
+    text = bench.compose(copy / "benches" / "reson_start.sp", cells, "tt", model_folder, probes=probe.written)
     found = run(text, tmp_path / "run", ["start_error_pct"])
     assert found["start_error_pct"] < ROWS["bias_start"]["min"] - 5
 
