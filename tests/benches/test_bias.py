@@ -4,7 +4,7 @@
 # =============================================================================
 """The reference MR1 of the bias cell, read at reson_op's operating point,
 against the record's hand model at every corner; the start-up branch that
-reson_tran prints at tt against its devices; and the output branches against
+reson_op prints at tt against its devices; and the output branches against
 the record's reference times their width ratio."""
 
 import tomllib
@@ -36,17 +36,9 @@ def vector(device, parameter):
     return f"@m.xdut.xbias.x{device}.msky130_fd_pr__{DEVICES[device]}_01v8_lvt[{parameter}]"
 
 
-def through(text, line):
-    """Deck text cut after one line of its control block."""
-    head, found, _ = text.partition(f"\n{line}\n")
-    assert found, f"the deck has no line {line}"
-    return head + found + ".endc\n.end\n"
-
-
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, corner_includes):
-    """{corner: figures} of reson_op's op with the bias devices read, and
-    {"startup": figures} of reson_tran up to its start-up branch."""
+    """{corner: figures} of reson_op's op with the bias devices read."""
     folder = tmp_path_factory.mktemp("bias")
     models_folder = corner_includes["tt"].parent
     lines = readings([*((f"id_{device}", f"abs({vector(device, 'id')})") for device in DEVICES),
@@ -54,8 +46,6 @@ def operating_point(tmp_path_factory, corner_includes):
     decks = {corner: after_op(bench.compose(BENCHES / "reson_op.sp", CELLS, corner, models_folder,
                                             probes=probe.written), lines)
              for corner in CORNERS}
-    decks["startup"] = through(bench.compose(BENCHES / "reson_tran.sp", CELLS, "tt", models_folder,
-                                             probes=probe.written), "print startup_branch_pct")
 
     def one(key):
         return key, bench.figures(bench.run_deck(decks[key], folder / key))
@@ -83,9 +73,9 @@ def test_reference_gm_against_hand_model(operating_point, corner):
 # -----------------------------------------------------------------------------
 def test_startup_branch_under_limit(operating_point):
     """MS3's current returns through MS2, so MS2 gives the second reading."""
-    branch = operating_point["startup"]["startup_branch_pct"]
-    assert branch < ROWS["bias_start_branch"]["max"]
     found = operating_point["tt"]
+    branch = found["startup_branch_pct"]
+    assert branch < ROWS["bias_start_branch"]["max"]
     assert branch == pytest.approx(100 * (found["id_ms2"] + found["id_ms1"]) / found["id_mr1"], rel=0.02)
 
 
