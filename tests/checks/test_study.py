@@ -139,28 +139,44 @@ def fixed_copy(name):
 
 
 def test_fixed_bias_deck_reads_no_bias_insides():
-    fixed, _ = fixed_copy("reson_tran")
+    fixed, _ = fixed_copy("reson_op")
     assert "xbias." not in fixed.lower()
-    assert "print startup_branch_pct" not in fixed and "print q_ring" in fixed
-    assert "* probe let tail1_a tail2_a\n" in fixed and "print ramp_error_pct" in fixed
+    for dropped in ("print reference_ua", "print startup_branch_pct", "startup_ua"):
+        assert dropped not in fixed, dropped
+    assert "* probe let tail1_a tail2_a\n" in fixed
 
 
 def test_fixed_bias_op_deck_keeps_its_current():
     fixed, _ = fixed_copy("reson_op")
-    assert "xbias." not in fixed.lower()
-    assert not any(line.lower().startswith(".ic") for line in fixed.splitlines())
-    assert "print reference_ua" not in fixed
-    for kept in ("print i_total_ma", "print tail1_ua", "print start_error_pct"):
+    for kept in ("print i_total_ma", "print tail1_ua", "print tail2_ua"):
         assert kept in fixed, kept
 
 
-@pytest.mark.parametrize("name", ["reson_op", "reson_tran"])
-def test_fixed_bias_probes_resolve_on_the_stand_in(name):
+def test_fixed_bias_ring_down_deck_kept_whole():
+    """reson_tran reads nothing inside the bias cell: only the study's note is added."""
+    fixed, text = fixed_copy("reson_tran")
+    lines = fixed.splitlines()
+    assert lines[1].startswith("* study copy for the fixed bias")
+    assert "\n".join(lines[:1] + lines[2:]) + "\n" == text
+
+
+def test_fixed_bias_held_zero_state_left_out():
+    """reson_start's .ic holds two bias nodes alone, so the line goes whole."""
+    fixed, text = fixed_copy("reson_start")
+    assert any(line.lower().startswith(".ic") for line in text.splitlines())
+    assert not any(line.lower().startswith(".ic") for line in fixed.splitlines())
+    for kept in ("print ramp_error_pct", "print start_error_pct"):
+        assert kept in fixed, kept
+
+
+@pytest.mark.parametrize("name, groups", [("reson_op", ["tail1_a", "tail2_a"]), ("reson_tran", []),
+                                          ("reson_start", ["tail1_a", "tail2_a"])])
+def test_fixed_bias_probes_resolve_on_the_stand_in(name, groups):
     fixed, _ = fixed_copy(name)
     netlist = "\n".join([study.fixed_bias_text(bias_text(), CURRENTS)]
                         + [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("ota1", "ota2", "resonator")])
     _, chosen = probe.resolve(fixed, netlist)
-    assert sorted(chosen) == ["tail1_a", "tail2_a"]
+    assert sorted(chosen) == groups
 
 
 # a kept group and a dropped group on one let line, each read on
