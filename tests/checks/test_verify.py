@@ -187,8 +187,9 @@ def test_runners_from_signoff():
         "ota2", ".venv/bin/python -m lugsize.benches.oppoint benches/ota2_op.sp --cell ota2")
     assert found["reson_op"].cell == "resonator"
     assert "lugsize.benches.probe benches/reson_op.sp" in found["reson_op"].command
-    assert found["reson_tran"].cell == "resonator" and "benches/reson_tran.sp" in found["reson_tran"].command
-    assert found["reson_ac"].command == "" and found["reson_noise"].command == ""
+    assert found["reson_start"].cell == "resonator"
+    assert "lugsize.benches.probe benches/reson_start.sp" in found["reson_start"].command
+    assert all(found[name].command == "" for name in ("reson_ac", "reson_tran", "reson_noise"))
 
 
 def test_command_runs_the_folders_deck(tmp_path):
