@@ -7,7 +7,10 @@ reads its worst condition through the aggregator with its guard band and
 holds just inside its bound and fails just past it, a constraint that was not
 computed is refused, a failed trial carries the fixed violation on every
 constraint, and the winner's f0 mismatch model is held against the 40
-samples of the last signoff run, which simulated the same record."""
+samples of the last signoff run, which simulated the same record. The
+start-up rows and the rows at more temperatures hold for a proven candidate
+only, at the corners and at the temperature conditions, and read as held
+for an unproven one."""
 
 import json
 import copy
@@ -26,26 +29,34 @@ from lugsize.netlist import record
 from lugsize.sizing import corners, handsize, optimise
 from conftest import ROOT
 
-HAND       = record.load(ROOT / "design" / "hand.toml")
-SIGNED_OFF = spec.load().corner_names
-ALL        = SIGNED_OFF + list(optimise.CONDITIONS)
+HAND         = record.load(ROOT / "design" / "hand.toml")
+SIGNED_OFF   = spec.load().corner_names
+TEMPERATURES = list(optimise.TEMPERATURES)
+ALL          = SIGNED_OFF + list(optimise.CONDITIONS)
+# benches the ac and transient stages run at a temperature condition
+AT_TEMPERATURE = ("ota1_ac", "ota2_ac", "reson_ac", "reson_op", "reson_tran")
 
 
 def figures(changes=None):
-    """A passing set of figures at every condition; changes as {(condition, bench, figure): value}."""
+    """A passing set of figures at every condition; changes as {(condition, bench, figure): value}.
+
+    The temperature conditions hold only the benches their stages run.
+    """
     found = {}
-    for name in ALL:
+    for name in ALL + TEMPERATURES:
         found[name] = {
             "reson_ac":    {"f0_mhz": 5.0, "q": 40.0},
-            "reson_ring":  {"q_ring": 40.0},
-            "reson_point": {"i_total_ma": 0.7, "startup_branch_pct": 0.4},
-            "reson_op":    {"start_error_pct": 0.0},
+            "reson_tran":  {"ring_f0_mhz": 5.0, "q_ring": 40.0},
+            "reson_op":    {"i_total_ma": 0.7, "startup_branch_pct": 0.4},
+            "reson_start": {"start_error_pct": 0.0, "ramp_error_pct": 0.0},
             "ota1_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0}, "ota2_ac": {"ugf_mhz": 150.0, "pm_deg": 70.0},
             "ota1_cm": {"cmfb_pm_deg": 60.0}, "ota2_cm": {"cmfb_pm_deg": 60.0},
             "ota1_op": {"supply_ratio": 30.0, "saturation_mv": 100.0},
             "ota2_op": {"supply_ratio": 31.0, "saturation_mv": 100.0},
             "reson_noise": {"noise_uvrms": 25.0},
         }
+        if name in TEMPERATURES:
+            found[name] = {bench: found[name][bench] for bench in AT_TEMPERATURE}
     for (name, bench, figure), value in (changes or {}).items():
         found[name][bench][figure] = value
     return found
@@ -141,7 +152,7 @@ def test_f0_shift_recentres_the_mismatch_window(value, feasible):
 # -----------------------------------------------------------------------------
 # Extraction moves of the layout release
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("figure", [("reson_ac", "q"), ("reson_ring", "q_ring")])
+@pytest.mark.parametrize("figure", [("reson_ac", "q"), ("reson_tran", "q_ring")])
 @pytest.mark.parametrize("value, feasible", [(23.69, False), (23.70, True)])
 def test_q_guard_carries_the_extraction_move(figure, value, feasible):
     """1/20 less 0.005 of guard and 0.0028 of extraction: 23.70."""
@@ -154,7 +165,7 @@ def test_q_guard_carries_the_extraction_move(figure, value, feasible):
 
 @pytest.mark.parametrize("value, feasible", [(19.99, False), (20.01, True)])
 def test_q_ring_at_a_study_condition_without_extraction(value, feasible):
-    assert (violations(figures({("high_hot", "reson_ring", "q_ring"): value}))["q_ring"] <= 0) is feasible
+    assert (violations(figures({("high_hot", "reson_tran", "q_ring"): value}))["q_ring"] <= 0) is feasible
 
 
 @pytest.mark.parametrize("key, value, feasible", [("pm1", 67.79, False), ("pm1", 67.81, True),
@@ -192,12 +203,12 @@ def test_pm_at_a_study_condition_without_extraction(value, feasible):
 @pytest.mark.parametrize("value, feasible", [(1.5 * handsize.GUARD_CURRENT + 0.001, False),
                                              (1.5 * handsize.GUARD_CURRENT - 0.001, True)])
 def test_current_just_past_its_guard(value, feasible):
-    assert (violations(figures({("ff", "reson_point", "i_total_ma"): value}))["current"] <= 0) is feasible
+    assert (violations(figures({("ff", "reson_op", "i_total_ma"): value}))["current"] <= 0) is feasible
 
 
 @pytest.mark.parametrize("value, feasible", [(optimise.CURRENT_MA - 0.001, True), (optimise.CURRENT_MA + 0.001, False)])
 def test_current_at_a_study_condition_without_guard(value, feasible):
-    assert holds({("high_hot", "reson_point", "i_total_ma"): value}, "current") is feasible
+    assert holds({("high_hot", "reson_op", "i_total_ma"): value}, "current") is feasible
 
 
 @pytest.mark.parametrize("key, value, feasible", [("ugf1", optimise.STUDY_UGF_MHZ["ota1"] + 0.01, True),
@@ -235,7 +246,7 @@ def test_saturation_just_past_its_row(key, value, feasible):
 @pytest.mark.parametrize("value, feasible", [(optimise.START_BRANCH_PCT - 0.001, True),
                                              (optimise.START_BRANCH_PCT + 0.001, False)])
 def test_bias_start_branch_just_past_its_row(condition, value, feasible):
-    assert holds({(condition, "reson_point", "startup_branch_pct"): value}, "bias_start_branch") is feasible
+    assert holds({(condition, "reson_op", "startup_branch_pct"): value}, "bias_start_branch") is feasible
 
 
 @pytest.mark.parametrize("value, feasible", [(optimise.START_ERROR_ROW.maximum - 0.01, True),
@@ -243,20 +254,48 @@ def test_bias_start_branch_just_past_its_row(condition, value, feasible):
                                              (optimise.START_ERROR_ROW.minimum + 0.01, True),
                                              (optimise.START_ERROR_ROW.minimum - 0.01, False)])
 def test_bias_start_just_past_its_row(value, feasible):
-    assert holds({("ff", "reson_op", "start_error_pct"): value}, "bias_start") is feasible
+    assert holds({("ff", "reson_start", "start_error_pct"): value}, "bias_start") is feasible
 
 
 @pytest.mark.parametrize("first, second", [(3.0, -7.0), (-7.0, 3.0)])
 def test_bias_start_worst_corner_in_both_orders(first, second):
-    found = figures({("ss", "reson_op", "start_error_pct"): first, ("ff", "reson_op", "start_error_pct"): second})
+    found = figures({("ss", "reson_start", "start_error_pct"): first, ("ff", "reson_start", "start_error_pct"): second})
     assert violations(found)["bias_start"] == pytest.approx(7.0 + optimise.START_ERROR_ROW.minimum)
 
 
 def test_bias_start_without_its_figure_refused_once_proven():
     found = figures()
-    del found["ss"]["reson_op"]["start_error_pct"]
+    del found["ss"]["reson_start"]["start_error_pct"]
     assert violations(found, proven=False)["bias_start"] == 0.0
     with pytest.raises(corners.CornerError, match="start_error_pct at ss"):
+        violations(found, proven=True)
+
+
+@pytest.mark.parametrize("value, feasible", [(optimise.START_RAMP_ROW.maximum - 0.01, True),
+                                             (optimise.START_RAMP_ROW.maximum + 0.01, False),
+                                             (optimise.START_RAMP_ROW.minimum + 0.01, True),
+                                             (optimise.START_RAMP_ROW.minimum - 0.01, False)])
+def test_bias_start_ramp_just_past_its_row(value, feasible):
+    assert holds({("ss", "reson_start", "ramp_error_pct"): value}, "bias_start_ramp") is feasible
+
+
+@pytest.mark.parametrize("first, second", [(-2.0, 6.0), (6.0, -2.0)])
+def test_bias_start_ramp_worst_corner_in_both_orders(first, second):
+    found = figures({("tt", "reson_start", "ramp_error_pct"): first, ("ff", "reson_start", "ramp_error_pct"): second})
+    assert violations(found)["bias_start_ramp"] == pytest.approx(6.0 - optimise.START_RAMP_ROW.maximum)
+
+
+def test_bias_start_ramp_reads_no_study_condition():
+    """The start-up cases run at the signed-off corners alone."""
+    found = figures({("low_cold", "reson_start", "ramp_error_pct"): 50.0})
+    assert violations(found)["bias_start_ramp"] <= 0
+
+
+def test_bias_start_ramp_without_its_figure_refused_once_proven():
+    found = figures()
+    del found["ff"]["reson_start"]["ramp_error_pct"]
+    assert violations(found, proven=False)["bias_start_ramp"] == 0.0
+    with pytest.raises(corners.CornerError, match="reson_start.ramp_error_pct at ff"):
         violations(found, proven=True)
 
 
@@ -290,7 +329,7 @@ def test_f0_mismatch_window_just_past_its_edge(offset, feasible):
 
 
 def test_ac_stage_reads_q_for_q_ring():
-    found = figures({("tt", "reson_ring", "q_ring"): -5.0})
+    found = figures({("tt", "reson_tran", "q_ring"): -5.0})
     assert violations(found, proven=False)["q_ring"] <= 0
     assert violations(found, proven=True)["q_ring"] > 0
 
@@ -490,7 +529,7 @@ def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
 
     from lugsize.benches import sim
 
-    def evaluate(shared, table, folder, stages=("ac",)):
+    def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=optimise.CONDITIONS):
         if folder.name == "trial_0001":
             raise sim.SimulationError("reson_ac: no figure printed for q")
         found = figures()
