@@ -335,6 +335,101 @@ def test_ac_stage_reads_q_for_q_ring():
 
 
 # -----------------------------------------------------------------------------
+# Rows at more temperatures
+# -----------------------------------------------------------------------------
+def temperature_bound(key):
+    """(bench, figure, guard-banded bound) of a temperature constraint: the locked corners' guards."""
+    if key == "q_temp":
+        return "reson_ac", "q", optimise.GUARD_Q_TEMP
+    if key == "q_ring_temp":
+        return "reson_tran", "q_ring", optimise.GUARD_Q_RING_TEMP
+    cell = f"ota{key.removesuffix('_temp')[-1]}"
+    if key.startswith("ugf"):
+        return f"{cell}_ac", "ugf_mhz", (optimise.UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH
+                                         * optimise.EXTRACTED_UGF[cell])
+    return f"{cell}_ac", "pm_deg", optimise.PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + optimise.EXTRACTED_PM[cell]
+
+
+def test_temperature_conditions_are_the_corners_at_the_other_temperatures():
+    assert TEMPERATURES == ["tt_at_m40", "tt_at_85", "ss_at_m40", "ff_at_85"]
+    assert set(optimise.TEMPERATURE_CONSTRAINTS) <= set(optimise.PROVEN_ONLY) <= set(optimise.CONSTRAINT_NAMES)
+
+
+def test_temperature_guards_against_hand_values():
+    """q: 1/20 less 0.005 and 0.0028, 23.70; ugf: 80 MHz times 1.10 over 1 - 0.147 and 1 - 0.158;
+    pm: 55 deg, 3 deg of guard and 9.8 and 11.9 deg lost at ff."""
+    assert optimise.GUARD_Q_TEMP == pytest.approx(23.697, abs=1e-3)
+    assert optimise.GUARD_Q_RING_TEMP == pytest.approx(23.697, abs=1e-3)
+    assert temperature_bound("ugf1_temp")[2] == pytest.approx(88.0 / 0.853)
+    assert temperature_bound("ugf2_temp")[2] == pytest.approx(88.0 / 0.842)
+    assert temperature_bound("pm1_temp")[2] == pytest.approx(67.8)
+    assert temperature_bound("pm2_temp")[2] == pytest.approx(69.9)
+
+
+@pytest.mark.parametrize("key", optimise.TEMPERATURE_CONSTRAINTS)
+@pytest.mark.parametrize("offset, feasible", [(0.01, True), (-0.01, False)])
+def test_temperature_row_just_past_its_guard(key, offset, feasible):
+    bench, figure, bound = temperature_bound(key)
+    assert holds({("ss_at_m40", bench, figure): bound + offset}, key) is feasible
+
+
+@pytest.mark.parametrize("key", ["q_temp", "pm1_temp"])
+@pytest.mark.parametrize("first, second", [(30.0, 60.0), (60.0, 30.0)])
+def test_worst_temperature_condition_in_both_orders(key, first, second):
+    bench, figure, bound = temperature_bound(key)
+    found = figures({("tt_at_m40", bench, figure): first, ("ff_at_85", bench, figure): second})
+    assert violations(found)[key] == pytest.approx(bound - 30.0)
+
+
+@pytest.mark.parametrize("key, other", [("q_temp", "q"), ("q_ring_temp", "q_ring"), ("ugf1_temp", "ugf1"),
+                                        ("pm2_temp", "pm2")])
+def test_temperature_rows_read_their_conditions_alone(key, other):
+    """A temperature condition moves no corner row, and a corner or study condition no temperature row."""
+    bench, figure, bound = temperature_bound(key)
+    found = violations(figures({("tt_at_85", bench, figure): bound - 1.0}))
+    assert found[key] > 0 and found[other] <= 0
+    found = violations(figures({("ss", bench, figure): bound - 1.0, ("low_cold", bench, figure): 1.0}))
+    assert found[key] <= 0 and found[other] > 0
+
+
+@pytest.mark.parametrize("name", ["tt_at_m40", "ff_at_85"])
+@pytest.mark.parametrize("bench, figure", [("reson_ac", "q"), ("reson_tran", "q_ring"), ("ota2_ac", "pm_deg")])
+def test_missing_temperature_figure_refused_once_proven(name, bench, figure):
+    """Missing at a temperature condition is a fault, never a held row."""
+    found = figures()
+    del found[name][bench][figure]
+    with pytest.raises(corners.CornerError, match=f"{bench}.{figure} at {name}"):
+        violations(found)
+
+
+def test_missing_temperature_condition_refused_once_proven():
+    found = figures()
+    del found["ss_at_m40"]
+    with pytest.raises(corners.CornerError, match="at ss_at_m40"):
+        violations(found)
+
+
+def test_garbled_temperature_figure_refused():
+    with pytest.raises(corners.CornerError, match="tt_at_85"):
+        violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}))
+
+
+def test_unproven_candidate_holds_the_proven_only_rows():
+    """An unproven trial ran neither the start-up cases nor the temperature conditions: TPE reads them as held."""
+    found = figures({("tt_at_85", "reson_ac", "q"): 5.0, ("ss", "reson_start", "ramp_error_pct"): 50.0,
+                     ("ff", "reson_start", "start_error_pct"): -90.0})
+    proven = violations(found)
+    assert all(proven[name] > 0 for name in ("q_temp", "bias_start", "bias_start_ramp"))
+    for name in TEMPERATURES:
+        del found[name]
+    for name in SIGNED_OFF:
+        del found[name]["reson_start"]
+    unproven = violations(found, proven=False)
+    assert {name: unproven[name] for name in optimise.PROVEN_ONLY} == dict.fromkeys(optimise.PROVEN_ONLY, 0.0)
+    assert set(unproven) == set(optimise.constraint_names("least-area"))
+
+
+# -----------------------------------------------------------------------------
 # All-rows variant
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("value, feasible", [(optimise.NOISE_BOUND_UV - 0.01, True),
