@@ -644,6 +644,63 @@ def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Stages of a trial
+# -----------------------------------------------------------------------------
+def one_trial(monkeypatch, tmp_path, changes=None):
+    """(the trial, the evaluate calls as (stages, corners, conditions)) of one hand trial on stand-in figures."""
+    import optuna
+
+    calls = []
+
+    def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=optimise.CONDITIONS):
+        calls.append((tuple(stages), None if signed_off is None else tuple(signed_off), tuple(conditions)))
+        found = figures(changes)
+        names = list(SIGNED_OFF if signed_off is None else signed_off) + list(conditions)
+        return {name: found[name] for name in names}
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=1))
+    study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
+    study.optimize(lambda trial: optimise.objective(shared, trial), n_trials=1)
+    return study.trials[0], calls
+
+
+def test_passing_trial_runs_the_temperature_conditions_and_is_proven(monkeypatch, tmp_path):
+    """The temperature conditions' ac stage, then the transient stage at every condition."""
+    trial, calls = one_trial(monkeypatch, tmp_path)
+    conditions = tuple(optimise.CONDITIONS)
+    assert calls == [(("ac",), None, conditions), (("ac",), (), tuple(TEMPERATURES)),
+                     (("transient",), None, conditions + tuple(TEMPERATURES))]
+    assert trial.user_attrs["proven"] and max(trial.user_attrs["violations"].values()) <= 0
+    assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names("least-area"))
+
+
+def test_proven_trial_fails_at_a_temperature_condition(monkeypatch, tmp_path):
+    trial, _ = one_trial(monkeypatch, tmp_path, {("ff_at_85", "ota2_ac", "pm_deg"): 60.0})
+    assert trial.user_attrs["proven"]
+    assert trial.user_attrs["violations"]["pm2_temp"] > 0 and trial.user_attrs["violations"]["pm2"] <= 0
+
+
+def test_trial_failing_its_ac_stage_runs_no_more(monkeypatch, tmp_path):
+    trial, calls = one_trial(monkeypatch, tmp_path, {("ss", "reson_ac", "q"): 10.0})
+    assert calls == [(("ac",), None, tuple(optimise.CONDITIONS))]
+    assert not trial.user_attrs["proven"]
+    assert all(trial.user_attrs["violations"][name] == 0.0 for name in optimise.PROVEN_ONLY)
+
+
+def test_final_figures_run_every_condition(monkeypatch, tmp_path):
+    calls = []
+
+    def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=optimise.CONDITIONS):
+        calls.append((stages, signed_off, conditions))
+        return {}
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    optimise.final_figures(None, HAND, tmp_path)
+    assert calls == [(("final",), None, optimise.CONDITIONS + optimise.TEMPERATURES)]
+
+
+# -----------------------------------------------------------------------------
 # Final check and nearest trial
 # -----------------------------------------------------------------------------
 def stand_in(number, value, worst=-1.0, proven=True, violations=None):
