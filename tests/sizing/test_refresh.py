@@ -15,6 +15,7 @@ import threading
 import pytest
 
 from lugsize import spec
+from lugsize.benches import sim
 from lugsize.netlist import supply
 from lugsize.sizing import handsize, optimise
 from conftest import ROOT
@@ -48,6 +49,15 @@ def stand_in(monkeypatch, tmp_path):
     parasitics.write_text("[ota1]\nOUTP = 5e-14\n")
     changes = {}
 
+    def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=optimise.CONDITIONS):
+        """The winner's figures at the corners and conditions asked for, as a run of its own record gives them."""
+        found = bench_figures(changes)
+        names = list(shared.signed_off if signed_off is None else signed_off) + list(conditions)
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise sim.SimulationError(f"the winner's figures hold no {', '.join(missing)}")
+        return {name: found[name] for name in names}
+
     def context(variant, folder, hand=None):
         folder.mkdir(parents=True, exist_ok=True)
         return optimise.Shared(hand, SIGNED_OFF, {}, folder, variant=variant, lock=threading.Lock())
@@ -56,7 +66,7 @@ def stand_in(monkeypatch, tmp_path):
     monkeypatch.setattr(optimise, "PARASITICS", parasitics)
     monkeypatch.setattr(optimise, "context", context)
     monkeypatch.setattr(optimise, "committed_digest", lambda result, winner: "0" * 64)
-    monkeypatch.setattr(optimise, "evaluate", lambda shared, table, folder, stages=("ac",): bench_figures(changes))
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
     return path, changes
 
 
