@@ -105,6 +105,18 @@ def test_pm1_just_past_its_bound_exits_non_zero(stand_in, capsys, pm1, status):
     assert ("pm1" in capsys.readouterr().err) == bool(status)
 
 
+@pytest.mark.parametrize("pm1, status", [(PM1_BOUND + 0.01, 0), (PM1_BOUND - 0.01, 1)])
+def test_pm1_at_a_temperature_condition_just_past_its_guard_exits_non_zero(stand_in, capsys, pm1, status):
+    """The rows at more temperatures take the corners' guard bands on a refresh too."""
+    path, changes = stand_in
+    changes[("ss_at_m40", "ota1_ac", "pm_deg")] = pm1
+    assert optimise.main(["--refresh", str(path)]) == status
+    written = json.loads(path.read_text())
+    assert written["figures"]["ss_at_m40"]["ota1_ac"]["pm_deg"] == pm1
+    assert written["refreshed"]["failing"] == (["pm1_temp"] if status else [])
+    assert ("pm1_temp" in capsys.readouterr().err) == bool(status)
+
+
 def test_refresh_of_the_report_names_the_command(stand_in):
     path, _ = stand_in
     result, _, _ = optimise.refresh(path)
