@@ -103,6 +103,7 @@ class Row:
     unit:    str = field(default="", compare=False)
     project: bool = field(default=False, compare=False)
     temperatures: tuple | None = None        # at = {temp = [...]}
+    out_of_reach: tuple = field(default=(), compare=False)   # records of the attempts
 
 
 # -----------------------------------------------------------------------------
@@ -178,8 +179,11 @@ def make_row(entry, corner_names, project=False, where="limits"):
     unit = entry.get("unit", "")
     if not isinstance(unit, str):
         raise SpecError(f"{where}: row {name}: unit {unit!r} is not text")
+    attempts = entry.get("out_of_reach", [])
+    if not isinstance(attempts, list) or not all(isinstance(item, str) and item for item in attempts):
+        raise SpecError(f"{where}: row {name}: out_of_reach {attempts!r} is not a list of attempt records")
     return Row(name, parts[0], parts[1], bounds["min"], bounds["max"], listed, stretch, samples, unit, project,
-               _temperatures(entry.get("at"), name, where))
+               _temperatures(entry.get("at"), name, where), tuple(attempts))
 
 
 def _temperatures(at, name, where):

@@ -159,9 +159,12 @@ SPACE = (
 # the all-rows variant may also draw three f0 units a side and more MIM
 # units, which the noise row asks for and the area does not
 VARIANT_SPACE = {
-    "least-area": {},
-    "all-rows":   {"capacitor_units": ("capacitor_units", 8, 18, 2), "resistor_units": ("resistor_units", 2, 3, 1)},
+    "least-area":       {},
+    "temperature-rows": {},
+    "all-rows":         {"capacitor_units": ("capacitor_units", 8, 18, 2), "resistor_units": ("resistor_units", 2, 3, 1)},
 }
+# the variant whose winner a variant starts from, where both draw the same variables
+WARM_FROM = {"least-area": "least-area", "temperature-rows": "least-area", "all-rows": "all-rows"}
 
 
 def space(variant):
@@ -198,7 +201,7 @@ def on_steps(values, variant):
 
 
 def warm_start(variant, path=WINNER):
-    """The committed winner's variables, where it was sized for this variant, or None."""
+    """The committed winner's variables, where it was sized for this variant or the one it starts from, or None."""
     path = Path(path)
     if not path.is_file():
         return None
@@ -207,7 +210,7 @@ def warm_start(variant, path=WINNER):
     except json.JSONDecodeError as error:
         raise OptimiseError(f"{path}: {error}") from None
     parameters = winner.get("parameters") if isinstance(winner, dict) else None
-    if winner.get("variant") != variant or not isinstance(parameters, dict):
+    if winner.get("variant") != WARM_FROM[variant] or not isinstance(parameters, dict):
         return None
     if set(parameters) != {name for name, *_ in space(variant)}:
         return None
@@ -432,6 +435,10 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     # candidate only: an unproven trial can't win, and TPE reads them as held
     if not proven:
         violations.update({name: 0.0 for name in PROVEN_ONLY})
+    held = set(constraint_names(variant))
+    for name in TEMPERATURE_CONSTRAINTS:
+        if name not in held:
+            violations.pop(name, None)
     if variant == "all-rows":
         hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, NOISE_BOUND_UV))
         hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, F0_SIGMA))
@@ -554,14 +561,18 @@ def constraint_values(violations, variant="least-area"):
     return [violations[name] for name in names]
 
 
+# the rows at more temperatures, each its own constraint; a row marked
+# out_of_reach is held only by the variant that records its attempts
 TEMPERATURE_CONSTRAINTS = ("q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp", "pm1_temp", "pm2_temp")
+OUT_OF_REACH     = tuple(name for name in TEMPERATURE_CONSTRAINTS if SPEC.row(name).out_of_reach)
+IN_REACH         = tuple(name for name in TEMPERATURE_CONSTRAINTS if name not in OUT_OF_REACH)
 PROVEN_ONLY      = ("bias_start", "bias_start_ramp") + TEMPERATURE_CONSTRAINTS
 CONSTRAINT_NAMES = ("f0", "f0_mismatch", "f0_unit_area", "q", "q_ring", "current", "bias_start_branch", "bias_start",
                     "bias_start_ramp", "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
-                    "saturation1", "saturation2") + TEMPERATURE_CONSTRAINTS
+                    "saturation1", "saturation2") + IN_REACH
 # constraints and benches each variant adds at the corners
-VARIANT_CONSTRAINTS = {"least-area": (), "all-rows": ("noise", "f0_sigma")}
-VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",)}
+VARIANT_CONSTRAINTS = {"least-area": (), "all-rows": ("noise", "f0_sigma"), "temperature-rows": OUT_OF_REACH}
+VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",), "temperature-rows": ()}
 
 
 # -----------------------------------------------------------------------------
