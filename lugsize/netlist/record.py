@@ -58,7 +58,7 @@ OTA_KEYS         = ("ibias_a", "vcm_v", "input_capacitance_f", "nulling_factor")
 CURRENT_KEYS     = ("tail_a", "stage2_a", "cmfb_a", "bias_a", "total_a")
 WINDOW_KEYS      = ("min_v", "max_v")
 PREDICTED_KEYS   = ("gm1_s", "gm2_s", "stage1_capacitance_f", "load_capacitance_f", "ugf_mhz", "p2_mhz",
-                    "zero_mhz", "pole3_mhz", "pm_deg", "gain_db")
+                    "zero_mhz", "pole3_mhz", "pm_deg", "stage1_gain_db", "stage2_gain_db", "gain_db")
 
 
 class RecordError(Exception):

@@ -366,10 +366,12 @@ def predict(spec, corner, tables, design, load):
     pole3 = 1 / (2 * math.pi * nulling * c1)
     phase = 90 - math.degrees(math.atan(unity / p2)) + math.degrees(math.atan(unity / zero)) \
         - math.degrees(math.atan(unity / pole3))
-    gain = gm1 / g1 * gm2 / gl_dc
+    # gain budget: stage 1 into its devices and RL, stage 2 into the resonator's DC load
+    stage1, stage2 = gm1 / g1, gm2 / gl_dc
     return {"gm1_s": gm1, "gm2_s": gm2, "stage1_capacitance_f": c1, "load_capacitance_f": cl,
             "ugf_mhz": unity / 1e6, "p2_mhz": p2 / 1e6, "zero_mhz": zero / 1e6 if math.isfinite(zero) else 1e9,
-            "pole3_mhz": pole3 / 1e6, "pm_deg": phase, "gain_db": 20 * math.log10(gain)}
+            "pole3_mhz": pole3 / 1e6, "pm_deg": phase, "stage1_gain_db": 20 * math.log10(stage1),
+            "stage2_gain_db": 20 * math.log10(stage2), "gain_db": 20 * math.log10(stage1 * stage2)}
 
 
 def common_window(windows):
