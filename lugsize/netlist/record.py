@@ -58,7 +58,10 @@ OTA_KEYS         = ("ibias_a", "vcm_v", "input_capacitance_f", "nulling_factor")
 CURRENT_KEYS     = ("tail_a", "stage2_a", "cmfb_a", "bias_a", "total_a")
 WINDOW_KEYS      = ("min_v", "max_v")
 PREDICTED_KEYS   = ("gm1_s", "gm2_s", "stage1_capacitance_f", "load_capacitance_f", "ugf_mhz", "p2_mhz",
-                    "zero_mhz", "pole3_mhz", "pm_deg", "stage1_gain_db", "stage2_gain_db", "gain_db")
+                    "zero_mhz", "pole3_mhz", "pm_deg", "gain_db")
+# the gain budget per stage; records written before it, such as the layout
+# release's, have none
+PREDICTED_OPTIONAL = ("stage1_gain_db", "stage2_gain_db")
 
 
 class RecordError(Exception):
@@ -151,7 +154,8 @@ def _whole(record, tables):
         for key in keys:
             if key not in body:
                 raise RecordError(f"[{name}]: {key} is missing")
-        unknown = set(body) - set(keys) - children.get(name, set())
+        optional = set(PREDICTED_OPTIONAL) if name.split(".")[-2:-1] == ["predicted"] and keys == PREDICTED_KEYS else set()
+        unknown = set(body) - set(keys) - children.get(name, set()) - optional
         if unknown:
             raise RecordError(f"[{name}]: unknown key {sorted(unknown)[0]}")
 
@@ -211,8 +215,9 @@ def _ota_values(record, cell, corners):
         low, high = (_number(window, key, where) for key in WINDOW_KEYS)
         if low >= high:
             raise RecordError(f"[{where}]: min_v {low} is not below max_v {high}")
-        for key in PREDICTED_KEYS:
-            _number(record[cell]["predicted"][corner], key, f"{cell}.predicted.{corner}", positive=False)
+        predicted = record[cell]["predicted"][corner]
+        for key in PREDICTED_KEYS + tuple(key for key in PREDICTED_OPTIONAL if key in predicted):
+            _number(predicted, key, f"{cell}.predicted.{corner}", positive=False)
     return record[cell]
 
 
