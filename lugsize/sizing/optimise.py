@@ -10,9 +10,13 @@ at tt, ss, ff and the study's four conditions. Each constraint is the
 worst-corner margin of a row (lugsize.sizing.corners), with the schematic guard
 bands and the extraction moves of the last sign-off runs. A candidate that
 passes every ac constraint and is smaller than the best one proven so far
-also runs the transient stage (ring-down at every condition, forced start at
-the corners). Others carry the signed ac q in place of q_ring, which agreed
-with it within 1.2 % in the resonator release. A failed simulation or measure
+also runs the ac stage at the temperature conditions (each locked corner at
+the other temperatures of the rows with at) and the transient stage
+(ring-down at every condition, the start-up cases of reson_start at the
+corners). Others carry the signed ac q in place of q_ring, which agreed
+with it within 1.2 % in the resonator release. The rows at more
+temperatures that are marked out of reach are held only by the
+temperature-rows variant, which records their attempts. A failed simulation or measure
 completes as an infeasible trial with a violation of FAILED on every
 constraint and is counted. At the end the smallest proven candidates run every
 committed bench whole, and the first that holds every constraint is the
@@ -925,7 +929,22 @@ END   = "<!-- end of winner {variant} -->"
 REPORT_ROWS = (("f0 MHz", "reson_ac", "f0_mhz", "{:.3f}"), ("q", "reson_ac", "q", "{:.1f}"),
                ("q_ring", "reson_tran", "q_ring", "{:.1f}"), ("current mA", "reson_op", "i_total_ma", "{:.3f}"),
                ("ugf1 MHz", "ota1_ac", "ugf_mhz", "{:.1f}"), ("ugf2 MHz", "ota2_ac", "ugf_mhz", "{:.1f}"),
-               ("pm1 deg", "ota1_ac", "pm_deg", "{:.1f}"), ("pm2 deg", "ota2_ac", "pm_deg", "{:.1f}"))
+               ("pm1 deg", "ota1_ac", "pm_deg", "{:.1f}"), ("pm2 deg", "ota2_ac", "pm_deg", "{:.1f}"),
+               ("gain1 dB", "ota1_ac", "gain_db", "{:.1f}"), ("gain2 dB", "ota2_ac", "gain_db", "{:.1f}"))
+
+
+def figure_table(figures, conditions):
+    """Markdown lines of the report's figures at the conditions given, a column each."""
+    width = max(9, *(len(key) for key in conditions))
+    lines = ["| Figure      | " + " | ".join(f"{key:{width}s}" for key in conditions) + " |",
+             "|-------------|" + "|".join("-" * (width + 2) for _ in conditions) + "|"]
+    for label, bench, figure, form in REPORT_ROWS:
+        cells = []
+        for key in conditions:
+            value = figures[key].get(bench, {}).get(figure)
+            cells.append(f"{form.format(value) if value is not None else '':>{width}s}")
+        lines.append(f"| {label:11s} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def report(result, name):
@@ -943,7 +962,9 @@ def report(result, name):
         variant = result["variant"]
         return "\n".join([BEGIN.format(variant=variant), *textwrap.wrap(summary, 96), END.format(variant=variant)])
     figures = result["figures"]
-    conditions = [key for key in figures if key not in CONDITIONS] + [key for key in CONDITIONS if key in figures]
+    corners_first = [key for key in figures if key not in CONDITIONS + TEMPERATURES] \
+        + [key for key in CONDITIONS if key in figures]
+    temperatures = [key for key in TEMPERATURES if key in figures]
     summary = (f"The run below is `{result['command']}`, written to `{name}`. It took "
                f"{result['wall_seconds'] / 60:.1f} min for {result['trials']} trials on {result['jobs']} workers, "
                f"{result['seconds_per_evaluation']} s per evaluation on one core, with {result['simulations']} bench "
@@ -962,15 +983,11 @@ def report(result, name):
                   f"conditions, where the xhigh_po body drift is applied. They come from `{refreshed['command']}` "
                   f"of {refreshed['date'][:10]}, which reran the winner's record because {refreshed['reason']}.")
     lines = [BEGIN.format(variant=result["variant"]), *textwrap.wrap(summary, 96), "",
-             *textwrap.wrap(listed, 96), "",
-             "| Figure      | " + " | ".join(f"{key:9s}" for key in conditions) + " |",
-             "|-------------|" + "|".join("-" * 11 for _ in conditions) + "|"]
-    for label, bench, figure, form in REPORT_ROWS:
-        cells = []
-        for key in conditions:
-            value = figures[key].get(bench, {}).get(figure)
-            cells.append(f"{form.format(value) if value is not None else '':>9s}")
-        lines.append(f"| {label:11s} | " + " | ".join(cells) + " |")
+             *textwrap.wrap(listed, 96), "", *figure_table(figures, corners_first)]
+    if temperatures:
+        lines += ["", *textwrap.wrap("The second table gives the same figures at the temperature conditions, each "
+                                     "locked corner at the other of -40 and 85 C.", 96), "",
+                  *figure_table(figures, temperatures)]
     lines += ["", "The predicted figures of the faulted rows, from the winner's record, are these:", ""]
     faults = result["predicted_faults"]
     half = ", ".join(f"{key} {value:.1f}" for key, value in faults["half_miller_capacitor_q"].items())

@@ -217,27 +217,64 @@ that Magic put between their plates, against 10.47 fF drawn per unit.
 
 <!-- end of extraction -->
 
+### 5.2 Rows at -40 and 85 C
+
+The project rows q_temp, q_ring_temp, ugf1_temp, ugf2_temp, pm1_temp and
+pm2_temp hold the locked rows' limits at -40 and 85 C at each locked corner
+(signoff's `at = {temp = [-40, 85]}`), on the own extraction. They were run
+once on trial 389, the winner of the own-extraction release, in `make all`
+on commit 0a7d606 (signoff 1.6c, 2026-12-20), before the start-up cases
+left reson_tran. The table below gives every figure of that run; the columns
+at ss 85 C and ff -40 C repeat the locked corners.
+
+| Row              | Limit | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|------------------|-------|----------|---------|----------|---------|----------|---------|
+| q_temp           | >= 20 | 177.6    | 24.3    | -53.1    | 34.1    | 71.4     | 14.1    |
+| q_ring_temp      | >= 20 | 181.0    | 24.5    | -53.3    | 34.2    | 71.4     | 14.4    |
+| ugf1_temp (MHz)  | >= 80 | 124.1    | 151.7   | 72.3     | 121.6   | 187.2    | 166.1   |
+| ugf2_temp (MHz)  | >= 80 | 133.5    | 201.1   | 70.5     | 154.8   | 214.9    | 241.3   |
+| pm1_temp (deg)   | >= 55 | 65.7     | 64.0    | 68.7     | 67.0    | 60.2     | 63.8    |
+| pm2_temp (deg)   | >= 55 | 73.9     | 63.5    | 78.2     | 70.0    | 64.4     | 59.6    |
+
+Both pm rows are met everywhere. q and q_ring miss at ss -40 C, where the
+resonator's poles lie in the right half-plane, and at ff 85 C, where they are
+damped past Q = 20; ugf1 and ugf2 miss at ss -40 C. The schematic of trial 389
+shows why, in `signoff sim ... --at temp=-40,85` runs of reson_op and ota1_op
+on the same day. At ss -40 C the input pair's source-gate drop leaves the
+tail PMOS 77 mV of drain-source voltage at VCM 0.44 V, so the tails fall to
+31 and 24 uA (79 and 60 uA at ss 85 C) and the whole current to 0.32 mA.
+At ff 85 C the constant-gm reference raises the current to 1.42 mA and the
+opamps' gain falls to 25 to 35 dB, so the finite-gain term of the damping
+budget grows. The four missed rows are marked out of reach with their
+attempts (Least-area sizing of the resonator, section 12).
+
 ## 6. Benches
 
 The resonator benches are written by `lugsize.netlist` from the record. Each
 loads OUT1 with the next resonator's RIN to VCM and 50 fF, and OUT2 with
 50 fF.
 
-| Bench         | Analysis                                                                      | Figures                                         |
-|---------------|-------------------------------------------------------------------------------|-------------------------------------------------|
-| reson_ac      | AC, 50 points a decade from 1 to 20 MHz to find the band, then 100 across it  | f0_mhz, q (signed)                              |
-| reson_tran    | 1 ms VDD ramp; then a 20 mV differential step, 7 us at 5 ns                   | ramp_error_pct, startup_branch_pct, q_ring      |
-| reson_noise   | noise at OUT1 over 4.8 to 5.2 MHz, input-referred                             | noise_uvrms                                     |
-| reson_op      | operating point; start from the bias's forced zero state                      | i_total_ma, tail1_ua, tail2_ua, start_error_pct |
+| Bench       | Analysis                                                                     | Figures                                                          |
+|-------------|------------------------------------------------------------------------------|------------------------------------------------------------------|
+| reson_ac    | AC, 50 points a decade from 1 to 20 MHz to find the band, then 100 across it | f0_mhz, q (signed)                                               |
+| reson_tran  | a 20 mV differential step from the operating point, 7 us at 5 ns             | ring_f0_mhz, q_ring                                              |
+| reson_noise | noise at OUT1 over 4.8 to 5.2 MHz, input-referred                            | noise_uvrms                                                      |
+| reson_op    | operating point                                                              | i_total_ma, tail1_ua, tail2_ua, reference_ua, startup_branch_pct |
+| reson_start | 1 ms VDD ramp from 0; then start from the bias's forced zero state           | ramp_error_pct, start_error_pct                                  |
 
 q is f0 over the -3 dB width and takes the sign of the phase's fall across
 the band, so a resonator whose poles lie in the right half-plane reads a
 negative q. q_ring is pi f0 tau, with tau from the envelope in two windows
 5.5 us apart. The noise bench integrates the input-referred density itself,
 since ngspice's inoise_total reads nan or far low on this circuit.
-reson_op and reson_tran are command benches (`lugsize.benches.probe`): the tail,
-reference and start-up currents are summed over the transistors found by
-their nets, in the schematic or in the extraction. The opamp benches take
+reson_op and reson_start are command benches (`lugsize.benches.probe`): the
+tail, reference and start-up currents are summed over the transistors found
+by their nets, in the schematic or in the extraction. reson_start runs at the
+locked corners only, since only the start-up rows read it, so the rows at -40
+and 85 C repeat the short ring-down of reson_tran alone (Design review of
+lugsize, finding 31). Its forced start sets the held gate line by a
+parameter, which `alterparam` and `reset` raise from 0 in the ramp to VDD,
+and saves the device currents again after the reset. The opamp benches take
 IBIAS from the bias cell on its own supply and add the resonator's wiring
 at their ports (`design/parasitics.toml`).
 
@@ -247,5 +284,6 @@ The opamps' guard rings are tied on one side and their pair wiring is not
 made equal, since the first fix slowed the rc extraction's transients past
 signoff's limits (Design review of lugsize, finding 23). The signed-off rows
 exclude the xhigh_po body's temperature drift, which ngspice drops. The
-resistor temperature study applies it on the schematic cells. The rows at
--40 and 85 C at every corner are not built yet (`signoff/pending`).
+resistor temperature study applies it on the schematic cells. Of the rows at
+-40 and 85 C, q, q_ring, ugf1 and ugf2 are out of reach in this topology
+(section 5.2).
