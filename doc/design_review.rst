@@ -660,9 +660,8 @@ figures to the digits below.
    * - 31
      - Rows at -40 and 85 C would repeat reson_tran's 1 ms start-up ramp at
        two more temperatures per corner, past the sign-off budget.
-     - not built yet: the start-up cases move to a bench reson_start with
-       the temperature rows (``signoff/pending``: bench:reson_start,
-       study:hot_cold_rows).
+     - built with the temperature rows (section 13): the start-up cases
+       run in reson_start at the locked corners only.
      - the two-core CI runs in the README's status: the sign-off run took
        43 min 22 s of 60 min 17 s on commit cc3a73c, and 36 min 1 s of
        48 min 24 s once the AC sweep was thinned (commit 3aa5472).
@@ -911,3 +910,57 @@ now read the warning alone as no failure and refuse ``solution failed`` as
 well as the lines they refused before. ``tests/benches/test_bench.py`` runs a
 capacitor-only node, which ngspice solves after the warning, and two
 sources on one node, which fail in op and in the transient.
+
+13. Rows at -40 and 85 C and the opamp gain
+-------------------------------------------
+
+The locked corners pair ss devices with 85 C and ff devices with -40 C. The
+project rows q_temp, q_ring_temp, ugf1_temp, ugf2_temp, pm1_temp and
+pm2_temp hold the locked limits at both temperatures at every locked corner
+with signoff's ``at = {temp = [-40, 85]}``. Their first run, on trial 389's
+own extraction in ``make all`` on commit 0a7d606 (2026-12-20), is tabled in
+the resonator datasheet, section 5.2. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 52
+
+   * - #
+     - Finding
+     - Fix and test
+   * - 48
+     - At ss and -40 C the input pair's source-gate drop leaves the tail
+       PMOS 77 mV of drain-source voltage at VCM 0.44 V; the tails fall to
+       31 and 24 uA, ugf to 72 and 71 MHz, and q to -53 (poles in the right
+       half-plane). At ff and 85 C the constant-gm reference raises the
+       current to 1.42 mA, the gain falls to 25 to 35 dB, and q to 14.
+     - q, q_ring, ugf1 and ugf2 at both temperatures are marked out of
+       reach with their attempts (Least-area sizing of the resonator,
+       section 12.3) and listed in ``signoff/pending``; pm1 and pm2 at both
+       temperatures are met and held by the optimiser.
+   * - 49
+     - The opamps' gain is 41 to 48 dB at the locked corners against the
+       60 dB stretch row; stage 1 gives about 26 dB and stage 2 17 to 21 dB.
+     - The hand sizing writes the gain budget per stage. Raising RL, or the
+       input pair's length to 1.2 or 2 um, gained at most 4 dB before the
+       phase margin was lost; the row is out of reach in this topology and
+       stays listed (section 12.2 and 12.3 of the sizing document).
+   * - 50
+     - The start-up cases made every temperature row repeat a 1 ms ramp.
+     - reson_start holds the ramp and the forced zero state and runs at the
+       locked corners only; reson_tran is the ring-down alone and a plain
+       deck bench. The forced start sets the held gate line by a parameter
+       that ``alterparam`` and ``reset`` raise, and the probe writer saves
+       the device currents again after the reset
+       (``tests/benches/test_probe.py``, ``tests/benches/test_sim.py``).
+   * - 51
+     - A row that analysis shows out of reach would leave the optimiser
+       with no feasible candidate.
+     - The least-area variant holds the rows in reach; the temperature-rows
+       variant holds all six and records the attempts
+       (``tests/sizing/test_optimise.py``).
+
+No fault is added with these rows. The parts they would guard at the other
+temperature, CC and the opamps' devices, are already faulted at the locked
+corners (half_miller_capacitor fails pm1), and a row out of reach can't go
+from pass to fail.

@@ -93,11 +93,11 @@ within a factor of the square root of 2 either way.
 A trial runs in three stages (`lugsize.benches.sim`), each corner or condition in one
 ngspice process through spicelib that sources every bench of the stage.
 
-| Stage     | Runs                                                              | Who             |
-|-----------|-------------------------------------------------------------------|-----------------|
-| ac        | opamp AC, CMFB and op benches, reson_ac, reson_op's op with the start-up branch | every trial |
-| transient | ring-down of reson_tran everywhere, forced start of reson_op at the corners | a trial that holds every ac constraint and is smaller than the best proven |
-| final     | every committed bench whole                                       | the smallest proven trials, until one holds every constraint |
+| Stage     | Runs                                                                                          | Who                                                                        |
+|-----------|-----------------------------------------------------------------------------------------------|----------------------------------------------------------------------------|
+| ac        | opamp AC, CMFB and op benches, reson_ac, reson_op                                             | every trial                                                                |
+| transient | the ac stage at the temperature conditions; reson_tran everywhere, reson_start at the corners | a trial that holds every ac constraint and is smaller than the best proven |
+| final     | every committed bench whole, at the corners and every condition                               | the smallest proven trials, until one holds every constraint               |
 
 A trial that does not run the transient stage carries its signed ac q in
 place of q_ring, which agreed within 1.2 % in the resonator release. A failed
@@ -462,3 +462,92 @@ the schematic simulation judges.
    is centred in its window over all the conditions. The resonator is then
    simulated at every condition, RZ is trimmed once by the simulated 1/Q,
    and the budget's Q is recorded beside the simulated Q.
+
+## 12. Rows at -40 and 85 C and the opamp gain
+
+### 12.1 Constraints
+
+The optimiser holds the project rows at -40 and 85 C at the four temperature
+conditions tt_at_m40, tt_at_85, ss_at_m40 and ff_at_85, each a locked corner
+at the other temperature; ss at 85 C and ff at -40 C are the locked corners
+themselves. A candidate runs them only once it holds every constraint of the
+locked corners and the study's conditions and is smaller than the best
+proven one, together with its transient stage. The guard bands are those of
+the locked corners: q and q_ring at least 23.7, ugf at least 80 MHz times 1.10
+over the extraction's loss (103.2 MHz for ota1, 104.5 MHz for ota2), and pm
+at least 55 degrees plus 3 and the extraction's move (67.8 and 69.9 degrees).
+
+The table below gives the rows' standing. A row marked out of reach in
+`signoff/resonator.toml` is measured and printed by signoff, listed in
+`signoff/pending`, and held only by the optimiser's temperature-rows
+variant, which records the attempts; the least-area variant holds the rest.
+
+| Row         | Standing                    | Held by                         |
+|-------------|-----------------------------|---------------------------------|
+| q_temp      | out of reach (section 12.3) | temperature-rows                |
+| q_ring_temp | out of reach (section 12.3) | temperature-rows                |
+| ugf1_temp   | out of reach (section 12.3) | temperature-rows                |
+| ugf2_temp   | out of reach (section 12.3) | temperature-rows                |
+| pm1_temp    | met                         | least-area and temperature-rows |
+| pm2_temp    | met                         | least-area and temperature-rows |
+
+### 12.2 Gain budget
+
+The hand sizing writes each opamp's gain per stage in its predicted tables:
+stage 1 is gm1 over the conductance of the pair, the load and RL, and stage 2
+is gm2 over the conductance of its devices and the resonator's DC load. For
+the hand design at tt, ota1 reads 27.9 dB and 16.5 dB (44.4 dB). On trial 389's
+schematic at tt, `vdb(xdut.x1, xdut.x2)` of ota1_ac reads 26.1 dB for stage 1
+and the whole gain 43.5 dB, so stage 2 gives 17.4 dB; ota2 reads 26.5 and
+20.6 dB (47.0 dB). The test of the gain budget compares the two once on the
+hand design (`tests/sizing/test_gain_budget.py`).
+
+Stage 1 is set by the PMOS pair at L = 1 um, whose gm/gds at gm/ID 12 is 50
+in the tt table, beside the NMOS load at L = 0.5 um (64). The load is the
+mirror of stage 2, so its length is tied to stage 2's, and RL is already
+eight times the devices' resistance. Stage 2 gives 7.5 to 10.6 into the
+resonator's resistors. 60 dB at ss asks about 18 dB more.
+
+### 12.3 Attempts
+
+Three attempts were made at the gain row, each a whole hand sizing
+(`lugsize.sizing.handsize`) with one change to its plan, on 2026-12-20. The
+figures are simulated with the bias cell at tt, ss and ff.
+
+| Attempt | Change                               | gain1 / gain2 (dB)    | Outcome                                                                     |
+|---------|--------------------------------------|-----------------------|-----------------------------------------------------------------------------|
+| G1      | RL 16 times the devices' resistance  | 42.7-45.3 / 43.8-46.5 | sized; +0.3 to +0.5 dB, since the devices set stage 1                       |
+| G2      | G1 with the input pair at L = 1.2 um | 43.9-46.4 / 45.0-47.6 | pm 59.9 and 57.4 deg at ff against 62; at the study's ugf 52.3 deg, no plan |
+| G3      | G1 with the input pair at L = 2 um   | 46.3-48.9 / 50.5-53.1 | pm 27 to 38 deg at the corners; no plan                                     |
+
+The pair's gate and drain area grow with the square of its length at a given
+gm/ID, and its drain capacitance sits on stage 1's node, which sets the
+second pole; at L = 2 um the margin is gone at the ugf that the study's
+high_cold condition needs (88 MHz there means about 160 MHz at tt with the
+constant-gm bias). More stage-2 current raises stage 2 only in proportion,
+and the current at low_hot is already 1.2 to 1.4 mA of the 1.5 mA row. The
+gain row is therefore out of reach in this topology: a cascoded stage 1 has
+no headroom at 1.2 V with the pair's source-gate drop of about 0.68 V at ss
+and -40 C. gain1 and gain2 are locked stretch rows, which can't carry
+`out_of_reach` in the project's file; they stay printed and listed in
+`signoff/pending` with these attempts.
+
+Three attempts were made at the rows at -40 and 85 C. The table below gives
+their best figures; the first two are also the rows' `out_of_reach` records.
+
+| Attempt | Design                                             | Worst figures                                                            |
+|---------|----------------------------------------------------|--------------------------------------------------------------------------|
+| T1      | trial 389, VCM 0.44 V, own extraction              | q -53.1 at ss -40 C and 14.1 at ff 85 C; ugf 72.3 / 70.5 MHz at ss -40 C |
+| T2      | trial 389 with VCM 0.40 V, schematic               | q 200.6 at ss -40 C but 10.1 at ff 85 C; ugf 96 / 94 MHz at ss -40 C     |
+| T3      | optimiser, temperature-rows variant (section 12.4) | see section 12.4                                                         |
+
+The analysis is the same for each. At ss and -40 C the pair's source-gate
+drop leaves the tail PMOS about 77 mV at VCM 0.44 V, the tails starve and
+the resonator's poles cross into the right half-plane. Lowering VCM frees
+the tail, but at 85 C the constant-gm reference raises the current about 4.5
+times over ss -40 C and the opamps' gain falls to 25 to 35 dB. ota1's gain
+then moves by 19.5 dB (44.3 dB at ss -40 C, 24.8 dB at ff 85 C with VCM
+0.40 V), so the finite-gain term G/(w0 C A0) of the damping budget moves by a
+factor of about 9, more than the window of 1/Q between Q = 23.7 and the
+damping floor of Q = 250 (0.038 wide) holds beside the other terms. No VCM
+and no damping ratio hold both ends; the remedy is the gain of section 12.2.

@@ -135,9 +135,10 @@ cell; any other port is kept and left open.
 
 The output currents are read from an operating point of reson_op at tt on the
 committed cells. The stand-in has no reference branch, so the lines of
-reson_op and reson_tran that read the bias cell's insides (the reference
-current, the start-up branch and the forced zero state) are left out of the
-stand-in's decks; the judged figures are untouched. The stand-in draws no
+reson_op that read the bias cell's insides (the reference current and the
+start-up branch) are left out of the stand-in's decks; the judged figures
+are untouched. reson_start, whose rows hold at the locked corners only, is
+not run here. The stand-in draws no
 current of its own and, with RB open, the RB units outside it carry none, so
 its current figure leaves out the cell's reference branches.
 
