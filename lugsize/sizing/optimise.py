@@ -564,8 +564,15 @@ def constraint_values(violations, variant="least-area"):
 # the rows at more temperatures, each its own constraint; a row marked
 # out_of_reach is held only by the variant that records its attempts
 TEMPERATURE_CONSTRAINTS = ("q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp", "pm1_temp", "pm2_temp")
-OUT_OF_REACH     = tuple(name for name in TEMPERATURE_CONSTRAINTS if SPEC.row(name).out_of_reach)
-IN_REACH         = tuple(name for name in TEMPERATURE_CONSTRAINTS if name not in OUT_OF_REACH)
+
+
+def temperature_split(specification):
+    """(out of reach, in reach) of the temperature constraints, by their rows' out_of_reach."""
+    marked = tuple(name for name in TEMPERATURE_CONSTRAINTS if specification.row(name).out_of_reach)
+    return marked, tuple(name for name in TEMPERATURE_CONSTRAINTS if name not in marked)
+
+
+OUT_OF_REACH, IN_REACH = temperature_split(SPEC)
 PROVEN_ONLY      = ("bias_start", "bias_start_ramp") + TEMPERATURE_CONSTRAINTS
 CONSTRAINT_NAMES = ("f0", "f0_mismatch", "f0_unit_area", "q", "q_ring", "current", "bias_start_branch", "bias_start",
                     "bias_start_ramp", "ugf1", "ugf2", "pm1", "pm2", "cmfb_pm1", "cmfb_pm2", "supply1", "supply2",
