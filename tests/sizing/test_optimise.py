@@ -10,7 +10,9 @@ constraint, and the winner's f0 mismatch model is held against the 40
 samples of the last signoff run, which simulated the same record. The
 start-up rows and the rows at more temperatures hold for a proven candidate
 only, at the corners and at the temperature conditions, and read as held
-for an unproven one."""
+for an unproven one. Of the rows at more temperatures, those the project
+file marks out_of_reach are held by the temperature-rows variant alone, and
+the split follows the marks of an edited copy of that file."""
 
 import json
 import copy
@@ -337,6 +339,16 @@ def test_ac_stage_reads_q_for_q_ring():
 # -----------------------------------------------------------------------------
 # Rows at more temperatures
 # -----------------------------------------------------------------------------
+# the rows signoff/resonator.toml marks out_of_reach, which only the
+# temperature-rows variant holds, and the rows every variant holds
+OUT_OF_REACH = ("q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp")
+IN_REACH     = ("pm1_temp", "pm2_temp")
+# each temperature row with a variant that holds it
+HELD_BY      = ([(key, "least-area") for key in IN_REACH]
+                + [(key, "temperature-rows") for key in OUT_OF_REACH + IN_REACH])
+PROJECT      = spec.PROJECT.read_text()
+
+
 def temperature_bound(key):
     """(bench, figure, guard-banded bound) of a temperature constraint: the locked corners' guards."""
     if key == "q_temp":
@@ -350,9 +362,65 @@ def temperature_bound(key):
     return f"{cell}_ac", "pm_deg", optimise.PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + optimise.EXTRACTED_PM[cell]
 
 
+def project_copy(tmp_path, text):
+    """The specification with an edited copy of the project file."""
+    path = tmp_path / "resonator.toml"
+    path.write_text(text)
+    return spec.read(spec.LIMITS, path, spec.SETTINGS)
+
+
+def edited(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def without_attempts(text, name):
+    """The project file's text with one row's out_of_reach list removed."""
+    start = text.index(f'name   = "{name}"\n')
+    begin = text.index("out_of_reach = [\n", start)
+    end = text.index("]\n", begin) + len("]\n")
+    assert end < text.index("[[spec]]", start), name
+    return text[:begin] + text[end:]
+
+
 def test_temperature_conditions_are_the_corners_at_the_other_temperatures():
     assert TEMPERATURES == ["tt_at_m40", "tt_at_85", "ss_at_m40", "ff_at_85"]
-    assert set(optimise.TEMPERATURE_CONSTRAINTS) <= set(optimise.PROVEN_ONLY) <= set(optimise.CONSTRAINT_NAMES)
+    assert set(optimise.TEMPERATURE_CONSTRAINTS) <= set(optimise.PROVEN_ONLY)
+    assert set(optimise.IN_REACH) <= set(optimise.CONSTRAINT_NAMES)
+
+
+def test_committed_rows_split_by_their_marks():
+    """q, q_ring and ugf at -40 and 85 C are marked out of reach; the pm rows are not."""
+    assert (optimise.OUT_OF_REACH, optimise.IN_REACH) == (OUT_OF_REACH, IN_REACH)
+    assert optimise.temperature_split(spec.load()) == (OUT_OF_REACH, IN_REACH)
+    assert optimise.VARIANT_CONSTRAINTS["temperature-rows"] == OUT_OF_REACH
+
+
+@pytest.mark.parametrize("name", OUT_OF_REACH)
+def test_row_without_attempts_comes_into_reach(tmp_path, name):
+    found = optimise.temperature_split(project_copy(tmp_path, without_attempts(PROJECT, name)))
+    assert found == (tuple(key for key in OUT_OF_REACH if key != name),
+                     tuple(key for key in optimise.TEMPERATURE_CONSTRAINTS if key == name or key in IN_REACH))
+
+
+def test_row_with_attempts_leaves_reach(tmp_path):
+    about = 'about  = "phase margin of the second opamp at -40 and 85 C at every locked corner"\n'
+    text = edited(PROJECT, about, about + 'out_of_reach = ["trial 1 on the schematic: pm2 60 deg at ff 85 C"]\n')
+    found = optimise.temperature_split(project_copy(tmp_path, text))
+    assert found == (OUT_OF_REACH + ("pm2_temp",), ("pm1_temp",))
+
+
+def test_split_without_a_temperature_row_refused(tmp_path):
+    text = edited(PROJECT, 'name   = "pm1_temp"\n', 'name   = "pm1_hot"\n')
+    with pytest.raises(spec.SpecError, match="no row pm1_temp"):
+        optimise.temperature_split(project_copy(tmp_path, text))
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.VARIANT_CONSTRAINTS))
+def test_variants_hold_the_rows_in_reach_and_temperature_rows_all(variant):
+    names = set(optimise.constraint_names(variant))
+    assert set(IN_REACH) <= names
+    assert set(OUT_OF_REACH) & names == (set(OUT_OF_REACH) if variant == "temperature-rows" else set())
 
 
 def test_temperature_guards_against_hand_values():
@@ -366,67 +434,90 @@ def test_temperature_guards_against_hand_values():
     assert temperature_bound("pm2_temp")[2] == pytest.approx(69.9)
 
 
-@pytest.mark.parametrize("key", optimise.TEMPERATURE_CONSTRAINTS)
+@pytest.mark.parametrize("key, variant", HELD_BY)
 @pytest.mark.parametrize("offset, feasible", [(0.01, True), (-0.01, False)])
-def test_temperature_row_just_past_its_guard(key, offset, feasible):
+def test_temperature_row_just_past_its_guard(key, variant, offset, feasible):
     bench, figure, bound = temperature_bound(key)
-    assert holds({("ss_at_m40", bench, figure): bound + offset}, key) is feasible
+    assert holds({("ss_at_m40", bench, figure): bound + offset}, key, variant=variant) is feasible
 
 
-@pytest.mark.parametrize("key", ["q_temp", "pm1_temp"])
+@pytest.mark.parametrize("key", OUT_OF_REACH)
+@pytest.mark.parametrize("scale", [1 - 1e-4, 0.5])
+def test_least_area_leaves_an_out_of_reach_row_out(key, scale):
+    """Past its guard, an out-of-reach row fails the temperature-rows variant and moves no least-area constraint."""
+    bench, figure, bound = temperature_bound(key)
+    found = figures({("ss_at_m40", bench, figure): bound * scale})
+    least = violations(found)
+    assert key not in least and key not in optimise.constraint_names("least-area")
+    assert max(least.values()) <= 0
+    assert violations(found, variant="temperature-rows")[key] > 0
+
+
+@pytest.mark.parametrize("key, variant", [("q_temp", "temperature-rows"), ("pm1_temp", "least-area"),
+                                          ("pm1_temp", "temperature-rows")])
 @pytest.mark.parametrize("first, second", [(30.0, 60.0), (60.0, 30.0)])
-def test_worst_temperature_condition_in_both_orders(key, first, second):
+def test_worst_temperature_condition_in_both_orders(key, variant, first, second):
     bench, figure, bound = temperature_bound(key)
     found = figures({("tt_at_m40", bench, figure): first, ("ff_at_85", bench, figure): second})
-    assert violations(found)[key] == pytest.approx(bound - 30.0)
+    assert violations(found, variant=variant)[key] == pytest.approx(bound - 30.0)
 
 
-@pytest.mark.parametrize("key, other", [("q_temp", "q"), ("q_ring_temp", "q_ring"), ("ugf1_temp", "ugf1"),
-                                        ("pm2_temp", "pm2")])
-def test_temperature_rows_read_their_conditions_alone(key, other):
+@pytest.mark.parametrize("key, other, variant", [("q_temp", "q", "temperature-rows"),
+                                                 ("q_ring_temp", "q_ring", "temperature-rows"),
+                                                 ("ugf1_temp", "ugf1", "temperature-rows"),
+                                                 ("pm2_temp", "pm2", "least-area")])
+def test_temperature_rows_read_their_conditions_alone(key, other, variant):
     """A temperature condition moves no corner row, and a corner or study condition no temperature row."""
     bench, figure, bound = temperature_bound(key)
-    found = violations(figures({("tt_at_85", bench, figure): bound - 1.0}))
+    found = violations(figures({("tt_at_85", bench, figure): bound - 1.0}), variant=variant)
     assert found[key] > 0 and found[other] <= 0
-    found = violations(figures({("ss", bench, figure): bound - 1.0, ("low_cold", bench, figure): 1.0}))
+    found = violations(figures({("ss", bench, figure): bound - 1.0, ("low_cold", bench, figure): 1.0}), variant=variant)
     assert found[key] <= 0 and found[other] > 0
 
 
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
 @pytest.mark.parametrize("name", ["tt_at_m40", "ff_at_85"])
 @pytest.mark.parametrize("bench, figure", [("reson_ac", "q"), ("reson_tran", "q_ring"), ("ota2_ac", "pm_deg")])
-def test_missing_temperature_figure_refused_once_proven(name, bench, figure):
-    """Missing at a temperature condition is a fault, never a held row."""
+def test_missing_temperature_figure_refused_once_proven(name, bench, figure, variant):
+    """Missing at a temperature condition is a fault, never a held row, whichever variant drops the row."""
     found = figures()
     del found[name][bench][figure]
     with pytest.raises(corners.CornerError, match=f"{bench}.{figure} at {name}"):
-        violations(found)
+        violations(found, variant=variant)
 
 
-def test_missing_temperature_condition_refused_once_proven():
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+def test_missing_temperature_condition_refused_once_proven(variant):
     found = figures()
     del found["ss_at_m40"]
     with pytest.raises(corners.CornerError, match="at ss_at_m40"):
-        violations(found)
+        violations(found, variant=variant)
 
 
-def test_garbled_temperature_figure_refused():
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+def test_garbled_temperature_figure_refused(variant):
     with pytest.raises(corners.CornerError, match="tt_at_85"):
-        violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}))
+        violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}), variant=variant)
 
 
-def test_unproven_candidate_holds_the_proven_only_rows():
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+def test_unproven_candidate_holds_the_proven_only_rows(variant):
     """An unproven trial ran neither the start-up cases nor the temperature conditions: TPE reads them as held."""
-    found = figures({("tt_at_85", "reson_ac", "q"): 5.0, ("ss", "reson_start", "ramp_error_pct"): 50.0,
-                     ("ff", "reson_start", "start_error_pct"): -90.0})
-    proven = violations(found)
-    assert all(proven[name] > 0 for name in ("q_temp", "bias_start", "bias_start_ramp"))
+    held = [name for name in optimise.PROVEN_ONLY if name in optimise.constraint_names(variant)]
+    dropped = set(OUT_OF_REACH) if variant == "least-area" else set()
+    assert set(held) == set(optimise.PROVEN_ONLY) - dropped
+    found = figures({("tt_at_85", "reson_ac", "q"): 5.0, ("tt_at_85", "ota1_ac", "pm_deg"): 30.0,
+                     ("ss", "reson_start", "ramp_error_pct"): 50.0, ("ff", "reson_start", "start_error_pct"): -90.0})
+    proven = violations(found, variant=variant)
+    failing = {"q_temp", "pm1_temp", "bias_start", "bias_start_ramp"} - dropped
+    assert all(proven[name] > 0 for name in failing)
     for name in TEMPERATURES:
         del found[name]
     for name in SIGNED_OFF:
         del found[name]["reson_start"]
-    unproven = violations(found, proven=False)
-    assert {name: unproven[name] for name in optimise.PROVEN_ONLY} == dict.fromkeys(optimise.PROVEN_ONLY, 0.0)
-    assert set(unproven) == set(optimise.constraint_names("least-area"))
+    unproven = violations(found, proven=False, variant=variant)
+    assert {name: unproven[name] for name in held} == dict.fromkeys(held, 0.0)
+    assert set(unproven) == set(optimise.constraint_names(variant))
 
 
 # -----------------------------------------------------------------------------
@@ -484,7 +575,9 @@ def test_every_constraint_of_a_variant_computed(variant):
     assert optimise.constraint_values(found, variant) == [found[name] for name in optimise.constraint_names(variant)]
 
 
-@pytest.mark.parametrize("variant, name", [("least-area", "pm2"), ("all-rows", "noise"), ("all-rows", "f0_sigma")])
+@pytest.mark.parametrize("variant, name", [("least-area", "pm2"), ("least-area", "pm1_temp"), ("all-rows", "noise"),
+                                           ("all-rows", "f0_sigma"), ("temperature-rows", "q_temp"),
+                                           ("temperature-rows", "pm2_temp")])
 def test_constraint_not_computed_refused(variant, name):
     found = computed(variant)
     del found[name]
@@ -492,9 +585,11 @@ def test_constraint_not_computed_refused(variant, name):
         optimise.constraint_values(found, variant)
 
 
-def test_constraint_of_another_variant_refused():
-    with pytest.raises(optimise.OptimiseError, match="f0_sigma, noise not among"):
-        optimise.constraint_values(computed("all-rows"), "least-area")
+@pytest.mark.parametrize("variant, extra", [("all-rows", "f0_sigma, noise"),
+                                            ("temperature-rows", "q_ring_temp, q_temp, ugf1_temp, ugf2_temp")])
+def test_constraint_of_another_variant_refused(variant, extra):
+    with pytest.raises(optimise.OptimiseError, match=f"{extra} not among"):
+        optimise.constraint_values(computed(variant), "least-area")
 
 
 def test_proven_constraints_without_plan_cell_refused():
