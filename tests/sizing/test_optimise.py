@@ -741,7 +741,7 @@ def test_study_with_one_garbled_run_completes(monkeypatch, tmp_path):
 # -----------------------------------------------------------------------------
 # Stages of a trial
 # -----------------------------------------------------------------------------
-def one_trial(monkeypatch, tmp_path, changes=None):
+def one_trial(monkeypatch, tmp_path, changes=None, variant="least-area"):
     """(the trial, the evaluate calls as (stages, corners, conditions)) of one hand trial on stand-in figures."""
     import optuna
 
@@ -753,22 +753,24 @@ def one_trial(monkeypatch, tmp_path, changes=None):
         names = list(SIGNED_OFF if signed_off is None else signed_off) + list(conditions)
         return {name: found[name] for name in names}
     monkeypatch.setattr(optimise, "evaluate", evaluate)
-    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, lock=threading.Lock())
+    shared = optimise.Shared(HAND, SIGNED_OFF, {}, tmp_path, variant=variant, lock=threading.Lock())
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=1))
-    study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), "least-area"))
+    study.enqueue_trial(optimise.on_steps(optimise.hand_parameters(HAND), variant))
     study.optimize(lambda trial: optimise.objective(shared, trial), n_trials=1)
     return study.trials[0], calls
 
 
-def test_passing_trial_runs_the_temperature_conditions_and_is_proven(monkeypatch, tmp_path):
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+def test_passing_trial_runs_the_temperature_conditions_and_is_proven(monkeypatch, tmp_path, variant):
     """The temperature conditions' ac stage, then the transient stage at every condition."""
-    trial, calls = one_trial(monkeypatch, tmp_path)
+    trial, calls = one_trial(monkeypatch, tmp_path, variant=variant)
     conditions = tuple(optimise.CONDITIONS)
     assert calls == [(("ac",), None, conditions), (("ac",), (), tuple(TEMPERATURES)),
                      (("transient",), None, conditions + tuple(TEMPERATURES))]
     assert trial.user_attrs["proven"] and max(trial.user_attrs["violations"].values()) <= 0
-    assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names("least-area"))
+    assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names(variant))
+    assert list(trial.constraints.values()) == optimise.constraint_values(trial.user_attrs["violations"], variant)
 
 
 def test_proven_trial_fails_at_a_temperature_condition(monkeypatch, tmp_path):
@@ -777,11 +779,24 @@ def test_proven_trial_fails_at_a_temperature_condition(monkeypatch, tmp_path):
     assert trial.user_attrs["violations"]["pm2_temp"] > 0 and trial.user_attrs["violations"]["pm2"] <= 0
 
 
-def test_trial_failing_its_ac_stage_runs_no_more(monkeypatch, tmp_path):
-    trial, calls = one_trial(monkeypatch, tmp_path, {("ss", "reson_ac", "q"): 10.0})
+@pytest.mark.parametrize("variant, feasible", [("least-area", True), ("temperature-rows", False)])
+def test_out_of_reach_row_past_its_guard_fails_a_temperature_rows_trial_alone(monkeypatch, tmp_path, variant, feasible):
+    trial, _ = one_trial(monkeypatch, tmp_path, {("ff_at_85", "reson_ac", "q"): optimise.GUARD_Q_TEMP - 0.01},
+                         variant=variant)
+    found = trial.user_attrs["violations"]
+    assert trial.user_attrs["proven"]
+    assert (max(found.values()) <= 0) is feasible
+    assert ("q_temp" in found) is not feasible
+
+
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+def test_trial_failing_its_ac_stage_runs_no_more(monkeypatch, tmp_path, variant):
+    trial, calls = one_trial(monkeypatch, tmp_path, {("ss", "reson_ac", "q"): 10.0}, variant=variant)
     assert calls == [(("ac",), None, tuple(optimise.CONDITIONS))]
     assert not trial.user_attrs["proven"]
-    assert all(trial.user_attrs["violations"][name] == 0.0 for name in optimise.PROVEN_ONLY)
+    held = [name for name in optimise.PROVEN_ONLY if name in optimise.constraint_names(variant)]
+    assert {name: trial.user_attrs["violations"][name] for name in held} == dict.fromkeys(held, 0.0)
+    assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names(variant))
 
 
 def test_final_figures_run_every_condition(monkeypatch, tmp_path):
@@ -973,6 +988,14 @@ def test_warm_start_takes_the_committed_winner_of_its_variant(tmp_path):
     path.write_text(json.dumps(committed))
     assert set(optimise.warm_start("least-area", path)) == set(names)
     assert optimise.warm_start("all-rows", path) is None
+    # the temperature-rows variant starts from the least-area winner
+    assert optimise.warm_start("temperature-rows", path) == optimise.warm_start("least-area", path)
+
+
+@pytest.mark.parametrize("variant", sorted(optimise.WARM_FROM))
+def test_warm_start_draws_the_variables_of_its_source(variant):
+    source = optimise.WARM_FROM[variant]
+    assert optimise.space(variant) == optimise.space(source)
 
 
 def test_warm_start_refuses_a_garbled_winner_and_skips_a_missing_one(tmp_path):
