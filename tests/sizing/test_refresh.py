@@ -5,8 +5,9 @@
 """A refresh with a stand-in evaluator keeps the run and replaces its
 figures, margins and damping tables, and records the parasitics file's
 digest; a constraint just past its bound exits 1 with the file written; a
-missing or garbled winner file is refused. The supply rows read the plan
-beside the winner, which must exist, and --supply-plan writes one once."""
+missing or garbled winner file is refused. A row marked out_of_reach fails
+the refresh of a temperature-rows winner alone. The supply rows read the
+plan beside the winner, which must exist, and --supply-plan writes one once."""
 
 import copy
 import json
@@ -115,6 +116,26 @@ def test_pm1_at_a_temperature_condition_just_past_its_guard_exits_non_zero(stand
     assert written["figures"]["ss_at_m40"]["ota1_ac"]["pm_deg"] == pm1
     assert written["refreshed"]["failing"] == (["pm1_temp"] if status else [])
     assert ("pm1_temp" in capsys.readouterr().err) == bool(status)
+
+
+@pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
+@pytest.mark.parametrize("key, bench, figure, bound", [
+    ("q_temp",    "reson_ac", "q",       optimise.GUARD_Q_TEMP),
+    ("ugf2_temp", "ota2_ac",  "ugf_mhz", optimise.UGF_TEMP_MHZ["ota2"] * handsize.GUARD_BANDWIDTH
+                                         * optimise.EXTRACTED_UGF["ota2"]),
+])
+def test_out_of_reach_row_just_past_its_guard_fails_a_temperature_rows_refresh_alone(stand_in, capsys, variant, key,
+                                                                                      bench, figure, bound):
+    """A least-area winner neither fails nor keeps a margin of a row marked out_of_reach."""
+    path, changes = stand_in
+    path.write_text(json.dumps({**WINNER, "variant": variant}, indent=1) + "\n")
+    changes[("ss_at_m40", bench, figure)] = bound - 0.01
+    held = variant == "temperature-rows"
+    assert optimise.main(["--refresh", str(path)]) == int(held)
+    written = json.loads(path.read_text())
+    assert (key in written["refreshed"]["failing"]) is held
+    assert (key in written["margins"]) is held
+    assert (key in capsys.readouterr().err) is held
 
 
 def test_refresh_of_the_report_names_the_command(stand_in):
