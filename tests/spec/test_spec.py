@@ -3,8 +3,11 @@
 # Specification reader: values read and inputs refused
 # =============================================================================
 """lugsize.spec gives the corners, the rows, f0, the typical corner, the
-noise band and the study's conditions of the committed files, and refuses a
-missing file, row or key, an unknown settings key and a garbled value."""
+noise band and the study's conditions of the committed files, with the
+attempt records of the rows out of reach, and refuses a missing file, row or
+key, an unknown settings key and a garbled value."""
+
+import tomllib
 
 import pytest
 
@@ -250,4 +253,38 @@ def test_condition_names_both_signs():
 def test_garbled_at_refused(tmp_path, at, message):
     project = edited(PROJECT, Q_TEMP, Q_TEMP.replace("at     = { temp = [-40, 85] }", at))
     with pytest.raises(spec.SpecError, match=message):
+        written(tmp_path, project=project)
+
+
+# -----------------------------------------------------------------------------
+# Attempt records of rows out of reach
+# -----------------------------------------------------------------------------
+OUT_OF_REACH = ("q_temp", "q_ring_temp", "ugf1_temp", "ugf2_temp")
+PM2_ABOUT    = 'about  = "phase margin of the second opamp at -40 and 85 C at every locked corner"\n'
+
+
+def test_attempts_read_as_committed():
+    """The four rows marked out of reach keep their records in file order; the others have none."""
+    committed = {entry["name"]: entry.get("out_of_reach") for entry in tomllib.loads(PROJECT)["spec"]}
+    found = spec.load()
+    for name in OUT_OF_REACH:
+        attempts = found.row(name).out_of_reach
+        assert isinstance(attempts, tuple) and attempts == tuple(committed[name]), name
+        assert len(attempts) == 2 and all(item.startswith("trial 389") for item in attempts), name
+    for name in ("pm1_temp", "pm2_temp", "q", "bias_start"):
+        assert found.row(name).out_of_reach == (), name
+    assert [row.name for row in found.rows.values() if row.out_of_reach] == list(OUT_OF_REACH)
+
+
+def test_attempts_are_no_part_of_a_rows_equality(tmp_path):
+    marked = written(tmp_path, project=edited(PROJECT, PM2_ABOUT, PM2_ABOUT + 'out_of_reach = ["trial 1"]\n'))
+    assert marked.row("pm2_temp").out_of_reach == ("trial 1",)
+    assert marked.row("pm2_temp") == spec.load().row("pm2_temp")
+
+
+@pytest.mark.parametrize("value", ['"trial 389 at ss -40 C"', '["trial 389", ""]', '["trial 389", 389]', "389",
+                                   '[["trial 389"]]'])
+def test_garbled_attempts_refused(tmp_path, value):
+    project = edited(PROJECT, PM2_ABOUT, PM2_ABOUT + f"out_of_reach = {value}\n")
+    with pytest.raises(spec.SpecError, match="row pm2_temp: out_of_reach .* is not a list of attempt records"):
         written(tmp_path, project=project)
