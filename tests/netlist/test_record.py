@@ -167,3 +167,73 @@ def test_inverted_window_refused(tmp_path):
     path.write_text(text.replace(block, swapped.replace("LOW", high), 1))
     with pytest.raises(record.RecordError, match=re.escape("[ota1.vcm_window.tt]: min_v")):
         record.load(path)
+
+
+# -----------------------------------------------------------------------------
+# Gain budget per stage
+# -----------------------------------------------------------------------------
+LAYOUT_RELEASE = ROOT / "design" / "layout_release.json"
+STAGE_GAINS    = ("stage1_gain_db", "stage2_gain_db")
+
+
+def table_copy(tmp_path, table, old, new):
+    """A copy of the committed record with one line of one table rewritten."""
+    text = HAND.read_text()
+    start = text.index(f"[{table}]\n")
+    end = text.find("\n\n", start)
+    end = len(text) if end < 0 else end          # the last table ends the file
+    assert text[start:end].count(old) == 1, old
+    path = tmp_path / "hand.toml"
+    path.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+    return path
+
+
+def test_record_with_stage_gains_reads():
+    table = record.load(HAND)
+    for cell in record.OTA_CELLS:
+        for corner, predicted in table[cell]["predicted"].items():
+            stage1, stage2 = (predicted[key] for key in STAGE_GAINS)
+            assert stage1 + stage2 == pytest.approx(predicted["gain_db"], abs=2e-3), (cell, corner)
+
+
+def test_record_without_stage_gains_reads():
+    """The layout release was written before the gain budget per stage."""
+    table = record.load(LAYOUT_RELEASE)
+    for cell in record.OTA_CELLS:
+        for corner, predicted in table[cell]["predicted"].items():
+            assert not set(STAGE_GAINS) & set(predicted), (cell, corner)
+            assert "gain_db" in predicted
+
+
+@pytest.mark.parametrize("key", STAGE_GAINS)
+def test_record_with_one_stage_gain_reads(tmp_path, key):
+    line = next(line for line in HAND.read_text().split("[ota2.predicted.ss]\n", 1)[1].splitlines()
+                if line.startswith(key))
+    table = record.load(table_copy(tmp_path, "ota2.predicted.ss", line + "\n", ""))
+    assert key not in table["ota2"]["predicted"]["ss"]
+
+
+@pytest.mark.parametrize("value", ['"27.91"', "true", "nan", "[27.91]"])
+def test_stage_gain_not_a_number_refused(tmp_path, value):
+    path = table_copy(tmp_path, "ota1.predicted.tt", "stage1_gain_db       = 27.91\n",
+                          f"stage1_gain_db       = {value}\n")
+    with pytest.raises(record.RecordError, match=re.escape("[ota1.predicted.tt]: stage1_gain_db = ")
+                       + ".* is not a number"):
+        record.load(path)
+
+
+@pytest.mark.parametrize("table, line", [("ota2.predicted.ff", "stage3_gain_db       = 1.0\n"),
+                                         ("ota1.predicted.tt", "gain2_db             = 16.5\n")])
+def test_unknown_key_in_a_predicted_table_refused(tmp_path, table, line):
+    path = table_copy(tmp_path, table, "gm1_s ", line + "gm1_s ")
+    key = line.split()[0]
+    with pytest.raises(record.RecordError, match=re.escape(f"[{table}]: unknown key {key}")):
+        record.load(path)
+
+
+@pytest.mark.parametrize("table, first", [("bias.predicted.tt", "reference_a"), ("ota1.current", "tail_a")])
+def test_stage_gain_outside_an_opamp_prediction_refused(tmp_path, table, first):
+    """The stage gains are optional in an opamp's predicted tables alone."""
+    path = table_copy(tmp_path, table, f"{first} ", f"stage1_gain_db = 27.91\n{first} ")
+    with pytest.raises(record.RecordError, match=re.escape(f"[{table}]: unknown key stage1_gain_db")):
+        record.load(path)
