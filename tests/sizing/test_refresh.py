@@ -123,7 +123,7 @@ def test_pm1_at_a_temperature_condition_just_past_its_guard_exits_non_zero(stand
     ("q_temp",    "reson_ac", "q",       optimise.GUARD_Q_TEMP),
     ("ugf2_temp", "ota2_ac",  "ugf_mhz", optimise.UGF_TEMP_MHZ["ota2"] * handsize.GUARD_BANDWIDTH
                                          * optimise.EXTRACTED_UGF["ota2"]),
-])
+], ids=["q_temp", "ugf2_temp"])
 def test_out_of_reach_row_just_past_its_guard_fails_a_temperature_rows_refresh_alone(stand_in, capsys, variant, key,
                                                                                       bench, figure, bound):
     """A least-area winner neither fails nor keeps a margin of a row marked out_of_reach."""
