@@ -426,23 +426,25 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
                  _bounded("bias_start", START_ERROR_ROW.minimum, START_ERROR_ROW.maximum))
             hold("bias_start_ramp", over(names, "reson_start", "ramp_error_pct"),
                  _bounded("bias_start_ramp", START_RAMP_ROW.minimum, START_RAMP_ROW.maximum))
+    # the rows at more temperatures: each held row alone, so that a variant
+    # needs no figure of a row it does not hold
+    held = set(constraint_names(variant))
     if proven and temperatures:
         names = list(temperatures)
-        hold("q_temp", over(names, "reson_ac", "q"), _bounded("q_temp", GUARD_Q_TEMP))
-        hold("q_ring_temp", over(names, "reson_tran", "q_ring"), _bounded("q_ring_temp", GUARD_Q_RING_TEMP))
+        bounds = {"q_temp": ("reson_ac", "q", GUARD_Q_TEMP), "q_ring_temp": ("reson_tran", "q_ring", GUARD_Q_RING_TEMP)}
         for index, cell in enumerate(OPAMPS, start=1):
-            hold(f"ugf{index}_temp", over(names, f"{cell}_ac", "ugf_mhz"),
-                 _bounded("ugf_temp", UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell]))
-            hold(f"pm{index}_temp", over(names, f"{cell}_ac", "pm_deg"),
-                 _bounded("pm_temp", PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell]))
+            bounds[f"ugf{index}_temp"] = (f"{cell}_ac", "ugf_mhz",
+                                          UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell])
+            bounds[f"pm{index}_temp"] = (f"{cell}_ac", "pm_deg",
+                                         PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell])
+        for name in TEMPERATURE_CONSTRAINTS:
+            if name in held:
+                bench, figure, minimum = bounds[name]
+                hold(name, over(names, bench, figure), _bounded(name, minimum))
     # the start-up cases and the temperature conditions run for a proven
     # candidate only: an unproven trial can't win, and TPE reads them as held
     if not proven:
-        violations.update({name: 0.0 for name in PROVEN_ONLY})
-    held = set(constraint_names(variant))
-    for name in TEMPERATURE_CONSTRAINTS:
-        if name not in held:
-            violations.pop(name, None)
+        violations.update({name: 0.0 for name in PROVEN_ONLY if name in held or name not in TEMPERATURE_CONSTRAINTS})
     if variant == "all-rows":
         hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, NOISE_BOUND_UV))
         hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, F0_SIGMA))
@@ -508,11 +510,12 @@ def objective(shared, trial):
         with shared.lock:
             attempt = max(violations.values()) <= 0 and size < shared.best_proven
         if attempt:
-            # the temperature conditions' ac, then the transient stage everywhere
+            # the temperature conditions' ac, then the transient stage, at
+            # the temperature conditions only where the variant holds q_ring there
             figures.update(evaluate(shared, table, folder, ("ac",), signed_off=(), conditions=TEMPERATURES))
             figures.update({name: {**figures[name], **by_bench} for name, by_bench in
                             evaluate(shared, table, folder, ("transient",),
-                                     conditions=CONDITIONS + TEMPERATURES).items()})
+                                     conditions=ring_conditions(shared.variant)).items()})
             violations = constraints(figures, table, shared.signed_off, proven=True, variant=shared.variant)
             proven = True
             if max(violations.values()) <= 0:
@@ -590,8 +593,24 @@ VARIANT_BENCHES     = {"least-area": (), "all-rows": ("reson_noise",), "temperat
 # Study
 # -----------------------------------------------------------------------------
 def final_figures(shared, table, folder):
-    """{condition: {bench: figures}} of a record on every committed bench, as the constraints read them."""
-    return evaluate(shared, table, folder, ("final",), conditions=CONDITIONS + TEMPERATURES)
+    """{condition: {bench: figures}} of a record on every committed bench, as the constraints read them.
+
+    The temperature conditions run the ac stage's benches, or every bench
+    where the variant holds q_ring there: a ring-down too damped to count
+    would otherwise fail a candidate on a row the variant does not hold.
+    """
+    figures = evaluate(shared, table, folder, ("final",))
+    if "q_ring_temp" in constraint_names(shared.variant):
+        extra = evaluate(shared, table, folder, ("final",), signed_off=(), conditions=TEMPERATURES)
+    else:
+        extra = evaluate(shared, table, folder, ("ac",), signed_off=(), conditions=TEMPERATURES)
+    figures.update(extra)
+    return figures
+
+
+def ring_conditions(variant):
+    """The conditions of the transient stage: the study's, and the temperature ones where the variant holds q_ring."""
+    return CONDITIONS + (TEMPERATURES if "q_ring_temp" in constraint_names(variant) else ())
 
 
 def context(variant, folder, hand=None):
