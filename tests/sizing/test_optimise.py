@@ -475,15 +475,22 @@ def test_temperature_rows_read_their_conditions_alone(key, other, variant):
     assert found[key] <= 0 and found[other] > 0
 
 
+# the rows that read each figure at the temperature conditions
+READERS = {("reson_ac", "q"): "q_temp", ("reson_tran", "q_ring"): "q_ring_temp", ("ota2_ac", "pm_deg"): "pm2_temp"}
+
+
 @pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
 @pytest.mark.parametrize("name", ["tt_at_m40", "ff_at_85"])
-@pytest.mark.parametrize("bench, figure", [("reson_ac", "q"), ("reson_tran", "q_ring"), ("ota2_ac", "pm_deg")])
+@pytest.mark.parametrize("bench, figure", list(READERS))
 def test_missing_temperature_figure_refused_once_proven(name, bench, figure, variant):
-    """Missing at a temperature condition is a fault, never a held row, whichever variant drops the row."""
+    """Missing at a temperature condition is a fault where the variant holds its row, and unread elsewhere."""
     found = figures()
     del found[name][bench][figure]
-    with pytest.raises(corners.CornerError, match=f"{bench}.{figure} at {name}"):
-        violations(found, variant=variant)
+    if READERS[(bench, figure)] in optimise.constraint_names(variant):
+        with pytest.raises(corners.CornerError, match=f"{bench}.{figure} at {name}"):
+            violations(found, variant=variant)
+    else:
+        assert READERS[(bench, figure)] not in violations(found, variant=variant)
 
 
 @pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
@@ -497,7 +504,14 @@ def test_missing_temperature_condition_refused_once_proven(variant):
 @pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
 def test_garbled_temperature_figure_refused(variant):
     with pytest.raises(corners.CornerError, match="tt_at_85"):
-        violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}), variant=variant)
+        violations(figures({("tt_at_85", "ota1_ac", "pm_deg"): float("nan")}), variant=variant)
+    # ugf at the temperature conditions is read by temperature-rows alone
+    if "ugf1_temp" in optimise.constraint_names(variant):
+        with pytest.raises(corners.CornerError, match="tt_at_85"):
+            violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}), variant=variant)
+    else:
+        assert "ugf1_temp" not in violations(figures({("tt_at_85", "ota1_ac", "ugf_mhz"): float("nan")}),
+                                             variant=variant)
 
 
 @pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
@@ -763,11 +777,12 @@ def one_trial(monkeypatch, tmp_path, changes=None, variant="least-area"):
 
 @pytest.mark.parametrize("variant", ["least-area", "temperature-rows"])
 def test_passing_trial_runs_the_temperature_conditions_and_is_proven(monkeypatch, tmp_path, variant):
-    """The temperature conditions' ac stage, then the transient stage at every condition."""
+    """The temperature conditions' ac stage, then the transient stage, at the temperature conditions where q_ring is held there."""
     trial, calls = one_trial(monkeypatch, tmp_path, variant=variant)
     conditions = tuple(optimise.CONDITIONS)
+    ring = conditions + (tuple(TEMPERATURES) if variant == "temperature-rows" else ())
     assert calls == [(("ac",), None, conditions), (("ac",), (), tuple(TEMPERATURES)),
-                     (("transient",), None, conditions + tuple(TEMPERATURES))]
+                     (("transient",), None, ring)]
     assert trial.user_attrs["proven"] and max(trial.user_attrs["violations"].values()) <= 0
     assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names(variant))
     assert list(trial.constraints.values()) == optimise.constraint_values(trial.user_attrs["violations"], variant)
@@ -799,15 +814,18 @@ def test_trial_failing_its_ac_stage_runs_no_more(monkeypatch, tmp_path, variant)
     assert set(trial.user_attrs["violations"]) == set(optimise.constraint_names(variant))
 
 
-def test_final_figures_run_every_condition(monkeypatch, tmp_path):
+@pytest.mark.parametrize("variant, stage", [("least-area", "ac"), ("temperature-rows", "final")])
+def test_final_figures_run_every_condition(monkeypatch, tmp_path, variant, stage):
+    """Every bench at the corners and the study's conditions; at the temperature conditions the ac
+    stage's benches, or every bench where the variant holds q_ring there."""
     calls = []
 
     def evaluate(shared, table, folder, stages=("ac",), signed_off=None, conditions=optimise.CONDITIONS):
         calls.append((stages, signed_off, conditions))
         return {}
     monkeypatch.setattr(optimise, "evaluate", evaluate)
-    optimise.final_figures(None, HAND, tmp_path)
-    assert calls == [(("final",), None, optimise.CONDITIONS + optimise.TEMPERATURES)]
+    optimise.final_figures(types.SimpleNamespace(variant=variant), HAND, tmp_path)
+    assert calls == [(("final",), None, optimise.CONDITIONS), ((stage,), (), optimise.TEMPERATURES)]
 
 
 # -----------------------------------------------------------------------------
