@@ -627,10 +627,15 @@ def context(variant, folder, hand=None):
 
 
 def nearest(trials):
-    """The trial whose worst violation is least; a trial without violations counts as failed."""
+    """The trial whose worst violation is least; a trial without violations counts as failed.
+
+    Proven trials come first where there are any, since an unproven trial
+    reads the rows it never ran as held.
+    """
     if not trials:
         raise OptimiseError("no trials")
-    return min(trials, key=lambda item: max(item.user_attrs.get("violations", {"failed": FAILED}).values()))
+    proven = [item for item in trials if item.user_attrs.get("proven")]
+    return min(proven or trials, key=lambda item: max(item.user_attrs.get("violations", {"failed": FAILED}).values()))
 
 
 def final_check(shared, study):

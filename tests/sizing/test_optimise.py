@@ -899,6 +899,12 @@ def test_nearest_trial_counts_one_without_violations_as_failed(order):
     assert optimise.nearest([trials[i] for i in order]).number == 9
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_trial_is_proven_where_one_is(order):
+    trials = [stand_in(4, 38000.0, worst=0.1, proven=False), stand_in(9, 45000.0, worst=20.0)]
+    assert optimise.nearest([trials[i] for i in order]).number == 9
+
+
 def test_nearest_of_no_trials_refused():
     with pytest.raises(optimise.OptimiseError, match="no trials"):
         optimise.nearest([])
