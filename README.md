@@ -128,9 +128,11 @@ which now judge each opamp's supply current over the IBIAS it receives
 against the winner's planned ratio (`design/supply.toml`). Every fault is
 caught but half_miller_capacitor_q, a listed miss. `doc/resonator.md`,
 `doc/opamp.md` and `doc/sizing.md` give the figures and the runs that made
-them. The behavioural loop model, the hand-over views and the rows at -40
-and 85 C are not built yet. Each open item stands in `signoff/pending` with
-its reason.
+them. The rows at -40 and 85 C at every locked corner are built: pm1 and pm2
+hold there, while q, q_ring, ugf1 and ugf2 are out of reach in this topology,
+with three attempts each (`doc/sizing.md`, section 12), as are the stretch
+rows of opamp gain. The behavioural loop model and the hand-over views are not
+built yet. Each open item stands in `signoff/pending` with its reason.
 
 CI was run on a clean clone restricted to two cores (`taskset -c 0,1` with
 an empty HOME). The first run's clone lay where no `../shared` is, so its

@@ -495,12 +495,24 @@ variant, which records the attempts; the least-area variant holds the rest.
 
 The hand sizing writes each opamp's gain per stage in its predicted tables:
 stage 1 is gm1 over the conductance of the pair, the load and RL, and stage 2
-is gm2 over the conductance of its devices and the resonator's DC load. For
-the hand design at tt, ota1 reads 27.9 dB and 16.5 dB (44.4 dB). On trial 389's
-schematic at tt, `vdb(xdut.x1, xdut.x2)` of ota1_ac reads 26.1 dB for stage 1
-and the whole gain 43.5 dB, so stage 2 gives 17.4 dB; ota2 reads 26.5 and
-20.6 dB (47.0 dB). The test of the gain budget compares the two once on the
-hand design (`tests/sizing/test_gain_budget.py`).
+is gm2 over the conductance of its devices and the resonator's DC load.
+`tests/sizing/test_gain_budget.py` compares them once with the ota benches of
+the hand design at tt, reading stage 1 as `vdb(xdut.x1, xdut.x2)` at 10 Hz.
+The table below gives that comparison, from its run of 2026-12-20.
+
+| Opamp | Stage   | Hand (dB) | ngspice (dB) | Difference (dB) |
+|-------|---------|-----------|--------------|-----------------|
+| ota1  | stage 1 | 27.91     | 26.04        | +1.87           |
+| ota1  | stage 2 | 16.51     | 17.51        | -1.00           |
+| ota1  | whole   | 44.42     | 43.55        | +0.87           |
+| ota2  | stage 1 | 27.91     | 25.98        | +1.93           |
+| ota2  | stage 2 | 16.51     | 18.75        | -2.25           |
+| ota2  | whole   | 44.42     | 44.73        | -0.31           |
+
+The test holds each within 3 dB, so that a model off by a factor of 2 on
+either stage fails. The damping budget of the hand sizing already reads the
+simulated gain at each condition, and the gain is not raised here (section
+12.3), so its model is unchanged.
 
 Stage 1 is set by the PMOS pair at L = 1 um, whose gm/gds at gm/ID 12 is 50
 in the tt table, beside the NMOS load at L = 0.5 um (64). The load is the
