@@ -959,6 +959,18 @@ the resonator datasheet, section 5.2. The findings are listed below.
      - The least-area variant holds the rows in reach; the temperature-rows
        variant holds all six and records the attempts
        (``tests/sizing/test_optimise.py``).
+   * - 52
+     - A ring-down too damped to count its 21 crossings, as at ff and 85 C
+       with q near 10, failed the whole proof of a least-area candidate on a
+       row that variant does not hold.
+     - Each temperature row is computed only where the variant holds it,
+       and the ring-down runs at the temperature conditions, in the proof
+       and in the final run, only where q_ring is held there.
+   * - 53
+     - A run without a winner named as nearest an unproven trial, whose
+       start-up and temperature rows read as held.
+     - The nearest trial is a proven one where any was proven
+       (``tests/sizing/test_optimise.py``).
 
 No fault is added with these rows. The parts they would guard at the other
 temperature, CC and the opamps' devices, are already faulted at the locked
