@@ -545,13 +545,13 @@ and -40 C. gain1 and gain2 are locked stretch rows, which can't carry
 `signoff/pending` with these attempts.
 
 Three attempts were made at the rows at -40 and 85 C. The table below gives
-their best figures; the first two are also the rows' `out_of_reach` records.
+their best figures; the three are also the rows' `out_of_reach` records.
 
-| Attempt | Design                                             | Worst figures                                                            |
-|---------|----------------------------------------------------|--------------------------------------------------------------------------|
-| T1      | trial 389, VCM 0.44 V, own extraction              | q -53.1 at ss -40 C and 14.1 at ff 85 C; ugf 72.3 / 70.5 MHz at ss -40 C |
-| T2      | trial 389 with VCM 0.40 V, schematic               | q 200.6 at ss -40 C but 10.1 at ff 85 C; ugf 96 / 94 MHz at ss -40 C     |
-| T3      | optimiser, temperature-rows variant (section 12.4) | see section 12.4                                                         |
+| Attempt | Design                                             | Worst figures                                                                      |
+|---------|----------------------------------------------------|------------------------------------------------------------------------------------|
+| T1      | trial 389, VCM 0.44 V, own extraction              | q -53.1 at ss -40 C and 14.1 at ff 85 C; ugf 72.3 / 70.5 MHz at ss -40 C           |
+| T2      | trial 389 with VCM 0.40 V, schematic               | q 200.6 at ss -40 C but 10.1 at ff 85 C; ugf 96 / 94 MHz at ss -40 C               |
+| T3      | optimiser, temperature-rows variant (section 12.4) | no candidate; nearest proven trial 57: q -106.8, ugf 89.0 / 80.3 MHz, pm1 64.4 deg |
 
 The analysis is the same for each. At ss and -40 C the pair's source-gate
 drop leaves the tail PMOS about 77 mV at VCM 0.44 V, the tails starve and
@@ -563,3 +563,20 @@ then moves by 19.5 dB (44.3 dB at ss -40 C, 24.8 dB at ff 85 C with VCM
 factor of about 9, more than the window of 1/Q between Q = 23.7 and the
 damping floor of Q = 250 (0.038 wide) holds beside the other terms. No VCM
 and no damping ratio hold both ends; the remedy is the gain of section 12.2.
+
+### 12.4 Optimiser attempt
+
+The third attempt is the optimiser's temperature-rows variant, which holds
+all six rows at the temperature conditions beside every other constraint:
+`python -m lugsize.sizing.optimise --trials 120 --seed 20261222 --jobs 3
+--variant temperature-rows`, written to `build/size/temperature_rows.json`
+on 2026-12-20. It took 22.4 min for 120 trials on 3 workers, 33.39 s per
+evaluation on one core, with 4,860 bench runs; no trial failed to simulate.
+Two trials held every constraint at the corners and the study's conditions
+and ran the temperature conditions, and neither held them. The nearest,
+trial 57 (38,917 um2, VCM 0.41 V), missed q_temp by 130.5 (q -106.8 against
+its guard of 23.7), q_ring_temp by 129.8, ugf2_temp by 24.2 MHz, ugf1_temp
+by 14.2 MHz and pm1_temp by 3.4 degrees. An earlier run of the same command,
+before the nearest trial was taken among the proven ones, proved 13 trials:
+the least miss was ugf2_temp by 27.6 MHz and the other twelve missed q_temp
+or q_ring_temp by 92 to 216, each a negative Q at a temperature condition.
