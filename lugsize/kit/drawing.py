@@ -99,6 +99,7 @@ VIA1_SIZE            = 260
 VIA2_SIZE            = 280
 VIA3_SIZE            = 320
 VIA_END              = 50     # wire past a via along its length
+VIA2_SPACING         = 120    # between via2 contacts (via2.2 less twice via2.4)
 METAL2_SPACING       = 140
 METAL3_SPACING       = 300
 METAL4_SPACING       = 300

@@ -65,6 +65,7 @@ STUB_SPACE    = drawing.METAL3_SPACING
 LABEL_LENGTH  = 1000
 VIA_REACH     = drawing.VIA2_SIZE // 2 + drawing.VIA_END
 STUB_CLEAR    = 2 * VIA_REACH + drawing.METAL3_SPACING   # track to track where stubs face each other
+VIA2_PITCH    = drawing.VIA2_SIZE + drawing.VIA2_SPACING
 
 
 # -----------------------------------------------------------------------------
@@ -301,11 +302,18 @@ def channel(pins, base, pairs=(), ports=()):
         y = track_y[net]
         rects.append(("metal2", Box(low, y - _width(net) // 2, high, y + _width(net) // 2)))
         lengths[net] += high - low
-    for pin in pins:
+    # one via for pins of a net closer than the via pitch, bridged on metal 3
+    kept = {}
+    for pin in sorted(pins, key=lambda pin: (pin.net, pin.x)):
         y = track_y[pin.net]
         low, high = sorted((pin.y, y + (VIA_REACH if pin.up else -VIA_REACH)))
         rects.append(("metal3", Box(pin.x - STUB_WIDTH // 2, low, pin.x + STUB_WIDTH // 2, high)))
+        last = kept.get(pin.net)
+        if last is not None and pin.x - last < VIA2_PITCH:
+            rects.append(("metal3", Box(last - STUB_WIDTH // 2, y - VIA_REACH, pin.x + STUB_WIDTH // 2, y + VIA_REACH)))
+            continue
         vias.append(("via2", pin.x, y))
+        kept[pin.net] = pin.x
     return rects, vias, top, track_y, lengths, spans
 
 
