@@ -144,6 +144,23 @@ def test_channel_equalises_pairs_in_both_orders():
         assert lengths["p"] == lengths["n"]
 
 
+@pytest.mark.parametrize("gap, vias", [(topcell.VIA2_PITCH - 1, 2), (topcell.VIA2_PITCH, 3)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_close_pins_of_a_net_share_one_via(gap, vias, order):
+    """Pins of a net closer than the via pitch (295 nm apart in trial 375's top cell) get one via2
+    and a metal 3 bridge at the track; at the pitch each pin keeps its own."""
+    close = [Pin("a", 1000, 0, 400, True), Pin("a", 1000 + gap, 0, 400, True)]
+    pins = [close[i] for i in order] + [Pin("a", 9000, 0, 400, True)]
+    rects, placed, _, track_y, _, _ = topcell.channel(pins, 0)
+    assert len(placed) == vias
+    centres = sorted(x for _, x, _ in placed)
+    assert all(right - left >= topcell.VIA2_PITCH for left, right in zip(centres, centres[1:]))
+    if vias == 2:
+        bridge = [box for layer, box in rects if layer == "metal3" and box.x0 <= 1000 - topcell.STUB_WIDTH // 2
+                  and box.x1 >= 1000 + gap + topcell.STUB_WIDTH // 2 and box.y0 < track_y["a"] < box.y1]
+        assert bridge
+
+
 def test_channel_refuses_a_net_with_one_pin():
     with pytest.raises(LayoutError, match="only one pin"):
         topcell.channel([Pin("a", 0, 0, 400, True), Pin("a", 900, 0, 400, True), Pin("b", 3000, 0, 400, True)], 0)
