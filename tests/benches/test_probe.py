@@ -328,7 +328,10 @@ def test_flat_copy_op_equals_schematic(tmp_path, corner_includes):
         output = bench.run_deck(after_op(text, []), tmp_path / label, "reson_op")
         found[label] = (bench.figures(output, OP_FIGURES), {group: len(devices) for group, devices in chosen.items()})
     assert found["schematic"][1] == {"tail1_a": 1, "tail2_a": 1, "reference_a": 1, "startup_a": 2}
-    assert found["flat"][1] == {"tail1_a": 64, "tail2_a": 64, "reference_a": 6, "startup_a": 2}
+    # one finger a tail unit (m of each tail in the committed cells) and six of the reference
+    tails = {name: int(re.search(r"(?m)^XM5 .* m=(\d+)", (ROOT / "cells" / f"{name}.spice").read_text())[1])
+             for name in ("ota1", "ota2")}
+    assert found["flat"][1] == {"tail1_a": tails["ota1"], "tail2_a": tails["ota2"], "reference_a": 6, "startup_a": 2}
     for figure in OP_FIGURES:
         assert found["flat"][0][figure] == pytest.approx(found["schematic"][0][figure], rel=1e-4), figure
 

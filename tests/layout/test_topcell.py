@@ -255,8 +255,7 @@ def test_committed_resonator_plan():
     assert [label[0] for label in layout.labels] == ["VDD", "VSS", "VCM", "INP", "INN", "OUT1P", "OUT1N", "OUT2P", "OUT2N"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss layout:resonator_vg2_pair: vg2n's shared track is hemmed in "
-                                       "on both sides, so _carry can't lengthen it (53.70 against 59.16 um)")
 def test_committed_resonator_vg2_pair_equal():
+    # trial 389's plan hemmed vg2n's track in on both sides (53.70 against 59.16 um); trial 375's carries it on
     layout = _committed_plan()
     assert layout.lengths["vg2n"] == layout.lengths["vg2p"]

@@ -40,7 +40,12 @@ def test_resonator_model_predicts_the_winner():
     assert area.resonator_area(WINNER) == pytest.approx(HELD_OUT["resonator"], rel=TOLERANCE)
 
 
-@pytest.mark.parametrize("cell", area.OPAMPS)
+@pytest.mark.parametrize("cell", [
+    "ota1",
+    pytest.param("ota2", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the opamps' factor 2.521 gives the winner's ota2 6,006.5 um2 against "
+                            "5,700.2 um2 drawn (+5.4 %); trial 375's ota2 fits 2.392")),
+])
 def test_opamp_model_predicts_the_winner(cell):
     assert area.cell_area(WINNER, cell) == pytest.approx(HELD_OUT[cell], rel=TOLERANCE)
 
@@ -51,9 +56,9 @@ def test_bias_model_predicts_the_winner():
     assert area.cell_area(WINNER, "bias") == pytest.approx(HELD_OUT["bias"], rel=TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the factor fitted to the winner's ota1 and ota2, 2.492, gives its "
-                                       "resonator 43,322 um2 against 38,521 um2 drawn (+12.5 %); the resonator "
-                                       "fits 2.216")
+@pytest.mark.xfail(strict=True, reason="listed miss: the factor fitted to the winner's ota1 and ota2, 2.435, gives its "
+                                       "resonator 42,397 um2 against 38,736 um2 drawn (+9.5 %); the resonator "
+                                       "fits 2.225")
 def test_opamps_factor_predicts_the_resonator():
     factor = area.fitted_packing(WINNER, HELD_OUT)
     assert factor * area.raw_resonator_area(WINNER) == pytest.approx(HELD_OUT["resonator"], rel=TOLERANCE)

@@ -31,10 +31,15 @@ PM1_BOUND  = 55.0 + handsize.GUARD_PHASE_DEG + optimise.EXTRACTED_PM["ota1"]
 # Stand-ins
 # -----------------------------------------------------------------------------
 def bench_figures(changes=None):
-    """The winner's figures with ota2's ugf moved; changes as {(condition, bench, figure): value}."""
+    """The winner's figures with ota2's ugf moved; changes as {(condition, bench, figure): value}.
+
+    A least-area winner ran no ring-down at the temperature conditions, so a
+    stand-in q_ring, its ac q, stands in where a temperature-rows refresh reads one.
+    """
     found = copy.deepcopy(WINNER["figures"])
     for by_bench in found.values():
         by_bench["ota2_ac"]["ugf_mhz"] *= UGF_MOVE
+        by_bench.setdefault("reson_tran", {"q_ring": by_bench["reson_ac"]["q"]})
     for (name, bench, figure), value in (changes or {}).items():
         found[name][bench][figure] = value
     return found

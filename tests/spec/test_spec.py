@@ -270,7 +270,9 @@ def test_attempts_read_as_committed():
     for name in OUT_OF_REACH:
         attempts = found.row(name).out_of_reach
         assert isinstance(attempts, tuple) and attempts == tuple(committed[name]), name
-        assert len(attempts) == 2 and all(item.startswith("trial 389") for item in attempts), name
+        # trial 389 on its extraction, with VCM 0.40 V, and the optimiser's temperature-rows variant
+        assert len(attempts) == 3 and all(item.startswith("trial 389") for item in attempts[:2]), name
+        assert attempts[2].startswith("optimiser, temperature-rows variant"), name
     for name in ("pm1_temp", "pm2_temp", "q", "bias_start"):
         assert found.row(name).out_of_reach == (), name
     assert [row.name for row in found.rows.values() if row.out_of_reach] == list(OUT_OF_REACH)

@@ -148,9 +148,9 @@ capacitor grid and the bias cell over it. Each net has one metal 2 track
 and each pin a metal 3 stub. The two nets of each differential pair
 (INP/INN, OUT1P/OUT1N, OUT2P/OUT2N, the virtual grounds and the RZ nodes)
 are made equal in drawn length by carrying the shorter track on past its
-last pin, as the grid's own channel does for its tracks. In trial 389's plan
-vg2n's track is hemmed in on both sides and stays at 53.7 um against vg2p's
-59.2 um (`signoff/pending`). The capacitors' top plates (metal 4) are the
+last pin, as the grid's own channel does for its tracks. In trial 375's plan
+every pair is equal, vg2n and vg2p too, which trial 389's plan could not
+make equal (53.7 against 59.2 um). The capacitors' top plates (metal 4) are the
 virtual grounds. The dummy units have both plates on VSS. Ports are labelled
 on metal 2 at the channel's left end.
 
