@@ -103,7 +103,7 @@ class Row:
     unit:    str = field(default="", compare=False)
     project: bool = field(default=False, compare=False)
     temperatures: tuple | None = None        # at = {temp = [...]}
-    out_of_reach: tuple = field(default=(), compare=False)   # records of the attempts
+    out_of_reach: tuple = field(default=(), compare=False)   # paths of the attempts' records
 
 
 # -----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ import tomllib
 import pytest
 
 from lugsize import spec
+from conftest import ROOT
 
 LIMITS   = spec.LIMITS.read_text()
 PROJECT  = spec.PROJECT.read_text()
@@ -271,8 +272,8 @@ def test_attempts_read_as_committed():
         attempts = found.row(name).out_of_reach
         assert isinstance(attempts, tuple) and attempts == tuple(committed[name]), name
         # trial 389 on its extraction, with VCM 0.40 V, and the optimiser's temperature-rows variant
-        assert len(attempts) == 3 and all(item.startswith("trial 389") for item in attempts[:2]), name
-        assert attempts[2].startswith("optimiser, temperature-rows variant"), name
+        assert attempts == tuple(f"doc/attempts/temperature_rows_{index}.md" for index in (1, 2, 3)), name
+        assert len({(ROOT / path).read_text() for path in attempts}) == 3, name
     for name in ("pm1_temp", "pm2_temp", "q", "bias_start"):
         assert found.row(name).out_of_reach == (), name
     assert [row.name for row in found.rows.values() if row.out_of_reach] == list(OUT_OF_REACH)
