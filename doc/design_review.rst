@@ -971,6 +971,19 @@ the resonator datasheet, section 5.2. The findings are listed below.
        start-up and temperature rows read as held.
      - The nearest trial is a proven one where any was proven
        (``tests/sizing/test_optimise.py``).
+   * - 54
+     - Trial 375's top cell drew two pairs of via2 of one net 295 and 370 nm
+       apart on a channel track, under the via2 spacing (drc via2.2 at
+       (68.25, 7.05) and (154.33, 1.8) um).
+     - The channel router gives pins of a net closer than the via pitch one
+       via2 and bridges them on metal 3 (``tests/layout/test_topcell.py``).
+   * - 55
+     - The fault patches of the sizing record carry the line numbers and
+       values of the committed winner, so a new winner leaves them unable
+       to apply.
+     - They were rewritten for trial 375's record, with the figures their
+       headers give (the hand sums 36 to 71 and 36 to 62.4, CC's length
+       12.9 to 6.375 um).
 
 No fault is added with these rows. The parts they would guard at the other
 temperature, CC and the opamps' devices, are already faulted at the locked

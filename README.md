@@ -108,7 +108,7 @@ The other folders are listed below.
 | `design/`     | `settings.toml`, the project's own settings, `hand.toml`, the hand sizing record, `winner.json`, the optimiser's winner, `supply.toml`, its planned supply ratios, `parasitics.toml`, the resonator's wiring at the opamp ports, and `drawn_area.toml`, the drawn outlines |
 | `signoff/`    | `resonator.toml`, the locked `resonator.limits.toml`, `pending`    |
 | `tests/`      | pytest tests by stage (`flow/` for the fault patches, the rebuilt views and the stage order), `cases/` (inputs written here), `fixtures/` (files taken from a tool run: signoff sim's values.csv), `faults/` (the fault patches) |
-| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review |
+| `doc/`        | datasheets of the opamps and the resonator, the sizing runs, the temperature study, the design review, and in `attempts/` the records of the attempts at rows out of reach |
 
 `signoff/resonator.limits.toml` is an equal copy of the locked specification,
 made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

@@ -563,7 +563,8 @@ and -40 C. gain1 and gain2 are locked stretch rows, which can't carry
 `signoff/pending` with these attempts.
 
 Three attempts were made at the rows at -40 and 85 C. The table below gives
-their best figures. Each has a short record in `doc/attempts/`, and the four rows name the three records in their `out_of_reach`.
+their best figures. Each has a short record in `doc/attempts/`, and the four
+rows name the three records in their `out_of_reach`.
 
 | Attempt | Design                                             | Worst figures                                                                      |
 |---------|----------------------------------------------------|------------------------------------------------------------------------------------|
