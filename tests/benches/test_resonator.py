@@ -257,6 +257,27 @@ def test_ring_down_measure_on_known_tank(sign, tmp_path):
     assert found["q_ring"] == pytest.approx(sign * TANK_Q, rel=0.05)
 
 
+def test_ring_down_measure_about_an_offset(tmp_path):
+    """A heavily damped ring about a small differential offset, as trial 375's
+    extraction rang at ff and 85 C (q 14, an offset a seventh of the early
+    swing; here 4 mV against about 29 mV): its crossings of 0
+    end before the 21st, and those of the late window's midpoint do not."""
+    quality, offset = 14.0, 4e-3
+    omega = 2 * math.pi * TANK_F0_HZ
+    text = "\n".join([
+        "* known answer: damped parallel RLC tank behind an offset",
+        f"IDRIVE out1n tank dc 0 pwl(0 0 5n {TANK_STEP_A})",
+        f"RTANK  tank out1n {quality * omega * TANK_L_H!r}",
+        f"LTANK  tank out1n {TANK_L_H!r}",
+        f"CTANK  tank out1n {1 / (omega ** 2 * TANK_L_H)!r}",
+        f"VOFF   out1p tank dc {offset!r}",
+        "VHOLD  out1n 0 0",
+        control("reson_tran"), ".end"]) + "\n"
+    found = run(text, tmp_path, ["ring_f0_mhz", "q_ring"])
+    assert 1e6 * found["ring_f0_mhz"] == pytest.approx(TANK_F0_HZ, rel=0.01)
+    assert found["q_ring"] == pytest.approx(quality, rel=0.05)
+
+
 def test_noise_integral_on_divider(tmp_path):
     """Two equal resistors halve the input: 4kT (R1 + R2) referred to it."""
     text = "\n".join([

@@ -128,14 +128,15 @@ passive floor of 10,186 um2 at 5 MIM units a capacitor.
 The winner's figures are listed below, at the signed-off corners and at the study's four
 conditions, where the xhigh_po body drift is applied. They come from `python -m
 lugsize.sizing.optimise --refresh design/winner.json` of 2026-12-20, which reran the winner's
-record because the opamp benches add the resonator's wiring capacitance at the opamp ports from
-design/parasitics.toml, which the winner's layout changed after the run.
+record because reson_tran counts the ring's crossings of the late window's midpoint, since a
+small differential offset of the extraction ended the zero crossings of a heavily damped ring at
+ff and 85 C.
 
 | Figure      | tt        | ss        | ff        | high_cold | high_hot  | low_hot   | low_cold  |
 |-------------|-----------|-----------|-----------|-----------|-----------|-----------|-----------|
 | f0 MHz      |     5.062 |     3.879 |     6.808 |     3.282 |     4.503 |     7.612 |     5.834 |
 | q           |      34.8 |      29.6 |      47.7 |      45.9 |      21.2 |      21.2 |      92.8 |
-| q_ring      |      34.5 |      30.0 |      47.9 |      45.0 |      21.4 |      21.5 |      93.0 |
+| q_ring      |      34.5 |      30.0 |      47.9 |      45.0 |      21.4 |      21.4 |      93.0 |
 | current mA  |     0.799 |     0.761 |     0.768 |     0.382 |     1.042 |     1.392 |     0.518 |
 | ugf1 MHz    |     191.5 |     152.0 |     236.8 |     113.5 |     175.5 |     232.4 |     171.5 |
 | ugf2 MHz    |     220.1 |     181.7 |     252.3 |     118.1 |     226.6 |     264.8 |     165.6 |
