@@ -984,6 +984,14 @@ the resonator datasheet, section 5.2. The findings are listed below.
      - They were rewritten for trial 375's record, with the figures their
        headers give (the hand sums 36 to 71 and 36 to 62.4, CC's length
        12.9 to 6.375 um).
+   * - 56
+     - On trial 375's extraction at ff and 85 C the ring-down settles about
+       a differential offset of 0.42 mV, so its zero crossings end before
+       the 21st and q_ring_temp gave no value there.
+     - reson_tran counts the crossings of the late window's midpoint
+       (``tests/benches/test_resonator.py`` rings a tank with Q = 14 behind
+       a 4 mV offset; the zero-crossing measure failed on it). The winner
+       was refreshed; q_ring moved by at most 0.23 %, at low_hot.
 
 No fault is added with these rows. The parts they would guard at the other
 temperature, CC and the opamps' devices, are already faulted at the locked

@@ -116,23 +116,24 @@ made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 ## 4. Status
 
 `make size` sized the resonator for least area into `design/winner.json`
-(trial 389 of the rerun after the layout's extraction), and the committed
-cells are its record. All four cells are drawn and clean in drc and lvs.
-signoff simulates every bench on the "rc" extraction, and for ota1, ota2 and
-the resonator on the project's own extraction (`make extracted`): Magic's
-netlist less the metal 4 over metal 3 that Magic's sky130 deck counts inside
-each MIM unit, where the capm plate stands in silicon. On it every binding
-row of the resonator and every project row is met at tt, ss and ff and over
-40 mismatch samples, among them f0 (5.005 MHz at tt) and the supply rows,
-which now judge each opamp's supply current over the IBIAS it receives
-against the winner's planned ratio (`design/supply.toml`). Every fault is
-caught but half_miller_capacitor_q, a listed miss. `doc/resonator.md`,
-`doc/opamp.md` and `doc/sizing.md` give the figures and the runs that made
-them. The rows at -40 and 85 C at every locked corner are built: pm1 and pm2
-hold there, while q, q_ring, ugf1 and ugf2 are out of reach in this topology,
-with three attempts each (`doc/sizing.md`, section 12), as are the stretch
-rows of opamp gain. The behavioural loop model and the hand-over views are not
-built yet. Each open item stands in `signoff/pending` with its reason.
+(trial 375 of the rerun that holds the rows at -40 and 85 C that are in
+reach), and the committed cells are its record. All four cells are drawn and
+clean in drc and lvs. signoff simulates every bench on the "rc" extraction,
+and for ota1, ota2 and the resonator on the project's own extraction (`make
+extracted`): Magic's netlist less the metal 4 over metal 3 that Magic's
+sky130 deck counts inside each MIM unit, where the capm plate stands in
+silicon. On it every binding row of the resonator and every project row at
+the locked corners is met at tt, ss and ff and over 40 mismatch samples,
+among them f0 (5.036 MHz at tt) and the supply rows, which judge each
+opamp's supply current over the IBIAS it receives against the winner's
+planned ratio (`design/supply.toml`). Every fault is caught but
+half_miller_capacitor_q, a listed miss. `doc/resonator.md`, `doc/opamp.md`
+and `doc/sizing.md` give the figures and the runs that made them. The rows
+at -40 and 85 C at every locked corner are built: pm1 and pm2 hold there,
+while q, q_ring, ugf1 and ugf2 are out of reach in this topology, with three
+attempts each (`doc/sizing.md`, section 12), as are the stretch rows of
+opamp gain. The behavioural loop model and the hand-over views are not built
+yet. Each open item stands in `signoff/pending` with its reason.
 
 CI was run on a clean clone restricted to two cores (`taskset -c 0,1` with
 an empty HOME). The first run's clone lay where no `../shared` is, so its

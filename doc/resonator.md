@@ -156,38 +156,37 @@ on metal 2 at the channel's left end.
 
 ## 5. Results
 
-The table below gives the resonator's rows in the sign-off run of the
-own-extraction release, with f0, q and q_ring of the schematic (the
-winner's own figures) beside them. The run is `signoff run
-signoff/resonator.toml` inside `make check` of the two-core CI run on commit
-3aa5472 (signoff 1.6c, 2026-12-20). Every cell was drawn and extracted
-"rc", and ota1, ota2 and the resonator were simulated on their own
+The table below gives the resonator's rows in the sign-off run of trial 375,
+with f0, q and q_ring of the schematic (the winner's own figures) beside
+them. The run is `make rebuilt signoff` on commit 782ca2e (signoff 1.6c,
+2026-12-20), on this machine with eight cores. Every cell was drawn and
+extracted "rc", and ota1, ota2 and the resonator were simulated on their own
 extraction of section 5.1. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row                   | Limit            | tt             | ss      | ff      | schematic tt / ss / ff |
 |-----------------------|------------------|----------------|---------|---------|------------------------|
-| f0 (MHz)              | 4.85 to 5.15, tt | 5.005          |         |         | 5.045                  |
-| f0_corners (MHz)      | stretch          |                | 3.837   | 6.724   | 3.866 / 6.785          |
-| f0_mc (MHz)           | 4.85 to 5.15     | 4.958 to 5.049 |         |         |                        |
-| f0_sigma              | <= 0.01, stretch | 0.0046         |         |         |                        |
-| q                     | >= 20            | 42.8           | 34.1    | 71.5    | 37.3 / 31.3 / 52.9     |
-| q_mc                  | >= 20            | 28.1 to 85.3   |         |         |                        |
-| q_ring                | >= 20            | 42.8           | 34.2    | 71.5    | 37.6 / 31.7 / 52.8     |
-| current (mA)          | <= 1.5           | 0.759          | 0.728   | 0.724   |                        |
-| noise (uV rms)        | <= 30, stretch   | 25.4           | 29.9    | 21.5    |                        |
-| bias_start (%)        | -5 to 5          | -0.0058        | 0.0026  | 0.0080  |                        |
-| bias_start_ramp (%)   | -5 to 5          | 0.0000         | -0.0002 | -0.0219 |                        |
-| bias_start_branch (%) | <= 1             | 0.35           | 0.37    | 0.26    |                        |
-| area (um2)            | <= 40,000        | 38,521         |         |         |                        |
+| f0 (MHz)              | 4.85 to 5.15, tt | 5.036          |         |         | 5.062                  |
+| f0_corners (MHz)      | stretch          |                | 3.859   | 6.771   | 3.879 / 6.808          |
+| f0_mc (MHz)           | 4.85 to 5.15     | 4.979 to 5.076 |         |         |                        |
+| f0_sigma              | <= 0.01, stretch | 0.0049         |         |         |                        |
+| q                     | >= 20            | 34.2           | 28.7    | 48.9    | 34.8 / 29.6 / 47.7     |
+| q_mc                  | >= 20            | 24.9 to 96.0   |         |         |                        |
+| q_ring                | >= 20            | 34.5           | 29.0    | 48.7    | 34.5 / 30.0 / 47.9     |
+| current (mA)          | <= 1.5           | 0.787          | 0.752   | 0.754   |                        |
+| noise (uV rms)        | <= 30, stretch   | 25.0           | 29.5    | 21.3    |                        |
+| bias_start (%)        | -5 to 5          | 0.0065         | 0.0043  | -0.0043 |                        |
+| bias_start_ramp (%)   | -5 to 5          | 0.0000         | 0.0000  | 0.0042  |                        |
+| bias_start_branch (%) | <= 1             | 0.30           | 0.32    | 0.21    |                        |
+| area (um2)            | <= 40,000        | 38,736         |         |         |                        |
 
-Every binding row and every project row is met at tt, ss and ff and in every
-mismatch sample. Of the stretch rows, noise is met at every corner (29.9 uV
-rms at ss), f0_sigma is met, and area_half and f0_corners are not
-(`signoff/pending`). Every fault but half_miller_capacitor_q is caught. That
-one stays a listed miss, since q with ota1's CC halved stays above 20: 23.5,
-21.1 and 28.6 at tt, ss and ff in the same run's fault runs (Design review
-of lugsize, section 7). `make mc N=...` draws more mismatch
-samples on the same netlists (mismatch samples of f0 and q).
+Every binding row and every project row at the locked corners is met at tt,
+ss and ff and in every mismatch sample. Of the stretch rows, noise is met at
+every corner (29.5 uV rms at ss), f0_sigma is met, and area_half and
+f0_corners are not (`signoff/pending`). Every fault but
+half_miller_capacitor_q is caught. That one stays a listed miss, since q with
+ota1's CC halved stays above 20 (Design review of lugsize, section 7). `make
+mc N=...` draws more mismatch samples on the same netlists (mismatch samples
+of f0 and q).
 
 ### 5.1 Own extraction
 
@@ -236,17 +235,31 @@ at ss 85 C and ff -40 C repeat the locked corners.
 | pm1_temp (deg)   | >= 55 | 65.7     | 64.0    | 68.7     | 67.0    | 60.2     | 63.8    |
 | pm2_temp (deg)   | >= 55 | 73.9     | 63.5    | 78.2     | 70.0    | 64.4     | 59.6    |
 
-Both pm rows are met everywhere. q and q_ring miss at ss -40 C, where the
-resonator's poles lie in the right half-plane, and at ff 85 C, where they are
-damped past Q = 20; ugf1 and ugf2 miss at ss -40 C. The schematic of trial 389
-shows why, in `signoff sim ... --at temp=-40,85` runs of reson_op and ota1_op
-on the same day. At ss -40 C the input pair's source-gate drop leaves the
-tail PMOS 77 mV of drain-source voltage at VCM 0.44 V, so the tails fall to
-31 and 24 uA (79 and 60 uA at ss 85 C) and the whole current to 0.32 mA.
-At ff 85 C the constant-gm reference raises the current to 1.42 mA and the
-opamps' gain falls to 25 to 35 dB, so the finite-gain term of the damping
-budget grows. The four missed rows are marked out of reach with their
-attempts (Least-area sizing of the resonator, section 12).
+The same rows on trial 375, the winner of the rerun that holds pm1 and pm2
+at these conditions, are given below, from the sign-off run of the table
+above.
+
+| Row              | Limit | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|------------------|-------|----------|---------|----------|---------|----------|---------|
+| q_temp           | >= 20 | 88.1     | 20.5    | -73.9    | 28.7    | 48.9     | 11.1    |
+| q_ring_temp      | >= 20 | 88.3     | 20.8    | -73.1    | 29.0    | 48.7     | 11.1    |
+| ugf1_temp (MHz)  | >= 80 | 135.5    | 169.9   | 77.7     | 136.3   | 206.7    | 184.2   |
+| ugf2_temp (MHz)  | >= 80 | 135.3    | 206.1   | 70.8     | 159.0   | 218.4    | 247.2   |
+| pm1_temp (deg)   | >= 55 | 67.4     | 64.6    | 70.7     | 68.3    | 61.0     | 63.8    |
+| pm2_temp (deg)   | >= 55 | 74.4     | 62.6    | 79.1     | 69.3    | 64.2     | 58.7    |
+
+In both runs both pm rows are met everywhere, trial 375's pm2 by 3.7 degrees
+at ff 85 C. q and q_ring miss at ss -40 C, where the resonator's poles lie
+in the right half-plane, and at ff 85 C, where they are damped past Q = 20;
+ugf1 and ugf2 miss at ss -40 C. The schematic of trial 389 shows why, in
+`signoff sim ... --at temp=-40,85` runs of reson_op and ota1_op on the same
+day. At ss -40 C the input pair's source-gate drop leaves the tail PMOS 77
+mV of drain-source voltage at VCM 0.44 V, so the tails fall to 31 and 24 uA
+(79 and 60 uA at ss 85 C) and the whole current to 0.32 mA. At ff 85 C the
+constant-gm reference raises the current to 1.42 mA and the opamps' gain
+falls to 25 to 35 dB, so the finite-gain term of the damping budget grows.
+The four missed rows are marked out of reach with their attempts (Least-area
+sizing of the resonator, section 12).
 
 ## 6. Benches
 
