@@ -164,7 +164,8 @@ def table_line(lines, key):
 
 def test_opamp_sizing_from_record(winner):
     cells = table_line(datasheet.opamp_block(winner, SOURCE), "input_pair")
-    assert cells == ["input_pair", "XM1, XM2", "pfet_01v8_lvt", "4.63", "1", "24", "4.61", "1", "18"]
+    # trial 375's record
+    assert cells == ["input_pair", "XM1, XM2", "pfet_01v8_lvt", "4.68", "1", "24", "4.67", "1", "18"]
 
 
 @pytest.mark.parametrize("cell, key, field, changed, column", [
@@ -184,15 +185,15 @@ def test_opamp_sizing_follows_a_changed_value(winner, cell, key, field, changed,
 
 def test_opamp_ibias_follows_the_record(winner):
     winner["ota2"]["ibias_a"] = 12.34e-6
-    assert table_line(datasheet.opamp_block(winner, SOURCE), "IBIAS, uA")[2:] == ["14.46", "12.34"]
+    assert table_line(datasheet.opamp_block(winner, SOURCE), "IBIAS, uA")[2:] == ["13.92", "12.34"]
 
 
 def test_resonator_sizing_follows_a_changed_value(winner):
     winner["resonator"]["damping_resistor"]["positive_units"] = 12
     winner["resonator"]["damping_resistor"]["negative_units"] = 12
     cells = table_line(datasheet.resonator_block(winner, SOURCE), "resonator.damping_resistor")
-    assert cells[3:6] == ["1.41", "19.8", "12"]
-    assert cells[6] == f"{12 * passives.unit_resistance('1p41', 19.8) / 1e3:.4g} kOhm"
+    assert cells[3:6] == ["1.41", "19.94", "12"]
+    assert cells[6] == f"{12 * passives.unit_resistance('1p41', 19.94) / 1e3:.4g} kOhm"
 
 
 def test_unequal_sides_both_written(winner):

@@ -8,23 +8,23 @@
 
 ## 1. Run
 
-This document and `doc/mc_histogram.png` were written by `lugsize.checks.mc`, run as
-`make mc N=40` on 2026-12-20. signoff sim simulated 40 mismatch samples of the
-extracted resonator in the AC bench `benches/reson_ac.sp`, and every figure
-below is read from its `spec/values.csv`. signoff judges the rows f0_mc, q_mc
-and f0_sigma in its own run, and this document judges none of them. The run is
-described in the following table.
+This document and `doc/mc_histogram.png` were written by `lugsize.checks.mc`,
+run as `make mc N=40` on 2026-12-20. signoff sim simulated 40 mismatch samples
+of the extracted resonator in the AC bench `benches/reson_ac.sp`, and every
+figure below is read from its `spec/values.csv`. signoff judges the rows
+f0_mc, q_mc and f0_sigma in its own run, and this document judges none of
+them. The run is described in the following table.
 
 | Item       | Value |
 |------------|-------|
-| Command    | `make mc N=40`, which runs `python -m lugsize.mc --samples 40 --jobs 6` |
-| Simulation | `signoff sim signoff/resonator.toml reson_ac --corner tt --samples 40 -j 6 --out build/mc/signoff` |
+| Command    | `make mc N=40`, which runs `python -m lugsize.checks.mc --samples 40 --jobs 4` |
+| Simulation | `signoff sim signoff/resonator.toml reson_ac --corner tt --samples 40 -j 4 --out build/mc/signoff` |
 | Tool       | signoff 1.6c |
 | Netlist    | extracted (values.csv netlist column: layout) |
 | Samples    | 40 |
 | Corner     | tt: process tt, 1.2 V, 27 C |
 | Seeds      | fixed by signoff sim, as the command gives no --seed |
-| Nominal    | f0 5.0048 MHz, q 42.8, the same bench without mismatch |
+| Nominal    | f0 5.0361 MHz, q 34.2, the same bench without mismatch |
 
 ## 2. Summary
 
@@ -34,8 +34,8 @@ it.
 
 | Figure   | Row   | Mean     | Sigma    | Least    | Greatest |
 |----------|-------|----------|----------|----------|----------|
-| f0 (MHz) | f0_mc |   5.0050 |   0.0228 |   4.9579 |   5.0489 |
-| q        | q_mc  |     45.9 |     12.9 |     28.1 |     85.2 |
+| f0 (MHz) | f0_mc |   5.0302 |   0.0245 |   4.9791 |   5.0761 |
+| q        | q_mc  |     38.6 |     13.7 |     24.9 |     96.1 |
 
 ## 3. Histogram of f0
 
@@ -44,16 +44,16 @@ the following table counts them.
 
 | Bin of f0 (MHz)  | Samples | Histogram                                |
 |------------------|---------|------------------------------------------|
-| [4.9579, 4.9670) |       3 | ###                                      |
-| [4.9670, 4.9761) |       2 | ##                                       |
-| [4.9761, 4.9852) |       4 | ####                                     |
-| [4.9852, 4.9943) |       4 | ####                                     |
-| [4.9943, 5.0034) |       2 | ##                                       |
-| [5.0034, 5.0125) |       7 | #######                                  |
-| [5.0125, 5.0216) |      10 | ##########                               |
-| [5.0216, 5.0307) |       5 | #####                                    |
-| [5.0307, 5.0398) |       1 | #                                        |
-| [5.0398, 5.0489] |       2 | ##                                       |
+| [4.9791, 4.9888) |       4 | ####                                     |
+| [4.9888, 4.9985) |       2 | ##                                       |
+| [4.9985, 5.0082) |       0 |                                          |
+| [5.0082, 5.0179) |       7 | #######                                  |
+| [5.0179, 5.0276) |       2 | ##                                       |
+| [5.0276, 5.0373) |       6 | ######                                   |
+| [5.0373, 5.0470) |       9 | #########                                |
+| [5.0470, 5.0567) |       5 | #####                                    |
+| [5.0567, 5.0664) |       4 | ####                                     |
+| [5.0664, 5.0761] |       1 | #                                        |
 
 ## 4. Histogram of q
 
@@ -62,16 +62,16 @@ the following table counts them.
 
 | Bin of q     | Samples | Histogram                                |
 |--------------|---------|------------------------------------------|
-| [28.1, 33.8) |       6 | ######                                   |
-| [33.8, 39.5) |       8 | ########                                 |
-| [39.5, 45.2) |       8 | ########                                 |
-| [45.2, 50.9) |       6 | ######                                   |
-| [50.9, 56.7) |       5 | #####                                    |
-| [56.7, 62.4) |       4 | ####                                     |
-| [62.4, 68.1) |       0 |                                          |
-| [68.1, 73.8) |       1 | #                                        |
-| [73.8, 79.5) |       1 | #                                        |
-| [79.5, 85.2] |       1 | #                                        |
+| [24.9, 32.0) |      18 | ##################                       |
+| [32.0, 39.2) |       9 | #########                                |
+| [39.2, 46.3) |       4 | ####                                     |
+| [46.3, 53.4) |       2 | ##                                       |
+| [53.4, 60.5) |       6 | ######                                   |
+| [60.5, 67.6) |       0 |                                          |
+| [67.6, 74.7) |       0 |                                          |
+| [74.7, 81.8) |       0 |                                          |
+| [81.8, 89.0) |       0 |                                          |
+| [89.0, 96.1] |       1 | #                                        |
 
 ## 5. Samples
 
@@ -79,46 +79,46 @@ Each sample's figures are listed in the following table.
 
 | Sample | f0 (MHz) | q       |
 |--------|----------|---------|
-|      1 |   5.0173 |    42.8 |
-|      2 |   5.0180 |    46.1 |
-|      3 |   5.0291 |    35.8 |
-|      4 |   5.0196 |    37.8 |
-|      5 |   4.9738 |    61.1 |
-|      6 |   5.0080 |    72.1 |
-|      7 |   5.0060 |    35.8 |
-|      8 |   4.9791 |    51.7 |
-|      9 |   4.9917 |    53.6 |
-|     10 |   5.0077 |    33.1 |
-|     11 |   5.0282 |    29.0 |
-|     12 |   5.0285 |    41.2 |
-|     13 |   4.9847 |    45.3 |
-|     14 |   5.0271 |    32.1 |
-|     15 |   5.0002 |    54.5 |
-|     16 |   5.0064 |    58.5 |
-|     17 |   5.0070 |    46.2 |
-|     18 |   5.0146 |    44.2 |
-|     19 |   4.9822 |    48.5 |
-|     20 |   5.0266 |    28.1 |
-|     21 |   5.0123 |    34.3 |
-|     22 |   4.9765 |    60.7 |
-|     23 |   4.9981 |    46.2 |
-|     24 |   5.0134 |    38.7 |
-|     25 |   5.0408 |    32.2 |
-|     26 |   4.9899 |    42.8 |
-|     27 |   5.0182 |    34.8 |
-|     28 |   4.9855 |    51.9 |
-|     29 |   4.9858 |    44.5 |
-|     30 |   5.0145 |    41.7 |
-|     31 |   5.0489 |    29.7 |
-|     32 |   4.9625 |    76.4 |
-|     33 |   5.0195 |    34.8 |
-|     34 |   5.0211 |    54.2 |
-|     35 |   4.9680 |    58.1 |
-|     36 |   5.0390 |    37.6 |
-|     37 |   5.0206 |    41.4 |
-|     38 |   5.0062 |    44.5 |
-|     39 |   4.9579 |    85.2 |
-|     40 |   4.9654 |    47.6 |
+|      1 |   5.0201 |    56.7 |
+|      2 |   5.0171 |    28.7 |
+|      3 |   5.0312 |    33.4 |
+|      4 |   5.0216 |    29.9 |
+|      5 |   4.9964 |    56.9 |
+|      6 |   5.0366 |    34.7 |
+|      7 |   5.0164 |    33.8 |
+|      8 |   5.0403 |    31.7 |
+|      9 |   5.0543 |    30.6 |
+|     10 |   4.9848 |    56.4 |
+|     11 |   5.0088 |    48.3 |
+|     12 |   4.9835 |    60.0 |
+|     13 |   5.0315 |    40.9 |
+|     14 |   5.0460 |    30.3 |
+|     15 |   5.0366 |    31.7 |
+|     16 |   5.0154 |    32.2 |
+|     17 |   5.0473 |    31.2 |
+|     18 |   4.9812 |    47.6 |
+|     19 |   5.0349 |    40.9 |
+|     20 |   5.0408 |    35.6 |
+|     21 |   5.0654 |    25.4 |
+|     22 |   5.0534 |    34.4 |
+|     23 |   5.0761 |    29.7 |
+|     24 |   5.0433 |    30.3 |
+|     25 |   5.0389 |    31.5 |
+|     26 |   5.0393 |    29.0 |
+|     27 |   5.0585 |    37.8 |
+|     28 |   5.0592 |    29.6 |
+|     29 |   5.0136 |    31.9 |
+|     30 |   4.9907 |    53.7 |
+|     31 |   5.0126 |    57.0 |
+|     32 |   5.0442 |    32.3 |
+|     33 |   5.0294 |    45.1 |
+|     34 |   5.0631 |    24.9 |
+|     35 |   5.0471 |    28.6 |
+|     36 |   5.0530 |    25.6 |
+|     37 |   5.0174 |    35.8 |
+|     38 |   5.0417 |    31.1 |
+|     39 |   4.9791 |    96.1 |
+|     40 |   5.0379 |    43.5 |
 
 ## 6. Plot
 
