@@ -127,6 +127,15 @@ GUARD_Q        = 1 / (1 / Q_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVER
 GUARD_Q_RING   = 1 / (1 / Q_RING_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
 GUARD_Q_TEMP   = 1 / (1 / Q_TEMP_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
 GUARD_Q_RING_TEMP = 1 / (1 / Q_RING_TEMP_MINIMUM - handsize.GUARD_INVERSE_Q - EXTRACTED_INVERSE_Q)
+# each row at more temperatures: bench, figure and least value, with the corners' guard bands
+TEMPERATURE_BOUNDS = {
+    "q_temp":      ("reson_ac", "q", GUARD_Q_TEMP),
+    "q_ring_temp": ("reson_tran", "q_ring", GUARD_Q_RING_TEMP),
+    **{f"ugf{index}_temp": (f"{cell}_ac", "ugf_mhz", UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell])
+       for index, cell in enumerate(OPAMPS, start=1)},
+    **{f"pm{index}_temp": (f"{cell}_ac", "pm_deg", PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell])
+       for index, cell in enumerate(OPAMPS, start=1)},
+}
 STUDY_UGF_MHZ  = {cell: minimum * handsize.LAYOUT_BANDWIDTH for cell, minimum in UGF_MHZ.items()}
 NOISE_BOUND_UV = NOISE_UV - EXTRACTED_NOISE_UV               # 28.223, all-rows only
 # |f0 - f0 centre| + 4 sigma, of the centre: the f0_mc row's half window
@@ -430,21 +439,14 @@ def constraints(figures, table, signed_off, conditions=CONDITIONS, proven=False,
     # needs no figure of a row it does not hold
     held = set(constraint_names(variant))
     if proven and temperatures:
-        names = list(temperatures)
-        bounds = {"q_temp": ("reson_ac", "q", GUARD_Q_TEMP), "q_ring_temp": ("reson_tran", "q_ring", GUARD_Q_RING_TEMP)}
-        for index, cell in enumerate(OPAMPS, start=1):
-            bounds[f"ugf{index}_temp"] = (f"{cell}_ac", "ugf_mhz",
-                                          UGF_TEMP_MHZ[cell] * handsize.GUARD_BANDWIDTH * EXTRACTED_UGF[cell])
-            bounds[f"pm{index}_temp"] = (f"{cell}_ac", "pm_deg",
-                                         PM_TEMP_DEG[cell] + handsize.GUARD_PHASE_DEG + EXTRACTED_PM[cell])
         for name in TEMPERATURE_CONSTRAINTS:
             if name in held:
-                bench, figure, minimum = bounds[name]
-                hold(name, over(names, bench, figure), _bounded(name, minimum))
+                bench, figure, minimum = TEMPERATURE_BOUNDS[name]
+                hold(name, over(list(temperatures), bench, figure), _bounded(name, minimum))
     # the start-up cases and the temperature conditions run for a proven
     # candidate only: an unproven trial can't win, and TPE reads them as held
     if not proven:
-        violations.update({name: 0.0 for name in PROVEN_ONLY if name in held or name not in TEMPERATURE_CONSTRAINTS})
+        violations.update({name: 0.0 for name in PROVEN_ONLY if name in held})
     if variant == "all-rows":
         hold("noise", over(signed_off, "reson_noise", "noise_uvrms"), _bounded("noise", None, NOISE_BOUND_UV))
         hold("f0_sigma", {typical: MISMATCH_CALIBRATION * f0_sigma(table)}, _bounded("f0_sigma", None, F0_SIGMA))
