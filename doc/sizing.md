@@ -600,3 +600,14 @@ by 14.2 MHz and pm1_temp by 3.4 degrees. An earlier run of the same command,
 before the nearest trial was taken among the proven ones, proved 13 trials:
 the least miss was ugf2_temp by 27.6 MHz and the other twelve missed q_temp
 or q_ring_temp by 92 to 216, each a negative Q at a temperature condition.
+
+### 12.5 Run time
+
+The least-area rerun of section 5, which holds the rows at -40 and 85 C that
+are in reach, took 43.6 min for 400 trials on 5 workers, 32.34 s per
+evaluation on one core, against 43.54 s in the run before the start-up cases
+left reson_tran. A proven candidate adds the ac stage at the four
+temperature conditions to its transient stage, 60 to 180 s on one core in the
+run's log. `bash .ci/run` on a clean clone of commit 850e907 with eight cores
+took 23 min 20 s: `make all` 16 min (signoff's spec 425 s and faults 343 s),
+the short study 3 min 37 s, `make verify` 12 s and the tests 2 min 46 s.
