@@ -158,3 +158,11 @@ the stage times that `make check` prints and those that signoff reports.
 | `make verify`                                                       | 28 s                            | 21 s                           |
 | tests and pending list                                              | 1 min 56 s                      | 1 min 53 s                     |
 | whole run                                                           | 60 min 17 s                     | 48 min 24 s                    |
+
+With the rows at -40 and 85 C, `bash .ci/run` on a clean clone of commit
+c20ad74, restricted to two cores with an empty HOME, passed in 56 min 25 s
+and left `git status` empty. `make` took 47 min 0 s, of which signoff's spec
+took 1,839 s and its faults 721 s. The six temperature rows add six
+ring-downs of reson_tran on the rc extraction, about 330 s of one core each.
+The short study took 4 min 58 s, `make verify` 35 s and the tests 3 min 3 s.
+The same check with eight cores, on commit 850e907, took 23 min 20 s.
