@@ -570,11 +570,12 @@ def block(results, table, hand, currents, description, command, source, date):
                   "The limit line gives each row's bound, and Fails lists the judged rows a line misses. "
                   f"The fixed-bias line at {FIXED_AT} feeds the opamps the bias outputs of tt ({fixed}).")
     lines += [""] + results_table(results, table) + [""]
-    lines += wrap("The worst constant-gm condition of each judged row, from the same run, is given below.")
-    lines += [""] + worst_table(results, table) + [""]
     lines += wrap("The same run's reson_ac figures are set below beside the hand sizing's own runs at "
                   "these conditions, which its damping tables record.")
-    lines += [""] + hand_table(results, hand)
+    lines += [""] + hand_table(results, hand) + [""]
+    # worst table last, so the text after the block reads on from it
+    lines += wrap("The worst constant-gm condition of each judged row, from the same run, is given below.")
+    lines += [""] + worst_table(results, table)
     lines.append(END)
     return "\n".join(lines)
 
