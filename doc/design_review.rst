@@ -697,7 +697,7 @@ gave byte-equal netlists of ota1, ota2 and bias. The resonator's differed:
 2,421 against 2,400 capacitor lines and 313 device lines with other piece
 names, with the same resistor network, every net's capacitance within
 4e-5 fF and 2,895.4 fF in all. Magic's extresist orders coupling lines and
-numbers the pieces of a net (NET__...tN) by memory address: four runs of
+numbers the pieces of a net (``NET__...tN``) by memory address: four runs of
 signoff's own extraction script on one layout differed the same way, and
 four under ``setarch -R`` were byte-equal. signoff spreads each net's
 capacitance over its pieces by their names, so a renumbering moves
@@ -992,6 +992,11 @@ the resonator datasheet, section 5.2. The findings are listed below.
        (``tests/benches/test_resonator.py`` rings a tank with Q = 14 behind
        a 4 mV offset; the zero-crossing measure failed on it). The winner
        was refreshed; q_ring moved by at most 0.23 %, at low_hot.
+   * - 57
+     - With the xhigh_po body drift applied, the extraction's q and q_ring
+       fail at tt 85 C with typical R and C; sign-off, which excludes the
+       drift, reads q 20.5.
+     - The datasheet, study and pending rows say so.
 
 No fault is added with these rows. The parts they would guard at the other
 temperature, CC and the opamps' devices, are already faulted at the locked

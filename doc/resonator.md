@@ -162,6 +162,7 @@ them. The run is `make rebuilt signoff` on commit 782ca2e (signoff 1.6c,
 2026-12-20), on this machine with eight cores. Every cell was drawn and
 extracted "rc", and ota1, ota2 and the resonator were simulated on their own
 extraction of section 5.1. Mismatch rows are 40 fixed-seed samples at tt.
+The figures exclude the xhigh_po body drift (section 7).
 
 | Row                   | Limit            | tt             | ss      | ff      | schematic tt / ss / ff |
 |-----------------------|------------------|----------------|---------|---------|------------------------|
@@ -251,9 +252,10 @@ above.
 In both runs both pm rows are met everywhere, trial 375's pm2 by 3.7 degrees
 at ff 85 C. q and q_ring miss at ss -40 C, where the resonator's poles lie
 in the right half-plane, and at ff 85 C, where they are damped past Q = 20;
-ugf1 and ugf2 miss at ss -40 C. The schematic of trial 389 shows why, in
-`signoff sim ... --at temp=-40,85` runs of reson_op and ota1_op on the same
-day. At ss -40 C the input pair's source-gate drop leaves the tail PMOS 77
+ugf1 and ugf2 miss at ss -40 C. With the xhigh_po body drift of section 7
+applied, q and q_ring also fail at tt 85 C. The schematic of trial 389 shows
+why, in `signoff sim ... --at temp=-40,85` runs of reson_op and ota1_op on the
+same day. At ss -40 C the input pair's source-gate drop leaves the tail PMOS 77
 mV of drain-source voltage at VCM 0.44 V, so the tails fall to 31 and 24 uA
 (79 and 60 uA at ss 85 C) and the whole current to 0.32 mA. At ff 85 C the
 constant-gm reference raises the current to 1.42 mA and the opamps' gain
